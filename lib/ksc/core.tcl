@@ -1,0 +1,361 @@
+# core.tcl -- paths, errors, corners, the spec table and result rows.
+# Every verb lives in its own file and is called as ksc::verb::<verb>.
+
+namespace eval ksc {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable runseq 0
+    namespace eval verb {}
+    namespace eval spec {
+        variable rows {}
+        variable frozen 0
+        variable loaded 0
+    }
+}
+
+proc ksc::root {} { variable root; return $root }
+
+# Errors: usage -> exit 2, die -> exit 1; both one line, no Tcl trace.
+proc ksc::usage {msg} { return -code error -errorcode {KSC USAGE} "ksc: $msg" }
+proc ksc::die {msg}   { return -code error -errorcode {KSC FAIL} "ksc: $msg" }
+
+proc ksc::pdk {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        die "PDK_ROOT is not set (expected the folder holding sky130A)"
+    }
+    set p [file join $::env(PDK_ROOT) sky130A]
+    if {![file isdirectory $p]} { die "PDK not found: $p" }
+    return $p
+}
+
+proc ksc::modellib {} {
+    set f [file join [pdk] libs.tech combined sky130.lib.spice]
+    if {![file exists $f]} { die "kit file missing: $f" }
+    return $f
+}
+
+proc ksc::need {tool} {
+    if {[auto_execok $tool] eq ""} { die "tool not found on PATH: $tool" }
+    return [lindex [auto_execok $tool] 0]
+}
+
+proc ksc::ncores {} {
+    if {[info exists ::env(KSC_JOBS)]} { return $::env(KSC_JOBS) }
+    if {![catch {exec nproc} n] && [string is integer -strict $n]} { return $n }
+    return 2
+}
+
+# A fresh folder per invocation: time, pid and a sequence number, so two
+# runs (even in one process) never share a folder.
+proc ksc::rundir {tag} {
+    variable runseq
+    incr runseq
+    set stamp [::tcl::clock::format [::tcl::clock::seconds] -format %Y%m%d-%H%M%S]
+    set d [file join [root] build runs "$tag-$stamp-[pid]-$runseq"]
+    file mkdir $d
+    return $d
+}
+
+proc ksc::blocks {} {
+    set out {}
+    foreach d [lsort [glob -nocomplain -type d -directory [file join [root] blocks] *]] {
+        set b [file tail $d]
+        if {[file exists [file join $d $b.spice]]} { lappend out $b }
+    }
+    return $out
+}
+
+# bench name -> template path; a bench is blocks/<block>/bench/<bench>.sp
+proc ksc::benches {} {
+    set out {}
+    foreach f [lsort [glob -nocomplain [file join [root] blocks * bench *.sp]]] {
+        lappend out [file rootname [file tail $f]]
+    }
+    return $out
+}
+proc ksc::benchfile {bench} {
+    set f [glob -nocomplain [file join [root] blocks * bench $bench.sp]]
+    if {[llength $f] != 1} {
+        usage "unknown bench '$bench'; valid: [join [benches] {, }]"
+    }
+    return [lindex $f 0]
+}
+proc ksc::benchblock {bench} {
+    return [file tail [file dirname [file dirname [benchfile $bench]]]]
+}
+# First comment line of a file, for `ksc list`.
+proc ksc::headline {f} {
+    set fh [open $f]; set t [read $fh 4000]; close $fh
+    foreach l [split $t \n] {
+        if {[regexp {^\s*[*#]+\s*(\S.*)$} $l -> s] && ![string match "*@*@*" $s]} { return $s }
+    }
+    return ""
+}
+
+# ---------------------------------------------------------------- corners
+namespace eval ksc::corner {
+    variable procs {tt ss ff sf fs}
+    variable vdds  {1.35 1.5 1.65}
+    variable temps {-40 27 85}
+    variable sets
+    array set sets {
+        ci  {tt_1.5_27 ss_1.35_85 ff_1.65_-40}
+        typ {tt_1.5_27}
+    }
+}
+proc ksc::corner::name {p v t} { return "${p}_${v}_${t}" }
+proc ksc::corner::pvt {} {
+    variable procs; variable vdds; variable temps
+    set out {}
+    foreach p $procs { foreach v $vdds { foreach t $temps { lappend out [name $p $v $t] } } }
+    return $out
+}
+# Split and validate one full corner name p_v_t.
+proc ksc::corner::parse {c} {
+    variable procs; variable vdds; variable temps
+    if {![regexp {^([a-z]+)_([0-9.]+)_(-?[0-9]+)$} $c -> p v t]} {
+        ksc::usage "bad corner '$c'; write it like tt_1.5_27, or use ci, pvt or one of: $procs"
+    }
+    check $p $v $t
+    return [list $p $v $t]
+}
+proc ksc::corner::check {p v t} {
+    variable procs; variable vdds; variable temps
+    if {$p ni $procs} { ksc::usage "unknown corner '$p'; valid: [join $procs {, }]" }
+    if {![string is double -strict $v] || $v < 1.0 || $v > 2.0} {
+        ksc::usage "bad supply '$v'; valid: [join $vdds {, }] (or any value 1.0..2.0 V)"
+    }
+    if {![string is integer -strict $t] || $t < -55 || $t > 150} {
+        ksc::usage "bad temperature '$t'; valid: [join $temps {, }] (or an integer -55..150 C)"
+    }
+}
+# Resolve -corner/-temp/-vdd/-corners into a list of full corner names.
+proc ksc::corner::resolve {opts} {
+    variable sets
+    set v [expr {[dict exists $opts -vdd] ? [dict get $opts -vdd] : "1.5"}]
+    set t [expr {[dict exists $opts -temp] ? [dict get $opts -temp] : "27"}]
+    if {[dict exists $opts -corners]} {
+        set out {}
+        foreach c [dict get $opts -corners] {
+            if {[info exists sets($c)]} {
+                lappend out {*}$sets($c)
+            } elseif {$c eq "pvt"} {
+                lappend out {*}[pvt]
+            } elseif {[string first _ $c] >= 0} {
+                parse $c; lappend out $c
+            } else {
+                check $c $v $t; lappend out [name $c $v $t]
+            }
+        }
+        if {![llength $out]} { ksc::usage "empty -corners list" }
+        return [lsort -unique $out]
+    }
+    set p [expr {[dict exists $opts -corner] ? [dict get $opts -corner] : "tt"}]
+    if {[string first _ $p] >= 0} { parse $p; return [list $p] }
+    check $p $v $t
+    return [list [name $p $v $t]]
+}
+
+# ---------------------------------------------------------------- options
+# Parse "-key value" pairs against the allowed keys; flags take no value.
+proc ksc::opts {argv allowed {flags {}}} {
+    set d {}
+    while {[llength $argv]} {
+        set argv [lassign $argv k]
+        if {$k in $flags} { dict set d $k 1; continue }
+        if {$k ni $allowed} {
+            usage "unknown option '$k'; valid: [join [concat $allowed $flags] {, }]"
+        }
+        if {![llength $argv]} { usage "option $k needs a value" }
+        set argv [lassign $argv val]
+        dict set d $k $val
+    }
+    return $d
+}
+
+# ---------------------------------------------------------------- spec table
+proc ksc::spec::load {{file ""}} {
+    variable rows; variable frozen; variable loaded
+    if {$file eq ""} { set file [file join [ksc::root] spec table.tcl] }
+    set rows {}
+    set frozen 0
+    set i [interp create -safe]
+    $i alias row  ksc::spec::addrow
+    $i alias frozen ksc::spec::setfrozen
+    set fh [open $file]; set src [read $fh]; close $fh
+    $i eval $src
+    interp delete $i
+    set loaded 1
+    return [llength $rows]
+}
+proc ksc::spec::setfrozen {v} { variable frozen; set frozen $v }
+proc ksc::spec::addrow {id brief limit unit bench corners reason} {
+    variable rows
+    foreach r $rows { if {[dict get $r id] eq $id} { error "spec: duplicate row $id" } }
+    set op [lindex $limit 0]
+    set n [expr {$op eq "in" ? 3 : 2}]
+    if {$op ni {>= <= in ==} || [llength $limit] != $n} { error "spec: bad limit '$limit' in row $id" }
+    foreach x [lrange $limit 1 end] {
+        if {![string is double -strict $x]} { error "spec: bad limit '$limit' in row $id" }
+    }
+    lappend rows [dict create id $id brief $brief limit $limit unit $unit \
+                      bench $bench corners $corners reason $reason]
+}
+proc ksc::spec::rows {} {
+    variable loaded; if {!$loaded} { load }
+    variable rows; return $rows
+}
+proc ksc::spec::get {id} {
+    foreach r [rows] { if {[dict get $r id] eq $id} { return $r } }
+    return {}
+}
+proc ksc::spec::forbench {bench {mode ci}} {
+    set out {}
+    foreach r [rows] {
+        if {[dict get $r bench] eq $bench && $mode in [dict get $r corners]} { lappend out [dict get $r id] }
+    }
+    return $out
+}
+proc ksc::spec::frozen {} { variable loaded; if {!$loaded} { load }; variable frozen; return $frozen }
+proc ksc::spec::limtext {limit} {
+    switch -- [lindex $limit 0] {
+        in { return "[lindex $limit 1]..[lindex $limit 2]" }
+        default { return "[lindex $limit 0] [lindex $limit 1]" }
+    }
+}
+# Margin: positive when passing, in the row's unit.
+proc ksc::spec::margin {limit value} {
+    lassign $limit op a b
+    switch -- $op {
+        >=  { return [expr {$value - $a}] }
+        <=  { return [expr {$a - $value}] }
+        in  { return [expr {min($value - $a, $b - $value)}] }
+        ==  { return [expr {$value == $a ? 0.0 : -abs($value - $a)}] }
+    }
+}
+
+# ---------------------------------------------------------------- results
+proc ksc::fmt {x} {
+    if {![string is double -strict $x]} { return $x }
+    if {$x == 0} { return 0 }
+    set a [expr {abs($x)}]
+    if {$a >= 1e5 || $a < 1e-3} { return [format %.4g $x] }
+    return [format %.5g $x]
+}
+
+# rows: {id corner value ?note?}. A value that is not a finite number is a
+# FAIL with its note (the log path). Returns the number of FAIL rows.
+proc ksc::record {bench rows} {
+    set out {}
+    set nfail 0
+    foreach r $rows {
+        lassign $r id corner value note
+        set s [spec::get $id]
+        if {$s eq ""} {
+            set lim -; set brief -; set unit -; set margin -; set status FAIL
+            set note "no spec row for '$id'"
+        } else {
+            set lim [spec::limtext [dict get $s limit]]
+            set brief [dict get $s brief]
+            set unit [dict get $s unit]
+            if {[string is double -strict $value] && $value eq $value
+                && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]} {
+                set m [spec::margin [dict get $s limit] $value]
+                set margin [fmt $m]
+                set status [expr {$m >= 0 ? "PASS" : "FAIL"}]
+                set value [fmt $value]
+            } else {
+                if {$value eq ""} { set value missing }
+                set margin -; set status FAIL
+            }
+        }
+        if {$status eq "FAIL"} { incr nfail }
+        lappend out [list $id $corner $value $unit $lim $brief $margin $status $note]
+    }
+    set dir [file join [root] build results]
+    file mkdir $dir
+    set fh [open [file join $dir $bench.tsv] w]
+    puts $fh [join {id corner value unit limit brief margin status} \t]
+    foreach r $out {
+        set line [join [lrange $r 0 7] \t]
+        if {[lindex $r 8] ne ""} { append line \t[lindex $r 8] }
+        puts $fh $line
+    }
+    close $fh
+    printtable $bench $out
+    return $nfail
+}
+
+proc ksc::printtable {title rows} {
+    set hdr {figure corner measured unit limit brief margin status}
+    set w {}
+    foreach h $hdr { lappend w [string length $h] }
+    foreach r $rows {
+        for {set i 0} {$i < 8} {incr i} {
+            lset w $i [expr {max([lindex $w $i], [string length [lindex $r $i]])}]
+        }
+    }
+    puts "== $title"
+    set fmt ""
+    foreach x $w { append fmt "%-${x}s  " }
+    puts [string trimright [format $fmt {*}$hdr]]
+    foreach r $rows {
+        set line [string trimright [format $fmt {*}[lrange $r 0 7]]]
+        if {[lindex $r 8] ne ""} { append line "  ([lindex $r 8])" }
+        puts $line
+    }
+    flush stdout
+}
+
+# ---------------------------------------------------------------- dispatch
+proc ksc::verbs {} { return {hand sim mc lay drc lvs pex sheet check list help} }
+
+proc ksc::verb::help {args} {
+    puts {ksc -- kosampleclock driver (SKY130, 1.5 V)
+  ksc hand sh|opamp|mocd|xo|vi|all       hand analysis beside the spec table -> docs/hand.md
+  ksc sim BENCH [-corner tt|ss|ff|sf|fs] [-temp T] [-vdd V] [-corners {tt ss}|ci|pvt] [-view sch|lay|pexc|pex] [-short]
+  ksc mc BENCH -runs N -seed S [-corner tt]   mismatch Monte Carlo (<proc>_mm sections)
+  ksc lay BLOCK|all                       Magic layout from blocks/BLOCK/layout.tcl
+  ksc drc BLOCK|all                       Magic drc(full) and KLayout sky130A_mr.drc
+  ksc lvs BLOCK|all                       netgen LVS against blocks/BLOCK/BLOCK.spice
+  ksc pex BLOCK                           C and R+C extraction
+  ksc check [-short]                      every bench at the ci corners against the spec table
+  ksc sheet                               datasheet from build/results -> docs/datasheet.md
+  ksc list                                blocks and benches}
+    return 0
+}
+
+# named _list so that `list` inside ksc::verb procs stays the Tcl command
+proc ksc::verb::_list {args} {
+    puts "blocks:"
+    foreach b [ksc::blocks] {
+        puts [format "  %-10s %s" $b [ksc::headline [file join [ksc::root] blocks $b $b.spice]]]
+    }
+    puts "benches:"
+    foreach b [ksc::benches] {
+        puts [format "  %-12s %-8s %s" $b [ksc::benchblock $b] [ksc::headline [ksc::benchfile $b]]]
+    }
+    return 0
+}
+
+# Run one verb; returns the process exit code (0 ok, 1 fail, 2 usage).
+proc ksc::main {argv} {
+    if {![llength $argv]} { verb::help; return 2 }
+    set argv [lassign $argv v]
+    if {$v in {-h --help}} { set v help }
+    set p [expr {$v eq "list" ? "_list" : $v}]
+    if {$v ni [verbs] || [info commands ::ksc::verb::$p] eq ""} {
+        puts stderr "ksc: unknown verb '$v'; valid: [join [verbs] {, }]"
+        return 2
+    }
+    if {[catch {verb::$p {*}$argv} rc opt]} {
+        set code [dict get $opt -errorcode]
+        if {[lindex $code 0] eq "KSC"} {
+            puts stderr $rc
+            return [expr {[lindex $code 1] eq "USAGE" ? 2 : 1}]
+        }
+        puts stderr "ksc: internal error: $rc\n[dict get $opt -errorinfo]"
+        return 1
+    }
+    if {![string is integer -strict $rc]} { set rc 0 }
+    return [expr {$rc ? 1 : 0}]
+}

@@ -1,0 +1,171 @@
+# deck.tcl -- fill a bench template, run one ngspice per corner in
+# parallel, parse the .meas / print lines of each log.
+
+namespace eval ksc::deck {}
+
+# Placeholders are @NAME@ (upper case). Every one must be filled: a deck
+# with an unfilled placeholder is an error, never a silent default.
+proc ksc::deck::fill {text map} {
+    set m {}
+    dict for {k v} $map { lappend m "@$k@" $v }
+    set out [string map $m $text]
+    if {[regexp {@[A-Z][A-Z0-9_]*@} $out left]} {
+        ksc::die "template placeholder $left is not filled"
+    }
+    return $out
+}
+
+# Section of the combined library: tt, ss ... or tt_mm ... for mismatch.
+proc ksc::deck::libline {proc {mm 0}} {
+    set sec [expr {$mm ? "${proc}_mm" : $proc}]
+    return ".lib \"[ksc::modellib]\" $sec"
+}
+
+# The DUT include for a view: the schematic, or a netlist built fresh from
+# the layout (lay: devices only, pexc: +C, pex: +R+C) by the physical flow.
+proc ksc::deck::dutfile {block view} {
+    switch -- $view {
+        sch { return [file join [ksc::root] blocks $block $block.spice] }
+        lay - pexc - pex {
+            if {[info commands ::ksc::phys::netlist] eq ""} { ksc::die "physical flow not loaded (lib/ksc/phys.tcl)" }
+            return [ksc::phys::netlist $block $view]
+        }
+        default { ksc::usage "unknown view '$view'; valid: sch, lay, pexc, pex" }
+    }
+}
+
+# Parse an ngspice log: "name = value" lines (from .meas, meas and print).
+# Returns a dict name -> list of values in order of appearance, plus the
+# list of measurements that ngspice reported as failed.
+proc ksc::deck::parse {text} {
+    set vals {}
+    set failed {}
+    foreach l [split $text \n] {
+        if {[regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\y} $l -> k v]} {
+            if {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]} {
+                dict lappend vals [string tolower $k] $v
+            } else {
+                dict lappend vals [string tolower $k] NaN
+            }
+        } elseif {[regexp {^\s*meas\S*\s+\S+\s+(\S+)\s.*failed} $l -> k]} {
+            lappend failed [string tolower $k]
+        } elseif {[regexp {^\s*Error:\s*measure\s+(\S+)\s+:} $l -> k]} {
+            lappend failed [string tolower $k]
+        }
+    }
+    return [dict create vals $vals failed [lsort -unique $failed]]
+}
+
+# Signs that a run did not converge or stopped early.
+proc ksc::deck::trouble {text} {
+    foreach pat {
+        {[Tt]imestep too small} {[Ii]teration limit reached} {simulation\(s\) aborted}
+        {[Tt]ransient solution failed} {no such vector} {[Ee]rror on line}
+        {could not find a valid modelname} {[Uu]nknown subckt} {gmin stepping failed}
+        {source stepping failed} {[Ff]atal error} {DC solution failed}
+        {operating point could not be simulated}
+    } {
+        if {[regexp -line $pat $text m]} { return $m }
+    }
+    return ""
+}
+
+# Launch each {dir deck} job as its own ngspice, at most ncores at once.
+# Returns dict dir -> {rc log}.
+proc ksc::deck::runall {jobs} {
+    set ng [ksc::need ngspice]
+    set max [ksc::ncores]
+    set pending $jobs
+    set running {}
+    set done {}
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $pending] && [llength $running] < $max} {
+            set pending [lassign $pending job]
+            lassign $job dir deck
+            file delete -force [file join $dir rc]
+            # cd so that wrdata/write land in the run folder
+            exec sh -c "cd '$dir' && '$ng' -b '$deck' > ngspice.log 2>&1; echo \$? > rc" &
+            lappend running $dir
+        }
+        after 100
+        set still {}
+        foreach dir $running {
+            set rcf [file join $dir rc]
+            if {[file exists $rcf] && [file size $rcf] > 0} {
+                set fh [open $rcf]; set rc [string trim [read $fh]]; close $fh
+                dict set done $dir [list $rc [file join $dir ngspice.log]]
+            } else {
+                lappend still $dir
+            }
+        }
+        set running $still
+    }
+    return $done
+}
+
+proc ksc::deck::slurp {f} {
+    if {![file exists $f]} { return "" }
+    set fh [open $f]; set t [read $fh]; close $fh; return $t
+}
+
+# Run BENCH at CORNERS. opts: view short mc runs seed params(dict NAME val).
+# Returns a list of result rows {id corner value note} for ksc::record.
+proc ksc::deck::run {bench corners opts} {
+    set tpl [ksc::benchfile $bench]
+    set block [ksc::benchblock $bench]
+    set view [expr {[dict exists $opts view] ? [dict get $opts view] : "sch"}]
+    set mc [expr {[dict exists $opts mc] ? [dict get $opts mc] : 0}]
+    set runs [expr {[dict exists $opts runs] ? [dict get $opts runs] : 1}]
+    set seed [expr {[dict exists $opts seed] ? [dict get $opts seed] : 1}]
+    set short [expr {[dict exists $opts short] ? [dict get $opts short] : 0}]
+    set params [expr {[dict exists $opts params] ? [dict get $opts params] : {}}]
+    set ids [ksc::spec::forbench $bench [expr {$mc ? "mc" : "ci"}]]
+    if {![llength $ids]} { ksc::die "bench $bench has no spec rows for [expr {$mc ? {mc} : {sim}}] mode" }
+    ksc::need ngspice
+    set dut [dutfile $block $view]
+    set text [ksc::deck::slurp $tpl]
+    set top [ksc::rundir $bench]
+    set jobs {}
+    foreach c $corners {
+        lassign [ksc::corner::parse $c] p v t
+        set dir [file join $top $c]
+        file mkdir $dir
+        set map [dict create LIB [libline $p $mc] DUT ".include \"$dut\"" CORNER $p \
+                     TEMP $t VDD $v SHORT $short MC $mc RUNS $runs SEED $seed \
+                     RUNDIR $dir BENCH $bench VIEW $view ROOT [ksc::root]]
+        dict for {k val} $params { dict set map $k $val }
+        set deck [file join $dir $bench.sp]
+        set fh [open $deck w]; puts -nonewline $fh [fill $text $map]; close $fh
+        lappend jobs [list $dir $deck]
+    }
+    set done [runall $jobs]
+    set rows {}
+    foreach c $corners {
+        set dir [file join $top $c]
+        lassign [dict get $done $dir] rc log
+        set txt [slurp $log]
+        set p [parse $txt]
+        set vals [dict get $p vals]
+        set bad [trouble $txt]
+        set note [expr {$rc != 0 ? "ngspice exit $rc; see $log" : ($bad ne "" ? "$bad; see $log" : "")}]
+        foreach id $ids {
+            set vs [expr {[dict exists $vals $id] ? [dict get $vals $id] : {}}]
+            if {$mc} {
+                for {set k 0} {$k < $runs} {incr k} {
+                    set v [lindex $vs $k]
+                    set n $note
+                    if {$v eq "" && $n eq ""} { set n "missing in $log" }
+                    if {$n ne ""} { set v [expr {$v eq "" ? "missing" : $v}] }
+                    lappend rows [list $id mc${seed}_$k [expr {$note ne "" ? "failed" : $v}] $n]
+                }
+            } else {
+                set v [lindex $vs end]
+                set n $note
+                if {$v eq ""} { set v missing; if {$n eq ""} { set n "missing in $log" } }
+                if {$note ne ""} { set v failed }
+                lappend rows [list $id $c $v $n]
+            }
+        }
+    }
+    return $rows
+}

@@ -1,0 +1,54 @@
+# sim.tcl -- ksc sim BENCH: one ngspice per corner, rows against the spec.
+
+namespace eval ksc::sim {}
+
+# Bench parameters are declared in the template as "*@param NAME default";
+# each becomes an option -name and fills @NAME@.
+proc ksc::sim::params {bench} {
+    set d {}
+    foreach l [split [ksc::deck::slurp [ksc::benchfile $bench]] \n] {
+        if {[regexp {^\*@param\s+([A-Z][A-Z0-9_]*)\s+(.*)$} $l -> k v]} { dict set d $k [string trim $v] }
+    }
+    return $d
+}
+
+# Split argv into the driver's options and the bench's own parameters.
+proc ksc::sim::argsplit {bench argv allowed flags} {
+    set pd [params $bench]
+    set mine {}
+    set rest {}
+    while {[llength $argv]} {
+        set argv [lassign $argv k]
+        set P [string toupper [string range $k 1 end]]
+        if {[string index $k 0] eq "-" && $k ni $allowed && $k ni $flags && [dict exists $pd $P]} {
+            if {![llength $argv]} { ksc::usage "option $k needs a value" }
+            set argv [lassign $argv v]
+            dict set pd $P $v
+        } elseif {$k in $flags} {
+            lappend mine $k
+        } else {
+            if {![llength $argv]} { lappend mine $k; break }
+            set argv [lassign $argv v]
+            lappend mine $k $v
+        }
+    }
+    set o [ksc::opts $mine $allowed $flags]
+    return [list $o $pd]
+}
+
+proc ksc::verb::sim {args} {
+    if {![llength $args]} { ksc::usage "sim needs a bench; valid: [join [ksc::benches] {, }]" }
+    set args [lassign $args bench]
+    ksc::benchfile $bench
+    lassign [ksc::sim::argsplit $bench $args {-corner -temp -vdd -corners -view} {-short}] o pd
+    if {[dict exists $o -short] && ![dict exists $o -corners] && ![dict exists $o -corner]} {
+        dict set o -corners ci
+    }
+    set corners [ksc::corner::resolve $o]
+    set view [expr {[dict exists $o -view] ? [dict get $o -view] : "sch"}]
+    if {$view ni {sch lay pexc pex}} { ksc::usage "unknown view '$view'; valid: sch, lay, pexc, pex" }
+    set rows [ksc::deck::run $bench $corners [dict create view $view \
+                  short [dict exists $o -short] params $pd]]
+    set name [expr {$view eq "sch" ? $bench : "${bench}_$view"}]
+    return [ksc::record $name $rows]
+}
