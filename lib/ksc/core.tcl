@@ -181,8 +181,16 @@ proc ksc::spec::load {{file ""}} {
     set i [interp create -safe]
     $i alias row  ksc::spec::addrow
     $i alias frozen ksc::spec::setfrozen
-    set fh [open $file]; set src [read $fh]; close $fh
-    $i eval $src
+    # table.tcl holds the brief's rows; spec/rows/<block>.tcl add each
+    # block's own rows (same syntax, read in name order, still one table)
+    set files [list $file]
+    if {[file tail $file] eq "table.tcl"} {
+        lappend files {*}[lsort [glob -nocomplain [file join [file dirname $file] rows *.tcl]]]
+    }
+    foreach f $files {
+        set fh [open $f]; set src [read $fh]; close $fh
+        if {[catch {$i eval $src} err]} { interp delete $i; error "spec: [file tail $f]: $err" }
+    }
     interp delete $i
     set loaded 1
     return [llength $rows]
