@@ -1,0 +1,1316 @@
+# hand.tcl -- ksc hand sh|opamp|mocd|xo|vi|all: hand analysis from the
+# chapter's equations (4.4-4.8) with kit device parameters MEASURED by small
+# ngspice runs (lib/ksc/hand/mos.sp per corner, lib/ksc/hand/mm.sp for
+# mismatch). Prints to stdout and rewrites the topic's section of
+# docs/hand.md. Only procs are defined when this file is sourced.
+#
+# Numbers typed in this file are design inputs or stated assumptions (each
+# printed as such), physical constants, or the chapter's/brief's figures
+# printed beside the computed ones. Every result is arithmetic below or a
+# value parsed from an ngspice run made by the command.
+
+namespace eval ksc::hand {}
+
+proc ksc::hand::topics {} { return {sh opamp mocd xo vi} }
+
+# ====================================================================
+# pure arithmetic (tested in tests/hand.test)
+# ====================================================================
+proc ksc::hand::kB {} { return 1.380649e-23 }
+proc ksc::hand::pi {} { return 3.141592653589793 }
+
+# eq. 4.5: settling error after T/N with time constant tau
+proc ksc::hand::eq45 {T N tau} { return [expr {exp(-double($T) / ($N * $tau))}] }
+# eq. 4.7: the largest hold capacitor for g2: C < T g2 / (N ln(1/|gamma|))
+proc ksc::hand::eq47 {T N gamma g2} {
+    return [expr {double($T) * $g2 / ($N * log(1.0 / abs($gamma)))}]
+}
+# eq. 4.7 solved for g2
+proc ksc::hand::eq47g2 {T N gamma C} {
+    return [expr {double($C) * $N * log(1.0 / abs($gamma)) / $T}]
+}
+# first-order settling time to error gamma: tau ln(1/gamma), tau = C/g2
+proc ksc::hand::tsettle {C g2 gamma} { return [expr {double($C) / $g2 * log(1.0 / $gamma)}] }
+# kT/C rms noise voltage, single-ended
+proc ksc::hand::ktc {C tempC} { return [expr {sqrt([kB] * ($tempC + 273.15) / $C)}] }
+
+# Step settling (to gamma) of the loop w0 (rad/s) with one extra op-amp pole
+# wp inside it: H = w0 wp / (s^2 + wp s + w0 wp). Closed form, scanned.
+proc ksc::hand::settle2 {w0 wp gamma} {
+    set wn [expr {sqrt($w0 * $wp)}]
+    set z [expr {$wp / (2.0 * $wn)}]
+    set tmax [expr {60.0 / $w0}]
+    set dt [expr {$tmax / 60000.0}]
+    set last 0.0
+    for {set i 1} {$i <= 60000} {incr i} {
+        set t [expr {$i * $dt}]
+        if {abs($z - 1.0) < 1e-6} {
+            set e [expr {(1.0 + $wn * $t) * exp(-$wn * $t)}]
+        } elseif {$z < 1.0} {
+            set wd [expr {$wn * sqrt(1.0 - $z * $z)}]
+            set e [expr {exp(-$z * $wn * $t) * (cos($wd * $t) + $z * $wn / $wd * sin($wd * $t))}]
+        } else {
+            set q [expr {$wn * sqrt($z * $z - 1.0)}]
+            set s1 [expr {-$z * $wn + $q}]; set s2 [expr {-$z * $wn - $q}]
+            set e [expr {($s2 * exp($s1 * $t) - $s1 * exp($s2 * $t)) / ($s2 - $s1)}]
+        }
+        if {abs($e) > $gamma} { set last $t }
+    }
+    return $last
+}
+
+# Pierce amplifier: impedance seen by the motional branch, {re im} ohm.
+# Za = 1/(jwC1) + 1/(jwC2) - gm/(w^2 C1 C2), in parallel with C0.
+proc ksc::hand::pierce {gm w C1 C2 C0} {
+    set ar [expr {-$gm / ($w * $w * $C1 * $C2)}]
+    set ai [expr {-($C1 + $C2) / ($w * $C1 * $C2)}]
+    if {$C0 <= 0} { return [list $ar $ai] }
+    set bi [expr {-1.0 / ($w * $C0)}]
+    # Za*Zb/(Za+Zb), Zb = j bi
+    set nr [expr {-$ai * $bi}]; set ni [expr {$ar * $bi}]
+    set dr $ar; set di [expr {$ai + $bi}]
+    set d2 [expr {$dr * $dr + $di * $di}]
+    return [list [expr {($nr * $dr + $ni * $di) / $d2}] [expr {($ni * $dr - $nr * $di) / $d2}]]
+}
+# largest |Rneg| over gm (golden section on log gm) -> {Rmax gm_at_max}
+proc ksc::hand::pierce_max {w C1 C2 C0} {
+    set a [expr {log(1e-6)}]; set b [expr {log(10.0)}]
+    set r [expr {(sqrt(5.0) - 1) / 2}]
+    for {set i 0} {$i < 200} {incr i} {
+        set c [expr {$b - $r * ($b - $a)}]; set d [expr {$a + $r * ($b - $a)}]
+        set fc [lindex [pierce [expr {exp($c)}] $w $C1 $C2 $C0] 0]
+        set fd [lindex [pierce [expr {exp($d)}] $w $C1 $C2 $C0] 0]
+        if {$fc < $fd} { set b $d } else { set a $c }
+    }
+    set g [expr {exp(($a + $b) / 2)}]
+    return [list [expr {-[lindex [pierce $g $w $C1 $C2 $C0] 0]}] $g]
+}
+# smallest gm giving |Rneg| >= R (bisection below the optimum), or "" if none
+proc ksc::hand::pierce_gm {R w C1 C2 C0} {
+    lassign [pierce_max $w $C1 $C2 $C0] rmax gopt
+    if {$rmax < $R} { return "" }
+    set lo 0.0; set hi $gopt
+    for {set i 0} {$i < 100} {incr i} {
+        set m [expr {($lo + $hi) / 2}]
+        if {-[lindex [pierce $m $w $C1 $C2 $C0] 0] >= $R} { set hi $m } else { set lo $m }
+    }
+    return $hi
+}
+
+# MOS R-2R ladder (Bult-Geelen): 8 sections; vertical branch = the ON device
+# of the bit's SUM/DUMP pair (1 unit), horizontal = 2 units in parallel,
+# termination = 1 unit. d: dict with lists v0 v1 (per bit: the DUMP/SUM
+# device error), h1 h2 (horizontal errors), t (termination error).
+# Returns the SUM current for every code 0..2^n-1 (input current 1).
+proc ksc::hand::ladder {n d} {
+    set v0 [dict get $d v0]; set v1 [dict get $d v1]
+    set h1 [dict get $d h1]; set h2 [dict get $d h2]; set gt [expr {1.0 + [dict get $d t]}]
+    set gh {}
+    for {set k 0} {$k < $n - 1} {incr k} {
+        lappend gh [expr {2.0 + [lindex $h1 $k] + [lindex $h2 $k]}]
+    }
+    set out {}
+    for {set code 0} {$code < (1 << $n)} {incr code} {
+        # node k = bit n-1-k (MSB at the input node)
+        set gv {}
+        for {set k 0} {$k < $n} {incr k} {
+            set b [expr {($code >> ($n - 1 - $k)) & 1}]
+            lappend gv [expr {1.0 + [lindex [expr {$b ? $v1 : $v0}] $k]}]
+        }
+        # Thomas algorithm, tridiagonal conductance matrix
+        set cp {}; set dp {}
+        for {set k 0} {$k < $n} {incr k} {
+            set diag [lindex $gv $k]
+            if {$k > 0} { set diag [expr {$diag + [lindex $gh [expr {$k - 1}]]}] }
+            if {$k < $n - 1} { set diag [expr {$diag + [lindex $gh $k]}] } else { set diag [expr {$diag + $gt}] }
+            set up [expr {$k < $n - 1 ? -[lindex $gh $k] : 0.0}]
+            set rhs [expr {$k == 0 ? 1.0 : 0.0}]
+            if {$k > 0} {
+                set lo [expr {-[lindex $gh [expr {$k - 1}]]}]
+                set den [expr {$diag - $lo * [lindex $cp end]}]
+                lappend cp [expr {$up / $den}]
+                lappend dp [expr {($rhs - $lo * [lindex $dp end]) / $den}]
+            } else {
+                lappend cp [expr {$up / $diag}]
+                lappend dp [expr {$rhs / $diag}]
+            }
+        }
+        set V [lrepeat $n 0.0]
+        lset V end [lindex $dp end]
+        for {set k [expr {$n - 2}]} {$k >= 0} {incr k -1} {
+            lset V $k [expr {[lindex $dp $k] - [lindex $cp $k] * [lindex $V [expr {$k + 1}]]}]
+        }
+        set s 0.0
+        for {set k 0} {$k < $n} {incr k} {
+            if {($code >> ($n - 1 - $k)) & 1} { set s [expr {$s + [lindex $gv $k] * [lindex $V $k]}] }
+        }
+        lappend out $s
+    }
+    return $out
+}
+# endpoint INL and DNL (LSB) of a list of outputs for codes 0..
+proc ksc::hand::inldnl {y} {
+    set n [expr {[llength $y] - 1}]
+    set y0 [lindex $y 0]
+    set lsb [expr {([lindex $y end] - $y0) / $n}]
+    set inl {}; set dnl {}
+    for {set c 0} {$c <= $n} {incr c} {
+        lappend inl [expr {([lindex $y $c] - $y0 - $c * $lsb) / $lsb}]
+        if {$c > 0} { lappend dnl [expr {([lindex $y $c] - [lindex $y [expr {$c - 1}]]) / $lsb - 1.0}] }
+    }
+    return [list $inl $dnl]
+}
+# deterministic standard normal sequence (Box-Muller on a private LCG)
+proc ksc::hand::gauss {seedvar} {
+    upvar 1 $seedvar s
+    set s [expr {(1103515245 * $s + 12345) % 2147483648}]; set u1 [expr {($s + 1.0) / 2147483649.0}]
+    set s [expr {(1103515245 * $s + 12345) % 2147483648}]; set u2 [expr {($s + 1.0) / 2147483649.0}]
+    return [expr {sqrt(-2.0 * log($u1)) * cos(2 * [pi] * $u2)}]
+}
+# Monte Carlo of the ladder with unit conductance error sigma: returns
+# {inl3s dnl3s pmono} : max over codes of 3 sigma(INL), of 3 sigma(DNL),
+# fraction of ladders monotonic.
+proc ksc::hand::ladder_mc {n sigma runs seed} {
+    set s $seed
+    set codes [expr {1 << $n}]
+    set sum [lrepeat $codes 0.0]; set sq [lrepeat $codes 0.0]
+    set dsum [lrepeat $codes 0.0]; set dsq [lrepeat $codes 0.0]
+    set mono 0
+    for {set r 0} {$r < $runs} {incr r} {
+        set d {}
+        foreach k {v0 v1 h1 h2} {
+            set l {}
+            for {set i 0} {$i < $n} {incr i} { lappend l [expr {$sigma * [gauss s]}] }
+            dict set d $k $l
+        }
+        dict set d t [expr {$sigma * [gauss s]}]
+        lassign [inldnl [ladder $n $d]] inl dnl
+        for {set c 0} {$c < $codes} {incr c} {
+            set x [lindex $inl $c]
+            lset sum $c [expr {[lindex $sum $c] + $x}]; lset sq $c [expr {[lindex $sq $c] + $x * $x}]
+        }
+        set ok 1
+        for {set c 0} {$c < $codes - 1} {incr c} {
+            set x [lindex $dnl $c]
+            if {$x <= -1.0} { set ok 0 }
+            lset dsum $c [expr {[lindex $dsum $c] + $x}]; lset dsq $c [expr {[lindex $dsq $c] + $x * $x}]
+        }
+        incr mono $ok
+    }
+    set im 0.0; set dm 0.0
+    for {set c 0} {$c < $codes} {incr c} {
+        set m [expr {[lindex $sum $c] / $runs}]
+        set sd [expr {sqrt(max(0.0, [lindex $sq $c] / $runs - $m * $m))}]
+        set im [expr {max($im, abs($m) + 3 * $sd)}]
+        set m [expr {[lindex $dsum $c] / $runs}]
+        set sd [expr {sqrt(max(0.0, [lindex $dsq $c] / $runs - $m * $m))}]
+        set dm [expr {max($dm, abs($m) + 3 * $sd)}]
+    }
+    return [list $im $dm [expr {double($mono) / $runs}]]
+}
+
+# sample standard deviation
+proc ksc::hand::stdev {l} {
+    set n [llength $l]; set m 0.0
+    foreach x $l { set m [expr {$m + $x}] }
+    set m [expr {$m / $n}]; set s 0.0
+    foreach x $l { set s [expr {$s + ($x - $m) ** 2}] }
+    return [expr {sqrt($s / ($n - 1))}]
+}
+proc ksc::hand::mean {l} {
+    set m 0.0; foreach x $l { set m [expr {$m + $x}] }; return [expr {$m / [llength $l]}]
+}
+proc ksc::hand::db {x} { return [expr {20.0 * log10($x)}] }
+
+# ---- formatting
+proc ksc::hand::eng {x unit {sig 3}} {
+    if {![string is double -strict $x]} { return "$x $unit" }
+    if {$x == 0} { return "0 $unit" }
+    set a [expr {abs($x)}]
+    foreach {p e} {T 12 G 9 M 6 k 3 "" 0 m -3 u -6 n -9 p -12 f -15 a -18} {
+        if {$a >= 10.0 ** $e * 0.9995} { break }
+    }
+    set v [expr {$x / 10.0 ** $e}]
+    set d [expr {max(0, $sig - 1 - int(floor(log10(abs($v)) + 1e-9)))}]
+    return "[format %.${d}f $v] $p$unit"
+}
+proc ksc::hand::num {x {sig 3}} { return [string trim [eng $x "" $sig]] }
+proc ksc::hand::fx {x {d 2}} { return [format %.${d}f $x] }
+# aligned text table
+proc ksc::hand::table {hdr rows} {
+    set w {}
+    foreach h $hdr { lappend w [string length $h] }
+    foreach r $rows {
+        set i 0
+        foreach c $r { lset w $i [expr {max([lindex $w $i], [string length $c])}]; incr i }
+    }
+    set out {}
+    set f ""; foreach x $w { append f "%-${x}s  " }
+    lappend out [string trimright [format $f {*}$hdr]]
+    set dash {}; foreach x $w { lappend dash [string repeat - $x] }
+    lappend out [string trimright [format $f {*}$dash]]
+    foreach r $rows { lappend out [string trimright [format $f {*}$r]] }
+    return $out
+}
+
+# ---- spec rows
+proc ksc::hand::lim {id} {
+    set r [ksc::spec::get $id]
+    if {$r eq ""} { ksc::die "hand: spec row '$id' missing from spec/table.tcl" }
+    return [dict get $r limit]
+}
+# the number a limit bounds: in a b -> {a b}; others -> value
+proc ksc::hand::limv {id {which lo}} {
+    set l [lim $id]
+    if {[lindex $l 0] eq "in"} { return [expr {$which eq "lo" ? [lindex $l 1] : ($which eq "hi" ? [lindex $l 2] : ([lindex $l 1] + [lindex $l 2]) / 2.0)}] }
+    return [lindex $l 1]
+}
+# verdict line: ok -> confirm; else revise to NEW
+proc ksc::hand::verdict {id ok reason {new ""}} {
+    set r [ksc::spec::get $id]
+    set brief [expr {$r eq "" ? "?" : [dict get $r brief]}]
+    set lt [expr {$r eq "" ? "?" : [ksc::spec::limtext [dict get $r limit]]}]
+    if {$ok} {
+        return [format "verdict %-16s confirm (%s; brief: %s) because %s" $id $lt $brief $reason]
+    }
+    return [format "verdict %-16s revise to %s (now %s; brief: %s) because %s" $id $new $lt $brief $reason]
+}
+
+# ====================================================================
+# measurement: decks and parsing
+# ====================================================================
+proc ksc::hand::tpl {name} {
+    set f [file join [ksc::root] lib ksc hand $name.sp]
+    set fh [open $f]; set t [read $fh]; close $fh; return $t
+}
+# characterised devices: key -> {subckt W L}
+proc ksc::hand::devices {} {
+    set d {}
+    foreach L {0.15 0.25 0.35 0.5 1 2 4} { dict set d nl$L [list sky130_fd_pr__nfet_01v8_lvt 5 $L] }
+    foreach L {0.35 0.5 1 2 4} { dict set d pl$L [list sky130_fd_pr__pfet_01v8_lvt 5 $L] }
+    foreach L {0.15 0.5 1 2} { dict set d nr$L [list sky130_fd_pr__nfet_01v8 5 $L] }
+    return $d
+}
+proc ksc::hand::inst {key} { return x[string map {. p} $key] }
+proc ksc::hand::mname {key sub} { return "@m.[inst $key].m$sub" }
+# corner runs: proc temp
+proc ksc::hand::corners {} { return {{tt 27} {ss 85} {ff -40}} }
+# the design operating voltages from the spec table
+proc ksc::hand::vddmin {} { return [limv supply_v lo] }
+proc ksc::hand::vcm {} { return [expr {[vddmin] / 2.0}] }
+# hold capacitor and V/I full-scale voltage: design values from the brief
+proc ksc::hand::Chold {} { return 0.5e-12 }
+proc ksc::hand::Vfs {} { return 0.25 }
+proc ksc::hand::Ifs {} { return [expr {[limv sh_fullscale_ua] * 1e-6}] }
+# V/I resistor geometry: w fixed, l from the kit's sheet resistance
+proc ksc::hand::res_geom {} {
+    set rs [xhigh_param rs]
+    set w 1.0
+    set R [expr {[Vfs] / [Ifs]}]
+    set l [expr {$R * ($w - 0.056) / $rs + 0.0592}]
+    return [list $w [format %.2f $l]]
+}
+# kit file values read by regexp
+proc ksc::hand::kitfile {args} { return [file join [ksc::pdk] libs.tech combined continuous {*}$args] }
+proc ksc::hand::xhigh_param {what} {
+    set fh [open [kitfile parameters_res_nom.spice]]; set t [read $fh]; close $fh
+    if {![regexp {sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $t -> rs]} {
+        ksc::die "hand: xhigh_po sheet resistance not found in parameters_res_nom.spice"
+    }
+    if {$what eq "rs"} { return $rs }
+    set fh [open [kitfile models_resistors.spice]]; set m [read $fh]; close $fh
+    if {![regexp {subckt\s+sky130_fd_pr__res_xhigh_po\s.*?\.ends} $m body]} {
+        ksc::die "hand: res_xhigh_po subcircuit not found in models_resistors.spice"
+    }
+    if {![regexp {\.model\s+resbody\s+r\s+tc1\s*=\s*\{\s*([-0-9.eE+]+)\s*([-+])\s*([0-9.eE+-]+)\s*\*\s*sw_sky130_fd_pr__res_xhigh_po_rs\s*\}\s*tc2\s*=\s*([-0-9.eE+]+)\s*tnom\s*=\s*([-0-9.]+)} $body -> a sg b tc2 tnom]} {
+        ksc::die "hand: resbody tc1/tc2 not found in models_resistors.spice"
+    }
+    if {![regexp {\.model\s+reshead\s+r\s+tc1\s*=\s*([-0-9.eE+]+)\s*tc2\s*=\s*([-0-9.eE+]+)} $body -> htc1 htc2]} {
+        ksc::die "hand: reshead tc1/tc2 not found in models_resistors.spice"
+    }
+    set tc1 [expr {$a + ($sg eq "-" ? -1 : 1) * $b * $rs}]
+    return [dict create rs $rs tc1 $tc1 tc2 $tc2 tnom $tnom a $a b $b sign $sg htc1 $htc1 htc2 $htc2]
+}
+proc ksc::hand::mim_side {} {
+    # side of a square cap_mim_m3_1 for 0.5 pF from the kit's area cap and dw
+    set fh [open [kitfile parameters_cap_nom.spice]]; set t [read $fh]; close $fh
+    regexp {sw_cap_mim_ca\s*=\s*\{\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $t -> ca
+    regexp {sw_cap_mim_dw\s*=\s*\{\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $t -> dw
+    return [format %.2f [expr {sqrt([Chold] / $ca) - $dw * 1e6}]]
+}
+# switch test geometry (the chapter's W with the kit's minimum L)
+proc ksc::hand::sw_geom {} { return {3 0.15} }
+# candidate VCM (switch source) values; the last is VDDmin/2
+proc ksc::hand::vcms {} { return [list 0.4 0.45 0.5 0.55 0.6 [vcm]] }
+
+proc ksc::hand::mosdeck {proc temp} {
+    set devs ""; set save {}
+    dict for {k v} [devices] {
+        lassign $v sub w l
+        set ch [string index $k 0]
+        if {$ch eq "p"} { set dn "dp gp" } else { set dn "d g" }
+        append devs "[inst $k] $dn 0 0 $sub w=$w l=$l\n"
+        foreach q {id gm gds vth cgg vdsat} { lappend save "[mname $k $sub]\[$q\]" }
+    }
+    lassign [sw_geom] sww swl
+    set sws ""; set swe ""; set i 0
+    foreach v [vcms] {
+        append sws "vsws$i sws$i 0 $v\nvswd$i swd$i 0 [expr {$v + 0.005}]\n"
+        append sws "xsw$i swd$i swg sws$i 0 sky130_fd_pr__nfet_01v8_lvt w=$sww l=$swl\n"
+        set m "@m.xsw$i.msky130_fd_pr__nfet_01v8_lvt"
+        append swe "echo KSC_SW $v \$&$m\[id\] \$&$m\[gds\] \$&$m\[vth\] \$&$m\[cgg\]\n"
+        incr i
+    }
+    lassign [res_geom] rw rl
+    return [ksc::deck::fill [tpl mos] [dict create \
+        LIB "\"[ksc::modellib]\"" CORNER $proc TEMP $temp VDS [vcm] DEVICES $devs \
+        VDD [vddmin] SWITCHES $sws SWECHO [string trimright $swe] \
+        VR [Vfs] RW $rw RL $rl CW [mim_side] SAVE [join $save] OUT mos.dat \
+        VGMIN 0 VGMAX 1.5 VGSTEP 0.01 RTEMPS {-40 27 85}]]
+}
+# mismatch devices: key -> {subckt W L}, 8 copies each
+proc ksc::hand::mmdevices {} {
+    return [dict create nr_u {sky130_fd_pr__nfet_01v8 6 2.5} nr_s {sky130_fd_pr__nfet_01v8 1.5 0.625} \
+                nl_u {sky130_fd_pr__nfet_01v8_lvt 6 2.5} nl_s {sky130_fd_pr__nfet_01v8_lvt 1.5 0.625}]
+}
+proc ksc::hand::mmcopies {} { return 8 }
+proc ksc::hand::mmruns {} { return 40 }
+proc ksc::hand::mmseed {} { return 7 }
+proc ksc::hand::mmdeck {} {
+    set devs ""; set echo ""
+    dict for {k v} [mmdevices] {
+        lassign $v sub w l
+        for {set i 0} {$i < [mmcopies]} {incr i} {
+            append devs "x${k}_$i d g s 0 $sub w=$w l=$l\n"
+            append echo "  echo KSC_MM $k \$&run \$&@m.x${k}_$i.m$sub\[vth\] \$&@m.x${k}_$i.m$sub\[id\]\n"
+        }
+    }
+    return [ksc::deck::fill [tpl mm] [dict create LIB "\"[ksc::modellib]\"" CORNER tt_mm TEMP 27 \
+        RUNS [mmruns] SEED [mmseed] VDD [vddmin] VCM [vcm] VD [expr {[vcm] + 0.025}] VDSMM 0.025 \
+        DEVICES $devs ECHO [string trimright $echo]]]
+}
+
+# Run the decks (parallel), parse. Returns dict: ok 1 data {...} or ok 0 log L
+proc ksc::hand::measure {withmm} {
+    set top [ksc::rundir hand]
+    set jobs {}
+    foreach c [corners] {
+        lassign $c p t
+        set d [file join $top $p]; file mkdir $d
+        set fh [open [file join $d mos.sp] w]; puts -nonewline $fh [mosdeck $p $t]; close $fh
+        lappend jobs [list $d [file join $d mos.sp]]
+    }
+    if {$withmm} {
+        set d [file join $top mm]; file mkdir $d
+        set fh [open [file join $d mm.sp] w]; puts -nonewline $fh [mmdeck]; close $fh
+        lappend jobs [list $d [file join $d mm.sp]]
+    }
+    set res [ksc::deck::runall $jobs]
+    set data [dict create rundir $top]
+    foreach c [corners] {
+        lassign $c p t
+        set d [file join $top $p]
+        lassign [dict get $res $d] rc log
+        set txt [ksc::deck::slurp $log]
+        set bad [ksc::deck::trouble $txt]
+        if {$rc != 0 || $bad ne "" || ![string match *KSC_DONE* $txt] || ![file exists [file join $d mos.dat]]} {
+            return [dict create ok 0 log $log why [expr {$bad ne "" ? $bad : "rc $rc"}]]
+        }
+        dict set data $p [parse_mos [file join $d mos.dat] $txt]
+        dict set data $p temp $t
+    }
+    if {$withmm} {
+        set d [file join $top mm]
+        lassign [dict get $res $d] rc log
+        set txt [ksc::deck::slurp $log]
+        set bad [ksc::deck::trouble $txt]
+        if {$rc != 0 || $bad ne "" || ![string match *KSC_DONE* $txt]} {
+            return [dict create ok 0 log $log why [expr {$bad ne "" ? $bad : "rc $rc"}]]
+        }
+        dict set data mm [parse_mm $txt]
+    }
+    return [dict create ok 1 data $data]
+}
+proc ksc::hand::parse_mos {datfile log} {
+    set fh [open $datfile]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set hdr [lindex $lines 0]
+    set cols {}
+    foreach l [lrange $lines 1 end] {
+        set i 0
+        foreach v $l { dict lappend cols [lindex $hdr $i] $v; incr i }
+    }
+    set vg [dict get $cols [lindex $hdr 0]]
+    set out [dict create]
+    dict for {k v} [devices] {
+        lassign $v sub w l
+        set e [dict create W $w L $l sub $sub vgs $vg]
+        foreach q {id gm gds vth cgg vdsat} {
+            set key "[mname $k $sub]\[$q\]"
+            if {![dict exists $cols $key]} { ksc::die "hand: column $key missing in $datfile" }
+            set vals [dict get $cols $key]
+            if {$q in {id vdsat}} { set vals [lmap x $vals {expr {abs($x)}}] }
+            if {$q eq "vth" && [string index $k 0] eq "p"} { set vals [lmap x $vals {expr {abs($x)}}] }
+            dict set e $q $vals
+        }
+        dict set out dev $k $e
+    }
+    if {![regexp {KSC_CAP\s+(\S+)} $log -> cap]} { ksc::die "hand: KSC_CAP missing in log" }
+    dict set out cap $cap
+    foreach {- vc i g v c} [regexp -all -inline -line {^KSC_SW\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $log] {
+        dict set out sw $vc [dict create id $i gds $g vth $v cgg $c]
+    }
+    if {![dict exists $out sw]} { ksc::die "hand: KSC_SW missing in log" }
+    foreach {- t r} [regexp -all -inline {KSC_R\s+(\S+)\s+(\S+)} $log] { dict set out res $t $r }
+    return $out
+}
+proc ksc::hand::parse_mm {log} {
+    set out {}
+    foreach {- k run vth id} [regexp -all -inline -line {^KSC_MM\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $log] {
+        dict lappend out $k [list $vth $id]
+    }
+    return $out
+}
+
+# ---- device lookup (linear interpolation along the Vgs sweep)
+proc ksc::hand::at_index {e i f} {
+    set r [dict create W [dict get $e W] L [dict get $e L]]
+    foreach q {vgs id gm gds vth cgg vdsat} {
+        set l [dict get $e $q]
+        set a [lindex $l $i]; set b [lindex $l [expr {$i + 1}]]
+        dict set r $q [expr {$a + $f * ($b - $a)}]
+    }
+    dict set r gmid [expr {[dict get $r gm] / [dict get $r id]}]
+    dict set r ft [expr {[dict get $r gm] / (2 * [pi] * [dict get $r cgg])}]
+    dict set r J [expr {[dict get $r id] / [dict get $r W]}]
+    return $r
+}
+# point where gm/Id = target, on the strong-inversion side of the peak
+proc ksc::hand::at_gmid {D corner key target} {
+    set e [dict get $D $corner dev $key]
+    set id [dict get $e id]; set gm [dict get $e gm]
+    set n [llength $id]
+    for {set i [expr {$n - 2}]} {$i >= 0} {incr i -1} {
+        set a [expr {[lindex $gm $i] / max(1e-30, [lindex $id $i])}]
+        set b [expr {[lindex $gm $i+1] / max(1e-30, [lindex $id $i+1])}]
+        if {$a >= $target && $b <= $target} {
+            return [at_index $e $i [expr {$a == $b ? 0.0 : ($a - $target) / ($a - $b)}]]
+        }
+    }
+    return ""
+}
+# point where Id/W = J
+proc ksc::hand::at_J {D corner key J} {
+    set e [dict get $D $corner dev $key]
+    set id [dict get $e id]; set W [dict get $e W]
+    set t [expr {$J * $W}]
+    for {set i 0} {$i < [llength $id] - 1} {incr i} {
+        set a [lindex $id $i]; set b [lindex $id $i+1]
+        if {$a <= $t && $b >= $t} { return [at_index $e $i [expr {($t - $a) / ($b - $a)}]] }
+    }
+    return ""
+}
+# point where Vgs - Vth = vov
+proc ksc::hand::at_vov {D corner key vov} {
+    set e [dict get $D $corner dev $key]
+    set vg [dict get $e vgs]; set vt [dict get $e vth]
+    for {set i 0} {$i < [llength $vg] - 1} {incr i} {
+        set a [expr {[lindex $vg $i] - [lindex $vt $i]}]; set b [expr {[lindex $vg $i+1] - [lindex $vt $i+1]}]
+        if {$a <= $vov && $b >= $vov} { return [at_index $e $i [expr {($vov - $a) / ($b - $a)}]] }
+    }
+    return ""
+}
+# device at current I in width W (same current density as the sweep device)
+proc ksc::hand::scaled {D corner key I W} {
+    set p [at_J $D $corner $key [expr {$I / $W}]]
+    if {$p eq ""} { return "" }
+    set k [expr {double($W) / [dict get $p W]}]
+    foreach q {id gm gds cgg} { dict set p $q [expr {[dict get $p $q] * $k}] }
+    dict set p W $W
+    return $p
+}
+proc ksc::hand::Ls {D pre} {
+    set out {}
+    dict for {k v} [dict get $D tt dev] { if {[string match $pre* $k]} { lappend out [string range $k [string length $pre] end] } }
+    return [lsort -real $out]
+}
+
+# ====================================================================
+# designs (pure functions of the measured data)
+# ====================================================================
+proc ksc::hand::sh_design {D} {
+    set r [dict create]
+    set f [expr {[limv clock_mhz mid] * 1e6}]
+    set T [expr {1.0 / $f}]; set N 2; set gam 0.01
+    set C [Chold]; set tl [expr {[limv sh_settle_ns] * 1e-9}]
+    set Ifs [Ifs]
+    dict set r f $f; dict set r T $T; dict set r N $N; dict set r gamma $gam; dict set r C $C
+    dict set r tlim $tl; dict set r Ifs $Ifs
+    dict set r g2_47 [eq47g2 $T $N $gam $C]
+    dict set r g2_22 [expr {$C * log(1 / $gam) / $tl}]
+    # design margin 1.25 on g2 (op-amp pole, mirror and switch), a choice
+    set marg 1.25
+    dict set r margin $marg
+    dict set r g2_d [expr {$marg * max([dict get $r g2_47], [dict get $r g2_22])}]
+    # bias: modulation index Ifs/Ib = 0.5 (design choice)
+    set Ib [expr {2.0 * $Ifs}]
+    dict set r Ib $Ib
+    set Imin [expr {$Ib - $Ifs}]; set Imax [expr {$Ib + $Ifs}]
+    dict set r Imin $Imin; dict set r Imax $Imax
+    set gmid [expr {[dict get $r g2_d] / $Imin}]
+    dict set r gmid $gmid
+    # L: largest measured nfet_01v8_lvt L with fT >= 10 fclk at that gm/Id, ss 85 C
+    set ftmin [expr {10 * $f}]
+    dict set r ftmin $ftmin
+    set Lt {}; set Lpick ""
+    foreach L [Ls $D nl] {
+        set p [at_gmid $D ss nl$L $gmid]
+        set q [at_gmid $D tt nl$L $gmid]
+        if {$p eq ""} continue
+        lappend Lt [list $L $p $q]
+        if {[dict get $p ft] >= $ftmin} { set Lpick $L }
+    }
+    if {$Lpick eq ""} { set Lpick [lindex [Ls $D nl] 0] }
+    dict set r Ltab $Lt; dict set r L $Lpick
+    set p [at_gmid $D ss nl$Lpick $gmid]
+    set W [expr {[dict get $p W] * $Imin / [dict get $p id]}]
+    set W [expr {ceil($W * 20) / 20.0}]
+    dict set r W $W
+    # per corner: g2 at Imin, Ib, Imax; settling; gate voltage
+    foreach c {tt ss ff} {
+        foreach {tag I} [list min $Imin b $Ib max $Imax] {
+            dict set r c $c $tag [scaled $D $c nl$Lpick $I $W]
+        }
+        set pm [dict get $r c $c min]
+        set Ctot [expr {$C + 2 * [dict get $r c $c b cgg]}]
+        dict set r c $c Ctot $Ctot
+        dict set r c $c t1 [tsettle $Ctot [dict get $pm gm] $gam]
+        dict set r c $c g47 [eq45 $T $N [expr {$Ctot / [dict get $pm gm]}]]
+    }
+    # switch: Ron <= tau/10 / C -> Ron <= 1/(10 g2); scale the measured W
+    # VCM: the highest candidate whose switch needs W <= 10 um (a choice:
+    # keeps the switch charge and clock load small)
+    lassign [sw_geom] sw0 swl
+    set ronmax [expr {1.0 / (10 * [dict get $r g2_d])}]
+    set swt {}; set vpick ""
+    foreach v [lsort -real [dict keys [dict get $D ss sw]]] {
+        set sw [dict get $D ss sw $v]
+        set ron0 [expr {1.0 / [dict get $sw gds]}]
+        set sww [expr {max(0.42, ceil($sw0 * $ron0 / $ronmax * 10) / 10.0)}]
+        lappend swt [list $v $ron0 [dict get $sw vth] [expr {[vddmin] - $v - [dict get $sw vth]}] $sww]
+        if {$sww <= 10} { set vpick $v }
+    }
+    if {$vpick eq ""} { set vpick [lindex [lsort -real [dict keys [dict get $D ss sw]]] 0] }
+    dict set r swtab $swt; dict set r vcm $vpick
+    set sw [dict get $D ss sw $vpick]
+    set ron0 [expr {1.0 / [dict get $sw gds]}]
+    set sww [expr {max(0.42, ceil($sw0 * $ron0 / $ronmax * 10) / 10.0)}]
+    dict set r sw [dict create W0 $sw0 L $swl ron0 $ron0 ronmax $ronmax W $sww \
+        ron [expr {$ron0 * $sw0 / $sww}] vth [dict get $sw vth] \
+        cox [expr {[dict get $sw cgg] / ($sw0 * $swl * 1e-12)}] cggW [expr {[dict get $sw cgg] / $sw0}] \
+        vov [expr {[vddmin] - $vpick - [dict get $sw vth]}]]
+    set q [expr {$sww * $swl * 1e-12 * [dict get $r sw cox] * [dict get $r sw vov] / 2}]
+    dict set r sw Q $q
+    dict set r sw dV [expr {$q / [dict get $r c ss Ctot]}]
+    dict set r sw dI [expr {[dict get $r c ss b gm] * $q / [dict get $r c ss Ctot]}]
+    dict set r sw RC [expr {[dict get $r sw ron] * [dict get $r c ss Ctot]}]
+    # eq 4.4.a: gm >> g1 + gL + gL g1/g2 ; g1 = g2 = gm(M1,M2), gL = g3 + go,
+    # g3 = g2 of the next cell (assumption), go = gds(M1)+gds(M2)+gds(bias)
+    set pb [dict get $r c ss b]
+    set pbias [scaled $D ss pl1 $Ib [expr {[dict get [at_gmid $D ss pl1 10] W] * $Ib / [dict get [at_gmid $D ss pl1 10] id]}]]
+    dict set r pbias $pbias
+    set g2 [dict get $pb gm]; set g1 $g2
+    set go [expr {2 * [dict get $pb gds] + [dict get $pbias gds]}]
+    set gL [expr {$g2 + $go}]
+    dict set r g1 $g1; dict set r go $go; dict set r gL $gL
+    dict set r gsum [expr {$g1 + $gL + $gL * $g1 / $g2}]
+    dict set r gm_oa [expr {10 * [dict get $r gsum]}]
+    # GBW: design step 10 g2/C (rad/s) -> Hz
+    set w0 [expr {[dict get $r c ss min gm] / [dict get $r c ss Ctot]}]
+    dict set r w0 $w0
+    dict set r gbw_rule [expr {10 * [dict get $r g2_d] / $C / (2 * [pi])}]
+    # settling with one op-amp pole 2 pi GBW in the loop: GBW needed for tlim
+    set lo 1e6; set hi 1e10
+    if {[settle2 $w0 [expr {2 * [pi] * $hi}] $gam] > $tl} { set gneed inf } else {
+        for {set i 0} {$i < 40} {incr i} {
+            set m [expr {sqrt($lo * $hi)}]
+            if {[settle2 $w0 [expr {2 * [pi] * $m}] $gam] <= $tl} { set hi $m } else { set lo $m }
+        }
+        set gneed $hi
+    }
+    dict set r gbw_need $gneed
+    set gspec [expr {[limv opamp_gbw_mhz] * 1e6}]
+    dict set r gbw_spec $gspec
+    dict set r t1_gbw [settle2 $w0 [expr {2 * [pi] * $gspec}] $gam]
+    # THD at 1 MHz from the signal-dependent settling error (ss 85 C)
+    dict set r thd [sh_thd $D $r ss 1e6]
+    # kT/C
+    foreach t {27 85} { dict set r ktc $t [ktc $C $t] }
+    # supply ripple -> differential spur (bias source gds, 10 % gds mismatch assumed)
+    dict set r ripple 0.1
+    dict set r gdsmis 0.10
+    dict set r ir [expr {[dict get $pbias gds] * 0.1}]
+    dict set r spur [db [expr {[dict get $r ir] * 0.10 / $Ifs}]]
+    # headroom at VDDmin: gate of M1/M2 at Imax (ss) + op-amp output pfet vdsat
+    dict set r vgmax [dict get $r c ss max vgs]
+    dict set r vgmax_ff [dict get $r c ff max vgs]
+    return $r
+}
+# THD of the differential held output from the settling error eps(i) per side
+proc ksc::hand::sh_thd {D r c fin} {
+    set T [dict get $r T]; set N [dict get $r N]; set Ib [dict get $r Ib]; set A [dict get $r Ifs]
+    set W [dict get $r W]; set L [dict get $r L]
+    set Ctot [dict get $r c $c Ctot]
+    set M [expr {int(round(1.0 / ($fin * $T)))}]
+    set yp 0.0; set ym 0.0; set out {}
+    for {set n 0} {$n < 10 * $M} {incr n} {
+        set x [expr {$A * sin(2 * [pi] * $n / $M)}]
+        set ep [eq45 $T $N [expr {$Ctot / [dict get [scaled $D $c nl$L [expr {$Ib + $x}] $W] gm]}]]
+        set em [eq45 $T $N [expr {$Ctot / [dict get [scaled $D $c nl$L [expr {$Ib - $x}] $W] gm]}]]
+        set yp [expr {$x + ($yp - $x) * $ep}]
+        set ym [expr {-$x + ($ym + $x) * $em}]
+        if {$n >= 9 * $M} { lappend out [expr {($yp - $ym) / 2}] }
+    }
+    set p {}
+    for {set h 1} {$h <= $M / 2} {incr h} {
+        set re 0.0; set im 0.0
+        for {set n 0} {$n < $M} {incr n} {
+            set re [expr {$re + [lindex $out $n] * cos(2 * [pi] * $h * $n / $M)}]
+            set im [expr {$im + [lindex $out $n] * sin(2 * [pi] * $h * $n / $M)}]
+        }
+        lappend p [expr {$re * $re + $im * $im}]
+    }
+    set hs 0.0; foreach x [lrange $p 1 end] { set hs [expr {$hs + $x}] }
+    return [expr {10 * log10(max(1e-30, $hs) / [lindex $p 0])}]
+}
+
+proc ksc::hand::opamp_design {D sh} {
+    set r [dict create]
+    set gbw [expr {[limv opamp_gbw_mhz] * 1e6}]
+    set CL 2e-12
+    set pm_t [expr {[limv opamp_pm_deg] + 5.0}]
+    set a_t [expr {[limv opamp_gain_db] + 6.0}]
+    set ratio [expr {1.0 / tan((90.0 - $pm_t) * [pi] / 180)}]
+    dict set r gbw $gbw; dict set r CL $CL; dict set r pm_t $pm_t; dict set r a_t $a_t; dict set r ratio $ratio
+    # operating points (gm/Id design choices): input 12, others 10; ss 85 C
+    set c ss
+    set best ""
+    foreach Cc {0.25e-12 0.5e-12 1e-12} {
+        foreach Lin {0.35 0.5 1} {
+            set pin [at_gmid $D $c pl$Lin 12]; if {$pin eq ""} continue
+            foreach Lld {0.5 1 2} {
+                set pld [at_gmid $D $c nl$Lld 10]; if {$pld eq ""} continue
+                foreach L6 {0.15 0.25 0.5} {
+                    set p6 [at_gmid $D $c nl$L6 10]; if {$p6 eq ""} continue
+                    foreach L7 {0.35 0.5 1} {
+                        set p7 [at_gmid $D $c pl$L7 10]; if {$p7 eq ""} continue
+                        set gm1 [expr {2 * [pi] * $gbw * $Cc}]
+                        set I1 [expr {$gm1 / [dict get $pin gmid]}]
+                        set den [expr {1.0 - $ratio * $gbw * (1 + $CL / $Cc) / [dict get $p6 ft]}]
+                        if {$den <= 0.05} continue
+                        set gm6 [expr {2 * [pi] * $ratio * $gbw * $CL / $den}]
+                        set I2 [expr {$gm6 / [dict get $p6 gmid]}]
+                        set gds1 [expr {$I1 * [dict get $pin gds] / [dict get $pin id]}]
+                        set gds3 [expr {$I1 * [dict get $pld gds] / [dict get $pld id]}]
+                        set gds6 [expr {$I2 * [dict get $p6 gds] / [dict get $p6 id]}]
+                        set gds7 [expr {$I2 * [dict get $p7 gds] / [dict get $p7 id]}]
+                        set A1 [expr {$gm1 / ($gds1 + $gds3)}]
+                        set A2 [expr {$gm6 / ($gds6 + $gds7)}]
+                        set A [db [expr {$A1 * $A2}]]
+                        if {$A < $a_t} continue
+                        # fully balanced: 2 halves, CM detector branch ~ I1, bias 10 %
+                        set Itot [expr {1.1 * (2 * $I1 + 2 * $I2 + $I1)}]
+                        set C1 [expr {$gm6 / (2 * [pi] * [dict get $p6 ft])}]
+                        set p2 [expr {$gm6 / (2 * [pi] * ($CL + $C1 * (1 + $CL / $Cc)))}]
+                        set pm [expr {90.0 - atan($gbw / $p2) * 180 / [pi]}]
+                        set cand [dict create Cc $Cc Lin $Lin Lld $Lld L6 $L6 L7 $L7 gm1 $gm1 I1 $I1 gm6 $gm6 \
+                            I2 $I2 A1 $A1 A2 $A2 A $A Itot $Itot C1 $C1 p2 $p2 pm $pm pin $pin p6 $p6 p7 $p7 pld $pld \
+                            sr [expr {2 * $I1 / $Cc}] W1 [expr {[dict get $pin W] * $I1 / [dict get $pin id]}] \
+                            W6 [expr {[dict get $p6 W] * $I2 / [dict get $p6 id]}]]
+                        if {$best eq "" || $Itot < [dict get $best Itot]} { set best $cand }
+                    }
+                }
+            }
+        }
+    }
+    dict set r two $best
+    # folded cascode: gm1 = 2 pi GBW CL; input pl (gm/Id 12), cascodes at gm/Id 10
+    set fc ""
+    foreach Lin {0.35 0.5 1} {
+        set pin [at_gmid $D $c pl$Lin 12]
+        foreach Lc {0.15 0.25 0.5} {
+            set pcn [at_gmid $D $c nl$Lc 10]
+            foreach Lcp {0.35 0.5 1} {
+                set pcp [at_gmid $D $c pl$Lcp 10]
+                foreach Ls {0.5 1 2} {
+                    set psn [at_gmid $D $c nl$Ls 10]; set psp [at_gmid $D $c pl$Ls 10]
+                    if {"" in [list $pin $pcn $pcp $psn $psp]} continue
+                    set gm1 [expr {2 * [pi] * $gbw * $CL}]
+                    set I1 [expr {$gm1 / [dict get $pin gmid]}]
+                    # per side: sink carries 2 I1 (I1 input + I1 cascode branch)
+                    set g [lmap {p I} [list $pin $I1 $pcn $I1 $pcp $I1 $psn [expr {2 * $I1}] $psp $I1] {
+                        expr {$I * [dict get $p gds] / [dict get $p id]}}]
+                    lassign $g gin gcn gcp gsn gsp
+                    set gmcn [expr {$I1 * [dict get $pcn gmid]}]; set gmcp [expr {$I1 * [dict get $pcp gmid]}]
+                    set Rn [expr {$gmcn / $gcn / ($gin + $gsn)}]
+                    set Rp [expr {$gmcp / $gcp / $gsp}]
+                    set A [db [expr {$gm1 * $Rn * $Rp / ($Rn + $Rp)}]]
+                    # non-dominant pole at the folding node: gm_cn / (Cgg_cn + Cgg_in + Cgg_sn)
+                    set Cf [expr {$gmcn / (2 * [pi] * [dict get $pcn ft]) + $gm1 / (2 * [pi] * [dict get $pin ft]) \
+                                  + 2 * $I1 * [dict get $psn gmid] / (2 * [pi] * [dict get $psn ft])}]
+                    set pnd [expr {$gmcn / (2 * [pi] * $Cf)}]
+                    set pm [expr {90.0 - atan($gbw / $pnd) * 180 / [pi]}]
+                    set Itot [expr {1.1 * (4 * $I1 + $I1)}]
+                    set swing [expr {[vddmin] - 2 * [dict get $psn vdsat] - 2 * [dict get $pcp vdsat]}]
+                    if {$A < $a_t || $pm < $pm_t} continue
+                    set cand [dict create Lin $Lin Lc $Lc Lcp $Lcp Ls $Ls gm1 $gm1 I1 $I1 A $A pnd $pnd pm $pm \
+                        Itot $Itot lo [expr {2 * [dict get $psn vdsat]}] hi [expr {[vddmin] - 2 * [dict get $pcp vdsat]}] swing $swing]
+                    if {$fc eq "" || $Itot < [dict get $fc Itot]} { set fc $cand }
+                }
+            }
+        }
+    }
+    dict set r fc $fc
+    # the op-amp chosen: lower current of the two that meet the targets
+    set pick two
+    if {$best eq "" || ($fc ne "" && [dict get $fc Itot] < [dict get $best Itot])} { set pick fc }
+    dict set r pick $pick
+    return $r
+}
+
+proc ksc::hand::xo_design {D mm} {
+    set r [dict create]
+    set f [expr {[limv clock_mhz mid] * 1e6}]; set w [expr {2 * [pi] * $f}]
+    set esr 60.0; set ratio [limv xo_negres_ratio]
+    dict set r f $f; dict set r esr $esr; dict set r ratio $ratio
+    set C0 3e-12
+    dict set r C0 $C0
+    set rows {}
+    foreach CL {8e-12 10e-12} {
+        set C1 [expr {2 * $CL}]; set C2 $C1
+        set gs [expr {$ratio * $esr * $w * $w * $C1 * $C2}]
+        lassign [pierce_max $w $C1 $C2 $C0] rmax gopt
+        set g [pierce_gm [expr {$ratio * $esr}] $w $C1 $C2 $C0]
+        lappend rows [dict create CL $CL C1 $C1 gsimple $gs rmax $rmax gopt $gopt gm $g]
+    }
+    dict set r cl $rows
+    set gmneed 0.0
+    foreach x $rows {
+        set g [dict get $x gm]
+        if {$g eq ""} { set gmneed inf; break }
+        set gmneed [expr {max($gmneed, $g)}]
+    }
+    dict set r gmneed $gmneed
+    # max |Rneg| vs C0 (CL 10 pF)
+    set t {}
+    foreach c0 {1e-12 3e-12 5e-12} {
+        lappend t [list $c0 [lindex [pierce_max $w 20e-12 20e-12 $c0] 0]]
+    }
+    dict set r c0tab $t
+    # current from measured gm/Id, ss 85 C (worst), Vgs - Vth = 0.1 V
+    set opts {}
+    foreach key {nl0.5 nl1 pl0.5 pl1} {
+        set p [at_vov $D ss $key 0.1]
+        if {$p eq ""} continue
+        lappend opts [list $key $p [expr {$gmneed / [dict get $p gmid]}]]
+    }
+    # CMOS inverter: n and p share the current, gm = gmn + gmp
+    set pn [at_vov $D ss nl0.5 0.1]; set pp [at_vov $D ss pl0.5 0.1]
+    set gmid_inv [expr {[dict get $pn gmid] + [dict get $pp gmid]}]
+    dict set r inv [dict create gmid $gmid_inv I [expr {$gmneed / $gmid_inv}] ft [expr {min([dict get $pn ft], [dict get $pp ft])}]]
+    dict set r opts $opts
+    # clock buffer: C V f of the clock load. Assumed load: 4 switches (switch
+    # W from hand sh) + 0.2 pF shielded route + 0.05 pF buffer input.
+    dict set r Iamp [dict get $r inv I]
+    return $r
+}
+
+proc ksc::hand::mocd_design {D mm} {
+    set r [dict create]
+    set n 8
+    dict set r n $n
+    # sigma of Vth and of Id/Id per device and area
+    foreach {k v} [mmdevices] {
+        lassign $v sub w l
+        set vth [lmap x [dict get $mm $k] {lindex $x 0}]
+        set id  [lmap x [dict get $mm $k] {lindex $x 1}]
+        set mi [mean $id]
+        dict set r s $k [dict create W $w L $l sub $sub n [llength $vth] svt [stdev $vth] \
+            sid [expr {[stdev $id] / $mi}] id $mi vth [mean $vth]]
+    }
+    # Pelgrom fit through the origin, sigma = A / sqrt(WL): single-device A
+    foreach dev {nr nl} {
+        set sxx 0.0; set sxv 0.0; set sxi 0.0
+        foreach a {u s} {
+            set e [dict get $r s ${dev}_$a]
+            set x [expr {1.0 / sqrt([dict get $e W] * [dict get $e L])}]
+            set sxx [expr {$sxx + $x * $x}]
+            set sxv [expr {$sxv + $x * [dict get $e svt]}]
+            set sxi [expr {$sxi + $x * [dict get $e sid]}]
+        }
+        dict set r A $dev avt [expr {$sxv / $sxx}]
+        dict set r A $dev aid [expr {$sxi / $sxx}]
+    }
+    # ladder MC at sigma_ref, INL scales with sigma (first order); check at the pick
+    set sref 0.01
+    lassign [ladder_mc $n $sref 300 12345] inl dnl pm
+    dict set r kinl [expr {$inl / $sref}]; dict set r kdnl [expr {$dnl / $sref}]
+    set inlmax [limv mocd_inl_lsb]
+    set su [expr {$inlmax / [dict get $r kinl]}]
+    dict set r sig_u $su
+    # device with the lower A_Id wins
+    set dev [expr {[dict get $r A nl aid] <= [dict get $r A nr aid] ? "nl" : "nr"}]
+    dict set r dev $dev
+    set aid [dict get $r A $dev aid]
+    set area [expr {($aid / $su) ** 2}]
+    # keep the chapter's aspect 6/2.5; round W up to 0.05 um
+    set W [expr {ceil(sqrt($area * 6 / 2.5) * 20) / 20.0}]
+    set L [expr {ceil($W * 2.5 / 6 * 20) / 20.0}]
+    dict set r W $W; dict set r L $L; dict set r area $area
+    set sig [expr {$aid / sqrt($W * $L)}]
+    dict set r sig $sig
+    lassign [ladder_mc $n $sig 300 777] inl2 dnl2 pm2
+    dict set r inl $inl2; dict set r dnl $dnl2; dict set r pmono $pm2
+    # chapter unit 6/2.5
+    set sigc [expr {$aid / sqrt(6 * 2.5)}]
+    dict set r sigc $sigc
+    dict set r inlc [expr {[dict get $r kinl] * $sigc}]
+    # first-order MSB estimate: sigma(I_MSB)/I_MSB = sigma_u/2 (two 1-unit branches)
+    dict set r inl_formula [expr {3 * $sig / 2 * (1 << ($n - 1))}]
+    # units: 8 sections x (2 switched + 2 horizontal) + 1 termination, 2 dividers
+    dict set r units [expr {2 * (4 * $n + 1)}]
+    return $r
+}
+
+proc ksc::hand::vi_design {D} {
+    set r [dict create]
+    set R [expr {[Vfs] / [Ifs]}]
+    dict set r R $R
+    set x [xhigh_param tc]
+    dict set r x $x
+    foreach t {-40 27 85} {
+        set dt [expr {$t - [dict get $x tnom]}]
+        dict set r rel $t [expr {1 + [dict get $x tc1] * $dt + [dict get $x tc2] * $dt * $dt}]
+    }
+    foreach t {-40 85} {
+        dict set r drift $t [expr {[dict get $r rel $t] / [dict get $r rel 27] - 1}]
+    }
+    lassign [res_geom] w l
+    dict set r w $w; dict set r l $l
+    dict set r sim [dict get $D tt res]
+    return $r
+}
+
+# ====================================================================
+# topic reports (lists of lines)
+# ====================================================================
+proc ksc::hand::rep_devices {D} {
+    set L {}
+    lappend L "Kit devices, measured (ngspice, combined sky130.lib.spice; W = 5 um, |Vds| = VCM = [fx [vcm] 3] V, bulk = source):"
+    set rows {}
+    foreach c {tt ss ff} {
+        foreach key [list nl0.15 nl0.5 nl1 nl2 nl4 pl0.35 pl0.5 pl1 pl2 nr0.5] {
+            set p [at_gmid $D $c $key 10]
+            if {$p eq ""} continue
+            set e [dict get $D $c dev $key]
+            lappend rows [list "$c [dict get $D $c temp]C" [dict get $e sub] [dict get $e L] [fx [dict get $p vth] 3] \
+                [fx [dict get $p vgs] 3] [eng [dict get $p J] A/um] [eng [dict get $p ft] Hz] \
+                [eng [expr {[dict get $p cgg] / ([dict get $p W] * [dict get $p L])}] F/um2] [num [expr {[dict get $p gm] / [dict get $p gds]}] 3]]
+        }
+    }
+    lappend L {*}[table {corner device L/um Vth/V Vgs/V Id/W fT Cgg/WL gm/gds} $rows]
+    lappend L "(all at gm/Id = 10 /V; fT = gm/(2 pi Cgg))"
+    return $L
+}
+
+proc ksc::hand::rep_sh {D} {
+    set r [sh_design $D]
+    set T [dict get $r T]; set N [dict get $r N]; set g [dict get $r gamma]; set C [dict get $r C]
+    set L {}
+    lappend L "Inputs: fclk = [eng [dict get $r f] Hz] (spec clock_mhz), T = [eng $T s], N = $N phases, gamma = [expr {$g * 100}] %,"
+    lappend L "        C = [eng $C F] (brief), full scale Ifs = [eng [dict get $r Ifs] A], settling limit [eng [dict get $r tlim] s] (spec sh_settle_ns)."
+    lappend L ""
+    lappend L "eq. 4.5: gamma = exp(-T/(N tau));  eq. 4.7: C < T g2 / (N ln(1/|gamma|))"
+    set rows {}
+    foreach g2 {50e-6 92.1e-6 100e-6 150e-6 200e-6 300e-6} {
+        set cm [eq47 $T $N $g $g2]
+        lappend rows [list [eng $g2 S] [eng $cm F] [eng [tsettle $cm $g2 $g] s] [eng [tsettle $C $g2 $g] s]]
+    }
+    lappend L {*}[table {g2 "Cmax (eq 4.7)" "t1% at Cmax" "t1% at 0.5 pF"} $rows]
+    lappend L "eq 4.7 for 0.5 pF: g2 >= C N ln(1/gamma)/T = [eng $C F] x $N x [fx [expr {log(1 / $g)}] 3] / [eng $T s] = [eng [dict get $r g2_47] S]  (t1% = T/N = [eng [expr {$T / $N}] s])"
+    lappend L "22 ns limit:       g2 >= C ln(100)/t_lim = [eng [dict get $r g2_22] S]  (tau = C/g2 = [eng [expr {$C / [dict get $r g2_22]}] s], t1% = tau ln100)"
+    lappend L "design g2 = [dict get $r margin] x max(...) = [eng [dict get $r g2_d] S] at the lowest mirror current (margin for op-amp pole, switch, corners: a choice)"
+    lappend L ""
+    lappend L "kT/C for C = 0.5 pF: v = sqrt(k T / C); differential = sqrt(2) x"
+    set rows {}
+    foreach t {27 85} {
+        set v [dict get $r ktc $t]
+        lappend rows [list "$t C" [eng $v V] [eng [expr {sqrt(2) * $v}] V] [eng [expr {[dict get $r c ss b gm] * $v}] A]]
+    }
+    lappend L {*}[table {T "single-ended" "differential" "as current (x g2, ss)"} $rows]
+    set v27 [dict get $r ktc 27]; set v85 [dict get $r ktc 85]
+    set rep [expr {abs($v27 - 91e-6) / 91e-6 < 0.01 ? "reproduced at 27 C single-ended ([eng $v27 V])" :
+                   (abs($v85 - 91e-6) / 91e-6 < 0.01 ? "reproduced at 85 C single-ended" : "not reproduced")}]
+    lappend L "chapter: sqrt(kT/C) = 91 uV -> $rep; differential at 85 C is [eng [expr {sqrt(2) * $v85}] V]"
+    set snr [db [expr {[dict get $r Ifs] / sqrt(2) / ([dict get $r c ss b gm] * sqrt(2) * $v85)}]]
+    lappend L "kT/C-limited SNR (full-scale sine, differential, ss 85 C) = [fx $snr 1] dB"
+    lappend L ""
+    lappend L "Hold mirror M1/M2 (nfet_01v8_lvt): bias Ib = 2 Ifs = [eng [dict get $r Ib] A] (modulation index 0.5, a choice),"
+    lappend L "  currents [eng [dict get $r Imin] A] .. [eng [dict get $r Imax] A]; g2 >= [eng [dict get $r g2_d] S] at [eng [dict get $r Imin] A] -> gm/Id = [fx [dict get $r gmid]] /V"
+    lappend L "  L: largest L with fT >= 10 fclk = [eng [dict get $r ftmin] Hz] at that gm/Id, ss 85 C (chapter design step, eq 2.14):"
+    set rows {}
+    foreach x [dict get $r Ltab] {
+        lassign $x l p q
+        lappend rows [list $l [eng [dict get $q ft] Hz] [eng [dict get $p ft] Hz] [fx [dict get $p vgs] 3] \
+            [expr {[dict get $p ft] >= [dict get $r ftmin] ? "yes" : "no"}]]
+    }
+    lappend L {*}[table {L/um "fT tt27" "fT ss85" "Vgs ss85" "fT>=10fclk"} $rows]
+    lappend L "  -> L = [dict get $r L] um, W = W0 Imin/Id0 = [dict get $r W] um  (chapter: 6/5 um; fT falls with L and L = 4 um is already below 10 fclk)"
+    set rows {}
+    foreach c {tt ss ff} {
+        set a [dict get $r c $c min]; set b [dict get $r c $c b]; set m [dict get $r c $c max]
+        lappend rows [list $c [eng [dict get $a gm] S] [eng [dict get $b gm] S] [eng [dict get $m gm] S] \
+            [fx [dict get $m vgs] 3] [eng [dict get $r c $c Ctot] F] [eng [dict get $r c $c t1] s] [fx [expr {[dict get $r c $c g47] * 100}] 3]%]
+    }
+    lappend L {*}[table {corner "g2@Imin" "g2@Ib" "g2@Imax" "Vgs@Imax/V" "C+2Cgg" "t1% (tau ln100)" "gamma@T/N"} $rows]
+    lappend L ""
+    set s [dict get $r sw]
+    lappend L "Switch (nfet_01v8_lvt, gate VDDmin = [vddmin] V, source at VCM, bulk 0), measured at W/L = [dict get $s W0]/[dict get $s L], ss 85 C;"
+    lappend L "  Ron C << tau taken as Ron <= 1/(10 g2) = [eng [dict get $s ronmax] Ohm]; VCM = highest with switch W <= 10 um (a choice):"
+    set rows {}
+    foreach x [dict get $r swtab] {
+        lassign $x v ron vt vov w
+        lappend rows [list [fx $v 3] [eng $ron Ohm] [fx $vt 3] [fx $vov 3] $w]
+    }
+    lappend L {*}[table {VCM/V "Ron (3/0.15)" "Vth/V" "Vgs-Vt/V" "W for Ron/um"} $rows]
+    lappend L "  -> VCM = [dict get $r vcm] V: Ron = [eng [dict get $s ron0] Ohm] at 3 um, Vth (body effect) = [fx [dict get $s vth] 3] V, Vgs - Vt = [fx [dict get $s vov] 3] V"
+    lappend L "  -> W = [dict get $s W] um, L = [dict get $s L] um, Ron = [eng [dict get $s ron] Ohm], Ron C = [eng [dict get $s RC] s] vs tau = [eng [expr {[dict get $r c ss Ctot] / [dict get $r c ss min gm]}] s]"
+    lappend L "  charge injection Q = W L Cox (Vgs - Vt)/2, Cox = Cgg/(WL) measured = [eng [dict get $s cox] F/m2]:"
+    lappend L "  Q = [eng [dict get $s Q] C], dV = Q/C = [eng [dict get $s dV] V], dI = g2 dV = [eng [dict get $s dI] A] = [fx [expr {100 * [dict get $s dI] / [dict get $r Ifs]}]] % of Ifs"
+    lappend L "  (VCM-biased: signal-independent offset; common mode in the balanced pair, so it cancels to first order)"
+    lappend L ""
+    lappend L "Op-amp from eq 4.4.a: gm >> g1 + gL + gL g1/g2, with g1 = g2 = [eng [dict get $r g1] S] (ss, Ib), gL = g3 + go,"
+    lappend L "  g3 = g2 of the next cell (assumption), go = 2 gds(M) + gds(pfet bias L=1) = [eng [dict get $r go] S]"
+    lappend L "  sum = [eng [dict get $r gsum] S]; '>>' taken as 10x -> gm(op-amp) >= [eng [dict get $r gm_oa] S]  (chapter Table 4.1: 55 mA/V)"
+    lappend L "  GBW by the design step 10 g2/C: 10 x [eng [dict get $r g2_d] S] / 0.5 pF / 2 pi = [eng [dict get $r gbw_rule] Hz]  (chapter used 100 MHz)"
+    lappend L "  loop with one op-amp pole at 2 pi GBW: w0 = g2/C (ss, Imin) = [eng [dict get $r w0] rad/s];"
+    lappend L "  t1% at GBW = [eng [dict get $r gbw_spec] Hz]: [eng [dict get $r t1_gbw] s]; GBW needed for [eng [dict get $r tlim] s]: [eng [dict get $r gbw_need] Hz]"
+    lappend L ""
+    lappend L "THD at 1 MHz, 20 samples/period, from the signal-dependent settling error eps(i) = exp(-T/(N C/g2(Ib +/- i))),"
+    lappend L "  differential, ss 85 C (mirror and op-amp taken linear): THD = [fx [dict get $r thd] 1] dB"
+    lappend L "Supply: gate of M1/M2 at Imax = [fx [dict get $r vgmax] 3] V (ss 85), [fx [dict get $r vgmax_ff] 3] V (ff -40); bias pfet vdsat = [fx [dict get $r pbias vdsat] 3] V vs VDD - VCM = [fx [expr {[vddmin] - [dict get $r vcm]}] 3] V"
+    lappend L "Mirror drain at VCM = [dict get $r vcm] V: vdsat(M1/M2, Imax, ss) = [fx [dict get $r c ss max vdsat] 3] V (device sweeps were at |Vds| = [fx [vcm] 3] V)"
+    lappend L "PSR: 100 mV ripple x gds(bias pfet) = [eng [dict get $r ir] A] per side, common mode; 10 % gds mismatch (assumption) -> [fx [dict get $r spur] 1] dBc of Ifs"
+    lappend L "Current: 2 sides x (M1 + M2) x Ib = [eng [expr {4 * [dict get $r Ib]}] A]"
+    lappend L ""
+    set tss [dict get $r c ss t1]
+    set t2 [dict get $r t1_gbw]
+    set tl [dict get $r tlim]
+    set head [expr {[vddmin] - [dict get $r vgmax]}]
+    set vc [dict get $r vcm]
+    set okv [expr {$head > 0.15 && [dict get $r pbias vdsat] < [vddmin] - $vc && $vc - [Vfs] > 0.1 && [dict get $s W] <= 10 && [dict get $r c ss max vdsat] < $vc}]
+    lappend L [verdict supply_v $okv "at [vddmin] V the M1/M2 gate needs [fx [dict get $r vgmax] 3] V at Imax (ss) leaving [fx $head 3] V for the op-amp output; with VCM = $vc V (not VDD/2 = [fx [vcm] 3] V, where the switch has Vgs-Vt = [fx [lindex [lindex [dict get $r swtab] end] 3] 3] V) the switch is [dict get $s W] um, the bias pfet needs [fx [dict get $r pbias vdsat] 3] V < VDD-VCM and the V/I input VCM-0.25 V stays above ground" "the switch W needed at VCM = $vc V"]
+    set okc [expr {max($tss, $t2) <= $tl && $tl <= $T / $N}]
+    lappend L [verdict clock_mhz $okc "T/N = [eng [expr {$T / $N}] s] holds the [eng $tl s] settling with [eng [expr {$T / $N - $tl}] s] for non-overlap; ss 85 C t1% = [eng $tss s] (ideal op-amp), [eng $t2 s] with a [eng [dict get $r gbw_spec] Hz] op-amp" "[fx [expr {1e-6 / (2 * max($tss, $t2))}] 1] MHz"]
+    lappend L [verdict sh_settle_ns [expr {max($tss, $t2) <= $tl}] "eq 4.7 needs g2 >= [eng [dict get $r g2_47] S] for 25 ns; the mirror sized for [eng [dict get $r g2_d] S] settles in [eng $tss s] (ss 85, C+Cgg) and [eng $t2 s] with a [eng [dict get $r gbw_spec] Hz] op-amp" "[fx [expr {max($tss, $t2) * 1e9 * 1.1}] 1] ns"]
+    lappend L [verdict sh_fullscale_ua [expr {[dict get $r Imin] > 0}] "Ib = [eng [dict get $r Ib] A] keeps M1/M2 at >= [eng [dict get $r Imin] A] at +/-[eng [dict get $r Ifs] A]; g2 at the lowest current still meets the settling" "?"]
+    lappend L [verdict sh_thd_db [expr {[dict get $r thd] <= [limv sh_thd_db]}] "settling-error distortion (differential, ss 85 C) is [fx [dict get $r thd] 1] dB; the square-law even order cancels in the balanced pair" "[fx [expr {ceil([dict get $r thd] + 3)}] 0] dB"]
+    lappend L [verdict psr_spur_dbc [expr {[dict get $r spur] <= [limv psr_spur_dbc]}] "ripple through the bias-source gds is common mode; with 10 % gds mismatch the differential spur is [fx [dict get $r spur] 1] dBc" "[fx [expr {ceil([dict get $r spur] + 6)}] 0] dBc"]
+    return [list $L $r]
+}
+
+proc ksc::hand::rep_opamp {D} {
+    lassign [rep_sh_quiet $D] sh
+    set r [opamp_design $D $sh]
+    set L {}
+    lappend L "Targets: GBW = [eng [dict get $r gbw] Hz] into CL = [eng [dict get $r CL] F], A0 >= [dict get $r a_t] dB (spec + 6 dB), PM >= [dict get $r pm_t] deg (spec + 5), VDD = [vddmin] V"
+    lappend L "Devices at ss 85 C; gm/Id = 12 /V (input pair, pfet_01v8_lvt), 10 /V elsewhere (choices); gds from the measured gm/gds"
+    lappend L ""
+    set t [dict get $r two]
+    lappend L "Two-stage Miller, per half (nulling resistor Rz = 1/gm6 moves the zero away):"
+    if {$t eq ""} {
+        lappend L "  no combination of the measured L meets gain and PM"
+    } else {
+        lappend L "  gm1 = 2 pi GBW Cc = 2 pi x [eng [dict get $r gbw] Hz] x [eng [dict get $t Cc] F] = [eng [dict get $t gm1] S]   (chapter: gmI = 315 uA/V at Cc = 0.5 pF)"
+        lappend L "  PM = 90 - atan(GBW/p2) -> p2/GBW = 1/tan(90 - [dict get $r pm_t]) = [fx [dict get $r ratio]]   (chapter: P2/GB = 5)"
+        lappend L "  p2 = gm6 / (CL + C1 (1 + CL/Cc)), C1 = Cgg6 = gm6/(2 pi fT6) -> gm6 = [eng [dict get $t gm6] S]  (chapter: gmII = 6.3 mA/V at P2/GB = 5)"
+        set rows [list \
+            [list M1,2 "pfet_01v8_lvt" [dict get $t Lin] [fx [dict get $t W1] 1] [eng [dict get $t I1] A] [eng [dict get $t gm1] S] [eng [dict get [dict get $t pin] ft] Hz]] \
+            [list M3,4 "nfet_01v8_lvt" [dict get $t Lld] - [eng [dict get $t I1] A] - [eng [dict get [dict get $t pld] ft] Hz]] \
+            [list M6 "nfet_01v8_lvt" [dict get $t L6] [fx [dict get $t W6] 1] [eng [dict get $t I2] A] [eng [dict get $t gm6] S] [eng [dict get [dict get $t p6] ft] Hz]] \
+            [list M7 "pfet_01v8_lvt" [dict get $t L7] - [eng [dict get $t I2] A] - [eng [dict get [dict get $t p7] ft] Hz]]]
+        lappend L {*}[table {device type L/um W/um Id gm fT} $rows]
+        lappend L "  A0 = gm1/(gds1+gds3) x gm6/(gds6+gds7) = [fx [dict get $t A1] 1] x [fx [dict get $t A2] 1] = [fx [dict get $t A] 1] dB"
+        lappend L "  p2 = [eng [dict get $t p2] Hz], PM = [fx [dict get $t pm] 1] deg, slew 2 I1/Cc = [eng [dict get $t sr] V/s]"
+        lappend L "  current: 1.1 x (2 I1 + 2 I2 + I1 for the M3-M4 CM detector) = [eng [dict get $t Itot] A]"
+    }
+    lappend L ""
+    set f [dict get $r fc]
+    lappend L "Folded cascode, per half: gm1 = 2 pi GBW CL = [eng [expr {2 * [pi] * [dict get $r gbw] * [dict get $r CL]}] S]"
+    if {$f eq ""} {
+        lappend L "  no combination of the measured L meets gain and PM"
+    } else {
+        lappend L "  L: input [dict get $f Lin], n-cascode [dict get $f Lc], p-cascode [dict get $f Lcp], sources [dict get $f Ls] um; I1 = [eng [dict get $f I1] A]"
+        lappend L "  A0 = gm1 (Rn || Rp) = [fx [dict get $f A] 1] dB; folding-node pole [eng [dict get $f pnd] Hz] -> PM = [fx [dict get $f pm] 1] deg"
+        lappend L "  output range [fx [dict get $f lo] 3] .. [fx [dict get $f hi] 3] V at [vddmin] V; current 1.1 x (4 I1 + I1 CM) = [eng [dict get $f Itot] A]"
+    }
+    set pick [dict get $r pick]
+    set o [dict get $r $pick]
+    lappend L "  -> chosen: [expr {$pick eq "two" ? "two-stage Miller" : "folded cascode"}], [eng [dict get $o Itot] A]"
+    lappend L ""
+    # budget
+    set x [xo_design $D {}]
+    set isw [dict get [sh_design $D] sw W]
+    set Ish [expr {4 * [dict get $sh Ib]}]
+    set Ioa [dict get $o Itot]
+    set Ise $Ioa
+    set Ixo [xo_total $D $x $sh]
+    set tot [expr {$Ish + $Ioa + $Ise + $Ixo}]
+    set budget [expr {[limv total_current_ma] * 1e-3}]
+    set rows [list [list "S/H mirrors (4 x Ib)" [eng $Ish A]] [list "S/H op-amp" [eng $Ioa A]] \
+        [list "SE-to-balanced converter (one more op-amp, assumption)" [eng $Ise A]] \
+        [list "crystal amplifier + clock buffer (hand xo)" [eng $Ixo A]] [list "V/I and MOCD (signal current, from the input)" "0 A"] \
+        [list total [eng $tot A]] [list "budget (spec total_current_ma)" [eng $budget A]]]
+    lappend L "Chip current budget at VDDmin:"
+    lappend L {*}[table {block current} $rows]
+    lappend L ""
+    set gn [dict get $sh gbw_need]
+    lappend L [verdict opamp_gain_db [expr {$o ne "" && [dict get $o A] >= [limv opamp_gain_db]}] "the chosen op-amp reaches [fx [dict get $o A] 1] dB at ss 85 C with measured gm/gds; the S/H needs gm(op-amp) >= [eng [dict get $sh gm_oa] S] (eq 4.4.a), the gain sets the mirror-drain error" "40 dB"]
+    set okg [expr {$gn <= [dict get $r gbw]}]
+    lappend L [verdict opamp_gbw_mhz $okg "with one op-amp pole in the S/H loop the 22 ns settling needs GBW >= [eng $gn Hz] (ss 85 C); the design-step 10 g2/C would ask [eng [dict get $sh gbw_rule] Hz], which the 2nd-order settling does not need" "[fx [expr {ceil($gn / 1e7) * 10}] 0] MHz"]
+    lappend L [verdict opamp_pm_deg [expr {[dict get $o pm] >= [limv opamp_pm_deg]}] "p2 = [eng [dict get $o [expr {$pick eq "two" ? "p2" : "pnd"}]] Hz] gives PM = [fx [dict get $o pm] 1] deg for the chosen op-amp" "50 deg"]
+    lappend L [verdict total_current_ma [expr {$tot <= $budget}] "the hand sum is [eng $tot A] at [vddmin] V" "[fx [expr {ceil($tot * 1e4 * 1.1) / 10.0}] 1] mA"]
+    return [list $L $r]
+}
+proc ksc::hand::rep_sh_quiet {D} { return [list [sh_design $D]] }
+# amplifier current at CL 10 pF + clock buffer C V f
+proc ksc::hand::xo_total {D x sh} {
+    set cgg_sw [expr {[dict get $sh sw cggW] * [dict get $sh sw W]}]
+    set Cclk [expr {4 * $cgg_sw + 0.2e-12 + 0.05e-12}]
+    return [expr {[dict get $x Iamp] + $Cclk * [limv supply_v hi] * [dict get $x f]}]
+}
+
+proc ksc::hand::rep_xo {D} {
+    set sh [sh_design $D]
+    set x [xo_design $D {}]
+    set w [expr {2 * [pi] * [dict get $x f]}]
+    set L {}
+    lappend L "Crystal: f = [eng [dict get $x f] Hz] AT-cut; ESR = [eng [dict get $x esr] Ohm] worst case, CL = 8-10 pF, C0 = [eng [dict get $x C0] F]:"
+    lappend L "  PLACEHOLDER values until the crystal fixture lands in tests/fixtures/. C1 = C2 = 2 CL (pad and gate caps included)."
+    lappend L "Pierce: Rneg = -gm/(w^2 C1 C2) without C0; with C0 the network Za = 1/(jwC1) + 1/(jwC2) - gm/(w^2 C1 C2) is shunted by C0"
+    set rows {}
+    foreach c [dict get $x cl] {
+        lappend rows [list [eng [dict get $c CL] F] [eng [dict get $c C1] F] [eng [dict get $c gsimple] S] \
+            [expr {[dict get $c gm] eq "" ? "none" : [eng [dict get $c gm] S]}] [eng [dict get $c rmax] Ohm] [eng [dict get $c gopt] S] \
+            [fx [expr {[dict get $c rmax] / [dict get $x esr]}] 1]]
+    }
+    lappend L {*}[table {CL C1=C2 "gm(3xESR) no C0" "gm(3xESR) with C0" "max|Rneg|" "at gm" "max/ESR"} $rows]
+    set rows {}
+    foreach c [dict get $x c0tab] { lappend rows [list [eng [lindex $c 0] F] [eng [lindex $c 1] Ohm]] }
+    lappend L "max |Rneg| against C0 (CL = 10 pF):"
+    lappend L {*}[table {C0 "max|Rneg|"} $rows]
+    lappend L "gm needed (worst CL) = [eng [dict get $x gmneed] S]; current = gm / (gm/Id), measured at Vgs - Vth = 0.1 V, ss 85 C:"
+    set rows {}
+    foreach o [dict get $x opts] {
+        lassign $o key p I
+        lappend rows [list [dict get $D ss dev $key sub] [dict get $p L] [fx [dict get $p gmid] 1] [eng [dict get $p ft] Hz] [eng $I A]]
+    }
+    set inv [dict get $x inv]
+    lappend rows [list "CMOS inverter (nl0.5 + pl0.5)" 0.5 [fx [dict get $inv gmid] 1] [eng [dict get $inv ft] Hz] [eng [dict get $inv I] A]]
+    lappend L {*}[table {device L/um gm/Id fT "I for gm"} $rows]
+    set Itot [xo_total $D $x $sh]
+    set cgg_sw [expr {[dict get $sh sw cggW] * [dict get $sh sw W]}]
+    lappend L "Clock buffer: C V f with C = 4 switches x [eng $cgg_sw F] + 0.2 pF route + 0.05 pF buffer (assumption) at [limv supply_v hi] V"
+    lappend L "Total: inverter amplifier + buffer = [eng $Itot A]"
+    # duty from squaring-stage offset; needs A_VT (mismatch run)
+    set mm [dict get $D mm]
+    set md [mocd_design_quick $mm]
+    set avt [dict get $md nl]
+    set sv [expr {$avt / sqrt(1.0 * 0.15) * sqrt(2)}]
+    set amp 0.3
+    set dduty [expr {asin(min(1.0, 3 * $sv / $amp)) / [pi] * 100}]
+    lappend L "Duty: self-biased squaring inverter (nfet_01v8_lvt 1/0.15 um, pfet assumed to match as well): sigma(Vm) ~ sqrt(2) A_VT/sqrt(WL) = [eng $sv V]"
+    lappend L "  amplitude at its input 0.3 V peak (placeholder) -> duty error = asin(3 sigma/A)/pi = [fx $dduty 2] %"
+    lappend L ""
+    set g [dict get $x gmneed]
+    set cl10 [lindex [dict get $x cl] end]
+    lappend L [verdict xo_negres_ratio [expr {[dict get $cl10 rmax] >= 2 * [dict get $x ratio] * [dict get $x esr]}] "with C0 = 3 pF the achievable |Rneg| is [eng [dict get $cl10 rmax] Ohm] = [fx [expr {[dict get $cl10 rmax] / [dict get $x esr]}] 1] x ESR at CL 10 pF; 3x ESR needs gm = [eng $g S]" "2"]
+    lappend L [verdict xo_current_ua [expr {$Itot <= [limv xo_current_ua] * 1e-6}] "inverter amplifier ([eng [dict get $inv I] A]) plus the clock buffer sum to [eng $Itot A] at ss 85 C" "[fx [expr {ceil($Itot * 1.2e6 / 10) * 10}] 0] uA"]
+    lappend L [verdict xo_duty_pct [expr {$dduty <= 5}] "3 sigma offset of the squaring inverter moves the duty by [fx $dduty 2] % at 0.3 V amplitude (placeholder)" "50 +/- [fx [expr {ceil($dduty + 1)}] 0] %"]
+    return [list $L $x]
+}
+proc ksc::hand::mocd_design_quick {mm} {
+    set out {}
+    foreach dev {nr nl} {
+        set sxx 0.0; set sxv 0.0
+        foreach a {u s} {
+            lassign [dict get [mmdevices] ${dev}_$a] sub w l
+            set svt [stdev [lmap x [dict get $mm ${dev}_$a] {lindex $x 0}]]
+            set xx [expr {1.0 / sqrt($w * $l)}]
+            set sxx [expr {$sxx + $xx * $xx}]; set sxv [expr {$sxv + $xx * $svt}]
+        }
+        dict set out $dev [expr {$sxv / $sxx}]
+    }
+    return $out
+}
+
+proc ksc::hand::rep_mocd {D} {
+    set r [mocd_design $D [dict get $D mm]]
+    set L {}
+    lappend L "Mismatch Monte Carlo: .lib tt_mm, 27 C, setseed [mmseed], [mmruns] runs x [mmcopies] copies; gate VDDmin = [vddmin] V, source VCM = [fx [vcm] 3] V, bulk 0, Vds = 25 mV"
+    set rows {}
+    foreach k {nr_u nr_s nl_u nl_s} {
+        set e [dict get $r s $k]
+        lappend rows [list [dict get $e sub] "[dict get $e W]/[dict get $e L]" [dict get $e n] [fx [dict get $e vth] 3] [eng [dict get $e svt] V] \
+            [eng [dict get $e id] A] [fx [expr {100 * [dict get $e sid]}] 3]%]
+    }
+    lappend L {*}[table {device W/L/um samples "Vth/V" "sigma(Vth)" "Id" "sigma(Id)/Id"} $rows]
+    lappend L "Pelgrom fit sigma = A/sqrt(WL) (single device; a pair difference is sqrt(2) x):"
+    set rows {}
+    foreach d {nr nl} {
+        lappend rows [list [expr {$d eq "nr" ? "nfet_01v8" : "nfet_01v8_lvt"}] [fx [expr {[dict get $r A $d avt] * 1e3}] 2] \
+            [fx [expr {[dict get $r A $d avt] * 1e3 * sqrt(2)}] 2] [fx [expr {[dict get $r A $d aid] * 100}] 3]]
+    }
+    lappend L {*}[table {device "A(Vth) mV.um" "A_VT pair mV.um" "A(Id/Id) %.um"} $rows]
+    lappend L ""
+    lappend L "Ladder (8-bit MOS R-2R, Bult-Geelen): vertical = ON device of the SUM/DUMP pair (1 unit), horizontal = 2 units,"
+    lappend L "termination 1 unit; each unit's conductance error ~ N(0, sigma_u). Tcl Monte Carlo of the network, 300 ladders,"
+    lappend L "endpoint INL, 3 sigma per code, max over codes: INL_3s = [fx [dict get $r kinl] 1] x sigma_u, DNL_3s = [fx [dict get $r kdnl] 1] x sigma_u"
+    lappend L "  (first-order check: MSB error sigma_u/2 x 2^7 LSB -> 3 sigma = 192 sigma_u)"
+    lappend L "INL <= [limv mocd_inl_lsb] LSB at 3 sigma -> sigma_u <= [fx [expr {100 * [dict get $r sig_u]}] 3] %"
+    set dev [dict get $r dev]
+    lappend L "unit device: [expr {$dev eq "nr" ? "nfet_01v8" : "nfet_01v8_lvt"}] (lower A(Id/Id) at this bias); WL >= (A/sigma_u)^2 = [fx [dict get $r area] 1] um2"
+    lappend L "  -> W/L = [dict get $r W]/[dict get $r L] um (chapter aspect 6/2.5), sigma_u = [fx [expr {100 * [dict get $r sig]}] 3] %"
+    lappend L "  check MC at that sigma: INL_3s = [fx [dict get $r inl] 2] LSB, DNL_3s = [fx [dict get $r dnl] 2] LSB, monotonic in [fx [expr {100 * [dict get $r pmono]}] 1] % of ladders"
+    lappend L "chapter unit 6/2.5 um: sigma_u = [fx [expr {100 * [dict get $r sigc]}] 3] % -> INL_3s = [fx [dict get $r inlc] 2] LSB"
+    set au [expr {[dict get $r units] * [dict get $r W] * [dict get $r L]}]
+    lappend L "units: 2 dividers x (8 x 4 + 1) = [dict get $r units], gate area [fx $au 0] um2"
+    lappend L ""
+    # area estimate
+    set sh [sh_design $D]
+    set cap [dict get $D tt cap]
+    set capA [expr {2 * [mim_side] ** 2}]
+    set op [opamp_design $D $sh]
+    set o [dict get $op [dict get $op pick]]
+    set ccA [expr {[dict exists $o Cc] ? 4 * [dict get $o Cc] / ($cap / [mim_side] ** 2) : 0}]
+    set lay 4.0
+    set mosA [expr {$lay * $au}]
+    set rows [list [list "hold caps 2 x [eng $cap F] measured cap_mim_m3_1 [mim_side] um square" [fx $capA 0]] \
+        [list "Miller caps 4 x Cc" [fx $ccA 0]] [list "MOCD units x 4 (layout factor, assumption)" [fx $mosA 0]] \
+        [list "op-amps, mirrors, switches, xo, V/I, bias (allowance, assumption)" 20000]]
+    set tot 0.0; foreach x $rows { set tot [expr {$tot + [lindex $x 1]}] }
+    lappend rows [list "total" [fx $tot 0]]
+    lappend L "Area estimate (um2):"
+    lappend L {*}[table {item area} $rows]
+    lappend L ""
+    lappend L [verdict mocd_inl_lsb [expr {[dict get $r inl] <= [limv mocd_inl_lsb]}] "a [dict get $r W]/[dict get $r L] um unit (A(Id) [fx [expr {[dict get $r A $dev aid] * 100}] 2] %.um) gives 3 sigma INL [fx [dict get $r inl] 2] LSB; the chapter's 6/2.5 would give [fx [dict get $r inlc] 2] LSB" "?"]
+    lappend L [verdict mocd_monotonic [expr {[dict get $r pmono] >= 0.997}] "3 sigma DNL at the INL sizing is [fx [dict get $r dnl] 2] LSB; [fx [expr {100 * [dict get $r pmono]}] 1] % of MC ladders are monotonic" "?"]
+    lappend L [verdict area_mm2 [expr {$tot * 1e-6 <= [limv area_mm2]}] "hand estimate [fx [expr {$tot * 1e-6}] 3] mm2, the MOCD units [fx [expr {$mosA * 1e-6}] 3] mm2" "[fx [expr {ceil($tot * 1.2e-4) / 100.0}] 2] mm2"]
+    return [list $L $r]
+}
+
+proc ksc::hand::rep_vi {D} {
+    set r [vi_design $D]
+    set sh [sh_design $D]
+    set x [dict get $r x]
+    set R [dict get $r R]
+    set L {}
+    lappend L "R = Vfs/Ifs = [Vfs] V / [eng [Ifs] A] = [eng $R Ohm] per side (res_xhigh_po, w = [dict get $r w] um, l = [dict get $r l] um from rs = [dict get $x rs] ohm/sq)"
+    set C [dict get $sh C]; set g2 [dict get $sh c ss b gm]
+    set rows {}
+    foreach t {27 85} {
+        set kT [expr {[kB] * ($t + 273.15)}]
+        set in [expr {sqrt(4 * $kT / $R)}]
+        set enbw [expr {$g2 / (4 * $C)}]
+        set iR [expr {$in * sqrt($enbw)}]
+        set ikt [expr {$g2 * sqrt($kT / $C)}]
+        lappend rows [list "$t C" [eng $in A/rtHz] [eng $enbw Hz] [eng $iR A] [eng $ikt A] [fx [expr {$iR / $ikt}] 2]]
+    }
+    lappend L "Thermal noise of R, 4kT/R, sampled through the hold loop (ENBW = g2/(4C), g2 = [eng $g2 S] ss Ib) vs kT/C as current (g2 sqrt(kT/C)):"
+    lappend L {*}[table {T "sqrt(4kT/R)" ENBW "R noise rms" "kT/C rms" ratio} $rows]
+    lappend L "  ratio = sqrt(1/(R g2)): per side; both sides add in power, as does kT/C"
+    lappend L ""
+    lappend L "Drift: kit resbody tc1 = [dict get $x a] [dict get $x sign] [dict get $x b] x rs = [format %.4g [dict get $x tc1]] /K, tc2 = [dict get $x tc2] /K^2, tnom = [dict get $x tnom] C"
+    lappend L "  (read from models_resistors.spice and parameters_res_nom.spice; heads: tc1 = [dict get $x htc1], tc2 = [dict get $x htc2], not counted)"
+    set rows {}
+    foreach t {-40 27 85} {
+        set rr [expr {[dict get $r rel $t] / [dict get $r rel 27]}]
+        set sim [expr {[dict exists $r sim $t] ? [eng [dict get $r sim $t] Ohm 4] : "-"}]
+        lappend rows [list "$t C" [fx [expr {100 * ($rr - 1)}] 2]% [eng [expr {$R * $rr}] Ohm] [eng [expr {[Vfs] / ($R * $rr)}] A] $sim]
+    }
+    lappend L {*}[table {T "dR/R (model tc)" R "I at 0.25 V" "R ngspice tt"} $rows]
+    set s [dict get $r sim]
+    set sd [expr {([dict get $s 85] - [dict get $s -40]) / [dict get $s 27] * 100}]
+    lappend L "  ngspice moves R by [fx $sd 3] % from -40 to 85 C: the kit's body resistor is expression-valued, and ngspice drops its model tc1/tc2;"
+    lappend L "  simulated drift understates the model file's drift, so limits on V/I full scale follow the tc arithmetic above"
+    lappend L ""
+    set lo [expr {[Vfs] / ($R * [dict get $r rel 85] / [dict get $r rel 27])}]
+    set hi [expr {[Vfs] / ($R * [dict get $r rel -40] / [dict get $r rel 27])}]
+    set ok [expr {$hi < 2 * [Ifs] && $lo >= [limv sh_fullscale_ua] * 1e-6 * 0.999}]
+    lappend L [verdict sh_fullscale_ua $ok "0.25 V gives [eng $lo A] at 85 C and [eng $hi A] at -40 C; the S/H bias 2 Ifs absorbs the high end, so full scale holds at 27 C and is set by the input range at other temperatures" ">= [fx [expr {floor($lo * 1e7) / 10.0}] 1] uA over -40..85 C (20 uA at 27 C)"]
+    return [list $L $r]
+}
+
+# ====================================================================
+# the verb
+# ====================================================================
+proc ksc::hand::docfile {} { return [file join [ksc::root] docs hand.md] }
+proc ksc::hand::title {t} {
+    return [dict get {sh "S/H: settling, kT/C, hold mirror, switch, op-amp need (eq 4.4-4.7)"
+        opamp "Op-amp: GBW, gain, phase margin, current budget"
+        mocd "MOCD: 8-bit MOS-only current divider, mismatch and INL"
+        xo "Crystal amplifier (Pierce), 20 MHz"
+        vi "V/I converter: res_xhigh_po, noise and drift"} $t]
+}
+proc ksc::hand::writedoc {sections} {
+    set f [docfile]
+    set old ""
+    if {[file exists $f]} { set fh [open $f]; set old [read $fh]; close $fh }
+    set out "# Hand analysis\n\nWritten by `ksc hand all` (single topics by `ksc hand TOPIC`); do not edit by hand.\n"
+    append out "Device parameters are measured by ngspice runs of the kit models made by the command\n"
+    append out "(lib/ksc/hand/mos.sp at tt 27 C, ss 85 C, ff -40 C; lib/ksc/hand/mm.sp, tt_mm, fixed seed).\n"
+    append out "Verdict lines judge the spec rows (spec/table.tcl): confirm, or revise with the reason.\n"
+    foreach t [topics] {
+        set b "<!-- hand:$t -->"; set e "<!-- /hand:$t -->"
+        if {[dict exists $sections $t]} {
+            set body "$b\n## [title $t]\n\n```\n[join [dict get $sections $t] \n]\n```\n$e"
+        } elseif {[regexp -indices "<!-- hand:$t -->.*?<!-- /hand:$t -->" $old idx]} {
+            set body [string range $old {*}$idx]
+        } else {
+            set body "$b\n## [title $t]\n\n(not generated yet: run `ksc hand $t`)\n$e"
+        }
+        append out "\n$body\n"
+    }
+    file mkdir [file dirname $f]
+    set fh [open $f w]; puts -nonewline $fh $out; close $fh
+}
+
+proc ksc::verb::hand {args} {
+    set valid {sh opamp mocd xo vi all}
+    if {[llength $args] != 1 || [lindex $args 0] ni $valid} {
+        set x [expr {[llength $args] ? [join $args] : "(none)"}]
+        ksc::usage "unknown topic $x; valid: $valid"
+    }
+    set topic [lindex $args 0]
+    ksc::need ngspice
+    ksc::pdk
+    set todo [expr {$topic eq "all" ? [ksc::hand::topics] : [list $topic]}]
+    set withmm [expr {[llength [lsearch -all -inline -regexp $todo {^(mocd|xo)$}]] > 0}]
+    set m [ksc::hand::measure $withmm]
+    if {![dict get $m ok]} {
+        puts stderr "ksc: hand: ngspice run failed ([dict get $m why]): [dict get $m log]"
+        return 1
+    }
+    set D [dict get $m data]
+    set sections {}
+    foreach t $todo {
+        lassign [ksc::hand::rep_$t $D] lines
+        if {$t eq "sh"} { set lines [concat [ksc::hand::rep_devices $D] [list ""] $lines] }
+        dict set sections $t $lines
+        puts "== hand $t: [ksc::hand::title $t]"
+        puts [join $lines \n]
+        puts ""
+    }
+    ksc::hand::writedoc $sections
+    puts "wrote [ksc::hand::docfile] ([join $todo {, }]); runs in [dict get $D rundir]"
+    return 0
+}
