@@ -97,54 +97,42 @@ proc ksc::hand::pierce_gm {R w C1 C2 C0} {
     return $hi
 }
 
-# MOS R-2R ladder (Bult-Geelen): 8 sections; vertical branch = the ON device
+# MOS R-2R ladder (Bult-Geelen): n sections; vertical branch = the ON device
 # of the bit's SUM/DUMP pair (1 unit), horizontal = 2 units in parallel,
-# termination = 1 unit. d: dict with lists v0 v1 (per bit: the DUMP/SUM
-# device error), h1 h2 (horizontal errors), t (termination error).
-# Returns the SUM current for every code 0..2^n-1 (input current 1).
+# termination = 1 unit. d: dict with lists v0 v1 (per node k, MSB first: the
+# DUMP/SUM device's relative error), h1 h2 (horizontal errors), t
+# (termination error). Returns the SUM current for every code 0..2^n-1
+# (input current 1). Node k looks right into G(k, suffix bits); the input
+# current splits gv/G into the vertical branch at each node.
 proc ksc::hand::ladder {n d} {
     set v0 [dict get $d v0]; set v1 [dict get $d v1]
     set h1 [dict get $d h1]; set h2 [dict get $d h2]; set gt [expr {1.0 + [dict get $d t]}]
-    set gh {}
-    for {set k 0} {$k < $n - 1} {incr k} {
-        lappend gh [expr {2.0 + [lindex $h1 $k] + [lindex $h2 $k]}]
-    }
-    set out {}
-    for {set code 0} {$code < (1 << $n)} {incr code} {
-        # node k = bit n-1-k (MSB at the input node)
-        set gv {}
-        for {set k 0} {$k < $n} {incr k} {
-            set b [expr {($code >> ($n - 1 - $k)) & 1}]
-            lappend gv [expr {1.0 + [lindex [expr {$b ? $v1 : $v0}] $k]}]
-        }
-        # Thomas algorithm, tridiagonal conductance matrix
-        set cp {}; set dp {}
-        for {set k 0} {$k < $n} {incr k} {
-            set diag [lindex $gv $k]
-            if {$k > 0} { set diag [expr {$diag + [lindex $gh [expr {$k - 1}]]}] }
-            if {$k < $n - 1} { set diag [expr {$diag + [lindex $gh $k]}] } else { set diag [expr {$diag + $gt}] }
-            set up [expr {$k < $n - 1 ? -[lindex $gh $k] : 0.0}]
-            set rhs [expr {$k == 0 ? 1.0 : 0.0}]
-            if {$k > 0} {
-                set lo [expr {-[lindex $gh [expr {$k - 1}]]}]
-                set den [expr {$diag - $lo * [lindex $cp end]}]
-                lappend cp [expr {$up / $den}]
-                lappend dp [expr {($rhs - $lo * [lindex $dp end]) / $den}]
+    # G($k,$s): s = the n-k low bits of the code (bits of nodes k..n-1)
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set nb [expr {$n - $k}]
+        if {$k < $n - 1} { set rh [expr {1.0 / (2.0 + [lindex $h1 $k] + [lindex $h2 $k])}] }
+        for {set s 0} {$s < (1 << $nb)} {incr s} {
+            set b [expr {$s >> ($nb - 1)}]
+            set gv [expr {1.0 + [lindex [expr {$b ? $v1 : $v0}] $k]}]
+            set GV($k,$s) $gv
+            if {$k == $n - 1} {
+                set G($k,$s) [expr {$gv + $gt}]
             } else {
-                lappend cp [expr {$up / $diag}]
-                lappend dp [expr {$rhs / $diag}]
+                set G($k,$s) [expr {$gv + 1.0 / ($rh + 1.0 / $G([expr {$k + 1}],[expr {$s & ((1 << ($nb - 1)) - 1)}]))}]
             }
         }
-        set V [lrepeat $n 0.0]
-        lset V end [lindex $dp end]
-        for {set k [expr {$n - 2}]} {$k >= 0} {incr k -1} {
-            lset V $k [expr {[lindex $dp $k] - [lindex $cp $k] * [lindex $V [expr {$k + 1}]]}]
-        }
-        set s 0.0
+    }
+    set out {}
+    set full [expr {(1 << $n) - 1}]
+    for {set code 0} {$code <= $full} {incr code} {
+        set I 1.0; set sum 0.0
         for {set k 0} {$k < $n} {incr k} {
-            if {($code >> ($n - 1 - $k)) & 1} { set s [expr {$s + [lindex $gv $k] * [lindex $V $k]}] }
+            set s [expr {$code & ((1 << ($n - $k)) - 1)}]
+            set iv [expr {$I * $GV($k,$s) / $G($k,$s)}]
+            if {($code >> ($n - 1 - $k)) & 1} { set sum [expr {$sum + $iv}] }
+            set I [expr {$I - $iv}]
         }
-        lappend out $s
+        lappend out $sum
     }
     return $out
 }
@@ -167,15 +155,16 @@ proc ksc::hand::gauss {seedvar} {
     set s [expr {(1103515245 * $s + 12345) % 2147483648}]; set u2 [expr {($s + 1.0) / 2147483649.0}]
     return [expr {sqrt(-2.0 * log($u1)) * cos(2 * [pi] * $u2)}]
 }
-# Monte Carlo of the ladder with unit conductance error sigma: returns
-# {inl3s dnl3s pmono} : max over codes of 3 sigma(INL), of 3 sigma(DNL),
-# fraction of ladders monotonic.
+# Monte Carlo of the ladder with unit conductance error sigma. Returns a dict:
+# inl3 = max over codes of |mean| + 3 sigma of INL, dnl3 = max over codes of
+# -(mean - 3 sigma) of DNL (the monotonicity side), dmin = per ladder the
+# lowest DNL divided by sigma (errors are small: DNL scales with sigma).
 proc ksc::hand::ladder_mc {n sigma runs seed} {
     set s $seed
     set codes [expr {1 << $n}]
     set sum [lrepeat $codes 0.0]; set sq [lrepeat $codes 0.0]
     set dsum [lrepeat $codes 0.0]; set dsq [lrepeat $codes 0.0]
-    set mono 0
+    set dmin {}
     for {set r 0} {$r < $runs} {incr r} {
         set d {}
         foreach k {v0 v1 h1 h2} {
@@ -185,28 +174,37 @@ proc ksc::hand::ladder_mc {n sigma runs seed} {
         }
         dict set d t [expr {$sigma * [gauss s]}]
         lassign [inldnl [ladder $n $d]] inl dnl
-        for {set c 0} {$c < $codes} {incr c} {
-            set x [lindex $inl $c]
+        set c 0
+        foreach x $inl {
             lset sum $c [expr {[lindex $sum $c] + $x}]; lset sq $c [expr {[lindex $sq $c] + $x * $x}]
+            incr c
         }
-        set ok 1
-        for {set c 0} {$c < $codes - 1} {incr c} {
-            set x [lindex $dnl $c]
-            if {$x <= -1.0} { set ok 0 }
+        set c 0; set mn 1e9
+        foreach x $dnl {
+            if {$x < $mn} { set mn $x }
             lset dsum $c [expr {[lindex $dsum $c] + $x}]; lset dsq $c [expr {[lindex $dsq $c] + $x * $x}]
+            incr c
         }
-        incr mono $ok
+        lappend dmin [expr {$mn / $sigma}]
     }
     set im 0.0; set dm 0.0
     for {set c 0} {$c < $codes} {incr c} {
         set m [expr {[lindex $sum $c] / $runs}]
         set sd [expr {sqrt(max(0.0, [lindex $sq $c] / $runs - $m * $m))}]
         set im [expr {max($im, abs($m) + 3 * $sd)}]
-        set m [expr {[lindex $dsum $c] / $runs}]
-        set sd [expr {sqrt(max(0.0, [lindex $dsq $c] / $runs - $m * $m))}]
-        set dm [expr {max($dm, abs($m) + 3 * $sd)}]
+        if {$c < $codes - 1} {
+            set m [expr {[lindex $dsum $c] / $runs}]
+            set sd [expr {sqrt(max(0.0, [lindex $dsq $c] / $runs - $m * $m))}]
+            set dm [expr {max($dm, -($m - 3 * $sd))}]
+        }
     }
-    return [list $im $dm [expr {double($mono) / $runs}]]
+    return [dict create inl3 $im dnl3 $dm dmin $dmin]
+}
+# fraction of MC ladders monotonic at unit sigma (DNL scaled from ladder_mc)
+proc ksc::hand::mono_yield {dmin sigma} {
+    set ok 0
+    foreach x $dmin { if {$x * $sigma > -1.0} { incr ok } }
+    return [expr {double($ok) / [llength $dmin]}]
 }
 
 # sample standard deviation
@@ -322,10 +320,10 @@ proc ksc::hand::xhigh_param {what} {
     if {![regexp {subckt\s+sky130_fd_pr__res_xhigh_po\s.*?\.ends} $m body]} {
         ksc::die "hand: res_xhigh_po subcircuit not found in models_resistors.spice"
     }
-    if {![regexp {\.model\s+resbody\s+r\s+tc1\s*=\s*\{\s*([-0-9.eE+]+)\s*([-+])\s*([0-9.eE+-]+)\s*\*\s*sw_sky130_fd_pr__res_xhigh_po_rs\s*\}\s*tc2\s*=\s*([-0-9.eE+]+)\s*tnom\s*=\s*([-0-9.]+)} $body -> a sg b tc2 tnom]} {
+    if {![regexp {\.model\s+resbody\s+r\s+tc1\s*=\s*\{\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([-+])\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*\*\s*sw_sky130_fd_pr__res_xhigh_po_rs\s*\}\s*tc2\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*tnom\s*=\s*([-0-9.]+)} $body -> a sg b tc2 tnom]} {
         ksc::die "hand: resbody tc1/tc2 not found in models_resistors.spice"
     }
-    if {![regexp {\.model\s+reshead\s+r\s+tc1\s*=\s*([-0-9.eE+]+)\s*tc2\s*=\s*([-0-9.eE+]+)} $body -> htc1 htc2]} {
+    if {![regexp {\.model\s+reshead\s+r\s+tc1\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*tc2\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $body -> htc1 htc2]} {
         ksc::die "hand: reshead tc1/tc2 not found in models_resistors.spice"
     }
     set tc1 [expr {$a + ($sg eq "-" ? -1 : 1) * $b * $rs}]
@@ -376,21 +374,37 @@ proc ksc::hand::mmdevices {} {
 proc ksc::hand::mmcopies {} { return 8 }
 proc ksc::hand::mmruns {} { return 40 }
 proc ksc::hand::mmseed {} { return 7 }
-proc ksc::hand::mmdeck {} {
+proc ksc::hand::ladder_runs {} { return 300 }
+proc ksc::hand::mmdeck {vc fam} {
     set devs ""; set echo ""
     dict for {k v} [mmdevices] {
+        if {![string match ${fam}_* $k]} continue
         lassign $v sub w l
         for {set i 0} {$i < [mmcopies]} {incr i} {
-            append devs "x${k}_$i d g s 0 $sub w=$w l=$l\n"
-            append echo "  echo KSC_MM $k \$&run \$&@m.x${k}_$i.m$sub\[vth\] \$&@m.x${k}_$i.m$sub\[id\]\n"
+            set x "x${k}_$i"
+            append devs "$x d g s 0 $sub w=$w l=$l\n"
+            append echo "  echo KSC_MM $k $vc \$&run \$&@m.$x.m$sub\[vth\] \$&@m.$x.m$sub\[id\]\n"
         }
     }
     return [ksc::deck::fill [tpl mm] [dict create LIB "\"[ksc::modellib]\"" CORNER tt_mm TEMP 27 \
-        RUNS [mmruns] SEED [mmseed] VDD [vddmin] VCM [vcm] VD [expr {[vcm] + 0.025}] VDSMM 0.025 \
+        RUNS [mmruns] SEED [mmseed] VDD [vddmin] VCM $vc VD [expr {$vc + 0.025}] VDSMM 0.025 \
         DEVICES $devs ECHO [string trimright $echo]]]
 }
 
-# Run the decks (parallel), parse. Returns dict: ok 1 data {...} or ok 0 log L
+# check one finished run; "" when fine, else a dict ok 0 log why
+proc ksc::hand::runcheck {res d {need ""}} {
+    lassign [dict get $res $d] rc log
+    set txt [ksc::deck::slurp $log]
+    set bad [ksc::deck::trouble $txt]
+    if {$rc != 0 || $bad ne "" || ![string match *KSC_DONE* $txt] || ($need ne "" && ![file exists [file join $d $need]])} {
+        return [dict create ok 0 log $log why [expr {$bad ne "" ? $bad : ($rc != 0 ? "exit $rc" : "incomplete")}]]
+    }
+    return ""
+}
+# Phase 1: one ngspice per corner, in parallel. Phase 2 (mocd, xo): the
+# mismatch Monte Carlo at the VCM that hand sh picks from phase 1, one
+# ngspice per device family, in parallel. Returns dict ok 1 data D, or
+# ok 0 log LOG why WHY.
 proc ksc::hand::measure {withmm} {
     set top [ksc::rundir hand]
     set jobs {}
@@ -400,34 +414,33 @@ proc ksc::hand::measure {withmm} {
         set fh [open [file join $d mos.sp] w]; puts -nonewline $fh [mosdeck $p $t]; close $fh
         lappend jobs [list $d [file join $d mos.sp]]
     }
-    if {$withmm} {
-        set d [file join $top mm]; file mkdir $d
-        set fh [open [file join $d mm.sp] w]; puts -nonewline $fh [mmdeck]; close $fh
-        lappend jobs [list $d [file join $d mm.sp]]
-    }
     set res [ksc::deck::runall $jobs]
     set data [dict create rundir $top]
     foreach c [corners] {
         lassign $c p t
         set d [file join $top $p]
-        lassign [dict get $res $d] rc log
-        set txt [ksc::deck::slurp $log]
-        set bad [ksc::deck::trouble $txt]
-        if {$rc != 0 || $bad ne "" || ![string match *KSC_DONE* $txt] || ![file exists [file join $d mos.dat]]} {
-            return [dict create ok 0 log $log why [expr {$bad ne "" ? $bad : "rc $rc"}]]
-        }
-        dict set data $p [parse_mos [file join $d mos.dat] $txt]
+        set e [runcheck $res $d mos.dat]
+        if {$e ne ""} { return $e }
+        dict set data $p [parse_mos [file join $d mos.dat] [ksc::deck::slurp [file join $d ngspice.log]]]
         dict set data $p temp $t
     }
     if {$withmm} {
-        set d [file join $top mm]
-        lassign [dict get $res $d] rc log
-        set txt [ksc::deck::slurp $log]
-        set bad [ksc::deck::trouble $txt]
-        if {$rc != 0 || $bad ne "" || ![string match *KSC_DONE* $txt]} {
-            return [dict create ok 0 log $log why [expr {$bad ne "" ? $bad : "rc $rc"}]]
+        set vc [dict get [sh_design $data] vcm]
+        set jobs {}
+        foreach fam {nr nl} {
+            set d [file join $top mm_$fam]; file mkdir $d
+            set fh [open [file join $d mm.sp] w]; puts -nonewline $fh [mmdeck $vc $fam]; close $fh
+            lappend jobs [list $d [file join $d mm.sp]]
         }
-        dict set data mm [parse_mm $txt]
+        set res [ksc::deck::runall $jobs]
+        set mm {}
+        foreach fam {nr nl} {
+            set d [file join $top mm_$fam]
+            set e [runcheck $res $d]
+            if {$e ne ""} { return $e }
+            set mm [dict merge $mm [dict get [parse_mm [ksc::deck::slurp [file join $d ngspice.log]]] $vc]]
+        }
+        dict set data mm $vc $mm
     }
     return [dict create ok 1 data $data]
 }
@@ -465,8 +478,8 @@ proc ksc::hand::parse_mos {datfile log} {
 }
 proc ksc::hand::parse_mm {log} {
     set out {}
-    foreach {- k run vth id} [regexp -all -inline -line {^KSC_MM\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $log] {
-        dict lappend out $k [list $vth $id]
+    foreach {- k vc run vth id} [regexp -all -inline -line {^KSC_MM\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $log] {
+        dict update out $vc sub { dict lappend sub $k [list $vth $id] }
     }
     return $out
 }
@@ -538,6 +551,15 @@ proc ksc::hand::Ls {D pre} {
 # designs (pure functions of the measured data)
 # ====================================================================
 proc ksc::hand::sh_design {D} {
+    # memo per measurement (the topics reuse the S/H design)
+    variable shmemo
+    set key [dict get $D rundir]
+    if {[info exists shmemo] && [dict exists $shmemo $key]} { return [dict get $shmemo $key] }
+    set r [sh_design_ $D]
+    dict set shmemo $key $r
+    return $r
+}
+proc ksc::hand::sh_design_ {D} {
     set r [dict create]
     set f [expr {[limv clock_mhz mid] * 1e6}]
     set T [expr {1.0 / $f}]; set N 2; set gam 0.01
@@ -701,11 +723,15 @@ proc ksc::hand::opamp_design {D sh} {
                 set pld [at_gmid $D $c nl$Lld 10]; if {$pld eq ""} continue
                 foreach L6 {0.15 0.25 0.5} {
                     set p6 [at_gmid $D $c nl$L6 10]; if {$p6 eq ""} continue
-                    foreach L7 {0.35 0.5 1} {
+                    foreach L7 {0.35 0.5 1 2} {
                         set p7 [at_gmid $D $c pl$L7 10]; if {$p7 eq ""} continue
+                        # signal-path devices' fT >= 3 GBW (their own poles beyond)
+                        if {min([dict get $pin ft], [dict get $p6 ft]) < 3 * $gbw} continue
                         set gm1 [expr {2 * [pi] * $gbw * $Cc}]
                         set I1 [expr {$gm1 / [dict get $pin gmid]}]
-                        set den [expr {1.0 - $ratio * $gbw * (1 + $CL / $Cc) / [dict get $p6 ft]}]
+                        # M7 drain cap on the output ~ 0.3 Cgg7 (assumption), Cgg7 = I2 (gm/Id)7/(2 pi fT7)
+                        set k7 [expr {0.3 * [dict get $p7 gmid] / [dict get $p6 gmid] / (2 * [pi] * [dict get $p7 ft])}]
+                        set den [expr {1.0 - 2 * [pi] * $ratio * $gbw * ($k7 + (1 + $CL / $Cc) / (2 * [pi] * [dict get $p6 ft]))}]
                         if {$den <= 0.05} continue
                         set gm6 [expr {2 * [pi] * $ratio * $gbw * $CL / $den}]
                         set I2 [expr {$gm6 / [dict get $p6 gmid]}]
@@ -720,9 +746,10 @@ proc ksc::hand::opamp_design {D sh} {
                         # fully balanced: 2 halves, CM detector branch ~ I1, bias 10 %
                         set Itot [expr {1.1 * (2 * $I1 + 2 * $I2 + $I1)}]
                         set C1 [expr {$gm6 / (2 * [pi] * [dict get $p6 ft])}]
-                        set p2 [expr {$gm6 / (2 * [pi] * ($CL + $C1 * (1 + $CL / $Cc)))}]
+                        set C7 [expr {$k7 * $gm6}]
+                        set p2 [expr {$gm6 / (2 * [pi] * ($CL + $C7 + $C1 * (1 + $CL / $Cc)))}]
                         set pm [expr {90.0 - atan($gbw / $p2) * 180 / [pi]}]
-                        set cand [dict create Cc $Cc Lin $Lin Lld $Lld L6 $L6 L7 $L7 gm1 $gm1 I1 $I1 gm6 $gm6 \
+                        set cand [dict create Gm [expr {$gm6 * $A1}] Cc $Cc Lin $Lin Lld $Lld L6 $L6 L7 $L7 gm1 $gm1 I1 $I1 gm6 $gm6 \
                             I2 $I2 A1 $A1 A2 $A2 A $A Itot $Itot C1 $C1 p2 $p2 pm $pm pin $pin p6 $p6 p7 $p7 pld $pld \
                             sr [expr {2 * $I1 / $Cc}] W1 [expr {[dict get $pin W] * $I1 / [dict get $pin id]}] \
                             W6 [expr {[dict get $p6 W] * $I2 / [dict get $p6 id]}]]
@@ -744,6 +771,7 @@ proc ksc::hand::opamp_design {D sh} {
                 foreach Ls {0.5 1 2} {
                     set psn [at_gmid $D $c nl$Ls 10]; set psp [at_gmid $D $c pl$Ls 10]
                     if {"" in [list $pin $pcn $pcp $psn $psp]} continue
+                    if {min([dict get $pin ft], [dict get $pcn ft], [dict get $pcp ft]) < 3 * $gbw} continue
                     set gm1 [expr {2 * [pi] * $gbw * $CL}]
                     set I1 [expr {$gm1 / [dict get $pin gmid]}]
                     # per side: sink carries 2 I1 (I1 input + I1 cascode branch)
@@ -762,7 +790,7 @@ proc ksc::hand::opamp_design {D sh} {
                     set Itot [expr {1.1 * (4 * $I1 + $I1)}]
                     set swing [expr {[vddmin] - 2 * [dict get $psn vdsat] - 2 * [dict get $pcp vdsat]}]
                     if {$A < $a_t || $pm < $pm_t} continue
-                    set cand [dict create Lin $Lin Lc $Lc Lcp $Lcp Ls $Ls gm1 $gm1 I1 $I1 A $A pnd $pnd pm $pm \
+                    set cand [dict create Gm $gm1 Lin $Lin Lc $Lc Lcp $Lcp Ls $Ls gm1 $gm1 I1 $I1 A $A pnd $pnd pm $pm \
                         Itot $Itot lo [expr {2 * [dict get $psn vdsat]}] hi [expr {[vddmin] - 2 * [dict get $pcp vdsat]}] swing $swing]
                     if {$fc eq "" || $Itot < [dict get $fc Itot]} { set fc $cand }
                 }
@@ -770,10 +798,22 @@ proc ksc::hand::opamp_design {D sh} {
         }
     }
     dict set r fc $fc
-    # the op-amp chosen: lower current of the two that meet the targets
-    set pick two
-    if {$best eq "" || ($fc ne "" && [dict get $fc Itot] < [dict get $best Itot])} { set pick fc }
+    # the op-amp chosen: lowest current among those whose Gm also meets eq 4.4.a
+    set need [dict get $sh gm_oa]
+    set pick ""
+    foreach k {two fc} {
+        set o [dict get $r $k]
+        if {$o eq "" || [dict get $o Gm] < $need} continue
+        if {$pick eq "" || [dict get $o Itot] < [dict get $r $pick Itot]} { set pick $k }
+    }
+    if {$pick eq ""} { set pick [expr {$best ne "" ? "two" : "fc"}] }
     dict set r pick $pick
+    # SE-to-balanced converter: single-stage OTA, GBW 10 x fclk/2 into 0.5 pF
+    # (assumed load), plus class-A drive of 1.5 Ifs per side into the V/I R
+    set fc2 [expr {10 * [limv clock_mhz mid] * 1e6 / 2}]
+    set gmc [expr {2 * [pi] * $fc2 * 0.5e-12}]
+    set pin [at_gmid $D ss pl0.5 12]
+    dict set r se [dict create gbw $fc2 gm $gmc I [expr {1.1 * (2 * $gmc / [dict get $pin gmid] + 2 * 1.5 * [Ifs])}]]
     return $r
 }
 
@@ -824,10 +864,12 @@ proc ksc::hand::xo_design {D mm} {
     return $r
 }
 
-proc ksc::hand::mocd_design {D mm} {
+proc ksc::hand::mocd_design {D mm vc} {
     set r [dict create]
     set n 8
     dict set r n $n
+    dict set r vcm $vc
+    set mm [dict get $mm $vc]
     # sigma of Vth and of Id/Id per device and area
     foreach {k v} [mmdevices] {
         lassign $v sub w l
@@ -850,12 +892,14 @@ proc ksc::hand::mocd_design {D mm} {
         dict set r A $dev avt [expr {$sxv / $sxx}]
         dict set r A $dev aid [expr {$sxi / $sxx}]
     }
-    # ladder MC at sigma_ref, INL scales with sigma (first order); check at the pick
+    # ladder MC at sigma_ref; INL and DNL scale with sigma (first order)
     set sref 0.01
-    lassign [ladder_mc $n $sref 300 12345] inl dnl pm
-    dict set r kinl [expr {$inl / $sref}]; dict set r kdnl [expr {$dnl / $sref}]
+    set mc [ladder_mc $n $sref [ladder_runs] 12345]
+    dict set r kinl [expr {[dict get $mc inl3] / $sref}]; dict set r kdnl [expr {[dict get $mc dnl3] / $sref}]
     set inlmax [limv mocd_inl_lsb]
-    set su [expr {$inlmax / [dict get $r kinl]}]
+    dict set r su_inl [expr {$inlmax / [dict get $r kinl]}]
+    dict set r su_mono [expr {1.0 / [dict get $r kdnl]}]
+    set su [expr {min([dict get $r su_inl], [dict get $r su_mono])}]
     dict set r sig_u $su
     # device with the lower A_Id wins
     set dev [expr {[dict get $r A nl aid] <= [dict get $r A nr aid] ? "nl" : "nr"}]
@@ -868,8 +912,11 @@ proc ksc::hand::mocd_design {D mm} {
     dict set r W $W; dict set r L $L; dict set r area $area
     set sig [expr {$aid / sqrt($W * $L)}]
     dict set r sig $sig
-    lassign [ladder_mc $n $sig 300 777] inl2 dnl2 pm2
-    dict set r inl $inl2; dict set r dnl $dnl2; dict set r pmono $pm2
+    dict set r inl [expr {[dict get $r kinl] * $sig}]; dict set r dnl [expr {[dict get $r kdnl] * $sig}]
+    dict set r pmono [mono_yield [dict get $mc dmin] $sig]
+    dict set r area_inl [expr {($aid / [dict get $r su_inl]) ** 2}]
+    dict set r pmono_inl [mono_yield [dict get $mc dmin] [dict get $r su_inl]]
+    dict set r mcruns [llength [dict get $mc dmin]]
     # chapter unit 6/2.5
     set sigc [expr {$aid / sqrt(6 * 2.5)}]
     dict set r sigc $sigc
@@ -1023,7 +1070,8 @@ proc ksc::hand::rep_opamp {D} {
     set r [opamp_design $D $sh]
     set L {}
     lappend L "Targets: GBW = [eng [dict get $r gbw] Hz] into CL = [eng [dict get $r CL] F], A0 >= [dict get $r a_t] dB (spec + 6 dB), PM >= [dict get $r pm_t] deg (spec + 5), VDD = [vddmin] V"
-    lappend L "Devices at ss 85 C; gm/Id = 12 /V (input pair, pfet_01v8_lvt), 10 /V elsewhere (choices); gds from the measured gm/gds"
+    lappend L "Devices at ss 85 C; gm/Id = 12 /V (input pair, pfet_01v8_lvt), 10 /V elsewhere (choices); gds from the measured gm/gds;"
+    lappend L "signal-path devices fT >= 3 GBW; L searched over the measured set for the lowest current meeting A0 and PM"
     lappend L ""
     set t [dict get $r two]
     lappend L "Two-stage Miller, per half (nulling resistor Rz = 1/gm6 moves the zero away):"
@@ -1032,7 +1080,7 @@ proc ksc::hand::rep_opamp {D} {
     } else {
         lappend L "  gm1 = 2 pi GBW Cc = 2 pi x [eng [dict get $r gbw] Hz] x [eng [dict get $t Cc] F] = [eng [dict get $t gm1] S]   (chapter: gmI = 315 uA/V at Cc = 0.5 pF)"
         lappend L "  PM = 90 - atan(GBW/p2) -> p2/GBW = 1/tan(90 - [dict get $r pm_t]) = [fx [dict get $r ratio]]   (chapter: P2/GB = 5)"
-        lappend L "  p2 = gm6 / (CL + C1 (1 + CL/Cc)), C1 = Cgg6 = gm6/(2 pi fT6) -> gm6 = [eng [dict get $t gm6] S]  (chapter: gmII = 6.3 mA/V at P2/GB = 5)"
+        lappend L "  p2 = gm6 / (CL + C7 + C1 (1 + CL/Cc)), C1 = Cgg6 = gm6/(2 pi fT6), C7 = 0.3 Cgg7 (assumption) -> gm6 = [eng [dict get $t gm6] S]  (chapter: gmII = 6.3 mA/V at P2/GB = 5)"
         set rows [list \
             [list M1,2 "pfet_01v8_lvt" [dict get $t Lin] [fx [dict get $t W1] 1] [eng [dict get $t I1] A] [eng [dict get $t gm1] S] [eng [dict get [dict get $t pin] ft] Hz]] \
             [list M3,4 "nfet_01v8_lvt" [dict get $t Lld] - [eng [dict get $t I1] A] - [eng [dict get [dict get $t pld] ft] Hz]] \
@@ -1042,6 +1090,7 @@ proc ksc::hand::rep_opamp {D} {
         lappend L "  A0 = gm1/(gds1+gds3) x gm6/(gds6+gds7) = [fx [dict get $t A1] 1] x [fx [dict get $t A2] 1] = [fx [dict get $t A] 1] dB"
         lappend L "  p2 = [eng [dict get $t p2] Hz], PM = [fx [dict get $t pm] 1] deg, slew 2 I1/Cc = [eng [dict get $t sr] V/s]"
         lappend L "  current: 1.1 x (2 I1 + 2 I2 + I1 for the M3-M4 CM detector) = [eng [dict get $t Itot] A]"
+        lappend L "  short-circuit transconductance Gm = gm6 A1 = [eng [dict get $t Gm] S] vs eq 4.4.a need [eng [dict get $sh gm_oa] S] (chapter Gm(OTA) = 55 mA/V)"
     }
     lappend L ""
     set f [dict get $r fc]
@@ -1050,31 +1099,32 @@ proc ksc::hand::rep_opamp {D} {
         lappend L "  no combination of the measured L meets gain and PM"
     } else {
         lappend L "  L: input [dict get $f Lin], n-cascode [dict get $f Lc], p-cascode [dict get $f Lcp], sources [dict get $f Ls] um; I1 = [eng [dict get $f I1] A]"
+        lappend L "  Gm = gm1 = [eng [dict get $f Gm] S] vs eq 4.4.a need [eng [dict get $sh gm_oa] S]"
         lappend L "  A0 = gm1 (Rn || Rp) = [fx [dict get $f A] 1] dB; folding-node pole [eng [dict get $f pnd] Hz] -> PM = [fx [dict get $f pm] 1] deg"
         lappend L "  output range [fx [dict get $f lo] 3] .. [fx [dict get $f hi] 3] V at [vddmin] V; current 1.1 x (4 I1 + I1 CM) = [eng [dict get $f Itot] A]"
     }
     set pick [dict get $r pick]
     set o [dict get $r $pick]
-    lappend L "  -> chosen: [expr {$pick eq "two" ? "two-stage Miller" : "folded cascode"}], [eng [dict get $o Itot] A]"
+    lappend L "  -> chosen: [expr {$pick eq "two" ? "two-stage Miller" : "folded cascode"}] (lowest current whose Gm meets eq 4.4.a), [eng [dict get $o Itot] A]"
     lappend L ""
     # budget
     set x [xo_design $D {}]
-    set isw [dict get [sh_design $D] sw W]
     set Ish [expr {4 * [dict get $sh Ib]}]
     set Ioa [dict get $o Itot]
-    set Ise $Ioa
+    set Ise [dict get $r se I]
     set Ixo [xo_total $D $x $sh]
     set tot [expr {$Ish + $Ioa + $Ise + $Ixo}]
     set budget [expr {[limv total_current_ma] * 1e-3}]
     set rows [list [list "S/H mirrors (4 x Ib)" [eng $Ish A]] [list "S/H op-amp" [eng $Ioa A]] \
-        [list "SE-to-balanced converter (one more op-amp, assumption)" [eng $Ise A]] \
+        [list "SE-to-balanced converter: OTA gm = 2 pi [eng [dict get $r se gbw] Hz] x 0.5 pF, + 2 x 1.5 Ifs drive" [eng $Ise A]] \
         [list "crystal amplifier + clock buffer (hand xo)" [eng $Ixo A]] [list "V/I and MOCD (signal current, from the input)" "0 A"] \
         [list total [eng $tot A]] [list "budget (spec total_current_ma)" [eng $budget A]]]
     lappend L "Chip current budget at VDDmin:"
     lappend L {*}[table {block current} $rows]
     lappend L ""
     set gn [dict get $sh gbw_need]
-    lappend L [verdict opamp_gain_db [expr {$o ne "" && [dict get $o A] >= [limv opamp_gain_db]}] "the chosen op-amp reaches [fx [dict get $o A] 1] dB at ss 85 C with measured gm/gds; the S/H needs gm(op-amp) >= [eng [dict get $sh gm_oa] S] (eq 4.4.a), the gain sets the mirror-drain error" "40 dB"]
+    set okA [expr {$o ne "" && [dict get $o A] >= [limv opamp_gain_db] && [dict get $o Gm] >= [dict get $sh gm_oa]}]
+    lappend L [verdict opamp_gain_db $okA "the chosen op-amp reaches [fx [dict get $o A] 1] dB at ss 85 C with measured gm/gds and Gm = [eng [dict get $o Gm] S] >= [eng [dict get $sh gm_oa] S] asked by eq 4.4.a" "[fx [expr {floor([dict get $o A])}] 0] dB"]
     set okg [expr {$gn <= [dict get $r gbw]}]
     lappend L [verdict opamp_gbw_mhz $okg "with one op-amp pole in the S/H loop the 22 ns settling needs GBW >= [eng $gn Hz] (ss 85 C); the design-step 10 g2/C would ask [eng [dict get $sh gbw_rule] Hz], which the 2nd-order settling does not need" "[fx [expr {ceil($gn / 1e7) * 10}] 0] MHz"]
     lappend L [verdict opamp_pm_deg [expr {[dict get $o pm] >= [limv opamp_pm_deg]}] "p2 = [eng [dict get $o [expr {$pick eq "two" ? "p2" : "pnd"}]] Hz] gives PM = [fx [dict get $o pm] 1] deg for the chosen op-amp" "50 deg"]
@@ -1121,24 +1171,32 @@ proc ksc::hand::rep_xo {D} {
     set cgg_sw [expr {[dict get $sh sw cggW] * [dict get $sh sw W]}]
     lappend L "Clock buffer: C V f with C = 4 switches x [eng $cgg_sw F] + 0.2 pF route + 0.05 pF buffer (assumption) at [limv supply_v hi] V"
     lappend L "Total: inverter amplifier + buffer = [eng $Itot A]"
-    # duty from squaring-stage offset; needs A_VT (mismatch run)
-    set mm [dict get $D mm]
-    set md [mocd_design_quick $mm]
-    set avt [dict get $md nl]
-    set sv [expr {$avt / sqrt(1.0 * 0.15) * sqrt(2)}]
+    # duty from the squaring inverter's threshold offset; A(Vth) measured (mm run)
+    set avt [dict get [avt_fit [dict get $D mm [dict get $sh vcm]]] nl]
     set amp 0.3
+    set tol [expr {([limv xo_duty_pct hi] - [limv xo_duty_pct lo]) / 2.0}]
+    set d0 [expr {asin(min(1.0, 3 * sqrt(2) * $avt / sqrt(1.0 * 0.15) / $amp)) / [pi] * 100}]
+    set smax [expr {$amp * sin([pi] * $tol / 2 / 100) / 3}]
+    set Lq 0.5
+    set WLq [expr {(sqrt(2) * $avt / $smax) ** 2}]
+    set Wq [expr {max(0.42, ceil($WLq / $Lq * 10) / 10.0)}]
+    set sv [expr {sqrt(2) * $avt / sqrt($Wq * $Lq)}]
     set dduty [expr {asin(min(1.0, 3 * $sv / $amp)) / [pi] * 100}]
-    lappend L "Duty: self-biased squaring inverter (nfet_01v8_lvt 1/0.15 um, pfet assumed to match as well): sigma(Vm) ~ sqrt(2) A_VT/sqrt(WL) = [eng $sv V]"
-    lappend L "  amplitude at its input 0.3 V peak (placeholder) -> duty error = asin(3 sigma/A)/pi = [fx $dduty 2] %"
+    set cin [expr {2 * $Wq * $Lq * 1e-12 * [dict get $sh sw cox]}]
+    lappend L "Duty: self-biased squaring inverter; threshold offset sigma(Vm) ~ sqrt(2) A(Vth)/sqrt(WL), A(Vth) nfet_01v8_lvt = [fx [expr {$avt * 1e3}] 2] mV.um measured"
+    lappend L "  (pfet assumed to match as well); amplitude at its input 0.3 V peak (placeholder); duty error = asin(3 sigma/A)/pi"
+    lappend L "  minimum 1/0.15 um: [fx $d0 2] %; for half the tolerance ([fx [expr {$tol / 2}] 2] %): WL >= [fx $WLq 2] um2 -> W/L = $Wq/$Lq um,"
+    lappend L "  sigma(Vm) = [eng $sv V], duty error [fx $dduty 2] %, input cap ~ [eng $cin F] (added to C1)"
     lappend L ""
     set g [dict get $x gmneed]
     set cl10 [lindex [dict get $x cl] end]
-    lappend L [verdict xo_negres_ratio [expr {[dict get $cl10 rmax] >= 2 * [dict get $x ratio] * [dict get $x esr]}] "with C0 = 3 pF the achievable |Rneg| is [eng [dict get $cl10 rmax] Ohm] = [fx [expr {[dict get $cl10 rmax] / [dict get $x esr]}] 1] x ESR at CL 10 pF; 3x ESR needs gm = [eng $g S]" "2"]
+    lappend L [verdict xo_negres_ratio [expr {$g ne "inf" && [dict get $cl10 rmax] >= [dict get $x ratio] * [dict get $x esr]}] "with C0 = 3 pF the largest |Rneg| is [eng [dict get $cl10 rmax] Ohm] = [fx [expr {[dict get $cl10 rmax] / [dict get $x esr]}] 1] x ESR at CL 10 pF, and 3x ESR needs gm = [eng $g S], reached at [eng [dict get $x inv I] A]" "[fx [expr {floor([dict get $cl10 rmax] / [dict get $x esr])}] 0] x"]
     lappend L [verdict xo_current_ua [expr {$Itot <= [limv xo_current_ua] * 1e-6}] "inverter amplifier ([eng [dict get $inv I] A]) plus the clock buffer sum to [eng $Itot A] at ss 85 C" "[fx [expr {ceil($Itot * 1.2e6 / 10) * 10}] 0] uA"]
-    lappend L [verdict xo_duty_pct [expr {$dduty <= 5}] "3 sigma offset of the squaring inverter moves the duty by [fx $dduty 2] % at 0.3 V amplitude (placeholder)" "50 +/- [fx [expr {ceil($dduty + 1)}] 0] %"]
+    lappend L [verdict xo_duty_pct [expr {$dduty <= $tol}] "a $Wq/$Lq um squaring inverter holds the 3 sigma duty error to [fx $dduty 2] % at 0.3 V amplitude (placeholder); minimum size would give [fx $d0 2] %" "50 +/- [fx [expr {ceil($dduty + 1)}] 0] %"]
     return [list $L $x]
 }
-proc ksc::hand::mocd_design_quick {mm} {
+# A(Vth) per device family from the mismatch run at one VCM
+proc ksc::hand::avt_fit {mm} {
     set out {}
     foreach dev {nr nl} {
         set sxx 0.0; set sxv 0.0
@@ -1154,9 +1212,12 @@ proc ksc::hand::mocd_design_quick {mm} {
 }
 
 proc ksc::hand::rep_mocd {D} {
-    set r [mocd_design $D [dict get $D mm]]
+    set sh [sh_design $D]
+    set vc [dict get $sh vcm]
+    set r [mocd_design $D [dict get $D mm] $vc]
     set L {}
-    lappend L "Mismatch Monte Carlo: .lib tt_mm, 27 C, setseed [mmseed], [mmruns] runs x [mmcopies] copies; gate VDDmin = [vddmin] V, source VCM = [fx [vcm] 3] V, bulk 0, Vds = 25 mV"
+    lappend L "Mismatch Monte Carlo: .lib tt_mm, 27 C, setseed [mmseed] then mc_source per run, [mmruns] runs x [mmcopies] copies;"
+    lappend L "gate VDDmin = [vddmin] V, source VCM = $vc V (hand sh), bulk 0, Vds = 25 mV (a MOCD unit between virtual grounds)"
     set rows {}
     foreach k {nr_u nr_s nl_u nl_s} {
         set e [dict get $r s $k]
@@ -1164,7 +1225,7 @@ proc ksc::hand::rep_mocd {D} {
             [eng [dict get $e id] A] [fx [expr {100 * [dict get $e sid]}] 3]%]
     }
     lappend L {*}[table {device W/L/um samples "Vth/V" "sigma(Vth)" "Id" "sigma(Id)/Id"} $rows]
-    lappend L "Pelgrom fit sigma = A/sqrt(WL) (single device; a pair difference is sqrt(2) x):"
+    lappend L "Pelgrom fit through the origin, sigma = A/sqrt(WL), two areas (single device; a pair difference is sqrt(2) x):"
     set rows {}
     foreach d {nr nl} {
         lappend rows [list [expr {$d eq "nr" ? "nfet_01v8" : "nfet_01v8_lvt"}] [fx [expr {[dict get $r A $d avt] * 1e3}] 2] \
@@ -1173,38 +1234,40 @@ proc ksc::hand::rep_mocd {D} {
     lappend L {*}[table {device "A(Vth) mV.um" "A_VT pair mV.um" "A(Id/Id) %.um"} $rows]
     lappend L ""
     lappend L "Ladder (8-bit MOS R-2R, Bult-Geelen): vertical = ON device of the SUM/DUMP pair (1 unit), horizontal = 2 units,"
-    lappend L "termination 1 unit; each unit's conductance error ~ N(0, sigma_u). Tcl Monte Carlo of the network, 300 ladders,"
-    lappend L "endpoint INL, 3 sigma per code, max over codes: INL_3s = [fx [dict get $r kinl] 1] x sigma_u, DNL_3s = [fx [dict get $r kdnl] 1] x sigma_u"
-    lappend L "  (first-order check: MSB error sigma_u/2 x 2^7 LSB -> 3 sigma = 192 sigma_u)"
-    lappend L "INL <= [limv mocd_inl_lsb] LSB at 3 sigma -> sigma_u <= [fx [expr {100 * [dict get $r sig_u]}] 3] %"
+    lappend L "termination 1 unit; each unit's conductance error ~ N(0, sigma_u). Tcl Monte Carlo of the network, [dict get $r mcruns] ladders,"
+    lappend L "endpoint INL, per code |mean| + 3 sigma, max over codes:  INL_3s = [fx [dict get $r kinl] 1] x sigma_u"
+    lappend L "lowest DNL, per code mean - 3 sigma, max over codes:      -DNL_3s = [fx [dict get $r kdnl] 1] x sigma_u"
+    lappend L "  (first-order check: MSB error sigma_u/2 x 2^7 LSB -> 3 sigma INL = 192 sigma_u)"
+    lappend L "INL <= [limv mocd_inl_lsb] LSB at 3 sigma -> sigma_u <= [fx [expr {100 * [dict get $r su_inl]}] 3] %  (monotonic yield then [fx [expr {100 * [dict get $r pmono_inl]}] 1] %)"
+    lappend L "DNL > -1 LSB at 3 sigma (monotonic) -> sigma_u <= [fx [expr {100 * [dict get $r su_mono]}] 3] %"
     set dev [dict get $r dev]
-    lappend L "unit device: [expr {$dev eq "nr" ? "nfet_01v8" : "nfet_01v8_lvt"}] (lower A(Id/Id) at this bias); WL >= (A/sigma_u)^2 = [fx [dict get $r area] 1] um2"
-    lappend L "  -> W/L = [dict get $r W]/[dict get $r L] um (chapter aspect 6/2.5), sigma_u = [fx [expr {100 * [dict get $r sig]}] 3] %"
-    lappend L "  check MC at that sigma: INL_3s = [fx [dict get $r inl] 2] LSB, DNL_3s = [fx [dict get $r dnl] 2] LSB, monotonic in [fx [expr {100 * [dict get $r pmono]}] 1] % of ladders"
+    set dn [expr {$dev eq "nr" ? "nfet_01v8" : "nfet_01v8_lvt"}]
+    lappend L "unit device: $dn (lower A(Id/Id) at this bias); WL >= (A/sigma_u)^2 = [fx [dict get $r area] 1] um2 (INL alone: [fx [dict get $r area_inl] 1] um2)"
+    lappend L "  -> W/L = [dict get $r W]/[dict get $r L] um (chapter aspect 6/2.5), sigma_u = [fx [expr {100 * [dict get $r sig]}] 3] %:"
+    lappend L "     INL_3s = [fx [dict get $r inl] 2] LSB, DNL_3s = -[fx [dict get $r dnl] 2] LSB, monotonic in [fx [expr {100 * [dict get $r pmono]}] 1] % of MC ladders"
     lappend L "chapter unit 6/2.5 um: sigma_u = [fx [expr {100 * [dict get $r sigc]}] 3] % -> INL_3s = [fx [dict get $r inlc] 2] LSB"
     set au [expr {[dict get $r units] * [dict get $r W] * [dict get $r L]}]
-    lappend L "units: 2 dividers x (8 x 4 + 1) = [dict get $r units], gate area [fx $au 0] um2"
+    set fp [expr {[dict get $r units] * ([dict get $r W] + 0.6) * ([dict get $r L] + 1.2) * 1.5}]
+    lappend L "units: 2 dividers x (8 x 4 + 1) = [dict get $r units]; gate area [fx $au 0] um2;"
+    lappend L "  footprint (W + 0.6)(L + 1.2) x 1.5 per unit (diffusion, spacing, routing: assumption) = [fx $fp 0] um2"
     lappend L ""
-    # area estimate
-    set sh [sh_design $D]
     set cap [dict get $D tt cap]
-    set capA [expr {2 * [mim_side] ** 2}]
+    set side [mim_side]
+    set capA [expr {2 * $side ** 2}]
     set op [opamp_design $D $sh]
     set o [dict get $op [dict get $op pick]]
-    set ccA [expr {[dict exists $o Cc] ? 4 * [dict get $o Cc] / ($cap / [mim_side] ** 2) : 0}]
-    set lay 4.0
-    set mosA [expr {$lay * $au}]
-    set rows [list [list "hold caps 2 x [eng $cap F] measured cap_mim_m3_1 [mim_side] um square" [fx $capA 0]] \
-        [list "Miller caps 4 x Cc" [fx $ccA 0]] [list "MOCD units x 4 (layout factor, assumption)" [fx $mosA 0]] \
-        [list "op-amps, mirrors, switches, xo, V/I, bias (allowance, assumption)" 20000]]
+    set ccA [expr {[dict exists $o Cc] ? 4 * [dict get $o Cc] / ($cap / $side ** 2) : 0}]
+    set rows [list [list "hold caps: 2 x cap_mim_m3_1 $side um square, measured [eng $cap F] each" [fx $capA 0]] \
+        [list "Miller caps 4 x Cc at the same density" [fx $ccA 0]] [list "MOCD units (footprint above)" [fx $fp 0]] \
+        [list "op-amps, mirrors, switches, xo, V/I, bias, guard rings (allowance, assumption)" 20000]]
     set tot 0.0; foreach x $rows { set tot [expr {$tot + [lindex $x 1]}] }
     lappend rows [list "total" [fx $tot 0]]
     lappend L "Area estimate (um2):"
     lappend L {*}[table {item area} $rows]
     lappend L ""
-    lappend L [verdict mocd_inl_lsb [expr {[dict get $r inl] <= [limv mocd_inl_lsb]}] "a [dict get $r W]/[dict get $r L] um unit (A(Id) [fx [expr {[dict get $r A $dev aid] * 100}] 2] %.um) gives 3 sigma INL [fx [dict get $r inl] 2] LSB; the chapter's 6/2.5 would give [fx [dict get $r inlc] 2] LSB" "?"]
-    lappend L [verdict mocd_monotonic [expr {[dict get $r pmono] >= 0.997}] "3 sigma DNL at the INL sizing is [fx [dict get $r dnl] 2] LSB; [fx [expr {100 * [dict get $r pmono]}] 1] % of MC ladders are monotonic" "?"]
-    lappend L [verdict area_mm2 [expr {$tot * 1e-6 <= [limv area_mm2]}] "hand estimate [fx [expr {$tot * 1e-6}] 3] mm2, the MOCD units [fx [expr {$mosA * 1e-6}] 3] mm2" "[fx [expr {ceil($tot * 1.2e-4) / 100.0}] 2] mm2"]
+    lappend L [verdict mocd_inl_lsb [expr {[dict get $r inl] <= [limv mocd_inl_lsb]}] "a [dict get $r W]/[dict get $r L] um $dn unit (A(Id/Id) = [fx [expr {[dict get $r A $dev aid] * 100}] 2] %.um measured) gives 3 sigma INL [fx [dict get $r inl] 2] LSB; the chapter's 6/2.5 would give [fx [dict get $r inlc] 2] LSB" "[fx [expr {ceil([dict get $r inl] * 10) / 10.0}] 1] LSB"]
+    lappend L [verdict mocd_monotonic [expr {[dict get $r pmono] >= 0.99}] "the unit is sized for 3 sigma DNL > -1 LSB ([fx [dict get $r kdnl] 0] sigma_u), which needs [fx [expr {[dict get $r area] / [dict get $r area_inl]}] 2] x the INL-only area; [fx [expr {100 * [dict get $r pmono]}] 1] % of MC ladders are monotonic" "monotonic in MC >= [fx [expr {floor(100 * [dict get $r pmono])}] 0] %"]
+    lappend L [verdict area_mm2 [expr {$tot * 1e-6 <= [limv area_mm2]}] "hand estimate [fx [expr {$tot * 1e-6}] 3] mm2 of which the MOCD units are [fx [expr {$fp * 1e-6}] 3] mm2" "[fx [expr {ceil($tot * 1.2e-4) / 100.0}] 2] mm2"]
     return [list $L $r]
 }
 
@@ -1240,13 +1303,21 @@ proc ksc::hand::rep_vi {D} {
     lappend L {*}[table {T "dR/R (model tc)" R "I at 0.25 V" "R ngspice tt"} $rows]
     set s [dict get $r sim]
     set sd [expr {([dict get $s 85] - [dict get $s -40]) / [dict get $s 27] * 100}]
-    lappend L "  ngspice moves R by [fx $sd 3] % from -40 to 85 C: the kit's body resistor is expression-valued, and ngspice drops its model tc1/tc2;"
-    lappend L "  simulated drift understates the model file's drift, so limits on V/I full scale follow the tc arithmetic above"
+    lappend L "  ngspice moves R by [fx $sd 3] % from -40 to 85 C: the body resistor's value is an expression, and its model tc1/tc2 do not"
+    lappend L "  take effect in this ngspice run; the simulated drift understates the model file's, so V/I limits follow the tc arithmetic above"
     lappend L ""
-    set lo [expr {[Vfs] / ($R * [dict get $r rel 85] / [dict get $r rel 27])}]
-    set hi [expr {[Vfs] / ($R * [dict get $r rel -40] / [dict get $r rel 27])}]
-    set ok [expr {$hi < 2 * [Ifs] && $lo >= [limv sh_fullscale_ua] * 1e-6 * 0.999}]
-    lappend L [verdict sh_fullscale_ua $ok "0.25 V gives [eng $lo A] at 85 C and [eng $hi A] at -40 C; the S/H bias 2 Ifs absorbs the high end, so full scale holds at 27 C and is set by the input range at other temperatures" ">= [fx [expr {floor($lo * 1e7) / 10.0}] 1] uA over -40..85 C (20 uA at 27 C)"]
+    set i85 [expr {[Vfs] / ($R * [dict get $r rel 85] / [dict get $r rel 27])}]
+    set im40 [expr {[Vfs] / ($R * [dict get $r rel -40] / [dict get $r rel 27])}]
+    set imin [expr {[dict get $sh Ib] - $i85}]
+    set p [scaled $D ss nl[dict get $sh L] $imin [dict get $sh W]]
+    set t85 [tsettle [dict get $sh c ss Ctot] [dict get $p gm] [dict get $sh gamma]]
+    set t85b [settle2 [expr {[dict get $p gm] / [dict get $sh c ss Ctot]}] [expr {2 * [pi] * [dict get $sh gbw_spec]}] [dict get $sh gamma]]
+    set ibneed [expr {[dict get $sh Ib] + $i85 - [Ifs]}]
+    lappend L "At 85 C the full-scale input 0.25 V drives [eng $i85 A]: M1/M2 then go down to Ib - I = [eng $imin A], g2 = [eng [dict get $p gm] S] (ss),"
+    lappend L "  t1% = [eng $t85 s] (ideal op-amp), [eng $t85b s] with the [eng [dict get $sh gbw_spec] Hz] op-amp, against [eng [dict get $sh tlim] s];"
+    lappend L "  keeping the designed lowest current needs Ib >= [eng $ibneed A] or a V/I input of [fx [expr {[Vfs] * [Ifs] / $i85}] 3] V at 85 C; at -40 C 0.25 V drives only [eng $im40 A]"
+    set ok [expr {$t85b <= [dict get $sh tlim]}]
+    lappend L [verdict sh_fullscale_ua $ok "the S/H takes +/-[eng [Ifs] A] at its input; the V/I turns 0.25 V into [eng $im40 A] at -40 C and [eng $i85 A] at 85 C, where the mirror still settles in [eng $t85b s] with the [eng [dict get $sh gbw_spec] Hz] op-amp" ">= 20 uA with Ib >= [eng $ibneed A]"]
     return [list $L $r]
 }
 

@@ -4,7 +4,6 @@
 * pfets: source and bulk at 0, gate -v(g), drain at -@VDS@ V (|Vgs| = v(g)).
 .lib @LIB@ @CORNER@
 .temp @TEMP@
-.options savecurrents=0
 vg  g  0 0.5
 vd  d  0 @VDS@
 egp gp 0 g 0 -1
@@ -22,7 +21,7 @@ xcm ca 0 sky130_fd_pr__cap_mim_m3_1 w=@CW@ l=@CW@
 .control
 set wr_singlescale
 set wr_vecnames
-save @SAVE@
+save @SAVE@ vr#branch
 dc vg @VGMIN@ @VGMAX@ @VGSTEP@
 wrdata @OUT@ @SAVE@
 op
@@ -32,7 +31,7 @@ echo KSC_CAP $&ccap
 foreach t @RTEMPS@
   option temp=$t
   op
-  let rr = -@VR@/i(vr)
+  let rr = -@VR@/vr#branch
   echo KSC_R $t $&rr
 end
 echo KSC_DONE
