@@ -64,4 +64,13 @@ test fail-1 {a bench whose DUT does not simulate gives FAIL rows with the log} -
     rename _dutfile ksc::deck::dutfile
 } -output {*} -match glob -result {3 FAIL 1}
 
+test sheet-1 {the datasheet lists every spec row, with brief and limit, and the V/I figures measured} -body {
+    set f [file join [ksc::rundir sheet] ds.md]
+    ksc::verb::sheet -out $f
+    set t [slurp $f]
+    set miss {}
+    foreach r [ksc::spec::rows] { if {[string first "| [dict get $r id] |" $t] < 0} { lappend miss [dict get $r id] } }
+    list $miss [regexp {\| vi_gm_us \|[^\n]*\| vi_dc \| [0-9.]+ \|[^\n]*PASS \|} $t]
+} -output {*} -match glob -result {{} 1}
+
 cleanupTests

@@ -10,7 +10,10 @@ proc ksc::verb::check {args} {
     set corners [expr {[dict exists $o -corners] ? [dict get $o -corners] : "ci"}]
     set fails 0
     set have [ksc::benches]
+    set wip {}
     foreach b $have {
+        set w [ksc::wip [ksc::benchblock $b]]
+        if {$w ne ""} { lappend wip "$b ([ksc::benchblock $b]: $w)"; continue }
         if {[llength [ksc::spec::forbench $b ci]]} {
             incr fails [ksc::verb::sim $b -short -corners $corners]
         }
@@ -27,6 +30,9 @@ proc ksc::verb::check {args} {
     }
     if {[llength $missing]} {
         puts "not measured yet (bench not written): [join $missing {, }]"
+    }
+    if {[llength $wip]} {
+        puts "not signed off, not checked (blocks/<b>/WIP): [join $wip {; }]"
     }
     puts "check: $fails FAIL rows"
     return [expr {$fails > 0}]

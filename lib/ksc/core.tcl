@@ -64,6 +64,15 @@ proc ksc::blocks {} {
     return $out
 }
 
+# A block under work carries a file WIP (one line: what is missing). `ksc
+# check` and `all` skip it and say so; naming it explicitly still runs it.
+proc ksc::wip {block} {
+    set f [file join [root] blocks $block WIP]
+    if {![file exists $f]} { return "" }
+    set fh [open $f]; set t [string trim [read $fh]]; close $fh
+    return [expr {$t eq "" ? "work in progress" : [lindex [split $t \n] 0]}]
+}
+
 # bench name -> template path; a bench is blocks/<block>/bench/<bench>.sp
 proc ksc::benches {} {
     set out {}
@@ -336,7 +345,9 @@ proc ksc::verb::help {args} {
 proc ksc::verb::_list {args} {
     puts "blocks:"
     foreach b [ksc::blocks] {
-        puts [format "  %-10s %s" $b [ksc::headline [file join [ksc::root] blocks $b $b.spice]]]
+        set w [ksc::wip $b]
+        puts [format "  %-10s %s%s" $b [ksc::headline [file join [ksc::root] blocks $b $b.spice]] \
+                  [expr {$w eq "" ? "" : "  \[WIP: $w\]"}]]
     }
     puts "benches:"
     foreach b [ksc::benches] {

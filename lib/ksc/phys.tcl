@@ -33,7 +33,7 @@ proc ksc::phys::layoutscript {block} {
 proc ksc::phys::blocks_with_layout {} {
     set out {}
     foreach b [ksc::blocks] {
-        if {[file exists [file join [ksc::root] blocks $b layout.tcl]]} { lappend out $b }
+        if {[file exists [file join [ksc::root] blocks $b layout.tcl]] && [ksc::wip $b] eq ""} { lappend out $b }
     }
     return $out
 }

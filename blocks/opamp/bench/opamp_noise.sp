@@ -1,0 +1,44 @@
+* opamp_noise: input-referred noise density at 1 MHz and integrated output noise (.noise), closed-loop gain -1 configuration
+* Same configuration as opamp_dc (V/I resistors 12.5 k in, 12.5 k feedback,
+* 2 pF per output).  The input is the differential source Vd (gain vod/vd
+* = -1), so the input-referred density is that of the whole closed stage,
+* resistors included (each 12.5 k adds 14.4 nV/rtHz at 27 C).
+* opamp_noise_nv: input-referred density at 1 MHz, nV/rtHz
+* x_noise_op_nv: the same with the four resistors' share removed in
+*   quadrature (op-amp alone, referred to vd)
+* opamp_noise_int_uv: integrated differential output noise 1 kHz..1 GHz, uV rms
+@LIB@
+@DUT@
+.include "@ROOT@/blocks/vi/vi.spice"
+.include "@ROOT@/blocks/vcm/vcm.spice"
+.temp @TEMP@
+.option savecurrents=0
+Vdd vdd 0 @VDD@
+Xvcm vcm vdd 0 vcm
+Vd vd 0 dc 0 ac 1
+Esp sp 0 vol='v(vcm) + v(vd)/2'
+Esn sn 0 vol='v(vcm) - v(vd)/2'
+Xin sp sn inp inn 0 vi
+Xdut inp inn op on vcm vdd 0 opamp
+Clp op 0 2p
+Cln on 0 2p
+Xfb op on inn inp 0 vi
+.nodeset v(op)={@VDD@/2} v(on)={@VDD@/2} v(inp)={@VDD@/2} v(inn)={@VDD@/2}
+.control
+noise v(op,on) vd dec 20 1e3 1e9
+setplot noise1
+* dec 20 from 1 kHz: point 60 is 1 MHz
+let x_in_1m = inoise_spectrum[60]
+let x_f = frequency[60]
+print x_f
+let opamp_noise_nv = x_in_1m*1e9
+let kt4r = 4*1.380649e-23*(273.15 + @TEMP@)*12.5e3
+* the four resistors, each referred to vd with unit gain
+let rshare = 4*kt4r
+let x_noise_op_nv = sqrt(abs(x_in_1m^2 - rshare))*1e9
+print opamp_noise_nv x_noise_op_nv
+setplot noise2
+let opamp_noise_int_uv = onoise_total*1e6
+print opamp_noise_int_uv
+.endc
+.end

@@ -1,0 +1,52 @@
+* opamp_step: closed-loop large-signal step at the S/H full scale: slew rate, 1 % settling, swing
+* Same closed configuration as opamp_dc (gain -1 through the 12.5 k V/I
+* resistors, 2 pF per output).  The differential input steps from -0.5 V to
+* +0.5 V (-/+ full scale, 0.25 V per side = 20 uA per side) with 0.2 ns
+* edges at t = 2 ns: vod swings 1 V.  tstep 10 ps caps the internal step
+* (settling read to 0.1 % of the step); @SHORT@ = 1 ends at 30 ns instead of
+* 60 ns (the step is settled well before).
+* opamp_slew_vus: 20-80 % of the vod step over its time (differential V/us)
+* opamp_settle_ns: from the input edge to the last time vod leaves +/-1 %
+*   of its final value
+* x_vod_final: final vod (ideal -1 V)
+@LIB@
+@DUT@
+.include "@ROOT@/blocks/vi/vi.spice"
+.include "@ROOT@/blocks/vcm/vcm.spice"
+.temp @TEMP@
+.option savecurrents=0
+Vdd vdd 0 @VDD@
+Xvcm vcm vdd 0 vcm
+Vd vd 0 pwl(0 -0.5 2n -0.5 2.2n 0.5)
+Esp sp 0 vol='v(vcm) + v(vd)/2'
+Esn sn 0 vol='v(vcm) - v(vd)/2'
+Xin sp sn inp inn 0 vi
+Xdut inp inn op on vcm vdd 0 opamp
+Clp op 0 2p
+Cln on 0 2p
+Xfb op on inn inp 0 vi
+.nodeset v(op)={@VDD@/2+0.25} v(on)={@VDD@/2-0.25} v(inp)={@VDD@/2} v(inn)={@VDD@/2}
+* end time: 60 ns, 30 ns in the short form
+.control
+let tend = 60e-9
+if @SHORT@ = 1
+  let tend = 30e-9
+end
+tran 10p $&tend
+let vod = v(op) - v(on)
+let tmeas = tend - 0.5e-9
+meas tran x_vod_final find vod at=$&tmeas
+meas tran x_vod_start find vod at=1.9n
+let hi = x_vod_final + 0.01*abs(x_vod_final - x_vod_start)
+let lo = x_vod_final - 0.01*abs(x_vod_final - x_vod_start)
+let v20 = x_vod_start + 0.2*(x_vod_final - x_vod_start)
+let v80 = x_vod_start + 0.8*(x_vod_final - x_vod_start)
+meas tran t20 when vod=$&v20 cross=1
+meas tran t80 when vod=$&v80 cross=1
+let opamp_slew_vus = abs(0.6*(x_vod_final - x_vod_start))/(t80 - t20)/1e6
+meas tran tlo when vod=$&lo cross=last
+meas tran thi when vod=$&hi cross=last
+let opamp_settle_ns = (max(tlo, thi) - 2n)*1e9
+print opamp_slew_vus opamp_settle_ns
+.endc
+.end

@@ -1,0 +1,27 @@
+# Rows of the fully balanced op-amp (blocks/opamp); same syntax as spec/table.tcl.
+row opamp_cmfb_gain_db "-" {>= 40} dB opamp_cmfb ci \
+    "added: CM loop gain at DC; the CM error of the outputs is the CMFB pair's offset plus the systematic mirror error divided by this gain: 40 dB keeps a 0.5 V CM disturbance below 5 mV"
+row opamp_cmfb_ugf_mhz "-" {>= 20} MHz opamp_cmfb ci \
+    "added: the CM loop must settle a CM kick within one 25 ns phase: 5 tau at 20 MHz is 40 ns from a full kick, and the fully balanced path only sees the residue; hand: k gmc/(2 pi Cc) with k = 3 (XM5:XMD1), gmc ~ 0.1 mS, Cc 0.2 pF ~ 40 MHz"
+row opamp_cmfb_pm_deg "-" {>= 55} deg opamp_cmfb ci \
+    "added: same PM as the differential loop: the CM loop adds the vcmfb pole (gm(XMD1)/C ~ 1 GHz) and the detector is bypassed by XCD3/XCD4, so the margin is set by the stage-2 pole as for the DM loop"
+row opamp_idd_ua "-" {<= 420} uA opamp_dc ci \
+    "added: current budget. Whole chip <= 1.5 mA: two op-amps are not needed at once in the first release (one fully balanced S/H = one op-amp), crystal amplifier <= 300 uA, dividers and mirrors ~ 500 uA (hand sh), leaving ~ 420 uA for the op-amp with its own bias: 6 units tail (60 uA), 2 x 13 units stage 2 (260 uA), 2 units CMFB, 2 bias branches, 10 uA units from the constant-gm reference that rise ~ +10 % at ss/85 C"
+row opamp_vocm_err_mv "-" {in -20 20} mV opamp_dc ci \
+    "added: output CM at zero input within 20 mV of VCM: the S/H switches and the next stage's input pair keep > 100 mV headroom (hand opamp); systematic error = XM5/XMD1 mirror Vds mismatch over the CMFB transconductance"
+row opamp_vocm_fs_mv "-" {<= 30} mV opamp_dc ci \
+    "added: output CM at full-scale differential output (vod = 0.5 V): the M3-M4 detector averages the outputs, so the CM stays within 30 mV (triode nonlinearity of M3-M4 is second order in vod); a shorted detector device puts it at ~ vod/2 = 250 mV"
+row opamp_swing_v "-" {>= 0.48} V opamp_dc ci \
+    "added: closed-loop gain -1 must deliver the S/H full scale vod = 0.5 V (20 uA x 12.5 k x 2) within 4 %: loop gain 50 dB gives 0.6 % error, the rest is the vi/feedback resistor end effects"
+row opamp_psrr_db "-" {>= 30} dB opamp_dc ci \
+    "added: 1 MHz supply ripple to the output CM: 100 mV of ripple (brief's aggressor) must move the output CM < 3 mV so the switches' charge injection stays signal-independent; the differential PSRR is set by mismatch and is x_psrr_dm_db in Monte Carlo"
+row opamp_vos_mv "-" {in -6 6} mV opamp_dc mc \
+    "added: input offset per mismatch run. Pelgrom (kit pfet_01v8_lvt, A_VT ~ 5 mV um): input pair W 40 L 0.5 -> sigma 1.1 mV; loads XM5 W 6 L 1 (nfet lvt) referred by gm5/gm1 ~ 0.5 -> 1 mV; total sigma ~ 1.5 mV, 3 sigma ~ 4.5 mV; 6 mV = 4 sigma per run. An offset of 6 mV is 0.5 uA at the S/H input (12.5 k), 2.5 % of full scale, removed as a fixed error by the differential S/H"
+row opamp_slew_vus "-" {>= 100} V/us opamp_step ci \
+    "added: the S/H moves its held gate by at most ~0.2 V in a 25 ns phase; a 1 V differential step at 100 V/us takes 10 ns, leaving the rest of the phase for linear settling. Hand: stage 2 limits, I7/CL = 130 uA/2 pF = 65 V/us per side = 130 V/us differential; stage 1: I0/Cc = 60 uA/0.2 pF = 300 V/us"
+row opamp_settle_ns "-" {<= 15} ns opamp_step ci \
+    "added: the op-amp must settle to 1 % inside the 25 ns phase with ~10 ns left for the hold transistor (brief: 1 % in 22 ns for the S/H): slew ~8 ns for the full 1 V step plus 4.6 tau, tau = 1/(2 pi f_T) with f_T ~ 100 MHz of the loop -> 7 ns"
+row opamp_noise_nv "-" {<= 60} nV/rtHz opamp_noise ci \
+    "added: input-referred density of the closed gain -1 stage, resistors included: four 12.5 k resistors give sqrt(4) x 14.4 = 29 nV/rtHz at 27 C; the op-amp (gm1 ~ 0.45 mS per side: 4kT x 2/3 / gm1 x 2 -> ~ 8 nV/rtHz, plus loads) adds little; 60 nV/rtHz leaves room for the 85 C corner and flicker"
+row opamp_noise_int_uv "-" {<= 300} uV opamp_noise ci \
+    "added: integrated differential output noise to 1 GHz must stay below the S/H kT/C floor scaled to the output: 2 x 91 uV (both held caps, brief) -> ~ 130 uV per side; the op-amp's noise reaching the held gate is band-limited by the S/H loop, so the op-amp's own wideband figure may be ~ 2x that: 300 uV"

@@ -1,0 +1,66 @@
+# opamp.test -- the fully balanced op-amp (blocks/opamp): the brief's rows at
+# the ci corners (short form), and a planted fault in simulation: the M3-M4
+# common-mode detector with one device shorted (drain to source: outp joined
+# to the detector midpoint y) on a COPY of the schematic under build/, which
+# the output-CM-at-full-scale row must catch.
+# Layout faults (detector shorted in layout -> LVS, input pair mis-sized ->
+# LVS property error) need blocks/opamp/layout.tcl, not written yet: those
+# tests are skipped (constraint opampLayout) until it exists.
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require ksc
+proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc tsvrows {name} {
+    lrange [split [string trim [slurp [file join $::root build results $name.tsv]]] \n] 1 end
+}
+# status of row ID at CORNER in the last results of BENCH
+proc status {bench id corner} {
+    foreach r [tsvrows $bench] {
+        set f [split $r \t]
+        if {[lindex $f 0] eq $id && [lindex $f 1] eq $corner} { return [lindex $f 7] }
+    }
+    return none
+}
+testConstraint opampLayout [file exists [file join $root blocks opamp layout.tcl]]
+
+test opamp-ac-1 {gain, GBW, PM meet the brief at tt, ss/1.35/85, ff/1.65/-40} -body {
+    ksc::verb::sim opamp_ac -corners ci -short
+    lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} {
+        lmap id {opamp_gain_db opamp_gbw_mhz opamp_pm_deg} { status opamp_ac $id $c }
+    }
+} -output {*} -match glob -result {{PASS PASS PASS} {PASS PASS PASS} {PASS PASS PASS}}
+
+test opamp-fault-1 {CM detector device shorted (copy under build/): the CM-at-full-scale row fails} -setup {
+    set d [ksc::rundir fault_cmdet_opamp]
+    set t [slurp [file join $root blocks opamp opamp.spice]]
+    # XM3 shorted drain to source: net y becomes outp everywhere in the copy
+    set n [regsub -all {(?n)(\s)y(?=\s|$)} $t {\1outp} t]
+    set f [file join $d opamp.spice]
+    set fh [open $f w]; puts -nonewline $fh $t; close $fh
+    rename ksc::deck::dutfile _dutfile
+    proc ksc::deck::dutfile {b v} [list return $f]
+} -body {
+    set good [expr {$n > 4}]
+    ksc::verb::sim opamp_dc -corner tt
+    list $good [status opamp_dc opamp_vocm_fs_mv tt_1.5_27]
+} -cleanup {
+    rename ksc::deck::dutfile {}
+    rename _dutfile ksc::deck::dutfile
+} -output {*} -match glob -result {1 FAIL}
+
+test opamp-fault-2 {the same bench on the intact schematic passes that row (the fault test can fail)} -body {
+    ksc::verb::sim opamp_dc -corner tt
+    status opamp_dc opamp_vocm_fs_mv tt_1.5_27
+} -output {*} -match glob -result PASS
+
+test opamp-lay-1 {CM detector shorted in layout -> LVS fails} -constraints opampLayout -body {
+    dict get [ksc::fault::short opamp outp y] caught
+} -output {*} -match glob -result 1
+
+test opamp-lay-2 {input pair mis-sized -> LVS property error} -constraints opampLayout -body {
+    dict get [ksc::fault::missize opamp M1B 0.6] caught
+} -output {*} -match glob -result 1
+
+cleanupTests
