@@ -88,7 +88,7 @@ proc ksc::fault::short {{block vi} {pa outp} {pb outn}} {
 # (3) mis-sized device: the block's layout.tcl copied with `set L(INST) L`,
 # so the generator redraws that one resistor; LVS against the unchanged
 # schematic must report a property error.
-proc ksc::fault::missize {{block vi} {inst R2} {l 8.85}} {
+proc ksc::fault::missize {{block vi} {inst R2} {l 18.27}} {
     set d [ksc::rundir fault_missize_$block]
     set src [ksc::phys::layoutscript $block]
     set fh [open $src]; set t [read $fh]; close $fh
