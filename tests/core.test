@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require ksc
 set cases [file join $root tests cases]
+ksc::resultsdir [ksc::rundir coretest]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc ksc_exec {args} {
     # run bin/ksc; return {exitcode stdout+stderr}
@@ -118,7 +119,7 @@ test margin-1 {margins are positive when passing} -body {
 # ---- result rows
 test record-1 {TSV columns exactly, FAIL on missing and NaN, PASS on margin} -body {
     set n [ksc::record _unit {{vi_gm_us tt_1.5_27 80} {vi_gm_us ss_1.35_85 NaN log1} {vi_gm_us ff_1.65_-40 missing log2}}]
-    set rows [split [string trim [slurp [file join $root build results _unit.tsv]]] \n]
+    set rows [split [string trim [slurp [file join [ksc::resultsdir] _unit.tsv]]] \n]
     list $n [lindex $rows 0] [lindex [split [lindex $rows 1] \t] 7] [lindex [split [lindex $rows 2] \t] 7] \
         [lindex [split [lindex $rows 3] \t] 8]
 } -output {*} -match glob -result [list 2 "id\tcorner\tvalue\tunit\tlimit\tbrief\tmargin\tstatus" PASS FAIL log2]
@@ -128,7 +129,7 @@ test record-2 {a figure with no spec row is a FAIL, never dropped} -body {
 test record-3 {a later run replaces, never mixes with, an earlier one} -body {
     ksc::record _unit {{vi_gm_us tt_1.5_27 80} {vi_gm_us ss_1.35_85 81}}
     ksc::record _unit {{vi_gm_us tt_1.5_27 79}}
-    llength [split [string trim [slurp [file join $root build results _unit.tsv]]] \n]
+    llength [split [string trim [slurp [file join [ksc::resultsdir] _unit.tsv]]] \n]
 } -output {*} -match glob -result 2
 test rundir-1 {two run folders never collide} -body {
     expr {[ksc::rundir x] ne [ksc::rundir x]}

@@ -48,6 +48,8 @@ test pex-2 {the extracted run really used an extracted netlist} -body {
 } -result {0 1}
 
 test fail-1 {a bench whose DUT does not simulate gives FAIL rows with the log} -setup {
+    set keep [ksc::resultsdir]
+    ksc::resultsdir [ksc::rundir failtest]
     rename ksc::deck::dutfile _dutfile
     proc ksc::deck::dutfile {b v} {
         set f [file join [ksc::rundir broken] vi.spice]
@@ -58,8 +60,10 @@ test fail-1 {a bench whose DUT does not simulate gives FAIL rows with the log} -
     }
 } -body {
     set n [ksc::verb::sim vi_dc -corner tt]
-    list $n [lsort -unique [statuses vi_dc]] [string match *ngspice.log* [lindex [tsvrows vi_dc] 0]]
+    set rows [lrange [split [string trim [slurp [file join [ksc::resultsdir] vi_dc.tsv]]] \n] 1 end]
+    list $n [lsort -unique [lmap r $rows {lindex [split $r \t] 7}]] [string match *ngspice.log* [lindex $rows 0]]
 } -cleanup {
+    ksc::resultsdir $keep
     rename ksc::deck::dutfile {}
     rename _dutfile ksc::deck::dutfile
 } -output {*} -match glob -result {3 FAIL 1}

@@ -14,6 +14,15 @@ namespace eval ksc {
 
 proc ksc::root {} { variable root; return $root }
 
+# Where result rows go; tests point it at a run folder of their own so that
+# their synthetic rows never reach build/results or the datasheet.
+proc ksc::resultsdir {{dir ""}} {
+    variable results
+    if {$dir ne ""} { set results $dir }
+    if {![info exists results] || $results eq ""} { return [file join [root] build results] }
+    return $results
+}
+
 # Errors: usage -> exit 2, die -> exit 1; both one line, no Tcl trace.
 proc ksc::usage {msg} { return -code error -errorcode {KSC USAGE} "ksc: $msg" }
 proc ksc::die {msg}   { return -code error -errorcode {KSC FAIL} "ksc: $msg" }
@@ -288,7 +297,7 @@ proc ksc::record {bench rows} {
         if {$status eq "FAIL"} { incr nfail }
         lappend out [list $id $corner $value $unit $lim $brief $margin $status $note]
     }
-    set dir [file join [root] build results]
+    set dir [resultsdir]
     file mkdir $dir
     set fh [open [file join $dir $bench.tsv] w]
     puts $fh [join {id corner value unit limit brief margin status} \t]
