@@ -13,7 +13,7 @@ proc ksc::verb::check {args} {
     set wip {}
     foreach b $have {
         set w [ksc::wip [ksc::benchblock $b]]
-        if {$w ne ""} { lappend wip "$b ([ksc::benchblock $b]: $w)"; continue }
+        if {$w ne ""} { dict lappend wip "[ksc::benchblock $b]: $w; benches" $b; continue }
         if {[llength [ksc::spec::forbench $b ci]]} {
             incr fails [ksc::verb::sim $b -short -corners $corners]
         }
@@ -31,9 +31,7 @@ proc ksc::verb::check {args} {
     if {[llength $missing]} {
         puts "not measured yet (bench not written): [join $missing {, }]"
     }
-    if {[llength $wip]} {
-        puts "not signed off, not checked (blocks/<b>/WIP): [join $wip {; }]"
-    }
+    dict for {k bs} $wip { puts "not signed off, not checked (blocks/<b>/WIP): $k [join $bs {, }]" }
     puts "check: $fails FAIL rows"
     return [expr {$fails > 0}]
 }

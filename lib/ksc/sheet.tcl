@@ -53,6 +53,10 @@ proc ksc::verb::sheet {args} {
                 if {$wm eq "" || ($wm ne "-inf" && $margin < $wm)} { set worst $r; set wm $margin }
             }
             if {$st eq "FAIL"} { incr nf }
+            set bn [regsub {_(pex|pexc|lay|mc)$} $src {}]
+            if {$bn in [ksc::benches] && [ksc::wip [ksc::benchblock $bn]] ne ""} {
+                append st " (block [ksc::benchblock $bn] not signed off: WIP)"
+            }
             lappend L "| $id | [dict get $s brief] | $lim | [dict get $s unit] | $src | $typ | [lindex $worst 2] | [lindex $worst 3] | [lindex $worst 7] | [llength $rs] | $st |"
         }
     }
