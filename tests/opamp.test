@@ -3,9 +3,10 @@
 # common-mode detector with one device shorted (drain to source: outp joined
 # to the detector midpoint y) on a COPY of the schematic under build/, which
 # the output-CM-at-full-scale row must catch.
-# Layout faults (detector shorted in layout -> LVS, input pair mis-sized ->
-# LVS property error) need blocks/opamp/layout.tcl, not written yet: those
-# tests are skipped (constraint opampLayout) until it exists.
+# Layout faults on copies under build/runs: the detector shorted in layout
+# (met1 strap between the outp and y pads) must fail LVS, and its extracted
+# netlist must fail the output-CM-at-full-scale row; the input pair
+# mis-sized must give an LVS property error.
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -23,7 +24,6 @@ proc status {bench id corner} {
     }
     return none
 }
-testConstraint opampLayout [file exists [file join $root blocks opamp layout.tcl]]
 
 test opamp-ac-1 {gain, GBW, PM meet the brief at tt, ss/1.35/85, ff/1.65/-40} -body {
     ksc::verb::sim opamp_ac -corners ci -short
@@ -55,12 +55,32 @@ test opamp-fault-2 {the same bench on the intact schematic passes that row (the 
     status opamp_dc opamp_vocm_fs_mv tt_1.5_27
 } -output {*} -match glob -result PASS
 
-test opamp-lay-1 {CM detector shorted in layout -> LVS fails} -constraints opampLayout -body {
-    dict get [ksc::fault::short opamp outp y] caught
+test opamp-lay-1 {CM detector shorted in a layout copy (met1 strap outp-y) -> LVS fails} -body {
+    set ::shortres [ksc::fault::short opamp outp y]
+    dict get $::shortres caught
 } -output {*} -match glob -result 1
 
-test opamp-lay-2 {input pair mis-sized -> LVS property error} -constraints opampLayout -body {
-    dict get [ksc::fault::missize opamp M1B 0.6] caught
-} -output {*} -match glob -result 1
+test opamp-lay-2 {the extracted shorted copy fails the CM-at-full-scale row in simulation} -setup {
+    set f [ksc::phys::extract [dict get $::shortres dir] opamp lay 0]
+    rename ksc::deck::dutfile _dutfile
+    proc ksc::deck::dutfile {b v} [list return $f]
+} -body {
+    ksc::verb::sim opamp_dc -corner tt
+    status opamp_dc opamp_vocm_fs_mv tt_1.5_27
+} -cleanup {
+    rename ksc::deck::dutfile {}
+    rename _dutfile ksc::deck::dutfile
+} -output {*} -match glob -result FAIL
+
+test opamp-lay-3 {input pair mis-sized (XM1B L 0.6 -> 0.7 um in a layout copy) -> LVS property error} -body {
+    set r [ksc::fault::missize opamp M1B 0.7]
+    list [dict get $r caught] [dict get $r property_errors]
+} -output {*} -match glob -result {1 1}
+
+test opamp-lay-4 {the intact layout: zero DRC errors (Magic, KLayout), LVS unique match} -body {
+    lassign [ksc::phys::drcblock opamp] nm nk
+    set r [ksc::phys::lvsblock opamp]
+    list $nm $nk [dict get $r ok]
+} -output {*} -match glob -result {0 0 1}
 
 cleanupTests

@@ -56,13 +56,13 @@ proc ksc::deck::parse {text} {
     return [dict create vals $vals failed [lsort -unique $failed]]
 }
 
-# Signs that a run did not converge or stopped early.
+# Signs that a run did not converge or stopped early. Only terminal ones:
+# gmin or source stepping may fail on the way to a good operating point.
 proc ksc::deck::trouble {text} {
     foreach pat {
         {[Tt]imestep too small} {[Ii]teration limit reached} {simulation\(s\) aborted}
         {[Tt]ransient solution failed} {no such vector} {[Ee]rror on line}
-        {could not find a valid modelname} {[Uu]nknown subckt} {gmin stepping failed}
-        {source stepping failed} {[Ff]atal error} {DC solution failed}
+        {could not find a valid modelname} {[Uu]nknown subckt} {[Ff]atal error} {DC solution failed}
         {operating point could not be simulated}
     } {
         if {[regexp -line $pat $text m]} { return $m }

@@ -9,8 +9,8 @@ row opamp_idd_ua "-" {<= 420} uA opamp_dc ci \
     "added: current budget. Whole chip <= 1.5 mA: two op-amps are not needed at once in the first release (one fully balanced S/H = one op-amp), crystal amplifier <= 300 uA, dividers and mirrors ~ 500 uA (hand sh), leaving ~ 420 uA for the op-amp with its own bias: 6 units tail (60 uA), 2 x 13 units stage 2 (260 uA), 2 units CMFB, 2 bias branches, 10 uA units from the constant-gm reference that rise ~ +10 % at ss/85 C"
 row opamp_vocm_err_mv "-" {in -20 20} mV opamp_dc ci \
     "added: output CM at zero input within 20 mV of VCM: the S/H switches and the next stage's input pair keep > 100 mV headroom (hand opamp); systematic error = XM5/XMD1 mirror Vds mismatch over the CMFB transconductance"
-row opamp_vocm_fs_mv "-" {<= 30} mV opamp_dc ci \
-    "added: output CM at full-scale differential output (vod = 0.5 V): the M3-M4 detector averages the outputs, so the CM stays within 30 mV (triode nonlinearity of M3-M4 is second order in vod); a shorted detector device puts it at ~ vod/2 = 250 mV"
+row opamp_vocm_fs_mv "-" {<= 150} mV opamp_dc ci \
+    "revised (was 30 mV, written for a detector that is linear in vod): the chapter's two series triode devices M3-M4 (nfet_01v8_lvt, gates at VDD) put y below the outputs' mean by d^2/(2 Veff), d = vod/2 = 0.25 V, Veff = VDD - VCM - Vt(body) ~ 0.30 V at ss 1.35 V -> 104 mV (measured 101 mV at ss, 83 tt, 71 ff). The shift is even in vod: common mode, no differential error. Headroom at ss: low output = 0.45 + 0.10 - 0.25 = 0.30 V against vdsat(XM6) 0.13 V (opamp_swing_v checks it). A shorted detector device puts the CM at vod/2 = 250 mV: 150 mV keeps that fault caught"
 row opamp_swing_v "-" {>= 0.48} V opamp_dc ci \
     "added: closed-loop gain -1 must deliver the S/H full scale vod = 0.5 V (20 uA x 12.5 k x 2) within 4 %: loop gain 50 dB gives 0.6 % error, the rest is the vi/feedback resistor end effects"
 row opamp_psrr_db "-" {>= 30} dB opamp_dc ci \

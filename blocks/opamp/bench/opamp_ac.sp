@@ -33,7 +33,10 @@ Clp lp 0 2p
 Cln ln 0 2p
 Xfb lp ln inn inp 0 vi
 * start the DC solution near the balanced point (pins only: valid in every view)
-.nodeset v(op)={@VDD@/2} v(on)={@VDD@/2} v(lp)={@VDD@/2} v(ln)={@VDD@/2} v(inp)={@VDD@/2} v(inn)={@VDD@/2}
+.nodeset v(op)={@VDD@/3} v(on)={@VDD@/3} v(lp)={@VDD@/3} v(ln)={@VDD@/3} v(inp)={@VDD@/3} v(inn)={@VDD@/3}
+* internal nodes of the CM loop (named by layout labels too, so they exist in every view):
+* without them gmin stepping fails at ss and Newton may land on the latched CM state
+.nodeset v(xdut.y)={@VDD@/3} v(xdut.vcmfb)=0.6 v(xdut.x1a)=0.6 v(xdut.x1b)=0.6
 .control
 op
 let x_vocm = (v(op) + v(on))/2

@@ -32,7 +32,10 @@ Xdut inp inn op on vcm vdda 0 opamp
 Clp op 0 2p
 Cln on 0 2p
 Xfb op on inn inp 0 vi
-.nodeset v(op)={@VDD@/2} v(on)={@VDD@/2} v(inp)={@VDD@/2} v(inn)={@VDD@/2}
+.nodeset v(op)={@VDD@/3} v(on)={@VDD@/3} v(inp)={@VDD@/3} v(inn)={@VDD@/3}
+* internal nodes of the CM loop (named by layout labels too, so they exist in every view):
+* without them gmin stepping fails at ss and Newton may land on the latched CM state
+.nodeset v(xdut.y)={@VDD@/3} v(xdut.vcmfb)=0.6 v(xdut.x1a)=0.6 v(xdut.x1b)=0.6
 .control
 setseed @SEED@
 let run = 0

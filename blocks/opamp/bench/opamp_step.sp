@@ -25,7 +25,10 @@ Xdut inp inn op on vcm vdd 0 opamp
 Clp op 0 2p
 Cln on 0 2p
 Xfb op on inn inp 0 vi
-.nodeset v(op)={@VDD@/2+0.25} v(on)={@VDD@/2-0.25} v(inp)={@VDD@/2} v(inn)={@VDD@/2}
+.nodeset v(op)={@VDD@/3+0.25} v(on)={@VDD@/3-0.25} v(inp)={@VDD@/3} v(inn)={@VDD@/3}
+* internal nodes of the CM loop (named by layout labels too, so they exist in every view):
+* without them gmin stepping fails at ss and Newton may land on the latched CM state
+.nodeset v(xdut.y)={@VDD@/3} v(xdut.vcmfb)=0.6 v(xdut.x1a)=0.6 v(xdut.x1b)=0.6
 * end time: 60 ns, 30 ns in the short form
 .control
 let tend = 60e-9
