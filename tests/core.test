@@ -96,7 +96,8 @@ test spec-5 {every printed figure of every bench template is a spec row} -body {
     set bad {}
     foreach b [ksc::benches] {
         foreach l [split [slurp [ksc::benchfile $b]] \n] {
-            if {[regexp {^\s*(?:print|\.?meas\s+\S+)\s+(.*)$} $l -> rest]} {
+            # a print redirected to a file (print ... > f) is a table, not a figure
+            if {[string first > $l] < 0 && [regexp {^\s*(?:print|\.?meas\s+\S+)\s+(.*)$} $l -> rest]} {
                 foreach n $rest {
                     if {[regexp {^[a-z][a-z0-9]*_[a-z0-9_]+$} $n] && ![string match x_* $n]
                         && [ksc::spec::get $n] eq ""} { lappend bad "$b:$n" }
