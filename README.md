@@ -35,6 +35,20 @@ Results: `build/results/<bench>.tsv` (`<bench>_pex.tsv` for extracted views,
 `id corner value unit limit brief margin status`. Corners are written
 `ss_1.35_85`; the `ci` set is tt_1.5_27, ss_1.35_85, ff_1.65_-40.
 
+## Blocks and their state
+`bin/ksc list` prints this with each block's one-line state; a block carrying
+`blocks/<b>/WIP` is not signed off: `ksc check` and `all` skip it and say so,
+and the datasheet marks its figures.
+
+| block | what | state |
+|---|---|---|
+| vi | balanced V/I converter, two res_xhigh_po_2p85 (12.5 kohm) | signed off: rows pass at ci, schematic and R+C extracted; DRC 0/0, LVS unique |
+| mocd | balanced pair of 8-bit MOS ladders, sign by SUM+DUMP (beta = 2a-1) | signed off: INL/DNL/monotonic at ci, schematic and extracted; DRC 0/0, LVS unique; MC 30/30 |
+| opamp | fully balanced two-stage op-amp, M3-M4 series CM detector | WIP (see blocks/opamp/WIP) |
+| bias, vcm | constant-gm reference; VCM = VDD/3 | WIP: rows pass, no stand-alone layout |
+| xo | 20 MHz Pierce oscillator | WIP: schematic rows pass, layout in progress |
+| sh_core | fully balanced SI sample-hold | WIP: schematic and benches |
+
 ## Layout of the repository
 - `blocks/<block>/`: `<block>.spice` (schematic subcircuit, the LVS reference), `layout.tcl` (Magic generator), `bench/*.sp` (templates with `.control` and `.meas`; placeholders `@LIB@ @DUT@ @TEMP@ @VDD@ @SEED@ @RUNS@ @MC@ @SHORT@`).
 - `spec/table.tcl`: every limit, the brief's figure beside it, and the reason; frozen after milestone 1.
