@@ -32,6 +32,15 @@ test opamp-ac-1 {gain, GBW, PM meet the brief at tt, ss/1.35/85, ff/1.65/-40} -b
     }
 } -output {*} -match glob -result {{PASS PASS PASS} {PASS PASS PASS} {PASS PASS PASS}}
 
+test opamp-pex-1 {R+C extracted layout: gain, GBW, PM meet the brief at the ci corners} -body {
+    ksc::verb::lay opamp
+    ksc::verb::pex opamp
+    ksc::verb::sim opamp_ac -corners ci -short -view pex
+    lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} {
+        lmap id {opamp_gain_db opamp_gbw_mhz opamp_pm_deg} { status opamp_ac_pex $id $c }
+    }
+} -output {*} -match glob -result {{PASS PASS PASS} {PASS PASS PASS} {PASS PASS PASS}}
+
 test opamp-fault-1 {CM detector device shorted (copy under build/): the CM-at-full-scale row fails} -setup {
     set d [ksc::rundir fault_cmdet_opamp]
     set t [slurp [file join $root blocks opamp opamp.spice]]

@@ -114,13 +114,16 @@ set rgap [expr {400 + 200 * $nlink + 340 * $npad + 300}]
 set order {}
 lappend order BMS2_1 {*}[abba BMP1 BMP2] {*}[lrange [fingers MCT] 0 1]
 lappend order {*}[abba MC1 MC2] {*}[lrange [fingers MCT] 2 end]
-lappend order {*}[abba M7A M7B]
-lappend order {*}[lrange $m0 0 [expr {$half - 1}]] DP1_1 {*}[abba M1A M1B] DP2_1 {*}[lrange $m0 $half end]
+lappend order {*}$m0
 lappend order GAP 400 RGAP $rgap
-lappend order RZA_1 GAP 300 RZB_1 GAP 500 CCA_1 CCB_1 GAP 200
+lappend order DP1_1 {*}[abba M1A M1B] DP2_1
+lappend order GAP 200 RZA_1 GAP 300 RZB_1 GAP 200
 lappend order DN1_1 {*}[abba M6A M6B] {*}[abba M5A M5B] DN2_1
-lappend order M3_1 M4_1 MD1_1 MD2_1 BMN1_1 {*}[fingers BMN2] BMS1_1 BMS3_1
-lappend order GAP 300 BRS_1 GAP 500 CD3_1 CD4_1
+lappend order GAP 300 CCA_1 CCB_1 GAP 200
+lappend order M3_1 M4_1 GAP 300 CD3_1 CD4_1 GAP 200
+lappend order {*}[abba M7A M7B]
+lappend order MD1_1 MD2_1 BMN1_1 {*}[fingers BMN2] BMS1_1 BMS3_1
+lappend order GAP 300 BRS_1
 # every device finger exactly once
 set want {}
 foreach n $devnames { lappend want {*}[fingers $n] }
@@ -335,7 +338,7 @@ foreach t $terms {
 # separated by quiet nets (supplies, bias), so no track of one half runs
 # beside a track of the other half or beside its own stage's output (the
 # x1b-outp coupling is positive feedback around stage 2)
-set pref {vdd x1a pbias outp vss zb nbias inp vcm inn rs za st x1b cd2 outn tail y ctail vcmfb}
+set pref {x1a vdd x1b inp vss inn pbias zb nbias vcm rs za st cd2 tail outp y outn ctail vcmfb}
 foreach ch {top bot} {
     set o {}
     foreach n $pref { if {$n in $chnets($ch)} { lappend o $n } }

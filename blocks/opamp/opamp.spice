@@ -54,10 +54,10 @@ XDN1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XDN2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
 XM7A outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=52 mult=52
 XM7B outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=52 mult=52
-XRZA x1a za vss sky130_fd_pr__res_high_po_0p35 l=4
-XRZB x1b zb vss sky130_fd_pr__res_high_po_0p35 l=4
-XCCA za outp sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XCCB zb outn sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XRZA x1a za vss sky130_fd_pr__res_high_po_0p35 l=5
+XRZB x1b zb vss sky130_fd_pr__res_high_po_0p35 l=5
+XCCA za outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCB zb outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ---- CMFB: M3-M4 series detector, bypass caps, error amplifier
 XM3 outp vdd y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10
 XM4 outn vdd y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10

@@ -1,0 +1,73 @@
+* sh_thd: coherent full-scale sine near 1 MHz sampled at 20 MHz; DFT of the held samples: THD and SNDR
+* Input: vd = 0.5 V sin (full scale, +/-20 uA per side through blocks/vi).
+* Coherent record, no window: N held samples (one per 50 ns clock) holding
+* an integer, odd number M of input cycles, M and N coprime so every sample
+* lands on a new phase: fin = M/N x 20 MHz.
+*   full form:  M = 41, N = 821 -> fin = 0.998782 MHz (41 cycles, 41.05 us)
+*   short form (@SHORT@ = 1, CI): M = 3, N = 61 -> fin = 0.983607 MHz
+* Held sample k = iod (differential current into the output pins, outputs at
+* vcm) 0.5 ns before the end of hold phase k+2 (t = 159.5 ns + 50 ns k); the
+* first two clock periods are skipped (start-up).  The samples are taken by
+* linearize on the 50 ns output grid of tran (tstart = 159.5 ns), with the
+* internal step capped at 100 ps (gear; see sh_step).
+* DFT at the signal and harmonic bins 2..9 (aliases folded into 0..N/2):
+*   sh_thd_db  = 10 log10(sum |X_h|^2 / |X_1|^2)
+*   sh_sndr_db = 10 log10(2|X_1|^2 / (N sum (x - mean)^2 - 2|X_1|^2)) (Parseval);
+*   the transient has no device noise, so this SNDR holds distortion and
+*   numerical error only; thermal noise is sh_noise's
+* x_amp_ua: amplitude of the held fundamental (differential).
+@LIB@
+@DUT@
+.include "@ROOT@/blocks/opamp/opamp.spice"
+.include "@ROOT@/blocks/vi/vi.spice"
+.temp @TEMP@
+.option savecurrents=0 method=gear
+.param mm={@SHORT@ ? 3 : 41} nn={@SHORT@ ? 61 : 821}
+.param fin={mm/nn*20e6}
+Vdd vdd 0 @VDD@
+Vclk clk 0 pulse(0 @VDD@ 10n 0.1n 0.1n 24.9n 50n)
+Evb vcmb 0 vcm 0 1
+Vd vd 0 sin(0 0.5 {fin})
+Esp sp 0 vol='v(vcmb) + v(vd)/2'
+Esn sn 0 vol='v(vcmb) - v(vd)/2'
+Xin sp sn ip in 0 vi
+Vip ip inp 0
+Vin in inn 0
+Vop vcmb outp 0
+Von vcmb outn 0
+Xdut inp inn outp outn clk vcm vdd 0 sh_core
+.control
+let mm = 41
+let nn = 821
+if @SHORT@ = 1
+  let mm = 3
+  let nn = 61
+end
+let tstop = 159.5e-9 + (nn - 1)*50e-9 + 0.1e-9
+tran 50n $&tstop 159.5n 100p
+let iod = i(vop) - i(von)
+linearize iod
+let x = iod[0,nn-1]
+let n = vector(nn)
+let xm = mean(x)
+let p1re = mean(x*cos(2*pi*mm*n/nn))
+let p1im = mean(x*sin(2*pi*mm*n/nn))
+let s1 = p1re^2 + p1im^2
+let hsum = 0
+let h = 2
+while h <= 9
+  let b = h*mm - nn*floor(h*mm/nn)
+  let hre = mean(x*cos(2*pi*b*n/nn))
+  let him = mean(x*sin(2*pi*b*n/nn))
+  let hsum = hsum + hre^2 + him^2
+  let h = h + 1
+end
+let sh_thd_db = 10*log10(hsum/s1)
+let tot = mean((x - xm)^2)
+let sh_sndr_db = 10*log10(2*s1/(tot - 2*s1))
+let x_amp_ua = 2*sqrt(s1)*1e6
+let x_tfirst_ns = time[0]*1e9
+let x_nsamp = length(x)
+print sh_thd_db sh_sndr_db x_amp_ua x_tfirst_ns x_nsamp
+.endc
+.end

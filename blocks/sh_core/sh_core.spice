@@ -1,0 +1,110 @@
+* sh_core -- fully balanced SI sample-hold (Fig. 4.9 style): hold mirrors M1/M2 (nfet_01v8_lvt), 0.5 pF MIM hold caps in a fully differential integrator, VCM-biased switches with dummies, input CM loop, non-overlapping clock phases, own bias and VCM.
+*
+* pins (order): inp inn outp outn clk vcm vdd vss
+*   inp, inn   current inputs (virtual ground at VCM while tracking); the
+*              current INTO inp/inn is the signal, +/-20 uA per side full scale
+*   outp, outn current outputs, to be held at VCM by the load (next stage's
+*              virtual ground); current INTO outp = current into inp sampled
+*              at the end of the track phase (gain +1 in this sign convention)
+*   clk        20 MHz clock, vss..vdd: track while clk is high, hold while low
+*   vcm        the tile's common-mode reference (VDD/3), an output: drives the
+*              V/I converter's reference and the load's virtual ground
+*   vdd, vss   supply
+*
+* Topology (own design, from the chapter's Fig. 4.1/4.9 and eq. 4.4-4.7):
+* - Hold mirror per side: M1 (memory, drain at the input node x) and M2
+*   (output), nfet_01v8_lvt 2 x 5/1 um each, gates tied (g), pfet_01v8_lvt
+*   current sources MPX/MPO (Ib = 40 uA) at x and at the output.
+* - Op-amp (blocks/opamp, referenced by name) as a fully differential
+*   integrator: x_a -> switch SA -> op-amp inp; hold cap CHA (MIM 0.5 pF)
+*   from inp to outn; M1a/M2a gates on outp (the mirror inverts, so the
+*   loop takes the op-amp's non-inverting path, and the integrating cap the
+*   inverting one).  Track: the loop forces i(M1) = Ib + Iin with x at the
+*   virtual ground (tau = C/gm1, eq. 4.4.b).  Hold: SA/SB open, the op-amp
+*   inputs float on the caps, whose charge holds the gates; only charge
+*   matters, so the MIM's linearity does not.
+* - Switches SA/SB: nfet_01v8_lvt 7.5/0.15 (hand sh), both terminals at VCM
+*   when they open, so the injected charge is signal-independent and common
+*   mode; half-size dummies DA/DB (source = drain = op-amp input) on the
+*   complementary phase take back the channel charge.  SH (phase 2) shorts
+*   x_a to x_b while holding, so the input current keeps a path at ~VCM.
+* - Input CM loop: the op-amp's CMFB sets its output (gate) CM to vrep, the
+*   Vgs of a 1/4-size replica of M1 at Ib/4; a pfet pair (gates x_a, x_b
+*   against vcm) trims the current of MPX/MPO (via the diode MPD) so the x
+*   nodes sit at VCM.
+* - Clock: non-overlapping phases phi1 (track) and phi2 (x short) from clk
+*   by a cross-coupled NOR pair with inverter delays (nfet/pfet_01v8).
+* - Bias: constant-gm (beta multiplier) reference with start-up, 10 uA units.
+* - VCM: three matched res_xhigh_po_0p35 units (VDD/3) with MIM decoupling.
+.subckt sh_core inp inn outp outn clk vcm vdd vss
+* ---------------------------------------------------------------- bias
+XRP1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
+XRP2 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
+XRN1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
+XRN2 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4
+XRRS rs vss vss sky130_fd_pr__res_high_po_0p35 l=7
+XRS1 pb st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+XRS2 st vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+XRS3 st nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+* ---------------------------------------------------------------- VCM
+XRV1 vdd v1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+XRV2 v1 vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+XRV3 vcm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+XCV vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* ---------------------------------------------------------------- input CM loop
+* gm-C integrator: a slow pfet pair (gates inp, inn against vcm) charges
+* XCR at vcmo, the op-amp's output-CM reference; the op-amp's CMFB then sets
+* the gate CM so that M1 sinks exactly the MPX current with x at VCM.
+XMCT ct pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+XMCA1 ca inp ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+XMCA2 ca inn ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+XMCB vcmo vcm ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2
+XMCLA ca ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
+XMCLB vcmo ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
+XCR vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* pfet sources: MPD diode fed by 4 bias units (40 uA)
+XMF pbx nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4
+XMPD pbx pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
+* ---------------------------------------------------------------- hold mirrors and sources
+XMPXA inp pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
+XMPXB inn pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
+XMPOA outp pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
+XMPOB outn pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
+XM1A inp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2
+XM2A outp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2
+XM1B inn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2
+XM2B outn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2
+* ---------------------------------------------------------------- op-amp integrator, hold caps, switches
+XOA va vb ga gb vcmo vdd vss opamp
+XCHA va gb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCHB vb ga sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XSA inp p1 va vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
+XSB inn p1 vb vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
+XDA va p1b va vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15
+XDB vb p1b vb vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15
+XSH inp p2 inn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
+* ---------------------------------------------------------------- clock phases
+XCI1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XCI2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* n1 = NOR(clkb, p2) -> phi1 ; n2 = NOR(clk, p1) -> phi2
+XN1A n1 clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN1B n1 p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN1C n1s clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XN1D n1 p2 n1s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XN2A n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN2B n2 p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN2C n2s clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XN2D n2 p1 n2s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+* phi1 buffers: p1b = not n1, p1 = not p1b (switches)
+XB1A p1b n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XB1B p1b n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XB1C p1 p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XB1D p1 p1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+* p1d = not p1: the dummies turn on just after the switches turn off
+XB1E p1d p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XB1F p1d p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XB2A p2b n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XB2B p2b n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XB2C p2 p2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XB2D p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+.ends sh_core

@@ -1,0 +1,28 @@
+# Rows of the fully balanced SI sample-hold core (blocks/sh_core); same syntax
+# as spec/table.tcl.  The brief's rows sh_settle_ns, sh_fullscale_ua and
+# sh_thd_db stay in spec/table.tcl.  Hand figures are from the hand analysis
+# of this design (blocks/sh_core/README.md, 'ksc hand sh' beside them):
+# M1/M2 nfet_01v8_lvt 2 x 5/2 um (WL = 20 um2) at Ib = 40 uA, gm ~ 0.45 mS;
+# kit pair mismatch A_VT = 7.64 mV.um (hand mocd) -> sigma(dVt) = 1.71 mV.
+row sh_gain_err_pct "-" {in -5 5} % sh_step {ci mc} \
+    "added: held differential output over sampled differential input at +/-FS, minus 1. Systematic part ~0: the integrator loop has no static error and M1/M2 see the same Vds (x and the output both at VCM). Mismatch: slope error = dVt x dgm/dI (~0.6 gm/I = 6.5 /V in moderate inversion at 40 uA) = 1.1 %, plus beta mismatch ~0.5 % -> sigma 1.2 %, 3 sigma 3.6 %; 5 % passes that and fails M2 widened 20 % (+20 %)"
+row sh_offset_na "-" {in -4000 4000} nA sh_step {ci mc} \
+    "added: held differential output at zero input. Mismatch: M1/M2 dVt x gm = 1.71 mV x 0.45 mS = 0.77 uA per side, pfet sources MPX/MPO (W 24 L 1, 1.56 mV x 0.25 mS) 0.39 uA per side -> 0.86 uA per side, x sqrt(2) differential = 1.2 uA sigma, 3 sigma 3.7 uA (9 % of the 40 uA differential full scale); a fixed error the system trims, not a distortion"
+row sh_hold_settle_ns "-" {<= 5} ns sh_step ci \
+    "added: the switch-off kick (VCM-biased switch charge and clock feedthrough, cancelled to first order by the dummies and the balanced pair, leaves a CM gate kick that gm1a - gm1b turns differential) must be back inside the 1 % band within 5 ns so that the next stage, sampling during this hold, has 20 ns of the 25 ns phase"
+row sh_pedestal_na "-" {in -400 400} nA sh_step ci \
+    "added: hold step at +FS = 1 % of the 40 uA differential full scale. Hand: Q = W L Cox (Vgs - Vt)/2 = 0.63 fC, dV = Q/C = 1.0 mV on each held gate, common mode; its differential part is the gm mismatch at +FS (gm at 60 vs 20 uA, ~0.5 x 0.45 mS x 1 mV ~ 0.2 uA) before the dummies take back their half -> < 0.4 uA"
+row sh_droop_na "-" {in -200 200} nA sh_step ci \
+    "added: change of the held differential output over one hold phase (8 ns after the edge to its end). Leakage of the floating op-amp inputs (pfet gates, off switch at Vds ~ 0) is < 1 pA, i.e. < 0.05 mV/us on 0.5 pF; what remains is the tail of the switch-off recovery: 0.5 % of full scale"
+row sh_mc_settle_ns "1% settling <= 22 ns" {<= 22} ns sh_step mc \
+    "added: the brief's settling row per mismatch run (tt_mm): mismatch moves gm1 by < 1 %, so tau = C/gm1 and the 1 % time barely move"
+row sh_sndr_db "-" {>= 50} dB sh_thd ci \
+    "added: SNDR of the same coherent record; the transient has no device noise, so this is distortion plus numerical error only and must at least match the brief's THD figure; thermal noise is judged by sh_noise_na"
+row sh_pattern_err_pct "-" {<= 1} % sh_pattern ci \
+    "added: every stored value read back within 1 % of the 40 uA differential full scale: settling of the worst 2 FS jump within the phase (tau ~ 2 ns, 22 ns -> < 0.1 %), gain error ~0.2 %, pedestal + droop ~0.3 % (hand); mismatch offset is a fixed error judged by sh_offset_na"
+row sh_pattern_nvals "-" {>= 20} - sh_pattern ci \
+    "added: the 20 written values (zero, +/-FS alternating, halves, 11 pseudo-random) all read back within the stated 1 %; the brief asks >= 16"
+row sh_noise_na "-" {<= 89} nA sh_noise ci \
+    "added: rms differential noise of the held value must keep SNR >= 50 dB at full scale (28.3 uA rms / 10^(50/20) = 89 nA), so noise does not spend the THD budget. Hand kT/C with channel-noise shaping: gm2 sqrt(2 kT/C (2/3)(1 + gmp/gm1)) = 48 nA at tt 27 C (x_hand_na)"
+row sh_noise_ratio "-" {in 0.5 3} x sh_noise ci \
+    "added: simulated over hand (kT/C shaped by M1 and source channel noise); above 1 the op-amp's own noise, which the hand figure leaves out; 3x bounds it at twice the sampled thermal noise"
