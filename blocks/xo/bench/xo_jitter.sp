@@ -1,0 +1,100 @@
+* xo_jitter: period jitter from trnoise sized by the amplifier's input-referred .noise
+*@param CYCLES 30
+* 1. .noise with the crystal's motional arm opened (R1 altered to 1 Gohm):
+*    the block's total noise at xout referred to a source Vn in series with
+*    the xin pin -> en (V/rtHz) at 20 MHz.  Every device of the block (amp,
+*    bias, Rf, buffer) is in it.
+* 2. Ejit (in series with xin, in place of Vn) = unit-rms trnoise (white,
+*    sample time NT = 0.5 ns, band 1/(2 NT) = 1 GHz) times en sqrt(1/(2 NT)),
+*    i.e. the same white density.  Flicker is left out (period jitter over
+*    tens of cycles is set by the white floor).
+* 3. The envelope is seeded at the equilibrium amplitude (from xo_kick),
+*    then @CYCLES@ cycles at 0.2 ns step.  Periods of clk from the 6th rising edge on; xo_jitter_ps is their
+*    rms deviation from the mean.  The same run with Ejit = 0 gives the
+*    numerical floor x_jit_floor_ps (reported, not subtracted).
+@LIB@
+@DUT@
+.include "@ROOT@/tests/fixtures/xtal_20m.spice"
+.temp @TEMP@
+.option savecurrents=0
+Vdd vdda 0 @VDD@
+Vddb vddbb 0 @VDD@
+Cdec vdda 0 100n
+Cdecb vddbb 0 100n
+Xpvdd vdd vdda 0 pkg_pin
+Xpvddb vddb vddbb 0 pkg_pin
+Xpvss vss 0 0 pkg_pin
+Ven en 0 @VDD@
+Xdut xinn xout en clk pb vdd vddb vss xo
+Cclk clk 0 20f
+Vn xin xn 0 ac 1
+Ejit xn xinn nz 0 0
+Vnz nz 0 trnoise(1 0.5n 0 0)
+Rnz nz 0 1k
+Xpi xin bi 0 pkg_pin
+Xpo xout bo 0 pkg_pin
+Xq bi bo xtal_20m_s
+.control
+set noaskquit
+let lm = 21.1143m
+let cm = 3f
+let tper = 50n
+let ncyc = @CYCLES@
+* ---- 1. input-referred noise of the block
+alter @r.xq.r1[resistance] = 1e9
+noise v(xout) Vn lin 3 19.9meg 20.1meg
+setplot noise1
+let enx = inoise_spectrum[1]
+set env = "$&enx"
+destroy all
+alter @r.xq.r1[resistance] = 100
+let x_en_nv = $env * 1e9
+let gj = $env * sqrt(1 / (2 * 0.5n))
+set gjv = "$&gj"
+print x_en_nv
+* ---- 2. seed at the equilibrium motional current that xo_kick's search
+* finds at the ci corners (0.875..0.888 mA): 0.88 mA; the envelope moves
+* < 2e-5 per cycle there, nothing over @CYCLES@ cycles.
+set afv = 0.88m
+alter @i.xq.iseed[pulse] = [ $afv 0 0 1p 1p 1 2 ]
+let tstop = ncyc * tper
+set tstopv = "$&tstop"
+* ---- 3. noisy run, then the noiseless floor
+let pass = 0
+while pass < 2
+  if pass = 0
+    alter Ejit gain = $gjv
+  else
+    alter Ejit gain = 0
+  end
+  tran 0.2n $tstopv
+  let np = ncyc - 7
+  let per = vector(np)
+  let k = 0
+  while k < np
+    let r1 = k + 6
+    let r2 = k + 7
+    set r1v = "$&r1"
+    set r2v = "$&r2"
+    meas tran ta when v(clk)=@VDD@/2 rise=$r1v
+    meas tran tb when v(clk)=@VDD@/2 rise=$r2v
+    let per[k] = tb - ta
+    let k = k + 1
+  end
+  let pm = mean(per)
+  let jit = sqrt(mean((per - pm)^2)) * 1e12
+  set jitv = "$&jit"
+  if pass = 0
+    set jn = $jitv
+  else
+    set jf = $jitv
+  end
+  destroy all
+  let pass = pass + 1
+end
+let xo_jitter_ps = $jn
+let x_jit_floor_ps = $jf
+let x_jit_cycles = @CYCLES@ - 7
+print xo_jitter_ps x_jit_floor_ps x_jit_cycles
+.endc
+.end

@@ -1,0 +1,64 @@
+* xo -- 20 MHz Pierce crystal oscillator: current-reuse amplifier, MIM loads, squaring buffer, enable
+*
+* Amplifier: complementary current-reuse inverter.  Mn (nfet_01v8_lvt) has
+* its gate on xin and is self-biased by the feedback resistor Rf (xin = xout
+* at DC).  Mp (pfet_01v8_lvt, L = 0.5) is a current source mirrored from the
+* bias diode Mb (ratio 12) whose gate gets the xin signal through Cc, so at
+* the crystal frequency gm = gm(Mn) + gm(Mp) from one supply current.
+* Bias: Mb diode + res_xhigh_po Rb to ground through the enable switch Men:
+* Ib = (VDD - VSG(Mb)) / Rb ~ 11 uA; en = 0 opens Men, pb floats to vdd and
+* every mirror (Mp) is off.
+* Load: CLi, CLo MIM (cap_mim_m3_1) on xin / xout: with the pins, package
+* and device capacitance each side is ~16 pF -> 8 pF series = the crystal's
+* specified CL.
+* Squaring buffer: xout AC-coupled (Ca) into a NAND (xa, en) self-biased at
+* its own trip point by Rs, so its threshold sits at the sine's mean ->
+* 50 % duty; then three inverters.  en = 0: s1 = 1 and clk = 0, no static
+* current in the buffer.
+*
+* pins: xin xout = crystal terminals, en = enable (1 = run), clk = clock out,
+*       pb = bias node (test/trim only, leave open), vdd = amplifier and
+*       bias supply, vddb = buffer supply (kept apart so buffer edges do not
+*       ride on the amplifier's supply), vss = ground
+.subckt xo xin xout en clk pb vdd vddb vss
+* bias: beta multiplier (MN1, MN2 = 8 x MN1, Rs; MP3 = Mb diode, MP4)
+XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XMN2 pb n1 ns vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
+XRs ns vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.75
+XMb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+XMP4 n1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+* start-up (MS1 kicks pb until n1 rises and MS3 pulls st low) and enable
+XMS1 pb st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
+XMS2 st vss en vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
+XMS3 st n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+XMen pb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+* amplifier: current-starved inverter; Mt (12 x Mb) sets the average
+* current whatever the amplitude, Cbp holds vt at AC so gm = gm(Mn) + gm(Mp)
+XMt vt pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35
+XMp xout xin vt vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35
+XMn xout xin vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25
+XCbp vss vt sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21 m=9
+XRf xin xout vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+* load capacitors: the kit's MIM generator stops at 30 x 30 um, so each is
+* 9 x 26.54 um squares (12.86 pF with perimeter, = one 80 x 80 um); Cbp is
+* 9 x 23.21 um (= one 70 x 70 um, 9.85 pF)
+XCLi vss xin sky130_fd_pr__cap_mim_m3_1 w=26.54 l=26.54 m=9
+XCLo vss xout sky130_fd_pr__cap_mim_m3_1 w=26.54 l=26.54 m=9
+* supply decoupling (MIM): the bond wires (2 nH) must not ring with the
+* buffer's edge currents
+XCda vss vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdb vss vddb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* squaring buffer
+XCa xout xa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRsq xa s1 vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+XM1p s1 xa vddb vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XM2p s1 en vddb vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XM1n s1 xa nq vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XM2n nq en vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
+XM3p s2 s1 vddb vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XM3n s2 s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+XM4p s3 s2 vddb vddb sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+XM4n s3 s2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XM5p clk s3 vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XM5n clk s3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+.ends xo
