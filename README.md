@@ -44,10 +44,10 @@ and the datasheet marks its figures.
 |---|---|---|
 | vi | balanced V/I converter, two res_xhigh_po_2p85 (12.5 kohm) | signed off: rows pass at ci, schematic and R+C extracted; DRC 0/0, LVS unique |
 | mocd | balanced pair of 8-bit MOS ladders, sign by SUM+DUMP (beta = 2a-1) | signed off: INL/DNL/monotonic at ci, schematic and extracted; DRC 0/0, LVS unique; MC 30/30 |
-| opamp | fully balanced two-stage op-amp, M3-M4 series CM detector | WIP (see blocks/opamp/WIP) |
-| bias, vcm | constant-gm reference; VCM = VDD/3 | WIP: rows pass, no stand-alone layout |
-| xo | 20 MHz Pierce oscillator | WIP: schematic rows pass, layout in progress |
-| sh_core | fully balanced SI sample-hold | WIP: schematic and benches |
+| opamp | fully balanced two-stage op-amp, M3-M4 series CM detector | WIP: gain/GBW/PM pass at ci, schematic and extracted; DRC/LVS clean; slew, settling, CM loop gain and PSRR at ss fail |
+| bias, vcm | constant-gm reference; VCM = VDD/3 | WIP: rows pass at ci, no stand-alone layout |
+| xo | 20 MHz Pierce oscillator | WIP: negres passes at ci, schematic and extracted; DRC/LVS clean, shield check; the 40-cycle kick and jitter are not re-run |
+| sh_core | fully balanced SI sample-hold | WIP: settling/gain/THD pass at ci (schematic); noise, pattern at ff and Monte Carlo fail; no layout |
 
 ## Layout of the repository
 - `blocks/<block>/`: `<block>.spice` (schematic subcircuit, the LVS reference), `layout.tcl` (Magic generator), `bench/*.sp` (templates with `.control` and `.meas`; placeholders `@LIB@ @DUT@ @TEMP@ @VDD@ @SEED@ @RUNS@ @MC@ @SHORT@`).
