@@ -8,6 +8,12 @@ package require ksc
 set cases [file join $root tests cases]
 ksc::resultsdir [ksc::rundir coretest]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# The logs the parser is tested on are made here, from decks kept in
+# tests/cases, into a run folder: no simulator output is committed.
+set logs [ksc::rundir corelogs]
+foreach deck {print5 meas_failed no_converge} {
+    catch {exec ngspice -b [file join $root tests cases $deck.sp] > [file join $logs $deck.log] 2>@1}
+}
 proc ksc_exec {args} {
     # run bin/ksc; return {exitcode stdout+stderr}
     set rc [catch {exec tclsh [file join $::root bin ksc] {*}$args 2>@1} out opt]
@@ -34,24 +40,24 @@ test fill-4 {the model library line names the corner section} -body {
          [string match "*\" ff_mm" [ksc::deck::libline ff 1]]
 } -result {1 1}
 
-# ---- .meas parsing on logs kept in tests/cases
-test parse-1 {print lines of a real vi_dc log} -body {
-    set d [dict get [ksc::deck::parse [slurp [file join $cases vi_dc_tt.log]]] vals]
-    list [lsort [dict keys $d]] [expr {abs([lindex [dict get $d vi_gm_us] 0] - 67.5) < 5}]
+# ---- .meas parsing on logs made above from the decks in tests/cases
+test parse-1 {print lines of an ngspice log} -body {
+    set d [dict get [ksc::deck::parse [slurp [file join $logs print5.log]]] vals]
+    list [lsort [dict keys $d]] [expr {abs([lindex [dict get $d vi_gm_us] 0] - 80.0) < 0.01}]
 } -result {{vi_fs_ua vi_gm_us vi_lin_pct vi_match_pct} 1}
 test parse-2 {a Monte Carlo log gives one value per run, in order} -body {
-    set d [dict get [ksc::deck::parse [slurp [file join $cases vi_dc_mc5.log]]] vals]
+    set d [dict get [ksc::deck::parse [slurp [file join $logs print5.log]]] vals]
     llength [dict get $d vi_match_pct]
 } -result 5
 test parse-3 {a failed meas is reported as failed, with no value} -body {
-    set p [ksc::deck::parse [slurp [file join $cases meas_failed.log]]]
+    set p [ksc::deck::parse [slurp [file join $logs meas_failed.log]]]
     list [dict get $p failed] [dict exists [dict get $p vals] foo] [dict exists [dict get $p vals] r]
 } -result {foo 0 1}
 test parse-4 {a run that did not converge is flagged} -body {
-    expr {[ksc::deck::trouble [slurp [file join $cases no_converge.log]]] ne ""}
+    expr {[ksc::deck::trouble [slurp [file join $logs no_converge.log]]] ne ""}
 } -result 1
 test parse-5 {a clean log is not flagged} -body {
-    ksc::deck::trouble [slurp [file join $cases vi_dc_tt.log]]
+    ksc::deck::trouble [slurp [file join $logs print5.log]]
 } -result {}
 test parse-6 {nan is kept as NaN, never as a number} -body {
     dict get [dict get [ksc::deck::parse "x_a = nan\n"] vals] x_a
