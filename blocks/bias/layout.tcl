@@ -1,0 +1,418 @@
+# blocks/bias/layout.tcl -- Magic layout of the constant-gm (beta-multiplier)
+# reference `bias` with its start-up.
+#
+# Sourced by ksc::phys::layout inside magic -dnull (sky130A.magicrc), with the
+# current directory set to a fresh run folder; builds the top cell `bias`.
+# The drawing method is the op-amp's (blocks/opamp/layout.tcl), which lays out
+# an identical copy of this circuit inside the op-amp:
+#
+# Devices are read from blocks/bias/bias.spice (the schematic), so the layout
+# cannot drift from it.  Every device is made by the kit's generators
+# (magic::gencell; no kit cell copied).  A MOS with m = N is drawn as N
+# single-finger instances (nf 1, w = the schematic's w), each in its own
+# guard ring (p+ ring to vss around nfets, n+ ring to vdd around pfets);
+# netgen adds the parallel fingers back to the schematic's device.  RS sits
+# in its own p+ guard ring.
+#
+# Floor plan: one row, all cell bottoms at y = 0, left to right:
+#   MS2 (start-up pull-up, L 20 um), the pMOS mirror MP1/MP2 in ABBA order
+#   (MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1: common centroid, each side of the
+#   mirror sees the same gradient), the routing gap (links and pads), the
+#   nMOS core MN2 MN2 MN1 MN2 MN2 (MN1 at the centroid of the 4x device),
+#   start-up MS3 and MS1, then RS.
+# Dummy MOS fingers are not drawn: bias.spice has none (its topology is
+# shared with the op-amp's embedded copy), and netgen counts a shorted
+# dummy as a device (measured: "Number of devices ... Mismatch").  The
+# mirror's end fingers see their neighbours' guard rings instead, the same
+# on both ends.
+#
+# Routing: every terminal gets a via1 pad; source/drain and resistor tops
+# rise in met2 to one met3 track per net above the row; gates, bulk ties and
+# resistor bottoms drop in met2 to met3 tracks below; a net in both channels
+# is joined by a met2 link in the routing gap.  Pins: met1 pads (via1 + met2
+# to the net's track), labelled in the schematic's port order; the internal
+# nets st and rs get labelled pads too.
+#
+# Generator geometry is not hard-coded: after placement the cells are written
+# (writeall) and each generated cell's .mag is read back to find its metal
+# stripes, gate pad, guard bar and contacts.
+#
+# Planted-fault hooks (used on COPIES of this file under build/ only; keep
+# each on one line):
+#   L(NAME): draw device NAME with another L (LVS must report a property error;
+#            the lines below hold the schematic's values)
+#   DROP:    devices left out of the layout (e.g. the start-up MS1)
+set L(RS) 7
+set DROP {}
+# labelled internal nets (pads beside the pins)
+set padextra {st rs}
+
+units internal
+snap internal
+cellname rename (UNNAMED) bias
+load bias
+select top cell
+
+# the schematic beside this script, or (a planted-fault copy under
+# build/runs/...) the project's blocks/bias/bias.spice found upwards
+set here [file dirname [file normalize [info script]]]
+set schf [file join $here bias.spice]
+set up $here
+while {![file exists $schf] && [file dirname $up] ne $up} {
+    set up [file dirname $up]
+    set schf [file join $up blocks bias bias.spice]
+}
+set fh [open $schf]; set sch [read $fh]; close $fh
+regsub -all {\n\+} $sch { } sch
+
+# ---- devices from the schematic
+set ports {}
+array set D {}
+set devnames {}
+foreach line [split $sch \n] {
+    if {[regexp -nocase {^\.subckt\s+bias\s+(.*)$} $line -> p]} { set ports $p; continue }
+    if {![regexp {^X(\S+)\s+(.*)$} $line -> n rest]} continue
+    set toks {}; set kv {}
+    foreach t $rest { if {[regexp {^(\w+)=(\S+)$} $t -> k v]} { dict set kv $k $v } else { lappend toks $t } }
+    set model [lindex $toks end]
+    set nets [lrange $toks 0 end-1]
+    set m [expr {[dict exists $kv m] ? [dict get $kv m] : 1}]
+    set w [expr {[dict exists $kv w] ? [dict get $kv w] : 0}]
+    set l [dict get $kv l]
+    if {[info exists L($n)] && $L($n) ne ""} { set l $L($n) }
+    set D($n) [list $model $w $l $m $nets]
+    lappend devnames $n
+}
+if {[llength $devnames] != 8} { error "bias layout: read only [llength $devnames] devices" }
+
+# ---- placement order (instance names; fingers NAME_k)
+proc fingers {n} { global D; set o {}; for {set k 1} {$k <= [lindex $D($n) 3]} {incr k} { lappend o ${n}_$k }; return $o }
+# ABBA interleave of two equal devices: A B B A A B B A ...
+proc abba {a b} {
+    set fa [fingers $a]; set fb [fingers $b]
+    if {[llength $fa] != [llength $fb]} { error "bias layout: $a and $b differ in m" }
+    set o {}
+    foreach x $fa y $fb k [lsearch -all $fa *] {
+        if {$k % 2 == 0} { lappend o $x $y } else { lappend o $y $x }
+    }
+    return $o
+}
+# channel membership of every net, known before placement: the routing gap
+# in the middle of the row holds one met2 link per net found in both
+# channels, then the pin/label pads
+set chk(top) {}; set chk(bot) {}
+foreach n $devnames {
+    if {$n in $DROP} continue
+    lassign $D($n) model w l m nets
+    switch -glob -- $model {
+        *fet* { lassign $nets nd ng ns nb; set tt [list $nd $ns]; set bb [list $ng $nb] }
+        *res* { lassign $nets r0 r1 rb; set tt [list $r0]; set bb [list $r1 $rb] }
+        default { lassign $nets c1 c2; set tt [list $c1]; set bb [list $c2] }
+    }
+    foreach q $tt { if {$q ni $chk(top)} { lappend chk(top) $q } }
+    foreach q $bb { if {$q ni $chk(bot)} { lappend chk(bot) $q } }
+}
+set nlink 0
+foreach q $chk(top) { if {$q in $chk(bot)} { incr nlink } }
+set npad [expr {[llength $ports] + [llength $padextra]}]
+set rgap [expr {400 + 200 * $nlink + 340 * $npad + 300}]
+# pfets: start-up MS2, mirror MP1/MP2 in ABBA order (common centroid);
+# links and pads; nfets: MN2 MN2 MN1 MN2 MN2 (MN1 at the centroid of MN2),
+# start-up MS3 and MS1; RS.
+set order {}
+lappend order MS2_1 {*}[abba MP1 MP2]
+lappend order GAP 400 RGAP $rgap
+lappend order {*}[lrange [fingers MN2] 0 1] MN1_1 {*}[lrange [fingers MN2] 2 3]
+lappend order GAP 200 MS3_1 MS1_1
+lappend order GAP 300 RS_1
+set order [lsearch -all -inline -not -regexp $order "^([join [concat $DROP NONE] |])_\\d+\$"]
+# every device finger exactly once
+set want {}
+foreach n $devnames { if {$n ni $DROP} { lappend want {*}[fingers $n] } }
+set got [lsearch -all -inline -not -regexp $order {^R?GAP$}]
+set got [lsearch -all -inline -not -regexp $got {^[0-9]+$}]
+if {[lsort $want] ne [lsort $got]} { error "bias layout: placement list differs from the schematic's devices" }
+
+proc op_box {x0 y0 x1 y1 layer} {
+    box [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]
+    paint $layer
+}
+proc op_via1 {x y} {
+    op_box [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] metal1
+    op_box [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] metal2
+    op_box [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}] via1
+}
+proc op_via2 {x y} {
+    op_box [expr {$x-32}] [expr {$y-40}] [expr {$x+32}] [expr {$y+40}] metal2
+    op_box [expr {$x-40}] [expr {$y-40}] [expr {$x+40}] [expr {$y+40}] metal3
+    op_box [expr {$x-30}] [expr {$y-30}] [expr {$x+30}] [expr {$y+30}] via2
+}
+proc op_via3 {x y} {
+    op_box [expr {$x-60}] [expr {$y-60}] [expr {$x+60}] [expr {$y+60}] metal3
+    op_box [expr {$x-60}] [expr {$y-60}] [expr {$x+60}] [expr {$y+60}] metal4
+    op_box [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] via3
+}
+
+# ---- place
+set x 0
+set placed {}
+foreach it $order {
+    if {$it eq "GAP"} { set gapnext 1; continue }
+    if {$it eq "RGAP"} { set gapnext 1; set xgap $x; continue }
+    if {[info exists gapnext]} { incr x $it; unset gapnext; continue }
+    regexp {^(.*)_(\d+)$} $it -> n k
+    lassign $D($n) model w l m nets
+    box $x 0 $x 0
+    switch -glob -- $model {
+        *fet* { magic::gencell sky130::$model $it w $w l $l nf 1 m 1 guard 1 topc 0 botc 1 viagb 100 }
+        *res_* { magic::gencell sky130::$model $it l $l m 1 nx 1 viagb 60 }
+        *cap_mim* { magic::gencell sky130::$model $it w $w l [lindex $D($n) 2] }
+        default { error "bias layout: no generator for $model" }
+    }
+    select cell $it
+    lassign [box values] bx0 by0 bx1 by1
+    move [expr {$x - $bx0}] [expr {0 - $by0}]
+    select clear
+    lappend placed $it
+    set x [expr {$x + $bx1 - $bx0}]
+    # MIM caps: leave room for the next cap's plate spacing
+    if {[string match *cap_mim* $model]} { incr x 300 }
+}
+set xrow $x
+
+# ---- read back the generated cells
+writeall force
+proc op_magrects {file} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    set layer ""; set out {}
+    foreach l [split $t \n] {
+        if {[regexp {^<< (\S+) >>} $l -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} { dict lappend out $layer [list $a $b $c $d] }
+    }
+    return $out
+}
+# connected components (touching or overlapping rects) -> list of bboxes
+proc op_comps {rects} {
+    set bbs {}
+    foreach r $rects { lappend bbs $r }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set out {}
+        foreach r $bbs {
+            set merged 0
+            for {set i 0} {$i < [llength $out]} {incr i} {
+                lassign [lindex $out $i] a b c d
+                lassign $r e f g h
+                if {$e <= $c && $g >= $a && $f <= $d && $h >= $b} {
+                    lset out $i [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
+                    set merged 1; set changed 1; break
+                }
+            }
+            if {!$merged} { lappend out $r }
+        }
+        set bbs $out
+    }
+    return $bbs
+}
+set fh [open bias.mag]; set topt [read $fh]; close $fh
+array set OFF {}
+set cur {}
+foreach l [split $topt \n] {
+    if {[regexp {^use (\S+)\s+(\S+)} $l -> def inst]} { set cur [list $def $inst]; continue }
+    if {$cur ne "" && [regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d e f]} {
+        lassign $cur def inst
+        if {$a != 1 || $e != 1 || $b != 0 || $d != 0} { error "bias layout: $inst is rotated" }
+        set OFF($inst) [list $def $c $f]
+        set cur {}
+    }
+}
+array set RC {}
+proc op_geom {inst} {
+    global OFF RC
+    lassign $OFF($inst) def ox oy
+    if {![info exists RC($def)]} { set RC($def) [op_magrects $def.mag] }
+    return [list $RC($def) $ox $oy]
+}
+proc op_sortx {bbs} { lsort -integer -index 0 $bbs }
+proc op_sorty {bbs} { lsort -integer -index 1 $bbs }
+
+# ---- terminals {net channel x y}
+set terms {}
+set ymax 0
+foreach it $placed {
+    regexp {^(.*)_(\d+)$} $it -> n k
+    lassign $D($n) model w l m nets
+    lassign [op_geom $it] rc ox oy
+    set m1 [op_comps [expr {[dict exists $rc metal1] ? [dict get $rc metal1] : {}}]]
+    if {[string match *fet* $model]} {
+        lassign $nets nd ng ns nb
+        # components: guard bar (lowest), gate pad (centred), two stripes
+        set bys [op_sorty $m1]
+        set bar [lindex $bys 0]
+        set gate [lindex $bys 1]
+        set sds [op_sortx [lrange $bys 2 end]]
+        if {[llength $sds] != 2} { error "bias layout: $it: [llength $m1] met1 pieces, expected 4" }
+        # cell top: highest paint of the generated cell
+        set top -1000000
+        foreach r [concat {*}[dict values $rc]] { set top [expr {max($top, [lindex $r 3])}] }
+        set py [expr {$oy + $top + 60}]
+        set ymax [expr {max($ymax, $py + 64)}]
+        foreach sd $sds net [list $nd $ns] side {l r} {
+            lassign $sd s0 s1 s2 s3
+            if {$side eq "l"} { set p0 [expr {$s2 - 64}]; set p1 $s2 } else { set p0 $s0; set p1 [expr {$s0 + 64}] }
+            op_box [expr {$ox + $s0}] [expr {$oy + $s3 - 12}] [expr {$ox + $s2}] $py metal1
+            op_box [expr {$ox + $p0}] [expr {$oy + $s3 - 12}] [expr {$ox + $p1}] $py metal1
+            set vx [expr {$ox + ($p0 + $p1) / 2}]
+            op_via1 $vx [expr {$py + 32}]
+            lappend terms [list $net top $vx [expr {$py + 32}]]
+        }
+        lassign $gate g0 g1 g2 g3
+        lassign $bar b0 b1 b2 b3
+        set gy0 [expr {$oy + $b3 + 28}]
+        set gy1 [expr {$oy + $g3}]
+        op_box [expr {$ox + $g0}] $gy0 [expr {$ox + $g2}] $gy1 metal1
+        set gx [expr {$ox + ($g0 + $g2) / 2}]
+        set gy [expr {($gy0 + $gy1) / 2}]
+        op_via1 $gx $gy
+        lappend terms [list $ng bot $gx $gy]
+        set tx0 [expr {$ox + $b0}]
+        op_box $tx0 [expr {$oy + $b1 - 100}] [expr {$tx0 + 64}] [expr {$oy + $b3}] metal1
+        op_via1 [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]
+        lappend terms [list $nb bot [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]]
+    } elseif {[string match *res_* $model]} {
+        lassign $nets r0 r1 rb
+        set bys [op_sorty $m1]
+        if {[llength $bys] != 3} { error "bias layout: $it: [llength $bys] met1 pieces, expected 3" }
+        lassign $bys bar bot topp
+        lassign $topp a b c d
+        set vx [expr {$ox + ($a + $c) / 2}]; set vy [expr {$oy + ($b + $d) / 2}]
+        op_via1 $vx $vy
+        lappend terms [list $r0 top $vx $vy]
+        # bottom pad: met1 jog right of the cell, so its met2 stub clears
+        # the guard-bar tie below the pad
+        lassign $bot a b c d
+        set vx [expr {$ox + $c + 180}]; set vy [expr {$oy + ($b + $d) / 2}]
+        op_box [expr {$ox + $a}] [expr {$vy - 32}] $vx [expr {$vy + 32}] metal1
+        op_via1 $vx $vy
+        lappend terms [list $r1 bot $vx $vy]
+        lassign $bar b0 b1 b2 b3
+        set tx0 [expr {$ox + $b0}]
+        op_box $tx0 [expr {$oy + $b1 - 100}] [expr {$tx0 + 64}] [expr {$oy + $b3}] metal1
+        op_via1 [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]
+        lappend terms [list $rb bot [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]]
+        set ymax [expr {max($ymax, $oy + $d + 100)}]
+    } else {
+        # MIM: c1 = top plate (met4 over capm), c2 = bottom plate (met3)
+        lassign $nets c1 c2
+        set p3 [lindex [op_comps [dict get $rc metal3]] 0]
+        set m4 [lsort -integer -decreasing -index 2 [op_comps [dict get $rc metal4]]]
+        # the top-plate met4 is the piece left of the bottom-plate contact strip
+        set tp {}
+        foreach c $m4 { if {[lindex $c 2] < [lindex $p3 2] - 200} { set tp $c; break } }
+        if {$tp eq ""} { error "bias layout: $it: no top plate met4" }
+        lassign $p3 a b c d
+        lassign $tp e f g h
+        set cx [expr {$ox + ($e + $g) / 2}]
+        # top plate: met4 up out of the cap, via3 to a met3 pad, via2
+        set yv [expr {$oy + $d + 300}]
+        op_box [expr {$cx - 60}] [expr {$oy + $h - 60}] [expr {$cx + 60}] [expr {$yv + 60}] metal4
+        op_via3 $cx $yv
+        op_via2 $cx $yv
+        lappend terms [list $c1 top $cx $yv]
+        # bottom plate: met3 down out of the cap, via2
+        set yb [expr {$oy + $b - 200}]
+        op_box [expr {$cx - 40}] $yb [expr {$cx + 40}] [expr {$oy + $b + 40}] metal3
+        op_via2 $cx $yb
+        lappend terms [list $c2 bot $cx $yb]
+        set ymax [expr {max($ymax, $yv + 60)}]
+    }
+}
+
+# ---- channels: one met3 track per net and channel
+proc op_width {net} { return [expr {$net in {vdd vss} ? 300 : 60}] }
+set chnets(top) {}; set chnets(bot) {}
+foreach t $terms {
+    lassign $t net ch
+    if {$net ni $chnets($ch)} { lappend chnets($ch) $net }
+}
+# track order (quiet supplies between the signal tracks)
+set pref {vdd pbias st vss nbias rs}
+foreach ch {top bot} {
+    set o {}
+    foreach n $pref { if {$n in $chnets($ch)} { lappend o $n } }
+    foreach n $chnets($ch) { if {$n ni $o} { lappend o $n } }
+    set chnets($ch) $o
+}
+set y [expr {$ymax + 300}]
+foreach net $chnets(top) {
+    set w [op_width $net]
+    set ty($net,top) [expr {$y + $w / 2}]
+    set y [expr {$y + $w + 200}]
+}
+set ytopend $y
+set y -600
+foreach net $chnets(bot) {
+    set w [op_width $net]
+    set ty($net,bot) [expr {$y - $w / 2}]
+    set y [expr {$y - $w - 200}]
+}
+set ybotend $y
+foreach t $terms {
+    lassign $t net ch vx vy
+    set yt $ty($net,$ch)
+    if {$ch eq "top"} {
+        op_box [expr {$vx - 32}] [expr {$vy - 32}] [expr {$vx + 32}] [expr {$yt + 40}] metal2
+    } else {
+        op_box [expr {$vx - 32}] [expr {$yt - 40}] [expr {$vx + 32}] [expr {$vy + 32}] metal2
+    }
+    op_via2 $vx $yt
+    lappend xs($net,$ch) $vx
+}
+# links right of the row
+set xl [expr {$xgap + 400}]
+foreach net $chnets(top) {
+    if {$net in $chnets(bot)} {
+        lappend xs($net,top) $xl
+        lappend xs($net,bot) $xl
+        op_box [expr {$xl - 32}] [expr {$ty($net,bot) - 40}] [expr {$xl + 32}] [expr {$ty($net,top) + 40}] metal2
+        op_via2 $xl $ty($net,top)
+        op_via2 $xl $ty($net,bot)
+        set xl [expr {$xl + 200}]
+    }
+}
+# pin and label pads: met1 + via1, met2 to the net's track (top channel if any)
+set padnets [concat $ports $padextra]
+set xp [expr {$xl + 200}]
+set yp 400
+array set PADX {}
+foreach net $padnets {
+    set ch [expr {[info exists ty($net,top)] ? "top" : "bot"}]
+    if {![info exists ty($net,$ch)]} { error "bias layout: net $net has no track" }
+    set yt $ty($net,$ch)
+    op_box [expr {$xp - 32}] [expr {min($yt, $yp) - 40}] [expr {$xp + 32}] [expr {max($yt, $yp) + 40}] metal2
+    op_via2 $xp $yt
+    op_via1 $xp $yp
+    op_box [expr {$xp - 70}] [expr {$yp - 70}] [expr {$xp + 70}] [expr {$yp + 70}] metal1
+    lappend xs($net,$ch) $xp
+    set PADX($net) $xp
+    set xp [expr {$xp + 340}]
+}
+foreach ch {top bot} {
+    foreach net $chnets($ch) {
+        set w [op_width $net]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs($net,$ch)] - 40}]
+        set x1 [expr {[tcl::mathfunc::max {*}$xs($net,$ch)] + 40}]
+        op_box $x0 [expr {$ty($net,$ch) - $w / 2}] $x1 [expr {$ty($net,$ch) + $w / 2}] metal3
+    }
+}
+set i 0
+foreach net $padnets {
+    set xp $PADX($net)
+    box [expr {$xp - 70}] [expr {$yp - 70}] [expr {$xp + 70}] [expr {$yp + 70}]
+    label $net c metal1
+    set k [lsearch -exact $ports $net]
+    if {$k >= 0} { port make [expr {$k + 1}] }
+}
+select clear
+box values 0 0 0 0
