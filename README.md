@@ -45,7 +45,8 @@ and the datasheet marks its figures.
 | vi | balanced V/I converter, two res_xhigh_po_2p85 (12.5 kohm) | signed off: rows pass at ci, schematic and R+C extracted; DRC 0/0, LVS unique |
 | mocd | balanced pair of 8-bit MOS ladders, sign by SUM+DUMP (beta = 2a-1) | signed off: INL/DNL/monotonic at ci, schematic and extracted; DRC 0/0, LVS unique; MC 30/30 |
 | opamp | fully balanced two-stage op-amp, M3-M4 series CM detector | WIP: gain/GBW/PM pass at ci, schematic and extracted; DRC/LVS clean; slew, settling, CM loop gain and PSRR at ss fail |
-| bias, vcm | constant-gm reference; VCM = VDD/3 | WIP: rows pass at ci, no stand-alone layout |
+| bias | beta-multiplier reference with start-up (10 uA units) | signed off: rows pass at ci, schematic and extracted; start-up from the zero-current state; DRC 0/0, LVS unique (fails 8 uA low limit at 4 of 45 pvt corners, 1.35 V / -40 C: see blocks/bias/README.md) |
+| vcm | VCM = VDD/3, common-centroid res_xhigh_po divider | signed off: rows pass at ci and all 45 pvt corners, schematic and extracted; DRC 0/0, LVS unique |
 | xo | 20 MHz Pierce oscillator | WIP: negres passes at ci, schematic and extracted; DRC/LVS clean, shield check; the 40-cycle kick and jitter are not re-run |
 | sh_core | fully balanced SI sample-hold | WIP: settling/gain/THD pass at ci (schematic); noise, pattern at ff and Monte Carlo fail; no layout |
 
