@@ -11,14 +11,15 @@
 # netgen adds the parallel fingers back to the schematic's device.
 #
 # Floor plan: one row, all cell bottoms at y = 0, left to right:
-#   pfets: start-up, bias mirror (XBMP1/XBMP2 interleaved), CMFB tail and
-#          pair (XMC1 XMC2 XMC2 XMC1 = common centroid), half of the tail
-#          XM0, dummy, input pair XM1A/XM1B in ABBA order (common centroid,
-#          8 + 8 fingers), dummy, other half of XM0, stage-2 sources XM7A/B
-#          in ABBA order;
-#   nfets: bias core, start-up, CMFB diodes XMD1/XMD2, detector XM3 XM4,
-#          dummy, XM5A/B and XM6A/B in ABBA order, dummy;
-#   resistors (res_high_po), then the MIM caps (cap_mim_m3_1).
+#   start-up, bias mirror (XBMP1/XBMP2 interleaved), tail XM0, routing gap,
+#   dummy, input pair XM1A/XM1B in ABBA order (common centroid, 8 + 8
+#   fingers), dummy, Rz, dummy, XM6A/B and XM5A/B in ABBA order, dummy,
+#   CMFB diodes XMD1/XMD2, CMFB tail and pair (XMC1 XMC2 XMC2 XMC1 =
+#   common centroid), Miller caps, detector XM3 XM4 and its caps,
+#   stage-2 sources XM7A/B in ABBA order, bias nfets, bias resistor.
+#   XMD1/XMD2 and the CMFB pair sit beside XM5 and the detector (they were
+#   at the row's ends): the vcmfb and y tracks are shorter, +10 deg of
+#   extracted CM-loop phase margin.
 # The A and B halves are mirror images in the finger order, so both halves
 # see the same gradients and the same routing.
 # Routing (as blocks/mocd): every terminal gets a via1 pad; source/drain and
@@ -112,17 +113,17 @@ foreach q $chk(top) { if {$q in $chk(bot)} { incr nlink } }
 set npad [expr {[llength $ports] + 4}]
 set rgap [expr {400 + 200 * $nlink + 340 * $npad + 300}]
 set order {}
-lappend order BMS2_1 {*}[abba BMP1 BMP2] {*}[lrange [fingers MCT] 0 1]
-lappend order {*}[abba MC1 MC2] {*}[lrange [fingers MCT] 2 end]
+lappend order BMS2_1 {*}[abba BMP1 BMP2]
 lappend order {*}$m0
 lappend order GAP 400 RGAP $rgap
 lappend order DP1_1 {*}[abba M1A M1B] DP2_1
 lappend order GAP 200 RZA_1 GAP 300 RZB_1 GAP 200
-lappend order DN1_1 {*}[abba M6A M6B] {*}[abba M5A M5B] DN2_1
+lappend order DN1_1 {*}[abba M6A M6B] {*}[abba M5A M5B] DN2_1 MD1_1 MD2_1
+lappend order GAP 200 {*}[lrange [fingers MCT] 0 1] {*}[abba MC1 MC2] {*}[lrange [fingers MCT] 2 end]
 lappend order GAP 300 CCA_1 CCB_1 GAP 200
 lappend order M3_1 M4_1 GAP 300 CD3_1 CD4_1 GAP 200
 lappend order {*}[abba M7A M7B]
-lappend order MD1_1 MD2_1 BMN1_1 {*}[fingers BMN2] BMS1_1 BMS3_1
+lappend order BMN1_1 {*}[fingers BMN2] BMS1_1 BMS3_1
 lappend order GAP 300 BRS_1
 # every device finger exactly once
 set want {}

@@ -20,12 +20,22 @@
 *   (130 uA) each.  Miller XCCA/XCCB cap_mim_m3_1 13x13 um (~0.34 pF) with
 *   nulling resistors XRZA/XRZB res_high_po_0p35 L 4 um (zero near gm6/CL).
 * CMFB (chapter Fig. 4.6/4.7): XM3 and XM4, two matched nfet_01v8_lvt
-*   (W 0.42 L 10, gates at vdd: the largest overdrive on hand) in series from
+*   (W 0.42 L 5, gates at vdd: the largest overdrive on hand) in series from
 *   outp to outn, in triode; equal currents make their midpoint y the output
 *   common mode, lowered by d^2/(2 Veff) at a differential swing of 2d
-*   (common mode only; 83 mV at vod = 0.5 V, tt).  XCD3/XCD4 (MIM 8x8 um)
+*   (common mode only; 85 mV at vod = 0.5 V, tt).  XCD3/XCD4 (MIM 12x12 um)
 *   bypass the detector.  y vs vcm: XMC1/XMC2 (tail XMCT, 2 units), XMD1 ->
 *   vcmfb -> XM5.
+*   PSRR: the detector's gates at vdd couple supply ripple into y through
+*   their gate-channel capacitance (measured: with only XM3/XM4's gate
+*   terminal on the rippled supply the output CM ripple is the whole
+*   29.6 dB figure at ss); L 10 -> 5 halves that capacitance and XCD
+*   12x12 um divides it further: 28 -> 38 dB at ss.
+*   CM loop gain: XMC1/XMC2 4 x W6/L0.5 (was 2 x): at 10 uA per side the
+*   wider pair sits deeper in weak inversion, gm/I up: 37 -> 45 dB at ss.
+*   XCD 8 -> 12 um: the extracted y node carries ~0.2 pF of wiring, which
+*   with 8x8 um bypass caps left d = y/vocm ~ 0.6 above the detector's
+*   corner and cost the CM loop ~6 deg (extracted).
 * Dummies XDP1/XDP2 (pair) and XDN1/XDN2 (XM5/XM6 array): layout ends.
 .subckt opamp inp inn outp outn vcm vdd vss
 * ---- bias (as blocks/bias/bias.spice)
@@ -59,13 +69,13 @@ XRZB x1b zb vss sky130_fd_pr__res_high_po_0p35 l=5
 XCCA za outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCCB zb outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ---- CMFB: M3-M4 series detector, bypass caps, error amplifier
-XM3 outp vdd y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10
-XM4 outn vdd y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10
-XCD3 outp y sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCD4 outn y sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XM3 outp vdd y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5
+XM4 outn vdd y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5
+XCD3 outp y sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCD4 outn y sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMCT ctail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=8 mult=8
-XMC1 vcmfb y ctail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 mult=2
-XMC2 cd2 vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=2 mult=2
+XMC1 vcmfb y ctail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=4 mult=4
+XMC2 cd2 vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=4 mult=4
 XMD1 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XMD2 cd2 cd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 .ends opamp

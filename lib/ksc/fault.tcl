@@ -80,7 +80,7 @@ proc ksc::fault::short {{block vi} {pa outp} {pb outn}} {
     if {$y1 - $y0 < 28} { ksc::die "fault short: pads $pa and $pb do not face each other" }
     edit $d $block "box $x0 $y0 $x1 $y1; paint metal1"
     set lay [ksc::phys::extract $d $block lay 0]
-    set r [ksc::phys::lvs $lay [ksc::phys::schematic $block] $block]
+    set r [ksc::phys::lvs $lay [ksc::phys::lvsref $block $d] $block]
     return [dict merge $r [dict create fault short dir $d \
                 planted "met1 strap joining $pa and $pb" caught [expr {![dict get $r ok]}]]]
 }
@@ -99,7 +99,7 @@ proc ksc::fault::missize {{block vi} {inst R2} {l 18.27}} {
     set fh [open $copy w]; puts -nonewline $fh $t; close $fh
     ksc::phys::layout $block $d $copy
     set lay [ksc::phys::extract $d $block lay 0]
-    set r [ksc::phys::lvs $lay [ksc::phys::schematic $block] $block]
+    set r [ksc::phys::lvs $lay [ksc::phys::lvsref $block $d] $block]
     return [dict merge $r [dict create fault missize dir $d \
                 planted "$inst l $orig -> $l um ([format %+.1f [expr {100.0 * ($l - $orig) / $orig}]]%)" \
                 caught [expr {![dict get $r ok] && [dict get $r property_errors]}]]]

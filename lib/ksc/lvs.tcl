@@ -28,5 +28,5 @@ proc ksc::phys::lvsblock {block} {
     set d [ksc::rundir lvs_$block]
     layout $block $d
     set lay [extract $d $block lay]
-    return [lvs $lay [schematic $block] $block]
+    return [lvs $lay [lvsref $block $d] $block]
 }

@@ -12,6 +12,7 @@
 #   ksc::phys::lvs LAYSPICE SCHSPICE CELL ?LOG? -> dict {ok reason log json ...}
 #   ksc::phys::ports SPICE CELL               -> port list of .subckt CELL
 #   ksc::phys::schematic BLOCK / layoutscript BLOCK / blocks_with_layout
+#   ksc::phys::lvsref BLOCK DIR               -> schematic + sub-block schematics
 
 namespace eval ksc::phys {
     variable views {lay pexc pex}
@@ -20,6 +21,31 @@ namespace eval ksc::phys {
 proc ksc::phys::schematic {block} {
     set f [file join [ksc::root] blocks $block $block.spice]
     if {![file exists $f]} { ksc::usage "unknown block '$block'; valid: [join [ksc::blocks] {, }]" }
+    return $f
+}
+
+# The LVS reference of BLOCK: its schematic followed by the schematic of
+# every other block it instantiates (recursively), written into DIR.  A
+# block's .spice names its sub-blocks without including them (benches
+# include them), and netgen would otherwise treat them as black boxes.
+proc ksc::phys::lvsref {block dir} {
+    set todo [list $block]
+    set seen {}
+    set out ""
+    while {[llength $todo]} {
+        set todo [lassign $todo b]
+        if {$b in $seen} continue
+        lappend seen $b
+        set fh [open [schematic $b]]; set t [read $fh]; close $fh
+        append out $t \n
+        # X lines: the model is the last word that is not a name=value
+        foreach {- m} [regexp -all -inline -line {^X\S+\s.*?\s([A-Za-z_]\w*)(?:\s+\w+=\S+)*\s*$} $t] {
+            if {$m ni $seen && $m in [ksc::blocks]} { lappend todo $m }
+        }
+    }
+    if {[llength $seen] == 1} { return [schematic $block] }
+    set f [file join $dir ${block}_lvsref.spice]
+    set fh [open $f w]; puts -nonewline $fh $out; close $fh
     return $f
 }
 
