@@ -6,11 +6,12 @@
 #     joined to outp) in a copy of blocks/opamp/opamp.spice, used through a
 #     copy of the sh_step template -> sh_settle_ns FAILs
 # Layout checks (guard ring around the hold caps, LVS property error for the
-# widened M2) need blocks/sh_core/layout.tcl, not written yet: skipped by the
-# constraint shLayout until it exists.
-# sh_noise_na fails today (op-amp wideband noise, see blocks/sh_core/README.md):
-# that test carries the constraint knownBug and is skipped by default
-# (run it with -constraints knownBug).
+# widened M2) live in tests/sh_layout.test, owned with blocks/sh_core/layout.tcl.
+# sh_noise_na still fails at tt and ff (98 / 107 nA against 89; see
+# blocks/sh_core/README.md): that test carries tcltest's knownBug constraint
+# and is skipped by default (run it with -constraints knownBug).
+# sh_pattern passes at the ci corners since the input-CM integrator is
+# frozen during hold and faster (2026-12-16): it runs by default.
 # Fault runs write their rows to their own results folder, never build/results.
 package require tcltest
 namespace import ::tcltest::*
@@ -31,10 +32,6 @@ proc status {name id corner {dir ""}} {
     return none
 }
 set ci {tt_1.5_27 ss_1.35_85 ff_1.65_-40}
-testConstraint shLayout [file exists [file join $root blocks sh_core layout.tcl]]
-# Figures that fail today (blocks/sh_core/WIP says which) run only once the
-# block is signed off, i.e. once WIP is gone; they show up as skipped until then.
-testConstraint shSignedOff [expr {![file exists [file join $root blocks sh_core WIP]]}]
 
 test sh-step-1 {sh_step: every row PASSes at the three ci corners (short form)} -body {
     ksc::verb::sim sh_step -corners ci -short
@@ -46,12 +43,12 @@ test sh-thd-1 {sh_thd: THD and SNDR PASS at the ci corners (short record: 3 cycl
     lmap c $::ci { list [status sh_thd sh_thd_db $c] [status sh_thd sh_sndr_db $c] }
 } -output {*} -match glob -result {{PASS PASS} {PASS PASS} {PASS PASS}}
 
-test sh-pattern-1 {sh_pattern: 20 values written and read back within 1 % of full scale, ci corners (fails at ff today)} -constraints shSignedOff -body {
+test sh-pattern-1 {sh_pattern: 20 values written and read back within 1 % of full scale, ci corners} -body {
     ksc::verb::sim sh_pattern -corners ci -short
     lmap c $::ci { list [status sh_pattern sh_pattern_err_pct $c] [status sh_pattern sh_pattern_nvals $c] }
 } -output {*} -match glob -result {{PASS PASS} {PASS PASS} {PASS PASS}}
 
-test sh-noise-1 {sh_noise: held noise within the SNR budget and near the hand kT/C (fails today)} -constraints shSignedOff -body {
+test sh-noise-1 {sh_noise: held noise within the SNR budget and near the hand kT/C (fails at tt and ff today)} -constraints knownBug -body {
     ksc::verb::sim sh_noise -corners ci -short
     lmap c $::ci { list [status sh_noise sh_noise_na $c] [status sh_noise sh_noise_ratio $c] }
 } -output {*} -match glob -result {{PASS PASS} {PASS PASS} {PASS PASS}}
@@ -99,13 +96,5 @@ test sh-fault-2 {op-amp CM detector device shorted (copies under build/): sh_set
     rename ksc::benchblock {}
     rename _benchblock ksc::benchblock
 } -output {*} -match glob -result {1 1 FAIL}
-
-test sh-lay-1 {guard ring around the hold caps found; removed on a copy -> the check fails} -constraints shLayout -body {
-    error "layout check not written: blocks/sh_core/layout.tcl does not exist yet"
-} -result {}
-
-test sh-lay-2 {M2 widened 20 % in a layout copy -> LVS property error} -constraints shLayout -body {
-    dict get [ksc::fault::missize sh_core M2A 1.2] caught
-} -output {*} -match glob -result 1
 
 cleanupTests

@@ -13,8 +13,12 @@
 *
 * Topology (own design, from the chapter's Fig. 4.1/4.9 and eq. 4.4-4.7):
 * - Hold mirror per side: M1 (memory, drain at the input node x) and M2
-*   (output), nfet_01v8_lvt 2 x 5/1 um each, gates tied (g), pfet_01v8_lvt
-*   current sources MPX/MPO (Ib = 40 uA) at x and at the output.
+*   (output), nfet_01v8_lvt 2 x 5/2 um each (m = 2 fingers, mult = 2 so the
+*   kit's mismatch term sees both fingers), gates tied (g); pfet_01v8_lvt
+*   current sources MPX/MPO (Ib = 40 uA, W6/L2) at x and at the output,
+*   mirrored from the diode MPD (4 bias units through XMF).  L = 2 um on the
+*   sources (was W24/L1): less channel noise (gmp 0.55 -> 0.13 mS) and less
+*   drain capacitance on x, which had widened the tracking loop's noise band.
 * - Op-amp (blocks/opamp, referenced by name) as a fully differential
 *   integrator: x_a -> switch SA -> op-amp inp; hold cap CHA (MIM 0.5 pF)
 *   from inp to outn; M1a/M2a gates on outp (the mirror inverts, so the
@@ -28,10 +32,15 @@
 *   mode; half-size dummies DA/DB (source = drain = op-amp input) on the
 *   complementary phase take back the channel charge.  SH (phase 2) shorts
 *   x_a to x_b while holding, so the input current keeps a path at ~VCM.
-* - Input CM loop: the op-amp's CMFB sets its output (gate) CM to vrep, the
-*   Vgs of a 1/4-size replica of M1 at Ib/4; a pfet pair (gates x_a, x_b
-*   against vcm) trims the current of MPX/MPO (via the diode MPD) so the x
-*   nodes sit at VCM.
+* - Input CM loop: the op-amp's CMFB sets its output (gate) CM to vcmo; a
+*   gm-C integrator (pfet pair, gates x_a, x_b against vcm, output vci)
+*   moves vcmo until M1 sinks exactly the source current with x at VCM.
+*   It works in the track phase only: XMCE gates its tail and XSC connects
+*   vci to the capacitor XCR (vcmo) on phase 1, so vcmo, and with it the
+*   held gates' common mode, is frozen for the whole hold (a gate CM shift
+*   during hold turns differential through gm1a != gm1b at large signal).
+*   Tail 4 units (XMCT m = 4, ~5 uA) so that the CM error after a full-scale
+*   jump is removed within one track phase (sh_pattern).
 * - Clock: non-overlapping phases phi1 (track) and phi2 (x short) from clk
 *   by a cross-coupled NOR pair with inverter delays (nfet/pfet_01v8).
 * - Bias: constant-gm (beta multiplier) reference with start-up, 10 uA units.
@@ -41,7 +50,7 @@
 XRP1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
 XRP2 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
 XRN1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XRN2 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4
+XRN2 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4
 XRRS rs vss vss sky130_fd_pr__res_high_po_0p35 l=7
 XRS1 pb st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 XRS2 st vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
@@ -52,28 +61,42 @@ XRV2 v1 vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 XRV3 vcm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 XCV vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ---------------------------------------------------------------- input CM loop
-* gm-C integrator: a slow pfet pair (gates inp, inn against vcm) charges
-* XCR at vcmo, the op-amp's output-CM reference; the op-amp's CMFB then sets
-* the gate CM so that M1 sinks exactly the MPX current with x at VCM.
-XMCT ct pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
+* gm-C integrator: a pfet pair (gates inp, inn against vcm; tail XMCT 4
+* units, ~5 uA) charges XCR at vcmo, the op-amp's output-CM reference; the
+* op-amp's CMFB then sets the gate CM so that M1 sinks exactly the MPX
+* current with x at VCM.  With the 1-unit tail of the first draft a
+* full-scale jump left x 25-45 mV off VCM for several periods.
+* XMCE gates the integrator's tail with phase 1 (on while tracking): in the
+* hold phase x is not a virtual ground (SH shorts x_a-x_b and the x common
+* mode wanders), and vcmo, which the CMFB copies onto the held gates, must
+* not move: a gate common-mode shift during hold turns differential through
+* gm1a != gm1b at large signal (measured before: up to 1.4 % of full scale
+* drift over one hold at ff, the sh_pattern failure).
+XMCE cte p1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
+XMCT ct pb cte vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4
 XMCA1 ca inp ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
 XMCA2 ca inn ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-XMCB vcmo vcm ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2
+XMCB vci vcm ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2
 XMCLA ca ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
-XMCLB vcmo ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
+XMCLB vci ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
+* XSC (pfet: vcmo sits at 0.7-0.85 V, above what an nfet passes at
+* 1.35 V) connects the integrator's output vci to its capacitor XCR (vcmo) only
+* while tracking (phase 1), so vcmo is frozen at its sampling-edge value for
+* the whole hold phase (XMCE alone lets the tail current die out over ~20 ns).
+XSC vcmo p1b vci vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 XCR vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * pfet sources: MPD diode fed by 4 bias units (40 uA)
-XMF pbx nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4
-XMPD pbx pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
+XMF pbx nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4
+XMPD pbx pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
 * ---------------------------------------------------------------- hold mirrors and sources
-XMPXA inp pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
-XMPXB inn pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
-XMPOA outp pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
-XMPOB outn pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1
-XM1A inp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2
-XM2A outp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2
-XM1B inn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2
-XM2B outn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2
+XMPXA inp pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
+XMPXB inn pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
+XMPOA outp pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
+XMPOB outn pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
+XM1A inp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
+XM2A outp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
+XM1B inn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
+XM2B outn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
 * ---------------------------------------------------------------- op-amp integrator, hold caps, switches
 XOA va vb ga gb vcmo vdd vss opamp
 XCHA va gb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -13,8 +13,17 @@
 * hold; that is the next stage's sampled input noise, not this figure).
 * gm1, gm2 = M1a, M2a (the instance figure includes m = 2), gmp = MPXa.
 *   sh_noise_na     gm2 x sqrt(integrated noise of q), nA rms differential
-*   x_band_na       the same integrated to 100 MHz only (the S/H loop band;
-*                   the rest is op-amp output-stage noise, 0.1-1 GHz)
+*   x_band_na       the same integrated to 100 MHz only (the S/H loop band)
+*   x_2g_na         the same integrated to 2 GHz: the upper limit of 20 GHz
+*                   is justified when this is within ~1 % of sh_noise_na
+*                   (the switch turns off in ~0.1-0.2 ns, so the sample's
+*                   aperture filters only above ~2 GHz; measured 99 % of the
+*                   variance lies below 2 GHz, tt)
+* Where it comes from (ngspice per-device noise, tt, 2026-12-16, after the
+* source resize): M1 ~46 %, op-amp ~45 % (three quarters of it 0.1-1 GHz),
+* MPX ~9 %; switches < 1 %.  The op-amp's input noise is also present,
+* unsampled, during the hold (the floating-input op-amp adds it to the gates
+* again); this bench leaves that out, so its figure is not pessimistic.
 *   x_hand_na       hand: gm2 x sqrt(2 (kT/C) g (1 + gmp/gm1)), g = 2/3: the
 *                   integrator loop samples kT/C shaped by the channel noise
 *                   of M1 and its pfet source (gmp), both sides uncorrelated
@@ -29,6 +38,9 @@
 .option savecurrents=0
 Vdd vdd 0 @VDD@
 Vclk clk 0 @VDD@
+* the op-amp's CM-loop nodes (blocks/opamp/README.md): without them ss 85 C
+* landed on a latched CM state (M2 off, 'noise' 0.0002 nA)
+.nodeset v(xdut.xoa.y)=0.7 v(xdut.xoa.vcmfb)=0.65 v(xdut.xoa.x1a)=0.6 v(xdut.xoa.x1b)=0.6
 Evb vcmb 0 vcm 0 1
 Vd vd 0 dc 0 ac 1
 Esp sp 0 vol='v(vcmb) + v(vd)/2'
@@ -52,15 +64,20 @@ set sgmp = "$&gmp"
 noise v(q) Vd dec 20 1k 100meg
 setplot noise2
 let vb = onoise_total
-noise v(q) Vd dec 20 1k 20g
+noise v(q) Vd dec 20 1k 2g
 setplot noise4
+let v2g = onoise_total
+noise v(q) Vd dec 20 1k 20g
+setplot noise6
 let vn = onoise_total
 let vb = noise2.vb
+let v2g = noise4.v2g
 let gm2 = $sgm2
 let gm1 = $sgm1
 let gmp = $sgmp
 let sh_noise_na = gm2*vn*1e9
 let x_band_na = gm2*vb*1e9
+let x_2g_na = gm2*v2g*1e9
 let kt = 1.380649e-23*(@TEMP@ + 273.15)
 let ch = 0.5e-12
 let x_ktc_uv = sqrt(kt/ch)*1e6
@@ -69,6 +86,6 @@ let sh_noise_ratio = sh_noise_na/x_hand_na
 let x_snr_db = 20*log10(40e-6/sqrt(2)/(sh_noise_na*1e-9))
 let x_gm2_us = gm2*1e6
 let x_gmp_us = gmp*1e6
-print sh_noise_na x_band_na x_hand_na sh_noise_ratio x_ktc_uv x_snr_db x_gm2_us x_gmp_us
+print sh_noise_na x_band_na x_2g_na x_hand_na sh_noise_ratio x_ktc_uv x_snr_db x_gm2_us x_gmp_us
 .endc
 .end

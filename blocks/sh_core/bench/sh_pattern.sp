@@ -22,7 +22,15 @@
 .temp @TEMP@
 .option savecurrents=0 method=gear
 Vdd vdd 0 @VDD@
-Vclk clk 0 pulse(0 @VDD@ 10n 0.1n 0.1n 24.9n 50n)
+* The clock starts HIGH (track) so the operating point is solved with the
+* tracking loop closed: with clk low at t = 0 the op-amp inputs float on the
+* hold caps and the DC solution is arbitrary (under mismatch it landed with
+* the op-amp railed and the input-CM integrator 0.4 V off, which then took
+* ~300 ns to recover: the Monte Carlo "no settling" runs).  From 10 ns on the
+* waveform is the same as pulse(0 VDD 10n ...): falls at 35 + 50k ns, rises
+* at 60 + 50k ns.  The op-amp's CM-loop nodes get the .nodeset its README asks.
+Vclk clk 0 pulse(@VDD@ 0 35n 0.1n 0.1n 24.9n 50n)
+.nodeset v(xdut.xoa.y)=0.7 v(xdut.xoa.vcmfb)=0.65 v(xdut.xoa.x1a)=0.6 v(xdut.xoa.x1b)=0.6
 Evb vcmb 0 vcm 0 1
 Vd vd 0 pwl(0 0 45n 0 45.1n 0.5 95n 0.5 95.1n -0.5 145n -0.5 145.1n 0.5 195n 0.5 195.1n -0.5 245n -0.5 245.1n 0.25 295n 0.25 295.1n -0.25 345n -0.25 345.1n 0.125 395n 0.125 395.1n -0.125 445n -0.125 445.1n 0.16405 495n 0.16405 495.1n -0.4844 545n -0.4844 545.1n -0.25 595n -0.25 595.1n 0.27345 645n 0.27345 645.1n -0.3203 695n -0.3203 695.1n -0.41405 745n -0.41405 745.1n -0.1719 795n -0.1719 795.1n -0.0625 845n -0.0625 845.1n 0.40625 895n 0.40625 895.1n 0.10155 945n 0.10155 945.1n 0.4297)
 Esp sp 0 vol='v(vcmb) + v(vd)/2'

@@ -25,7 +25,15 @@
 .param mm={@SHORT@ ? 3 : 41} nn={@SHORT@ ? 61 : 821}
 .param fin={mm/nn*20e6}
 Vdd vdd 0 @VDD@
-Vclk clk 0 pulse(0 @VDD@ 10n 0.1n 0.1n 24.9n 50n)
+* The clock starts HIGH (track) so the operating point is solved with the
+* tracking loop closed: with clk low at t = 0 the op-amp inputs float on the
+* hold caps and the DC solution is arbitrary (under mismatch it landed with
+* the op-amp railed and the input-CM integrator 0.4 V off, which then took
+* ~300 ns to recover: the Monte Carlo "no settling" runs).  From 10 ns on the
+* waveform is the same as pulse(0 VDD 10n ...): falls at 35 + 50k ns, rises
+* at 60 + 50k ns.  The op-amp's CM-loop nodes get the .nodeset its README asks.
+Vclk clk 0 pulse(@VDD@ 0 35n 0.1n 0.1n 24.9n 50n)
+.nodeset v(xdut.xoa.y)=0.7 v(xdut.xoa.vcmfb)=0.65 v(xdut.xoa.x1a)=0.6 v(xdut.xoa.x1b)=0.6
 Evb vcmb 0 vcm 0 1
 Vd vd 0 sin(0 0.5 {fin})
 Esp sp 0 vol='v(vcmb) + v(vd)/2'

@@ -1,8 +1,7 @@
 # sh_core — fully balanced SI sample-hold core (WIP)
 
-Status: **schematic and benches; no layout yet** (see `WIP`). Figures below
-are from `bin/ksc sim <bench> -corners ci -short` on the schematic
-(2026-12-16). Every figure is a simulator run; none were tuned to a limit.
+Status: **schematic and benches** (see `WIP`); layout by the layout designer.
+Every figure is a simulator run; none were tuned to a limit.
 
 ## Pins (`.subckt sh_core inp inn outp outn clk vcm vdd vss`)
 | pin | role |
@@ -18,73 +17,137 @@ The op-amp is referenced by name (`XOA ... opamp`), not included: benches
 
 ## Topology (own design)
 - **Hold mirrors** per side: M1 (memory, drain at x) and M2 (output),
-  nfet_01v8_lvt 2 × 5/2 µm each (hand: 5/2; widened to 10/2 for matching,
-  WL = 20 µm²), pfet_01v8_lvt sources MPX/MPO (24/1, 40 µA) from one diode.
+  nfet_01v8_lvt 2 × 5/2 µm each (`m=2 mult=2`), pfet_01v8_lvt sources
+  MPX/MPO **W6/L2** (40 µA) from the diode MPD (same size), fed by 4 bias units (XMF).
 - **Op-amp as a fully differential integrator**: x_a → switch SA → op-amp
   inp; hold cap CHA (cap_mim_m3_1 15.66 × 15.66 µm, 0.5 pF) from inp to
-  outn; M1a/M2a gates on outp (the mirror inverts, so the loop takes the
-  non-inverting path and the cap the inverting one). Track: τ = C/gm1
-  (eq 4.4.b). Hold: the switches open, the op-amp inputs float on the caps,
-  whose *charge* holds the gates — the cap's linearity does not matter.
-- **Switches** SA/SB nfet_01v8_lvt 7.5/0.15 (hand), both terminals at VCM when
-  they open (x is the virtual ground), so charge injection is
-  signal-independent and common mode; half-size dummies DA/DB on p1b.
-  SH (phase 2) shorts x_a–x_b during hold so the input current keeps a path
-  near VCM (without it x rails and the next track starts from a kick).
-- **Input CM loop**: the op-amp's CMFB (its M3–M4 detector) sets the gate CM
-  to `vcmo`; a slow gm-C integrator (pfet pair, gates x_a, x_b vs vcm, into
-  the MIM XCR) moves `vcmo` until M1 sinks exactly the source current with x
-  at VCM. A replica-bias version (gate CM = Vgs of a 1/4 replica) was tried
-  first: the square law moves the needed gate CM with the signal and x sat
-  60–100 mV off VCM (measured), so the loop was made integrating.
+  outn; M1a/M2a gates on outp. Track: τ = C/gm1 (eq 4.4.b). Hold: the
+  switches open, the op-amp inputs float on the caps, whose *charge* holds
+  the gates.
+- **Switches** SA/SB nfet_01v8_lvt 7.5/0.15 (hand), both terminals at VCM
+  when they open; half-size dummies DA/DB on p1b. SH (phase 2) shorts
+  x_a–x_b during hold.
+- **Input CM loop**: the op-amp's CMFB sets the gate CM to `vcmo`; a gm-C
+  integrator (pfet pair XMCA1/2 vs XMCB, gates x_a, x_b vs vcm; tail XMCT
+  4 units ≈ 5 µA) drives `vci`, which the pfet XSC connects to the MIM XCR
+  (`vcmo`) **only while tracking**; XMCE gates the tail on phase 1 too. So
+  `vcmo`, and with it the held gates' common mode, is frozen for the hold.
 - **Clock**: phi1/phi2 non-overlapping from clk by a cross-coupled NOR pair
   with inverter delays (nfet/pfet_01v8 L 0.15).
 - **Bias**: own beta multiplier (10 µA units) with start-up; **VCM**: three
   res_xhigh_po_0p35 units (VDD/3) + MIM.
 
-## Figures (schematic, ci corners, short form)
-| figure | limit | tt_1.5_27 | ss_1.35_85 | ff_1.65_-40 | hand (`ksc hand sh`) |
-|---|---|---|---|---|---|
-| sh_settle_ns | ≤ 22 | 14.1 | 15.5 (+6.5) | 12.5 | 21.6 ss ideal op-amp / 12.4 with 100 MHz op-amp (hand's g2 = 131 µS; this M1 has gm ≈ 0.32 mS) |
-| sh_fullscale_ua | ≥ 20 | 25.0 | 25.0 | 25.0 | 20 (Ib = 2 Ifs) |
-| sh_gain_err_pct | ±5 | −0.09 | +0.12 | −0.03 | 0 systematic; σ 1.2 % mismatch |
-| sh_offset_na | ±4000 | 0.02 | 0.11 | 0.01 | σ 1.2 µA mismatch |
-| sh_hold_settle_ns | ≤ 5 | 0 | 0 | 0.37 | — |
-| sh_pedestal_na | ±400 | 25 | −4.6 | 8.5 | Q/C = 1.02 mV CM per gate (hand), < 0.4 µA diff |
-| sh_droop_na | ±200 | −72 | −38 | −12 | — |
-| sh_thd_db | ≤ −50 | −57.7 | −60.3 | **−51.9 (1.9 dB margin)** | −78 (settling error only) |
-| sh_pattern_err_pct | ≤ 1 | 0.42 | 0.43 | **1.27 FAIL** | — |
-| sh_noise_na | ≤ 89 | **117 FAIL** | **107 FAIL** | **130 FAIL** | 48 (kT/C shaped, tt) ; brief kT/C 91 µV reproduced (x_ktc_uv = 91.0 µV at 27 C) |
-| sh_noise_ratio | 0.5..3 | 2.45 | 2.31 | 2.64 | — |
+## What changed on 2026-12-16 (second pass), and why
+1. **Monte Carlo "no settling" runs (6 of 8): a wrong DC point, not mismatch.**
+   The benches started with clk low, i.e. in hold: the op-amp inputs float on
+   the hold caps, so the operating point is arbitrary. Under mismatch it landed
+   with the op-amp railed (ga 0.09 V, gb 0.85 V) and `vcmo` 0.33 V instead of
+   0.70 V; the slow input-CM integrator then needed ~300 ns to pull it back,
+   so every step of the 410 ns record was judged during that recovery
+   (gain errors of 12–19 %, "settling" 25 ns). Fix (benches sh_step,
+   sh_pattern, sh_thd): the clock starts **high** (`pulse(VDD 0 35n …)`, the
+   same waveform as before from 10 ns on), so the op point is solved with the
+   tracking loop closed, plus the op-amp README's `.nodeset` of y, vcmfb,
+   x1a, x1b (also in sh_noise: without it ss 85 °C landed on a latched CM
+   state). Also `mult = m` on every multi-finger device (`m=` alone gives one
+   mismatch draw for all fingers, σ too large by √m).
+2. **Pattern at ff (1.27 %)**: the error grew linearly *during the hold*
+   (−0.55 % 8 ns after the edge, −1.46 % at the read) and followed the
+   x common-mode error at the sampling edge: the input-CM integrator kept
+   integrating in hold (x is not a virtual ground then), `vcmo` moved 3.4 mV,
+   the CMFB copied it onto both gates, and a gate-CM shift turns
+   differential through gm1a ≠ gm1b (relative error ≈ ΔVcm/Vov). Fix: XMCE
+   (tail on phase 1 only) and XSC (output switch, pfet: an nfet could not
+   pass 0.8 V at 1.35 V) freeze `vcmo` during hold; the tail went 1 → 4
+   units so that the x-CM error after a full-scale jump (25–45 mV) is
+   removed within one track phase (16× was tried: rings, 3.3 % at ff).
+3. **Noise**: see below; MPX/MPO/MPD W24/L1 → W6/L2 (gmp 0.55 → 0.13 mS at
+   tt; less x-node capacitance): 121 → 98.5 nA at tt. Still failing.
 
-(THD from the short record, 3 cycles in 61 samples; the full 41/821 record
-takes ~30 min per corner here and was not run.)
+## Figures (schematic, ci corners), 2026-12-16 second pass
+Op-amp as in blocks/opamp at 05:24 UTC (its owner changed the CM detector
+and CMFB pair in parallel; every figure below is after that change).
+sh_step / sh_pattern / THD short from the `tclsh tests/sh_core.test` run,
+sh_noise from `bin/ksc sim sh_noise -corners ci`, THD long from
+`bin/ksc sim sh_thd -corners {tt_1.5_27 ss_1.35_85}` and `-corner ff -vdd 1.65 -temp -40` (no `-short`).
+
+| figure | limit | tt_1.5_27 | ss_1.35_85 | ff_1.65_-40 | worst margin | hand (`ksc hand sh`) |
+|---|---|---|---|---|---|---|
+| sh_settle_ns | ≤ 22 | 14.5 | 15.7 | 13.1 | 6.3 ns (ss) | 18.7 tt / 21.6 ss (τ = (C+2Cgg)/g2 at Imin, ideal op-amp) |
+| sh_fullscale_ua | ≥ 20 | 25.0 | 25.0 | 25.0 | 5.0 µA | 20 (Ib = 2 Ifs) |
+| sh_gain_err_pct | ±5 | −0.20 | +0.25 | −0.15 | 4.75 % | 0 systematic; σ 1.2 % mismatch |
+| sh_offset_na | ±4000 | 0.02 | 0.14 | 0.00 | — | σ 1.2 µA mismatch |
+| sh_hold_settle_ns | ≤ 5 | 0 | 0 | 0.64 | 4.4 ns | — |
+| sh_pedestal_na | ±400 | +41 | −96 | −74 | 304 nA | < 400 (Q/C = 1.0 mV CM per gate) |
+| sh_droop_na | ±200 | −39 | +171 | +58 | **29 nA (ss)** | — |
+| sh_thd_db short (3 cyc / 61) | ≤ −50 | −56.5 | **−52.6** | −65.9 | 2.6 dB (ss) | −78 (settling error only) |
+| sh_sndr_db short | ≥ 50 | 56.5 | 52.2 | 65.8 | 2.2 dB | — |
+| **sh_thd_db long (41 cyc / 821)** | ≤ −50 | **−56.6** | **−52.9** | −66.0 | 2.9 dB (ss) | −78 |
+| sh_sndr_db long | ≥ 50 | 56.6 | 52.9 | 66.0 | 2.9 dB | — |
+| sh_pattern_err_pct | ≤ 1 | 0.40 | 0.71 | 0.21 | 0.29 % (ss) | settling + gain + pedestal ≈ 0.6 % |
+| sh_pattern_nvals | ≥ 20 | 20 | 20 | 20 | 0 | — |
+| sh_noise_na | ≤ 89 | **98.5 FAIL** | 87.8 | **107.4 FAIL** | **−18.4 nA (ff)** | 38 (x_hand_na, shaped kT/C of M1 + MPX) |
+| sh_noise_ratio | 0.5..3 | 2.58 | 2.46 | 2.73 | 0.27 | — |
+
+Long THD record: M = 41 cycles in N = 821 held samples, fin = 41/821 × 20 MHz
+= 0.998782 MHz (odd M, coprime with N, no window); ~25 min per corner on a
+loaded machine, so CI runs the short form (M = 3, N = 61, fin = 0.983607 MHz).
+The first long tt run, on the intermediate circuit (sources still W24/L1,
+old op-amp), gave −51.5 dB tt / −60.0 dB ff.
+
+Monte Carlo, `bin/ksc mc sh_step -runs 30 -seed 7` (tt_mm), run twice:
+identical rows (same md5 of id/run/value). 30 of 30 pass every mc row:
+
+| mc row | mean | σ | min | max | hand |
+|---|---|---|---|---|---|
+| sh_gain_err_pct | −0.20 % | 0.57 % | −1.46 % | +0.60 % | σ 1.2 % |
+| sh_offset_na | +21 nA | 875 nA | −1696 | +1666 | σ 1.2 µA |
+| sh_mc_settle_ns | 14.8 ns | 0.58 ns | 14.0 | 16.2 | ~nominal |
+
+## Noise: what the bench measures, and why it still fails
+- Method check: the held value is the hold caps' charge, q = (ga − gb) +
+  (va − vb) at the sampling edge; its variance is the whole track-mode
+  noise of q (sampling folds everything into the sample). `.noise` from
+  1 kHz to 20 GHz; x_2g_na (to 2 GHz) = 98.1 nA vs 98.5 nA at 20 GHz: 99 %
+  of the variance lies below 2 GHz, where the switch turn-off (~0.1–0.2 ns)
+  does not yet filter, so the range is adequate and no trnoise transient
+  is needed. The op-amp's input noise re-appears, unsampled, on the gates
+  during hold (floating-input op-amp); the bench leaves that out, so it is
+  not pessimistic.
+- Where it comes from (ngspice per-device noise, tt, after the resize):
+  **M1 ≈ 46 %, op-amp ≈ 45 %** (three quarters of it at 0.1–1 GHz), MPX
+  ≈ 9 %, switches < 1 %. Before the resize MPX was 18 %. The earlier note
+  ("60 % is op-amp output stage") was only half right: half of M1's share
+  is also above 100 MHz. q is flat at ~20 nV/√Hz to 100 MHz and has a
+  second bump at 0.3–0.5 GHz: the track loop (gm1/C_H crossover ≈ 100 MHz
+  with the op-amp pole GBW·C_H/(C_H + Cx + Cin) close by) is peaky, so its
+  noise band is ~3× the single-pole gm1/(4C) of the hand figure.
+- Tried (tt, sh_noise_na): caps at the gates 1 pF → 149; 0.5 pF ga–gb →
+  149; 1 pF at x → 195; 0.2 pF at va/vb → 112–121 (all worse: they lower
+  the integrator's feedback factor). M1/M2 W 5 → 3.5 µm → 82 nA but ss
+  gain error 2.6 % and gate CM above what the op-amp's CMFB reaches at
+  ss 1.35 V. Ib 40 → 30 µA → 83 / 78 / 88 nA (all pass) but sh_pattern
+  fails at ss (1.7 %) and sh_droop at ss (208 nA): a larger Vov/gm trade
+  that the op-amp's output-CM range at ss does not allow.
+- What would fix it: a damped track loop (op-amp with more phase at
+  ~100 MHz into C_H + Cx, i.e. the op-amp's second pole), or a lower-noise
+  op-amp input pair/output stage (op-amp owner), then Ib 30 µA.
 
 ## Not met / open
-- **Noise**: the held value's noise is 2.3–2.6× the hand kT/C figure; 60 %
-  of the variance lies between 100 MHz and 1 GHz, i.e. the op-amp's output
-  stage noise riding on the held gates, not the switch/kT/C. SNR 47.7 dB at
-  tt. Options: a lower-noise / lower-bandwidth op-amp output stage (op-amp
-  owner), or lower gm2 (trades settling).
-- **Pattern at ff**: values after a large jump read 0.7–1.3 % off; repeated
-  values are exact. A slow tail (the input-CM integrator) was being tuned.
-- **THD at ff**: −51.9 dB; HD3 dominates. The tracked output is linear
-  (0.02 %); the compression (0.47 % at 1.25 FS at ff) appears at the
-  sampling edge and during hold: a gate-CM shift converted to differential
-  by gm1a ≠ gm1b at full scale.
-- **Monte Carlo fails.** `ksc mc sh_step -runs 30 -seed 7` (tt_mm): stopped by
-  a 25-min timeout after 8 runs (load average 20-50 here). Per run (gain err
-  %, offset nA, settle ns): 14.2/412/25, 0.91/-424/14.4, 11.9/83/25,
-  0.40/-3650/13.8, 19.2/-759/25, 4.1/274/25, 2.2/2100/25, 9.2/-823/25.
-  6 of 8 never enter the 1 % band and the 1.25 FS slope moves 2-16 %: a loop
-  misbehaves under mismatch (not a Pelgrom-size error; hand sigma is 1.2 %).
-  Not yet diagnosed; suspects: the op-amp's mismatch offset (its owner
-  reports sigma ~10 mV and a wrong DC point in MC) pushing the input-CM
-  integrator or the op-amp CMFB out of range.
-- Layout, DRC, LVS, PEX: not started.
+- **sh_noise_na** 98.5 nA tt, 107 nA ff (limit 89 = SNR 50 dB); ss passes
+  (87.8). See above.
+- **Margins thin at ss**: droop 171 nA (29 nA margin), THD −52.6/−52.9 dB,
+  pattern 0.71 %: the op-amp's CM detector has a slow RC tail (triode
+  XM3/XM4 against XCD3/XCD4) that moves the gate CM 3–4 mV during hold
+  after large steps even with `vcmo` frozen.
+- Layout, DRC, LVS, PEX: by the layout designer (layout.tcl, tests/sh_layout.test).
+- The `.nodeset` in the benches names op-amp nodes hierarchically
+  (xdut.xoa.y …): an extracted flat netlist must keep those names.
 
 ## Tests (tests/sh_core.test)
-ci figures of sh_step, sh_thd, sh_pattern (sh_noise under `knownBug`);
-planted faults on copies under build/runs, both caught (run 2026-12-16):
-M2a/M2b widened 20 % -> sh_gain_err_pct FAIL; op-amp XM3 shorted (y = outp)
--> sh_settle_ns FAIL. Layout checks are skipped until layout.tcl exists.
+ci figures of sh_step, sh_thd (short), sh_pattern; sh_noise under tcltest's
+`knownBug` (skipped by default). Planted faults on copies under build/runs,
+both caught (run 2026-12-16 05:50, 5 passed, 1 skipped, 2 min 56 s wall
+with KSC_JOBS=1): M2a/M2b widened 20 % → sh_gain_err_pct FAIL; op-amp XM3
+shorted (y = outp) → sh_settle_ns FAIL. Layout tests moved out to
+tests/sh_layout.test (layout owner).
