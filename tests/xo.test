@@ -16,29 +16,54 @@ proc ::xotest::rows {name} {
     if {![file exists $f]} { return {} }
     lmap r [lrange [split [string trim [slurp $f]] \n] 1 end] { split $r \t }
 }
-# -> list of {id corner status} for BENCH at ci (schematic view)
-proc ::xotest::ci {bench args} {
-    ksc::verb::sim $bench -short -corners ci {*}$args
-    lmap r [rows $bench] { list [lindex $r 0] [lindex $r 1] [lindex $r 7] }
+# -> list of {id corner status} for BENCH at ci, in its short form;
+# "-view pex" among ARGS runs it on the R+C netlist extracted fresh here.
+proc ::xotest::ci {bench args} { ::xotest::at ci $bench {*}$args }
+proc ::xotest::at {corners bench args} {
+    ksc::verb::sim $bench -short -corners $corners {*}$args
+    set i [lsearch -exact $args -view]
+    set name [expr {$i >= 0 && [lindex $args $i+1] ne "sch" ? "${bench}_[lindex $args $i+1]" : $bench}]
+    lmap r [rows $name] { list [lindex $r 0] [lindex $r 1] [lindex $r 7] }
 }
 proc ::xotest::fails {rows} { lmap r $rows { expr {[lindex $r 2] eq "PASS" ? [continue] : $r} } }
 
-# The 40-cycle transient and the jitter run take tens of minutes a corner;
-# they run once the block is signed off (blocks/xo/WIP gone) and show up
-# as skipped until then. Run them by hand: bin/ksc sim xo_kick -cycles 40 -corners ci
-testConstraint xoSignedOff [expr {![file exists [file join $root blocks xo WIP]]}]
+# CI cost (2 cores): the transients run one OpenMP thread per ngspice with
+# KLU and a save list (see blocks/xo/bench/xo_kick.sp): about 0.5 min per
+# corner for xo_kick on the schematic, 2 min on the R+C netlist, 0.5 min
+# for xo_jitter; this whole file took 8.1 min with all three pex corners on
+# 2 jobs of a loaded 8-core machine (load ~17), 5.2 min with the reduced set below.
+# Reduced CI form:
+# - xo_kick runs -short: the equilibrium search stops after one secant step
+#   (two 20-cycle runs instead of three); the kick and the 20 %-low runs
+#   are the full 40 cycles, so every row is measured as in the long run.
+# - xo_kick on the R+C netlist runs at ss_1.35_85 and ff_1.65_-40 only (one
+#   round on 2 cores): the low-Rneg and the high-current / fast-edge ends;
+#   tt pex lies between them.
+# The long run covers what CI leaves out: xo_kick without -short at ci on
+# sch and pex, xo_jitter on pex, xo_negres at the 45 pvt corners and the
+# cold start (blocks/xo/cold/run.tcl); figures in blocks/xo/README.md.
 
 test xo-negres-1 {xo_negres: Rneg/ESR >= 3 at every ci corner} -body {
     set r [::xotest::ci xo_negres]
     list [llength $r] [::xotest::fails $r]
 } -output {*} -match glob -result {3 {}}
 
-test xo-kick-1 {xo_kick -cycles 40: frequency, duty, currents, drive, envelope at ci} -constraints xoSignedOff -body {
+test xo-negres-2 {xo_negres on the R+C extracted netlist: Rneg/ESR >= 3 at every ci corner} -body {
+    set r [::xotest::ci xo_negres -view pex]
+    list [llength $r] [::xotest::fails $r]
+} -output {*} -match glob -result {3 {}}
+
+test xo-kick-1 {xo_kick -cycles 40: frequency, duty, currents, drive, envelope at ci} -body {
     set r [::xotest::ci xo_kick -cycles 40]
     list [llength $r] [::xotest::fails $r]
 } -output {*} -match glob -result {21 {}}
 
-test xo-jitter-1 {xo_jitter: period jitter at ci} -constraints xoSignedOff -body {
+test xo-kick-2 {xo_kick -cycles 40 on the R+C extracted netlist at ss and ff} -body {
+    set r [::xotest::at {ss_1.35_85 ff_1.65_-40} xo_kick -cycles 40 -view pex]
+    list [llength $r] [::xotest::fails $r]
+} -output {*} -match glob -result {14 {}}
+
+test xo-jitter-1 {xo_jitter: period jitter at ci} -body {
     set r [::xotest::ci xo_jitter]
     list [llength $r] [::xotest::fails $r]
 } -output {*} -match glob -result {3 {}}

@@ -1,18 +1,19 @@
 * xo -- 20 MHz Pierce crystal oscillator: current-reuse amplifier, MIM loads, squaring buffer, enable
 *
-* Amplifier: complementary current-reuse inverter.  Mn (nfet_01v8_lvt) has
-* its gate on xin and is self-biased by the feedback resistor Rf (xin = xout
-* at DC).  Mp (pfet_01v8_lvt, L = 0.5) is a current source mirrored from the
-* bias diode Mb (ratio 12) whose gate gets the xin signal through Cc, so at
-* the crystal frequency gm = gm(Mn) + gm(Mp) from one supply current.
-* Bias: Mb diode + res_xhigh_po Rb to ground through the enable switch Men:
-* Ib = (VDD - VSG(Mb)) / Rb ~ 11 uA; en = 0 opens Men, pb floats to vdd and
-* every mirror (Mp) is off.
+* Amplifier: current-starved complementary inverter.  Mn (nfet_01v8_lvt)
+* and Mp (pfet_01v8_lvt, L = 0.35) both have their gate on xin and share
+* one tail current from Mt (12 x the bias diode Mb); Cbp holds the tail
+* node vt at AC, so at the crystal frequency gm = gm(Mn) + gm(Mp) from one
+* supply current, and the tail caps the average current at any amplitude.
+* xin = xout at DC through the feedback resistor Rf (res_xhigh_po, ~290 k).
+* Bias: beta multiplier (MN1, MN2 = 8 x MN1, Rs res_xhigh_po; MP3 = Mb
+* diode, MP4) with a start-up (MS1..MS3); en = 0 pulls pb to vdd through
+* Men (Mt and the multiplier off) and turns the start-up off.
 * Load: CLi, CLo MIM (cap_mim_m3_1) on xin / xout: with the pins, package
 * and device capacitance each side is ~16 pF -> 8 pF series = the crystal's
 * specified CL.
 * Squaring buffer: xout AC-coupled (Ca) into a NAND (xa, en) self-biased at
-* its own trip point by Rs, so its threshold sits at the sine's mean ->
+* its own trip point by Rsq, so its threshold sits at the sine's mean ->
 * 50 % duty; then three inverters.  en = 0: s1 = 1 and clk = 0, no static
 * current in the buffer.
 *

@@ -1,5 +1,6 @@
 * xo_jitter: period jitter from trnoise sized by the amplifier's input-referred .noise
 *@param CYCLES 30
+*@param TSTEP 0.05n
 * 1. .noise with the crystal's motional arm opened (R1 altered to 1 Gohm):
 *    the block's total noise at xout referred to a source Vn in series with
 *    the xin pin -> en (V/rtHz) at 20 MHz.  Every device of the block (amp,
@@ -9,14 +10,20 @@
 *    i.e. the same white density.  Flicker is left out (period jitter over
 *    tens of cycles is set by the white floor).
 * 3. The envelope is seeded at the equilibrium amplitude (from xo_kick),
-*    then @CYCLES@ cycles at 0.2 ns step.  Periods of clk from the 6th rising edge on; xo_jitter_ps is their
+*    then @CYCLES@ cycles, step capped at @TSTEP@.  Periods of clk from the 6th rising edge on; xo_jitter_ps is their
 *    rms deviation from the mean.  The same run with Ejit = 0 gives the
-*    numerical floor x_jit_floor_ps (reported, not subtracted).
+*    numerical floor x_jit_floor_ps (reported, not subtracted: xo_jitter_ps
+*    is the raw figure, an upper bound; x_jit_net_ps = sqrt(raw^2 - floor^2)).
+* Numerics as in xo_kick.sp (trap, step cap @TSTEP@, trtol 20, one OpenMP
+* thread) but the default sparse solver (ngspice-45 has no .noise with KLU)
+* and no save list (ngspice applies a .control save to every analysis,
+* wherever it stands, and the noise vectors then go missing).  The floor comes from where the time
+* points fall around each clk edge, so it shrinks with the step cap.
 @LIB@
 @DUT@
 .include "@ROOT@/tests/fixtures/xtal_20m.spice"
 .temp @TEMP@
-.option savecurrents=0
+.option savecurrents=0 trtol=20
 Vdd vdda 0 @VDD@
 Vddb vddbb 0 @VDD@
 Cdec vdda 0 100n
@@ -36,6 +43,7 @@ Xpo xout bo 0 pkg_pin
 Xq bi bo xtal_20m_s
 .control
 set noaskquit
+set num_threads=1
 let lm = 21.1143m
 let cm = 3f
 let tper = 50n
@@ -53,9 +61,9 @@ let gj = $env * sqrt(1 / (2 * 0.5n))
 set gjv = "$&gj"
 print x_en_nv
 * ---- 2. seed at the equilibrium motional current that xo_kick's search
-* finds at the ci corners (0.875..0.888 mA): 0.88 mA; the envelope moves
-* < 2e-5 per cycle there, nothing over @CYCLES@ cycles.
-set afv = 0.88m
+* finds at the ci corners (0.88..0.91 mA, sch and pex): 0.9 mA; the
+* envelope moves < 2e-5 per cycle there, nothing over @CYCLES@ cycles.
+set afv = 0.9m
 alter @i.xq.iseed[pulse] = [ $afv 0 0 1p 1p 1 2 ]
 let tstop = ncyc * tper
 set tstopv = "$&tstop"
@@ -67,7 +75,7 @@ while pass < 2
   else
     alter Ejit gain = 0
   end
-  tran 0.2n $tstopv
+  tran @TSTEP@ $tstopv
   let np = ncyc - 7
   let per = vector(np)
   let k = 0
@@ -92,9 +100,14 @@ while pass < 2
   destroy all
   let pass = pass + 1
 end
-let xo_jitter_ps = $jn
+* x_en_nv in the sum: no noise figure, no jitter row (never a noiseless PASS)
+let xo_jitter_ps = $jn + 0 * x_en_nv
 let x_jit_floor_ps = $jf
 let x_jit_cycles = @CYCLES@ - 7
-print xo_jitter_ps x_jit_floor_ps x_jit_cycles
+let x_jit_net_ps = 0
+if xo_jitter_ps > x_jit_floor_ps
+  let x_jit_net_ps = sqrt(xo_jitter_ps^2 - x_jit_floor_ps^2)
+end
+print xo_jitter_ps x_jit_floor_ps x_jit_net_ps x_jit_cycles
 .endc
 .end

@@ -1,28 +1,56 @@
 * xo_kick: seeded start-up transient -- frequency, duty, currents, settled amplitude envelope
 *@param CYCLES 40
+*@param TSTEP 0.05n
 * ngspice has no PSS and a crystal needs thousands of cycles to settle from
 * noise, so every transient here starts with the motional inductor current
 * set by the seeding source of xtal_20m_s (tests/fixtures/xtal_20m.spice).
 * 1. Equilibrium search (describing function): runs of 20 cycles seeded at
 *    0.8 and 1.6 mA; the envelope growth dA/dn (from the motional energy
 *    E = L1 i^2/2 + C1 v^2/2, averaged over cycles 5-10 and 15-20) is
-*    interpolated to zero (secant), twice more -> Af.
-* 2. The kick run: @CYCLES@ cycles seeded at Af.  Clock frequency, duty and
-*    supply currents are averaged over whole clock periods from the 10th
-*    rising edge to the last-but-one one.  xo_env_drift_ppm = growth per cycle
-*    of the envelope between cycles 5-10 and the last 5 (ppm of Af).
+*    interpolated to zero (secant), twice more -> Af.  @SHORT@ = 1 (CI) stops
+*    after one secant step (two runs); the kick and low runs below then
+*    check how close that lands (xo_env_drift_ppm, xo_env_conv_pct).
+* 2. The kick run: @CYCLES@ cycles seeded at Af.  clock_mhz is the
+*    oscillation frequency: motional-current zero crossings from the 10th
+*    period to the last-but-one.  The clk edges over the same window are
+*    printed as x_clk_edge_ppm: in a seeded run they also carry the
+*    start-up walk of the DC bias of xin/xout (Rf x CL, tau ~ 4 us), which
+*    shifts the buffer's phase and dies out (a 4 us run at tt, sch: clk
+*    edges +73 -> +50 ppm per 0.5 us window while the crossings stay at
+*    +28..30 ppm; on pex the edges read ~9 ppm below the crossings), so a
+*    2 us edge count is not the steady clock frequency.  In steady state
+*    clk and the motional current have one frequency.  Duty and supply currents are
+*    averaged over whole clk periods (10th rising edge to the last-but-one).
+*    xo_env_drift_ppm = growth per cycle of the envelope between cycles
+*    5-10 and the last 5 (ppm of Af).
 * 3. The same, seeded 20 % lower: it grows back.  The line through the two
 *    growth rates crosses zero at the amplitude both runs settle to;
 *    xo_env_conv_pct is its distance from Af.  x_tau_cyc is the envelope
 *    time constant in cycles; x_seed_save is how many times longer a start
 *    from 1 nA (a cold start, small-signal growth then the same settling)
 *    would take than the seeded @CYCLES@ cycles.
-* Time step 0.2 ns (T/250): the energy average repeats to < 10 ppm.
+* Numerics (measured on 1 us runs at tt, sch and pex, against 0.01 ns (sch)
+* and 0.0125 ns (pex) steps with reltol 1e-5, abstol 1e-14, chgtol 1e-16):
+* - Trapezoidal integration (the default) and not gear: trap is lossless on
+*   L1-C1, so the envelope is not damped, but it warps the resonance low by
+*   (w h)^2 / 12: -53 ppm at h = 0.2 ns, -3.3 ppm at h = 0.05 ns.  So the
+*   kick run caps the step at @TSTEP@ (0.05 ns: crossings 3 ppm below the
+*   reference; gear at 0.2 ns was 60 ppm off).  Search and low runs only
+*   measure growth (energy averages, identical to 1e-6 at 0.2 ns) and cap at 0.2 ns.
+* - trtol = 20 (default 7): the time step is then set by the cap and not by
+*   the LTE of the 2 nH bond wires ringing against the on-chip decoupling
+*   and the buffer edges; half the steps on the schematic, frequency, duty
+*   and currents within 3 ppm / 0.01 % / 0.01 % of the reference.
+* - klu: 1.6x faster than the default sparse solver on the R+C netlist.
+* - num_threads = 1: ngspice runs BSIM4 on 2 OpenMP threads by default;
+*   they gain nothing on this circuit and spin against each other when the
+*   corners run in parallel on a loaded machine (4-8x slower).
+* - save: only the vectors measured below.
 @LIB@
 @DUT@
 .include "@ROOT@/tests/fixtures/xtal_20m.spice"
 .temp @TEMP@
-.option savecurrents=0
+.option savecurrents=0 klu trtol=20
 Vdd vdda 0 @VDD@
 Vddb vddbb 0 @VDD@
 Cdec vdda 0 100n
@@ -38,6 +66,8 @@ Xpo xout bo 0 pkg_pin
 Xq bi bo xtal_20m_s
 .control
 set noaskquit
+set num_threads=1
+save l.xq.l1#branch xq.m1 xq.m2 clk xout vdd#branch vddb#branch
 let tper = 50n
 let lm = 21.1143m
 let cm = 3f
@@ -48,7 +78,11 @@ let sb = 1.6m
 set s0 = "$&sa"
 set s1 = "$&sb"
 let it = 0
-while it < 3
+let nit = 3
+if @SHORT@ = 1
+  let nit = 2
+end
+while it < nit
   if it = 0
     set seed = $s0
   end
@@ -89,7 +123,7 @@ echo "equilibrium amplitude (motional current) $af A"
 let tstop = ncyc * tper
 set tstopv = "$&tstop"
 alter @i.xq.iseed[pulse] = [ $af 0 0 1p 1p 1 2 ]
-tran 0.2n $tstopv
+tran @TSTEP@ $tstopv
 let e = 0.5*lm*i(l.xq.l1)^2 + 0.5*cm*(v(xq.m1)-v(xq.m2))^2
 let te1 = (ncyc - 5) * tper
 set te1v = "$&te1"
@@ -103,8 +137,12 @@ let nlast = ncyc - 1
 set nlv = "$&nlast"
 meas tran tr1 when v(clk)=@VDD@/2 rise=10
 meas tran tr2 when v(clk)=@VDD@/2 rise=$nlv
+meas tran tm1 when i(l.xq.l1)=0 rise=10
+meas tran tm2 when i(l.xq.l1)=0 rise=$nlv
 let np = nlast - 10
-let clock_mhz = np / (tr2 - tr1) / 1e6
+let clock_mhz = np / (tm2 - tm1) / 1e6
+let x_clk_edge_ppm = (np / (tr2 - tr1) / 20e6 - 1) * 1e6
+let x_clock_ppm = (clock_mhz / 20 - 1) * 1e6
 meas tran vclk avg v(clk) from=tr1 to=tr2
 let xo_duty_pct = 100 * vclk / @VDD@
 meas tran ia avg i(Vdd) from=tr1 to=tr2
@@ -117,7 +155,7 @@ meas tran x_vxo_min min v(xout) from=tr1 to=tr2
 let x_xout_vpp = x_vxo_max - x_vxo_min
 set gfv = "$&gf"
 set abv = "$&ab"
-print clock_mhz xo_duty_pct xo_current_ua xo_buf_ua xo_drive_uw xo_env_drift_ppm x_xout_vpp
+print clock_mhz x_clock_ppm x_clk_edge_ppm xo_duty_pct xo_current_ua xo_buf_ua xo_drive_uw xo_env_drift_ppm x_xout_vpp
 destroy all
 * ---- 3. seeded 20 % low
 let al = 0.8 * $af

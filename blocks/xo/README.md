@@ -48,35 +48,97 @@ clock out, bias test/trim node — leave open, amplifier supply, buffer supply, 
   sweep adds or takes current at pb within one `.control` loop and prints
   supply current and ratio per point (lines starting `sweep:`).
 - `xo_kick -cycles 40`: a describing-function search for the equilibrium motional
-  current (three 20-cycle runs and a secant), then the run seeded there and one seeded 20 % low.
+  current (three 20-cycle runs and a secant; two with `-short`), then the run seeded there and one seeded 20 % low.
+  clock_mhz comes from the motional-current zero crossings (10th period to the
+  last-but-one); the clk edges over the same window are printed as `x_clk_edge_ppm`.
+  In a seeded run the DC levels of xin/xout are still walking to their large-signal values
+  (Rf x CL, tau ~ 4 us), which moves the buffer's phase: on a 4 us run at tt (sch)
+  the edge count per 0.5 us window fell +73 -> +50 ppm while the crossings stayed at +28..30 ppm.
+  Over a 2 us run the edges read +62..73 ppm on the schematic and +6..10 ppm on pex:
+  the old "+63..73 ppm" was this walk and not the clock frequency.
 - `xo_jitter`: `.noise` with the arm opened gives the block's input-referred density at
   20 MHz. An E source in series with xin carries unit trnoise (NT = 0.5 ns, 1 GHz
-  band) scaled to that density. Period jitter is measured over @CYCLES@-7 periods, and a
-  noiseless run gives the numerical floor.
+  band) scaled to that density. Period jitter is measured over @CYCLES@-7 = 23 periods, and a
+  noiseless run gives the numerical floor. If the noise figure is missing the row is
+  missing (a failed alter once gave a silent noiseless "PASS" during this work).
+- `cold/run.tcl` (long run only, not a spec bench): one transient from a small seed.
 
-## Measured (schematic, ci corners; each figure from its ngspice run)
-| figure | tt_1.5_27 | ss_1.35_85 | ff_1.65_-40 | limit |
-|---|---|---|---|---|
-| xo_negres_ratio | 3.79 | 3.36 | 4.17 | >= 3 |
-| clock_mhz | 20.00129 | 20.00126 | 20.00145 | 20 +/- 100 ppm |
-| xo_duty_pct | 50.34 | 49.56 | 50.97 | 45..55 |
-| xo_current_ua | 179.7 | 169.7 | 181.2 | <= 300 |
-| xo_buf_ua | 6.5 | 4.1 | 10.6 | <= 40 |
-| xo_drive_uw | 39.1 | 38.3 | 38.9 | <= 100 |
-| xo_env_drift_ppm /cycle | 2.0 | 1.9 | 2.2 | +/-100 |
-| xo_env_conv_pct | 1.08 | 1.04 | 1.28 | +/-3 |
-| xo_jitter_ps (23 periods) | 5.18 (floor 3.80) | not run | not run | <= 10 |
-| halved-width fault ratio | 2.40 | 2.10 | 2.67 | must FAIL |
+## Transient speed (2026-12-16)
+The kick used to take ~8 min per simulated us per corner on a loaded machine. Causes, measured
+on 1 us seeded runs at tt:
+- OpenMP: ngspice evaluates BSIM4 on 2 threads by default (`num_threads`; OMP_NUM_THREADS is
+  ignored). On this circuit they gain nothing, and with several corners in parallel on a
+  busy machine the threads spin against each other: 2 threads 83 s, 1 thread 6.6-8 s for the
+  same 1 us (sch, load ~12). Benches now `set num_threads=1`.
+- Solver: the R+C netlist (1598 R, 632 C) costs 13x a schematic step with Spice3 sparse;
+  `.option klu` is 1.6x faster (0.3 us: 17.2 s -> 10.5 s). `.noise` does not run under KLU,
+  so xo_jitter keeps sparse.
+- Steps: on the schematic the LTE of the 2 nH bond wires ringing against the on-chip
+  decoupling and the buffer edges set the step (43.6k steps/us at 0.2 ns cap, 1/3 rejected).
+  `trtol=20` with a 0.05 ns cap: 21.5k steps/us, frequency/duty/current within 3 ppm / 0.01 % / 0.01 %
+  of a 0.01 ns, reltol 1e-5 reference.
+- Accuracy (the one that mattered): trapezoidal integration warps the L1-C1 resonance by
+  -(w h)^2/12: -53 ppm at 0.2 ns. The old pex run (steps ~0.14 ns) read 37 ppm low against 0.025 ns
+  (clk edges over 10 periods; 0.05 ns read 2.6 ppm low, as the formula says).
+  The kick run now caps at 0.05 ns (-3.3 ppm bias, stated); search and low runs only measure
+  growth (energy averages unchanged to 1e-6) and keep 0.2 ns. Gear at 0.2 ns was 60 ppm off.
+- `save` of the measured vectors only.
+Result: `bin/ksc sim xo_kick -cycles 40 -corners ci` 38 s wall (sch, 3 jobs, loaded machine),
+149 s on pex including the extraction. Before: unfinished after 30 min.
 
-The clock sits +63..+73 ppm high: the load is a little under 8 pF because the MIM
-caps were trimmed for Rneg. That leaves 27 ppm of the row's +/-100 ppm, which does
-NOT cover the crystal's own +/-50 ppm tolerance. With 85 x 85 um caps the offset
-drops to about +45 ppm, but ss Rneg/ESR then falls below 3 at this current.
-Phase 2's load-capacitor trim is the fix. The bias sweep at ss shows that one step below
-the design point fails 3x.
+## Measured (ci corners, Rs = 1.75 um; from the ngspice runs of 2026-12-16, xo_kick long form)
+| figure | tt sch | ss sch | ff sch | tt pex | ss pex | ff pex | limit | worst margin |
+|---|---|---|---|---|---|---|---|---|
+| xo_negres_ratio | 4.02 | 3.57 | 4.40 | 3.57 | 3.15 | 3.96 | >= 3 | 0.15 (ss pex) |
+| clock, ppm from 20 MHz | +26.8 | +25.1 | +27.8 | +18.3 | +16.8 | +19.4 | +/-100 | 72 ppm (ff sch) |
+| (clk edges over the same 2 us) | +62.2 | +62.8 | +72.8 | +9.4 | +6.3 | +10.1 | - | - |
+| xo_duty_pct | 50.48 | 49.71 | 51.12 | 49.73 | 49.60 | 50.47 | 45..55 | 3.88 (ff sch) |
+| xo_current_ua | 195.5 | 184.8 | 195.9 | 202.3 | 188.8 | 206.9 | <= 300 | 93 (ff pex) |
+| xo_buf_ua | 6.3 | 4.0 | 10.3 | 18.2 | 14.0 | 24.6 | <= 40 | 15.4 (ff pex) |
+| xo_drive_uw | 41.5 | 40.8 | 40.5 | 39.4 | 38.7 | 38.8 | <= 100 | 58.5 (tt sch) |
+| xo_env_drift_ppm /cycle | 1.94 | 1.91 | 3.33 | 2.27 | 2.19 | 2.77 | +/-100 | 96.7 |
+| xo_env_conv_pct | 1.04 | 1.01 | 1.93 | 1.27 | 1.24 | 1.62 | +/-3 | 1.07 (ff sch) |
+| xo_jitter_ps (23 periods) | 3.04 | 3.32 | 2.86 | 1.22 | 2.04 | 1.06 | <= 10 | 6.7 (ss sch) |
+| jitter floor (noiseless run) | 0.63 | 0.33 | 1.17 | 0.36 | 0.35 | 0.41 | - | - |
+| input noise en, nV/rtHz | 26.5 | 30.3 | 21.5 | 24.1 | 26.1 | 20.6 | - | - |
+| halved-width fault ratio (sch) | 2.55 | 2.24 | 2.81 | | | | must FAIL | |
 
-Seeding saves a lot. The envelope time constant is about 5.5e3 cycles, and a cold start from 1 nA
-is estimated (not simulated) at about 9e4 cycles, roughly 2e3 times the 40 seeded cycles.
+- Equilibrium motional current (search): sch 0.911 / 0.904 / 0.900 mA, pex 0.888 / 0.881 / 0.880 mA
+  (tt/ss/ff); xout swing 0.91 V pp (sch tt), 0.86 V pp (pex tt).
+- Frequency: the large-signal transient sits ~22 ppm below the small-signal pull of xo_negres
+  (x_pull_ppm sch +51 / +44 / +57, pex +38 / +30 / +41). With the -3 ppm integration bias the
+  clock is +20..+31 ppm high: the load is a little under 8 pF. That leaves >= 69 ppm of the
+  row's +/-100 ppm, enough for the crystal's own +/-50 ppm tolerance, so no load trim was made
+  (a bigger CL costs Rneg, and ss pex has only 0.15 of margin).
+- Jitter is one trnoise realization over 23 periods with the floor in it (raw, an upper
+  bound); sch and pex differ 1.5-3x for that reason. All are 3x under the limit. The hand
+  estimate (kT/C on xout) was 0.3 ps: the trnoise source puts the 20 MHz input density flat
+  up to 1 GHz, which over-states the broadband part.
+- Envelope time constant x_tau_cyc ~ 5.3e3 cycles (sch) / 5.6e3 (pex).
+- Supply current at the bias point (xo_negres op): sch 218 / 186 / 229 uA, pex 211 / 178 / 223 uA.
+
+## PVT (xo_negres, 45 corners, schematic, long run)
+40 of 45 pass. Worst: sf_1.35_-40 2.40, ss_1.35_-40 2.44, sf_1.5_-40 2.92,
+tt_1.35_-40 2.95, ss_1.5_-40 2.98 (all FAIL of >= 3); the best-passing cold corners are
+ff_1.35_-40 3.66, tt_1.5_-40 3.45. Cause: at -40 C the beta multiplier's current falls
+(Mb 9.3 uA at ss_1.35_-40 vs 13.8 uA at tt) and the stack VSG(Mp) + VGS(Mn) + VSD(Mt) does not fit
+1.35 V: Mt has 0.145 V across it (vdsat 0.098), carries 54 uA instead of 12 x 9.3 uA, supply 75 uA,
+and Mp runs below threshold. Not fixed here (needs a bias or stack change and a new layout).
+
+## Cold start
+`tclsh blocks/xo/cold/run.tcl tt_1.5_27 SEED 0.911m TSTOP` (schematic, tt; step cap 0.5 ns,
+trtol 50: growth rate 4 % above the 0.2 ns / trtol 20 setting, so figures good to ~5 %):
+| seed | simulated | cycles to 90 % of Af | small-signal growth /cycle | from 1 nA (extrapolated) | / 40 seeded cycles |
+|---|---|---|---|---|---|
+| 9.1 uA (1 % Af) | 1.2 ms | 19.0e3 | 3.56e-4 | 44.6e3 | 1115 |
+| 45.5 uA (5 % Af) | 1.0 ms | 14.2e3 | 3.52e-4 | 44.7e3 | 1119 |
+The two seeds agree: a cold start from 1 nA takes ~4.5e4 cycles (2.2 ms) to 90 % amplitude,
+about 1100 times the 40 seeded cycles. The first 2.6e4 cycles (1 nA to 1 % Af) are extrapolated
+with the simulated small-signal rate (tau 2.8e3 cycles, i.e. (|Rneg| - R1) / 2 L1 with the
+large-signal Rneg a little under the AC one); the rest is simulated. The envelope passes 1.0 Af
+near cycle 18e3-19e3 from 5 % (slightly over Af with these coarse steps) and settles with the
+~5.3e3-cycle tau of xo_kick. xo_kick's own x_seed_save (~2100) is an estimate with the settling
+tau over the whole climb and is about 2x pessimistic.
 
 ## Layout (`layout.tcl`, 2026-12-16)
 - Generator in the style of blocks/opamp/layout.tcl: devices read from xo.spice, all from
@@ -99,12 +161,15 @@ is estimated (not simulated) at about 9e4 cycles, roughly 2e3 times the 40 seede
 - Hierarchical extract: pexc (C only) was 3.16 at ss with Rs = 1.9; lay 3.30.
 
 ## Not done
-- xo_jitter at ss and ff. The jitter figure is raw: the noiseless run's numerical
-  floor (3.8 ps at a 0.2 ns step) dominates it, so it only bounds the real jitter
-  (hand estimate ~0.3 ps). Its runtime in CI is not measured yet.
-- xo_kick at ci, schematic (Rs = 1.75) and pex: started, stopped unfinished after 30 / 25 min
-  on a loaded machine (about 8 min per simulated us per corner; a run is 7 us). Only the
-  equilibrium search finished: motional current 0.888 / 0.880 / 0.881 mA (pex tt/ss/ff),
-  0.911 / 0.904 / 0.906 mA (sch), i.e. drive ~39-41 uW at R1 = 100 ohm.
-- The Measured table above is for Rs = 1.9 um; xo_negres at Rs = 1.75 is in the layout section.
-- The cold-start transient and the 45-corner pvt run.
+Signed off at the ci corners (blocks/xo/WIP removed 2026-12-16): every xo row passes on the
+schematic and on the R+C extracted netlist; DRC 0/0, LVS unique, shield check, both
+halved-width faults caught (tests/xo.test, 12 tests, 5.2 min wall on 2 jobs of a loaded machine).
+- CI (tests/xo.test) runs xo_kick -short at ci on sch and at ss/ff on pex, xo_jitter at ci on
+  sch, xo_negres at ci on sch and pex. The long form of xo_kick (three-step search) at ci on sch
+  and pex and xo_jitter on pex are the figures above, run by hand:
+  `bin/ksc sim xo_kick -cycles 40 -corners ci [-view pex]`, `bin/ksc sim xo_jitter -corners ci -view pex`.
+- PVT: xo_negres fails 3x at 5 of 45 corners (all at -40 C, worst sf_1.35_-40 2.40, see above).
+  xo_kick and xo_jitter were not run at pvt (45 x ~1 min sch, ~3 min pex).
+- Jitter is a single noise realization over 23 periods (raw, floor included). A longer
+  run or several seeds would tighten it; the figure is 3x under its limit.
+- The reported frequency carries the trap integration bias of the 0.05 ns cap (-3.3 ppm).
