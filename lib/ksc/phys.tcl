@@ -196,6 +196,7 @@ proc ksc::phys::extract {dir cell view {checkports 1}} {
         # the flattened copy is called CELL_flat: give the netlist the block's name
         set fh [open $out]; set t [read $fh]; close $fh
         regsub -all -line "^(\\.subckt|\\.ends)\\s+${cell}_flat\\y" $t "\\1 $cell" t
+        if {$view eq "pex"} { set t [rcfix $t] }
         set fh [open $out w]; puts -nonewline $fh $t; close $fh
     }
     # port order must be the schematic's (checkports 0: left to LVS)
@@ -208,6 +209,46 @@ proc ksc::phys::extract {dir cell view {checkports 1}} {
         }
     }
     return $out
+}
+
+# Magic 8.3.629's extresist counts a resistive net's capacitance twice: the
+# net's R-network subnodes (NET.n0, NET.t3, ...) carry the net's capacitance
+# to substrate, and the original node keeps its lumped capacitor to
+# substrate as well, because a subnode keeps the net's name and ext2spice
+# then skips the killnode (magic issue #550).  Measured on the op-amp: total
+# C 5.27 pF against 3.79 pF in the C-only view; vcmfb 26.7 fF lumped plus
+# 26.3 fF on its subnodes.  rcfix drops the lumped capacitor to substrate of
+# every net that has subnode capacitors (op-amp: 3.51 pF left).
+proc ksc::phys::rcfix {text} {
+    set lines [split $text \n]
+    set re {^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$}
+    set subre {^(\S+)\.[nt]\d+$}
+    # the substrate node: the plain node most subnode capacitors go to
+    set cnt [dict create]
+    foreach l $lines {
+        if {![regexp -nocase $re $l -> - a b -]} continue
+        foreach {x y} [list $a $b $b $a] {
+            if {[regexp $subre $x] && ![regexp $subre $y]} { dict incr cnt $y }
+        }
+    }
+    if {![dict size $cnt]} { return $text }
+    set g [lindex [lsort -stride 2 -index 1 -integer -decreasing $cnt] 0]
+    # nets whose subnodes carry capacitance to g
+    set sub [dict create]
+    foreach l $lines {
+        if {[regexp -nocase $re $l -> - a b -] && ($a eq $g || $b eq $g)} {
+            set n [expr {$a eq $g ? $b : $a}]
+            if {[regexp $subre $n -> net]} { dict set sub $net 1 }
+        }
+    }
+    set out {}
+    foreach l $lines {
+        if {[regexp -nocase $re $l -> - a b -] && ($a eq $g || $b eq $g)} {
+            if {[dict exists $sub [expr {$a eq $g ? $b : $a}]]} continue
+        }
+        lappend out $l
+    }
+    return [join $out \n]
 }
 
 # A netlist of BLOCK from its layout, built fresh now.
