@@ -83,6 +83,13 @@ proc ksc::deck::runall {jobs} {
             set pending [lassign $pending job]
             lassign $job dir deck
             file delete -force [file join $dir rc]
+            # one thread per ngspice: corners already run in parallel, and
+            # ngspice's default two OpenMP threads per process fight each
+            # other on a loaded machine (xo_kick: 83 s -> 6.6 s per us).
+            # ngspice reads .spiceinit from its working folder.
+            set fh [open [file join $dir .spiceinit] w]
+            puts $fh "set num_threads=1"
+            close $fh
             # cd so that wrdata/write land in the run folder
             exec sh -c "cd '$dir' && '$ng' -b '$deck' > ngspice.log 2>&1; echo \$? > rc" &
             lappend running $dir
