@@ -28,8 +28,9 @@
 # drop in met2 to met3 tracks below; a net in both channels is joined by a
 # met2 link right of the row.  Pins: met1 pads (via1 + met2 to the net's
 # track) in a column right of the links, labelled in the schematic's port
-# order; the internal nets y vcmfb x1a x1b get labelled pads too (they name
-# the nodes the benches' .nodeset uses, in every view).  The pad of y sits
+# order; the internal nets y x1a x1b get labelled pads too, vcmfb a label on
+# its track (they name the nodes the benches' .nodeset uses, in every view).
+# vcmfb and y are linked locally (LGAP), not in the routing gap.  The pad of y sits
 # right of the pad of outp: the planted fault "detector shorted" joins them.
 #
 # Generator geometry is not hard-coded: after placement the cells are written
@@ -119,16 +120,17 @@ lappend order GAP 400 RGAP $rgap
 lappend order DP1_1 {*}[abba M1A M1B] DP2_1
 lappend order GAP 200 RZA_1 GAP 300 RZB_1 GAP 200
 lappend order DN1_1 {*}[abba M6A M6B] {*}[abba M5A M5B] DN2_1 MD1_1 MD2_1
-lappend order GAP 200 {*}[lrange [fingers MCT] 0 1] {*}[abba MC1 MC2] {*}[lrange [fingers MCT] 2 end]
+lappend order LGAP vcmfb 200 {*}[lrange [fingers MCT] 0 1] {*}[abba MC1 MC2] {*}[lrange [fingers MCT] 2 end]
 lappend order GAP 300 CCA_1 CCB_1 GAP 200
-lappend order M3_1 M4_1 GAP 300 CD3_1 CD4_1 GAP 200
+lappend order M3_1 M4_1 LGAP y 300 CD3_1 CD4_1 GAP 200
 lappend order {*}[abba M7A M7B]
 lappend order BMN1_1 {*}[fingers BMN2] BMS1_1 BMS3_1
 lappend order GAP 300 BRS_1
 # every device finger exactly once
 set want {}
 foreach n $devnames { lappend want {*}[fingers $n] }
-set got [lsearch -all -inline -not -regexp $order {^R?GAP$}]
+set got [lsearch -all -inline -not -regexp $order {^[RL]?GAP$}]
+set got [lsearch -all -inline -not -regexp $got {^(vcmfb|y)$}]
 set got [lsearch -all -inline -not -regexp $got {^[0-9]+$}]
 if {[lsort $want] ne [lsort $got]} { error "opamp layout: placement list differs from the schematic's devices" }
 
@@ -158,6 +160,8 @@ set placed {}
 foreach it $order {
     if {$it eq "GAP"} { set gapnext 1; continue }
     if {$it eq "RGAP"} { set gapnext 1; set xgap $x; continue }
+    if {$it eq "LGAP"} { set lgapnext 1; continue }
+    if {[info exists lgapnext]} { set LX($it) $x; unset lgapnext; set gapnext 1; continue }
     if {[info exists gapnext]} { incr x $it; unset gapnext; continue }
     regexp {^(.*)_(\d+)$} $it -> n k
     lassign $D($n) model w l m nets
@@ -339,7 +343,9 @@ foreach t $terms {
 # separated by quiet nets (supplies, bias), so no track of one half runs
 # beside a track of the other half or beside its own stage's output (the
 # x1b-outp coupling is positive feedback around stage 2)
-set pref {x1a vdd x1b inp vss inn pbias zb nbias vcm rs za st cd2 tail outp y outn ctail vcmfb}
+# vcmfb sits between the two bias nets: beside outn (its old place) its
+# 18 fF of coupling cost the extracted CM loop ~9 deg of phase margin
+set pref {x1a vdd x1b inp vss inn pbias vcmfb nbias zb vcm rs za st cd2 tail outp y outn ctail}
 foreach ch {top bot} {
     set o {}
     foreach n $pref { if {$n in $chnets($ch)} { lappend o $n } }
@@ -371,10 +377,21 @@ foreach t $terms {
     op_via2 $vx $yt
     lappend xs($net,$ch) $vx
 }
+# local links: vcmfb and y join their two channels in the gap beside their
+# devices (LGAP), not in the routing gap: their tracks stay short (the
+# extracted CM loop's phase margin is set by the C on vcmfb and y)
+foreach net [array names LX] {
+    set xk [expr {$LX($net) + 100}]
+    lappend xs($net,top) $xk
+    lappend xs($net,bot) $xk
+    op_box [expr {$xk - 32}] [expr {$ty($net,bot) - 40}] [expr {$xk + 32}] [expr {$ty($net,top) + 40}] metal2
+    op_via2 $xk $ty($net,top)
+    op_via2 $xk $ty($net,bot)
+}
 # links right of the row
 set xl [expr {$xgap + 400}]
 foreach net $chnets(top) {
-    if {$net in $chnets(bot)} {
+    if {$net in $chnets(bot) && ![info exists LX($net)]} {
         lappend xs($net,top) $xl
         lappend xs($net,bot) $xl
         op_box [expr {$xl - 32}] [expr {$ty($net,bot) - 40}] [expr {$xl + 32}] [expr {$ty($net,top) + 40}] metal2
@@ -384,7 +401,7 @@ foreach net $chnets(top) {
     }
 }
 # pin and label pads: met1 + via1, met2 to the net's track (top channel if any)
-set padnets [concat $ports {y vcmfb x1a x1b}]
+set padnets [concat $ports {y x1a x1b}]
 # y right after outp (the planted short joins these two pads)
 set padnets [lsearch -all -inline -not -exact $padnets y]
 set i [lsearch -exact $padnets outp]
@@ -420,5 +437,10 @@ foreach net $padnets {
     set k [lsearch -exact $ports $net]
     if {$k >= 0} { port make [expr {$k + 1}] }
 }
+# vcmfb: a label on its bottom track beside the local link (no pad: no
+# track to the routing gap)
+set xk [expr {$LX(vcmfb) + 100}]
+box [expr {$xk - 30}] [expr {$ty(vcmfb,bot) - 30}] [expr {$xk + 30}] [expr {$ty(vcmfb,bot) + 30}]
+label vcmfb c metal3
 select clear
 box values 0 0 0 0
