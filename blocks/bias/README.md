@@ -92,3 +92,14 @@ two planted faults on layout copies:
 * RS 7 → 9 µm: LVS property error, and the extracted iref is 7.71 µA, which
   FAILs at tt.
 * MS1 left out: LVS fails.
+
+## Start-up bench (revised by the lead, same session)
+The first `bias_dc` started from a 0 V supply ramp with `uic`. That ramp's
+displacement currents start the loop even with MS1 removed (10.2 uA without
+MS1), so it tested nothing. `bias_start_ua` now starts from the
+zero-current state with the supply up (`.ic` pbias = VDD, nbias = 0 V for
+the initial point, then released) and reads the current 20 us later; with
+MS1 removed the extracted netlist stays at 0.0004 uA (FAIL, tests/biasvcm.test
+fault-bias-4). Gear integration: with trap the current in the 0.5 V source
+rang +/-40 % sample to sample while every node voltage stood still.
+Result: start = iref at all three ci corners (tt 10.216, ss 11.302, ff 8.854 uA).
