@@ -409,11 +409,23 @@ foreach t $terms {
 }
 # op-amp nets arrive from above: top channel
 foreach p $sc_opports q $sc_oanets { if {$q ni $chnets(top)} { lappend chnets(top) $q } }
-# the two halves' high-impedance nets kept apart by quiet nets
-set pref {va vdd vb vcmo ga vss gb inp vcm inn outp pbx outn}
+# Track order, mirror-symmetric about the centre track (vcmo on top, vss
+# below): every net of the A half has the mirror image of its B twin's
+# neighbours, and each high-impedance or signal net (va vb ga gb inp inn
+# outp outn) has quiet nets (supplies, bias, vcm, vcmo) on both sides, so no
+# track of one half runs beside a track of the other half or beside a clock
+# phase.  Measured on the extracted first draft (order va vdd vb vcmo ga vss
+# gb inp vcm inn ..., clock tracks right after): inn-clk 0.69 fF against
+# inp-clk 0 and outn-clkb 1.74 fF against outp-clkb 0.08; the 0.69 fF alone
+# (clk falls before p1 opens the switches: ~1 fC into x_b while sampling)
+# made the extracted offset 417/60/208 nA (ff/ss/tt, removed: -58/-18/-51).
+# Also gone with this order: gb-inp 6.1 fF vs ga-inn 0.4, inn-outp 4.2 vs
+# inp-outn 0.3.
+set sc_pref(top) {outp pb inp vdd ga vcm va vcmo vb pbx gb vss inn nb outn v1}
+set sc_pref(bot) {vcm inp vdd ga vss gb pbx inn nb}
 foreach ch {top bot} {
     set o {}
-    foreach n $pref { if {$n in $chnets($ch)} { lappend o $n } }
+    foreach n $sc_pref($ch) { if {$n in $chnets($ch)} { lappend o $n } }
     foreach n $chnets($ch) { if {$n ni $o} { lappend o $n } }
     set chnets($ch) $o
 }
