@@ -50,5 +50,7 @@ proc ksc::verb::sim {args} {
     set rows [ksc::deck::run $bench $corners [dict create view $view \
                   short [dict exists $o -short] params $pd]]
     set name [expr {$view eq "sch" ? $bench : "${bench}_$view"}]
+    # the 45-corner long run keeps its own table beside the ci one
+    if {[dict exists $o -corners] && [dict get $o -corners] eq "pvt"} { append name _pvt }
     return [ksc::record $name $rows]
 }

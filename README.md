@@ -19,7 +19,7 @@ DRC both Magic `drc(full)` and the kit's KLayout deck.
 | verb | example | what |
 |---|---|---|
 | hand  | `bin/ksc hand sh` | hand analysis (eq. 4.5, 4.7, kT/C, sizing from ngspice device runs) -> `docs/hand.md` |
-| sim   | `bin/ksc sim vi_dc -corner ss -temp 85 -vdd 1.35` | one bench; `-corners ci`, `-corners pvt` (45), `-corners {tt ss ff}`, `-view sch|lay|pexc|pex`, `-short` |
+| sim   | `bin/ksc sim vi_dc -corner ss -temp 85 -vdd 1.35` | one bench; `-corners ci`, `-corners pvt` (45; results `<bench>_pvt.tsv`), `-corners {tt ss ff}`, `-view sch|lay|pexc|pex`, `-short` |
 | mc    | `bin/ksc mc vi_dc -runs 30 -seed 7` | mismatch Monte Carlo (`tt_mm`), reproducible per seed; rows `mc7_0 ...` |
 | lay   | `bin/ksc lay vi` | Magic layout from `blocks/vi/layout.tcl` into `build/lay/vi/` |
 | drc   | `bin/ksc drc all` | Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol beol offgrid floating_met) |
