@@ -151,3 +151,20 @@ both caught (run 2026-12-16 05:50, 5 passed, 1 skipped, 2 min 56 s wall
 with KSC_JOBS=1): M2a/M2b widened 20 % → sh_gain_err_pct FAIL; op-amp XM3
 shorted (y = outp) → sh_settle_ns FAIL. Layout tests moved out to
 tests/sh_layout.test (layout owner).
+
+## Layout and extracted view (layout.tcl, guardring.tcl, tests/sh_layout.test)
+- Op-amp layout as subcell XOA; device sizes read from sh_core.spice; core
+  mirrored about SH: `MPOA MPXA | M1A M2A M2A M1A | DA SA | SH | SB DB | M1B M2B M2B M1B | MPXB MPOB`;
+  CHA/CHB in one p+ ring tied to vss (guardring.tcl finds it; a whole or
+  one-side removal on a copy fails). DRC 0/0, LVS unique (`ksc lvs sh_core`
+  appends opamp.spice as the reference). Area 905 x 190 um = 0.172 mm2.
+- `sh_step -view pex` at ci (tt / ss / ff), after making the two routing
+  channels mirror-symmetric (the clk track beside x_b injected ~1 fC):
+  offset -42 / -54 / -20 nA, pedestal 17 / -13 / 95 nA, droop -89 / -35 / 3 nA,
+  gain error -0.32 / 0.33 / 0.36 %. **Failing:** settling 25 ns (never in the
+  1 % band), hold settling 5.9-6.3 ns (<= 5), full scale 19.92-19.99 uA.
+  Cause measured: the op-amp's x1a/x1b junction and wiring capacitance
+  (removing only the op-amp devices' drain/source areas from the extracted
+  netlist gives back the schematic figures; opamp.spice has no ad/as).
+- 45 corners (`make pvt`, schematic, short form): sh_settle_ns 24.97 ns at
+  ss_1.35_-40 (> 22); droop 266-437 nA at fs/ss/tt 1.35 V -40 C (> 200).

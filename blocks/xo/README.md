@@ -173,3 +173,11 @@ halved-width faults caught (tests/xo.test, 12 tests, 5.2 min wall on 2 jobs of a
 - Jitter is a single noise realization over 23 periods (raw, floor included). A longer
   run or several seeds would tighten it; the figure is 3x under its limit.
 - The reported frequency carries the trap integration bias of the 0.05 ns cap (-3.3 ppm).
+
+## 45-corner run of xo_kick (lead, `make pvt`)
+`xo_kick -cycles 40 -corners pvt` (schematic): 306 of 315 rows pass.
+Failing: xo_current_ua 328.7 uA at ff_1.65_85 and 337.4 uA at fs_1.65_85
+(<= 300, a brief row); xo_env_conv_pct 3.1-4.2 % at 7 corners at -40 C
+(ss/sf/tt). xo_jitter passes at all 45. With the negres failures at -40 C
+the block is back to WIP: the constant-gm bias raises the current hot and
+lacks headroom cold; both ends need a different bias.
