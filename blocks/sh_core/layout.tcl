@@ -168,25 +168,6 @@ foreach it $order { if {[regexp {_\d+$} $it]} { lappend got $it } }
 foreach f $want { if {$f ni $got} { lappend order $f; lappend got $f } }
 if {[lsort $want] ne [lsort $got]} { error "sh_core layout: placement list differs from the schematic's devices" }
 
-proc sc_box {x0 y0 x1 y1 layer} {
-    box [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]
-    paint $layer
-}
-proc sc_via1 {x y} {
-    sc_box [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] metal1
-    sc_box [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] metal2
-    sc_box [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}] via1
-}
-proc sc_via2 {x y} {
-    sc_box [expr {$x-32}] [expr {$y-40}] [expr {$x+32}] [expr {$y+40}] metal2
-    sc_box [expr {$x-40}] [expr {$y-40}] [expr {$x+40}] [expr {$y+40}] metal3
-    sc_box [expr {$x-30}] [expr {$y-30}] [expr {$x+30}] [expr {$y+30}] via2
-}
-proc sc_via3 {x y} {
-    sc_box [expr {$x-60}] [expr {$y-60}] [expr {$x+60}] [expr {$y+60}] metal3
-    sc_box [expr {$x-60}] [expr {$y-60}] [expr {$x+60}] [expr {$y+60}] metal4
-    sc_box [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] via3
-}
 
 # ---- place
 set x 0
@@ -219,15 +200,6 @@ set xrow $x
 
 # ---- read back the generated cells
 writeall force
-proc sc_magrects {file} {
-    set fh [open $file]; set t [read $fh]; close $fh
-    set layer ""; set out {}
-    foreach l [split $t \n] {
-        if {[regexp {^<< (\S+) >>} $l -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} { dict lappend out $layer [list $a $b $c $d] }
-    }
-    return $out
-}
 proc sc_comps {rects} {
     set bbs $rects
     set changed 1
@@ -266,11 +238,9 @@ array set SRC {}
 proc sc_geom {inst} {
     global SOFF SRC
     lassign $SOFF($inst) def ox oy
-    if {![info exists SRC($def)]} { set SRC($def) [sc_magrects $def.mag] }
+    if {![info exists SRC($def)]} { set SRC($def) [op_magrects $def.mag] }
     return [list $SRC($def) $ox $oy]
 }
-proc sc_sortx {bbs} { lsort -integer -index 0 $bbs }
-proc sc_sorty {bbs} { lsort -integer -index 1 $bbs }
 
 # ---- terminals {net channel x y}
 set terms {}
@@ -283,10 +253,10 @@ foreach it $placed {
     set m1 [sc_comps [expr {[dict exists $rc metal1] ? [dict get $rc metal1] : {}}]]
     if {[string match *fet* $model]} {
         lassign $nets nd ng ns nb
-        set bys [sc_sorty $m1]
+        set bys [op_sorty $m1]
         set bar [lindex $bys 0]
         set gate [lindex $bys 1]
-        set sds [sc_sortx [lrange $bys 2 end]]
+        set sds [op_sortx [lrange $bys 2 end]]
         if {[llength $sds] != 2} { error "sh_core layout: $it: [llength $m1] met1 pieces, expected 4" }
         set top -1000000
         foreach r [concat {*}[dict values $rc]] { set top [expr {max($top, [lindex $r 3])}] }
@@ -295,43 +265,43 @@ foreach it $placed {
         foreach sd $sds net [list $nd $ns] side {l r} {
             lassign $sd s0 s1 s2 s3
             if {$side eq "l"} { set p0 [expr {$s2 - 64}]; set p1 $s2 } else { set p0 $s0; set p1 [expr {$s0 + 64}] }
-            sc_box [expr {$ox + $s0}] [expr {$oy + $s3 - 12}] [expr {$ox + $s2}] $py metal1
-            sc_box [expr {$ox + $p0}] [expr {$oy + $s3 - 12}] [expr {$ox + $p1}] $py metal1
+            op_box [expr {$ox + $s0}] [expr {$oy + $s3 - 12}] [expr {$ox + $s2}] $py metal1
+            op_box [expr {$ox + $p0}] [expr {$oy + $s3 - 12}] [expr {$ox + $p1}] $py metal1
             set vx [expr {$ox + ($p0 + $p1) / 2}]
-            sc_via1 $vx [expr {$py + 32}]
+            op_via1 $vx [expr {$py + 32}]
             lappend terms [list $net top $vx [expr {$py + 32}]]
         }
         lassign $gate g0 g1 g2 g3
         lassign $bar b0 b1 b2 b3
         set gy0 [expr {$oy + $b3 + 28}]
         set gy1 [expr {$oy + $g3}]
-        sc_box [expr {$ox + $g0}] $gy0 [expr {$ox + $g2}] $gy1 metal1
+        op_box [expr {$ox + $g0}] $gy0 [expr {$ox + $g2}] $gy1 metal1
         set gx [expr {$ox + ($g0 + $g2) / 2}]
         set gy [expr {($gy0 + $gy1) / 2}]
-        sc_via1 $gx $gy
+        op_via1 $gx $gy
         lappend terms [list $ng bot $gx $gy]
         set tx0 [expr {$ox + $b0}]
-        sc_box $tx0 [expr {$oy + $b1 - 100}] [expr {$tx0 + 64}] [expr {$oy + $b3}] metal1
-        sc_via1 [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]
+        op_box $tx0 [expr {$oy + $b1 - 100}] [expr {$tx0 + 64}] [expr {$oy + $b3}] metal1
+        op_via1 [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]
         lappend terms [list $nb bot [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]]
     } elseif {[string match *res_*high_po* $model]} {
         lassign $nets r0 r1 rb
-        set bys [sc_sorty $m1]
+        set bys [op_sorty $m1]
         if {[llength $bys] != 3} { error "sh_core layout: $it: [llength $bys] met1 pieces, expected 3" }
         lassign $bys bar bot topp
         lassign $topp a b c d
         set vx [expr {$ox + ($a + $c) / 2}]; set vy [expr {$oy + ($b + $d) / 2}]
-        sc_via1 $vx $vy
+        op_via1 $vx $vy
         lappend terms [list $r0 top $vx $vy]
         lassign $bot a b c d
         set vx [expr {$ox + $c + 180}]; set vy [expr {$oy + ($b + $d) / 2}]
-        sc_box [expr {$ox + $a}] [expr {$vy - 32}] $vx [expr {$vy + 32}] metal1
-        sc_via1 $vx $vy
+        op_box [expr {$ox + $a}] [expr {$vy - 32}] $vx [expr {$vy + 32}] metal1
+        op_via1 $vx $vy
         lappend terms [list $r1 bot $vx $vy]
         lassign $bar b0 b1 b2 b3
         set tx0 [expr {$ox + $b0}]
-        sc_box $tx0 [expr {$oy + $b1 - 100}] [expr {$tx0 + 64}] [expr {$oy + $b3}] metal1
-        sc_via1 [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]
+        op_box $tx0 [expr {$oy + $b1 - 100}] [expr {$tx0 + 64}] [expr {$oy + $b3}] metal1
+        op_via1 [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]
         lappend terms [list $rb bot [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]]
         set ymax [expr {max($ymax, $oy + $d + 100)}]
     } else {
@@ -346,13 +316,13 @@ foreach it $placed {
         lassign $tp e f g h
         set cx [expr {$ox + ($e + $g) / 2}]
         set yv [expr {$oy + $d + 300}]
-        sc_box [expr {$cx - 60}] [expr {$oy + $h - 60}] [expr {$cx + 60}] [expr {$yv + 60}] metal4
-        sc_via3 $cx $yv
-        sc_via2 $cx $yv
+        op_box [expr {$cx - 60}] [expr {$oy + $h - 60}] [expr {$cx + 60}] [expr {$yv + 60}] metal4
+        op_via3 $cx $yv
+        op_via2 $cx $yv
         lappend terms [list $c1 top $cx $yv]
         set yb [expr {$oy + $b - 200}]
-        sc_box [expr {$cx - 40}] $yb [expr {$cx + 40}] [expr {$oy + $b + 40}] metal3
-        sc_via2 $cx $yb
+        op_box [expr {$cx - 40}] $yb [expr {$cx + 40}] [expr {$oy + $b + 40}] metal3
+        op_via2 $cx $yb
         lappend terms [list $c2 bot $cx $yb]
         set ymax [expr {max($ymax, $yv + 60)}]
         if {$n in {CHA CHB}} {
@@ -372,10 +342,10 @@ set ry0 [expr {$capy0 - 420}]
 set ry1 [expr {$capy1 + 120}]
 set rw 100
 proc sc_ring {x0 y0 x1 y1 w layer} {
-    sc_box $x0 $y0 $x1 [expr {$y0 + $w}] $layer
-    sc_box $x0 [expr {$y1 - $w}] $x1 $y1 $layer
-    sc_box $x0 $y0 [expr {$x0 + $w}] $y1 $layer
-    sc_box [expr {$x1 - $w}] $y0 $x1 $y1 $layer
+    op_box $x0 $y0 $x1 [expr {$y0 + $w}] $layer
+    op_box $x0 [expr {$y1 - $w}] $x1 $y1 $layer
+    op_box $x0 $y0 [expr {$x0 + $w}] $y1 $layer
+    op_box [expr {$x1 - $w}] $y0 $x1 $y1 $layer
 }
 sc_ring [expr {$rx0 - $rw}] [expr {$ry0 - $rw}] [expr {$rx1 + $rw}] [expr {$ry1 + $rw}] $rw psubdiff
 sc_ring [expr {$rx0 - $rw + 33}] [expr {$ry0 - $rw + 33}] [expr {$rx1 + $rw - 33}] [expr {$ry1 + $rw - 33}] 34 psc
@@ -383,9 +353,9 @@ sc_ring [expr {$rx0 - $rw}] [expr {$ry0 - $rw}] [expr {$rx1 + $rw}] [expr {$ry1 
 # ties to vss: mcon + met1 + via1 at both lower corners, down to the vss track
 foreach tx [list [expr {$rx0 - $rw + 50}] [expr {$rx1 + $rw - 50}]] {
     set tyy [expr {$ry0 - $rw + 50}]
-    sc_box [expr {$tx - 17}] [expr {$tyy - 17}] [expr {$tx + 17}] [expr {$tyy + 17}] mcon
-    sc_box [expr {$tx - 32}] [expr {$tyy - 132}] [expr {$tx + 32}] [expr {$tyy + 32}] metal1
-    sc_via1 $tx [expr {$tyy - 100}]
+    op_box [expr {$tx - 17}] [expr {$tyy - 17}] [expr {$tx + 17}] [expr {$tyy + 17}] mcon
+    op_box [expr {$tx - 32}] [expr {$tyy - 132}] [expr {$tx + 32}] [expr {$tyy + 32}] metal1
+    op_via1 $tx [expr {$tyy - 100}]
     lappend terms [list vss bot $tx [expr {$tyy - 100}]]
 }
 
@@ -447,11 +417,11 @@ foreach t $terms {
     lassign $t net ch vx vy
     set yt $ty($net,$ch)
     if {$ch eq "top"} {
-        sc_box [expr {$vx - 32}] [expr {$vy - 32}] [expr {$vx + 32}] [expr {$yt + 40}] metal2
+        op_box [expr {$vx - 32}] [expr {$vy - 32}] [expr {$vx + 32}] [expr {$yt + 40}] metal2
     } else {
-        sc_box [expr {$vx - 32}] [expr {$yt - 40}] [expr {$vx + 32}] [expr {$vy + 32}] metal2
+        op_box [expr {$vx - 32}] [expr {$yt - 40}] [expr {$vx + 32}] [expr {$vy + 32}] metal2
     }
-    sc_via2 $vx $yt
+    op_via2 $vx $yt
     lappend xs($net,$ch) $vx
 }
 
@@ -477,12 +447,12 @@ set bx1 [expr {$bx1 + $oax}]
 foreach p $sc_opports q $sc_oanets {
     lassign [dict get $oppins $p] ly px py
     set px [expr {$px + $oax}]; set py [expr {$py + $oay}]
-    sc_box [expr {$px - 32}] [expr {$py - 40}] [expr {$px + 32}] [expr {$py + 40}] metal2
-    sc_via2 $px $py
-    sc_via3 $px $py
+    op_box [expr {$px - 32}] [expr {$py - 40}] [expr {$px + 32}] [expr {$py + 40}] metal2
+    op_via2 $px $py
+    op_via3 $px $py
     set yt $ty($q,top)
-    sc_box [expr {$px - 60}] [expr {$yt - 60}] [expr {$px + 60}] [expr {$py + 60}] metal4
-    sc_via3 $px $yt
+    op_box [expr {$px - 60}] [expr {$yt - 60}] [expr {$px + 60}] [expr {$py + 60}] metal4
+    op_via3 $px $yt
     lappend xs($q,top) $px
 }
 
@@ -492,9 +462,9 @@ foreach net $chnets(top) {
     if {$net in $chnets(bot)} {
         lappend xs($net,top) $xl
         lappend xs($net,bot) $xl
-        sc_box [expr {$xl - 32}] [expr {$ty($net,bot) - 40}] [expr {$xl + 32}] [expr {$ty($net,top) + 40}] metal2
-        sc_via2 $xl $ty($net,top)
-        sc_via2 $xl $ty($net,bot)
+        op_box [expr {$xl - 32}] [expr {$ty($net,bot) - 40}] [expr {$xl + 32}] [expr {$ty($net,top) + 40}] metal2
+        op_via2 $xl $ty($net,top)
+        op_via2 $xl $ty($net,bot)
         set xl [expr {$xl + 200}]
     }
 }
@@ -507,10 +477,10 @@ foreach net $padnets {
     set ch [expr {[info exists ty($net,top)] ? "top" : "bot"}]
     if {![info exists ty($net,$ch)]} { error "sh_core layout: net $net has no track" }
     set yt $ty($net,$ch)
-    sc_box [expr {$xp - 32}] [expr {min($yt, $yp) - 40}] [expr {$xp + 32}] [expr {max($yt, $yp) + 40}] metal2
-    sc_via2 $xp $yt
-    sc_via1 $xp $yp
-    sc_box [expr {$xp - 70}] [expr {$yp - 70}] [expr {$xp + 70}] [expr {$yp + 70}] metal1
+    op_box [expr {$xp - 32}] [expr {min($yt, $yp) - 40}] [expr {$xp + 32}] [expr {max($yt, $yp) + 40}] metal2
+    op_via2 $xp $yt
+    op_via1 $xp $yp
+    op_box [expr {$xp - 70}] [expr {$yp - 70}] [expr {$xp + 70}] [expr {$yp + 70}] metal1
     lappend xs($net,$ch) $xp
     set PADX($net) $xp
     set xp [expr {$xp + 340}]
@@ -520,7 +490,7 @@ foreach ch {top bot} {
         set w [sc_width $net]
         set x0 [expr {[tcl::mathfunc::min {*}$xs($net,$ch)] - 60}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs($net,$ch)] + 60}]
-        sc_box $x0 [expr {$ty($net,$ch) - $w / 2}] $x1 [expr {$ty($net,$ch) + $w / 2}] metal3
+        op_box $x0 [expr {$ty($net,$ch) - $w / 2}] $x1 [expr {$ty($net,$ch) + $w / 2}] metal3
     }
 }
 foreach net $padnets {

@@ -79,7 +79,6 @@ foreach line [split $sch \n] {
 }
 if {[llength $devnames] < 28} { error "xo layout: read only [llength $devnames] devices" }
 
-proc fingers {n} { global D; set o {}; for {set k 1} {$k <= [lindex $D($n) 3]} {incr k} { lappend o ${n}_$k }; return $o }
 set order {}
 foreach n {MS2 Men Mb MP4 Mt Mp} { lappend order {*}[fingers $n] }
 lappend order GAP 300
@@ -112,25 +111,6 @@ set npad [llength $ports]
 set rgap [expr {400 + 200 * $nlink + 540 * $npad + 300}]
 set order [lmap it $order { expr {$it eq "@RGAP@" ? $rgap : $it} }]
 
-proc op_box {x0 y0 x1 y1 layer} {
-    box [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]
-    paint $layer
-}
-proc op_via1 {x y} {
-    op_box [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] metal1
-    op_box [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] metal2
-    op_box [expr {$x-26}] [expr {$y-26}] [expr {$x+26}] [expr {$y+26}] via1
-}
-proc op_via2 {x y} {
-    op_box [expr {$x-32}] [expr {$y-40}] [expr {$x+32}] [expr {$y+40}] metal2
-    op_box [expr {$x-40}] [expr {$y-40}] [expr {$x+40}] [expr {$y+40}] metal3
-    op_box [expr {$x-30}] [expr {$y-30}] [expr {$x+30}] [expr {$y+30}] via2
-}
-proc op_via3 {x y} {
-    op_box [expr {$x-60}] [expr {$y-60}] [expr {$x+60}] [expr {$y+60}] metal3
-    op_box [expr {$x-60}] [expr {$y-60}] [expr {$x+60}] [expr {$y+60}] metal4
-    op_box [expr {$x-32}] [expr {$y-32}] [expr {$x+32}] [expr {$y+32}] via3
-}
 
 # ---- place
 set x 0
@@ -161,39 +141,7 @@ set xrow $x
 
 # ---- read back the generated cells
 writeall force
-proc op_magrects {file} {
-    set fh [open $file]; set t [read $fh]; close $fh
-    set layer ""; set out {}
-    foreach l [split $t \n] {
-        if {[regexp {^<< (\S+) >>} $l -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} { dict lappend out $layer [list $a $b $c $d] }
-    }
-    return $out
-}
 # connected components (touching or overlapping rects) -> list of bboxes
-proc op_comps {rects} {
-    set bbs {}
-    foreach r $rects { lappend bbs $r }
-    set changed 1
-    while {$changed} {
-        set changed 0
-        set out {}
-        foreach r $bbs {
-            set merged 0
-            for {set i 0} {$i < [llength $out]} {incr i} {
-                lassign [lindex $out $i] a b c d
-                lassign $r e f g h
-                if {$e <= $c && $g >= $a && $f <= $d && $h >= $b} {
-                    lset out $i [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
-                    set merged 1; set changed 1; break
-                }
-            }
-            if {!$merged} { lappend out $r }
-        }
-        set bbs $out
-    }
-    return $bbs
-}
 set fh [open xo.mag]; set topt [read $fh]; close $fh
 array set OFF {}
 set cur {}
@@ -207,14 +155,6 @@ foreach l [split $topt \n] {
     }
 }
 array set RC {}
-proc op_geom {inst} {
-    global OFF RC
-    lassign $OFF($inst) def ox oy
-    if {![info exists RC($def)]} { set RC($def) [op_magrects $def.mag] }
-    return [list $RC($def) $ox $oy]
-}
-proc op_sortx {bbs} { lsort -integer -index 0 $bbs }
-proc op_sorty {bbs} { lsort -integer -index 1 $bbs }
 
 # ---- terminals {net channel x y}
 set terms {}

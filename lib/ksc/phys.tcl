@@ -108,7 +108,9 @@ proc ksc::phys::layout {block dir {script ""}} {
     if {$script eq ""} { set script [layoutscript $block] }
     set dir [file normalize $dir]
     file mkdir $dir
-    set log [magic $dir layout [string map [list @S@ [list [file normalize $script]] @B@ $block] {
+    set help [file join [ksc::root] lib magic layhelp.tcl]
+    set log [magic $dir layout [string map [list @S@ [list [file normalize $script]] @H@ [list $help] @B@ $block] {
+        source @H@
         source @S@
         if {[cellname list self] ne "@B@"} { error "layout script left cell [cellname list self], expected @B@" }
         writeall force
