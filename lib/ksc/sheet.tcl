@@ -53,7 +53,7 @@ proc ksc::verb::sheet {args} {
                 if {$wm eq "" || ($wm ne "-inf" && $margin < $wm)} { set worst $r; set wm $margin }
             }
             if {$st eq "FAIL"} { incr nf }
-            set bn [regsub {_(pex|pexc|lay|mc)$} [regsub {_pvt$} $src {}] {}]
+            set bn [regsub {(_(pex|pexc|lay|mc))?(_pvt)?$} $src {}]
             if {$bn in [ksc::benches] && [ksc::wip [ksc::benchblock $bn]] ne ""} {
                 append st " (block [ksc::benchblock $bn] not signed off: WIP)"
             }

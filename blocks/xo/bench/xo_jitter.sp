@@ -43,7 +43,6 @@ Xpo xout bo 0 pkg_pin
 Xq bi bo xtal_20m_s
 .control
 set noaskquit
-set num_threads=1
 let lm = 21.1143m
 let cm = 3f
 let tper = 50n

@@ -42,9 +42,10 @@
 *   and the buffer edges; half the steps on the schematic, frequency, duty
 *   and currents within 3 ppm / 0.01 % / 0.01 % of the reference.
 * - klu: 1.6x faster than the default sparse solver on the R+C netlist.
-* - num_threads = 1: ngspice runs BSIM4 on 2 OpenMP threads by default;
-*   they gain nothing on this circuit and spin against each other when the
-*   corners run in parallel on a loaded machine (4-8x slower).
+* - num_threads = 1 (the driver's .spiceinit in every run folder): ngspice
+*   runs BSIM4 on 2 OpenMP threads by default; they gain nothing on this
+*   circuit and spin against each other when the corners run in parallel
+*   on a loaded machine (4-8x slower).
 * - save: only the vectors measured below.
 @LIB@
 @DUT@
@@ -66,7 +67,6 @@ Xpo xout bo 0 pkg_pin
 Xq bi bo xtal_20m_s
 .control
 set noaskquit
-set num_threads=1
 save l.xq.l1#branch xq.m1 xq.m2 clk xout vdd#branch vddb#branch
 let tper = 50n
 let lm = 21.1143m

@@ -1,6 +1,6 @@
 # run.tcl -- the xo cold start, once, by hand (long run, not CI):
 #   tclsh blocks/xo/cold/run.tcl ?CORNER? ?SEED? ?AF? ?TSTOP? ?VIEW?
-# Fills xo_cold.sp like the driver fills a bench and runs one ngspice.
+# Fills xo_cold.sp like the driver fills a bench and runs it with the driver's runall.
 set root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 lappend auto_path [file join $root lib]
 package require ksc
@@ -13,7 +13,7 @@ set map [dict create LIB [ksc::deck::libline $p] DUT ".include \"[ksc::deck::dut
 set deck [file join $d xo_cold.sp]
 set fh [open $deck w]; puts -nonewline $fh [ksc::deck::fill [ksc::deck::slurp [file join $root blocks xo cold xo_cold.sp]] $map]; close $fh
 puts "xo_cold: $c $view seed $seed af $af tstop $tstop -> $d"
-catch {exec sh -c "cd '$d' && ngspice -b xo_cold.sp > ngspice.log 2>&1"}
+ksc::deck::runall [list [list $d xo_cold.sp]]
 foreach l [split [ksc::deck::slurp [file join $d ngspice.log]] \n] {
     if {[regexp {^(x_\w+|t90|p1|p2)\s*=|^env:} $l]} { puts $l }
 }

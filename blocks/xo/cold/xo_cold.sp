@@ -31,7 +31,6 @@ Xpo xout bo 0 pkg_pin
 Xq bi bo xtal_20m_s
 .control
 set noaskquit
-set num_threads=1
 save l.xq.l1#branch
 alter @i.xq.iseed[pulse] = [ @SEED@ 0 0 1p 1p 1 2 ]
 tran 0.5n @TSTOP@

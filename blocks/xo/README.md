@@ -69,7 +69,7 @@ on 1 us seeded runs at tt:
 - OpenMP: ngspice evaluates BSIM4 on 2 threads by default (`num_threads`; OMP_NUM_THREADS is
   ignored). On this circuit they gain nothing, and with several corners in parallel on a
   busy machine the threads spin against each other: 2 threads 83 s, 1 thread 6.6-8 s for the
-  same 1 us (sch, load ~12). Benches now `set num_threads=1`.
+  same 1 us (sch, load ~12). The driver now writes `set num_threads=1` into a .spiceinit in every run folder.
 - Solver: the R+C netlist (1598 R, 632 C) costs 13x a schematic step with Spice3 sparse;
   `.option klu` is 1.6x faster (0.3 us: 17.2 s -> 10.5 s). `.noise` does not run under KLU,
   so xo_jitter keeps sparse.
