@@ -31,9 +31,9 @@
 # Planted fault hook ("amplifier width halved"): a COPY of this file with the
 # three lines below changed draws Mt, Mp, Mn at another total width.  Keep
 # each on one line.  (Equal to the schematic's w.)
-set W(Mt) 60
-set W(Mp) 120
-set W(Mn) 80
+set W(Mt) 220
+set W(Mp) 480
+set W(Mn) 320
 
 units internal
 snap internal
@@ -86,7 +86,7 @@ foreach n {MS1 MS3 MN1 MN2 Mn M2n M1n M3n M4n M5n} { lappend order {*}[fingers $
 lappend order GAP 300
 foreach n {M5p M4p M3p M1p M2p} { lappend order {*}[fingers $n] }
 lappend order GAP 400 {*}[fingers CLo] GAP 100 RGAP @RGAP@ {*}[fingers CLi] {*}[fingers Cbp]
-lappend order GAP 100 {*}[fingers Rs] GAP 300 {*}[fingers Rf] GAP 300 {*}[fingers Rsq] GAP 400
+lappend order GAP 100 {*}[fingers Rs] GAP 300 {*}[fingers Rf1] {*}[fingers Rf2] {*}[fingers Rf3] {*}[fingers Rf4] GAP 300 {*}[fingers Rsq] GAP 400
 foreach n {Ca Cda Cdb} { lappend order {*}[fingers $n] }
 set want {}
 foreach n $devnames { lappend want {*}[fingers $n] }

@@ -26,8 +26,8 @@
 XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
 XMN2 pb n1 ns vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 XRs ns vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.75
-XMb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
-XMP4 n1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+XMb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1
+XMP4 n1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1
 * start-up (MS1 kicks pb until n1 rises and MS3 pulls st low) and enable
 XMS1 pb st vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1
 XMS2 st vss en vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8
@@ -35,11 +35,19 @@ XMS3 st n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 XMen pb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 * amplifier: current-starved inverter; Mt (12 x Mb) sets the average
 * current whatever the amplitude, Cbp holds vt at AC so gm = gm(Mn) + gm(Mp)
-XMt vt pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35
-XMp xout xin vt vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35
-XMn xout xin vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.25
+XMt vt pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1
+XMp xout xin vt vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35
+XMn xout xin vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.25
 XCbp vss vt sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21 m=9
-XRf xin xout vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+* Rf: four 50 um units in series (~1.16 Mohm; one 200 um unit would set the
+* row height).  Rf x CL ~ 18 us: the large-signal DC walk of xin/xout after
+* a seeded start is slow next to a 2 us run (290 kohm: +3-4 ppm/cycle of
+* envelope drift at -40 C, conv 2.6 %; 1.16 Mohm: ~1 %) and Rf's loss on
+* Rneg falls 4x.
+XRf1 xin rf1 vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+XRf2 rf1 rf2 vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+XRf3 rf2 rf3 vss sky130_fd_pr__res_xhigh_po_0p35 l=50
+XRf4 rf3 xout vss sky130_fd_pr__res_xhigh_po_0p35 l=50
 * load capacitors: the kit's MIM generator stops at 30 x 30 um, so each is
 * 9 x 26.54 um squares (12.86 pF with perimeter, = one 80 x 80 um); Cbp is
 * 9 x 23.21 um (= one 70 x 70 um, 9.85 pF)
