@@ -5,7 +5,7 @@
 # Same scheme as blocks/opamp/layout.tcl (its place/read-back/terminal code
 # is reused): devices are read from blocks/xo/xo.spice, every device is made
 # by the kit's generators (magic::gencell; no kit cell copied).  A MOS wider
-# than 10 um is drawn as N equal single-finger devices (w/N <= 10 um, each in
+# than 20 um is drawn as N equal single-finger devices (w/N <= 20 um, each in
 # its own guard ring); a device with m = N as N instances; netgen adds the
 # parallel devices back (MOS: w add, MIM: area add).
 #
@@ -31,7 +31,7 @@
 # Planted fault hook ("amplifier width halved"): a COPY of this file with the
 # three lines below changed draws Mt, Mp, Mn at another total width.  Keep
 # each on one line.  (Equal to the schematic's w.)
-set W(Mt) 220
+set W(Mt) 200
 set W(Mp) 480
 set W(Mn) 320
 
@@ -68,8 +68,8 @@ foreach line [split $sch \n] {
     set w [expr {[dict exists $kv w] ? [dict get $kv w] : 0}]
     set l [dict get $kv l]
     if {[info exists W($n)] && $W($n) ne ""} { set w $W($n) }
-    if {[string match *fet* $model] && $w > 10} {
-        set m [expr {int(ceil($w / 10.0 - 1e-9))}]
+    if {[string match *fet* $model] && $w > 20} {
+        set m [expr {int(ceil($w / 20.0 - 1e-9))}]
         set w [expr {$w / double($m)}]
         if {abs(round($w * 200) - $w * 200) > 1e-6} { error "xo layout: $n: finger width $w off grid" }
         set w [expr {round($w * 200) / 200.0}]

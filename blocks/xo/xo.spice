@@ -2,10 +2,16 @@
 *
 * Amplifier: current-starved complementary inverter.  Mn (nfet_01v8_lvt)
 * and Mp (pfet_01v8_lvt, L = 0.35) both have their gate on xin and share
-* one tail current from Mt (12 x the bias diode Mb); Cbp holds the tail
+* one tail current from Mt (13.3 x the bias diode Mb); Cbp holds the tail
 * node vt at AC, so at the crystal frequency gm = gm(Mn) + gm(Mp) from one
 * supply current, and the tail caps the average current at any amplitude.
-* xin = xout at DC through the feedback resistor Rf (res_xhigh_po, ~290 k).
+* Headroom: VGS(Mn) + VSG(Mp) + VSD(Mt) must fit 1.35 V at -40 C.  Mn, Mp
+* are wide (480 / 320 um: weak inversion, VGS ~0.5-0.6 V and gm/Id near
+* 1/(n Ut)) and Mt, Mb, MP4 are L = 1 um, so the tail stays in saturation
+* with ~0.2 V and its current does not follow VDD (at L = 0.35 um the
+* supply current rose 18 % for +0.15 V and the tail fell into triode at
+* ss_1.35_-40: Rneg/ESR 2.4).
+* xin = xout at DC through the feedback resistor Rf (res_xhigh_po, 4 x 50 um, ~1.16 M).
 * Bias: beta multiplier (MN1, MN2 = 8 x MN1, Rs res_xhigh_po; MP3 = Mb
 * diode, MP4) with a start-up (MS1..MS3); en = 0 pulls pb to vdd through
 * Men (Mt and the multiplier off) and turns the start-up off.
@@ -35,7 +41,7 @@ XMS3 st n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 XMen pb en vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 * amplifier: current-starved inverter; Mt (12 x Mb) sets the average
 * current whatever the amplitude, Cbp holds vt at AC so gm = gm(Mn) + gm(Mp)
-XMt vt pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1
+XMt vt pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1
 XMp xout xin vt vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35
 XMn xout xin vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.25
 XCbp vss vt sky130_fd_pr__cap_mim_m3_1 w=23.21 l=23.21 m=9

@@ -1,6 +1,7 @@
 * xo_kick: seeded start-up transient -- frequency, duty, currents, settled amplitude envelope
 *@param CYCLES 40
 *@param TSTEP 0.05n
+*@param GSTEP 0.1n
 * ngspice has no PSS and a crystal needs thousands of cycles to settle from
 * noise, so every transient here starts with the motional inductor current
 * set by the seeding source of xtal_20m_s (tests/fixtures/xtal_20m.spice).
@@ -36,10 +37,11 @@
 *   (w h)^2 / 12: -53 ppm at h = 0.2 ns, -3.3 ppm at h = 0.05 ns.  So the
 *   kick run caps the step at @TSTEP@ (0.05 ns: crossings 3 ppm below the
 *   reference; gear at 0.2 ns was 60 ppm off).  The search and low runs
-*   use the same cap: the envelope time constant is 5-9k cycles, so a growth
-*   error of 1 ppm/cycle moves the equilibrium by ~0.7 %.  Measured at
-*   sf_1.65_-40 (seed 759 uA, 20 cycles): 0.37 ppm/cycle at 0.2 ns, 2.48 at
-*   0.05 ns, 2.49 at 0.02 ns; the old 0.2 ns search landed 3-4 % off.
+*   measure envelope growth, and with an envelope time constant of 5-9k
+*   cycles a growth error of 1 ppm/cycle moves the equilibrium ~0.7 %:
+*   they cap at @GSTEP@ (0.1 ns).  Measured at sf_1.65_-40 (sch, 20 cycles,
+*   growth in ppm/cycle): 0.2 ns -4.01, 0.1 ns -1.89, 0.05 ns -1.90,
+*   0.02 ns -1.94.  The old 0.2 ns cap put the search 3-4 % off at -40 C.
 * - trtol = 20 (default 7): the time step is then set by the cap and not by
 *   the LTE of the 2 nH bond wires ringing against the on-chip decoupling
 *   and the buffer edges; half the steps on the schematic, frequency, duty
@@ -96,7 +98,7 @@ while it < nit
     set seed = $snew
   end
   alter @i.xq.iseed[pulse] = [ $seed 0 0 1p 1p 1 2 ]
-  tran @TSTEP@ 1u
+  tran @GSTEP@ 1u
   let e = 0.5*lm*i(l.xq.l1)^2 + 0.5*cm*(v(xq.m1)-v(xq.m2))^2
   meas tran ea avg e from=250n to=500n
   meas tran eb avg e from=750n to=1000n
@@ -164,7 +166,7 @@ destroy all
 let al = 0.8 * $af
 set alv = "$&al"
 alter @i.xq.iseed[pulse] = [ $alv 0 0 1p 1p 1 2 ]
-tran @TSTEP@ $tstopv
+tran @GSTEP@ $tstopv
 let e = 0.5*lm*i(l.xq.l1)^2 + 0.5*cm*(v(xq.m1)-v(xq.m2))^2
 let te1 = (ncyc - 5) * tper
 set te1v = "$&te1"

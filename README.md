@@ -47,7 +47,7 @@ and the datasheet marks its figures.
 | opamp | fully balanced two-stage op-amp, M3-M4 series CM detector | WIP: gain/GBW/PM, CM loop gain/UGF/PM, PSRR, current, noise, offset pass at ci, schematic and extracted; DRC/LVS clean; slew (44-70 V/us vs 100) and 1 % settling (16-18 ns vs 15) fail |
 | bias | beta-multiplier reference with start-up (10 uA units) | WIP: rows pass at ci, schematic and extracted; start-up from the zero-current state; DRC 0/0, LVS unique (fails 8 uA low limit at 4 of 45 pvt corners, 1.35 V / -40 C: see blocks/bias/README.md) |
 | vcm | VCM = VDD/3, common-centroid res_xhigh_po divider | signed off: rows pass at ci and all 45 pvt corners, schematic and extracted; DRC 0/0, LVS unique |
-| xo | 20 MHz Pierce oscillator | WIP: every row passes at ci, schematic and extracted; DRC/LVS clean, shield check; the 45-corner run fails current at ff/fs 1.65 V 85 C and negres/envelope at -40 C (blocks/xo/WIP) |
+| xo | 20 MHz Pierce oscillator | signed off: every row passes at ci (schematic and R+C extracted) and at all 45 pvt corners (xo_negres, xo_kick, xo_jitter; schematic); DRC 0/0, LVS unique, shield check; halved-width faults caught |
 | sh_core | fully balanced SI sample-hold | WIP: schematic passes at ci except noise (98/107 nA vs 89 at tt/ff); MC 30/30; layout DRC 0/0, LVS unique, guard-ring check; extracted view fails settling, pedestal, hold settling |
 
 ## Layout of the repository
