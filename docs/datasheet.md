@@ -6,68 +6,42 @@ Spec table frozen: yes.
 | figure | brief | limit | unit | source | typical | worst corner | worst value | worst margin | corners | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | supply_v | supply 1.5 V +/-10% | 1.35..1.65 | V | top_dc | not measured | | | | 0 | - |
-| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick | 20.001 | ff_1.65_-40 | 20.001 | 0.00144 | 45 | PASS (block xo not signed off: WIP) |
-| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pex | 20 | ff_1.65_-40 | 20 | 0.00161 | 3 | PASS (block xo not signed off: WIP) |
-| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pvt | 20.001 | ff_1.65_-40 | 20.001 | 0.00144 | 45 | PASS (block xo not signed off: WIP) |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | 14.53 | ss_1.35_85 | 15.711 | 6.2895 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pex | 25 | ff_1.65_-40 | 25 | -3 | 3 | FAIL (block sh_core not signed off: WIP) |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pexc | 24.931 | ff_1.65_-40 | 25 | -3 | 3 | FAIL (block sh_core not signed off: WIP) |
+| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick | 20 | ff_1.65_-40 | 20 | 0.0015 | 3 | PASS |
+| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pex | 20 | ff_1.65_-40 | 20 | 0.00157 | 3 | PASS |
+| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pvt | 20 | ff_1.65_-40 | 20 | 0.0015 | 45 | PASS |
 | sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pvt | 14.53 | ss_1.35_-40 | 24.972 | -2.9724 | 45 | FAIL (block sh_core not signed off: WIP) |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step | 24.982 | tt_1.5_27 | 24.982 | 4.9818 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pex | 19.987 | ff_1.65_-40 | 19.917 | -0.08278 | 3 | FAIL (block sh_core not signed off: WIP) |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pexc | 20.065 | tt_1.5_27 | 20.065 | 0.06527 | 3 | PASS (block sh_core not signed off: WIP) |
 | sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pvt | 24.982 | sf_1.35_-40 | 20.005 | 0.00519 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | - | ff_1.65_-40 | -66.035 | 16.035 | 1 | PASS (block sh_core not signed off: WIP) |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_pex | -47.84 | ss_1.35_85 | -45.785 | -4.2152 | 3 | FAIL (block sh_core not signed off: WIP) |
-| opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac | 53.36 | ss_1.35_85 | 52.602 | 2.6019 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pex | 53.058 | ss_1.35_85 | 52.244 | 2.2443 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pexc | 53.36 | ss_1.35_85 | 52.602 | 2.6019 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pvt | 53.228 | fs_1.35_85 | 46.52 | -3.4796 | 45 | FAIL (block opamp not signed off: WIP) |
-| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac | 191.18 | ss_1.35_85 | 177.57 | 77.571 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac_pex | 125.05 | ss_1.35_85 | 116.51 | 16.51 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac_pexc | 130.7 | ss_1.35_85 | 121.8 | 21.8 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac_pvt | 160.79 | sf_1.35_-40 | 85.908 | -14.092 | 45 | FAIL (block opamp not signed off: WIP) |
-| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac | 84.032 | ss_1.35_85 | 83.036 | 28.036 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac_pex | 64.198 | ff_1.65_-40 | 63.451 | 8.451 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac_pexc | 67.636 | ff_1.65_-40 | 66.75 | 11.75 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac_pvt | 60.894 | fs_1.65_85 | 55.708 | 0.7078 | 45 | PASS (block opamp not signed off: WIP) |
+| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | not measured | | | | 0 | - |
+| opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pvt | 53.36 | fs_1.35_85 | 44.527 | -5.4729 | 45 | FAIL (block opamp not signed off: WIP) |
+| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac_pvt | 191.18 | sf_1.35_-40 | 149.68 | 49.685 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac_pvt | 84.032 | ss_1.65_85 | 80.422 | 25.422 | 45 | PASS (block opamp not signed off: WIP) |
 | mocd_inl_lsb | divider INL <= 1 LSB | <= 1 | LSB | mocd_sweep | 0.041976 | ss_1.35_85 | 0.30409 | 0.69591 | 3 | PASS |
 | mocd_monotonic | monotonic | == 1 | - | mocd_sweep | 1 | ff_1.65_-40 | 1 | 0 | 3 | PASS |
 | psr_spur_dbc | output spur from 100 mV digital ripple at 1 MHz <= -40 dBc | <= -40 | dBc | top_psr | not measured | | | | 0 | - |
-| xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres | 4.0207 | ss_1.35_85 | 3.5708 | 0.57078 | 3 | PASS (block xo not signed off: WIP) |
-| xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pex | 3.5707 | ss_1.35_85 | 3.1498 | 0.14981 | 3 | PASS (block xo not signed off: WIP) |
-| xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pvt | 4.0207 | sf_1.35_-40 | 2.4036 | -0.5964 | 45 | FAIL (block xo not signed off: WIP) |
-| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick | 195.48 | fs_1.65_85 | 337.43 | -37.428 | 45 | FAIL (block xo not signed off: WIP) |
-| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pex | 202.31 | ff_1.65_-40 | 206.89 | 93.114 | 3 | PASS (block xo not signed off: WIP) |
-| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pvt | 195.48 | fs_1.65_85 | 337.43 | -37.428 | 45 | FAIL (block xo not signed off: WIP) |
-| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick | 50.477 | sf_1.65_-40 | 53.081 | 1.9188 | 45 | PASS (block xo not signed off: WIP) |
-| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pex | 49.729 | ff_1.65_-40 | 50.472 | 4.5275 | 3 | PASS (block xo not signed off: WIP) |
-| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pvt | 50.477 | sf_1.65_-40 | 53.081 | 1.9188 | 45 | PASS (block xo not signed off: WIP) |
+| xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres | 4.1308 | ss_1.35_85 | 4.0655 | 1.0655 | 3 | PASS |
+| xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pex | 3.8803 | sf_1.35_-40 | 3.3977 | 0.39774 | 5 | PASS |
+| xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pvt | 4.1308 | sf_1.35_-40 | 3.6157 | 0.61566 | 45 | PASS |
+| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick | 185.6 | ss_1.35_85 | 208.41 | 91.591 | 3 | PASS |
+| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pex | 191.94 | ss_1.35_85 | 211.51 | 88.489 | 3 | PASS |
+| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pvt | 185.59 | fs_1.65_85 | 247.56 | 52.436 | 45 | PASS |
+| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick | 50.279 | ff_1.65_-40 | 50.745 | 4.2547 | 3 | PASS |
+| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pex | 49.23 | ss_1.35_85 | 49.115 | 4.1145 | 3 | PASS |
+| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pvt | 50.276 | sf_1.65_-40 | 53.223 | 1.7771 | 45 | PASS |
 | total_current_ma | total <= 1.5 mA | <= 1.5 | mA | top_dc | not measured | | | | 0 | - |
 | area_mm2 | area <= 0.15 mm2 | <= 0.15 | mm2 | top_lay | not measured | | | | 0 | - |
-| drc_magic_errors | - | == 0 | errors | drc_bias | - | bias | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_mocd | - | mocd | 0 | 0 | 1 | PASS |
-| drc_magic_errors | - | == 0 | errors | drc_opamp | - | opamp | 0 | 0 | 1 | PASS |
-| drc_magic_errors | - | == 0 | errors | drc_sh_core | - | sh_core | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_vcm | - | vcm | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_vi | - | vi | 0 | 0 | 1 | PASS |
-| drc_klayout_errors | - | == 0 | errors | drc_bias | - | bias | 0 | 0 | 1 | PASS |
+| drc_magic_errors | - | == 0 | errors | drc_xo | - | xo | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_mocd | - | mocd | 0 | 0 | 1 | PASS |
-| drc_klayout_errors | - | == 0 | errors | drc_opamp | - | opamp | 0 | 0 | 1 | PASS |
-| drc_klayout_errors | - | == 0 | errors | drc_sh_core | - | sh_core | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_vcm | - | vcm | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_vi | - | vi | 0 | 0 | 1 | PASS |
-| lvs_match | - | == 1 | - | lvs_bias | - | bias | 1 | 0 | 1 | PASS |
+| drc_klayout_errors | - | == 0 | errors | drc_xo | - | xo | 0 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_mocd | - | mocd | 1 | 0 | 1 | PASS |
-| lvs_match | - | == 1 | - | lvs_opamp | - | opamp | 1 | 0 | 1 | PASS |
-| lvs_match | - | == 1 | - | lvs_sh_core | - | sh_core | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_vcm | - | vcm | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_vi | - | vi | 1 | 0 | 1 | PASS |
-| bias_iref_ua | - | 8..12.5 | uA | bias_dc | 10.216 | ff_1.65_-40 | 8.8544 | 0.85437 | 3 | PASS (block bias not signed off: WIP) |
-| bias_iref_ua | - | 8..12.5 | uA | bias_dc_pex | 10.095 | ff_1.65_-40 | 8.7629 | 0.76294 | 3 | PASS (block bias not signed off: WIP) |
+| lvs_match | - | == 1 | - | lvs_xo | - | xo | 1 | 0 | 1 | PASS |
 | bias_iref_ua | - | 8..12.5 | uA | bias_dc_pvt | 10.216 | sf_1.35_-40 | 7.5527 | -0.44727 | 45 | FAIL (block bias not signed off: WIP) |
-| bias_start_ua | - | 8..12.5 | uA | bias_dc | 10.216 | ff_1.65_-40 | 8.8544 | 0.85437 | 3 | PASS (block bias not signed off: WIP) |
-| bias_start_ua | - | 8..12.5 | uA | bias_dc_pex | 10.095 | ff_1.65_-40 | 8.7629 | 0.76294 | 3 | PASS (block bias not signed off: WIP) |
 | bias_start_ua | - | 8..12.5 | uA | bias_dc_pvt | 10.216 | sf_1.35_-40 | 7.5527 | -0.44727 | 45 | FAIL (block bias not signed off: WIP) |
 | mocd_dnl_lsb | - | <= 1 | LSB | mocd_sweep | 0.083943 | ss_1.35_85 | 0.60806 | 0.39194 | 3 | PASS |
 | mocd_gain_s0_pct | - | -0.5..0.5 | % | mocd_sweep | 0.0002578 | ss_1.35_85 | 0.0018754 | 0.49812 | 3 | PASS |
@@ -80,76 +54,33 @@ Spec table frozen: yes.
 | mocd_mc_inl_lsb | divider INL <= 1 LSB | <= 1 | LSB | mocd_sweep_mc | - | mc7_0 | 0.14675 | 0.85325 | 5 | PASS |
 | mocd_mc_dnl_lsb | - | <= 1 | LSB | mocd_sweep_mc | - | mc7_4 | 0.2012 | 0.7988 | 5 | PASS |
 | mocd_mc_monotonic | monotonic | == 1 | - | mocd_sweep_mc | - | mc7_0 | 1 | 0 | 5 | PASS |
-| opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb | 45.064 | ff_1.65_-40 | 44.863 | 4.8631 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb_pex | 45.586 | ff_1.65_-40 | 45.02 | 5.0199 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb_pexc | 44.473 | tt_1.5_27 | 44.473 | 4.4727 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb_pvt | 45.064 | sf_1.35_-40 | 26.354 | -13.646 | 45 | FAIL (block opamp not signed off: WIP) |
-| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb | 63.825 | ss_1.35_85 | 58.349 | 38.349 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb_pex | 45.141 | ss_1.35_85 | 41.382 | 21.382 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb_pexc | 45.881 | ss_1.35_85 | 41.798 | 21.798 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb_pvt | 63.825 | fs_1.35_85 | 32.352 | 12.352 | 45 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb | 66.995 | ss_1.35_85 | 63.331 | 8.331 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb_pex | 53.243 | ss_1.35_85 | 50.051 | -4.9489 | 3 | FAIL (block opamp not signed off: WIP) |
-| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb_pexc | 68.961 | ss_1.35_85 | 68.271 | 13.271 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb_pvt | 66.995 | sf_1.35_-40 | 54.058 | -0.9416 | 45 | FAIL (block opamp not signed off: WIP) |
-| opamp_idd_ua | - | <= 420 | uA | opamp_dc | 354.44 | ff_1.65_-40 | 373.83 | 46.166 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_idd_ua | - | <= 420 | uA | opamp_dc_pex | 346.39 | ff_1.65_-40 | 363.14 | 56.86 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_idd_ua | - | <= 420 | uA | opamp_dc_pvt | 354.44 | fs_1.65_85 | 407.52 | 12.475 | 45 | PASS (block opamp not signed off: WIP) |
-| opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc | 0.15405 | ss_1.35_85 | 0.69774 | 19.302 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc_pex | -4.3981 | ff_1.65_-40 | -4.5921 | 15.408 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc_pvt | 0.15405 | sf_1.35_-40 | 9.4988 | 10.501 | 45 | PASS (block opamp not signed off: WIP) |
-| opamp_vocm_fs_mv | - | <= 150 | mV | opamp_dc | 85.881 | ss_1.35_85 | 106.84 | 43.157 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_vocm_fs_mv | - | <= 150 | mV | opamp_dc_pex | 81.778 | ss_1.35_85 | 103.6 | 46.401 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_vocm_fs_mv | - | <= 150 | mV | opamp_dc_pvt | 85.881 | ss_1.35_-40 | 170.33 | -20.334 | 45 | FAIL (block opamp not signed off: WIP) |
-| opamp_swing_v | - | >= 0.48 | V | opamp_dc | 0.49706 | ss_1.35_85 | 0.49668 | 0.016682 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_swing_v | - | >= 0.48 | V | opamp_dc_pex | 0.49698 | ss_1.35_85 | 0.49659 | 0.016589 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_swing_v | - | >= 0.48 | V | opamp_dc_pvt | 0.49706 | sf_1.35_-40 | 0.48914 | 0.0091366 | 45 | PASS (block opamp not signed off: WIP) |
-| opamp_psrr_db | - | >= 30 | dB | opamp_dc | 42.946 | ss_1.35_85 | 37.908 | 7.9079 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_psrr_db | - | >= 30 | dB | opamp_dc_pex | 32.011 | ss_1.35_85 | 28.108 | -1.8925 | 3 | FAIL (block opamp not signed off: WIP) |
-| opamp_psrr_db | - | >= 30 | dB | opamp_dc_pvt | 42.946 | sf_1.35_-40 | 15.438 | -14.562 | 45 | FAIL (block opamp not signed off: WIP) |
-| opamp_vos_mv | - | -8.6..8.6 | mV | opamp_dc_mc | - | mc7_27 | 6.8377 | 1.7623 | 30 | PASS (block opamp not signed off: WIP) |
-| opamp_slew_vus | - | >= 100 | V/us | opamp_step | 64.91 | ff_1.65_-40 | 58.993 | -41.007 | 3 | FAIL (block opamp not signed off: WIP) |
-| opamp_slew_vus | - | >= 100 | V/us | opamp_step_pex | 53.092 | ff_1.65_-40 | 44.299 | -55.701 | 3 | FAIL (block opamp not signed off: WIP) |
-| opamp_settle_ns | - | <= 15 | ns | opamp_step | 17.481 | ss_1.35_85 | 17.637 | -2.6366 | 3 | FAIL (block opamp not signed off: WIP) |
-| opamp_settle_ns | - | <= 15 | ns | opamp_step_pex | 16.628 | ff_1.65_-40 | 17.98 | -2.9801 | 3 | FAIL (block opamp not signed off: WIP) |
-| opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise | 28.675 | ss_1.35_85 | 31.912 | 28.088 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise_pex | 28.947 | ss_1.35_85 | 32.235 | 27.765 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_noise_int_uv | - | <= 300 | uV | opamp_noise | 250.21 | ss_1.35_85 | 269.67 | 30.33 | 3 | PASS (block opamp not signed off: WIP) |
-| opamp_noise_int_uv | - | <= 300 | uV | opamp_noise_pex | 252.99 | ss_1.35_85 | 274.87 | 25.131 | 3 | PASS (block opamp not signed off: WIP) |
-| sh_gain_err_pct | - | -5..5 | % | sh_step | -0.19737 | ss_1.35_85 | 0.25447 | 4.7455 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_mc | - | mc7_1 | -1.4641 | 3.5359 | 30 | PASS (block sh_core not signed off: WIP) |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_pex | -0.31596 | ff_1.65_-40 | 0.35674 | 4.6433 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_pexc | 1.1046 | tt_1.5_27 | 1.1046 | 3.8954 | 3 | PASS (block sh_core not signed off: WIP) |
+| opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb_pvt | 44.473 | sf_1.35_-40 | 40.211 | 0.21089 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb_pvt | 67.296 | fs_1.35_85 | 27.491 | 7.4905 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb_pvt | 82.082 | ss_1.65_85 | 78.768 | 23.768 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_idd_ua | - | <= 420 | uA | opamp_dc_pvt | 363.96 | fs_1.65_85 | 444.78 | -24.779 | 45 | FAIL (block opamp not signed off: WIP) |
+| opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc_pvt | -0.27509 | sf_1.35_-40 | 5.5009 | 14.499 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_vocm_fs_mv | - | <= 150 | mV | opamp_dc_pvt | 85.262 | ss_1.35_-40 | 158.76 | -8.7631 | 45 | FAIL (block opamp not signed off: WIP) |
+| opamp_swing_v | - | >= 0.48 | V | opamp_dc_pvt | 0.49693 | fs_1.35_85 | 0.49398 | 0.013985 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_psrr_db | - | >= 30 | dB | opamp_dc_pvt | 52.127 | sf_1.35_-40 | 20.136 | -9.8645 | 45 | FAIL (block opamp not signed off: WIP) |
+| opamp_vos_mv | - | -8.6..8.6 | mV | opamp_dc | not measured | | | | 0 | - |
+| opamp_slew_vus | - | >= 100 | V/us | opamp_step | not measured | | | | 0 | - |
+| opamp_settle_ns | - | <= 15 | ns | opamp_step | not measured | | | | 0 | - |
+| opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise | not measured | | | | 0 | - |
+| opamp_noise_int_uv | - | <= 300 | uV | opamp_noise | not measured | | | | 0 | - |
 | sh_gain_err_pct | - | -5..5 | % | sh_step_pvt | -0.19737 | ss_1.35_-40 | 1.1671 | 3.8329 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_offset_na | - | -4000..4000 | nA | sh_step | 0.021894 | ss_1.35_85 | 0.14345 | 3999.9 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_mc | - | mc7_24 | -1696.4 | 2303.6 | 30 | PASS (block sh_core not signed off: WIP) |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_pex | -42.062 | ss_1.35_85 | -54.324 | 3945.7 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_pexc | -53.647 | ff_1.65_-40 | -134.49 | 3865.5 | 3 | PASS (block sh_core not signed off: WIP) |
 | sh_offset_na | - | -4000..4000 | nA | sh_step_pvt | 0.021894 | sf_1.35_85 | 0.17884 | 3999.8 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step | 0 | ff_1.65_-40 | 0.63878 | 4.3612 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pex | 5.9393 | ff_1.65_-40 | 6.3088 | -1.3088 | 3 | FAIL (block sh_core not signed off: WIP) |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pexc | 22.148 | ff_1.65_-40 | 23.958 | -18.958 | 3 | FAIL (block sh_core not signed off: WIP) |
 | sh_hold_settle_ns | - | <= 5 | ns | sh_step_pvt | 0 | fs_1.35_-40 | 1.2159 | 3.7841 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_pedestal_na | - | -400..400 | nA | sh_step | 40.92 | ss_1.35_85 | -95.69 | 304.31 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_pex | 17.04 | ff_1.65_-40 | 95.29 | 304.71 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_pexc | 1264.5 | ff_1.65_-40 | -3201.6 | -2801.6 | 3 | FAIL (block sh_core not signed off: WIP) |
 | sh_pedestal_na | - | -400..400 | nA | sh_step_pvt | 40.92 | ss_1.35_-40 | 140.6 | 259.4 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_droop_na | - | -200..200 | nA | sh_step | -38.94 | ss_1.35_85 | 170.82 | 29.18 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_droop_na | - | -200..200 | nA | sh_step_pex | -89.12 | tt_1.5_27 | -89.12 | 110.88 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_droop_na | - | -200..200 | nA | sh_step_pexc | -162.78 | ff_1.65_-40 | 1200.6 | -1000.6 | 3 | FAIL (block sh_core not signed off: WIP) |
 | sh_droop_na | - | -200..200 | nA | sh_step_pvt | -38.94 | ss_1.35_-40 | 437.29 | -237.29 | 45 | FAIL (block sh_core not signed off: WIP) |
-| sh_mc_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_mc | - | mc7_7 | 16.203 | 5.7973 | 30 | PASS (block sh_core not signed off: WIP) |
-| sh_sndr_db | - | >= 50 | dB | sh_thd | - | ff_1.65_-40 | 65.97 | 15.97 | 1 | PASS (block sh_core not signed off: WIP) |
-| sh_sndr_db | - | >= 50 | dB | sh_thd_pex | 47.833 | ss_1.35_85 | 45.6 | -4.3997 | 3 | FAIL (block sh_core not signed off: WIP) |
-| sh_pattern_err_pct | - | <= 1 | % | sh_pattern | 0.40105 | ss_1.35_85 | 0.7115 | 0.2885 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_pattern_nvals | - | >= 20 | - | sh_pattern | 20 | ff_1.65_-40 | 20 | 0 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_noise_na | - | <= 89 | nA | sh_noise | 98.522 | ff_1.65_-40 | 107.37 | -18.367 | 3 | FAIL (block sh_core not signed off: WIP) |
-| sh_noise_ratio | - | 0.5..3 | x | sh_noise | 2.5828 | ff_1.65_-40 | 2.726 | 0.27405 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_mc_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | not measured | | | | 0 | - |
+| sh_sndr_db | - | >= 50 | dB | sh_thd | not measured | | | | 0 | - |
+| sh_pattern_err_pct | - | <= 1 | % | sh_pattern | not measured | | | | 0 | - |
+| sh_pattern_nvals | - | >= 20 | - | sh_pattern | not measured | | | | 0 | - |
+| sh_noise_na | - | <= 89 | nA | sh_noise | not measured | | | | 0 | - |
+| sh_noise_ratio | - | 0.5..3 | x | sh_noise | not measured | | | | 0 | - |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 3 | PASS |
-| vcm_v | - | 0.44..0.56 | V | vcm_dc_pex | 0.50017 | ff_1.65_-40 | 0.5502 | 0.0098013 | 3 | PASS |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc_pvt | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 45 | PASS |
 | vcm_ratio_pct | - | -1..1 | % | vcm_dc | 0.008799 | ff_1.65_-40 | 0.0096857 | 0.99031 | 3 | PASS |
-| vcm_ratio_pct | - | -1..1 | % | vcm_dc_pex | 0.011154 | ff_1.65_-40 | 0.01204 | 0.98796 | 3 | PASS |
 | vcm_ratio_pct | - | -1..1 | % | vcm_dc_pvt | 0.008799 | ff_1.65_-40 | 0.0096857 | 0.99031 | 45 | PASS |
 | vi_gm_us | - | 66..94 | uS | vi_dc | 80.019 | ss_1.35_85 | 80.06 | 13.94 | 3 | PASS |
 | vi_gm_us | - | 66..94 | uS | vi_dc_pvt | 80.019 | ff_1.35_85 | 80.06 | 13.94 | 45 | PASS |
@@ -158,21 +89,21 @@ Spec table frozen: yes.
 | vi_lin_pct | - | <= 0.1 | % | vi_dc | 0.0009799 | ss_1.35_85 | 0.0009814 | 0.099019 | 3 | PASS |
 | vi_lin_pct | - | <= 0.1 | % | vi_dc_pvt | 0.0009799 | ff_1.35_85 | 0.0009814 | 0.099019 | 45 | PASS |
 | vi_match_pct | - | -3..3 | % | vi_dc_mc | - | mc7_2 | -0.24648 | 2.7535 | 5 | PASS |
-| xo_buf_ua | - | <= 40 | uA | xo_kick | 6.3214 | ff_1.65_85 | 15.373 | 24.627 | 45 | PASS (block xo not signed off: WIP) |
-| xo_buf_ua | - | <= 40 | uA | xo_kick_pex | 18.168 | ff_1.65_-40 | 24.597 | 15.403 | 3 | PASS (block xo not signed off: WIP) |
-| xo_buf_ua | - | <= 40 | uA | xo_kick_pvt | 6.3214 | ff_1.65_85 | 15.373 | 24.627 | 45 | PASS (block xo not signed off: WIP) |
-| xo_drive_uw | - | <= 100 | uW | xo_kick | 41.457 | fs_1.65_85 | 57.395 | 42.605 | 45 | PASS (block xo not signed off: WIP) |
-| xo_drive_uw | - | <= 100 | uW | xo_kick_pex | 39.422 | tt_1.5_27 | 39.422 | 60.578 | 3 | PASS (block xo not signed off: WIP) |
-| xo_drive_uw | - | <= 100 | uW | xo_kick_pvt | 41.457 | fs_1.65_85 | 57.395 | 42.605 | 45 | PASS (block xo not signed off: WIP) |
-| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick | 1.9421 | ss_1.35_-40 | 5.1814 | 94.819 | 45 | PASS (block xo not signed off: WIP) |
-| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pex | 2.2727 | ff_1.65_-40 | 2.7695 | 97.23 | 3 | PASS (block xo not signed off: WIP) |
-| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pvt | 1.9421 | ss_1.35_-40 | 5.1814 | 94.819 | 45 | PASS (block xo not signed off: WIP) |
-| xo_env_conv_pct | - | -3..3 | % | xo_kick | 1.0365 | ss_1.35_-40 | 4.2445 | -1.2445 | 45 | FAIL (block xo not signed off: WIP) |
-| xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | 1.2732 | ff_1.65_-40 | 1.6211 | 1.3789 | 3 | PASS (block xo not signed off: WIP) |
-| xo_env_conv_pct | - | -3..3 | % | xo_kick_pvt | 1.0365 | ss_1.35_-40 | 4.2445 | -1.2445 | 45 | FAIL (block xo not signed off: WIP) |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 3.2363 | tt_1.65_85 | 5.1936 | 4.8064 | 45 | PASS (block xo not signed off: WIP) |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pex | 1.2218 | ss_1.35_85 | 2.0421 | 7.9579 | 3 | PASS (block xo not signed off: WIP) |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pvt | 2.8667 | sf_1.65_85 | 4.5633 | 5.4367 | 45 | PASS (block xo not signed off: WIP) |
+| xo_buf_ua | - | <= 40 | uA | xo_kick | 6.8582 | ff_1.65_-40 | 11.95 | 28.05 | 3 | PASS |
+| xo_buf_ua | - | <= 40 | uA | xo_kick_pex | 17.249 | ff_1.65_-40 | 24.614 | 15.386 | 3 | PASS |
+| xo_buf_ua | - | <= 40 | uA | xo_kick_pvt | 6.8486 | ff_1.65_85 | 19.287 | 20.713 | 45 | PASS |
+| xo_drive_uw | - | <= 100 | uW | xo_kick | 30.668 | ss_1.35_85 | 34.208 | 65.792 | 3 | PASS |
+| xo_drive_uw | - | <= 100 | uW | xo_kick_pex | 29.395 | ss_1.35_85 | 32.306 | 67.694 | 3 | PASS |
+| xo_drive_uw | - | <= 100 | uW | xo_kick_pvt | 30.782 | ss_1.65_85 | 37.685 | 62.315 | 45 | PASS |
+| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick | 0.94971 | ff_1.65_-40 | 1.0106 | 98.989 | 3 | PASS |
+| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pex | 0.62833 | ff_1.65_-40 | 0.89432 | 99.106 | 3 | PASS |
+| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pvt | 0.63079 | ss_1.65_-40 | 1.1674 | 98.833 | 45 | PASS |
+| xo_env_conv_pct | - | -3..3 | % | xo_kick | 0.57473 | ff_1.65_-40 | 0.69077 | 2.3092 | 3 | PASS |
+| xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | 0.37411 | ff_1.65_-40 | 0.59601 | 2.404 | 3 | PASS |
+| xo_env_conv_pct | - | -3..3 | % | xo_kick_pvt | 0.38153 | ss_1.65_-40 | 0.89378 | 2.1062 | 45 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 2.061 | tt_1.5_27 | 2.061 | 7.939 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pex | 1.12 | ss_1.35_85 | 1.3091 | 8.6909 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pvt | 2.8263 | tt_1.65_-40 | 3.4193 | 6.5807 | 45 | PASS |
 
 ## Reasons for each limit
 

@@ -113,3 +113,84 @@ on 1 us seeded runs at tt:
 Result: `bin/ksc sim xo_kick -cycles 40 -corners ci` 38 s wall (sch, 3 jobs, loaded machine),
 149 s on pex including the extraction. Before: unfinished after 30 min.
 
+
+## Measured (ci corners, 2026-12-16 session 3; xo_kick long form, ngspice runs of this commit's sources)
+| figure | tt sch | ss sch | ff sch | tt pex | ss pex | ff pex | limit | worst margin |
+|---|---|---|---|---|---|---|---|---|
+| xo_negres_ratio | 4.13 | 4.07 | 4.20 | 3.88 | 3.82 | 3.97 | >= 3 | 0.82 (ss pex) |
+| clock, ppm from 20 MHz | +24.7 | +23.0 | +25.1 | +21.4 | +20.3 | +21.3 | +/-100 | 75 ppm (ff sch) |
+| xo_duty_pct | 50.28 | 49.74 | 50.74 | 49.23 | 49.12 | 50.12 | 45..55 | 4.12 (ss pex) |
+| xo_current_ua | 185.6 | 208.4 | 161.5 | 191.9 | 211.5 | 171.7 | <= 300 | 88.5 (ss pex) |
+| xo_buf_ua | 6.8 | 4.1 | 11.9 | 17.2 | 12.8 | 24.6 | <= 40 | 15.4 (ff pex) |
+| xo_drive_uw | 30.8 | 34.0 | 27.8 | 29.4 | 32.3 | 26.4 | <= 100 | 66 (ss sch) |
+| xo_env_drift_ppm /cycle | 0.63 | 0.68 | 0.88 | 0.63 | 0.48 | 0.89 | +/-100 | 99 |
+| xo_env_conv_pct | 0.38 | 0.39 | 0.60 | 0.37 | 0.27 | 0.60 | +/-3 | 2.4 (ff) |
+| xo_jitter_ps (23 periods) | 1.96 | 2.13 | 2.97 | 1.12 | 1.31 | 1.25 | <= 10 | 7.0 (ff sch) |
+| jitter floor (noiseless run) | 0.97 | 0.35 | 0.68 | 0.10 | 0.37 | 0.47 | - | - |
+| input noise en, nV/rtHz | 20.2 | 22.9 | 17.2 | 17.5 | 19.6 | 15.0 | - | - |
+
+- Equilibrium motional current (search): sch 0.785 / 0.824 / 0.745 mA, pex 0.767 / 0.804 / 0.727 mA
+  (tt/ss/ff); xout swing 0.77 V pp (sch tt). Envelope time constant x_tau_cyc 5.5e3-6.8e3 cycles.
+- Supply current at the bias point (xo_negres op, buffer self-biased): sch 214 / 215 / 201 uA.
+- Small-signal pull (xo_negres x_pull_ppm): +51 / +50 / +53 ppm (sch); the large-signal clock
+  sits ~27 ppm below it. The wider Mn/Mp add gate capacitance that the MIM loads were not
+  trimmed for; +25 ppm leaves 75 ppm of the row for the crystal's own tolerance.
+- Bias sweep at the worst corner (sf_1.35_-40, sch): 3x ESR is reached at ~95 uA of supply
+  current; the design point is 127 uA (ratio 3.62). The extracted view costs 6 % of Rneg
+  (sf_1.35_-40 pex 3.40), so the margin is held for layout, not spent.
+- Extracted negres at the cold corners: sf_1.35_-40 3.40, ss_1.35_-40 3.53.
+- Halved-width fault (Mt 100, Mp 240, Mn 160, schematic copy): Rneg/ESR falls below 3 at every ci corner (tests/xo.test).
+
+## PVT (45 corners, schematic, `make pvt`)
+| bench | rows | fails | worst |
+|---|---|---|---|
+| xo_negres | 45 | 0 | 3.62 at sf_1.35_-40 (max 4.38 fs_1.65_27) |
+| xo_kick | 315 | 0 | current 247.6 uA at fs_1.65_85 (min 121 uA sf_1.35_-40); duty 46.9-53.2 %; conv <= 0.89 %; drift <= 1.17 ppm/cycle; clock +25 ppm max |
+| xo_jitter | 45 | 0 | 3.46 ps at ss_1.65_85 |
+
+Before this sizing: negres failed at 5 corners (2.40 at sf_1.35_-40), current at 2 (337 uA at
+fs_1.65_85), envelope convergence at 7.
+
+## Layout (`layout.tcl`)
+- Generator in the style of blocks/opamp/layout.tcl. Devices are read from xo.spice, and all
+  come from `magic::gencell`.
+  - MOS wider than 20 um are split into 20 um fingers: Mt 10, Mp 24, Mn 16, MN2 1. Each finger
+    sits in its own guard ring.
+  - 20 um and not 10 um: with 10 um fingers the R+C netlist had 3758 R and 159 devices, and a
+    transient step cost 2x that of 20 um fingers (2289 R, 104 devices).
+  - One row: vdd pfets | nfets | vddb pfets | CLo | pads + links | CLi Cbp | resistors | Ca Cda Cdb.
+  - met3 tracks run above the row (drains, sources, top plates) and below it (gates, ties, bottom plates).
+- Clock shield: vss is the first top track, clk the next, and a second vss met3 line runs above clk.
+  met3 end caps join them, so clk has vss on both sides over 100 % of its route.
+  `shield.tcl` (xoshield::check) finds it.
+- `bin/ksc drc xo`: Magic 0, KLayout 0. `bin/ksc lvs xo`: unique match.
+- Cell 1220 x 106 um (0.129 mm2). The single row is long: the wide amplifier fingers, the MIM loads
+  (3 x 9 squares) and the four Rf units sit side by side. Folding it into two rows is the next
+  layout step (the brief's area row is for the whole chip and is not built yet).
+
+## CI and the long run
+- CI (tests/xo.test) runs the following, and catches both halved-width faults (schematic -> negres FAIL,
+  layout -> LVS property error):
+  - xo_kick -short at ci on sch, and at ss/ff on pex.
+  - xo_jitter at ci on sch.
+  - xo_negres at ci on sch and pex.
+  - DRC, LVS and the shield check, including the shield erased on a copy.
+- The long run does the rest:
+  - `make pvt`: the 45-corner tables.
+  - `bin/ksc sim xo_kick -cycles 40 -corners ci -view pex`: about 10 min on 3 cores.
+  - `bin/ksc sim xo_jitter -corners ci -view pex`: sparse solver, about 12 min.
+  - The cold start below.
+- Jitter is a single noise realization over 23 periods, with the floor included (raw).
+- The reported frequency carries the trap integration bias of the 0.05 ns cap (-3.3 ppm).
+
+## Cold start (long run, once)
+`tclsh blocks/xo/cold/run.tcl tt_1.5_27 7.85u 0.785m 1.2m sch` (schematic, tt; seed = 1 % of
+the kick's Af = 0.785 mA; step cap 0.5 ns, trtol 50: growth rates are good to about 5 %, see xo_cold.sp):
+- Small-signal growth: 3.80e-4 per cycle (tau 2.6e3 cycles).
+- 90 % of Af is reached at 0.901 ms: 18.0e3 cycles from the 1 % seed.
+- From 1 nA: 41.6e3 cycles (2.1 ms). The first 23.6e3 cycles, from 1 nA to the seed, are extrapolated
+  at the simulated small-signal rate; the rest is simulated.
+- That is 1041 times the 40 seeded cycles of xo_kick: this is what seeding saves.
+- The envelope passes Af near cycle 21.5e3 and reads 1.028 Af at 23e3 cycles. At these coarse
+  steps the growth runs about 4 % fast, and the 1.2 ms run ends before the slow (5-7k cycle)
+  settling tail.
