@@ -200,28 +200,6 @@ set xrow $x
 
 # ---- read back the generated cells
 writeall force
-proc sc_comps {rects} {
-    set bbs $rects
-    set changed 1
-    while {$changed} {
-        set changed 0
-        set out {}
-        foreach r $bbs {
-            set merged 0
-            for {set i 0} {$i < [llength $out]} {incr i} {
-                lassign [lindex $out $i] a b c d
-                lassign $r e f g h
-                if {$e <= $c && $g >= $a && $f <= $d && $h >= $b} {
-                    lset out $i [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]]
-                    set merged 1; set changed 1; break
-                }
-            }
-            if {!$merged} { lappend out $r }
-        }
-        set bbs $out
-    }
-    return $bbs
-}
 set fh [open sh_core.mag]; set topt [read $fh]; close $fh
 array set SOFF {}
 set cur {}
@@ -250,7 +228,7 @@ foreach it $placed {
     regexp {^(.*)_(\d+)$} $it -> n k
     lassign $SD($n) model w l m nets
     lassign [sc_geom $it] rc ox oy
-    set m1 [sc_comps [expr {[dict exists $rc metal1] ? [dict get $rc metal1] : {}}]]
+    set m1 [op_comps [expr {[dict exists $rc metal1] ? [dict get $rc metal1] : {}}]]
     if {[string match *fet* $model]} {
         lassign $nets nd ng ns nb
         set bys [op_sorty $m1]
@@ -307,8 +285,8 @@ foreach it $placed {
     } else {
         # MIM: c1 = top plate (met4 over capm), c2 = bottom plate (met3)
         lassign $nets c1 c2
-        set p3 [lindex [sc_comps [dict get $rc metal3]] 0]
-        set m4 [lsort -integer -decreasing -index 2 [sc_comps [dict get $rc metal4]]]
+        set p3 [lindex [op_comps [dict get $rc metal3]] 0]
+        set m4 [lsort -integer -decreasing -index 2 [op_comps [dict get $rc metal4]]]
         set tp {}
         foreach c $m4 { if {[lindex $c 2] < [lindex $p3 2] - 200} { set tp $c; break } }
         if {$tp eq ""} { error "sh_core layout: $it: no top plate met4" }
