@@ -32,6 +32,8 @@ proc ::xotest::fails {rows} { lmap r $rows { expr {[lindex $r 2] eq "PASS" ? [co
 # corner for xo_kick on the schematic, 2 min on the R+C netlist, 0.5 min
 # for xo_jitter; this whole file took 8.1 min with all three pex corners on
 # 2 jobs of a loaded 8-core machine (load ~17), 5.2 min with the reduced set below.
+# Since the 0.1 ns search step and the wider amplifier (more extracted
+# devices): 13.4 min for this file on 2 idle cores (measured 2026-12-16).
 # Reduced CI form:
 # - xo_kick runs -short: the equilibrium search stops after one secant step
 #   (two 20-cycle runs instead of three); the kick and the 20 %-low runs

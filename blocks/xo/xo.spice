@@ -6,7 +6,7 @@
 * node vt at AC, so at the crystal frequency gm = gm(Mn) + gm(Mp) from one
 * supply current, and the tail caps the average current at any amplitude.
 * Headroom: VGS(Mn) + VSG(Mp) + VSD(Mt) must fit 1.35 V at -40 C.  Mn, Mp
-* are wide (480 / 320 um: weak inversion, VGS ~0.5-0.6 V and gm/Id near
+* are wide (320 / 480 um: weak inversion, VGS ~0.5-0.6 V and gm/Id near
 * 1/(n Ut)) and Mt, Mb, MP4 are L = 1 um, so the tail stays in saturation
 * with ~0.2 V and its current does not follow VDD (at L = 0.35 um the
 * supply current rose 18 % for +0.15 V and the tail fell into triode at
