@@ -5,7 +5,8 @@
 # errors, unique LVS matches, and planted faults on COPIES under build/runs:
 #   vcm:  divider unit R3A lengthened 28 -> 35 um in the layout
 #         -> LVS property error, and the extracted netlist fails vcm_ratio_pct
-#   bias: RS lengthened 7 -> 9 um in the layout
+#   bias: RS1 (first of the two series n-diffusion resistors) lengthened
+#         46 -> 80 um in the layout
 #         -> LVS property error, and the extracted netlist fails bias_iref_ua
 #   bias: start-up device MS1 left out of the layout -> LVS fails, and the
 #         start-up row (from the zero-current state) fails on its extraction
@@ -104,13 +105,13 @@ test biasvcm-fault-vcm-2 {the lengthened unit's extracted netlist fails vcm_rati
     list $st [expr {[string is double -strict $v] && $v > 1}]
 } -output {*} -match glob -result {FAIL 1}
 
-test biasvcm-fault-bias-1 {bias RS lengthened 7 -> 9 um in a layout copy: LVS property error} -body {
-    set r [::bvtest::missize bias RS 9 bias_dc]
+test biasvcm-fault-bias-1 {bias RS1 lengthened 46 -> 80 um in a layout copy: LVS property error} -body {
+    set r [::bvtest::missize bias RS1 80 bias_dc]
     list [dict get $r caught] [dict get $r property_errors]
 } -output {*} -match glob -result {1 1}
 
-test biasvcm-fault-bias-2 {the lengthened RS's extracted netlist fails bias_iref_ua (current too low)} -body {
-    set r [::bvtest::missize bias RS 9 bias_dc]
+test biasvcm-fault-bias-2 {the lengthened RS1's extracted netlist fails bias_iref_ua (current too low)} -body {
+    set r [::bvtest::missize bias RS1 80 bias_dc]
     lassign [::bvtest::get bias_dc_lay bias_iref_ua tt_1.5_27 [dict get $r dir]] v st
     list $st [expr {[string is double -strict $v] && $v < 8}]
 } -output {*} -match glob -result {FAIL 1}

@@ -11,15 +11,16 @@
 # (magic::gencell; no kit cell copied).  A MOS with m = N is drawn as N
 # single-finger instances (nf 1, w = the schematic's w), each in its own
 # guard ring (p+ ring to vss around nfets, n+ ring to vdd around pfets);
-# netgen adds the parallel fingers back to the schematic's device.  RS sits
-# in its own p+ guard ring.
+# netgen adds the parallel fingers back to the schematic's device.  The two
+# series n-diffusion resistors RS1 and RS2 (res_generic_nd, w and l from the
+# schematic) each sit in their own p+ guard ring, side by side.
 #
 # Floor plan: one row, all cell bottoms at y = 0, left to right:
 #   MS2 (start-up pull-up, L 20 um), the pMOS mirror MP1/MP2 in ABBA order
 #   (MP1 MP2 MP2 MP1 MP1 MP2 MP2 MP1: common centroid, each side of the
 #   mirror sees the same gradient), the routing gap (links and pads), the
-#   nMOS core MN2 MN2 MN1 MN2 MN2 (MN1 at the centroid of the 4x device),
-#   start-up MS3 and MS1, then RS.
+#   nMOS core MN2 x4, MN1, MN2 x4 (MN1 at the centroid of the 8x device),
+#   start-up MS3 and MS1, then RS1 and RS2.
 # Dummy MOS fingers are not drawn: bias.spice has none (its topology is
 # shared with the op-amp's embedded copy), and netgen counts a shorted
 # dummy as a device (measured: "Number of devices ... Mismatch").  The
@@ -42,7 +43,8 @@
 #   L(NAME): draw device NAME with another L (LVS must report a property error;
 #            the lines below hold the schematic's values)
 #   DROP:    devices left out of the layout (e.g. the start-up MS1)
-set L(RS) 7
+set L(RS1) 46
+set L(RS2) 46
 set DROP {}
 # labelled internal nets (pads beside the pins)
 set padextra {st rs}
@@ -83,7 +85,7 @@ foreach line [split $sch \n] {
     set D($n) [list $model $w $l $m $nets]
     lappend devnames $n
 }
-if {[llength $devnames] != 8} { error "bias layout: read only [llength $devnames] devices" }
+if {[llength $devnames] != 9} { error "bias layout: read only [llength $devnames] devices" }
 
 # ---- placement order (instance names; fingers NAME_k)
 # ABBA interleave of two equal devices: A B B A A B B A ...
@@ -116,14 +118,14 @@ foreach q $chk(top) { if {$q in $chk(bot)} { incr nlink } }
 set npad [expr {[llength $ports] + [llength $padextra]}]
 set rgap [expr {400 + 200 * $nlink + 340 * $npad + 300}]
 # pfets: start-up MS2, mirror MP1/MP2 in ABBA order (common centroid);
-# links and pads; nfets: MN2 MN2 MN1 MN2 MN2 (MN1 at the centroid of MN2),
-# start-up MS3 and MS1; RS.
+# links and pads; nfets: MN2 x4, MN1, MN2 x4 (MN1 at the centroid of MN2),
+# start-up MS3 and MS1; RS1 and RS2 side by side.
 set order {}
 lappend order MS2_1 {*}[abba MP1 MP2]
 lappend order GAP 400 RGAP $rgap
-lappend order {*}[lrange [fingers MN2] 0 1] MN1_1 {*}[lrange [fingers MN2] 2 3]
+lappend order {*}[lrange [fingers MN2] 0 3] MN1_1 {*}[lrange [fingers MN2] 4 7]
 lappend order GAP 200 MS3_1 MS1_1
-lappend order GAP 300 RS_1
+lappend order GAP 300 RS1_1 GAP 300 RS2_1
 set order [lsearch -all -inline -not -regexp $order "^([join [concat $DROP NONE] |])_\\d+\$"]
 # every device finger exactly once
 set want {}
@@ -145,6 +147,7 @@ foreach it $order {
     box $x 0 $x 0
     switch -glob -- $model {
         *fet* { magic::gencell sky130::$model $it w $w l $l nf 1 m 1 guard 1 topc 0 botc 1 viagb 100 }
+        *res_generic* { magic::gencell sky130::$model $it w $w l $l m 1 nx 1 viagb 60 }
         *res_* { magic::gencell sky130::$model $it l $l m 1 nx 1 viagb 60 }
         *cap_mim* { magic::gencell sky130::$model $it w $w l [lindex $D($n) 2] }
         default { error "bias layout: no generator for $model" }
@@ -277,7 +280,7 @@ foreach t $terms {
     if {$net ni $chnets($ch)} { lappend chnets($ch) $net }
 }
 # track order (quiet supplies between the signal tracks)
-set pref {vdd pbias st vss nbias rs}
+set pref {vdd pbias st vss nbias rs rs1}
 foreach ch {top bot} {
     set o {}
     foreach n $pref { if {$n in $chnets($ch)} { lappend o $n } }
