@@ -124,7 +124,7 @@ lappend order GAP 300 CCA_1 CCB_1 GAP 200
 lappend order M3_1 M4_1 LGAP y 300 CD3_1 CD4_1 GAP 200
 lappend order {*}[abba M7A M7B]
 lappend order BMN1_1 {*}[fingers BMN2] BMS1_1 BMS3_1
-lappend order GAP 300 BRS_1
+lappend order GAP 300 BRS1_1 GAP 300 BRS2_1
 # every device finger exactly once
 set want {}
 foreach n $devnames { lappend want {*}[fingers $n] }
@@ -148,6 +148,7 @@ foreach it $order {
     box $x 0 $x 0
     switch -glob -- $model {
         *fet* { magic::gencell sky130::$model $it w $w l $l nf 1 m 1 guard 1 topc 0 botc 1 viagb 100 }
+        *res_generic* { magic::gencell sky130::$model $it w $w l $l m 1 nx 1 viagb 60 }
         *res_high_po* { magic::gencell sky130::$model $it l $l m 1 nx 1 viagb 60 }
         *cap_mim* { magic::gencell sky130::$model $it w $w l [lindex $D($n) 2] }
         default { error "opamp layout: no generator for $model" }
@@ -223,7 +224,7 @@ foreach it $placed {
         op_box $tx0 [expr {$oy + $b1 - 100}] [expr {$tx0 + 64}] [expr {$oy + $b3}] metal1
         op_via1 [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]
         lappend terms [list $nb bot [expr {$tx0 + 32}] [expr {$oy + $b1 - 68}]]
-    } elseif {[string match *res_high_po* $model]} {
+    } elseif {[string match *res_* $model]} {
         lassign $nets r0 r1 rb
         set bys [op_sorty $m1]
         if {[llength $bys] != 3} { error "opamp layout: $it: [llength $bys] met1 pieces, expected 3" }
@@ -285,7 +286,7 @@ foreach t $terms {
 # x1b-outp coupling is positive feedback around stage 2)
 # vcmfb sits between the two bias nets: beside outn (its old place) its
 # 18 fF of coupling cost the extracted CM loop ~9 deg of phase margin
-set pref {x1a vdd x1b inp vss inn pbias vcmfb nbias zb vcm rs za st cd2 tail outp y outn ctail}
+set pref {x1a vdd x1b inp vss inn pbias vcmfb nbias zb vcm rs za st cd2 tail outp y outn ctail rs1}
 foreach ch {top bot} {
     set o {}
     foreach n $pref { if {$n in $chnets($ch)} { lappend o $n } }

@@ -42,8 +42,9 @@
 XBMP1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=4 mult=4
 XBMP2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=4 mult=4
 XBMN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XBMN2 pbias nbias rs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4
-XBRS rs vss vss sky130_fd_pr__res_high_po_0p35 l=7
+XBMN2 pbias nbias rs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=8 mult=8
+XBRS1 rs rs1 vss sky130_fd_pr__res_generic_nd w=1 l=46
+XBRS2 rs1 vss vss sky130_fd_pr__res_generic_nd w=1 l=46
 XBMS1 pbias st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 XBMS2 st vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 XBMS3 st nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
