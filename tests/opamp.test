@@ -14,7 +14,7 @@ lappend auto_path [file join $root lib]
 package require ksc
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc tsvrows {name} {
-    lrange [split [string trim [slurp [file join $::root build results $name.tsv]]] \n] 1 end
+    lrange [split [string trim [slurp [file join [ksc::resultsdir] $name.tsv]]] \n] 1 end
 }
 # status of row ID at CORNER in the last results of BENCH
 proc status {bench id corner} {
@@ -23,6 +23,27 @@ proc status {bench id corner} {
         if {[lindex $f 0] eq $id && [lindex $f 1] eq $corner} { return [lindex $f 7] }
     }
     return none
+}
+# A fault is caught only by a simulated value: a row whose simulation did
+# not run reads "failed" and is FAIL too, which would let a broken netlist
+# pass the fault tests.  "FAIL" only with a number, else "nosim".
+proc simfail {bench id corner} {
+    foreach r [tsvrows $bench] {
+        set f [split $r \t]
+        if {[lindex $f 0] eq $id && [lindex $f 1] eq $corner} {
+            if {![string is double -strict [lindex $f 2]]} { return nosim }
+            return [lindex $f 7]
+        }
+    }
+    return none
+}
+# The planted detector short: XM3 drain (outp) to source (y) through 1 ohm,
+# added to the subcircuit; net y stays, so the benches' .nodeset on
+# xdut.y still applies (renaming y to outp removed the node and the deck
+# stopped on a .nodeset syntax error: the row read "failed", not a value).
+proc plantshort {t} {
+    set n [regsub {(?n)^\.ends opamp} $t "RFAULT outp y 1\n.ends opamp" t]
+    list $n $t
 }
 
 test opamp-ac-1 {gain, GBW, PM meet the brief at tt, ss/1.35/85, ff/1.65/-40} -body {
@@ -43,25 +64,25 @@ test opamp-pex-1 {R+C extracted layout: gain, GBW, PM meet the brief at the ci c
 
 test opamp-fault-1 {CM detector device shorted (copy under build/): the CM-at-full-scale row fails} -setup {
     set d [ksc::rundir fault_cmdet_opamp]
-    set t [slurp [file join $root blocks opamp opamp.spice]]
-    # XM3 shorted drain to source: net y becomes outp everywhere in the copy
-    set n [regsub -all {(?n)(\s)y(?=\s|$)} $t {\1outp} t]
+    lassign [plantshort [slurp [file join $root blocks opamp opamp.spice]]] n t
     set f [file join $d opamp.spice]
     set fh [open $f w]; puts -nonewline $fh $t; close $fh
     rename ksc::deck::dutfile _dutfile
     proc ksc::deck::dutfile {b v} [list return $f]
+    set keep [ksc::resultsdir]
+    ksc::resultsdir $d
 } -body {
-    set good [expr {$n > 4}]
     ksc::verb::sim opamp_dc -corner tt
-    list $good [status opamp_dc opamp_vocm_fs_mv tt_1.5_27]
+    list $n [simfail opamp_dc opamp_vocm_fs_mv tt_1.5_27]
 } -cleanup {
+    ksc::resultsdir $keep
     rename ksc::deck::dutfile {}
     rename _dutfile ksc::deck::dutfile
 } -output {*} -match glob -result {1 FAIL}
 
 test opamp-fault-2 {the same bench on the intact schematic passes that row (the fault test can fail)} -body {
     ksc::verb::sim opamp_dc -corner tt
-    status opamp_dc opamp_vocm_fs_mv tt_1.5_27
+    simfail opamp_dc opamp_vocm_fs_mv tt_1.5_27
 } -output {*} -match glob -result PASS
 
 test opamp-lay-1 {CM detector shorted in a layout copy (met1 strap outp-y) -> LVS fails} -body {
@@ -70,16 +91,29 @@ test opamp-lay-1 {CM detector shorted in a layout copy (met1 strap outp-y) -> LV
 } -output {*} -match glob -result 1
 
 test opamp-lay-2 {the extracted shorted copy fails the CM-at-full-scale row in simulation} -setup {
-    set f [ksc::phys::extract [dict get $::shortres dir] opamp lay 0]
+    set f0 [ksc::phys::extract [dict get $::shortres dir] opamp lay 0]
+    # the strap merged y into outp, so the extracted netlist has no node y
+    # for the bench's .nodeset: name it again as an alias of outp (1 mohm,
+    # the same node electrically) in a copy
+    set f [file join [dict get $::shortres dir] opamp_lay_alias.spice]
+    set t [slurp $f0]
+    set i [string first "\n.subckt opamp " $t]
+    set j [string first "\n.ends" $t [expr {$i + 1}]]
+    set ::aliased [expr {$i >= 0 && $j > $i && ![regexp {\sy\s} [string range $t $i $j]]}]
+    set t "[string range $t 0 $j]Rnodeset_y y outp 0.001[string range $t $j end]"
+    set fh [open $f w]; puts -nonewline $fh $t; close $fh
     rename ksc::deck::dutfile _dutfile
     proc ksc::deck::dutfile {b v} [list return $f]
+    set keep [ksc::resultsdir]
+    ksc::resultsdir [dict get $::shortres dir]
 } -body {
     ksc::verb::sim opamp_dc -corner tt
-    status opamp_dc opamp_vocm_fs_mv tt_1.5_27
+    list $::aliased [simfail opamp_dc opamp_vocm_fs_mv tt_1.5_27]
 } -cleanup {
+    ksc::resultsdir $keep
     rename ksc::deck::dutfile {}
     rename _dutfile ksc::deck::dutfile
-} -output {*} -match glob -result FAIL
+} -output {*} -match glob -result {1 FAIL}
 
 test opamp-lay-3 {input pair mis-sized (XM1B L 0.6 -> 0.7 um in a layout copy) -> LVS property error} -body {
     set r [ksc::fault::missize opamp M1B 0.7]

@@ -18,7 +18,10 @@ namespace eval ksc::phys {}
 namespace eval ksc::verb {}
 
 # Edit the laid-out copy in DIR with a Magic body run on cell CELL, then
-# save the .mag tree and rewrite the GDS.
+# save the edited top cell (only it changes; `writeall force` rewrote the
+# generated device cells at magscale 1 and rounded their half-lambda edges:
+# measured, the shorted op-amp copy extracted XM3 at w 0.41, a width the
+# model bins do not cover, so the simulation errored) and rewrite the GDS.
 proc ksc::fault::edit {dir cell body} {
     ksc::phys::magic $dir fault_edit [string map [list @C@ $cell @BODY@ $body] {
         load @C@
@@ -27,7 +30,7 @@ proc ksc::fault::edit {dir cell body} {
         select top cell
         @BODY@
         select clear
-        writeall force
+        save @C@
         gds write @C@.gds
     }]
 }
