@@ -21,7 +21,11 @@
 .include "@ROOT@/blocks/vi/vi.spice"
 .include "@ROOT@/blocks/vcm/vcm.spice"
 .temp @TEMP@
-.option savecurrents=0
+* gminsteps=0: Newton from the .nodeset point, then source stepping; with
+* dynamic gmin stepping the operating point at ss_1.65_27 (new bias copy)
+* "converged" to a non-physical state (outp 2.63 V, inn 113 V) and the
+* measured slope was 1.3 V/us
+.option savecurrents=0 gminsteps=0
 Vdd vdd 0 @VDD@
 Xvcm vcm vdd 0 vcm
 Vd vd 0 pwl(0 {-@VSTEP@/2} 2n {-@VSTEP@/2} 2.2n {@VSTEP@/2})
