@@ -9,12 +9,20 @@ Spec table frozen: yes.
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick | 20 | ff_1.65_-40 | 20 | 0.0015 | 3 | PASS |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pex | 20 | ff_1.65_-40 | 20 | 0.00157 | 3 | PASS |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pvt | 20 | ff_1.65_-40 | 20 | 0.0015 | 45 | PASS |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pvt | 14.53 | ss_1.35_-40 | 24.972 | -2.9724 | 45 | FAIL (block sh_core not signed off: WIP) |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pvt | 24.982 | sf_1.35_-40 | 20.005 | 0.00519 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | not measured | | | | 0 | - |
-| opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pvt | 53.36 | fs_1.35_85 | 44.527 | -5.4729 | 45 | FAIL (block opamp not signed off: WIP) |
-| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac_pvt | 191.18 | sf_1.35_-40 | 149.68 | 49.685 | 45 | PASS (block opamp not signed off: WIP) |
-| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac_pvt | 84.032 | ss_1.65_85 | 80.422 | 25.422 | 45 | PASS (block opamp not signed off: WIP) |
+| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | 14.53 | ss_1.35_85 | 16.011 | 5.9894 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pvt | 14.53 | ss_1.35_-40 | 24.992 | -2.9915 | 45 | FAIL (block sh_core not signed off: WIP) |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step | 24.982 | tt_1.5_27 | 24.982 | 4.9819 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pvt | 24.982 | sf_1.35_-40 | 20.007 | 0.00737 | 45 | PASS (block sh_core not signed off: WIP) |
+| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | -56.521 | ss_1.35_85 | -52.761 | 2.7613 | 3 | PASS (block sh_core not signed off: WIP) |
+| opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac | 53.364 | ss_1.35_85 | 52.502 | 2.5018 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pex | 52.815 | ss_1.35_85 | 51.994 | 1.9939 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pvt | 53.364 | fs_1.35_85 | 44.677 | -5.3234 | 45 | FAIL (block opamp not signed off: WIP) |
+| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac | 191.49 | ss_1.35_85 | 167.96 | 67.964 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac_pex | 115.59 | ss_1.35_85 | 102.74 | 2.7379 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac_pvt | 191.49 | fs_1.35_85 | 146.1 | 46.099 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac | 83.999 | ff_1.65_-40 | 80.685 | 25.685 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac_pex | 66.165 | ff_1.65_-40 | 63.437 | 8.4371 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac_pvt | 83.999 | fs_1.65_-40 | 79.289 | 24.289 | 45 | PASS (block opamp not signed off: WIP) |
 | mocd_inl_lsb | divider INL <= 1 LSB | <= 1 | LSB | mocd_sweep | 0.041976 | ss_1.35_85 | 0.30409 | 0.69591 | 3 | PASS |
 | mocd_monotonic | monotonic | == 1 | - | mocd_sweep | 1 | ff_1.65_-40 | 1 | 0 | 3 | PASS |
 | psr_spur_dbc | output spur from 100 mV digital ripple at 1 MHz <= -40 dBc | <= -40 | dBc | top_psr | not measured | | | | 0 | - |
@@ -29,20 +37,32 @@ Spec table frozen: yes.
 | xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pvt | 50.276 | sf_1.65_-40 | 53.223 | 1.7771 | 45 | PASS |
 | total_current_ma | total <= 1.5 mA | <= 1.5 | mA | top_dc | not measured | | | | 0 | - |
 | area_mm2 | area <= 0.15 mm2 | <= 0.15 | mm2 | top_lay | not measured | | | | 0 | - |
+| drc_magic_errors | - | == 0 | errors | drc_bias | - | bias | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_mocd | - | mocd | 0 | 0 | 1 | PASS |
+| drc_magic_errors | - | == 0 | errors | drc_opamp | - | opamp | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_vcm | - | vcm | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_vi | - | vi | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_xo | - | xo | 0 | 0 | 1 | PASS |
+| drc_klayout_errors | - | == 0 | errors | drc_bias | - | bias | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_mocd | - | mocd | 0 | 0 | 1 | PASS |
+| drc_klayout_errors | - | == 0 | errors | drc_opamp | - | opamp | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_vcm | - | vcm | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_vi | - | vi | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_xo | - | xo | 0 | 0 | 1 | PASS |
+| lvs_match | - | == 1 | - | lvs_bias | - | bias | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_mocd | - | mocd | 1 | 0 | 1 | PASS |
+| lvs_match | - | == 1 | - | lvs_opamp | - | opamp | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_vcm | - | vcm | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_vi | - | vi | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_xo | - | xo | 1 | 0 | 1 | PASS |
-| bias_iref_ua | - | 8..12.5 | uA | bias_dc_pvt | 10.216 | sf_1.35_-40 | 7.5527 | -0.44727 | 45 | FAIL (block bias not signed off: WIP) |
-| bias_start_ua | - | 8..12.5 | uA | bias_dc_pvt | 10.216 | sf_1.35_-40 | 7.5527 | -0.44727 | 45 | FAIL (block bias not signed off: WIP) |
+| bias_iref_ua | - | 8..12.5 | uA | bias_dc | 10.23 | ff_1.65_-40 | 9.4901 | 1.4901 | 3 | PASS |
+| bias_iref_ua | - | 8..12.5 | uA | bias_dc_pex | 9.6928 | ff_1.65_-40 | 8.9951 | 0.99509 | 3 | PASS |
+| bias_iref_ua | - | 8..12.5 | uA | bias_dc_pex_pvt | 9.6928 | sf_1.35_-40 | 8.0877 | 0.087735 | 45 | PASS |
+| bias_iref_ua | - | 8..12.5 | uA | bias_dc_pvt | 10.23 | sf_1.35_-40 | 8.5786 | 0.5786 | 45 | PASS |
+| bias_start_ua | - | 8..12.5 | uA | bias_dc | 10.23 | ff_1.65_-40 | 9.4901 | 1.4901 | 3 | PASS |
+| bias_start_ua | - | 8..12.5 | uA | bias_dc_pex | 9.6928 | ff_1.65_-40 | 8.9951 | 0.99509 | 3 | PASS |
+| bias_start_ua | - | 8..12.5 | uA | bias_dc_pex_pvt | 9.6928 | sf_1.35_-40 | 8.0877 | 0.087726 | 45 | PASS |
+| bias_start_ua | - | 8..12.5 | uA | bias_dc_pvt | 10.23 | sf_1.35_-40 | 8.5786 | 0.5786 | 45 | PASS |
 | mocd_dnl_lsb | - | <= 1 | LSB | mocd_sweep | 0.083943 | ss_1.35_85 | 0.60806 | 0.39194 | 3 | PASS |
 | mocd_gain_s0_pct | - | -0.5..0.5 | % | mocd_sweep | 0.0002578 | ss_1.35_85 | 0.0018754 | 0.49812 | 3 | PASS |
 | mocd_gain_s1_pct | - | -0.5..0.5 | % | mocd_sweep | 0.0002578 | ss_1.35_85 | 0.0018744 | 0.49813 | 3 | PASS |
@@ -54,33 +74,62 @@ Spec table frozen: yes.
 | mocd_mc_inl_lsb | divider INL <= 1 LSB | <= 1 | LSB | mocd_sweep_mc | - | mc7_0 | 0.14675 | 0.85325 | 5 | PASS |
 | mocd_mc_dnl_lsb | - | <= 1 | LSB | mocd_sweep_mc | - | mc7_4 | 0.2012 | 0.7988 | 5 | PASS |
 | mocd_mc_monotonic | monotonic | == 1 | - | mocd_sweep_mc | - | mc7_0 | 1 | 0 | 5 | PASS |
-| opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb_pvt | 44.473 | sf_1.35_-40 | 40.211 | 0.21089 | 45 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb_pvt | 67.296 | fs_1.35_85 | 27.491 | 7.4905 | 45 | PASS (block opamp not signed off: WIP) |
-| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb_pvt | 82.082 | ss_1.65_85 | 78.768 | 23.768 | 45 | PASS (block opamp not signed off: WIP) |
-| opamp_idd_ua | - | <= 420 | uA | opamp_dc_pvt | 363.96 | fs_1.65_85 | 444.78 | -24.779 | 45 | FAIL (block opamp not signed off: WIP) |
-| opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc_pvt | -0.27509 | sf_1.35_-40 | 5.5009 | 14.499 | 45 | PASS (block opamp not signed off: WIP) |
-| opamp_vocm_fs_mv | - | <= 150 | mV | opamp_dc_pvt | 85.262 | ss_1.35_-40 | 158.76 | -8.7631 | 45 | FAIL (block opamp not signed off: WIP) |
-| opamp_swing_v | - | >= 0.48 | V | opamp_dc_pvt | 0.49693 | fs_1.35_85 | 0.49398 | 0.013985 | 45 | PASS (block opamp not signed off: WIP) |
-| opamp_psrr_db | - | >= 30 | dB | opamp_dc_pvt | 52.127 | sf_1.35_-40 | 20.136 | -9.8645 | 45 | FAIL (block opamp not signed off: WIP) |
-| opamp_vos_mv | - | -8.6..8.6 | mV | opamp_dc | not measured | | | | 0 | - |
-| opamp_slew_vus | - | >= 100 | V/us | opamp_step | not measured | | | | 0 | - |
-| opamp_settle_ns | - | <= 15 | ns | opamp_step | not measured | | | | 0 | - |
-| opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise | not measured | | | | 0 | - |
-| opamp_noise_int_uv | - | <= 300 | uV | opamp_noise | not measured | | | | 0 | - |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_pvt | -0.19737 | ss_1.35_-40 | 1.1671 | 3.8329 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_pvt | 0.021894 | sf_1.35_85 | 0.17884 | 3999.8 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pvt | 0 | fs_1.35_-40 | 1.2159 | 3.7841 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_pvt | 40.92 | ss_1.35_-40 | 140.6 | 259.4 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_droop_na | - | -200..200 | nA | sh_step_pvt | -38.94 | ss_1.35_-40 | 437.29 | -237.29 | 45 | FAIL (block sh_core not signed off: WIP) |
+| opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb | 44.475 | tt_1.5_27 | 44.475 | 4.4747 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb_pex | 43.081 | tt_1.5_27 | 43.081 | 3.0808 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb_pvt | 44.475 | sf_1.35_-40 | 37.377 | -2.6232 | 45 | FAIL (block opamp not signed off: WIP) |
+| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb | 67.441 | ss_1.35_85 | 56.627 | 36.627 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb_pex | 40.4 | ss_1.35_85 | 35.618 | 15.618 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb_pvt | 67.441 | fs_1.35_85 | 27.253 | 7.2527 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb | 82.061 | ff_1.65_-40 | 78.525 | 23.525 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb_pex | 65.242 | ss_1.35_85 | 64.256 | 9.2558 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb_pvt | 82.061 | fs_1.65_-40 | 77.409 | 22.409 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_idd_ua | - | <= 420 | uA | opamp_dc | 364.44 | ss_1.35_85 | 386.14 | 33.861 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_idd_ua | - | <= 420 | uA | opamp_dc_pex | 326.51 | ss_1.35_85 | 346.46 | 73.543 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_idd_ua | - | <= 420 | uA | opamp_dc_pvt | 364.44 | ss_1.65_85 | 411.87 | 8.1347 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc | -0.27538 | tt_1.5_27 | -0.27538 | 19.725 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc_pex | -3.4993 | tt_1.5_27 | -3.4993 | 16.501 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc_pvt | -0.27538 | sf_1.35_-40 | 6.8971 | 13.103 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_vocm_fs_mv | - | <= 150 | mV | opamp_dc | 85.263 | ss_1.35_85 | 105.29 | 44.71 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_vocm_fs_mv | - | <= 150 | mV | opamp_dc_pex | 82.339 | ss_1.35_85 | 102.21 | 47.789 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_vocm_fs_mv | - | <= 150 | mV | opamp_dc_pvt | 85.263 | ss_1.35_-40 | 164.61 | -14.614 | 45 | FAIL (block opamp not signed off: WIP) |
+| opamp_swing_v | - | >= 0.48 | V | opamp_dc | 0.49693 | ss_1.35_85 | 0.49667 | 0.016667 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_swing_v | - | >= 0.48 | V | opamp_dc_pex | 0.49667 | ss_1.35_85 | 0.4964 | 0.016403 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_swing_v | - | >= 0.48 | V | opamp_dc_pvt | 0.49693 | fs_1.35_85 | 0.49397 | 0.01397 | 45 | PASS (block opamp not signed off: WIP) |
+| opamp_psrr_db | - | >= 30 | dB | opamp_dc | 52.107 | ss_1.35_85 | 37.691 | 7.6915 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_psrr_db | - | >= 30 | dB | opamp_dc_pex | 47.555 | ss_1.35_85 | 35.979 | 5.9794 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_psrr_db | - | >= 30 | dB | opamp_dc_pvt | 52.107 | sf_1.35_-40 | 18.204 | -11.796 | 45 | FAIL (block opamp not signed off: WIP) |
+| opamp_vos_mv | - | -8.6..8.6 | mV | opamp_dc_mc | - | mc7_22 | -9.554 | -0.95401 | 30 | FAIL (block opamp not signed off: WIP) |
+| opamp_slew_vus | - | >= 100 | V/us | opamp_step | 64.998 | ff_1.65_-40 | 63.343 | -36.657 | 3 | FAIL (block opamp not signed off: WIP) |
+| opamp_slew_vus | - | >= 100 | V/us | opamp_step_pex | 48.664 | ff_1.65_-40 | 44.295 | -55.705 | 3 | FAIL (block opamp not signed off: WIP) |
+| opamp_slew_vus | - | >= 100 | V/us | opamp_step_pvt | 64.998 | sf_1.35_-40 | 54.45 | -45.55 | 45 | FAIL (block opamp not signed off: WIP) |
+| opamp_settle_ns | - | <= 15 | ns | opamp_step | 17.475 | ss_1.35_85 | 17.82 | -2.8205 | 3 | FAIL (block opamp not signed off: WIP) |
+| opamp_settle_ns | - | <= 15 | ns | opamp_step_pex | 18.031 | ss_1.35_85 | 18.654 | -3.654 | 3 | FAIL (block opamp not signed off: WIP) |
+| opamp_settle_ns | - | <= 15 | ns | opamp_step_pvt | 17.475 | fs_1.35_85 | 20.619 | -5.6188 | 45 | FAIL (block opamp not signed off: WIP) |
+| opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise | 29.333 | ss_1.35_85 | 33.127 | 26.873 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise_pex | 30.395 | ss_1.35_85 | 34.3 | 25.7 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_noise_int_uv | - | <= 300 | uV | opamp_noise | 228.67 | ss_1.35_85 | 262.76 | 37.236 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_noise_int_uv | - | <= 300 | uV | opamp_noise_pex | 208.64 | ss_1.35_85 | 238.36 | 61.639 | 3 | PASS (block opamp not signed off: WIP) |
+| sh_gain_err_pct | - | -5..5 | % | sh_step | -0.19655 | ss_1.35_85 | 0.23741 | 4.7626 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_pvt | -0.19655 | ss_1.35_-40 | 1.2895 | 3.7105 | 45 | PASS (block sh_core not signed off: WIP) |
+| sh_offset_na | - | -4000..4000 | nA | sh_step | 0.021921 | ss_1.35_85 | 0.14405 | 3999.9 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_offset_na | - | -4000..4000 | nA | sh_step_pvt | 0.021921 | sf_1.35_85 | 0.1756 | 3999.8 | 45 | PASS (block sh_core not signed off: WIP) |
+| sh_hold_settle_ns | - | <= 5 | ns | sh_step | 0 | ff_1.65_-40 | 0.72301 | 4.277 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pvt | 0 | ss_1.35_-40 | 1.5859 | 3.4141 | 45 | PASS (block sh_core not signed off: WIP) |
+| sh_pedestal_na | - | -400..400 | nA | sh_step | 41.69 | ff_1.65_-40 | -304.5 | 95.5 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_pedestal_na | - | -400..400 | nA | sh_step_pvt | 41.69 | ss_1.65_-40 | -307.3 | 92.7 | 45 | PASS (block sh_core not signed off: WIP) |
+| sh_droop_na | - | -200..200 | nA | sh_step | -39.41 | ff_1.65_-40 | 314.58 | -114.58 | 3 | FAIL (block sh_core not signed off: WIP) |
+| sh_droop_na | - | -200..200 | nA | sh_step_pvt | -39.41 | ss_1.35_-40 | 399.09 | -199.09 | 45 | FAIL (block sh_core not signed off: WIP) |
 | sh_mc_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | not measured | | | | 0 | - |
-| sh_sndr_db | - | >= 50 | dB | sh_thd | not measured | | | | 0 | - |
-| sh_pattern_err_pct | - | <= 1 | % | sh_pattern | not measured | | | | 0 | - |
-| sh_pattern_nvals | - | >= 20 | - | sh_pattern | not measured | | | | 0 | - |
+| sh_sndr_db | - | >= 50 | dB | sh_thd | 56.507 | ss_1.35_85 | 52.414 | 2.4141 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_pattern_err_pct | - | <= 1 | % | sh_pattern | 0.40065 | ss_1.35_85 | 0.68025 | 0.31975 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_pattern_nvals | - | >= 20 | - | sh_pattern | 20 | ff_1.65_-40 | 20 | 0 | 3 | PASS (block sh_core not signed off: WIP) |
 | sh_noise_na | - | <= 89 | nA | sh_noise | not measured | | | | 0 | - |
 | sh_noise_ratio | - | 0.5..3 | x | sh_noise | not measured | | | | 0 | - |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 3 | PASS |
+| vcm_v | - | 0.44..0.56 | V | vcm_dc_pex | 0.50017 | ff_1.65_-40 | 0.5502 | 0.0098013 | 3 | PASS |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc_pvt | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 45 | PASS |
 | vcm_ratio_pct | - | -1..1 | % | vcm_dc | 0.008799 | ff_1.65_-40 | 0.0096857 | 0.99031 | 3 | PASS |
+| vcm_ratio_pct | - | -1..1 | % | vcm_dc_pex | 0.011154 | ff_1.65_-40 | 0.01204 | 0.98796 | 3 | PASS |
 | vcm_ratio_pct | - | -1..1 | % | vcm_dc_pvt | 0.008799 | ff_1.65_-40 | 0.0096857 | 0.99031 | 45 | PASS |
 | vi_gm_us | - | 66..94 | uS | vi_dc | 80.019 | ss_1.35_85 | 80.06 | 13.94 | 3 | PASS |
 | vi_gm_us | - | 66..94 | uS | vi_dc_pvt | 80.019 | ff_1.35_85 | 80.06 | 13.94 | 45 | PASS |
@@ -101,7 +150,7 @@ Spec table frozen: yes.
 | xo_env_conv_pct | - | -3..3 | % | xo_kick | 0.57473 | ff_1.65_-40 | 0.69077 | 2.3092 | 3 | PASS |
 | xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | 0.37411 | ff_1.65_-40 | 0.59601 | 2.404 | 3 | PASS |
 | xo_env_conv_pct | - | -3..3 | % | xo_kick_pvt | 0.38153 | ss_1.65_-40 | 0.89378 | 2.1062 | 45 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 2.061 | tt_1.5_27 | 2.061 | 7.939 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 1.654 | ff_1.65_-40 | 2.8573 | 7.1427 | 3 | PASS |
 | xo_jitter_ps | - | <= 10 | ps | xo_jitter_pex | 1.12 | ss_1.35_85 | 1.3091 | 8.6909 | 3 | PASS |
 | xo_jitter_ps | - | <= 10 | ps | xo_jitter_pvt | 2.8263 | tt_1.65_-40 | 3.4193 | 6.5807 | 45 | PASS |
 
