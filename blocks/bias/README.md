@@ -1,4 +1,4 @@
-# bias — constant-gm (beta-multiplier) reference with start-up
+# bias — beta-multiplier current reference (8:1, n-diffusion RS) with start-up
 
     .subckt bias pbias nbias vdd vss
     XMP1 pbias pbias vdd vdd pfet_01v8_lvt w=12 l=2 m=4     mirror (diode)
@@ -11,10 +11,11 @@
     XMS2 st vss vdd vdd     pfet_01v8_lvt w=0.42 l=20       weak pull-up
     XMS3 st nbias vss vss   nfet_01v8_lvt w=4 l=0.5         turns MS1 off
 
-Why this topology: with a K:1 nMOS pair and RS in the Kx source, gm(MN1) =
-2(1 − 1/√K)/RS, independent of the supply and, to first order, of the
-process. The current rises when mobility falls (ss, hot), which holds the
-op-amp's gm, and so its GBW, constant.
+Why this topology: a beta multiplier sets I·RS = Vgs(MN1) − Vgs(MN2) with no
+reference to the supply. In strong inversion that makes gm(MN1) =
+2(1 − 1/√K)/RS (constant gm); at 10 µA with W4/L1 fingers the pair sits near
+weak inversion, where I·RS ≈ n·VT·ln K, a PTAT voltage: the temperature
+coefficient of RS is then what sets the current's drift (below).
 
 Why these values (from the header of `bias.spice`):
 * I·RS = Vgs(MN1) − Vgs(MN2): near weak inversion n·VT·ln 8, a PTAT voltage
@@ -32,7 +33,8 @@ Why these values (from the header of `bias.spice`):
 * Spread over the 45 pvt corners: 8.58…11.59 µA (1.35×), against
   7.55…12.45 µA (1.65×, 4 corners failing) of the first design (4:1,
   high_po L 7).
- The op-amp embeds an identical copy
+
+The op-amp embeds an identical copy
 (`XB*` in blocks/opamp/opamp.spice); this block is the same circuit signed
 off on its own. One pbias unit (4 × pfet_01v8_lvt W12/L2) gives 10 µA.
 
