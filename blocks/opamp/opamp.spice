@@ -1,4 +1,4 @@
-* opamp -- fully balanced two-stage Miller op-amp, pMOS input, M3-M4 series common-mode detector CMFB, own constant-gm bias.
+* opamp -- fully balanced two-stage Miller op-amp, pMOS input, M3-M4 series common-mode detector CMFB, own beta-multiplier bias (copy of blocks/bias: 8:1, n-diffusion RS).
 *
 * pins: inp inn = inputs, outp outn = outputs (outp - outn = A (inp - inn)),
 *       vcm = common-mode reference (from blocks/vcm, VDD/3 = 0.5 V at 1.5 V), vdd, vss
