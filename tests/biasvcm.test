@@ -34,12 +34,7 @@ proc ::bvtest::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return
 # the project's results folder)
 proc ::bvtest::get {name id corner {dir ""}} {
     if {$dir eq ""} { set dir [file join $::root build results] }
-    set f [file join $dir $name.tsv]
-    foreach l [lrange [split [string trim [slurp $f]] \n] 1 end] {
-        set c [split $l \t]
-        if {[lindex $c 0] eq $id && [lindex $c 1] eq $corner} { return [list [lindex $c 2] [lindex $c 7]] }
-    }
-    return {missing FAIL}
+    ksc::fault::row $name $id $corner $dir
 }
 # statuses of every row of NAME -> sorted unique list, and the row count
 proc ::bvtest::statuses {name} {

@@ -164,6 +164,23 @@ test bad-6 {missing tool names it} -body {
 test bad-7 {unknown view} -body { ksc_exec sim vi_dc -view gds } -result {2 {ksc: unknown view 'gds'; valid: sch, lay, pexc, pex}}
 test bad-8 {bad mc runs} -body { ksc_exec mc vi_dc -runs many } -match glob -result {2 {ksc: bad -runs*}}
 
+# ---- fault-test helpers (lib/ksc/fault.tcl): a row without a number is
+# "nosim", never FAIL, so a deck that did not run cannot pass a fault test
+test faultrow-1 {simstatus: FAIL with a number, nosim without, none when absent} -body {
+    set d [ksc::rundir faultrow]
+    set fh [open [file join $d b.tsv] w]
+    puts $fh "id\tcorner\tvalue\tunit\tlimit\tbrief\tmargin\tstatus"
+    puts $fh "x_a\ttt_1.5_27\t250.3\tmV\t<= 150\t-\t-100.3\tFAIL"
+    puts $fh "x_b\ttt_1.5_27\tfailed\tmV\t<= 150\t-\t-\tFAIL"
+    close $fh
+    list [ksc::fault::simstatus b x_a tt_1.5_27 $d] [ksc::fault::simstatus b x_b tt_1.5_27 $d] \
+         [ksc::fault::simstatus b x_c tt_1.5_27 $d] [ksc::fault::row b x_a tt_1.5_27 $d]
+} -result {FAIL nosim none {250.3 FAIL}}
+test faultrow-2 {cmdetshort plants one 1 ohm outp-y resistor before .ends opamp and keeps net y} -body {
+    lassign [ksc::fault::cmdetshort [slurp [file join $root blocks opamp opamp.spice]]] n t
+    list $n [regexp {(?n)^RFAULT outp y 1\n\.ends opamp} $t] [regexp {(?n)^XM3 outp vdd y } $t]
+} -result {1 1 1}
+
 test list-1 {ksc list shows blocks and benches} -body { ksc_exec list } -match glob -result {0 {blocks:*vi*benches:*vi_dc*}}
 test pkg-1 {package require ksc from plain tclsh} -body {
     exec tclsh << "lappend auto_path [file join $root lib]; puts \[package require ksc\]"

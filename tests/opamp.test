@@ -24,28 +24,6 @@ proc status {bench id corner} {
     }
     return none
 }
-# A fault is caught only by a simulated value: a row whose simulation did
-# not run reads "failed" and is FAIL too, which would let a broken netlist
-# pass the fault tests.  "FAIL" only with a number, else "nosim".
-proc simfail {bench id corner} {
-    foreach r [tsvrows $bench] {
-        set f [split $r \t]
-        if {[lindex $f 0] eq $id && [lindex $f 1] eq $corner} {
-            if {![string is double -strict [lindex $f 2]]} { return nosim }
-            return [lindex $f 7]
-        }
-    }
-    return none
-}
-# The planted detector short: XM3 drain (outp) to source (y) through 1 ohm,
-# added to the subcircuit; net y stays, so the benches' .nodeset on
-# xdut.y still applies (renaming y to outp removed the node and the deck
-# stopped on a .nodeset syntax error: the row read "failed", not a value).
-proc plantshort {t} {
-    set n [regsub {(?n)^\.ends opamp} $t "RFAULT outp y 1\n.ends opamp" t]
-    list $n $t
-}
-
 test opamp-ac-1 {gain, GBW, PM meet the brief at tt, ss/1.35/85, ff/1.65/-40} -body {
     ksc::verb::sim opamp_ac -corners ci -short
     lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} {
@@ -64,7 +42,7 @@ test opamp-pex-1 {R+C extracted layout: gain, GBW, PM meet the brief at the ci c
 
 test opamp-fault-1 {CM detector device shorted (copy under build/): the CM-at-full-scale row fails} -setup {
     set d [ksc::rundir fault_cmdet_opamp]
-    lassign [plantshort [slurp [file join $root blocks opamp opamp.spice]]] n t
+    lassign [ksc::fault::cmdetshort [slurp [file join $root blocks opamp opamp.spice]]] n t
     set f [file join $d opamp.spice]
     set fh [open $f w]; puts -nonewline $fh $t; close $fh
     rename ksc::deck::dutfile _dutfile
@@ -73,7 +51,7 @@ test opamp-fault-1 {CM detector device shorted (copy under build/): the CM-at-fu
     ksc::resultsdir $d
 } -body {
     ksc::verb::sim opamp_dc -corner tt
-    list $n [simfail opamp_dc opamp_vocm_fs_mv tt_1.5_27]
+    list $n [ksc::fault::simstatus opamp_dc opamp_vocm_fs_mv tt_1.5_27]
 } -cleanup {
     ksc::resultsdir $keep
     rename ksc::deck::dutfile {}
@@ -82,7 +60,7 @@ test opamp-fault-1 {CM detector device shorted (copy under build/): the CM-at-fu
 
 test opamp-fault-2 {the same bench on the intact schematic passes that row (the fault test can fail)} -body {
     ksc::verb::sim opamp_dc -corner tt
-    simfail opamp_dc opamp_vocm_fs_mv tt_1.5_27
+    ksc::fault::simstatus opamp_dc opamp_vocm_fs_mv tt_1.5_27
 } -output {*} -match glob -result PASS
 
 test opamp-lay-1 {CM detector shorted in a layout copy (met1 strap outp-y) -> LVS fails} -body {
@@ -108,7 +86,7 @@ test opamp-lay-2 {the extracted shorted copy fails the CM-at-full-scale row in s
     ksc::resultsdir [dict get $::shortres dir]
 } -body {
     ksc::verb::sim opamp_dc -corner tt
-    list $::aliased [simfail opamp_dc opamp_vocm_fs_mv tt_1.5_27]
+    list $::aliased [ksc::fault::simstatus opamp_dc opamp_vocm_fs_mv tt_1.5_27]
 } -cleanup {
     ksc::resultsdir $keep
     rename ksc::deck::dutfile {}

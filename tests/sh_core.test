@@ -33,20 +33,6 @@ proc status {name id corner {dir ""}} {
     }
     return none
 }
-# "FAIL" only when the row has a simulated number ("nosim" when the deck
-# did not run: a broken copy must not pass a fault test)
-proc simfail {name id corner dir} {
-    set f [file join $dir $name.tsv]
-    if {![file exists $f]} { return none }
-    foreach r [lrange [split [string trim [slurp $f]] \n] 1 end] {
-        set x [split $r \t]
-        if {[lindex $x 0] eq $id && [lindex $x 1] eq $corner} {
-            if {![string is double -strict [lindex $x 2]]} { return nosim }
-            return [lindex $x 7]
-        }
-    }
-    return none
-}
 set ci {tt_1.5_27 ss_1.35_85 ff_1.65_-40}
 
 test sh-step-1 {sh_step: every row but sh_droop_na PASSes at the three ci corners (short form)} -body {
@@ -102,12 +88,7 @@ test sh-fault-1 {M2 widened 20 % (copy under build/): sh_gain_err_pct FAILs} -se
 
 test sh-fault-2 {op-amp CM detector device shorted (copies under build/): sh_settle_ns FAILs} -setup {
     set d [ksc::rundir fault_cmdet_sh_core]
-    set t [slurp [file join $root blocks opamp opamp.spice]]
-    # XM3 shorted drain (outp) to source (y) through 1 ohm added to the
-    # subcircuit; net y stays, so the bench's .nodeset on xdut.xoa.y still
-    # applies (renaming y to outp removed the node: the deck stopped on a
-    # .nodeset syntax error and the row read "failed", not a value)
-    set n [regsub {(?n)^\.ends opamp} $t "RFAULT outp y 1\n.ends opamp" t]
+    lassign [ksc::fault::cmdetshort [slurp [file join $root blocks opamp opamp.spice]]] n t
     spit [file join $d opamp.spice] $t
     set b [slurp [file join $root blocks sh_core bench sh_step.sp]]
     set m [regsub {@ROOT@/blocks/opamp/opamp.spice} $b [file join $d opamp.spice] b]
@@ -120,7 +101,7 @@ test sh-fault-2 {op-amp CM detector device shorted (copies under build/): sh_set
     ksc::resultsdir $d
 } -body {
     ksc::verb::sim sh_step -corner tt
-    list $n $m [simfail sh_step sh_settle_ns tt_1.5_27 $d]
+    list $n $m [ksc::fault::simstatus sh_step sh_settle_ns tt_1.5_27 $d]
 } -cleanup {
     ksc::resultsdir $keep
     rename ksc::benchfile {}

@@ -11,6 +11,11 @@
 #   ksc::fault::missize ?BLOCK? ?INST? ?L?   one resistor regenerated with a
 #                                            different l -> LVS property error
 #   ksc::fault::all ?BLOCK?                  the three, -> list of dicts
+#   ksc::fault::cmdetshort TEXT              the op-amp schematic TEXT with its
+#                                            CM detector XM3 shorted -> {n TEXT'}
+#   ksc::fault::row NAME ID CORNER ?DIR?     a result row -> {value status}
+#   ksc::fault::simstatus NAME ID CORNER ?DIR?  its status, but "nosim" for a
+#                                            row without a simulated number
 # Procs only.
 
 namespace eval ksc::fault {}
@@ -110,4 +115,37 @@ proc ksc::fault::missize {{block vi} {inst R2} {l 18.27}} {
 
 proc ksc::fault::all {{block vi}} {
     return [list [spacing $block] [short $block] [missize $block]]
+}
+
+# The op-amp's CM detector device XM3 shorted drain (outp) to source (y)
+# through 1 ohm, added to the subcircuit in TEXT (opamp.spice).  Net y
+# stays, so the benches' .nodeset on the op-amp's y still applies (renaming
+# y to outp removed the node: the deck stopped on a .nodeset syntax error and
+# the row read "failed", not a value).  -> {number of plants (1) text}
+proc ksc::fault::cmdetshort {text} {
+    set n [regsub {(?n)^\.ends opamp} $text "RFAULT outp y 1\n.ends opamp" text]
+    list $n $text
+}
+
+# Row ID at CORNER of results NAME (NAME.tsv in DIR, default the results
+# folder) -> {value status}; {"" none} when there is no such row.
+proc ksc::fault::row {name id corner {dir ""}} {
+    if {$dir eq ""} { set dir [ksc::resultsdir] }
+    set f [file join $dir $name.tsv]
+    if {![file exists $f]} { return {{} none} }
+    set fh [open $f]; set t [read $fh]; close $fh
+    foreach r [lrange [split [string trim $t] \n] 1 end] {
+        set x [split $r \t]
+        if {[lindex $x 0] eq $id && [lindex $x 1] eq $corner} { return [list [lindex $x 2] [lindex $x 7]] }
+    }
+    return {{} none}
+}
+
+# A planted fault is caught only by a simulated value: a deck that did not
+# run leaves "failed" rows, which are FAIL too and would let a broken copy
+# pass a fault test.  -> the row's status, "nosim" when it has no number.
+proc ksc::fault::simstatus {name id corner {dir ""}} {
+    lassign [row $name $id $corner $dir] v st
+    if {$st ne "none" && ![string is double -strict $v]} { return nosim }
+    return $st
 }

@@ -21,7 +21,9 @@
 .include "@ROOT@/blocks/vi/vi.spice"
 .include "@ROOT@/blocks/vcm/vcm.spice"
 .temp @TEMP@
-.option savecurrents=0
+* gminsteps=0, as in opamp_step: Newton from the .nodeset point, then source
+* stepping; dynamic gmin stepping can "converge" to a non-physical state
+.option savecurrents=0 gminsteps=0
 Vdd vdd 0 @VDD@
 Xvcm vcm vdd 0 vcm
 Vd vd 0 dc 0 ac 1

@@ -159,6 +159,37 @@ identical rows (same md5 of id/run/value). 30 of 30 pass every mc row:
   below 100). The op-amp's CM loop must be checked with a probe in the
   hold configuration, not only in opamp_cmfb's resistive one. Test:
   sh-step-2 (knownBug); sh-step-1 checks the other six rows.
+- **Hold-phase CM ringing, what damps it (seventh session, 2026-12-16;
+  trial decks outside the tree, nothing below is in the schematic).**
+  sh_step short, schematic, this tree's op-amp; droop / pedestal in nA,
+  `ff` = ff_1.65_-40 (baseline 315 / -305, settle 12.7 ns).
+  | trial (ideal C unless MIM) | ff droop | ss droop | tt droop | other |
+  |---|---|---|---|---|
+  | baseline | **315** | 197 | -39 | noise 98.5 tt, 107.6 ff |
+  | C 0.1 pF va, vb to vss | -27 | **210** | 56 | settle ss 17.2; noise 107.6 tt, 118.0 ff |
+  | C 0.25 pF va, vb to vss | -41 | 193 | 110 | settle ss 18.5; noise 118.9 tt, 130.8 ff |
+  | C 0.5 / 1.0 pF va, vb (ff only) | 19 / 92 | | | settle ff 15.6 / 17.4 |
+  | op-amp: C 0.3 pF y to vss (ff only) | 11 | | | |
+  | op-amp: MIM 8x8 y to vss | -27 | **233** | 112 | opamp_cmfb PM sch 69-72 (was 78-82) |
+  | op-amp: MIM 11.5x11.5 y to vss | -7 | **227** | 196 | opamp_cmfb PM sch 63-65 |
+  | op-amp: MIM 8x8 vcmfb to vss | -24 | 198 | 104 | opamp_cmfb PM sch 66-68 |
+  | op-amp: XCD 8x8 (ff only) | 172 | | | |
+  | op-amp: C 0.5 / 2 pF tail to vdd (ff only) | never settles | | | pedestal +38 / -11 uA |
+  The ring decays 2.2x faster with 0.25 pF on va/vb (CM p-p 3.0 -> 1.2 ->
+  0.54 mV per 3 ns after the edge, against 7.2 -> 5.0 -> 3.4 mV). Reading:
+  in hold the hold caps feed the output CM back to the op-amp's input CM
+  (beta ~0.8, against 0.5 through the resistors of opamp_cmfb), and the
+  input pair turns a fast input-CM rise into a drop of stage-1 current
+  through its tail node's capacitance (more tail C makes it worse), a path
+  that fights the CMFB loop; slowing the CMFB loop (C on y or vcmfb) or
+  lowering the hold-phase CM feedback (C on va/vb) damps it. None of these
+  was kept: the va/vb caps raise the op-amp's noise gain ((CH + Cin + Cp)/CH)
+  and the failing sh_noise_na with it, the y/vcmfb caps cost the op-amp's
+  CM-loop margin (pex 65 deg has ~10 deg to spare) and move the droop at
+  tt/ss, and **ss_1.35_85 keeps ~200 nA of droop in every variant**: a
+  second, slow component (not the ring) that leaves the row at its limit.
+  The CM loop needs a Tian probe in the hold configuration before the
+  next change.
 - Layout, DRC, LVS, PEX: by the layout designer (layout.tcl, tests/sh_layout.test).
 - The `.nodeset` in the benches names op-amp nodes hierarchically
   (xdut.xoa.y …): an extracted flat netlist must keep those names.
