@@ -9,7 +9,7 @@ lvs:   ; $(KSC) lvs all
 check: ; $(KSC) check
 sheet: ; $(KSC) sheet
 # the long run: every 45-corner table the datasheet shows (26 min on 6 cores with CI running beside it, measured 2026-12-16)
-PVT = vi_dc bias_dc vcm_dc opamp_ac opamp_cmfb opamp_dc xo_negres xo_jitter
+PVT = vi_dc bias_dc vcm_dc opamp_ac opamp_cmfb opamp_cmhold opamp_dc xo_negres xo_jitter
 pvt:
 	for b in $(PVT); do $(KSC) sim $$b -corners pvt || true; done
 	$(KSC) sim xo_kick -cycles 40 -corners pvt || true

@@ -188,8 +188,16 @@ identical rows (same md5 of id/run/value). 30 of 30 pass every mc row:
   CM-loop margin (pex 65 deg has ~10 deg to spare) and move the droop at
   tt/ss, and **ss_1.35_85 keeps ~200 nA of droop in every variant**: a
   second, slow component (not the ring) that leaves the row at its limit.
-  The CM loop needs a Tian probe in the hold configuration before the
-  next change.
+  The loop is now measured in the hold configuration by the op-amp bench
+  opamp_cmhold (blocks/opamp/README.md): gain margin 2.2 / 4.8 / 3.6 dB
+  (ff / ss / tt) on the schematic and 0.8 / 3.3 / 2.3 dB extracted, against
+  6 dB; the extracted peak (+20 dB at 161 MHz, ff) is why the extracted
+  sh_step fails hold settling and, through pedestal plus droop, settling.
+  The ss droop's slow part is the detector's own RC (XM3/XM4 triode,
+  ~50-100 kohm, against XCD3/XCD4 and y's ~0.14 pF): after the switch-off
+  kick the gate CM dips 1.2 mV and comes back over ~15 ns (measured at
+  ss_1.35_85: 0.7064 V at 187-195 ns, 0.7079 V at 209.5 ns), which the
+  mirrors' gm mismatch at +FS reads as +200 nA.
 - Layout, DRC, LVS, PEX: by the layout designer (layout.tcl, tests/sh_layout.test).
 - The `.nodeset` in the benches names op-amp nodes hierarchically
   (xdut.xoa.y …): an extracted flat netlist must keep those names.
