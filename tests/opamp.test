@@ -64,39 +64,38 @@ test opamp-fault-2 {the same bench on the intact schematic passes that row (the 
 } -output {*} -match glob -result PASS
 
 # The CM loop in the S/H's hold configuration (opamp_cmhold): the inputs
-# float on the hold caps, which return ~0.85 of the output CM to them.  Its
-# gain margin fails today (2.2 / 4.8 / 3.6 dB sch at ff / ss / tt, limit
-# 6): the cause of sh_core's hold-phase ringing (blocks/opamp/README.md).
-test opamp-cmhold-1 {opamp_cmhold runs at the ci corners and gives a simulated gain margin at each} -body {
-    ksc::verb::sim opamp_cmhold -corners ci
-    lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} {
-        expr {[ksc::fault::simstatus opamp_cmhold opamp_cmhold_gm_db $c] in {PASS FAIL}}
-    }
-} -output {*} -match glob -result {1 1 1}
-
-test opamp-cmhold-2 {the bench can pass: with Rz 3 um (a schematic copy under build/) the hold gain margin meets 6 dB at ci} -setup {
-    set d [ksc::rundir cmhold_rz3]
-    set t [slurp [file join $root blocks opamp opamp.spice]]
-    set n [regsub -all {(?n)^(XRZ[AB] \S+ \S+ vss sky130_fd_pr__res_high_po_0p35) l=5$} $t {\1 l=3} t]
-    set f [file join $d opamp.spice]
-    set fh [open $f w]; puts -nonewline $fh $t; close $fh
-    rename ksc::deck::dutfile _dutfile
-    proc ksc::deck::dutfile {b v} [list return $f]
-    set keep [ksc::resultsdir]
-    ksc::resultsdir $d
-} -body {
-    ksc::verb::sim opamp_cmhold -corners ci
-    list $n [lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} { ksc::fault::simstatus opamp_cmhold opamp_cmhold_gm_db $c }]
-} -cleanup {
-    ksc::resultsdir $keep
-    rename ksc::deck::dutfile {}
-    rename _dutfile ksc::deck::dutfile
-} -output {*} -match glob -result {2 {PASS PASS PASS}}
-
-test opamp-cmhold-3 {hold-configuration CM gain margin >= 6 dB at the ci corners (fails today)} -constraints knownBug -body {
+# float on the hold caps, which return ~0.85 of the output CM to them, and
+# the outputs carry sh_core's gate load XCLA/XCLB (2 pF, the rated load).
+# On the bare gates the gain margin is 2.2 dB at ff (the cause of the
+# hold-phase ringing that failed sh_droop_na); the second test removes the
+# load from a copy of the bench and must see the row fail.
+test opamp-cmhold-1 {opamp_cmhold: CM gain margin in hold >= 6 dB at the ci corners} -body {
     ksc::verb::sim opamp_cmhold -corners ci
     lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} { ksc::fault::simstatus opamp_cmhold opamp_cmhold_gm_db $c }
 } -output {*} -match glob -result {PASS PASS PASS}
+
+test opamp-cmhold-2 {the same bench without the gate load (a copy under build/) FAILs at ff: the check can fail} -setup {
+    set d [ksc::rundir cmhold_noload]
+    set t [slurp [ksc::benchfile opamp_cmhold]]
+    set n [regsub -all {(?n)^XCL[AB] .*\n} $t {} t]
+    set f [file join $d opamp_cmhold.sp]
+    set fh [open $f w]; puts -nonewline $fh $t; close $fh
+    rename ksc::benchfile _benchfile
+    proc ksc::benchfile {bench} [list return $f]
+    rename ksc::benchblock _benchblock
+    proc ksc::benchblock {bench} { return opamp }
+    set keep [ksc::resultsdir]
+    ksc::resultsdir $d
+} -body {
+    ksc::verb::sim opamp_cmhold -corner ff -vdd 1.65 -temp -40
+    list $n [ksc::fault::simstatus opamp_cmhold opamp_cmhold_gm_db ff_1.65_-40]
+} -cleanup {
+    ksc::resultsdir $keep
+    rename ksc::benchfile {}
+    rename _benchfile ksc::benchfile
+    rename ksc::benchblock {}
+    rename _benchblock ksc::benchblock
+} -output {*} -match glob -result {2 FAIL}
 
 test opamp-lay-1 {CM detector shorted in a layout copy (met1 strap outp-y) -> LVS fails} -body {
     set ::shortres [ksc::fault::short opamp outp y]

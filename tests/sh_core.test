@@ -10,8 +10,9 @@
 # sh_noise_na still fails at tt and ff (98 / 107 nA against 89; see
 # blocks/sh_core/README.md): that test carries tcltest's knownBug constraint
 # and is skipped by default (run it with -constraints knownBug).
-# sh_droop_na fails at ff_1.65_-40 (hold-phase CM ringing, see sh-step-2,
-# knownBug).
+# sh_droop_na failed at ff_1.65_-40 until the gate load XCLA/XCLB (2 pF,
+# the op-amp's rated load) gave the hold-phase CM loop its margin back
+# (opamp_cmhold); sh-step-1 now holds every sh_step row.
 # sh_pattern passes at the ci corners since the input-CM integrator is
 # frozen during hold and faster (2026-12-16): it runs by default.
 # Fault runs write their rows to their own results folder, never build/results.
@@ -35,23 +36,11 @@ proc status {name id corner {dir ""}} {
 }
 set ci {tt_1.5_27 ss_1.35_85 ff_1.65_-40}
 
-test sh-step-1 {sh_step: every row but sh_droop_na PASSes at the three ci corners (short form)} -body {
+test sh-step-1 {sh_step: every row PASSes at the three ci corners (short form)} -body {
     ksc::verb::sim sh_step -corners ci -short
-    set ids [lsearch -all -inline -not [ksc::spec::forbench sh_step ci] sh_droop_na]
+    set ids [ksc::spec::forbench sh_step ci]
     list [llength $ids] [lmap c $::ci { lsort -unique [lmap id $ids { status sh_step $id $c }] }]
-} -output {*} -match glob -result {6 {PASS PASS PASS}}
-
-# sh_droop_na reads the held output 8 ns after the sampling edge and at the
-# end of the hold; in hold the op-amp's output common mode rings (+/-3 mV at
-# ~380 MHz, tau ~6 ns, measured at ff_1.65_-40), which the gm mismatch of the
-# mirrors at +FS turns into +/-0.3..0.8 uA of differential output.  The row
-# passes or fails with the ringing's phase at the 8 ns sample (ff: 58 nA
-# before the op-amp's bias change of 2026-12-16, 315 nA after): a real
-# defect of the hold-phase CM loop, tracked in blocks/sh_core/WIP.
-test sh-step-2 {sh_step: sh_droop_na PASSes at the three ci corners (fails at ff today)} -constraints knownBug -body {
-    ksc::verb::sim sh_step -corners ci -short
-    lmap c $::ci { status sh_step sh_droop_na $c }
-} -output {*} -match glob -result {PASS PASS PASS}
+} -output {*} -match glob -result {7 {PASS PASS PASS}}
 
 test sh-thd-1 {sh_thd: THD and SNDR PASS at the ci corners (short record: 3 cycles in 61 samples)} -body {
     ksc::verb::sim sh_thd -corners ci -short

@@ -159,7 +159,7 @@ foreach q $chk(top) { if {$q in $chk(bot)} { incr nlink } }
 set rgap [expr {400 + 200 * $nlink + 340 * [llength $sc_ports] + 300}]
 lappend order GAP 300 RGAP $rgap
 lappend order GAP 600 RING0 {*}[sc_f CHA CHB] RING1 GAP 600
-lappend order {*}[sc_f CV CR]
+lappend order {*}[sc_f CLA CLB CV CR]
 # every device finger exactly once; unknown ones appended
 set want {}
 foreach n $sc_devs { lappend want {*}[sc_fingers $n] }

@@ -101,6 +101,17 @@ XM2B outn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
 XOA va vb ga gb vcmo vdd vss opamp
 XCHA va gb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCHB vb ga sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* Gate load: the op-amp is compensated for the brief's 2 pF per output
+* (Rz zero on its output pole); on the bare gates (~0.3 pF) the zero is left
+* without the pole it cancels and the CM loop in hold (inputs floating on the
+* hold caps) keeps |T| ~ 1 up to the -180 deg point: gain margin 2.2 dB at
+* ff (0.8 dB extracted), a ~380 MHz ring after the sampling edge (droop
+* 315 nA).  2 x 1 pF MIM per gate (w 22.4: the generator's 30 um limit):
+* margin 8.5 dB sch, 6.2 dB extracted (opamp_cmhold); it also narrows the
+* op-amp's noise band (sh_noise 98.5 -> 90.7 nA at tt) and settles faster
+* (the track loop's second pole is the loaded output, no longer the Rz zero)
+XCLA ga vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
+XCLB gb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
 XSA inp p1 va vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
 XSB inn p1 vb vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
 XDA va p1b va vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15

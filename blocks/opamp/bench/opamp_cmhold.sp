@@ -2,8 +2,10 @@
 * The op-amp as blocks/sh_core holds it: each input floats on a 0.5 pF
 * hold cap (cap_mim_m3_1 15.66 x 15.66 um, as XCHA/XCHB) tied to the
 * opposite output, the outputs drive the hold-mirror gates (M1, M2:
-* nfet_01v8_lvt 2 x W5/L2 each, drains at VCM), the input switch is off
-* (SA: 7.5/0.15, gate at vss) and its half-size dummy on (DA, gate at vdd).
+* nfet_01v8_lvt 2 x W5/L2 each, drains at VCM) and the gate load caps
+* (XCLA/XCLB: 2 x 1 pF MIM per gate, the op-amp's rated 2 pF), the input
+* switch is off (SA: 7.5/0.15, gate at vss) and its half-size dummy on (DA,
+* gate at vdd).
 * The CMFB reference is the S/H's vcmo: Vgs of the mirror at its 40 uA
 * bias, from an ideal 40 uA into a diode of the same device (bench only).
 * The inputs get their DC from 1 Gohm to VCM (the sampled value): below
@@ -17,9 +19,11 @@
 * damps it).  Measured as opamp_cmfb does: a 0 V source Vcmac (AC 1)
 * between the reference and the op-amp's vcm pin, H = vocm/vcm,
 * T = H/(1 - H) (detector ratio d = 1).
-* The loop in hold is not short of phase at its crossing but of gain
-* margin: |T| stays near 0 dB from ~100 to ~400 MHz (the Rz zero lifts the
-* CM path as it lifts the differential one) while its phase falls to -180.
+* On the bare gates (~0.3 pF, without XCLA/XCLB) the loop in hold is not
+* short of phase at its crossing but of gain margin: |T| stays near 0 dB
+* from ~100 to ~400 MHz (the Rz zero, placed for the 2 pF output pole, lifts
+* the CM path with no pole to cancel) while its phase falls to -180:
+* 2.2 dB at ff (0.8 extracted); with the 2 pF gate load 8.5 (6.2).
 * opamp_cmhold_gm_db = -|T| in dB where the phase of T crosses -180 deg
 * (x_cmhold_f180_mhz); x_cmhold_pm_deg = 180 + phase(T) at the last |T| = 1
 * crossing (x_cmhold_ugf_mhz); x_cmhold_peak_db = largest |H| above 1 MHz,
@@ -44,6 +48,9 @@ XM1A vcm ga 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
 XM2A vcm ga 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
 XM1B vcm gb 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
 XM2B vcm gb 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
+* gate load, as XCLA/XCLB of sh_core
+XCLA ga 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
+XCLB gb 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
 * switch off, dummy on
 XSA vcm 0 va 0 sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
 XSB vcm 0 vb 0 sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15

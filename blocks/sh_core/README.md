@@ -133,32 +133,71 @@ identical rows (same md5 of id/run/value). 30 of 30 pass every mc row:
   ~100 MHz into C_H + Cx, i.e. the op-amp's second pole), or a lower-noise
   op-amp input pair/output stage (op-amp owner), then Ib 30 µA.
 
+## Seventh session (2026-12-16): the gate load XCLA/XCLB, and why
+The op-amp is compensated for the brief's 2 pF per output: its Rz zero sits
+on the output pole that 2 pF makes. On the bare held gates (~0.3 pF) that
+zero has no pole to cancel, and in hold, where the inputs float on the hold
+caps and ~0.85 of the output CM returns to them, its CM loop keeps |T| ~ 1
+up to its -180 deg point: gain margin 2.2 / 4.8 / 3.6 dB (ff / ss / tt) on
+the schematic, 0.8 / 3.3 / 2.3 dB extracted (op-amp bench opamp_cmhold).
+That was the ~380 MHz ring after the sampling edge and the 315 nA droop at
+ff. Each gate now carries 2 x 1 pF MIM to vss (XCLA, XCLB: w 22.4, two
+cells because the generator stops at 30 um): the op-amp sees its rated
+load, margin 8.6 / 10.7 / 9.5 dB sch and 6.3 / 7.7 / 7.0 dB extracted.
+Swept first with ideal C (schematic, ci): 1 pF already passes every
+sh_step row but leaves the extracted hold margin at 4.3 / 6.1 / 5.2 dB.
+Schematic, ci corners, this tree (`ksc sim ... -corners ci`, short form):
+| figure | limit | tt_1.5_27 | ss_1.35_85 | ff_1.65_-40 | before (tt / ss / ff) |
+|---|---|---|---|---|---|
+| sh_settle_ns | <= 22 | 14.1 | 13.8 | 15.2 | 14.5 / 16.0 / 12.7 |
+| sh_gain_err_pct | +/-5 | -0.13 | +0.27 | +0.01 | -0.20 / +0.24 / -0.08 |
+| sh_hold_settle_ns | <= 5 | 0 | 0 | 0 | 0 / 0 / 0.72 |
+| sh_pedestal_na | +/-400 | -66 | -76 | -18 | 42 / -126 / -305 |
+| sh_droop_na | +/-200 | 100 | 170 | 53 | -39 / 197 / **315** |
+| sh_thd_db (short) | <= -50 | -56.5 | -52.8 | -64.3 | -56.5 / -52.6 / -65.9 |
+| sh_pattern_err_pct | <= 1 | 0.44 | 0.75 | 0.41 | 0.40 / 0.71 / 0.21 |
+| sh_noise_na | <= 89 | **90.7** | 80.6 | **98.5** | 98.5 / 87.8 / 107.6 |
+The load also narrows the op-amp's noise band: the held noise falls 8 %,
+still 1.7 nA over the limit at tt and 9.5 nA at ff.
+45 pvt corners (sh_step short, schematic), failing rows without / with
+the 2 pF load: 9 / 12. The load removes the ring failures at 1.65 V -40 C
+(droop ff/fs/ss/tt 315/291/255/295 nA before) and leaves or adds droop at
+the 1.35 V corners: -40 C ff 297, fs 391, ss 587 (399 before), tt 401 (205);
+27 C fs 247, ss 240, tt 223 nA; fs_1.5_-40 218 (236); settling
+sf/ss_1.35_-40 23.3/25.0 ns (ss 25.0 before); full scale 19.99 uA at
+ff_1.35/1.5_-40. With 1 pF: 8 failing rows, the same 1.35 V droops
+(235-576 nA). The 1.35 V droop is the slow CM recovery after the kick
+(the detector's RC tail, and the op-amp's CM loop that loses gain at
+1.35 V: opamp_cmfb_gain_db 37.4 dB at sf_1.35_-40); a heavier output
+load slows it further. The 2 pF load is kept because it restores a
+stability margin (0.8 dB extracted at ff before: a loop that near
+oscillates), while the 1.35 V droop is a speed defect of the CM loop at
+low supply, which the op-amp's headroom rework has to fix.
+Extracted view (`sh_step -view pex`, short, ci), gate load 0 / 1 / 2 pF:
+settling never enters the 1 % band (25 ns) and full scale reads
+19.92-19.98 uA in all three; hold settling tt 4.2 / 5.0 / 10.9, ss 5.3 /
+2.6 / 7.3, ff 6.7 / 8.5 / 9.3 ns; pedestal ff 168 / 386 / **-524** nA. The
+waveform (tt, 2 pF) shows why: the track-phase differential loop rings
+(iod 37 -> 53 -> 33 uA around the +FS step, ~6 ns period) and is still
+swinging at the sampling edge, so the held value and the hold-settling
+time read the ring's phase. That is the differential counterpart of the
+same defect: the op-amp's x1 nodes carry extracted junction and wiring C
+(layout note below), which pulls the Rz-C1 pole down, and in track the
+hold caps feed back ~0.85 of the output, not the 0.5 of opamp_ac's
+resistive bench. The extracted view stays failing; the next step is a
+Tian probe of the track-phase differential loop and a compensation that
+does not rest on Rz.
+
 ## Not met / open
-- **sh_noise_na** 98.5 nA tt, 107 nA ff (limit 89 = SNR 50 dB); ss passes
-  (87.8). See above.
+- **sh_noise_na** 90.7 nA tt, 98.5 nA ff (limit 89 = SNR 50 dB; 98.5 / 107.6
+  before the gate load); ss passes (80.6). See above.
 - **Margins thin at ss**: droop 171 nA (29 nA margin), THD −52.6/−52.9 dB,
   pattern 0.71 %: the op-amp's CM detector has a slow RC tail (triode
   XM3/XM4 against XCD3/XCD4) that moves the gate CM 3–4 mV during hold
   after large steps even with `vcmo` frozen.
-- **sh_droop_na at ff_1.65_-40: 315 nA (limit 200)** since the op-amp's
-  bias copy changed (2026-12-16, sixth op-amp pass; 58 nA before). Measured
-  (sh_step deck at ff, iod and the gates every 0.5 ns): the held
-  differential gate voltage stays within 0.3 mV during hold, but the gates'
-  common mode rings after the sampling edge, +/-2-3 mV at ~380 MHz
-  (period 2.6 ns), tau ~6 ns; the mirrors' gm mismatch at +FS turns it into
-  +/-0.3..0.8 uA of differential output. The droop row subtracts the 8 ns
-  sample from the end of hold and so reads the ringing's phase; the old
-  op-amp rang the same way (its 8 ns sample was -107 nA). The ringing is the
-  op-amp's CM loop in the hold configuration (the hold caps close the
-  outputs back onto the inputs). It depends strongly on the op-amp's Miller
-  zero resistor Rz (ff, CM peak-to-peak 190-200 ns / droop): Rz 3 um
-  0.31 mV / 32 nA, 4 um 1.41 / 109, 4.5 um 2.18 / 176, 5 um (kept) 4.13 /
-  315, 6 um 7.58 / -410; a faster CMFB tail (XMCT 12 fingers) makes it
-  worse (8.1 mV), the detector caps XCD 8 or 16 um change little. Rz 5 is
-  kept because the op-amp's extracted GBW needs it (Rz 4: 92 MHz at ss,
-  below 100). The op-amp's CM loop must be checked with a probe in the
-  hold configuration, not only in opamp_cmfb's resistive one. Test:
-  sh-step-2 (knownBug); sh-step-1 checks the other six rows.
+- **sh_droop_na at ff_1.65_-40** (315 nA, hold-phase CM ringing): mended
+  by the gate load (section above). What was measured before the fix:
+  Rz 3 / 4 / 4.5 / 5 / 6 um gave 32 / 109 / 176 / 315 / -410 nA at ff.
 - **Hold-phase CM ringing, what damps it (seventh session, 2026-12-16;
   trial decks outside the tree, nothing below is in the schematic).**
   sh_step short, schematic, this tree's op-amp; droop / pedestal in nA,
@@ -217,7 +256,8 @@ tests/sh_layout.test (layout owner).
   mirrored about SH: `MPOA MPXA | M1A M2A M2A M1A | DA SA | SH | SB DB | M1B M2B M2B M1B | MPXB MPOB`;
   CHA/CHB in one p+ ring tied to vss (guardring.tcl finds it; a whole or
   one-side removal on a copy fails). DRC 0/0, LVS unique (`ksc lvs sh_core`
-  appends opamp.spice as the reference). Area 905 x 190 um = 0.172 mm2.
+  appends opamp.spice as the reference). Area 924 x 192 um = 0.178 mm2
+  with the gate load caps XCLA/XCLB at the row's end (905 x 190 before).
 - `sh_step -view pex` at ci (tt / ss / ff), after making the two routing
   channels mirror-symmetric (the clk track beside x_b injected ~1 fC):
   offset -42 / -54 / -20 nA, pedestal 17 / -13 / 95 nA, droop -89 / -35 / 3 nA,
