@@ -69,6 +69,26 @@ test opamp-fault-2 {the same bench on the intact schematic passes that row (the 
 # On the bare gates the gain margin is 2.2 dB at ff (the cause of the
 # hold-phase ringing that failed sh_droop_na); the second test removes the
 # load from a copy of the bench and must see the row fail.
+# the bench writes sh_core's hold network by hand: its devices must keep
+# sh_core.spice's models and sizes (model, w, l, m of each named instance)
+proc devsizes {text names} {
+    set o {}
+    foreach l [split $text \n] {
+        if {![regexp {^(X\S+)\s} $l -> n] || $n ni $names} continue
+        set kv {}
+        foreach t $l { if {[regexp {^(w|l|m)=(\S+)$} $t -> k v]} { dict set kv $k $v } }
+        lappend o $n [list [lsearch -inline -glob $l sky130_fd_pr__*] [dict get $kv w] [dict get $kv l] \
+                          [expr {[dict exists $kv m] ? [dict get $kv m] : 1}]]
+    }
+    lsort -stride 2 $o
+}
+test opamp-cmhold-0 {opamp_cmhold's hold network has sh_core's devices and sizes} -body {
+    set names {XCHA XCHB XCLA XCLB XM1A XM2A XM1B XM2B XSA XSB XDA XDB}
+    set a [devsizes [slurp [ksc::benchfile opamp_cmhold]] $names]
+    set b [devsizes [slurp [file join $root blocks sh_core sh_core.spice]] $names]
+    list [expr {[llength $a] / 2}] [expr {$a eq $b}]
+} -result {12 1}
+
 test opamp-cmhold-1 {opamp_cmhold: CM gain margin in hold >= 6 dB at the ci corners} -body {
     ksc::verb::sim opamp_cmhold -corners ci
     lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} { ksc::fault::simstatus opamp_cmhold opamp_cmhold_gm_db $c }

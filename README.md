@@ -44,11 +44,11 @@ and the datasheet marks its figures.
 |---|---|---|
 | vi | balanced V/I converter, two res_xhigh_po_2p85 (12.5 kohm) | signed off: rows pass at ci, schematic and R+C extracted; DRC 0/0, LVS unique |
 | mocd | balanced pair of 8-bit MOS ladders, sign by SUM+DUMP (beta = 2a-1) | signed off: INL/DNL/monotonic at ci, schematic and extracted; DRC 0/0, LVS unique; MC 30/30 |
-| opamp | fully balanced two-stage op-amp, M3-M4 series CM detector | WIP: gain/GBW/PM, CM loop gain/UGF/PM, PSRR, current, noise pass at ci, schematic and extracted; DRC/LVS clean; slew (44-66 V/us vs 100), 1 % settling (16-19 ns vs 15) and the Monte Carlo offset (2 of 30 runs outside +/-8.6 mV) fail; gain and CM rows fail at some 1.35 V pvt corners |
+| opamp | fully balanced two-stage op-amp, M3-M4 series CM detector | WIP: gain/GBW/PM, CM loop gain/UGF/PM, PSRR, current, noise pass at ci, schematic and extracted; the CM loop in the S/H's hold configuration (opamp_cmhold) passes with the rated 2 pF load (all 45 pvt corners, and extracted at ci); DRC/LVS clean; slew (44-66 V/us vs 100), 1 % settling (16-19 ns vs 15) and the Monte Carlo offset (2 of 30 runs outside +/-8.6 mV) fail; gain and CM rows fail at some 1.35 V pvt corners |
 | bias | beta-multiplier reference (8:1, n-diffusion RS) with start-up (10 uA units) | signed off: rows pass at ci (schematic and extracted) and at all 45 pvt corners (8.58..11.59 uA schematic, 8.09..10.99 extracted); start-up from the zero-current state; DRC 0/0, LVS unique |
 | vcm | VCM = VDD/3, common-centroid res_xhigh_po divider | signed off: rows pass at ci and all 45 pvt corners, schematic and extracted; DRC 0/0, LVS unique |
 | xo | 20 MHz Pierce oscillator | signed off: every row passes at ci (schematic and R+C extracted) and at all 45 pvt corners (xo_negres, xo_kick, xo_jitter; schematic); DRC 0/0, LVS unique, shield check; halved-width faults caught |
-| sh_core | fully balanced SI sample-hold | WIP: schematic passes at ci except noise (98/107 nA vs 89 at tt/ff) and droop at ff (hold-phase CM ringing); MC 30/30; layout DRC 0/0, LVS unique, guard-ring check; extracted view fails settling, pedestal, hold settling |
+| sh_core | fully balanced SI sample-hold | WIP: schematic passes every row at ci except noise (91/99 nA vs 89 at tt/ff); the 2 pF gate load mended the hold-phase CM ringing; MC 30/30; layout DRC 0/0, LVS unique, guard-ring check; extracted view fails settling, full scale, hold settling (track-loop ringing); droop fails at 1.35 V pvt corners |
 
 ## Layout of the repository
 - `blocks/<block>/`: `<block>.spice` (schematic subcircuit, the LVS reference), `layout.tcl` (Magic generator), `bench/*.sp` (templates with `.control` and `.meas`; placeholders `@LIB@ @DUT@ @TEMP@ @VDD@ @SEED@ @RUNS@ @MC@ @SHORT@`).
