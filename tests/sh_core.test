@@ -7,7 +7,7 @@
 #     copy of the sh_step template -> sh_settle_ns FAILs
 # Layout checks (guard ring around the hold caps, LVS property error for the
 # widened M2) live in tests/sh_layout.test, owned with blocks/sh_core/layout.tcl.
-# sh_noise_na still fails at tt and ff (98 / 107 nA against 89; see
+# sh_noise_na still fails at tt and ff (90.7 / 98.5 nA against 89; see
 # blocks/sh_core/README.md): that test carries tcltest's knownBug constraint
 # and is skipped by default (run it with -constraints knownBug).
 # sh_droop_na failed at ff_1.65_-40 until the gate load XCLA/XCLB (2 pF,

@@ -107,9 +107,9 @@ XCHB vb ga sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * hold caps) keeps |T| ~ 1 up to the -180 deg point: gain margin 2.2 dB at
 * ff (0.8 dB extracted), a ~380 MHz ring after the sampling edge (droop
 * 315 nA).  2 x 1 pF MIM per gate (w 22.4: the generator's 30 um limit):
-* margin 8.5 dB sch, 6.2 dB extracted (opamp_cmhold); it also narrows the
-* op-amp's noise band (sh_noise 98.5 -> 90.7 nA at tt) and settles faster
-* (the track loop's second pole is the loaded output, no longer the Rz zero)
+* margin 8.6 dB sch, 6.3 dB extracted at ff (opamp_cmhold); it also narrows
+* the op-amp's noise band (sh_noise 98.5 -> 90.7 nA at tt); settling
+* 14.1 / 13.8 / 15.2 ns tt / ss / ff (14.5 / 16.0 / 12.7 without)
 XCLA ga vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
 XCLB gb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
 XSA inp p1 va vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
