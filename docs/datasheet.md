@@ -7,13 +7,16 @@ Spec table frozen: yes.
 |---|---|---|---|---|---|---|---|---|---|---|
 | supply_v | supply 1.5 V +/-10% | 1.35..1.65 | V | top_dc | not measured | | | | 0 | - |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick | 20 | ff_1.65_-40 | 20 | 0.0015 | 3 | PASS |
-| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pex | 20 | ff_1.65_-40 | 20 | 0.00157 | 3 | PASS |
+| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pex | - | ff_1.65_-40 | 20 | 0.00157 | 2 | PASS |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pvt | 20 | ff_1.65_-40 | 20 | 0.0015 | 45 | PASS |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | 14.53 | ss_1.35_85 | 16.011 | 5.9894 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pvt | 14.53 | ss_1.35_-40 | 24.992 | -2.9915 | 45 | FAIL (block sh_core not signed off: WIP) |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step | 24.982 | tt_1.5_27 | 24.982 | 4.9819 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pvt | 24.982 | sf_1.35_-40 | 20.007 | 0.00737 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | -56.521 | ss_1.35_85 | -52.761 | 2.7613 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | 14.129 | ff_1.65_-40 | 15.207 | 6.793 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pex | 25 | ff_1.65_-40 | 25 | -3 | 3 | FAIL (block sh_core not signed off: WIP) |
+| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pvt | 14.129 | ss_1.35_-40 | 24.971 | -2.971 | 45 | FAIL (block sh_core not signed off: WIP) |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step | 24.947 | tt_1.5_27 | 24.947 | 4.9465 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pex | 19.918 | tt_1.5_27 | 19.918 | -0.08151 | 3 | FAIL (block sh_core not signed off: WIP) |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pvt | 24.947 | ff_1.35_-40 | 19.987 | -0.01313 | 45 | FAIL (block sh_core not signed off: WIP) |
+| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | -56.477 | ss_1.35_85 | -52.762 | 2.7616 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_pex | -56.92 | ss_1.35_85 | -52.665 | 2.6651 | 3 | PASS (block sh_core not signed off: WIP) |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac | 53.364 | ss_1.35_85 | 52.502 | 2.5018 | 3 | PASS (block opamp not signed off: WIP) |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pex | 52.815 | ss_1.35_85 | 51.994 | 1.9939 | 3 | PASS (block opamp not signed off: WIP) |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pvt | 53.364 | fs_1.35_85 | 44.677 | -5.3234 | 45 | FAIL (block opamp not signed off: WIP) |
@@ -27,41 +30,41 @@ Spec table frozen: yes.
 | mocd_monotonic | monotonic | == 1 | - | mocd_sweep | 1 | ff_1.65_-40 | 1 | 0 | 3 | PASS |
 | psr_spur_dbc | output spur from 100 mV digital ripple at 1 MHz <= -40 dBc | <= -40 | dBc | top_psr | not measured | | | | 0 | - |
 | xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres | 4.1308 | ss_1.35_85 | 4.0655 | 1.0655 | 3 | PASS |
-| xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pex | 3.8803 | sf_1.35_-40 | 3.3977 | 0.39774 | 5 | PASS |
 | xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pvt | 4.1308 | sf_1.35_-40 | 3.6157 | 0.61566 | 45 | PASS |
 | xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick | 185.6 | ss_1.35_85 | 208.41 | 91.591 | 3 | PASS |
-| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pex | 191.94 | ss_1.35_85 | 211.51 | 88.489 | 3 | PASS |
+| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pex | - | ss_1.35_85 | 211.51 | 88.49 | 2 | PASS |
 | xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pvt | 185.59 | fs_1.65_85 | 247.56 | 52.436 | 45 | PASS |
 | xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick | 50.279 | ff_1.65_-40 | 50.745 | 4.2547 | 3 | PASS |
-| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pex | 49.23 | ss_1.35_85 | 49.115 | 4.1145 | 3 | PASS |
+| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pex | - | ss_1.35_85 | 49.115 | 4.1146 | 2 | PASS |
 | xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pvt | 50.276 | sf_1.65_-40 | 53.223 | 1.7771 | 45 | PASS |
 | total_current_ma | total <= 1.5 mA | <= 1.5 | mA | top_dc | not measured | | | | 0 | - |
 | area_mm2 | area <= 0.15 mm2 | <= 0.15 | mm2 | top_lay | not measured | | | | 0 | - |
 | drc_magic_errors | - | == 0 | errors | drc_bias | - | bias | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_mocd | - | mocd | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_opamp | - | opamp | 0 | 0 | 1 | PASS |
+| drc_magic_errors | - | == 0 | errors | drc_sh_core | - | sh_core | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_vcm | - | vcm | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_vi | - | vi | 0 | 0 | 1 | PASS |
 | drc_magic_errors | - | == 0 | errors | drc_xo | - | xo | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_bias | - | bias | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_mocd | - | mocd | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_opamp | - | opamp | 0 | 0 | 1 | PASS |
+| drc_klayout_errors | - | == 0 | errors | drc_sh_core | - | sh_core | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_vcm | - | vcm | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_vi | - | vi | 0 | 0 | 1 | PASS |
 | drc_klayout_errors | - | == 0 | errors | drc_xo | - | xo | 0 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_bias | - | bias | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_mocd | - | mocd | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_opamp | - | opamp | 1 | 0 | 1 | PASS |
+| lvs_match | - | == 1 | - | lvs_sh_core | - | sh_core | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_vcm | - | vcm | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_vi | - | vi | 1 | 0 | 1 | PASS |
 | lvs_match | - | == 1 | - | lvs_xo | - | xo | 1 | 0 | 1 | PASS |
 | bias_iref_ua | - | 8..12.5 | uA | bias_dc | 10.23 | ff_1.65_-40 | 9.4901 | 1.4901 | 3 | PASS |
 | bias_iref_ua | - | 8..12.5 | uA | bias_dc_pex | 9.6928 | ff_1.65_-40 | 8.9951 | 0.99509 | 3 | PASS |
-| bias_iref_ua | - | 8..12.5 | uA | bias_dc_pex_pvt | 9.6928 | sf_1.35_-40 | 8.0877 | 0.087735 | 45 | PASS |
 | bias_iref_ua | - | 8..12.5 | uA | bias_dc_pvt | 10.23 | sf_1.35_-40 | 8.5786 | 0.5786 | 45 | PASS |
 | bias_start_ua | - | 8..12.5 | uA | bias_dc | 10.23 | ff_1.65_-40 | 9.4901 | 1.4901 | 3 | PASS |
 | bias_start_ua | - | 8..12.5 | uA | bias_dc_pex | 9.6928 | ff_1.65_-40 | 8.9951 | 0.99509 | 3 | PASS |
-| bias_start_ua | - | 8..12.5 | uA | bias_dc_pex_pvt | 9.6928 | sf_1.35_-40 | 8.0877 | 0.087726 | 45 | PASS |
 | bias_start_ua | - | 8..12.5 | uA | bias_dc_pvt | 10.23 | sf_1.35_-40 | 8.5786 | 0.5786 | 45 | PASS |
 | mocd_dnl_lsb | - | <= 1 | LSB | mocd_sweep | 0.083943 | ss_1.35_85 | 0.60806 | 0.39194 | 3 | PASS |
 | mocd_gain_s0_pct | - | -0.5..0.5 | % | mocd_sweep | 0.0002578 | ss_1.35_85 | 0.0018754 | 0.49812 | 3 | PASS |
@@ -101,30 +104,39 @@ Spec table frozen: yes.
 | opamp_vos_mv | - | -8.6..8.6 | mV | opamp_dc_mc | - | mc7_22 | -9.554 | -0.95401 | 30 | FAIL (block opamp not signed off: WIP) |
 | opamp_slew_vus | - | >= 100 | V/us | opamp_step | 64.998 | ff_1.65_-40 | 63.343 | -36.657 | 3 | FAIL (block opamp not signed off: WIP) |
 | opamp_slew_vus | - | >= 100 | V/us | opamp_step_pex | 48.664 | ff_1.65_-40 | 44.295 | -55.705 | 3 | FAIL (block opamp not signed off: WIP) |
-| opamp_slew_vus | - | >= 100 | V/us | opamp_step_pvt | 64.998 | sf_1.35_-40 | 54.45 | -45.55 | 45 | FAIL (block opamp not signed off: WIP) |
 | opamp_settle_ns | - | <= 15 | ns | opamp_step | 17.475 | ss_1.35_85 | 17.82 | -2.8205 | 3 | FAIL (block opamp not signed off: WIP) |
 | opamp_settle_ns | - | <= 15 | ns | opamp_step_pex | 18.031 | ss_1.35_85 | 18.654 | -3.654 | 3 | FAIL (block opamp not signed off: WIP) |
-| opamp_settle_ns | - | <= 15 | ns | opamp_step_pvt | 17.475 | fs_1.35_85 | 20.619 | -5.6188 | 45 | FAIL (block opamp not signed off: WIP) |
 | opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise | 29.333 | ss_1.35_85 | 33.127 | 26.873 | 3 | PASS (block opamp not signed off: WIP) |
 | opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise_pex | 30.395 | ss_1.35_85 | 34.3 | 25.7 | 3 | PASS (block opamp not signed off: WIP) |
 | opamp_noise_int_uv | - | <= 300 | uV | opamp_noise | 228.67 | ss_1.35_85 | 262.76 | 37.236 | 3 | PASS (block opamp not signed off: WIP) |
 | opamp_noise_int_uv | - | <= 300 | uV | opamp_noise_pex | 208.64 | ss_1.35_85 | 238.36 | 61.639 | 3 | PASS (block opamp not signed off: WIP) |
-| sh_gain_err_pct | - | -5..5 | % | sh_step | -0.19655 | ss_1.35_85 | 0.23741 | 4.7626 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_pvt | -0.19655 | ss_1.35_-40 | 1.2895 | 3.7105 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_offset_na | - | -4000..4000 | nA | sh_step | 0.021921 | ss_1.35_85 | 0.14405 | 3999.9 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_pvt | 0.021921 | sf_1.35_85 | 0.1756 | 3999.8 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step | 0 | ff_1.65_-40 | 0.72301 | 4.277 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pvt | 0 | ss_1.35_-40 | 1.5859 | 3.4141 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_pedestal_na | - | -400..400 | nA | sh_step | 41.69 | ff_1.65_-40 | -304.5 | 95.5 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_pvt | 41.69 | ss_1.65_-40 | -307.3 | 92.7 | 45 | PASS (block sh_core not signed off: WIP) |
-| sh_droop_na | - | -200..200 | nA | sh_step | -39.41 | ff_1.65_-40 | 314.58 | -114.58 | 3 | FAIL (block sh_core not signed off: WIP) |
-| sh_droop_na | - | -200..200 | nA | sh_step_pvt | -39.41 | ss_1.35_-40 | 399.09 | -199.09 | 45 | FAIL (block sh_core not signed off: WIP) |
-| sh_mc_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | not measured | | | | 0 | - |
-| sh_sndr_db | - | >= 50 | dB | sh_thd | 56.507 | ss_1.35_85 | 52.414 | 2.4141 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_pattern_err_pct | - | <= 1 | % | sh_pattern | 0.40065 | ss_1.35_85 | 0.68025 | 0.31975 | 3 | PASS (block sh_core not signed off: WIP) |
+| opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold | 9.5474 | ff_1.65_-40 | 8.5906 | 2.5906 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold_pex | 6.954 | ff_1.65_-40 | 6.2785 | 0.27853 | 3 | PASS (block opamp not signed off: WIP) |
+| opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold_pvt | 9.5474 | fs_1.65_-40 | 8.4671 | 2.4671 | 45 | PASS (block opamp not signed off: WIP) |
+| sh_gain_err_pct | - | -5..5 | % | sh_step | -0.12611 | ss_1.35_85 | 0.27372 | 4.7263 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_mc | - | mc7_8 | -1.041 | 3.959 | 30 | PASS (block sh_core not signed off: WIP) |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_pex | 0.0091623 | ff_1.65_-40 | -0.8514 | 4.1486 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_pvt | -0.12611 | ss_1.35_-40 | 1.3752 | 3.6248 | 45 | PASS (block sh_core not signed off: WIP) |
+| sh_offset_na | - | -4000..4000 | nA | sh_step | 0.020296 | ss_1.35_85 | 0.14182 | 3999.9 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_offset_na | - | -4000..4000 | nA | sh_step_mc | - | mc7_3 | 2477.9 | 1522.1 | 30 | PASS (block sh_core not signed off: WIP) |
+| sh_offset_na | - | -4000..4000 | nA | sh_step_pex | -33.466 | ss_1.35_85 | -49.008 | 3951 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_offset_na | - | -4000..4000 | nA | sh_step_pvt | 0.020296 | sf_1.35_85 | 0.1767 | 3999.8 | 45 | PASS (block sh_core not signed off: WIP) |
+| sh_hold_settle_ns | - | <= 5 | ns | sh_step | 0 | ff_1.65_-40 | 0 | 5 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pex | 10.937 | tt_1.5_27 | 10.937 | -5.9374 | 3 | FAIL (block sh_core not signed off: WIP) |
+| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pvt | 0 | ff_1.35_-40 | 0 | 5 | 45 | PASS (block sh_core not signed off: WIP) |
+| sh_pedestal_na | - | -400..400 | nA | sh_step | -66.08 | ss_1.35_85 | -76.07 | 323.93 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_pedestal_na | - | -400..400 | nA | sh_step_pex | 189.36 | ff_1.65_-40 | -523.56 | -123.56 | 3 | FAIL (block sh_core not signed off: WIP) |
+| sh_pedestal_na | - | -400..400 | nA | sh_step_pvt | -66.08 | sf_1.5_27 | -146.68 | 253.32 | 45 | PASS (block sh_core not signed off: WIP) |
+| sh_droop_na | - | -200..200 | nA | sh_step | 100.15 | ss_1.35_85 | 169.7 | 30.3 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_droop_na | - | -200..200 | nA | sh_step_pex | 126.02 | ss_1.35_85 | 147.87 | 52.13 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_droop_na | - | -200..200 | nA | sh_step_pvt | 100.15 | ss_1.35_-40 | 587.23 | -387.23 | 45 | FAIL (block sh_core not signed off: WIP) |
+| sh_mc_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_mc | - | mc7_19 | 14.95 | 7.0503 | 30 | PASS (block sh_core not signed off: WIP) |
+| sh_sndr_db | - | >= 50 | dB | sh_thd | 56.463 | ss_1.35_85 | 52.416 | 2.4164 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_sndr_db | - | >= 50 | dB | sh_thd_pex | 56.894 | ss_1.35_85 | 52.328 | 2.3282 | 3 | PASS (block sh_core not signed off: WIP) |
+| sh_pattern_err_pct | - | <= 1 | % | sh_pattern | 0.44265 | ss_1.35_85 | 0.74728 | 0.25272 | 3 | PASS (block sh_core not signed off: WIP) |
 | sh_pattern_nvals | - | >= 20 | - | sh_pattern | 20 | ff_1.65_-40 | 20 | 0 | 3 | PASS (block sh_core not signed off: WIP) |
-| sh_noise_na | - | <= 89 | nA | sh_noise | not measured | | | | 0 | - |
-| sh_noise_ratio | - | 0.5..3 | x | sh_noise | not measured | | | | 0 | - |
+| sh_noise_na | - | <= 89 | nA | sh_noise | 90.707 | ff_1.65_-40 | 98.542 | -9.5422 | 3 | FAIL (block sh_core not signed off: WIP) |
+| sh_noise_ratio | - | 0.5..3 | x | sh_noise | 2.3779 | ff_1.65_-40 | 2.5019 | 0.49809 | 3 | PASS (block sh_core not signed off: WIP) |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 3 | PASS |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc_pex | 0.50017 | ff_1.65_-40 | 0.5502 | 0.0098013 | 3 | PASS |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc_pvt | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 45 | PASS |
@@ -132,27 +144,29 @@ Spec table frozen: yes.
 | vcm_ratio_pct | - | -1..1 | % | vcm_dc_pex | 0.011154 | ff_1.65_-40 | 0.01204 | 0.98796 | 3 | PASS |
 | vcm_ratio_pct | - | -1..1 | % | vcm_dc_pvt | 0.008799 | ff_1.65_-40 | 0.0096857 | 0.99031 | 45 | PASS |
 | vi_gm_us | - | 66..94 | uS | vi_dc | 80.019 | ss_1.35_85 | 80.06 | 13.94 | 3 | PASS |
+| vi_gm_us | - | 66..94 | uS | vi_dc_pex | 79.951 | tt_1.5_27 | 79.951 | 13.951 | 3 | PASS |
 | vi_gm_us | - | 66..94 | uS | vi_dc_pvt | 80.019 | ff_1.35_85 | 80.06 | 13.94 | 45 | PASS |
 | vi_fs_ua | - | >= 16.5 | uA | vi_dc | 20.005 | tt_1.5_27 | 20.005 | 3.5046 | 3 | PASS |
+| vi_fs_ua | - | >= 16.5 | uA | vi_dc_pex | 19.988 | tt_1.5_27 | 19.988 | 3.4876 | 3 | PASS |
 | vi_fs_ua | - | >= 16.5 | uA | vi_dc_pvt | 20.005 | ff_1.35_27 | 20.005 | 3.5046 | 45 | PASS |
 | vi_lin_pct | - | <= 0.1 | % | vi_dc | 0.0009799 | ss_1.35_85 | 0.0009814 | 0.099019 | 3 | PASS |
+| vi_lin_pct | - | <= 0.1 | % | vi_dc_pex | 0.0009781 | ss_1.35_85 | 0.0009796 | 0.09902 | 3 | PASS |
 | vi_lin_pct | - | <= 0.1 | % | vi_dc_pvt | 0.0009799 | ff_1.35_85 | 0.0009814 | 0.099019 | 45 | PASS |
 | vi_match_pct | - | -3..3 | % | vi_dc_mc | - | mc7_2 | -0.24648 | 2.7535 | 5 | PASS |
 | xo_buf_ua | - | <= 40 | uA | xo_kick | 6.8582 | ff_1.65_-40 | 11.95 | 28.05 | 3 | PASS |
-| xo_buf_ua | - | <= 40 | uA | xo_kick_pex | 17.249 | ff_1.65_-40 | 24.614 | 15.386 | 3 | PASS |
+| xo_buf_ua | - | <= 40 | uA | xo_kick_pex | - | ff_1.65_-40 | 24.569 | 15.431 | 2 | PASS |
 | xo_buf_ua | - | <= 40 | uA | xo_kick_pvt | 6.8486 | ff_1.65_85 | 19.287 | 20.713 | 45 | PASS |
 | xo_drive_uw | - | <= 100 | uW | xo_kick | 30.668 | ss_1.35_85 | 34.208 | 65.792 | 3 | PASS |
-| xo_drive_uw | - | <= 100 | uW | xo_kick_pex | 29.395 | ss_1.35_85 | 32.306 | 67.694 | 3 | PASS |
+| xo_drive_uw | - | <= 100 | uW | xo_kick_pex | - | ss_1.35_85 | 32.32 | 67.68 | 2 | PASS |
 | xo_drive_uw | - | <= 100 | uW | xo_kick_pvt | 30.782 | ss_1.65_85 | 37.685 | 62.315 | 45 | PASS |
 | xo_env_drift_ppm | - | -100..100 | ppm | xo_kick | 0.94971 | ff_1.65_-40 | 1.0106 | 98.989 | 3 | PASS |
-| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pex | 0.62833 | ff_1.65_-40 | 0.89432 | 99.106 | 3 | PASS |
+| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pex | - | ss_1.35_85 | 0.44447 | 99.556 | 2 | PASS |
 | xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pvt | 0.63079 | ss_1.65_-40 | 1.1674 | 98.833 | 45 | PASS |
 | xo_env_conv_pct | - | -3..3 | % | xo_kick | 0.57473 | ff_1.65_-40 | 0.69077 | 2.3092 | 3 | PASS |
-| xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | 0.37411 | ff_1.65_-40 | 0.59601 | 2.404 | 3 | PASS |
+| xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | - | ss_1.35_85 | 0.24565 | 2.7543 | 2 | PASS |
 | xo_env_conv_pct | - | -3..3 | % | xo_kick_pvt | 0.38153 | ss_1.65_-40 | 0.89378 | 2.1062 | 45 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 1.654 | ff_1.65_-40 | 2.8573 | 7.1427 | 3 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pex | 1.12 | ss_1.35_85 | 1.3091 | 8.6909 | 3 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pvt | 2.8263 | tt_1.65_-40 | 3.4193 | 6.5807 | 45 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 2.0718 | ss_1.35_85 | 2.1556 | 7.8444 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pvt | 2.3496 | ss_1.5_-40 | 3.1876 | 6.8124 | 45 | PASS |
 
 ## Reasons for each limit
 
@@ -201,6 +215,7 @@ Spec table frozen: yes.
 - `opamp_settle_ns`: added: the op-amp must settle to 1 % inside the 25 ns phase with ~10 ns left for the hold transistor (brief: 1 % in 22 ns for the S/H): slew ~5 ns for the 0.5 V held-gate step (opamp_slew_vus) plus 4.6 tau, tau = 1/(2 pi f_T) with f_T ~ 100 MHz of the loop -> 7 ns
 - `opamp_noise_nv`: added: input-referred density of the closed gain -1 stage, resistors included: four 12.5 k resistors give sqrt(4) x 14.4 = 29 nV/rtHz at 27 C; the op-amp (gm1 ~ 0.45 mS per side: 4kT x 2/3 / gm1 x 2 -> ~ 8 nV/rtHz, plus loads) adds little; 60 nV/rtHz leaves room for the 85 C corner and flicker
 - `opamp_noise_int_uv`: added: the op-amp's own share of the integrated differential output noise (1 kHz..1 GHz) in the gain -1 bench: the bench subtracts the four 12.5 k V/I resistors' share, 4 x 4kTR |H|^2 integrated with the measured closed-loop |H| and the kit resistor's value at the corner (~320..360 uV by themselves, which no op-amp could bring under 300 uV). The op-amp's share must stay below the S/H kT/C floor scaled to the output: 2 x 91 uV (both held caps, brief) -> ~ 130 uV per side; the op-amp's noise reaching the held gate is band-limited by the S/H loop, so its own wideband figure may be ~ 2x that: 300 uV
+- `opamp_cmhold_gm_db`: added: CM loop gain margin in the S/H's hold configuration (inputs floating on the 0.5 pF hold caps: ~0.85 of the output CM returns to the inputs, against 0.5 through opamp_cmfb's resistors; outputs on the mirror gates and sh_core's 2 pF gate load). On the bare gates the loop is short of gain margin, not phase: |T| stays near 1 above its crossing while the phase falls to -180 (the Rz zero lifts the CM path too). 6 dB (|T| <= 0.5 at -180 deg) bounds the closed-loop CM peaking to ~6 dB; the switch-off kick (~1 mV CM on the held gates) then rings down within a few periods, and its residue through the mirrors' gm mismatch at +FS (~0.2 mS) stays well inside the +/-200 nA droop and +/-400 nA pedestal rows
 - `sh_gain_err_pct`: added: held differential output over sampled differential input at +/-FS, minus 1. Systematic part ~0: the integrator loop has no static error and M1/M2 see the same Vds (x and the output both at VCM). Mismatch: slope error = dVt x dgm/dI (~0.6 gm/I = 6.5 /V in moderate inversion at 40 uA) = 1.1 %, plus beta mismatch ~0.5 % -> sigma 1.2 %, 3 sigma 3.6 %; 5 % passes that and fails M2 widened 20 % (+20 %)
 - `sh_offset_na`: added: held differential output at zero input. Mismatch: M1/M2 dVt x gm = 1.71 mV x 0.45 mS = 0.77 uA per side, pfet sources MPX/MPO (W 24 L 1, 1.56 mV x 0.25 mS) 0.39 uA per side -> 0.86 uA per side, x sqrt(2) differential = 1.2 uA sigma, 3 sigma 3.7 uA (9 % of the 40 uA differential full scale); a fixed error the system trims, not a distortion
 - `sh_hold_settle_ns`: added: the switch-off kick (VCM-biased switch charge and clock feedthrough, cancelled to first order by the dummies and the balanced pair, leaves a CM gate kick that gm1a - gm1b turns differential) must be back inside the 1 % band within 5 ns so that the next stage, sampling during this hold, has 20 ns of the 25 ns phase
