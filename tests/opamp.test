@@ -13,17 +13,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require ksc
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-proc tsvrows {name} {
-    lrange [split [string trim [slurp [file join [ksc::resultsdir] $name.tsv]]] \n] 1 end
-}
 # status of row ID at CORNER in the last results of BENCH
-proc status {bench id corner} {
-    foreach r [tsvrows $bench] {
-        set f [split $r \t]
-        if {[lindex $f 0] eq $id && [lindex $f 1] eq $corner} { return [lindex $f 7] }
-    }
-    return none
-}
+proc status {bench id corner} { lindex [ksc::fault::row $bench $id $corner] 1 }
 test opamp-ac-1 {gain, GBW, PM meet the brief at tt, ss/1.35/85, ff/1.65/-40} -body {
     ksc::verb::sim opamp_ac -corners ci -short
     lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} {
@@ -69,6 +60,7 @@ test opamp-fault-2 {the same bench on the intact schematic passes that row (the 
 # On the bare gates the gain margin is 2.2 dB at ff (the cause of the
 # hold-phase ringing that failed sh_droop_na); the second test removes the
 # load from a copy of the bench and must see the row fail.
+
 # the bench writes sh_core's hold network by hand: its devices must keep
 # sh_core.spice's models and sizes (model, w, l, m of each named instance)
 proc devsizes {text names} {

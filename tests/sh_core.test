@@ -24,16 +24,7 @@ package require ksc
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 # status of row ID at CORNER in the last results of NAME (in results DIR)
-proc status {name id corner {dir ""}} {
-    if {$dir eq ""} { set dir [ksc::resultsdir] }
-    set f [file join $dir $name.tsv]
-    if {![file exists $f]} { return none }
-    foreach r [lrange [split [string trim [slurp $f]] \n] 1 end] {
-        set x [split $r \t]
-        if {[lindex $x 0] eq $id && [lindex $x 1] eq $corner} { return [lindex $x 7] }
-    }
-    return none
-}
+proc status {name id corner {dir ""}} { lindex [ksc::fault::row $name $id $corner $dir] 1 }
 set ci {tt_1.5_27 ss_1.35_85 ff_1.65_-40}
 
 test sh-step-1 {sh_step: every row PASSes at the three ci corners (short form)} -body {
