@@ -23,7 +23,7 @@
 * short of phase at its crossing but of gain margin: |T| stays near 0 dB
 * from ~100 to ~400 MHz (the Rz zero, placed for the 2 pF output pole, lifts
 * the CM path with no pole to cancel) while its phase falls to -180:
-* 2.2 dB at ff (0.8 extracted); with the 2 pF gate load 8.5 (6.2).
+* 2.2 dB at ff (0.8 extracted); with the 2 pF gate load 8.6 (6.3).
 * opamp_cmhold_gm_db = -|T| in dB where the phase of T crosses -180 deg
 * (x_cmhold_f180_mhz); x_cmhold_pm_deg = 180 + phase(T) at the last |T| = 1
 * crossing (x_cmhold_ugf_mhz); x_cmhold_peak_db = largest |H| above 1 MHz,
