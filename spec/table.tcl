@@ -4,7 +4,14 @@
 #   LIMIT   {>= x} {<= x} {in lo hi} {== x}: the limit in force
 #   CORNERS where the row is checked: ci (the ci set in CI, pvt in the long
 #           run), mc (mismatch Monte Carlo), lay (layout checks, per block)
+#   BENCH   the bench whose .meas gives it; for lay rows drc, lvs (every
+#           laid-out block) or lay_BLOCK (blocks/BLOCK/laycheck.tcl)
 #   REASON  hand-analysis reason for confirming or revising the brief's figure
+#   -was L  the limit the row was first written with (default: LIMIT)
+#   -revised WHY  the reason of its one revision (a limit changes once, for
+#           a written engineering reason, by a factor of 2 at most; checked
+#           by tests/spec.test against spec/frozen.tsv)
+# A figure not yet met goes on the one list spec/unmet.tcl, never here.
 # Milestone 1 (2026-12-16): every brief row confirmed or revised once, from
 # the hand analysis in docs/hand.md; the table is frozen from here on.
 frozen 1
@@ -40,7 +47,7 @@ row xo_duty_pct "duty 50 +/- 5%" {in 45 55} % xo_kick ci \
     "confirmed: a 1.9/0.5 um squaring inverter holds the 3 sigma duty error to 2.5 % at 0.3 V swing (hand xo); minimum size would give 6.3 %"
 row total_current_ma "total <= 1.5 mA" {<= 1.5} mA top_dc ci \
     "confirmed: hand sum 1.25 mA at 1.35 V (mirrors 160 uA, op-amp 884 uA, converter 124 uA, crystal amplifier and buffer 86 uA)"
-row area_mm2 "area <= 0.15 mm2" {<= 0.15} mm2 top_lay lay \
+row area_mm2 "area <= 0.15 mm2" {<= 0.15} mm2 lay_top lay \
     "confirmed: hand estimate 0.030 mm2 (MOCD units 0.008 mm2, two 0.5 pF MIM caps 250 um2 each, 0.02 mm2 routing allowance)"
 
 # ---- added rows (each block adds its own in spec/rows/<block>.tcl) --------
@@ -48,3 +55,8 @@ row area_mm2 "area <= 0.15 mm2" {<= 0.15} mm2 top_lay lay \
 row drc_magic_errors "-" {== 0} errors drc lay "added: Magic drc(full), zero errors"
 row drc_klayout_errors "-" {== 0} errors drc lay "added: KLayout sky130A_mr.drc feol beol offgrid floating_met, zero errors"
 row lvs_match "-" {== 1} - lvs lay "added: netgen unique match, no property, pin or port errors"
+# Layout checks of one block (bench lay_BLOCK; blocks/BLOCK/laycheck.tcl)
+row sh_guard_ring "-" {== 1} - lay_sh_core lay \
+    "added: the brief's layout check: a closed p+ guard ring, contacted over >= 80 % of each side and tied to vss by top-cell metal, within 10 um around the hold capacitors CHA/CHB (blocks/sh_core/guardring.tcl); substrate noise couples into the held gates otherwise"
+row xo_shield_pct "-" {>= 90} % lay_xo lay \
+    "added: the brief's layout check: vss on metal3 along the clk route on both sides (the smaller side's cover, blocks/xo/shield.tcl); 90 % leaves the route's via pads and ends unshielded, so the 20 MHz edges couple to the signal path only through the ends"

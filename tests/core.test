@@ -144,7 +144,7 @@ test rundir-1 {two run folders never collide} -body {
 
 # ---- bad input, through the shell front end
 test bad-1 {unknown verb: one line, exit 2} -body { ksc_exec frob } \
-    -result {2 {ksc: unknown verb 'frob'; valid: hand, sim, mc, lay, drc, lvs, pex, sheet, check, list, help}}
+    -result {2 {ksc: unknown verb 'frob'; valid: hand, sim, mc, lay, drc, lvs, pex, sheet, check, verdict, release, list, help}}
 test bad-2 {unknown bench} -body { ksc_exec sim nosuch } -match glob -result {2 {ksc: unknown bench 'nosuch'; valid: *vi_dc*}}
 test bad-3 {unknown corner} -body { ksc_exec sim vi_dc -corner zz } -match glob \
     -result {2 {ksc: unknown corner 'zz'; valid: tt, ss, ff, sf, fs}}

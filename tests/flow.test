@@ -1,8 +1,74 @@
-# flow.test -- physical flow of block vi (Magic, KLayout, netgen, ngspice)
-# and the three planted layout faults.  Every figure is built fresh here.
+# flow.test -- physical flow of block vi (Magic, KLayout, netgen, ngspice).
+# The intact vi is not laid out, checked or extracted again here:
+# tests/check.test runs `ksc check` first, and these tests assert on the
+# rows it wrote to build/results (drc_vi, lvs_vi) and on the netlists it
+# extracted in its layout folder under build/runs (port order, parasitics,
+# and one ngspice run of the four views' resistance; not a project bench).
+# `ksc lvs vi` (the verb, user's form) writes its lvs_vi row to a results
+# folder of its own, never over check's.
+# Physical gates, each a planted fault on a layout copy in its own run
+# folder under build/runs, each shown to FAIL its row (ksc::record into a
+# private results folder):
+#   spacing  met1 sliver 0.07 um beside outp -> drc_magic_errors and
+#            drc_klayout_errors FAIL (both tools name a spacing rule)
+#   short    met1 strap outp-outn            -> LVS fails, lvs_match FAILs
+#   missize  R2 l +5 %                       -> LVS property error, lvs_match FAILs
+#   pin      pin label outp renamed outx     -> LVS pin/port failure, lvs_match FAILs
 package require tcltest
 namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
 package require ksc
+
+# ---- check's rows.  tests/check.test runs `ksc check` first: its rows are
+# in build/results (ksc::resultsdir), its layouts, netlists and bench runs
+# under build/runs.  A missing table is an error naming check.test.
+namespace eval ::chk {}
+proc ::chk::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc ::chk::need {name} {
+    set f [file join [ksc::resultsdir] $name.tsv]
+    if {![file exists $f]} { error "$f is missing: tests/check.test (ksc check) did not write it" }
+    return $f
+}
+# rows of NAME -> list of {id corner value status note}
+proc ::chk::rows {name} {
+    lmap l [lrange [split [string trim [slurp [need $name]]] \n] 1 end] {
+        set x [split $l \t]
+        list [lindex $x 0] [lindex $x 1] [lindex $x 2] [lindex $x 7] [lindex $x 8]
+    }
+}
+# one row -> {value status note}
+proc ::chk::row {name id corner} {
+    foreach r [rows $name] {
+        if {[lindex $r 0] eq $id && [lindex $r 1] eq $corner} { return [lrange $r 2 4] }
+    }
+    error "no row $id at $corner in [need $name]: tests/check.test (ksc check) did not write it"
+}
+proc ::chk::val {name id corner} { lindex [row $name $id $corner] 0 }
+# status under the unmet list: PASS, UNMET (FAIL listed in spec/unmet.tcl) or FAIL
+proc ::chk::st {name id corner} { row $name $id $corner; ksc::unmet::rowstatus $name $id $corner }
+# every row of NAME -> {count {its statuses under the unmet list, sorted, unique}}
+proc ::chk::statuses {name} {
+    set s [lmap r [rows $name] { ksc::unmet::rowstatus $name [lindex $r 0] [lindex $r 1] }]
+    list [llength $s] [lsort -unique $s]
+}
+# the planned rows of BLOCK (ksc::unmet::plan) that are neither PASS nor UNMET ({} = fine)
+proc ::chk::bad {block} {
+    set out [ksc::unmet::blockbad $block]
+    foreach b $out { if {[lindex $b 3] eq "missing"} { need [lindex $b 0] } }
+    return $out
+}
+# The verdict a physical or layout-check row would get: the one gate.
+proc ::chk::gate {id value} { ksc::spec::judge [dict get [ksc::spec::get $id] limit] $value }
+# check's layout folder of BLOCK (named by its drc_BLOCK row), under build/runs
+proc ::chk::physdir {block} {
+    set note [lindex [row drc_$block drc_magic_errors $block] 2]
+    set d [file join [ksc::root] build runs [file tail [file dirname $note]]]
+    if {![string match check_$block-* [file tail $d]] || ![file isdirectory $d]} {
+        error "check's layout folder of $block not under build/runs (drc_$block names '$note')"
+    }
+    return $d
+}
 
 namespace eval ::flowtest {
     variable memo
@@ -18,19 +84,46 @@ proc ::flowtest::once {key script} {
     if {$code} { error $r }
     return $r
 }
-proc ::flowtest::drc {}   { once drc   {ksc::phys::drcblock vi} }
-proc ::flowtest::lvs {}   { once lvs   {ksc::phys::lvsblock vi} }
-proc ::flowtest::pex {}   { once pex   {ksc::phys::pexblock vi} }
 proc ::flowtest::fault {name} { once f_$name [list ksc::fault::$name vi] }
 proc ::flowtest::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# check's netlist of vi for VIEW (lay pexc pex), from its layout folder
+proc ::flowtest::net {view} {
+    set f [file join [::chk::physdir vi] vi_$view.spice]
+    if {![file exists $f]} { error "$f is missing: tests/check.test (ksc check) did not extract it" }
+    return $f
+}
+# ROWS ({id corner value note}) recorded as results NAME in a results folder
+# of their own -> list of their statuses (the gate `ksc check` applies)
+proc ::flowtest::gate {name rows} {
+    set d [ksc::rundir gate_$name]
+    set keep [ksc::resultsdir]
+    ksc::resultsdir $d
+    try { ksc::record $name $rows } finally { ksc::resultsdir $keep }
+    lmap r $rows { lindex [ksc::fault::row $name [lindex $r 0] [lindex $r 1] $d] 1 }
+}
+# The pin fault: a fresh vi layout in its own run folder, the outp pin
+# label renamed outx in it (Magic setlabel on the saved copy), extracted
+# without the port check, LVS'd against the schematic.
+proc ::flowtest::pinfault {} {
+    once f_pin {
+        set d [ksc::rundir fault_pin_vi]
+        ksc::phys::layout vi $d
+        lassign [ksc::fault::labelbox $d vi outp] layer x0 y0 x1 y1
+        ksc::fault::edit $d vi "box $x0 $y0 $x1 $y1; select area labels; setlabel text outx"
+        set lay [ksc::phys::extract $d vi lay 0]
+        set r [ksc::phys::lvs $lay [ksc::phys::lvsref vi $d] vi]
+        dict merge $r [dict create fault pin dir $d planted "pin label outp renamed outx" \
+                           ports [ksc::phys::ports $lay vi] caught [expr {![dict get $r ok]}]]
+    }
+}
 
-# Resistance of each side of vi for the schematic and the three layout
+# Resistance of each side of vi for the schematic and check's three layout
 # views, one ngspice run (tt, 27 C, 0.25 V across, body at 0 V).
 proc ::flowtest::rsim {} {
     once rsim {
         set d [ksc::rundir test_rsim_vi]
         set views [list sch [ksc::phys::schematic vi]]
-        foreach v {lay pexc pex} { lappend views $v [ksc::phys::netlist vi $v] }
+        foreach v {lay pexc pex} { lappend views $v [::flowtest::net $v] }
         set deck "* vi resistance, every view\n.lib [ksc::modellib] tt\n.temp 27\n"
         append deck "Vp ip 0 1.0\nVn in 0 0.5\nVo o 0 0.75\nVs s 0 0\n"
         set i 0
@@ -59,39 +152,47 @@ proc ::flowtest::rsim {} {
     }
 }
 
-test flow-1.1 {vi: Magic drc(full) is clean} -body {
-    lindex [::flowtest::drc] 0
-} -result 0
+# ---- the intact vi: check's rows and netlists
+test flow-1.1 {vi: Magic drc(full) is clean (check's drc_vi.tsv)} -body {
+    lrange [::chk::row drc_vi drc_magic_errors vi] 0 1
+} -result {0 PASS}
 
-test flow-1.2 {vi: KLayout sky130A_mr.drc (feol beol offgrid floating_met) is clean} -body {
-    lindex [::flowtest::drc] 1
-} -result 0
+test flow-1.2 {vi: KLayout sky130A_mr.drc (feol beol offgrid floating_met) is clean (check's drc_vi.tsv)} -body {
+    lrange [::chk::row drc_vi drc_klayout_errors vi] 0 1
+} -result {0 PASS}
 
-test flow-2.1 {vi: LVS matches uniquely, no property, pin or port errors} -body {
-    set r [::flowtest::lvs]
-    list [dict get $r ok] [dict get $r unique] [dict get $r property_errors] \
-        [dict get $r badnets] [dict get $r badelements]
-} -result {1 1 0 0 0}
+test flow-2.1 {vi: LVS matches uniquely, no property, pin or port errors (check's lvs_vi.tsv and netgen log)} -body {
+    set t [::flowtest::slurp [file join [::chk::physdir vi] lvs_vi.log]]
+    list [lrange [::chk::row lvs_vi lvs_match vi] 0 1] \
+        [string match "*Final result: Circuits match uniquely.*" $t] \
+        [string match "*Property errors were found*" $t] \
+        [regexp -nocase {failed pin matching|pin mismatch|port errors|ports do not match} $t]
+} -result {{1 PASS} 1 0 0}
 
-test flow-2.2 {vi: extracted subckt has the schematic's port order} -body {
-    set d [file dirname [dict get [::flowtest::lvs] log]]
-    ksc::phys::ports [file join $d vi_lay.spice] vi
+test flow-2.2 {vi: check's extracted subckt has the schematic's port order} -body {
+    ksc::phys::ports [::flowtest::net lay] vi
 } -result {inp inn outp outn vss}
 
-test flow-2.3 {ksc lvs vi returns 0 and records lvs_match 1} -body {
+test flow-2.3 {ksc lvs vi returns 0 and records lvs_match 1 (in a results folder of its own)} -setup {
+    set keep [ksc::resultsdir]
+    set ::flowtest::lvsdir [ksc::rundir flow_lvs_verb]
+    ksc::resultsdir $::flowtest::lvsdir
+} -body {
     set rc [ksc::verb::lvs vi]
-    set t [::flowtest::slurp [file join [ksc::root] build results lvs_vi.tsv]]
+    set t [::flowtest::slurp [file join $::flowtest::lvsdir lvs_vi.tsv]]
     list $rc [regexp -line {^lvs_match\tvi\t1\t.*\tPASS} $t]
+} -cleanup {
+    ksc::resultsdir $keep
 } -result {0 1} -output {*lvs_match*} -match glob
 
-test flow-3.1 {vi: C-only netlist defines .subckt vi with parasitic caps, no R} -body {
-    set f [lindex [::flowtest::pex] 0]
+test flow-3.1 {vi: check's C-only netlist defines .subckt vi with parasitic caps, no R} -body {
+    set f [::flowtest::net pexc]
     lassign [ksc::phys::pexstats $f] nr nc
     list [ksc::phys::ports $f vi] [expr {$nc > 0}] $nr
 } -result {{inp inn outp outn vss} 1 0}
 
-test flow-3.2 {vi: R+C netlist defines .subckt vi with parasitic R and C} -body {
-    set f [lindex [::flowtest::pex] 1]
+test flow-3.2 {vi: check's R+C netlist defines .subckt vi with parasitic R and C} -body {
+    set f [::flowtest::net pex]
     lassign [ksc::phys::pexstats $f] nr nc
     list [ksc::phys::ports $f vi] [expr {$nr > 0}] [expr {$nc > 0}]
 } -result {{inp inn outp outn vss} 1 1}
@@ -106,32 +207,43 @@ test flow-3.3 {vi: every view simulates to 12.5 kohm +/-1% per side; pex adds wi
     set bad
 } -result {}
 
-test flow-4.1 {fault spacing: Magic DRC reports a met1 spacing error} -body {
+# ---- planted faults on layout copies: each must FAIL its row
+test flow-4.1 {fault spacing: Magic DRC reports a met1 spacing error, drc_magic_errors FAILs} -body {
     set r [::flowtest::fault spacing]
-    list [expr {[dict get $r magic] > 0}] [dict get $r magic_spacing]
-} -result {1 1}
+    list [expr {[dict get $r magic] > 0}] [dict get $r magic_spacing] \
+        [::flowtest::gate drc_vi [list [list drc_magic_errors vi [dict get $r magic]]]]
+} -output {*} -match glob -result {1 1 FAIL}
 
-test flow-4.2 {fault spacing: KLayout DRC reports m1.2} -body {
+test flow-4.2 {fault spacing: KLayout DRC reports m1.2, drc_klayout_errors FAILs} -body {
     set r [::flowtest::fault spacing]
-    list [expr {[dict get $r klayout] > 0}] [dict get $r klayout_spacing]
-} -result {1 1}
+    list [expr {[dict get $r klayout] > 0}] [dict get $r klayout_spacing] \
+        [::flowtest::gate drc_vi [list [list drc_klayout_errors vi [dict get $r klayout]]]]
+} -output {*} -match glob -result {1 1 FAIL}
 
-test flow-4.3 {fault short (met1 strap outp-outn): LVS fails} -body {
+test flow-4.3 {fault short (met1 strap outp-outn): LVS fails, lvs_match FAILs} -body {
     set r [::flowtest::fault short]
-    list [dict get $r caught] [dict get $r ok]
-} -result {1 0}
+    list [dict get $r caught] [dict get $r ok] [::flowtest::gate lvs_vi [list [list lvs_match vi [dict get $r ok]]]]
+} -output {*} -match glob -result {1 0 FAIL}
 
-test flow-4.4 {fault mis-sized R2 (l +5%): LVS reports a property error} -body {
+test flow-4.4 {fault mis-sized R2 (l +5%): LVS reports a property error, lvs_match FAILs} -body {
     set r [::flowtest::fault missize]
-    list [dict get $r caught] [dict get $r ok] [dict get $r property_errors]
-} -result {1 0 1}
+    list [dict get $r caught] [dict get $r ok] [dict get $r property_errors] \
+        [::flowtest::gate lvs_vi [list [list lvs_match vi [dict get $r ok]]]]
+} -output {*} -match glob -result {1 0 1 FAIL}
 
-test flow-4.5 {faults never touch blocks/} -body {
+test flow-4.5 {faults never touch blocks/: every copy is a run folder under build/runs} -body {
     set dirs {}
     foreach f {spacing short missize} {
         lappend dirs [string match [file join [ksc::root] build runs]/* [dict get [::flowtest::fault $f] dir]]
     }
-    set dirs
-} -result {1 1 1}
+    lappend dirs [string match [file join [ksc::root] build runs]/* [dict get [::flowtest::pinfault] dir]]
+} -result {1 1 1 1}
+
+test flow-4.6 {fault pin (label outp renamed outx): LVS pin/port failure, lvs_match FAILs} -body {
+    set r [::flowtest::pinfault]
+    list [dict get $r ports] [dict get $r caught] [dict get $r ok] \
+        [regexp {pin/port failure} [dict get $r reason]] [regexp {port order} [dict get $r reason]] \
+        [::flowtest::gate lvs_vi [list [list lvs_match vi [dict get $r ok]]]]
+} -output {*} -match glob -result {{inp inn outx outn vss} 1 0 1 1 FAIL}
 
 cleanupTests

@@ -7,8 +7,8 @@ lappend auto_path [file join $root lib]
 package require ksc
 
 proc near {a b {rel 1e-3}} { expr {abs($a - $b) <= $rel * max(abs($a), abs($b))} }
-testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [info exists env(PDK_ROOT)]
-    && [file isdirectory [file join $env(PDK_ROOT) sky130A]]}]
+# ngspice and the kit are required (CI installs them): no test here is
+# skipped when they are missing; it fails and says what is missing.
 
 # ---- eq 4.5 / 4.7
 test eq47-1 {eq 4.7: gamma 1 %, N 2, T 50 ns: 0.5 pF needs g2 = 92.1 uS} -body {
@@ -87,7 +87,7 @@ test ladder-mc-1 {ladder Monte Carlo: 3 sigma INL is fixed-seed and scales with 
 test limv-1 {limits read from the spec table} -body {
     list [ksc::hand::limv supply_v lo] [ksc::hand::limv sh_settle_ns] [expr {[ksc::hand::limv clock_mhz mid] > 19.9}]
 } -result {1.35 22 1}
-test xhigh-1 {res_xhigh_po tc1 read from the kit is a negative number near -2.5e-3/K} -constraints ngspice -body {
+test xhigh-1 {res_xhigh_po tc1 read from the kit is a negative number near -2.5e-3/K} -body {
     set x [ksc::hand::xhigh_param tc]
     list [expr {[dict get $x tc1] < -1e-3 && [dict get $x tc1] > -5e-3}] [string is double -strict [dict get $x tc2]]
 } -result {1 1}
@@ -112,7 +112,7 @@ namespace eval ::nullchan {
     proc write {h d} { return "" }
     namespace export *; namespace ensemble create
 }
-test hand-sh-1 {ksc hand sh runs ngspice and writes eq 4.7 and kT/C to docs/hand.md} -constraints ngspice -body {
+test hand-sh-1 {ksc hand sh runs ngspice and writes eq 4.7 and kT/C to docs/hand.md} -body {
     chan push stdout ::nullchan
     set rc [catch {ksc::verb::hand sh} res]
     chan pop stdout

@@ -1,13 +1,104 @@
-# mocd.test -- the MOS current-divider pair (blocks/mocd): the sweep at the
-# ci corners (schematic and R+C extracted), the user's -codes/-sign form,
-# DRC/LVS of the layout, and the planted fault "one divider unit opened in
-# the layout" (a copy under build/runs), which the extracted INL row and LVS
-# must both catch.  Short form (@SHORT@ = 1: 128 codes x 2 signs) throughout.
+# mocd.test -- the MOS current-divider pair (blocks/mocd).  The intact
+# design is not simulated, laid out or checked here: tests/check.test runs
+# `ksc check` first, and these tests assert on the rows it wrote to
+# build/results: the short sweep at the ci corners on the schematic, the C
+# and the R+C extracted layout (mocd_sweep, _pexc, _pex), the seed-7 Monte
+# Carlo (mocd_sweep_mc), DRC and LVS (drc_mocd, lvs_mocd), and on check's
+# run folders (the deck's form; the extracted runs used check's netlists).
+# Still simulated here, each into a results folder of its own (never
+# build/results):
+#   - the user's form -codes {00 40 80 FF} -sign both at tt, which check
+#     does not run;
+#   - the planted fault "one divider unit opened in the layout" (a layout
+#     copy under build/runs), which the extracted INL row and LVS (lvs_match
+#     FAILs) must both catch.
+# Short form (@SHORT@ = 1: 128 codes x 2 signs) throughout.
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require ksc
+
+# ---- check's rows.  tests/check.test runs `ksc check` first: its rows are
+# in build/results (ksc::resultsdir), its layouts, netlists and bench runs
+# under build/runs.  A missing table is an error naming check.test.
+namespace eval ::chk {}
+proc ::chk::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc ::chk::need {name} {
+    set f [file join [ksc::resultsdir] $name.tsv]
+    if {![file exists $f]} { error "$f is missing: tests/check.test (ksc check) did not write it" }
+    return $f
+}
+# rows of NAME -> list of {id corner value status note}
+proc ::chk::rows {name} {
+    lmap l [lrange [split [string trim [slurp [need $name]]] \n] 1 end] {
+        set x [split $l \t]
+        list [lindex $x 0] [lindex $x 1] [lindex $x 2] [lindex $x 7] [lindex $x 8]
+    }
+}
+# one row -> {value status note}
+proc ::chk::row {name id corner} {
+    foreach r [rows $name] {
+        if {[lindex $r 0] eq $id && [lindex $r 1] eq $corner} { return [lrange $r 2 4] }
+    }
+    error "no row $id at $corner in [need $name]: tests/check.test (ksc check) did not write it"
+}
+proc ::chk::val {name id corner} { lindex [row $name $id $corner] 0 }
+# status under the unmet list: PASS, UNMET (FAIL listed in spec/unmet.tcl) or FAIL
+proc ::chk::st {name id corner} { row $name $id $corner; ksc::unmet::rowstatus $name $id $corner }
+# every row of NAME -> {count {its statuses under the unmet list, sorted, unique}}
+proc ::chk::statuses {name} {
+    set s [lmap r [rows $name] { ksc::unmet::rowstatus $name [lindex $r 0] [lindex $r 1] }]
+    list [llength $s] [lsort -unique $s]
+}
+# the planned rows of BLOCK (ksc::unmet::plan) that are neither PASS nor UNMET ({} = fine)
+proc ::chk::bad {block} {
+    set out [ksc::unmet::blockbad $block]
+    foreach b $out { if {[lindex $b 3] eq "missing"} { need [lindex $b 0] } }
+    return $out
+}
+# The verdict a physical or layout-check row would get: the one gate.
+proc ::chk::gate {id value} { ksc::spec::judge [dict get [ksc::spec::get $id] limit] $value }
+# check's layout folder of BLOCK (named by its drc_BLOCK row), under build/runs
+proc ::chk::physdir {block} {
+    set note [lindex [row drc_$block drc_magic_errors $block] 2]
+    set d [file join [ksc::root] build runs [file tail [file dirname $note]]]
+    if {![string match check_$block-* [file tail $d]] || ![file isdirectory $d]} {
+        error "check's layout folder of $block not under build/runs (drc_$block names '$note')"
+    }
+    return $d
+}
+# check's run folder of BENCH on VIEW (sch pexc pex): the run of check's
+# process (the pid in its layout folder's name) whose tt deck includes the
+# view's netlist (sch: blocks/B/B.spice with the tt models, not tt_mm)
+proc ::chk::benchrun {bench view} {
+    set block [ksc::benchblock $bench]
+    set pd [file tail [physdir $block]]
+    regexp {(\d+)-(\d+)$} $pd -> pid seq
+    set dut [expr {$view eq "sch" ? "/blocks/$block/$block.spice" : "/$pd/${block}_$view.spice"}]
+    set hit {}
+    foreach d [glob -nocomplain -type d -directory [file join [ksc::root] build runs] $bench-*-$pid-*] {
+        set f [file join $d tt_1.5_27 $bench.sp]
+        if {![regexp {(\d+)$} $d -> s] || $s <= $seq || ![file exists $f]} continue
+        set inc 0; set tt 0
+        foreach l [split [slurp $f] \n] {
+            if {[string match ".include \"*$dut\"" $l]} { set inc 1 }
+            if {[string match {.lib "*" tt} [string trim $l]]} { set tt 1 }
+        }
+        if {$inc && $tt} { lappend hit $d }
+    }
+    if {[llength $hit] != 1} {
+        error "check's $view run of $bench: [llength $hit] run folders under build/runs (expected 1)"
+    }
+    return [lindex $hit 0]
+}
+# the netlist check's VIEW run of BENCH simulated -> {path nR nC}
+proc ::chk::viewnet {bench view} {
+    benchrun $bench $view
+    set block [ksc::benchblock $bench]
+    set f [file join [physdir $block] ${block}_$view.spice]
+    list $f {*}[ksc::phys::pexstats $f]
+}
 
 namespace eval ::mocdtest {
     variable memo
@@ -23,26 +114,12 @@ proc ::mocdtest::once {key script} {
     return $r
 }
 proc ::mocdtest::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-# rows of a result table as {id corner value status}
-proc ::mocdtest::rows {name} {
-    set out {}
-    foreach l [lrange [split [string trim [slurp [file join $::root build results $name.tsv]]] \n] 1 end] {
-        set f [split $l \t]
-        lappend out [list [lindex $f 0] [lindex $f 1] [lindex $f 2] [lindex $f 7]]
-    }
-    return $out
-}
-proc ::mocdtest::get {name id corner} {
-    foreach r [rows $name] {
-        if {[lindex $r 0] eq $id && [lindex $r 1] eq $corner} { return [lrange $r 2 3] }
-    }
-    return {missing FAIL}
-}
 
 # The planted fault: layout.tcl copied with OPEN_UNIT = SA1A (one of the two
 # parallel units of divider A's MSB series element loses its connection to
 # node na2), laid out, extracted (devices only: the fault is a connectivity
-# one), LVS'd, and the sweep run on that netlist at tt.
+# one), LVS'd, and the sweep run on that netlist at tt; its rows go to the
+# fault's run folder (mocd_sweep_lay.tsv there).
 proc ::mocdtest::fault {} {
     once fault {
         set d [ksc::rundir fault_open_mocd]
@@ -59,67 +136,103 @@ proc ::mocdtest::fault {} {
         set lvs [ksc::phys::lvs $net [ksc::phys::schematic mocd] mocd]
         rename ksc::deck::dutfile ::mocdtest::_dutfile
         proc ksc::deck::dutfile {b v} [list return $net]
+        set keep [ksc::resultsdir]
+        ksc::resultsdir $d
         try {
             set nf [ksc::verb::sim mocd_sweep -short -corner tt -view lay]
         } finally {
+            ksc::resultsdir $keep
             rename ksc::deck::dutfile {}
             rename ::mocdtest::_dutfile ksc::deck::dutfile
         }
-        dict create lvs $lvs nfail $nf inl [::mocdtest::get mocd_sweep_lay mocd_inl_lsb tt_1.5_27]
+        dict create lvs $lvs nfail $nf dir $d inl [ksc::fault::row mocd_sweep_lay mocd_inl_lsb tt_1.5_27 $d]
     }
 }
 
-test mocd-sim-1 {schematic, short form, ci corners: every mocd row passes} -body {
-    ksc::verb::sim mocd_sweep -short -corners ci
-} -output {*} -match glob -result 0
+# ---- the intact block: check's rows
+test mocd-rows-1 {every planned row of mocd (ci on the schematic and extracted views; mc; DRC, LVS) is PASS or on the unmet list} -body {
+    ::chk::bad mocd
+} -result {}
+
+test mocd-sim-1 {schematic, short form, ci corners: every mocd_sweep row PASSes (check's mocd_sweep.tsv)} -body {
+    lassign [::chk::statuses mocd_sweep] cnt st
+    list [expr {$cnt == 3 * [llength [ksc::spec::forbench mocd_sweep ci]]}] $st
+} -result {1 PASS}
 
 test mocd-sim-2 {code 40 gives beta = -0.5 / +0.5 for the two signs at every ci corner} -body {
     set out {}
     foreach c [ksc::corner::resolve {-corners ci}] {
-        lassign [::mocdtest::get mocd_sweep mocd_beta40_s0 $c] v0
-        lassign [::mocdtest::get mocd_sweep mocd_beta40_s1 $c] v1
-        lappend out [format %.2f $v0] [format %.2f $v1]
+        foreach id {mocd_beta40_s0 mocd_beta40_s1} {
+            set v [::chk::val mocd_sweep $id $c]
+            if {[ksc::spec::isnum $v]} { lappend out [format %.2f $v] } else { lappend out "$id@$c=$v" }
+        }
     }
-    lsort -unique $out
-} -result {-0.50 0.50}
+    list [llength $out] [lsort -unique $out]
+} -result {6 {-0.50 0.50}}
 
-test mocd-sim-3 {the user's form: -codes "00 40 80 FF" -sign both runs and passes} -body {
-    ksc::verb::sim mocd_sweep -codes {00 40 80 FF} -sign both -corner tt
-} -output {*} -match glob -result 0
+test mocd-sim-3 {the user's form: -codes "00 40 80 FF" -sign both runs and passes (own results folder)} -setup {
+    set keep [ksc::resultsdir]
+    set ::mocdtest::userdir [ksc::rundir mocd_userform]
+    ksc::resultsdir $::mocdtest::userdir
+} -body {
+    list [ksc::verb::sim mocd_sweep -codes {00 40 80 FF} -sign both -corner tt] \
+        [file exists [file join $::mocdtest::userdir mocd_sweep.tsv]]
+} -cleanup {
+    ksc::resultsdir $keep
+} -output {*} -match glob -result {0 1}
 
-test mocd-sim-4 {one model load per corner: the sweep is a .control loop of alter + op} -body {
-    set d [lindex [lsort [glob [file join $root build runs mocd_sweep-* tt_1.5_27]]] end]
-    set deck [::mocdtest::slurp [file join $d mocd_sweep.sp]]
+test mocd-sim-4 {one model load per corner: check's sweep deck is a .control loop of alter + op} -body {
+    set d [file join [::chk::benchrun mocd_sweep sch] tt_1.5_27]
+    set deck [::chk::slurp [file join $d mocd_sweep.sp]]
     list [regexp -all -line {^\.lib } $deck] [regexp {alter \$src dc} $deck] [file exists [file join $d beta.dat]]
 } -result {1 1 1}
 
-test mocd-drc-1 {layout: zero Magic and KLayout DRC errors} -body {
-    lrange [::mocdtest::once drc {ksc::phys::drcblock mocd}] 0 1
-} -result {0 0}
+test mocd-drc-1 {layout: zero Magic and KLayout DRC errors (check's drc_mocd.tsv)} -body {
+    list [lrange [::chk::row drc_mocd drc_magic_errors mocd] 0 1] [lrange [::chk::row drc_mocd drc_klayout_errors mocd] 0 1]
+} -result {{0 PASS} {0 PASS}}
 
-test mocd-lvs-1 {layout: unique LVS match with pins and sizes} -body {
-    set r [::mocdtest::once lvs {ksc::phys::lvsblock mocd}]
-    list [dict get $r ok] [dict get $r reason]
-} -result {1 {circuits match uniquely}}
+test mocd-lvs-1 {layout: unique LVS match with pins and sizes (check's lvs_mocd.tsv)} -body {
+    lrange [::chk::row lvs_mocd lvs_match mocd] 0 1
+} -result {1 PASS}
 
-test mocd-pex-1 {R+C extracted netlist, short form, ci corners: INL and monotonic pass} -body {
-    ksc::verb::sim mocd_sweep -short -view pex -corners ci
+test mocd-pex-1 {R+C extracted netlist, short form, ci corners: INL and monotonic PASS (check's mocd_sweep_pex.tsv)} -body {
     set out {}
-    foreach r [::mocdtest::rows mocd_sweep_pex] {
-        if {[lindex $r 0] in {mocd_inl_lsb mocd_monotonic}} { lappend out [lindex $r 3] }
+    foreach r [::chk::rows mocd_sweep_pex] {
+        if {[lindex $r 0] in {mocd_inl_lsb mocd_monotonic}} {
+            lappend out [ksc::unmet::rowstatus mocd_sweep_pex [lindex $r 0] [lindex $r 1]]
+        }
     }
     list [llength $out] [lsort -unique $out]
-} -output {*} -match glob -result {6 PASS}
+} -result {6 PASS}
 
-test mocd-fault-1 {opened divider unit: LVS fails} -body {
+test mocd-pex-2 {C extracted netlist: every mocd_sweep row PASSes (check's mocd_sweep_pexc.tsv)} -body {
+    lassign [::chk::statuses mocd_sweep_pexc] cnt st
+    list [expr {$cnt == 3 * [llength [ksc::spec::forbench mocd_sweep ci]]}] $st
+} -result {1 PASS}
+
+test mocd-pex-3 {check's extracted sweeps simulated its own extracted netlists (C only; R and C)} -body {
+    lassign [::chk::viewnet mocd_sweep pexc] - rc cc
+    lassign [::chk::viewnet mocd_sweep pex] - rr cr
+    list [expr {$rc == 0 && $cc > 0}] [expr {$rr > 0 && $cr > 0}]
+} -result {1 1}
+
+test mocd-mc-1 {seed-7 Monte Carlo: every run of every mc row PASSes (check's mocd_sweep_mc.tsv)} -body {
+    set n [llength [ksc::spec::forbench mocd_sweep mc]]
+    lassign [::chk::statuses mocd_sweep_mc] cnt st
+    list [expr {$cnt >= $n && $cnt % $n == 0}] $st
+} -result {1 PASS}
+
+# ---- planted fault on a layout copy
+test mocd-fault-1 {opened divider unit: LVS fails, lvs_match FAILs} -body {
     set f [::mocdtest::fault]
-    dict get $f lvs ok
-} -output {*} -match glob -result 0
+    list [dict get $f lvs ok] [::chk::gate lvs_match [dict get $f lvs ok]]
+} -output {*} -match glob -result {0 FAIL}
 
-test mocd-fault-2 {opened divider unit: the extracted INL row FAILs} -body {
+test mocd-fault-2 {opened divider unit: the extracted INL row FAILs (rows in the fault's own folder)} -body {
     set f [::mocdtest::fault]
     lassign [dict get $f inl] v st
-    list $st [expr {$v eq "failed" || $v eq "missing" ? "no value" : ($v > 1 ? "over 1 LSB" : $v)}]
-} -output {*} -match glob -result {FAIL {over 1 LSB}}
+    list $st [expr {![string is double -strict $v] ? "no value" : ($v > 1 ? "over 1 LSB" : $v)}] \
+        [string match [file join [ksc::root] build runs]/* [dict get $f dir]]
+} -output {*} -match glob -result {FAIL {over 1 LSB} 1}
 
 cleanupTests

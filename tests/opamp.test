@@ -1,38 +1,153 @@
-# opamp.test -- the fully balanced op-amp (blocks/opamp): the brief's rows at
-# the ci corners (short form), and a planted fault in simulation: the M3-M4
-# common-mode detector with one device shorted (drain to source: outp joined
-# to the detector midpoint y) on a COPY of the schematic under build/, which
-# the output-CM-at-full-scale row must catch.
-# Layout faults on copies under build/runs: the detector shorted in layout
-# (met1 strap between the outp and y pads) must fail LVS, and its extracted
-# netlist must fail the output-CM-at-full-scale row; the input pair
-# mis-sized must give an LVS property error.
+# opamp.test -- the fully balanced op-amp (blocks/opamp).  The intact
+# op-amp is not simulated, laid out or checked here: tests/check.test runs
+# `ksc check` first, and these tests assert on the rows it wrote to
+# build/results: every planned row (ci on the schematic, C and R+C extracted
+# views; Monte Carlo; DRC, LVS) PASS or on the unmet list (spec/unmet.tcl);
+# gain/GBW/PM PASS at ci on the schematic and the R+C view, the CM loop in
+# hold (opamp_cmhold) on the schematic; slew and 1 % settling PASS or UNMET
+# on every view; the extracted runs used check's own extracted netlists.
+# Planted faults, each on a COPY under build/runs with its rows in that run
+# folder (a different netlist or layout, so not reruns):
+#   - the M3-M4 common-mode detector with one device shorted (drain to
+#     source: outp joined to the detector midpoint y) in a copy of the
+#     schematic: opamp_vocm_fs_mv FAILs, at >= 1.5 x the intact value that
+#     check measured (the detector as drawn misses the 60 mV limit too: it
+#     is on the unmet list, so the fault is shown by how far it moves the row);
+#   - opamp_cmhold without sh_core's gate load (a copy of the bench) FAILs;
+#   - layout copies: the detector shorted (met1 strap outp-y) fails LVS
+#     (lvs_match FAILs) and its extracted netlist fails
+#     opamp_vocm_fs_mv; the input pair mis-sized gives an LVS property error
+#     (lvs_match FAILs).
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require ksc
+
+# ---- check's rows.  tests/check.test runs `ksc check` first: its rows are
+# in build/results (ksc::resultsdir), its layouts, netlists and bench runs
+# under build/runs.  A missing table is an error naming check.test.
+namespace eval ::chk {}
+proc ::chk::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc ::chk::need {name} {
+    set f [file join [ksc::resultsdir] $name.tsv]
+    if {![file exists $f]} { error "$f is missing: tests/check.test (ksc check) did not write it" }
+    return $f
+}
+# rows of NAME -> list of {id corner value status note}
+proc ::chk::rows {name} {
+    lmap l [lrange [split [string trim [slurp [need $name]]] \n] 1 end] {
+        set x [split $l \t]
+        list [lindex $x 0] [lindex $x 1] [lindex $x 2] [lindex $x 7] [lindex $x 8]
+    }
+}
+# one row -> {value status note}
+proc ::chk::row {name id corner} {
+    foreach r [rows $name] {
+        if {[lindex $r 0] eq $id && [lindex $r 1] eq $corner} { return [lrange $r 2 4] }
+    }
+    error "no row $id at $corner in [need $name]: tests/check.test (ksc check) did not write it"
+}
+proc ::chk::val {name id corner} { lindex [row $name $id $corner] 0 }
+# status under the unmet list: PASS, UNMET (FAIL listed in spec/unmet.tcl) or FAIL
+proc ::chk::st {name id corner} { row $name $id $corner; ksc::unmet::rowstatus $name $id $corner }
+# every row of NAME -> {count {its statuses under the unmet list, sorted, unique}}
+proc ::chk::statuses {name} {
+    set s [lmap r [rows $name] { ksc::unmet::rowstatus $name [lindex $r 0] [lindex $r 1] }]
+    list [llength $s] [lsort -unique $s]
+}
+# the planned rows of BLOCK (ksc::unmet::plan) that are neither PASS nor UNMET ({} = fine)
+proc ::chk::bad {block} {
+    set out [ksc::unmet::blockbad $block]
+    foreach b $out { if {[lindex $b 3] eq "missing"} { need [lindex $b 0] } }
+    return $out
+}
+# The verdict a physical or layout-check row would get: the one gate.
+proc ::chk::gate {id value} { ksc::spec::judge [dict get [ksc::spec::get $id] limit] $value }
+# check's layout folder of BLOCK (named by its drc_BLOCK row), under build/runs
+proc ::chk::physdir {block} {
+    set note [lindex [row drc_$block drc_magic_errors $block] 2]
+    set d [file join [ksc::root] build runs [file tail [file dirname $note]]]
+    if {![string match check_$block-* [file tail $d]] || ![file isdirectory $d]} {
+        error "check's layout folder of $block not under build/runs (drc_$block names '$note')"
+    }
+    return $d
+}
+# check's run folder of BENCH on VIEW (sch pexc pex): the run of check's
+# process (the pid in its layout folder's name) whose tt deck includes the
+# view's netlist (sch: blocks/B/B.spice with the tt models, not tt_mm)
+proc ::chk::benchrun {bench view} {
+    set block [ksc::benchblock $bench]
+    set pd [file tail [physdir $block]]
+    regexp {(\d+)-(\d+)$} $pd -> pid seq
+    set dut [expr {$view eq "sch" ? "/blocks/$block/$block.spice" : "/$pd/${block}_$view.spice"}]
+    set hit {}
+    foreach d [glob -nocomplain -type d -directory [file join [ksc::root] build runs] $bench-*-$pid-*] {
+        set f [file join $d tt_1.5_27 $bench.sp]
+        if {![regexp {(\d+)$} $d -> s] || $s <= $seq || ![file exists $f]} continue
+        set inc 0; set tt 0
+        foreach l [split [slurp $f] \n] {
+            if {[string match ".include \"*$dut\"" $l]} { set inc 1 }
+            if {[string match {.lib "*" tt} [string trim $l]]} { set tt 1 }
+        }
+        if {$inc && $tt} { lappend hit $d }
+    }
+    if {[llength $hit] != 1} {
+        error "check's $view run of $bench: [llength $hit] run folders under build/runs (expected 1)"
+    }
+    return [lindex $hit 0]
+}
+# the netlist check's VIEW run of BENCH simulated -> {path nR nC}
+proc ::chk::viewnet {bench view} {
+    benchrun $bench $view
+    set block [ksc::benchblock $bench]
+    set f [file join [physdir $block] ${block}_$view.spice]
+    list $f {*}[ksc::phys::pexstats $f]
+}
+
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-# status of row ID at CORNER in the last results of BENCH
-proc status {bench id corner} { lindex [ksc::fault::row $bench $id $corner] 1 }
-test opamp-ac-1 {gain, GBW, PM meet the brief at tt, ss/1.35/85, ff/1.65/-40} -body {
-    ksc::verb::sim opamp_ac -corners ci -short
-    lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} {
-        lmap id {opamp_gain_db opamp_gbw_mhz opamp_pm_deg} { status opamp_ac $id $c }
-    }
-} -output {*} -match glob -result {{PASS PASS PASS} {PASS PASS PASS} {PASS PASS PASS}}
+set ci {tt_1.5_27 ss_1.35_85 ff_1.65_-40}
 
-test opamp-pex-1 {R+C extracted layout: gain, GBW, PM meet the brief at the ci corners} -body {
-    ksc::verb::lay opamp
-    ksc::verb::pex opamp
-    ksc::verb::sim opamp_ac -corners ci -short -view pex
-    lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} {
-        lmap id {opamp_gain_db opamp_gbw_mhz opamp_pm_deg} { status opamp_ac_pex $id $c }
-    }
-} -output {*} -match glob -result {{PASS PASS PASS} {PASS PASS PASS} {PASS PASS PASS}}
+# ---- the intact op-amp: check's rows
+test opamp-rows-1 {every planned row of opamp (ci on the schematic and extracted views; mc; DRC, LVS) is PASS or on the unmet list} -body {
+    ::chk::bad opamp
+} -result {}
 
-test opamp-fault-1 {CM detector device shorted (copy under build/): the CM-at-full-scale row fails} -setup {
+test opamp-ac-1 {gain, GBW, PM meet the brief at tt, ss/1.35/85, ff/1.65/-40 (check's opamp_ac.tsv)} -body {
+    lmap c $::ci {
+        lmap id {opamp_gain_db opamp_gbw_mhz opamp_pm_deg} { ::chk::st opamp_ac $id $c }
+    }
+} -result {{PASS PASS PASS} {PASS PASS PASS} {PASS PASS PASS}}
+
+test opamp-pex-1 {R+C extracted layout: gain, GBW, PM meet the brief at the ci corners (check's opamp_ac_pex.tsv)} -body {
+    lmap c $::ci {
+        lmap id {opamp_gain_db opamp_gbw_mhz opamp_pm_deg} { ::chk::st opamp_ac_pex $id $c }
+    }
+} -result {{PASS PASS PASS} {PASS PASS PASS} {PASS PASS PASS}}
+
+test opamp-pex-2 {check's extracted runs simulated its own extracted netlists (C only; R and C)} -body {
+    lassign [::chk::viewnet opamp_ac pexc] - rc cc
+    lassign [::chk::viewnet opamp_ac pex] - rr cr
+    list [expr {$rc == 0 && $cc > 0}] [expr {$rr > 0 && $cr > 0}]
+} -result {1 1}
+
+test opamp-step-1 {slew and 1 % settling: PASS or on the unmet list at every ci corner and view} -body {
+    set out {}
+    foreach v [ksc::benchviews opamp_step] {
+        set name [expr {$v eq "sch" ? "opamp_step" : "opamp_step_$v"}]
+        foreach c $::ci {
+            foreach id {opamp_slew_vus opamp_settle_ns} {
+                set s [::chk::st $name $id $c]
+                if {$s ni {PASS UNMET}} { lappend out "$name $id $c $s" }
+            }
+        }
+    }
+    set out
+} -result {}
+
+test opamp-fault-1 {CM detector device shorted (copy under build/runs): the CM-at-full-scale row fails} -setup {
     set d [ksc::rundir fault_cmdet_opamp]
+    set ::opamp_faultdir $d
     lassign [ksc::fault::cmdetshort [slurp [file join $root blocks opamp opamp.spice]]] n t
     set f [file join $d opamp.spice]
     set fh [open $f w]; puts -nonewline $fh $t; close $fh
@@ -49,10 +164,13 @@ test opamp-fault-1 {CM detector device shorted (copy under build/): the CM-at-fu
     rename _dutfile ksc::deck::dutfile
 } -output {*} -match glob -result {1 FAIL}
 
-test opamp-fault-2 {the same bench on the intact schematic passes that row (the fault test can fail)} -body {
-    ksc::verb::sim opamp_dc -corner tt
-    ksc::fault::simstatus opamp_dc opamp_vocm_fs_mv tt_1.5_27
-} -output {*} -match glob -result PASS
+test opamp-fault-2 {the shorted detector moves opamp_vocm_fs_mv to >= 1.5 x the intact value (check's opamp_dc.tsv, tt)} -body {
+    if {![info exists ::opamp_faultdir]} { error "opamp-fault-1 did not run" }
+    set vi [::chk::val opamp_dc opamp_vocm_fs_mv tt_1.5_27]
+    lassign [ksc::fault::row opamp_dc opamp_vocm_fs_mv tt_1.5_27 $::opamp_faultdir] vf sf
+    list [ksc::spec::isnum $vi] $sf \
+        [expr {[ksc::spec::isnum $vi] && [ksc::spec::isnum $vf] && abs($vf) >= 1.5 * abs($vi)}]
+} -result {1 FAIL 1}
 
 # The CM loop in the S/H's hold configuration (opamp_cmhold): the inputs
 # float on the hold caps, which return ~0.85 of the output CM to them, and
@@ -81,12 +199,11 @@ test opamp-cmhold-0 {opamp_cmhold's hold network has sh_core's devices and sizes
     list [expr {[llength $a] / 2}] [expr {$a eq $b}]
 } -result {12 1}
 
-test opamp-cmhold-1 {opamp_cmhold: CM gain margin in hold >= 6 dB at the ci corners} -body {
-    ksc::verb::sim opamp_cmhold -corners ci
-    lmap c {tt_1.5_27 ss_1.35_85 ff_1.65_-40} { ksc::fault::simstatus opamp_cmhold opamp_cmhold_gm_db $c }
-} -output {*} -match glob -result {PASS PASS PASS}
+test opamp-cmhold-1 {opamp_cmhold: CM gain margin in hold >= 6 dB at the ci corners (check's opamp_cmhold.tsv)} -body {
+    lmap c $::ci { ::chk::st opamp_cmhold opamp_cmhold_gm_db $c }
+} -result {PASS PASS PASS}
 
-test opamp-cmhold-2 {the same bench without the gate load (a copy under build/) FAILs at ff: the check can fail} -setup {
+test opamp-cmhold-2 {the same bench without the gate load (a copy under build/runs) FAILs at ff: the check can fail} -setup {
     set d [ksc::rundir cmhold_noload]
     set t [slurp [ksc::benchfile opamp_cmhold]]
     set n [regsub -all {(?n)^XCL[AB] .*\n} $t {} t]
@@ -109,10 +226,11 @@ test opamp-cmhold-2 {the same bench without the gate load (a copy under build/) 
     rename _benchblock ksc::benchblock
 } -output {*} -match glob -result {2 FAIL}
 
-test opamp-lay-1 {CM detector shorted in a layout copy (met1 strap outp-y) -> LVS fails} -body {
+# ---- layout: check's rows for the intact layout, faults on copies
+test opamp-lay-1 {CM detector shorted in a layout copy (met1 strap outp-y) -> LVS fails, lvs_match FAILs} -body {
     set ::shortres [ksc::fault::short opamp outp y]
-    dict get $::shortres caught
-} -output {*} -match glob -result 1
+    list [dict get $::shortres caught] [::chk::gate lvs_match [dict get $::shortres ok]]
+} -output {*} -match glob -result {1 FAIL}
 
 test opamp-lay-2 {the extracted shorted copy fails the CM-at-full-scale row in simulation} -setup {
     set f0 [ksc::phys::extract [dict get $::shortres dir] opamp lay 0]
@@ -139,15 +257,15 @@ test opamp-lay-2 {the extracted shorted copy fails the CM-at-full-scale row in s
     rename _dutfile ksc::deck::dutfile
 } -output {*} -match glob -result {1 FAIL}
 
-test opamp-lay-3 {input pair mis-sized (XM1B L 0.6 -> 0.7 um in a layout copy) -> LVS property error} -body {
+test opamp-lay-3 {input pair mis-sized (XM1B L 0.6 -> 0.7 um in a layout copy) -> LVS property error, lvs_match FAILs} -body {
     set r [ksc::fault::missize opamp M1B 0.7]
-    list [dict get $r caught] [dict get $r property_errors]
-} -output {*} -match glob -result {1 1}
+    list [dict get $r caught] [dict get $r property_errors] [::chk::gate lvs_match [dict get $r ok]]
+} -output {*} -match glob -result {1 1 FAIL}
 
-test opamp-lay-4 {the intact layout: zero DRC errors (Magic, KLayout), LVS unique match} -body {
-    lassign [ksc::phys::drcblock opamp] nm nk
-    set r [ksc::phys::lvsblock opamp]
-    list $nm $nk [dict get $r ok]
-} -output {*} -match glob -result {0 0 1}
+test opamp-lay-4 {the intact layout: zero DRC errors (Magic, KLayout), LVS unique match (check's drc_opamp, lvs_opamp)} -body {
+    list [lrange [::chk::row drc_opamp drc_magic_errors opamp] 0 1] \
+        [lrange [::chk::row drc_opamp drc_klayout_errors opamp] 0 1] \
+        [lrange [::chk::row lvs_opamp lvs_match opamp] 0 1]
+} -result {{0 PASS} {0 PASS} {1 PASS}}
 
 cleanupTests

@@ -1,85 +1,210 @@
-# xo.test -- the 20 MHz Pierce oscillator (blocks/xo): every xo bench at the
-# ci corners against the spec table, and the planted fault "crystal
-# amplifier width halved" caught by xo_negres_ratio.
+# xo.test -- the 20 MHz Pierce oscillator (blocks/xo).  The intact
+# oscillator is not simulated, laid out or checked here: tests/check.test
+# runs `ksc check` first (every xo bench -short at the ci corners on the
+# schematic and the R+C extracted layout, xo_negres also on the C-only one:
+# xo_kick and xo_jitter leave it to the long run by their *@views line;
+# DRC, LVS, the clock shield), and these tests assert on the rows it wrote
+# to build/results (row counts, PASS at every ci corner and view, that the
+# extracted runs used check's own extracted netlists).
 #
-# Each bench runs here, in this invocation: nothing earlier in build/ is read.
+# Planted faults on COPIES under build/runs, each with its rows in a run
+# folder of its own (different netlists and layouts, so not reruns):
+#   - amplifier width halved in the schematic -> xo_negres_ratio FAILs at
+#     every ci corner;
+#   - the vss shield line above clk erased on a fresh layout ->
+#     blocks/xo/laycheck.tcl, run the way `ksc check` runs it, gives
+#     xo_shield_pct < 90 and the row (recorded through ksc::record into a
+#     private results folder) FAILs;
+#   - amplifier width halved in a layout copy -> LVS property error,
+#     lvs_match FAILs.
+#
+# CI cost: about 30 s on 2 cores of a loaded 8-core machine for the fault
+# runs (one xo_negres at ci, two Magic layouts, one extraction and LVS);
+# the rest reads check's rows.  The benches' own cost is
+# in `ksc check`: xo_kick runs -short (the equilibrium search stops after
+# one secant step; the kick and the 20 %-low runs are the full 40 cycles,
+# so every row is measured as in the long run).  The long run covers what
+# CI leaves out: xo_kick without -short, the C-only views of xo_kick and
+# xo_jitter, xo_negres at the 45 pvt corners and the cold start
+# (blocks/xo/cold/run.tcl); figures in blocks/xo/README.md.
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require ksc
 
+# ---- check's rows.  tests/check.test runs `ksc check` first: its rows are
+# in build/results (ksc::resultsdir), its layouts, netlists and bench runs
+# under build/runs.  A missing table is an error naming check.test.
+namespace eval ::chk {}
+proc ::chk::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc ::chk::need {name} {
+    set f [file join [ksc::resultsdir] $name.tsv]
+    if {![file exists $f]} { error "$f is missing: tests/check.test (ksc check) did not write it" }
+    return $f
+}
+# rows of NAME -> list of {id corner value status note}
+proc ::chk::rows {name} {
+    lmap l [lrange [split [string trim [slurp [need $name]]] \n] 1 end] {
+        set x [split $l \t]
+        list [lindex $x 0] [lindex $x 1] [lindex $x 2] [lindex $x 7] [lindex $x 8]
+    }
+}
+# one row -> {value status note}
+proc ::chk::row {name id corner} {
+    foreach r [rows $name] {
+        if {[lindex $r 0] eq $id && [lindex $r 1] eq $corner} { return [lrange $r 2 4] }
+    }
+    error "no row $id at $corner in [need $name]: tests/check.test (ksc check) did not write it"
+}
+proc ::chk::val {name id corner} { lindex [row $name $id $corner] 0 }
+# status under the unmet list: PASS, UNMET (FAIL listed in spec/unmet.tcl) or FAIL
+proc ::chk::st {name id corner} { row $name $id $corner; ksc::unmet::rowstatus $name $id $corner }
+# every row of NAME -> {count {its statuses under the unmet list, sorted, unique}}
+proc ::chk::statuses {name} {
+    set s [lmap r [rows $name] { ksc::unmet::rowstatus $name [lindex $r 0] [lindex $r 1] }]
+    list [llength $s] [lsort -unique $s]
+}
+# the planned rows of BLOCK (ksc::unmet::plan) that are neither PASS nor UNMET ({} = fine)
+proc ::chk::bad {block} {
+    set out [ksc::unmet::blockbad $block]
+    foreach b $out { if {[lindex $b 3] eq "missing"} { need [lindex $b 0] } }
+    return $out
+}
+# The verdict a physical or layout-check row would get: the one gate.
+proc ::chk::gate {id value} { ksc::spec::judge [dict get [ksc::spec::get $id] limit] $value }
+# check's layout folder of BLOCK (named by its drc_BLOCK row), under build/runs
+proc ::chk::physdir {block} {
+    set note [lindex [row drc_$block drc_magic_errors $block] 2]
+    set d [file join [ksc::root] build runs [file tail [file dirname $note]]]
+    if {![string match check_$block-* [file tail $d]] || ![file isdirectory $d]} {
+        error "check's layout folder of $block not under build/runs (drc_$block names '$note')"
+    }
+    return $d
+}
+# check's run folder of BENCH on VIEW (sch pexc pex): the run of check's
+# process (the pid in its layout folder's name) whose tt deck includes the
+# view's netlist (sch: blocks/B/B.spice with the tt models, not tt_mm)
+proc ::chk::benchrun {bench view} {
+    set block [ksc::benchblock $bench]
+    set pd [file tail [physdir $block]]
+    regexp {(\d+)-(\d+)$} $pd -> pid seq
+    set dut [expr {$view eq "sch" ? "/blocks/$block/$block.spice" : "/$pd/${block}_$view.spice"}]
+    set hit {}
+    foreach d [glob -nocomplain -type d -directory [file join [ksc::root] build runs] $bench-*-$pid-*] {
+        set f [file join $d tt_1.5_27 $bench.sp]
+        if {![regexp {(\d+)$} $d -> s] || $s <= $seq || ![file exists $f]} continue
+        set inc 0; set tt 0
+        foreach l [split [slurp $f] \n] {
+            if {[string match ".include \"*$dut\"" $l]} { set inc 1 }
+            if {[string match {.lib "*" tt} [string trim $l]]} { set tt 1 }
+        }
+        if {$inc && $tt} { lappend hit $d }
+    }
+    if {[llength $hit] != 1} {
+        error "check's $view run of $bench: [llength $hit] run folders under build/runs (expected 1)"
+    }
+    return [lindex $hit 0]
+}
+# the netlist check's VIEW run of BENCH simulated -> {path nR nC}
+proc ::chk::viewnet {bench view} {
+    benchrun $bench $view
+    set block [ksc::benchblock $bench]
+    set f [file join [physdir $block] ${block}_$view.spice]
+    list $f {*}[ksc::phys::pexstats $f]
+}
+
 namespace eval ::xotest {}
 proc ::xotest::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-proc ::xotest::rows {name} {
-    set f [file join [ksc::resultsdir] $name.tsv]
+proc ::xotest::rows {name {dir ""}} {
+    if {$dir eq ""} { set dir [ksc::resultsdir] }
+    set f [file join $dir $name.tsv]
     if {![file exists $f]} { return {} }
     lmap r [lrange [split [string trim [slurp $f]] \n] 1 end] { split $r \t }
 }
-# -> list of {id corner status} for BENCH at ci, in its short form;
-# "-view pex" among ARGS runs it on the R+C netlist extracted fresh here.
-proc ::xotest::ci {bench args} { ::xotest::at ci $bench {*}$args }
-proc ::xotest::at {corners bench args} {
-    ksc::verb::sim $bench -short -corners $corners {*}$args
-    set i [lsearch -exact $args -view]
-    set name [expr {$i >= 0 && [lindex $args $i+1] ne "sch" ? "${bench}_[lindex $args $i+1]" : $bench}]
-    lmap r [rows $name] { list [lindex $r 0] [lindex $r 1] [lindex $r 7] }
+# check's rows of BENCH on VIEW (sch pexc pex) -> {count {rows that are not PASS}}
+proc ::xotest::ci {bench {view sch}} {
+    set name [expr {$view eq "sch" ? $bench : "${bench}_$view"}]
+    set rows [::chk::rows $name]
+    set bad {}
+    foreach r $rows {
+        lassign $r id c
+        set s [ksc::unmet::rowstatus $name $id $c]
+        if {$s ne "PASS"} { lappend bad [list $id $c $s] }
+    }
+    list [llength $rows] $bad
 }
-proc ::xotest::fails {rows} { lmap r $rows { expr {[lindex $r 2] eq "PASS" ? [continue] : $r} } }
+# Judge a layout copy the way `ksc check` does: blocks/BLOCK/laycheck.tcl in
+# an interpreter of its own (ksc::check::laychecks), its rows recorded by
+# ksc::record into a results folder of its own -> {value status} of row ID
+proc ::xotest::laygate {block mag id} {
+    set rows [ksc::check::laychecks $block $mag]
+    set d [ksc::rundir laygate_$block]
+    set keep [ksc::resultsdir]
+    ksc::resultsdir $d
+    try { ksc::record lay_$block $rows } finally { ksc::resultsdir $keep }
+    ksc::fault::row lay_$block $id $block $d
+}
 
-# CI cost (2 cores): the transients run one OpenMP thread per ngspice with
-# KLU and a save list (see blocks/xo/bench/xo_kick.sp): about 0.5 min per
-# corner for xo_kick on the schematic, 2 min on the R+C netlist, 0.5 min
-# for xo_jitter; this whole file took 8.1 min with all three pex corners on
-# 2 jobs of a loaded 8-core machine (load ~17), 5.2 min with the reduced set below.
-# Since the 0.1 ns search step and the wider amplifier (more extracted
-# devices): 13.4 min for this file on 2 idle cores (measured 2026-12-16).
-# Reduced CI form:
-# - xo_kick runs -short: the equilibrium search stops after one secant step
-#   (two 20-cycle runs instead of three); the kick and the 20 %-low runs
-#   are the full 40 cycles, so every row is measured as in the long run.
-# - xo_kick on the R+C netlist runs at ss_1.35_85 and ff_1.65_-40 only (one
-#   round on 2 cores): the low-Rneg and the high-current / fast-edge ends;
-#   tt pex lies between them.
-# The long run covers what CI leaves out: xo_kick without -short at ci on
-# sch and pex, xo_jitter on pex, xo_negres at the 45 pvt corners and the
-# cold start (blocks/xo/cold/run.tcl); figures in blocks/xo/README.md.
+# ---- the intact oscillator: check's rows
+test xo-rows-1 {every planned row of xo (ci on the schematic and extracted views; DRC, LVS, shield) is PASS or on the unmet list} -body {
+    ::chk::bad xo
+} -result {}
 
-test xo-negres-1 {xo_negres: Rneg/ESR >= 3 at every ci corner} -body {
-    set r [::xotest::ci xo_negres]
-    list [llength $r] [::xotest::fails $r]
-} -output {*} -match glob -result {3 {}}
+test xo-negres-1 {xo_negres: Rneg/ESR >= 3 at every ci corner (check's xo_negres.tsv)} -body {
+    ::xotest::ci xo_negres
+} -result {3 {}}
 
-test xo-negres-2 {xo_negres on the R+C extracted netlist: Rneg/ESR >= 3 at every ci corner} -body {
-    set r [::xotest::ci xo_negres -view pex]
-    list [llength $r] [::xotest::fails $r]
-} -output {*} -match glob -result {3 {}}
+# every extracted view check runs BENCH on (ksc::benchviews; R+C always):
+# the views whose row count is not N or that hold a row that is not PASS
+proc ::xotest::pexviews {bench n} {
+    set vs [lsearch -all -inline -not -exact [ksc::benchviews $bench] sch]
+    set out [expr {"pex" in $vs ? {} : [list "$bench: no R+C view"]}]
+    foreach v $vs {
+        set r [::xotest::ci $bench $v]
+        if {$r ne [list $n {}]} { lappend out [list $v {*}$r] }
+    }
+    return $out
+}
 
-test xo-kick-1 {xo_kick -cycles 40: frequency, duty, currents, drive, envelope at ci} -body {
-    set r [::xotest::ci xo_kick -cycles 40]
-    list [llength $r] [::xotest::fails $r]
-} -output {*} -match glob -result {21 {}}
+test xo-negres-2 {xo_negres on the extracted netlists (C and R+C): Rneg/ESR >= 3 at every ci corner} -body {
+    ::xotest::pexviews xo_negres 3
+} -result {}
 
-test xo-kick-2 {xo_kick -cycles 40 on the R+C extracted netlist at ss and ff} -body {
-    set r [::xotest::at {ss_1.35_85 ff_1.65_-40} xo_kick -cycles 40 -view pex]
-    list [llength $r] [::xotest::fails $r]
-} -output {*} -match glob -result {14 {}}
+test xo-kick-1 {xo_kick (40 cycles): frequency, duty, currents, drive, envelope at ci (check's xo_kick.tsv)} -body {
+    ::xotest::ci xo_kick
+} -result {21 {}}
 
-test xo-jitter-1 {xo_jitter: period jitter at ci} -body {
-    set r [::xotest::ci xo_jitter]
-    list [llength $r] [::xotest::fails $r]
-} -output {*} -match glob -result {3 {}}
+test xo-kick-2 {xo_kick (40 cycles) on the R+C extracted netlist (and the C-only one if *@views keeps it) at ci} -body {
+    ::xotest::pexviews xo_kick 21
+} -result {}
+
+test xo-jitter-1 {xo_jitter: period jitter at ci, schematic and extracted (R+C)} -body {
+    list [::xotest::ci xo_jitter] [::xotest::pexviews xo_jitter 3]
+} -result {{3 {}} {}}
+
+test xo-views-1 {check's extracted runs simulated its own extracted netlists (C only: no R; R+C: R and C)} -body {
+    set out {}
+    foreach b {xo_negres xo_kick xo_jitter} {
+        foreach v [lsearch -all -inline -not -exact [ksc::benchviews $b] sch] {
+            lassign [::chk::viewnet $b $v] - nr nc
+            if {!($nc > 0 && ($v eq "pex" ? $nr > 0 : $nr == 0))} { lappend out "$b $v: $nr R, $nc C" }
+        }
+    }
+    set out
+} -result {}
 
 test xo-spec-1 {the brief's xo rows exist and are held by the xo benches} -body {
     lmap id {xo_negres_ratio clock_mhz xo_duty_pct xo_current_ua} { dict get [ksc::spec::get $id] bench }
 } -result {xo_negres xo_kick xo_kick xo_kick}
 
 # Planted fault: W of the three amplifier devices (Mt, Mp, Mn) halved in a
-# copy of the schematic under build/ -> xo_negres_ratio must FAIL at every
-# ci corner.  Its rows go to a run folder of their own.
+# copy of the schematic under build/runs -> xo_negres_ratio must FAIL at
+# every ci corner.  Its rows go to a run folder of their own.
 test xo-fault-1 {amplifier width halved: xo_negres_ratio FAILs at every ci corner} -setup {
     set keep [ksc::resultsdir]
-    ksc::resultsdir [ksc::rundir fault_xo_results]
+    set ::xotest::faultres [ksc::rundir fault_xo_results]
+    ksc::resultsdir $::xotest::faultres
     set d [ksc::rundir fault_xo_halfwidth]
     set t [::xotest::slurp [file join $root blocks xo xo.spice]]
     set n 0
@@ -96,7 +221,7 @@ test xo-fault-1 {amplifier width halved: xo_negres_ratio FAILs at every ci corne
     proc ksc::deck::dutfile {b v} { return $::xotest::faulty }
 } -body {
     ksc::verb::sim xo_negres -short -corners ci
-    set st [lmap r [::xotest::rows xo_negres] { lindex $r 7 }]
+    set st [lmap r [::xotest::rows xo_negres $::xotest::faultres] { lindex $r 7 }]
     list $n $st
 } -cleanup {
     rename ksc::deck::dutfile {}
@@ -104,43 +229,42 @@ test xo-fault-1 {amplifier width halved: xo_negres_ratio FAILs at every ci corne
     ksc::resultsdir $keep
 } -output {*} -match glob -result {3 {FAIL FAIL FAIL}}
 
-# ---- layout: DRC, LVS, the clock shield and the halved-width fault on a
-# layout copy.  Each lays the block out fresh in its own run folder.
+# ---- layout: check's DRC, LVS and shield rows for the intact layout; the
+# erased shield and the halved-width fault on layout copies, each laid out
+# fresh in its own run folder.
 source [file join $root blocks xo shield.tcl]
 
-test xo-drc-1 {xo layout: Magic drc(full) and KLayout sky130A_mr.drc both 0} -body {
-    lassign [ksc::phys::drcblock xo] nm nk d why rules
-    list $nm $nk
-} -result {0 0}
+test xo-drc-1 {xo layout: Magic drc(full) and KLayout sky130A_mr.drc both 0 (check's drc_xo.tsv)} -body {
+    list [lrange [::chk::row drc_xo drc_magic_errors xo] 0 1] [lrange [::chk::row drc_xo drc_klayout_errors xo] 0 1]
+} -result {{0 PASS} {0 PASS}}
 
-test xo-lvs-1 {xo layout: netgen unique match, no property errors, pins in order} -body {
-    set r [ksc::phys::lvsblock xo]
-    list [dict get $r ok] [dict get $r reason]
-} -result {1 {circuits match uniquely}}
+test xo-lvs-1 {xo layout: netgen unique match, no property errors, pins in order (check's lvs_xo.tsv)} -body {
+    lrange [::chk::row lvs_xo lvs_match xo] 0 1
+} -result {1 PASS}
 
-test xo-shield-1 {the clk route has vss on met3 along >= 90 % of it on both sides} -body {
-    set d [ksc::rundir xo_shield]
-    ksc::phys::layout xo $d
-    set r [xoshield::check [file join $d xo.mag]]
-    list [dict get $r ok] [expr {[dict get $r length_um] > 10}] [dict get $r reason]
-} -match glob -result {1 1 {clk route * um on metal3: vss both sides*}}
+test xo-shield-1 {the clk route has vss on met3 along >= 90 % of it on both sides (check's lay_xo.tsv)} -body {
+    lassign [::chk::row lay_xo xo_shield_pct xo] v st note
+    list [expr {[ksc::spec::isnum $v] && $v >= 90}] $st $note
+} -match glob -result {1 PASS {clk route * um on metal3: vss both sides*}}
 
 # The same check on a copy with one shield line (the vss line above clk)
-# erased: it must fail on that side and only there.
-test xo-shield-2 {shield erased on a layout copy under build/: the check fails} -body {
+# erased: its row must FAIL, the cover failing on that side and only there.
+test xo-shield-2 {shield erased on a layout copy under build/runs: xo_shield_pct < 90, the row FAILs} -body {
     set d [ksc::rundir fault_xo_noshield]
     ksc::phys::layout xo $d
     set r0 [xoshield::check [file join $d xo.mag]]
     lassign [dict get $r0 bbox above] x0 y0 x1 y1
     ksc::fault::edit $d xo "box $x0 $y0 $x1 $y1; erase metal3"
     set r [xoshield::check [file join $d xo.mag]]
-    list [dict get $r0 ok] [dict get $r ok] [expr {[dict get $r cover above] < 0.9}] [expr {[dict get $r cover below] >= 0.9}]
-} -result {1 0 1 1}
+    lassign [::xotest::laygate xo [file join $d xo.mag] xo_shield_pct] v st
+    list [dict get $r0 ok] [dict get $r ok] [expr {[dict get $r cover above] < 0.9}] [expr {[dict get $r cover below] >= 0.9}] \
+        [expr {[ksc::spec::isnum $v] && $v < 90}] $st
+} -output {*} -match glob -result {1 0 1 1 1 FAIL}
 
 # Planted fault on a layout copy: blocks/xo/layout.tcl copied with the
 # total widths of Mt, Mp and Mn halved (the `set W(..)` hook lines) ->
 # LVS against the unchanged schematic must report a property error.
-test xo-fault-2 {amplifier width halved in a layout copy: LVS property error} -body {
+test xo-fault-2 {amplifier width halved in a layout copy: LVS property error, lvs_match FAILs} -body {
     set d [ksc::rundir fault_xo_halfwidth_lay]
     set t [::xotest::slurp [file join $root blocks xo layout.tcl]]
     set n 0
@@ -156,7 +280,7 @@ test xo-fault-2 {amplifier width halved in a layout copy: LVS property error} -b
     ksc::phys::layout xo $d $copy
     set lay [ksc::phys::extract $d xo lay 0]
     set r [ksc::phys::lvs $lay [ksc::phys::schematic xo] xo]
-    list $n [dict get $r ok] [dict get $r property_errors]
-} -result {3 0 1}
+    list $n [dict get $r ok] [dict get $r property_errors] [::chk::gate lvs_match [dict get $r ok]]
+} -result {3 0 1 FAIL}
 
 cleanupTests

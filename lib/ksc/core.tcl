@@ -4,6 +4,7 @@
 namespace eval ksc {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable runseq 0
+    variable recorded {}
     namespace eval verb {}
     namespace eval spec {
         variable rows {}
@@ -73,15 +74,6 @@ proc ksc::blocks {} {
     return $out
 }
 
-# A block under work carries a file WIP (one line: what is missing). `ksc
-# check` and `all` skip it and say so; naming it explicitly still runs it.
-proc ksc::wip {block} {
-    set f [file join [root] blocks $block WIP]
-    if {![file exists $f]} { return "" }
-    set fh [open $f]; set t [string trim [read $fh]]; close $fh
-    return [expr {$t eq "" ? "work in progress" : [lindex [split $t \n] 0]}]
-}
-
 # bench name -> template path; a bench is blocks/<block>/bench/<bench>.sp
 proc ksc::benches {} {
     set out {}
@@ -96,6 +88,22 @@ proc ksc::benchfile {bench} {
         usage "unknown bench '$bench'; valid: [join [benches] {, }]"
     }
     return [lindex $f 0]
+}
+# The views `ksc check` (CI) runs a bench on at the ci corners.  Default:
+# the schematic, and for a laid-out block the C (pexc) and R+C (pex)
+# extracted views.  A template may declare `*@views sch pex` or `*@views
+# sch`, with its reason on the comment lines that follow, to leave the
+# extracted views of a long transient to the long run (`ksc check
+# -longviews`, in `make pvt`), so that CI stays inside 60 minutes on 2
+# cores.  Every bench keeps the schematic, and every laid-out block keeps
+# benches on both extracted views at every ci corner (tests/spec.test).
+proc ksc::benchviews {bench} {
+    set laid [file exists [file join [root] blocks [benchblock $bench] layout.tcl]]
+    set v {sch pexc pex}
+    set fh [open [benchfile $bench]]; set t [read $fh 8000]; close $fh
+    if {[regexp -line {^\*@views\s+(.*?)\s*$} $t -> d]} { set v $d }
+    if {!$laid} { return [lsearch -all -inline -exact $v sch] }
+    return $v
 }
 proc ksc::benchblock {bench} {
     return [file tail [file dirname [file dirname [benchfile $bench]]]]
@@ -214,17 +222,36 @@ proc ksc::spec::load {{file ""}} {
     return [llength $rows]
 }
 proc ksc::spec::setfrozen {v} { variable frozen; set frozen $v }
-proc ksc::spec::addrow {id brief limit unit bench corners reason} {
+# row ID BRIEF LIMIT UNIT BENCH CORNERS REASON ?-was LIMIT0? ?-revised WHY?
+#   -was      the limit the row was first written with (default: LIMIT)
+#   -revised  the written engineering reason of its one revision; required
+#             when LIMIT differs from -was, refused otherwise.  A second
+#             -revised is kept (count 2) so that tests/spec.test fails on it.
+proc ksc::spec::addrow {id brief limit unit bench corners reason args} {
     variable rows
     foreach r $rows { if {[dict get $r id] eq $id} { error "spec: duplicate row $id" } }
+    checklimit $id $limit
+    set was $limit
+    set revised {}
+    if {[llength $args] % 2} { error "spec: row $id: options come in pairs (-was LIMIT, -revised WHY)" }
+    foreach {k v} $args {
+        switch -- $k {
+            -was     { checklimit $id $v; set was $v }
+            -revised { lappend revised $v }
+            default  { error "spec: row $id: unknown option '$k'; valid: -was, -revised" }
+        }
+    }
+    lappend rows [dict create id $id brief $brief limit $limit unit $unit \
+                      bench $bench corners $corners reason $reason was $was revised $revised]
+}
+proc ksc::spec::checklimit {id limit} {
     set op [lindex $limit 0]
     set n [expr {$op eq "in" ? 3 : 2}]
     if {$op ni {>= <= in ==} || [llength $limit] != $n} { error "spec: bad limit '$limit' in row $id" }
     foreach x [lrange $limit 1 end] {
         if {![string is double -strict $x]} { error "spec: bad limit '$limit' in row $id" }
     }
-    lappend rows [dict create id $id brief $brief limit $limit unit $unit \
-                      bench $bench corners $corners reason $reason]
+    if {$op eq "in" && [lindex $limit 1] > [lindex $limit 2]} { error "spec: bad limit '$limit' in row $id (lo > hi)" }
 }
 proc ksc::spec::rows {} {
     variable loaded; if {!$loaded} { load }
@@ -258,6 +285,17 @@ proc ksc::spec::margin {limit value} {
         ==  { return [expr {$value == $a ? 0.0 : -abs($value - $a)}] }
     }
 }
+# Is VALUE a finite number?  NaN, inf, "", "missing", "failed" are not.
+proc ksc::spec::isnum {value} {
+    expr {[string is double -strict $value] && $value == $value
+          && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}
+}
+# The one gate: PASS or FAIL of VALUE against LIMIT.  A value that is not a
+# finite number fails.
+proc ksc::spec::judge {limit value} {
+    if {![isnum $value]} { return FAIL }
+    expr {[margin $limit $value] >= 0 ? "PASS" : "FAIL"}
+}
 
 # ---------------------------------------------------------------- results
 proc ksc::fmt {x} {
@@ -270,7 +308,10 @@ proc ksc::fmt {x} {
 
 # rows: {id corner value ?note?}. A value that is not a finite number is a
 # FAIL with its note (the log path). Returns the number of FAIL rows.
+# Every record also goes to the in-process list `recorded` (ksc check
+# judges the rows of its own run from it).
 proc ksc::record {bench rows} {
+    variable recorded
     set out {}
     set nfail 0
     foreach r $rows {
@@ -283,19 +324,21 @@ proc ksc::record {bench rows} {
             set lim [spec::limtext [dict get $s limit]]
             set brief [dict get $s brief]
             set unit [dict get $s unit]
-            if {[string is double -strict $value] && $value eq $value
-                && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]} {
-                set m [spec::margin [dict get $s limit] $value]
-                set margin [fmt $m]
-                set status [expr {$m >= 0 ? "PASS" : "FAIL"}]
-                set value [fmt $value]
+            set status [spec::judge [dict get $s limit] $value]
+            if {[spec::isnum $value]} {
+                set margin [fmt [spec::margin [dict get $s limit] $value]]
+                # the printed value must tell the same verdict as the value
+                set p [fmt $value]
+                if {[spec::judge [dict get $s limit] $p] ne $status} { set p [format %.12g $value] }
+                set value $p
             } else {
                 if {$value eq ""} { set value missing }
-                set margin -; set status FAIL
+                set margin -
             }
         }
         if {$status eq "FAIL"} { incr nfail }
         lappend out [list $id $corner $value $unit $lim $brief $margin $status $note]
+        lappend recorded [list $bench $id $corner $value $status]
     }
     set dir [resultsdir]
     file mkdir $dir
@@ -333,7 +376,7 @@ proc ksc::printtable {title rows} {
 }
 
 # ---------------------------------------------------------------- dispatch
-proc ksc::verbs {} { return {hand sim mc lay drc lvs pex sheet check list help} }
+proc ksc::verbs {} { return {hand sim mc lay drc lvs pex sheet check verdict release list help} }
 
 proc ksc::verb::help {args} {
     puts {ksc -- kosampleclock driver (SKY130, 1.5 V)
@@ -344,19 +387,29 @@ proc ksc::verb::help {args} {
   ksc drc BLOCK|all                       Magic drc(full) and KLayout sky130A_mr.drc
   ksc lvs BLOCK|all                       netgen LVS against blocks/BLOCK/BLOCK.spice
   ksc pex BLOCK                           C and R+C extraction
-  ksc check [-short]                      every bench at the ci corners against the spec table
+  ksc check [-runs N] [-seed S] [-blocks {..}] [-noverdict]
+                                          the CI form: every block's layout, DRC, LVS and layout
+                                          checks, every bench at the ci corners on the schematic,
+                                          C and R+C extracted views, a short fixed-seed Monte Carlo,
+                                          then the verdict
+  ksc verdict                             build/results against spec/table.tcl and spec/unmet.tcl:
+                                          PASS, UNMET, unexpected FAIL, stale unmet entries
+  ksc release                             refuses while spec/unmet.tcl holds a row
   ksc sheet                               datasheet from build/results -> docs/datasheet.md
-  ksc list                                blocks and benches}
+  ksc list                                blocks (with their unmet entries) and benches}
     return 0
 }
 
 # named _list so that `list` inside ksc::verb procs stays the Tcl command
 proc ksc::verb::_list {args} {
+    set per [ksc::unmet::perblock]
     puts "blocks:"
     foreach b [ksc::blocks] {
-        set w [ksc::wip $b]
-        puts [format "  %-10s %s%s" $b [ksc::headline [file join [ksc::root] blocks $b $b.spice]] \
-                  [expr {$w eq "" ? "" : "  \[WIP: $w\]"}]]
+        set n [expr {[dict exists $per $b] ? [dict get $per $b] : 0}]
+        puts [format "  %-10s %-9s %s" $b "unmet $n" [ksc::headline [file join [ksc::root] blocks $b $b.spice]]]
+    }
+    dict for {b n} $per {
+        if {$b ni [ksc::blocks]} { puts [format "  %-10s %-9s %s" $b "unmet $n" "(no block yet: rows whose bench is not written)"] }
     }
     puts "benches:"
     foreach b [ksc::benches] {

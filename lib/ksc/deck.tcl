@@ -71,7 +71,7 @@ proc ksc::deck::trouble {text} {
 }
 
 # Launch each {dir deck} job as its own ngspice, at most ncores at once.
-# Returns dict dir -> {rc log}.
+# Returns dict dir -> {rc log seconds}.
 proc ksc::deck::runall {jobs} {
     set ng [ksc::need ngspice]
     set max [ksc::ncores]
@@ -93,6 +93,7 @@ proc ksc::deck::runall {jobs} {
             # cd so that wrdata/write land in the run folder
             exec sh -c "cd '$dir' && '$ng' -b '$deck' > ngspice.log 2>&1; echo \$? > rc" &
             lappend running $dir
+            set start($dir) [::tcl::clock::milliseconds]
         }
         after 100
         set still {}
@@ -100,7 +101,8 @@ proc ksc::deck::runall {jobs} {
             set rcf [file join $dir rc]
             if {[file exists $rcf] && [file size $rcf] > 0} {
                 set fh [open $rcf]; set rc [string trim [read $fh]]; close $fh
-                dict set done $dir [list $rc [file join $dir ngspice.log]]
+                dict set done $dir [list $rc [file join $dir ngspice.log] \
+                    [expr {([::tcl::clock::milliseconds] - $start($dir)) / 1000.0}]]
             } else {
                 lappend still $dir
             }
@@ -118,6 +120,14 @@ proc ksc::deck::slurp {f} {
 # Run BENCH at CORNERS. opts: view short mc runs seed params(dict NAME val).
 # Returns a list of result rows {id corner value note} for ksc::record.
 proc ksc::deck::run {bench corners opts} {
+    set p [prepare $bench $corners $opts]
+    return [collect $p [runall [dict get $p jobs]]]
+}
+
+# Write the decks of BENCH at CORNERS into a fresh run folder -> dict
+# {bench ids mc runs seed corners top jobs}; jobs = {dir deck} per corner.
+# `ksc check` prepares every bench first and runs all their jobs in one pool.
+proc ksc::deck::prepare {bench corners opts} {
     set tpl [ksc::benchfile $bench]
     set block [ksc::benchblock $bench]
     set view [expr {[dict exists $opts view] ? [dict get $opts view] : "sch"}]
@@ -145,7 +155,12 @@ proc ksc::deck::run {bench corners opts} {
         set fh [open $deck w]; puts -nonewline $fh [fill $text $map]; close $fh
         lappend jobs [list $dir $deck]
     }
-    set done [runall $jobs]
+    return [dict create bench $bench ids $ids mc $mc runs $runs seed $seed corners $corners top $top jobs $jobs]
+}
+
+# Rows of a prepared run from runall's DONE dict.
+proc ksc::deck::collect {prep done} {
+    dict with prep {}
     set rows {}
     foreach c $corners {
         set dir [file join $top $c]

@@ -3,6 +3,14 @@
 # seed gives the same draws every time.
 
 proc ksc::verb::mc {args} {
+    lassign [ksc::mc::prep {*}$args] name prep
+    set rows [ksc::deck::collect $prep [ksc::deck::runall [dict get $prep jobs]]]
+    return [ksc::record $name $rows]
+}
+
+namespace eval ksc::mc {}
+# Parse an mc command line and write its deck -> {name prep}.
+proc ksc::mc::prep {args} {
     if {![llength $args]} { ksc::usage "mc needs a bench; valid: [join [ksc::benches] {, }]" }
     set args [lassign $args bench]
     ksc::benchfile $bench
@@ -16,7 +24,7 @@ proc ksc::verb::mc {args} {
     dict unset o -view
     set corners [ksc::corner::resolve $o]
     if {[llength $corners] != 1} { ksc::usage "mc runs at one corner" }
-    set rows [ksc::deck::run $bench $corners [dict create view $view mc 1 runs $runs seed $seed \
+    set prep [ksc::deck::prepare $bench $corners [dict create view $view mc 1 runs $runs seed $seed \
                   short [dict exists $o -short] params $pd]]
-    return [ksc::record ${bench}_mc $rows]
+    return [list ${bench}_mc $prep]
 }

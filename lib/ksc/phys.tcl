@@ -59,7 +59,7 @@ proc ksc::phys::layoutscript {block} {
 proc ksc::phys::blocks_with_layout {} {
     set out {}
     foreach b [ksc::blocks] {
-        if {[file exists [file join [ksc::root] blocks $b layout.tcl]] && [ksc::wip $b] eq ""} { lappend out $b }
+        if {[file exists [file join [ksc::root] blocks $b layout.tcl]]} { lappend out $b }
     }
     return $out
 }
@@ -253,13 +253,20 @@ proc ksc::phys::rcfix {text} {
     return [join $out \n]
 }
 
-# A netlist of BLOCK from its layout, built fresh now.
+# A netlist of BLOCK from its layout, built fresh now.  Inside `ksc check`
+# (which sets `reuse`) one extraction per block and view serves every bench
+# of that run: the layout sources are the same for all of them.
 proc ksc::phys::netlist {block view} {
     variable views
+    variable reuse
+    variable made
     if {$view ni $views} { ksc::usage "bad view '$view'; valid: [join $views {, }]" }
+    if {[info exists reuse] && $reuse && [info exists made($block,$view)]} { return $made($block,$view) }
     set dir [ksc::rundir ${view}_$block]
     layout $block $dir
-    return [extract $dir $block $view]
+    set f [extract $dir $block $view]
+    set made($block,$view) $f
+    return $f
 }
 
 # Magic full DRC on CELL loaded from MAGDIR.  Returns the error count;

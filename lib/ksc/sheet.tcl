@@ -31,7 +31,7 @@ proc ksc::verb::sheet {args} {
     lappend L "Spec table frozen: [expr {[ksc::spec::frozen] ? yes : no}]." ""
     lappend L "| figure | brief | limit | unit | source | typical | worst corner | worst value | worst margin | corners | status |"
     lappend L "|---|---|---|---|---|---|---|---|---|---|---|"
-    set nf 0
+    set nf 0; set nu 0
     foreach s [ksc::spec::rows] {
         set id [dict get $s id]
         set bysrc {}
@@ -40,7 +40,9 @@ proc ksc::verb::sheet {args} {
         }
         set lim [ksc::spec::limtext [dict get $s limit]]
         if {![dict size $bysrc]} {
-            lappend L "| $id | [dict get $s brief] | $lim | [dict get $s unit] | [dict get $s bench] | not measured | | | | 0 | - |"
+            set st "FAIL (not measured)"
+            foreach e [ksc::unmet::entries] { if {[dict get $e id] eq $id} { set st "UNMET (not measured)" } }
+            lappend L "| $id | [dict get $s brief] | $lim | [dict get $s unit] | [dict get $s bench] | not measured | | | | 0 | $st |"
             continue
         }
         dict for {src rs} $bysrc {
@@ -52,18 +54,34 @@ proc ksc::verb::sheet {args} {
                 if {![string is double -strict $margin]} { set worst $r; set wm -inf; continue }
                 if {$wm eq "" || ($wm ne "-inf" && $margin < $wm)} { set worst $r; set wm $margin }
             }
-            if {$st eq "FAIL"} { incr nf }
-            set bn [regsub {(_(pex|pexc|lay|mc))?(_pvt)?$} $src {}]
-            if {$bn in [ksc::benches] && [ksc::wip [ksc::benchblock $bn]] ne ""} {
-                append st " (block [ksc::benchblock $bn] not signed off: WIP)"
+            if {$st eq "FAIL"} {
+                # UNMET when every failing corner is on the unmet list
+                set view [lindex [ksc::unmet::nameview $src] 1]
+                set st UNMET
+                foreach r $rs {
+                    lassign $r - - corner - - - - - status
+                    if {$status ne "PASS" && [ksc::unmet::find $id $view $corner] eq ""} { set st FAIL }
+                }
+                if {$st eq "FAIL"} { incr nf } else { incr nu }
             }
             lappend L "| $id | [dict get $s brief] | $lim | [dict get $s unit] | $src | $typ | [lindex $worst 2] | [lindex $worst 3] | [lindex $worst 7] | [llength $rs] | $st |"
         }
     }
+    lappend L "" "UNMET: failing where spec/unmet.tcl lists it (measured value above; the list says why and what would fix it). FAIL: failing and not listed." 
+    lappend L "" "## The unmet list (spec/unmet.tcl)" ""
+    foreach e [ksc::unmet::entries] {
+        lappend L "- `[dict get $e id]` [dict get $e view] [dict get $e corners]: [dict get $e measured]. Why: [dict get $e why] Fix: [dict get $e fix]"
+    }
     lappend L "" "## Reasons for each limit" ""
-    foreach s [ksc::spec::rows] { lappend L "- `[dict get $s id]`: [dict get $s reason]" }
+    foreach s [ksc::spec::rows] {
+        set t "- `[dict get $s id]`: [dict get $s reason]"
+        if {[dict get $s was] ne [dict get $s limit]} {
+            append t " (revised from [ksc::spec::limtext [dict get $s was]]: [join [dict get $s revised] {; }])"
+        }
+        lappend L $t
+    }
     file mkdir [file dirname $out]
     set fh [open $out w]; puts $fh [join $L \n]; close $fh
-    puts "ksc sheet: wrote $out ($nf figures failing)"
+    puts "ksc sheet: wrote $out ($nu figures UNMET, on spec/unmet.tcl; $nf failing and not listed)"
     return 0
 }

@@ -36,7 +36,9 @@ proc ksc::sim::argsplit {bench argv allowed flags} {
     return [list $o $pd]
 }
 
-proc ksc::verb::sim {args} {
+# Parse a sim command line and write its decks -> {name prep}; name is
+# the results table (BENCH, BENCH_VIEW, +_pvt for the 45-corner run).
+proc ksc::sim::prep {args} {
     if {![llength $args]} { ksc::usage "sim needs a bench; valid: [join [ksc::benches] {, }]" }
     set args [lassign $args bench]
     ksc::benchfile $bench
@@ -47,10 +49,16 @@ proc ksc::verb::sim {args} {
     set corners [ksc::corner::resolve $o]
     set view [expr {[dict exists $o -view] ? [dict get $o -view] : "sch"}]
     if {$view ni {sch lay pexc pex}} { ksc::usage "unknown view '$view'; valid: sch, lay, pexc, pex" }
-    set rows [ksc::deck::run $bench $corners [dict create view $view \
+    set prep [ksc::deck::prepare $bench $corners [dict create view $view \
                   short [dict exists $o -short] params $pd]]
     set name [expr {$view eq "sch" ? $bench : "${bench}_$view"}]
     # the 45-corner long run keeps its own table beside the ci one
     if {[dict exists $o -corners] && [dict get $o -corners] eq "pvt"} { append name _pvt }
+    return [list $name $prep]
+}
+
+proc ksc::verb::sim {args} {
+    lassign [ksc::sim::prep {*}$args] name prep
+    set rows [ksc::deck::collect $prep [ksc::deck::runall [dict get $prep jobs]]]
     return [ksc::record $name $rows]
 }

@@ -25,7 +25,8 @@
 * dynamic gmin stepping the operating point at ss_1.65_27 (new bias copy)
 * "converged" to a non-physical state (outp 2.63 V, inn 113 V) and the
 * measured slope was 1.3 V/us
-.option savecurrents=0 gminsteps=0
+.option savecurrents=0 gminsteps=0 klu
+* klu: faster than the default sparse solver on the R+C extracted op-amp
 Vdd vdd 0 @VDD@
 Xvcm vcm vdd 0 vcm
 Vd vd 0 pwl(0 {-@VSTEP@/2} 2n {-@VSTEP@/2} 2.2n {@VSTEP@/2})

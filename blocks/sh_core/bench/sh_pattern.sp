@@ -1,4 +1,9 @@
 * sh_pattern: current-memory write-and-read pattern: 20 stored values (zero, +/-FS, alternating, halves, pseudo-random) each read back within 1 % of full scale
+*@views sch pex
+* ksc check runs this bench on the schematic and the R+C extracted view;
+* its C-only view runs in the long run (`make pvt`: ksc check -longviews): the R+C view is the sign-off view, and
+* the C-only view of this 1.1 us transient cost 3 CPU-min a corner in CI (sh_step
+* and sh_noise keep sh_core on the C-only view at every ci corner).
 * One value per 50 ns clock: the input (differential, through blocks/vi) is
 * set 5 ns before track phase k (clk rises at 10 + 50k ns), written = the
 * differential input current iid 0.5 ns before the sampling edge (34.5 + 50k
@@ -20,7 +25,9 @@
 .include "@ROOT@/blocks/opamp/opamp.spice"
 .include "@ROOT@/blocks/vi/vi.spice"
 .temp @TEMP@
-.option savecurrents=0 method=gear
+.option savecurrents=0 method=gear klu
+* klu: the R+C extracted core runs 2.5x faster than with the default sparse
+* solver (60 ns of sh_step: 24.0 s against 9.5 s analysis, same figures)
 Vdd vdd 0 @VDD@
 * The clock starts HIGH (track) so the operating point is solved with the
 * tracking loop closed: with clk low at t = 0 the op-amp inputs float on the

@@ -38,7 +38,9 @@
 .include "@ROOT@/blocks/opamp/opamp.spice"
 .include "@ROOT@/blocks/vi/vi.spice"
 .temp @TEMP@
-.option savecurrents=0 method=gear
+.option savecurrents=0 method=gear klu
+* klu: the R+C extracted core runs 2.5x faster than with the default sparse
+* solver (60 ns of sh_step: 24.0 s against 9.5 s analysis, same figures)
 Vdd vdd 0 @VDD@
 * The clock starts HIGH (track) so the operating point is solved with the
 * tracking loop closed: with clk low at t = 0 the op-amp inputs float on the

@@ -1,10 +1,19 @@
 * sh_thd: coherent full-scale sine near 1 MHz sampled at 20 MHz; DFT of the held samples: THD and SNDR
+*@views sch
+* ksc check runs this bench on the schematic only; its C-only and R+C
+* extracted views run in the long run (`make pvt`: ksc check -longviews): the
+* extracted 1.2 us transient cost 4 CPU-min a corner; sh_core's extracted
+* views stay in CI through sh_step and sh_noise (C and R+C) and sh_pattern
+* (R+C) at every ci corner.
 * Input: vd = 0.5 V sin (full scale, +/-20 uA per side through blocks/vi).
 * Coherent record, no window: N held samples (one per 50 ns clock) holding
 * an integer, odd number M of input cycles, M and N coprime so every sample
 * lands on a new phase: fin = M/N x 20 MHz.
 *   full form:  M = 41, N = 821 -> fin = 0.998782 MHz (41 cycles, 41.05 us)
-*   short form (@SHORT@ = 1, CI): M = 3, N = 61 -> fin = 0.983607 MHz
+*   short form (@SHORT@ = 1, CI): M = 1, N = 21 -> fin = 0.952381 MHz
+*   (was M = 3, N = 61: the R+C extracted core took 10 CPU-min a corner;
+*   one coherent cycle in 21 samples still puts harmonics 2..9 on bins
+*   2..9 of 0..10, none on the fundamental or each other)
 * Held sample k = iod (differential current into the output pins, outputs at
 * vcm) 0.5 ns before the end of hold phase k+2 (t = 159.5 ns + 50 ns k); the
 * first two clock periods are skipped (start-up).  The samples are taken by
@@ -21,8 +30,8 @@
 .include "@ROOT@/blocks/opamp/opamp.spice"
 .include "@ROOT@/blocks/vi/vi.spice"
 .temp @TEMP@
-.option savecurrents=0 method=gear
-.param mm={@SHORT@ ? 3 : 41} nn={@SHORT@ ? 61 : 821}
+.option savecurrents=0 method=gear klu
+.param mm={@SHORT@ ? 1 : 41} nn={@SHORT@ ? 21 : 821}
 .param fin={mm/nn*20e6}
 Vdd vdd 0 @VDD@
 * The clock starts HIGH (track) so the operating point is solved with the
@@ -48,8 +57,8 @@ Xdut inp inn outp outn clk vcm vdd 0 sh_core
 let mm = 41
 let nn = 821
 if @SHORT@ = 1
-  let mm = 3
-  let nn = 61
+  let mm = 1
+  let nn = 21
 end
 let tstop = 159.5e-9 + (nn - 1)*50e-9 + 0.1e-9
 tran 50n $&tstop 159.5n 100p

@@ -1,4 +1,10 @@
 * xo_jitter: period jitter from trnoise sized by the amplifier's input-referred .noise
+*@views sch
+* ksc check runs this bench on the schematic only; its C-only and R+C
+* extracted views run in the long run (`make pvt`: ksc check -longviews): the
+* extracted 30-cycle noisy transient cost 7 CPU-min a corner, a third of CI's
+* 2-core budget; the xo's extracted views stay in CI through xo_negres (C and
+* R+C) and xo_kick (R+C) at every ci corner.
 *@param CYCLES 30
 *@param TSTEP 0.05n
 * 1. .noise with the crystal's motional arm opened (R1 altered to 1 Gohm):
@@ -66,14 +72,25 @@ set afv = 0.9m
 alter @i.xq.iseed[pulse] = [ $afv 0 0 1p 1p 1 2 ]
 let tstop = ncyc * tper
 set tstopv = "$&tstop"
-* ---- 3. noisy run, then the noiseless floor
+* ---- 3. noisy run, then the noiseless floor (the short form, @SHORT@ = 1,
+* leaves the floor out: it is an x_ figure, not a row, and the R+C view's
+* second 30-cycle run cost 3.7 CPU-min a corner in CI; x_jit_floor_ps = -1
+* there means not measured)
+let npass = 2
+if @SHORT@ = 1
+  let npass = 1
+end
+set jf = -1
 let pass = 0
-while pass < 2
+while pass < npass
   if pass = 0
     alter Ejit gain = $gjv
   else
     alter Ejit gain = 0
   end
+  * KLU for the transients (the .noise above needs the sparse solver:
+  * ngspice-45 has no .noise with KLU): 1.5x faster on the R+C netlist
+  option klu
   tran @TSTEP@ $tstopv
   let np = ncyc - 7
   let per = vector(np)
@@ -104,8 +121,10 @@ let xo_jitter_ps = $jn + 0 * x_en_nv
 let x_jit_floor_ps = $jf
 let x_jit_cycles = @CYCLES@ - 7
 let x_jit_net_ps = 0
-if xo_jitter_ps > x_jit_floor_ps
-  let x_jit_net_ps = sqrt(xo_jitter_ps^2 - x_jit_floor_ps^2)
+if x_jit_floor_ps >= 0
+  if xo_jitter_ps > x_jit_floor_ps
+    let x_jit_net_ps = sqrt(xo_jitter_ps^2 - x_jit_floor_ps^2)
+  end
 end
 print xo_jitter_ps x_jit_floor_ps x_jit_net_ps x_jit_cycles
 .endc

@@ -1,4 +1,9 @@
 * xo_kick: seeded start-up transient -- frequency, duty, currents, settled amplitude envelope
+*@views sch pex
+* ksc check runs this bench on the schematic and the R+C extracted view;
+* its C-only view runs in the long run (`make pvt`: ksc check -longviews): the R+C view is the sign-off view, and
+* the C-only view of these ~6 us of transients cost 2 CPU-min a corner in CI
+* (xo_negres keeps the xo on the C-only view at every ci corner).
 *@param CYCLES 40
 *@param TSTEP 0.05n
 *@param GSTEP 0.1n

@@ -11,8 +11,45 @@ DRC both Magic `drc(full)` and the kit's KLayout deck.
 
 ## Set-up on a fresh machine (needs `$PDK_ROOT` with sky130A, ngspice, magic, netgen, klayout, tclsh)
 
-    make            # the main job: hand analysis, layout + DRC + LVS of every block, every bench at the ci corners, datasheet
+    make            # the main job: hand analysis, layouts, `ksc check`, datasheet, verdict
     make test       # the tests; the last line is "N passed, N failed"
+
+From plain `tclsh`, `lappend auto_path lib; package require ksc; ksc::main {VERB ...}`
+(or `TCLLIBPATH=lib tclsh`); `bin/ksc VERB ...` does this for you.
+
+## What `make` checks, and what UNMET means
+`make` runs `ksc hand all`, `ksc lay all`, then `ksc check`: for **every**
+block, one fresh layout with Magic `drc(full)`, KLayout `sky130A_mr.drc`,
+netgen LVS and the block's layout checks (`blocks/<b>/laycheck.tcl`: the
+guard ring around the hold caps, the shield on the clock route); then
+**every** bench in its short form at the ci corners on the schematic and,
+for a laid-out block, on the C and the R+C extracted views; and a 10-run
+seed-7 Monte Carlo of every bench with mismatch rows.  Nothing is skipped:
+a spec row whose bench is not written yet is "not measured", a FAIL.
+Then `ksc sheet` writes `docs/datasheet.md` and `ksc verdict` judges every
+row of `build/results`:
+
+- **PASS**: inside its limit (`spec/table.tcl`, `spec/rows/<block>.tcl`).
+- **UNMET**: fails, and `spec/unmet.tcl` lists it (row id, view, corners,
+  the figure measured when listed, why it fails, what would fix it).  This is
+  the one list of figures not yet met; nothing else may be skipped.
+- **FAIL** (unexpected): fails and is not listed.  `make` exits non-zero.
+- **STALE**: an unmet entry whose rows all pass now: take it off the list
+  (`make` exits non-zero too, so the list only shrinks as the design improves).
+
+The last line of `make` is the summary `P PASS, U UNMET, F unexpected FAIL,
+S stale unmet entries`; CI (`make test`) prints the same and the whole unmet
+list, one line an entry, before its last line.  `bin/ksc list` shows each
+block's count of unmet entries.  A limit changes once, for a written
+engineering reason, by a factor of 2 at most (`-was`/`-revised` in the row;
+`spec/frozen.tsv` is the milestone-1 snapshot; `tests/spec.test` enforces it).
+
+**Release rule:** `make release` (`ksc release`) refuses, exit 1, naming
+each row, while `spec/unmet.tcl` holds an entry; otherwise it prints
+"release possible" with the commit (it tags nothing yet).
+
+`make pvt` is the long run (every 45-corner table the datasheet shows);
+its rows are judged the same way against the list's `pvt` entries.
 
 ## Verbs (`bin/ksc VERB ...`, or `package require ksc; ksc::main {VERB ...}` from tclsh)
 
@@ -25,7 +62,9 @@ DRC both Magic `drc(full)` and the kit's KLayout deck.
 | drc   | `bin/ksc drc all` | Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol beol offgrid floating_met) |
 | lvs   | `bin/ksc lvs vi` | netgen with the kit setup; pass only on a unique match without property/pin/port errors |
 | pex   | `bin/ksc pex vi` | C and R+C extraction |
-| check | `bin/ksc check` | every bench, short form, ci corners, plus a short fixed-seed Monte Carlo |
+| check | `bin/ksc check` | the CI form: every block's DRC/LVS/layout checks, every bench at ci on sch, C and R+C extracted views, a short fixed-seed Monte Carlo, then the verdict |
+| verdict | `bin/ksc verdict` | `build/results` against the spec and `spec/unmet.tcl`: PASS, UNMET, unexpected FAIL, stale entries |
+| release | `bin/ksc release` | refuses while `spec/unmet.tcl` holds a row |
 | sheet | `bin/ksc sheet` | `docs/datasheet.md` from the spec table and `build/results/*.tsv` |
 | list  | `bin/ksc list` | blocks and benches |
 | help  | `bin/ksc help` | usage |
@@ -36,23 +75,23 @@ Results: `build/results/<bench>.tsv` (`<bench>_pex.tsv` for extracted views,
 `ss_1.35_85`; the `ci` set is tt_1.5_27, ss_1.35_85, ff_1.65_-40.
 
 ## Blocks and their state
-`bin/ksc list` prints this with each block's one-line state; a block carrying
-`blocks/<b>/WIP` is not signed off: `ksc check` and `all` skip it and say so,
-and the datasheet marks its figures.
+`bin/ksc list` prints each block with its count of unmet entries; the figures
+themselves are in `docs/datasheet.md` and the list in `spec/unmet.tcl`.
 
 | block | what | state |
 |---|---|---|
 | vi | balanced V/I converter, two res_xhigh_po_2p85 (12.5 kohm) | signed off: rows pass at ci, schematic and R+C extracted; DRC 0/0, LVS unique |
 | mocd | balanced pair of 8-bit MOS ladders, sign by SUM+DUMP (beta = 2a-1) | signed off: INL/DNL/monotonic at ci, schematic and extracted; DRC 0/0, LVS unique; MC 30/30 |
-| opamp | fully balanced two-stage op-amp, M3-M4 series CM detector | WIP: gain/GBW/PM, CM loop gain/UGF/PM, PSRR, current, noise pass at ci, schematic and extracted; the CM loop in the S/H's hold configuration (opamp_cmhold) passes with the rated 2 pF load (all 45 pvt corners, and extracted at ci); DRC/LVS clean; slew (44-66 V/us vs 100), 1 % settling (16-19 ns vs 15) and the Monte Carlo offset (2 of 30 runs outside +/-8.6 mV) fail; gain and CM rows fail at some 1.35 V pvt corners |
+| opamp | fully balanced two-stage op-amp, M3-M4 series CM detector | not signed off: gain/GBW/PM, CM loop, PSRR, current, noise pass at ci on every view; slew, 1 % settling, output CM at full scale, the Monte Carlo offset and the CM-hold margin on the C-only view are UNMET (`spec/unmet.tcl`); DRC/LVS clean |
 | bias | beta-multiplier reference (8:1, n-diffusion RS) with start-up (10 uA units) | signed off: rows pass at ci (schematic and extracted) and at all 45 pvt corners (8.58..11.59 uA schematic, 8.09..10.99 extracted); start-up from the zero-current state; DRC 0/0, LVS unique |
 | vcm | VCM = VDD/3, common-centroid res_xhigh_po divider | signed off: rows pass at ci and all 45 pvt corners, schematic and extracted; DRC 0/0, LVS unique |
 | xo | 20 MHz Pierce oscillator | signed off: every row passes at ci (schematic and R+C extracted) and at all 45 pvt corners (xo_negres, xo_kick, xo_jitter; schematic); DRC 0/0, LVS unique, shield check; halved-width faults caught |
-| sh_core | fully balanced SI sample-hold | WIP: schematic passes every row at ci except noise (91/99 nA vs 89 at tt/ff); the 2 pF gate load mended the hold-phase CM ringing; MC 30/30; layout DRC 0/0, LVS unique, guard-ring check; extracted view fails settling, full scale, hold settling (track-loop ringing); droop fails at 1.35 V pvt corners |
+| sh_core | fully balanced SI sample-hold | not signed off: the schematic meets every row at ci but noise (tt, ff); the C and R+C extracted views ring (settling, hold settling, pedestal, droop, pattern, THD: UNMET, `spec/unmet.tcl`); layout DRC 0/0, LVS unique, guard ring checked |
 
 ## Layout of the repository
 - `blocks/<block>/`: `<block>.spice` (schematic subcircuit, the LVS reference), `layout.tcl` (Magic generator), `bench/*.sp` (templates with `.control` and `.meas`; placeholders `@LIB@ @DUT@ @TEMP@ @VDD@ @SEED@ @RUNS@ @MC@ @SHORT@`).
-- `spec/table.tcl`: every limit, the brief's figure beside it, and the reason; frozen after milestone 1.
+- `spec/table.tcl` and `spec/rows/<block>.tcl`: every limit, the brief's figure beside it, the reason, and the one revision a limit may have (`-was`, `-revised`); frozen after milestone 1, snapshot in `spec/frozen.tsv`.
+- `spec/unmet.tcl`: the one list of figures not yet met (view, corners, measured value, why, fix).
 - `docs/hand.md` (written by `ksc hand all`), `docs/datasheet.md` (written by `ksc sheet`).
 - `tests/`: tcltest files run by `tests/all.tcl`; `tests/cases/` logs the project made, `tests/fixtures/` files from elsewhere.
 

@@ -6,4 +6,6 @@
 - Monte Carlo benches follow blocks/vi/bench/vi_dc.sp: `setseed @SEED@` at the top of `.control`, then a `while run < @RUNS@` loop with `if @MC@ = 1` / `mc_source` / `end` before the analysis; print each figure once per run.
 - One ngspice per corner: sweeps inside a corner are `.control` loops (`alter`, `foreach`), never model reloads.
 - Layout: `blocks/<b>/layout.tcl` is a Magic Tcl generator (see blocks/vi/layout.tcl and lib/ksc/phys.tcl), run by `ksc lay <b>`; `ksc drc <b>`, `ksc lvs <b>`, `ksc pex <b>`, `ksc sim <bench> -view pex`.
-- Tests: `tests/<b>.test` (tcltest; see tests/sim.test); a test must be able to fail; planted faults on copies under build/.
+- Tests: `tests/<b>.test` (tcltest). `tests/check.test` runs `ksc check` first, the one place where the project's figures are simulated in CI; a block test asserts on the rows it wrote (`ksc::unmet::blockbad`, `ksc::unmet::rowstatus`) and simulates only planted faults, on copies under build/ with results in a run folder of their own. A test must be able to fail; no tcltest skip of any kind (tests/spec.test scans for them).
+- A figure not met goes on `spec/unmet.tcl` (id, view, corners, measured, why, fix), nothing else; a new spec row also gets its line in `spec/frozen.tsv`; a limit changes once, by 2x at most, with `-was`/`-revised`.
+- Layout checks of a block (guard ring, shield) go in `blocks/<b>/laycheck.tcl` (`laycheck MAGFILE` -> rows `{id value note}`, bench `lay_<b>` in the spec).

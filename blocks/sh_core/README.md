@@ -1,6 +1,6 @@
-# sh_core — fully balanced SI sample-hold core (WIP)
+# sh_core — fully balanced SI sample-hold core
 
-Status: **schematic and benches** (see `WIP`); layout by the layout designer.
+Status: **not signed off**: schematic, benches and layout; its failing figures are on the unmet list (`spec/unmet.tcl`, `bin/ksc list`).
 Every figure is a simulator run; none were tuned to a limit.
 
 ## Pins (`.subckt sh_core inp inn outp outn clk vcm vdd vss`)
@@ -242,8 +242,9 @@ does not rest on Rz.
   (xdut.xoa.y …): an extracted flat netlist must keep those names.
 
 ## Tests (tests/sh_core.test)
-ci figures of sh_step, sh_thd (short), sh_pattern; sh_noise under tcltest's
-`knownBug` (skipped by default). Planted faults on copies under build/runs,
+The ci figures come from `ksc check` (tests/check.test); the block tests read
+its rows (every row PASS or on the unmet list, sh_noise included: nothing is
+skipped). Planted faults on copies under build/runs,
 both caught (run 2026-12-16 05:50, 5 passed, 1 skipped, 2 min 56 s wall
 with KSC_JOBS=1): M2a/M2b widened 20 % → sh_gain_err_pct FAIL; op-amp XM3
 shorted (1 ohm outp-y in the copy; renaming y to outp, as first done,
