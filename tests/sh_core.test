@@ -2,19 +2,19 @@
 # The intact core is not simulated here: tests/check.test runs `ksc check`
 # first, and these tests assert on the rows it wrote to build/results:
 #   - every planned row of the block (sh_step, sh_thd, sh_pattern, sh_noise
-#     at ci on the schematic and the extracted layout: R+C for every bench,
-#     C-only where the bench's *@views line keeps it (ksc::benchviews:
-#     sh_step, sh_noise); the seed-7 Monte Carlo; DRC, LVS, guard ring)
-#     PASS or on the unmet list (spec/unmet.tcl);
+#     at ci on the schematic and on the extracted views each template's
+#     *@views line keeps in CI (ksc::benchviews); the seed-7 Monte Carlo;
+#     DRC, LVS, guard ring) PASS or on the unmet list (spec/unmet.tcl);
 #   - the schematic's sh_step, sh_thd and sh_pattern rows PASS at every ci
 #     corner (sh_droop_na passes since the 2 pF gate load XCLA/XCLB gave the
 #     hold-phase CM loop its margin back, see opamp_cmhold; sh_pattern since
 #     the input-CM integrator is frozen during hold and faster);
 #   - sh_noise_na / sh_noise_ratio PASS or UNMET at every ci corner and view
 #     (the held noise misses 89 nA at tt and ff: on the unmet list);
-#   - the extracted views (which miss settling, full scale and hold settling
-#     from track-loop ringing: on the unmet list) PASS or UNMET, and check's
-#     extracted runs used its own extracted netlists.
+#   - the extracted views (which miss settling, full scale, hold settling and
+#     the pattern read-back from track-loop ringing, and the noise rows: on
+#     the unmet list) PASS or UNMET, and check's extracted runs used its own
+#     extracted netlists.
 # Planted faults on COPIES under build/runs that the spec rows must catch
 # (different netlists, so not reruns; rows in the fault's own run folder,
 # never build/results):
@@ -33,84 +33,7 @@ package require ksc
 # ---- check's rows.  tests/check.test runs `ksc check` first: its rows are
 # in build/results (ksc::resultsdir), its layouts, netlists and bench runs
 # under build/runs.  A missing table is an error naming check.test.
-namespace eval ::chk {}
-proc ::chk::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-proc ::chk::need {name} {
-    set f [file join [ksc::resultsdir] $name.tsv]
-    if {![file exists $f]} { error "$f is missing: tests/check.test (ksc check) did not write it" }
-    return $f
-}
-# rows of NAME -> list of {id corner value status note}
-proc ::chk::rows {name} {
-    lmap l [lrange [split [string trim [slurp [need $name]]] \n] 1 end] {
-        set x [split $l \t]
-        list [lindex $x 0] [lindex $x 1] [lindex $x 2] [lindex $x 7] [lindex $x 8]
-    }
-}
-# one row -> {value status note}
-proc ::chk::row {name id corner} {
-    foreach r [rows $name] {
-        if {[lindex $r 0] eq $id && [lindex $r 1] eq $corner} { return [lrange $r 2 4] }
-    }
-    error "no row $id at $corner in [need $name]: tests/check.test (ksc check) did not write it"
-}
-proc ::chk::val {name id corner} { lindex [row $name $id $corner] 0 }
-# status under the unmet list: PASS, UNMET (FAIL listed in spec/unmet.tcl) or FAIL
-proc ::chk::st {name id corner} { row $name $id $corner; ksc::unmet::rowstatus $name $id $corner }
-# every row of NAME -> {count {its statuses under the unmet list, sorted, unique}}
-proc ::chk::statuses {name} {
-    set s [lmap r [rows $name] { ksc::unmet::rowstatus $name [lindex $r 0] [lindex $r 1] }]
-    list [llength $s] [lsort -unique $s]
-}
-# the planned rows of BLOCK (ksc::unmet::plan) that are neither PASS nor UNMET ({} = fine)
-proc ::chk::bad {block} {
-    set out [ksc::unmet::blockbad $block]
-    foreach b $out { if {[lindex $b 3] eq "missing"} { need [lindex $b 0] } }
-    return $out
-}
-# The verdict a physical or layout-check row would get: the one gate.
-proc ::chk::gate {id value} { ksc::spec::judge [dict get [ksc::spec::get $id] limit] $value }
-# check's layout folder of BLOCK (named by its drc_BLOCK row), under build/runs
-proc ::chk::physdir {block} {
-    set note [lindex [row drc_$block drc_magic_errors $block] 2]
-    set d [file join [ksc::root] build runs [file tail [file dirname $note]]]
-    if {![string match check_$block-* [file tail $d]] || ![file isdirectory $d]} {
-        error "check's layout folder of $block not under build/runs (drc_$block names '$note')"
-    }
-    return $d
-}
-# check's run folder of BENCH on VIEW (sch pexc pex): the run of check's
-# process (the pid in its layout folder's name) whose tt deck includes the
-# view's netlist (sch: blocks/B/B.spice with the tt models, not tt_mm)
-proc ::chk::benchrun {bench view} {
-    set block [ksc::benchblock $bench]
-    set pd [file tail [physdir $block]]
-    regexp {(\d+)-(\d+)$} $pd -> pid seq
-    set dut [expr {$view eq "sch" ? "/blocks/$block/$block.spice" : "/$pd/${block}_$view.spice"}]
-    set hit {}
-    foreach d [glob -nocomplain -type d -directory [file join [ksc::root] build runs] $bench-*-$pid-*] {
-        set f [file join $d tt_1.5_27 $bench.sp]
-        if {![regexp {(\d+)$} $d -> s] || $s <= $seq || ![file exists $f]} continue
-        set inc 0; set tt 0
-        foreach l [split [slurp $f] \n] {
-            if {[string match ".include \"*$dut\"" $l]} { set inc 1 }
-            if {[string match {.lib "*" tt} [string trim $l]]} { set tt 1 }
-        }
-        if {$inc && $tt} { lappend hit $d }
-    }
-    if {[llength $hit] != 1} {
-        error "check's $view run of $bench: [llength $hit] run folders under build/runs (expected 1)"
-    }
-    return [lindex $hit 0]
-}
-# the netlist check's VIEW run of BENCH simulated -> {path nR nC}
-proc ::chk::viewnet {bench view} {
-    benchrun $bench $view
-    set block [ksc::benchblock $bench]
-    set f [file join [physdir $block] ${block}_$view.spice]
-    list $f {*}[ksc::phys::pexstats $f]
-}
-
+source [file join [file dirname [file normalize [info script]]] chk.tcl]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
 # status of row ID at CORNER in the results NAME of a fault's run folder DIR
@@ -154,12 +77,10 @@ test sh-noise-1 {sh_noise: held noise and its ratio to the hand kT/C PASS or UNM
     notmet sh_noise [ksc::benchviews sh_noise]
 } -result {}
 
-test sh-pex-1 {extracted views check runs (R+C always, C where the bench's *@views keeps it): every row of sh_step, sh_thd, sh_pattern PASS or UNMET at every ci corner} -body {
+test sh-pex-1 {the extracted views check runs sh_step, sh_thd, sh_pattern on (ksc::benchviews): every row PASS or UNMET at every ci corner} -body {
     set out {}
     foreach b {sh_step sh_thd sh_pattern} {
-        set vs [lsearch -all -inline -not -exact [ksc::benchviews $b] sch]
-        if {"pex" ni $vs} { lappend out "$b: no R+C view" }
-        lappend out {*}[notmet $b $vs]
+        lappend out {*}[notmet $b [lsearch -all -inline -not -exact [ksc::benchviews $b] sch]]
     }
     set out
 } -result {}

@@ -1,9 +1,9 @@
 # xo.test -- the 20 MHz Pierce oscillator (blocks/xo).  The intact
 # oscillator is not simulated, laid out or checked here: tests/check.test
 # runs `ksc check` first (every xo bench -short at the ci corners on the
-# schematic and the R+C extracted layout, xo_negres also on the C-only one:
-# xo_kick and xo_jitter leave it to the long run by their *@views line;
-# DRC, LVS, the clock shield), and these tests assert on the rows it wrote
+# schematic and on the extracted views its template's *@views line keeps
+# in CI (ksc::benchviews; xo_negres keeps both, C and R+C); DRC, LVS, the
+# clock shield), and these tests assert on the rows it wrote
 # to build/results (row counts, PASS at every ci corner and view, that the
 # extracted runs used check's own extracted netlists).
 #
@@ -24,9 +24,9 @@
 # in `ksc check`: xo_kick runs -short (the equilibrium search stops after
 # one secant step; the kick and the 20 %-low runs are the full 40 cycles,
 # so every row is measured as in the long run).  The long run covers what
-# CI leaves out: xo_kick without -short, the C-only views of xo_kick and
-# xo_jitter, xo_negres at the 45 pvt corners and the cold start
-# (blocks/xo/cold/run.tcl); figures in blocks/xo/README.md.
+# CI leaves out: xo_kick without -short, the extracted views left out by
+# *@views (ksc check -longviews), xo_negres at the 45 pvt corners and the
+# cold start (blocks/xo/cold/run.tcl); figures in blocks/xo/README.md.
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -36,84 +36,7 @@ package require ksc
 # ---- check's rows.  tests/check.test runs `ksc check` first: its rows are
 # in build/results (ksc::resultsdir), its layouts, netlists and bench runs
 # under build/runs.  A missing table is an error naming check.test.
-namespace eval ::chk {}
-proc ::chk::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-proc ::chk::need {name} {
-    set f [file join [ksc::resultsdir] $name.tsv]
-    if {![file exists $f]} { error "$f is missing: tests/check.test (ksc check) did not write it" }
-    return $f
-}
-# rows of NAME -> list of {id corner value status note}
-proc ::chk::rows {name} {
-    lmap l [lrange [split [string trim [slurp [need $name]]] \n] 1 end] {
-        set x [split $l \t]
-        list [lindex $x 0] [lindex $x 1] [lindex $x 2] [lindex $x 7] [lindex $x 8]
-    }
-}
-# one row -> {value status note}
-proc ::chk::row {name id corner} {
-    foreach r [rows $name] {
-        if {[lindex $r 0] eq $id && [lindex $r 1] eq $corner} { return [lrange $r 2 4] }
-    }
-    error "no row $id at $corner in [need $name]: tests/check.test (ksc check) did not write it"
-}
-proc ::chk::val {name id corner} { lindex [row $name $id $corner] 0 }
-# status under the unmet list: PASS, UNMET (FAIL listed in spec/unmet.tcl) or FAIL
-proc ::chk::st {name id corner} { row $name $id $corner; ksc::unmet::rowstatus $name $id $corner }
-# every row of NAME -> {count {its statuses under the unmet list, sorted, unique}}
-proc ::chk::statuses {name} {
-    set s [lmap r [rows $name] { ksc::unmet::rowstatus $name [lindex $r 0] [lindex $r 1] }]
-    list [llength $s] [lsort -unique $s]
-}
-# the planned rows of BLOCK (ksc::unmet::plan) that are neither PASS nor UNMET ({} = fine)
-proc ::chk::bad {block} {
-    set out [ksc::unmet::blockbad $block]
-    foreach b $out { if {[lindex $b 3] eq "missing"} { need [lindex $b 0] } }
-    return $out
-}
-# The verdict a physical or layout-check row would get: the one gate.
-proc ::chk::gate {id value} { ksc::spec::judge [dict get [ksc::spec::get $id] limit] $value }
-# check's layout folder of BLOCK (named by its drc_BLOCK row), under build/runs
-proc ::chk::physdir {block} {
-    set note [lindex [row drc_$block drc_magic_errors $block] 2]
-    set d [file join [ksc::root] build runs [file tail [file dirname $note]]]
-    if {![string match check_$block-* [file tail $d]] || ![file isdirectory $d]} {
-        error "check's layout folder of $block not under build/runs (drc_$block names '$note')"
-    }
-    return $d
-}
-# check's run folder of BENCH on VIEW (sch pexc pex): the run of check's
-# process (the pid in its layout folder's name) whose tt deck includes the
-# view's netlist (sch: blocks/B/B.spice with the tt models, not tt_mm)
-proc ::chk::benchrun {bench view} {
-    set block [ksc::benchblock $bench]
-    set pd [file tail [physdir $block]]
-    regexp {(\d+)-(\d+)$} $pd -> pid seq
-    set dut [expr {$view eq "sch" ? "/blocks/$block/$block.spice" : "/$pd/${block}_$view.spice"}]
-    set hit {}
-    foreach d [glob -nocomplain -type d -directory [file join [ksc::root] build runs] $bench-*-$pid-*] {
-        set f [file join $d tt_1.5_27 $bench.sp]
-        if {![regexp {(\d+)$} $d -> s] || $s <= $seq || ![file exists $f]} continue
-        set inc 0; set tt 0
-        foreach l [split [slurp $f] \n] {
-            if {[string match ".include \"*$dut\"" $l]} { set inc 1 }
-            if {[string match {.lib "*" tt} [string trim $l]]} { set tt 1 }
-        }
-        if {$inc && $tt} { lappend hit $d }
-    }
-    if {[llength $hit] != 1} {
-        error "check's $view run of $bench: [llength $hit] run folders under build/runs (expected 1)"
-    }
-    return [lindex $hit 0]
-}
-# the netlist check's VIEW run of BENCH simulated -> {path nR nC}
-proc ::chk::viewnet {bench view} {
-    benchrun $bench $view
-    set block [ksc::benchblock $bench]
-    set f [file join [physdir $block] ${block}_$view.spice]
-    list $f {*}[ksc::phys::pexstats $f]
-}
-
+source [file join [file dirname [file normalize [info script]]] chk.tcl]
 namespace eval ::xotest {}
 proc ::xotest::slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc ::xotest::rows {name {dir ""}} {
@@ -155,19 +78,19 @@ test xo-negres-1 {xo_negres: Rneg/ESR >= 3 at every ci corner (check's xo_negres
     ::xotest::ci xo_negres
 } -result {3 {}}
 
-# every extracted view check runs BENCH on (ksc::benchviews; R+C always):
-# the views whose row count is not N or that hold a row that is not PASS
+# every extracted view check runs BENCH on (ksc::benchviews, from the
+# template's *@views line): the views whose row count is not N or that hold
+# a row that is not PASS
 proc ::xotest::pexviews {bench n} {
-    set vs [lsearch -all -inline -not -exact [ksc::benchviews $bench] sch]
-    set out [expr {"pex" in $vs ? {} : [list "$bench: no R+C view"]}]
-    foreach v $vs {
+    set out {}
+    foreach v [lsearch -all -inline -not -exact [ksc::benchviews $bench] sch] {
         set r [::xotest::ci $bench $v]
         if {$r ne [list $n {}]} { lappend out [list $v {*}$r] }
     }
     return $out
 }
 
-test xo-negres-2 {xo_negres on the extracted netlists (C and R+C): Rneg/ESR >= 3 at every ci corner} -body {
+test xo-negres-2 {xo_negres on the extracted netlists check runs it on (C and R+C): Rneg/ESR >= 3 at every ci corner} -body {
     ::xotest::pexviews xo_negres 3
 } -result {}
 
@@ -175,11 +98,11 @@ test xo-kick-1 {xo_kick (40 cycles): frequency, duty, currents, drive, envelope 
     ::xotest::ci xo_kick
 } -result {21 {}}
 
-test xo-kick-2 {xo_kick (40 cycles) on the R+C extracted netlist (and the C-only one if *@views keeps it) at ci} -body {
+test xo-kick-2 {xo_kick (40 cycles) on the extracted netlists check runs it on (R+C) at ci} -body {
     ::xotest::pexviews xo_kick 21
 } -result {}
 
-test xo-jitter-1 {xo_jitter: period jitter at ci, schematic and extracted (R+C)} -body {
+test xo-jitter-1 {xo_jitter: period jitter at ci, on the schematic and any extracted view check runs it on} -body {
     list [::xotest::ci xo_jitter] [::xotest::pexviews xo_jitter 3]
 } -result {{3 {}} {}}
 
