@@ -75,13 +75,16 @@ test check-5 {the schematic tables hold exactly the ci corners} -body {
     lsort -unique $cs
 } -result {ff_1.65_-40 ss_1.35_85 tt_1.5_27}
 
-test check-6 {every laid-out block's benches ran on the schematic, C and R+C extracted views} -body {
+test check-6 {every bench ran on each view it declares for CI (schematic, C and R+C extracted), every laid-out block on DRC and LVS} -body {
     set names [lsort -unique [lmap r $rows { lindex $r 0 }]]
     set miss {}
     foreach b [ksc::benches] {
         if {![llength [ksc::spec::forbench $b ci]]} continue
-        set views [expr {[ksc::benchblock $b] in [ksc::phys::blocks_with_layout] ? {{} _pexc _pex} : {{}}}]
-        foreach v $views { if {"$b$v" ni $names} { lappend miss $b$v } }
+        # the views of the bench's *@views line (default sch, pexc, pex)
+        foreach v [ksc::benchviews $b] {
+            set n [expr {$v eq "sch" ? $b : "${b}_$v"}]
+            if {$n ni $names} { lappend miss $n }
+        }
     }
     foreach b [ksc::phys::blocks_with_layout] {
         foreach n [list drc_$b lvs_$b] { if {$n ni $names} { lappend miss $n } }
@@ -207,7 +210,15 @@ test sheet-1 {the datasheet lists every spec row; UNMET rows show their measured
     set t [slurp $f]
     set miss {}
     foreach r [ksc::spec::rows] { if {[string first "| [dict get $r id] |" $t] < 0} { lappend miss [dict get $r id] } }
-    set e [lindex [dict get $res confirmed] 0]
+    # an entry with a measured number (not a "not measured" row)
+    set e {}
+    foreach c [dict get $res confirmed] {
+        set k "[dict get $c id] [dict get $c view]"
+        foreach h [dict get $res hits $k] {
+            if {[string is double -strict [lindex $h 3]] && [lindex [ksc::unmet::nameview [lindex $h 0]] 1] in {sch pexc pex}} { set e $c; break }
+        }
+        if {$e ne ""} break
+    }
     list $miss [regexp {\| vi_gm_us \|[^\n]*\| vi_dc \| [0-9.]+ \|[^\n]*PASS \|} $t] \
         [regexp "\\| [dict get $e id] \\|\[^\\n\]*\\| -?\[0-9.\]+ \\|\[^\\n\]*UNMET \\|" $t] \
         [regexp {\| FAIL \|} $t]
