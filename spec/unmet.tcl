@@ -142,8 +142,16 @@ unmet sh_pattern_err_pct pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
     "22.14..28.11 % at 3 corners, worst 28.106 % at ss_1.35_85" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_pattern_err_pct pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
+    "5.936..16.71 % at 3 corners, worst 16.715 % at tt_1.5_27" \
+    "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
+    "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_pattern_nvals pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
     "3..8 at 3 corners, worst 3 at ff_1.65_-40" \
+    "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
+    "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_pattern_nvals pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
+    "3..4 at 3 corners, worst 3 at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_pedestal_na pex {ff_1.65_-40} \

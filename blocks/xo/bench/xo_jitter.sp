@@ -1,10 +1,10 @@
 * xo_jitter: period jitter from trnoise sized by the amplifier's input-referred .noise
-*@views sch
-* ksc check runs this bench on the schematic only; its C-only and R+C
-* extracted views run in the long run (`make pvt`: ksc check -longviews): the
-* extracted 30-cycle noisy transient cost 7 CPU-min a corner, a third of CI's
-* 2-core budget; the xo's extracted views stay in CI through xo_negres (C and
-* R+C) and xo_kick (R+C) at every ci corner.
+*@views sch pex
+* ksc check runs this bench on the schematic and the R+C extracted view; its
+* C-only view runs in the long run (`make pvt`: ksc check -longviews): the
+* R+C view is the sign-off view (3.6 CPU-min a corner with KLU), the C-only
+* one (0.8 CPU-min) adds no figure CI needs; xo_negres keeps the xo on the
+* C-only view at every ci corner.
 *@param CYCLES 30
 *@param TSTEP 0.05n
 * 1. .noise with the crystal's motional arm opened (R1 altered to 1 Gohm):

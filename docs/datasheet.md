@@ -8,6 +8,7 @@ Spec table frozen: yes.
 | supply_v | supply 1.5 V +/-10% | 1.35..1.65 | V | top_dc | not measured | | | | 0 | UNMET (not measured) |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick | 20 | ff_1.65_-40 | 20 | 0.0015 | 3 | PASS |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pex | 20 | ff_1.65_-40 | 20 | 0.00157 | 3 | PASS |
+| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pexc | 20 | tt_1.5_27 | 20 | 0.00169 | 3 | PASS |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pvt | 20 | ff_1.65_-40 | 20 | 0.0015 | 45 | PASS |
 | sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | 14.129 | ff_1.65_-40 | 15.207 | 6.793 | 3 | PASS |
 | sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pex | 25 | ff_1.65_-40 | 25 | -3 | 3 | UNMET |
@@ -18,7 +19,8 @@ Spec table frozen: yes.
 | sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pexc | 19.999 | ff_1.65_-40 | 19.992 | -0.00818 | 3 | UNMET |
 | sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pvt | 24.947 | ff_1.35_-40 | 19.987 | -0.01313 | 45 | UNMET |
 | sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | -56.406 | ss_1.35_85 | -51.968 | 1.9684 | 3 | PASS |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_pex | -56.832 | ss_1.35_85 | -52.007 | 2.0069 | 3 | PASS |
+| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_pex | -56.831 | ss_1.35_85 | -52.003 | 2.0032 | 3 | PASS |
+| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_pexc | -61.538 | ff_1.65_-40 | -50.646 | 0.6464 | 3 | PASS |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac | 53.364 | ss_1.35_85 | 52.502 | 2.5018 | 3 | PASS |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pex | 52.815 | ss_1.35_85 | 51.994 | 1.9939 | 3 | PASS |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pexc | 53.364 | ss_1.35_85 | 52.502 | 2.5018 | 3 | PASS |
@@ -44,9 +46,11 @@ Spec table frozen: yes.
 | xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pvt | 4.1308 | sf_1.35_-40 | 3.6157 | 0.61566 | 45 | PASS |
 | xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick | 185.6 | ss_1.35_85 | 208.41 | 91.591 | 3 | PASS |
 | xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pex | 191.94 | ss_1.35_85 | 211.51 | 88.49 | 3 | PASS |
+| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pexc | 205.46 | ss_1.35_85 | 222.87 | 77.131 | 3 | PASS |
 | xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pvt | 185.59 | fs_1.65_85 | 247.56 | 52.436 | 45 | PASS |
 | xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick | 50.279 | ff_1.65_-40 | 50.745 | 4.2547 | 3 | PASS |
 | xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pex | 49.231 | ss_1.35_85 | 49.115 | 4.1146 | 3 | PASS |
+| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pexc | 47.865 | tt_1.5_27 | 47.865 | 2.8654 | 3 | PASS |
 | xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pvt | 50.276 | sf_1.65_-40 | 53.223 | 1.7771 | 45 | PASS |
 | total_current_ma | total <= 1.5 mA | <= 1.5 | mA | top_dc | not measured | | | | 0 | UNMET (not measured) |
 | area_mm2 | area <= 0.15 mm2 | <= 0.15 | mm2 | lay_top | not measured | | | | 0 | UNMET (not measured) |
@@ -133,7 +137,7 @@ Spec table frozen: yes.
 | opamp_vocm_fs_mv | - | <= 60 | mV | opamp_dc_pexc | 85.258 | ss_1.35_85 | 105.29 | -45.291 | 3 | UNMET |
 | opamp_vocm_fs_mv | - | <= 60 | mV | opamp_dc_pvt | 85.263 | ss_1.35_-40 | 164.61 | -104.61 | 45 | UNMET |
 | opamp_swing_v | - | >= 0.48 | V | opamp_dc | 0.49693 | ss_1.35_85 | 0.49667 | 0.016667 | 3 | PASS |
-| opamp_swing_v | - | >= 0.48 | V | opamp_dc_pex | 0.49667 | ss_1.35_85 | 0.4964 | 0.016404 | 3 | PASS |
+| opamp_swing_v | - | >= 0.48 | V | opamp_dc_pex | 0.49667 | ss_1.35_85 | 0.4964 | 0.016403 | 3 | PASS |
 | opamp_swing_v | - | >= 0.48 | V | opamp_dc_pexc | 0.49693 | ss_1.35_85 | 0.49667 | 0.016667 | 3 | PASS |
 | opamp_swing_v | - | >= 0.48 | V | opamp_dc_pvt | 0.49693 | fs_1.35_85 | 0.49397 | 0.01397 | 45 | PASS |
 | opamp_psrr_db | - | >= 30 | dB | opamp_dc | 52.107 | ss_1.35_85 | 37.691 | 7.6915 | 3 | PASS |
@@ -181,11 +185,14 @@ Spec table frozen: yes.
 | sh_droop_na | - | -200..200 | nA | sh_step_pvt | 100.15 | ss_1.35_-40 | 587.23 | -387.23 | 45 | UNMET |
 | sh_mc_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_mc | - | mc7_0 | 14.836 | 7.1644 | 10 | PASS |
 | sh_sndr_db | - | >= 50 | dB | sh_thd | 56.406 | ss_1.35_85 | 51.96 | 1.9598 | 3 | PASS |
-| sh_sndr_db | - | >= 50 | dB | sh_thd_pex | 56.829 | ss_1.35_85 | 52.005 | 2.005 | 3 | PASS |
+| sh_sndr_db | - | >= 50 | dB | sh_thd_pex | 56.829 | ss_1.35_85 | 52.001 | 2.0015 | 3 | PASS |
+| sh_sndr_db | - | >= 50 | dB | sh_thd_pexc | 61.522 | ff_1.65_-40 | 50.645 | 0.64539 | 3 | PASS |
 | sh_pattern_err_pct | - | <= 1 | % | sh_pattern | 0.44265 | ss_1.35_85 | 0.74728 | 0.25272 | 3 | PASS |
 | sh_pattern_err_pct | - | <= 1 | % | sh_pattern_pex | 22.139 | ss_1.35_85 | 28.106 | -27.106 | 3 | UNMET |
+| sh_pattern_err_pct | - | <= 1 | % | sh_pattern_pexc | 16.715 | tt_1.5_27 | 16.715 | -15.715 | 3 | UNMET |
 | sh_pattern_nvals | - | >= 20 | - | sh_pattern | 20 | ff_1.65_-40 | 20 | 0 | 3 | PASS |
 | sh_pattern_nvals | - | >= 20 | - | sh_pattern_pex | 8 | ff_1.65_-40 | 3 | -17 | 3 | UNMET |
+| sh_pattern_nvals | - | >= 20 | - | sh_pattern_pexc | 4 | ff_1.65_-40 | 3 | -17 | 3 | UNMET |
 | sh_noise_na | - | <= 89 | nA | sh_noise | 90.707 | ff_1.65_-40 | 98.542 | -9.5422 | 3 | UNMET |
 | sh_noise_na | - | <= 89 | nA | sh_noise_pex | missing | tt_1.5_27 | missing | - | 3 | UNMET |
 | sh_noise_na | - | <= 89 | nA | sh_noise_pexc | missing | tt_1.5_27 | missing | - | 3 | UNMET |
@@ -215,18 +222,23 @@ Spec table frozen: yes.
 | vi_match_pct | - | -1..1 | % | vi_dc_mc | - | mc7_6 | 2.1533 | -1.1533 | 10 | UNMET |
 | xo_buf_ua | - | <= 40 | uA | xo_kick | 6.8582 | ff_1.65_-40 | 11.95 | 28.05 | 3 | PASS |
 | xo_buf_ua | - | <= 40 | uA | xo_kick_pex | 17.252 | ff_1.65_-40 | 24.573 | 15.427 | 3 | PASS |
+| xo_buf_ua | - | <= 40 | uA | xo_kick_pexc | 27.17 | ff_1.65_-40 | 39.683 | 0.31746 | 3 | PASS |
 | xo_buf_ua | - | <= 40 | uA | xo_kick_pvt | 6.8486 | ff_1.65_85 | 19.287 | 20.713 | 45 | PASS |
 | xo_drive_uw | - | <= 100 | uW | xo_kick | 30.668 | ss_1.35_85 | 34.208 | 65.792 | 3 | PASS |
 | xo_drive_uw | - | <= 100 | uW | xo_kick_pex | 29.346 | ss_1.35_85 | 32.32 | 67.68 | 3 | PASS |
+| xo_drive_uw | - | <= 100 | uW | xo_kick_pexc | 32.269 | ss_1.35_85 | 35.564 | 64.436 | 3 | PASS |
 | xo_drive_uw | - | <= 100 | uW | xo_kick_pvt | 30.782 | ss_1.65_85 | 37.685 | 62.315 | 45 | PASS |
 | xo_env_drift_ppm | - | -100..100 | ppm | xo_kick | 0.94971 | ff_1.65_-40 | 1.0106 | 98.989 | 3 | PASS |
 | xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pex | 0.78001 | tt_1.5_27 | 0.78001 | 99.22 | 3 | PASS |
+| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pexc | 0.51611 | tt_1.5_27 | 0.51611 | 99.484 | 3 | PASS |
 | xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pvt | 0.63079 | ss_1.65_-40 | 1.1674 | 98.833 | 45 | PASS |
 | xo_env_conv_pct | - | -3..3 | % | xo_kick | 0.57473 | ff_1.65_-40 | 0.69077 | 2.3092 | 3 | PASS |
-| xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | 0.46471 | tt_1.5_27 | 0.46471 | 2.5353 | 3 | PASS |
+| xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | 0.46462 | tt_1.5_27 | 0.46462 | 2.5354 | 3 | PASS |
+| xo_env_conv_pct | - | -3..3 | % | xo_kick_pexc | 0.33562 | tt_1.5_27 | 0.33562 | 2.6644 | 3 | PASS |
 | xo_env_conv_pct | - | -3..3 | % | xo_kick_pvt | 0.38153 | ss_1.65_-40 | 0.89378 | 2.1062 | 45 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 2.1733 | ss_1.35_85 | 2.3757 | 7.6243 | 3 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pex | 1.0628 | ff_1.65_-40 | 1.4804 | 8.5196 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 2.9155 | tt_1.5_27 | 2.9155 | 7.0845 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pex | 0.94587 | ff_1.65_-40 | 1.2021 | 8.7979 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pexc | 1.6812 | tt_1.5_27 | 1.6812 | 8.3188 | 3 | PASS |
 | xo_jitter_ps | - | <= 10 | ps | xo_jitter_pvt | 2.5951 | sf_1.65_-40 | 4.0651 | 5.9349 | 45 | PASS |
 
 UNMET: failing where spec/unmet.tcl lists it (measured value above; the list says why and what would fix it). FAIL: failing and not listed.
@@ -237,41 +249,43 @@ UNMET: failing where spec/unmet.tcl lists it (measured value above; the list say
 - `total_current_ma` sch ci: not measured: bench top_dc not written. Why: no tile yet: the total is the sum over the tile's blocks on one supply (the blocks' own rows: op-amp <= 420 uA, xo <= 300 uA) Fix: the tile and its top_dc bench
 - `psr_spur_dbc` sch ci: not measured: bench top_psr not written. Why: no tile yet, so no shared supply for the sky130_fd_sc_hd inverter-chain aggressor Fix: the tile and its top_psr bench (the supply-spur test)
 - `area_mm2` lay top: not measured: no tile layout (block top). Why: no tile layout yet; the blocks' own layouts are single rows, 0.36 mm2 together Fix: the compact floor plans (issues 15, 19), then the tile
-- `opamp_cmfb_gain_db` pvt sf_1.35_-40: 37.38 dB at 1 corner(s), worst 37.377 dB at sf_1.35_-40. Why: at sf_1.35_-40 the tail and CMFB devices lose headroom (pMOS slow and cold, 1.35 V): the CM loop gain falls to 37 dB Fix: CM-loop headroom at 1.35 V cold (tail at lower Vdsat, detector bias): issue 16
-- `opamp_cmhold_gm_db` pexc ff_1.65_-40 tt_1.5_27: 4.289..5.247 dB at 2 corner(s), worst 4.2893 dB at ff_1.65_-40. Why: the C-only view puts the wiring C of the long-row layout on x1 and y without the R that damps it: the CM loop in the S/H's hold configuration keeps 4.3-5.2 dB of gain margin against 6 (the R+C view meets it) Fix: the compact op-amp floor plan (issue 15) cuts that wiring C; the compensation (issue 16)
-- `opamp_gain_db` pvt fs_1.35_27 fs_1.35_85 fs_1.5_85: 44.68..49.84 dB at 3 corner(s), worst 44.677 dB at fs_1.35_85. Why: at 1.35 V, fs and hot, the second stage's devices come out of saturation at the output CM: 44.7 dB at fs_1.35_85 Fix: output-stage headroom at 1.35 V (lower Vdsat of XM6/XM7, output CM from the revised VCM): issue 16
-- `opamp_psrr_db` pvt sf_1.35_-40 ss_1.35_-40: 18.2..24.88 dB at 2 corner(s), worst 18.204 dB at sf_1.35_-40. Why: the CM PSRR follows the CM loop gain, which collapses at 1.35 V cold (sf, ss): 18-25 dB Fix: as opamp_cmfb_gain_db: CM-loop headroom at 1.35 V cold, issue 16
-- `opamp_settle_ns` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 17.81..18.41 ns at 3 corner(s), worst 18.406 ns at ss_1.35_85. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
-- `opamp_settle_ns` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 15.22..17.98 ns at 3 corner(s), worst 17.982 ns at tt_1.5_27. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
-- `opamp_settle_ns` sch ff_1.65_-40 ss_1.35_85 tt_1.5_27: 15.45..17.15 ns at 3 corner(s), worst 17.146 ns at ss_1.35_85. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
-- `opamp_slew_vus` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 44.23..53.51 V/us at 3 corner(s), worst 44.227 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
-- `opamp_slew_vus` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 48.4..59.98 V/us at 3 corner(s), worst 48.395 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
-- `opamp_slew_vus` sch ff_1.65_-40 ss_1.35_85 tt_1.5_27: 63.36..66.27 V/us at 3 corner(s), worst 63.363 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
-- `opamp_vocm_fs_mv` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 69.59..102.2 mV at 3 corner(s), worst 102.21 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
-- `opamp_vocm_fs_mv` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 72.5..105.3 mV at 3 corner(s), worst 105.29 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
-- `opamp_vocm_fs_mv` pvt ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 ss_1.35_-40 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85: 60.54..164.6 mV at 43 corner(s), worst 164.61 mV at ss_1.35_-40. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
-- `opamp_vocm_fs_mv` sch ff_1.65_-40 ss_1.35_85 tt_1.5_27: 72.51..105.3 mV at 3 corner(s), worst 105.29 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
-- `opamp_vos_mv` mc mc7_7: 9.532 mV at 1 corner(s), worst 9.5319 mV at mc7_7. Why: the load mirror XM5's mismatch, referred by gm5/gm1 ~ 0.5, adds about as much as the input pair's (measured by zeroing each group's mismatch, op-amp README); 3 sigma of the pair alone is the 8.6 mV limit Fix: larger XM5 area at the same W/L (2x W and L) or a lower gm5/gm1 (longer L5); op-amp issue 3
-- `sh_droop_na` pexc ff_1.65_-40 ss_1.35_85: -437.9..294.8 nA at 2 corner(s), worst -437.92 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_droop_na` pvt ff_1.35_-40 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40 tt_1.35_27: 217.6..587.2 nA at 8 corner(s), worst 587.23 nA at ss_1.35_-40. Why: at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners Fix: op-amp headroom at 1.35 V and the compensation: issue 16
-- `sh_fullscale_ua` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 19.92..19.98 uA at 3 corner(s), worst 19.918 uA at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_fullscale_ua` pexc ff_1.65_-40 tt_1.5_27: 19.99..20 uA at 2 corner(s), worst 19.992 uA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_fullscale_ua` pvt ff_1.35_-40 ff_1.5_-40: 19.99..20 uA at 2 corner(s), worst 19.987 uA at ff_1.35_-40. Why: at ff and -40 C the largest test level whose slope stays within 1 % of the full-scale gain falls a hair short of 20 uA (19.99): the 1.25 FS level's slope deviates by just over 1 % there Fix: more linear headroom at the 1.25 FS level at ff cold (mirror bias or gate-CM window): issue 16
-- `sh_hold_settle_ns` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 7.307..10.94 ns at 3 corner(s), worst 10.937 ns at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_hold_settle_ns` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 5.75..10.16 ns at 3 corner(s), worst 10.164 ns at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_noise_na` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: missing at 3 corner(s). Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
-- `sh_noise_na` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: missing at 3 corner(s). Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
-- `sh_noise_na` sch ff_1.65_-40 tt_1.5_27: 90.71..98.54 nA at 2 corner(s), worst 98.542 nA at ff_1.65_-40. Why: the op-amp's noise (~45 % of the held variance, most of it at 0.1-1 GHz) adds to M1's kT/C share; the track loop is peaky, so its noise band is ~3x the single-pole gm1/(4C) of the hand figure (sh_core README) Fix: a damped track loop (op-amp phase at ~100 MHz into the hold caps) or a lower-noise op-amp input pair, then mirror bias 30 uA: issue 16
-- `sh_noise_ratio` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: missing at 3 corner(s). Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
-- `sh_noise_ratio` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: missing at 3 corner(s). Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
-- `sh_pattern_err_pct` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 22.14..28.11 % at 3 corner(s), worst 28.106 % at ss_1.35_85. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_pattern_nvals` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 3..8 at 3 corner(s), worst 3 at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_pedestal_na` pex ff_1.65_-40: -523.5 nA at 1 corner(s), worst -523.51 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_pedestal_na` pexc ff_1.65_-40 tt_1.5_27: -703.1..1208 nA at 2 corner(s), worst 1207.7 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_settle_ns` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 25..25 ns at 3 corner(s), worst 25 ns at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_settle_ns` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 25..25 ns at 3 corner(s), worst 25 ns at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_settle_ns` pvt sf_1.35_-40 ss_1.35_-40: 23.21..24.97 ns at 2 corner(s), worst 24.971 ns at ss_1.35_-40. Why: at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners Fix: op-amp headroom at 1.35 V and the compensation: issue 16
-- `vi_match_pct` mc mc7_5 mc7_6 mc7_7: 1.525..2.153 % at 3 corner(s), worst 2.1533 % at mc7_6. Why: the two res_xhigh_po_2p85 resistors (W 2.85, L 17.4 um) match to sigma ~0.9..1.2 % (kit Pelgrom 4.64 %um/sqrt(WL)); 1 % is passed by 7 of 10 runs Fix: nine times the resistor area per side (3 x 3 common-centroid units) for 3 sigma ~1 %: V/I converter issue 20
+- `opamp_cmfb_gain_db` pvt sf_1.35_-40: 37.377 dB at sf_1.35_-40. Why: at sf_1.35_-40 the tail and CMFB devices lose headroom (pMOS slow and cold, 1.35 V): the CM loop gain falls to 37 dB Fix: CM-loop headroom at 1.35 V cold (tail at lower Vdsat, detector bias): issue 16
+- `opamp_cmhold_gm_db` pexc ff_1.65_-40 tt_1.5_27: 4.289..5.247 dB at 2 corners, worst 4.2893 dB at ff_1.65_-40. Why: the C-only view puts the wiring C of the long-row layout on x1 and y without the R that damps it: the CM loop in the S/H's hold configuration keeps 4.3-5.2 dB of gain margin against 6 (the R+C view meets it) Fix: the compact op-amp floor plan (issue 15) cuts that wiring C; the compensation (issue 16)
+- `opamp_gain_db` pvt fs_1.35_27 fs_1.35_85 fs_1.5_85: 44.68..49.84 dB at 3 corners, worst 44.677 dB at fs_1.35_85. Why: at 1.35 V, fs and hot, the second stage's devices come out of saturation at the output CM: 44.7 dB at fs_1.35_85 Fix: output-stage headroom at 1.35 V (lower Vdsat of XM6/XM7, output CM from the revised VCM): issue 16
+- `opamp_psrr_db` pvt sf_1.35_-40 ss_1.35_-40: 18.2..24.88 dB at 2 corners, worst 18.204 dB at sf_1.35_-40. Why: the CM PSRR follows the CM loop gain, which collapses at 1.35 V cold (sf, ss): 18-25 dB Fix: as opamp_cmfb_gain_db: CM-loop headroom at 1.35 V cold, issue 16
+- `opamp_settle_ns` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 17.81..18.41 ns at 3 corners, worst 18.406 ns at ss_1.35_85. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
+- `opamp_settle_ns` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 15.22..17.98 ns at 3 corners, worst 17.982 ns at tt_1.5_27. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
+- `opamp_settle_ns` sch ff_1.65_-40 ss_1.35_85 tt_1.5_27: 15.45..17.15 ns at 3 corners, worst 17.146 ns at ss_1.35_85. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
+- `opamp_slew_vus` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 44.23..53.51 V/us at 3 corners, worst 44.227 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
+- `opamp_slew_vus` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 48.4..59.98 V/us at 3 corners, worst 48.395 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
+- `opamp_slew_vus` sch ff_1.65_-40 ss_1.35_85 tt_1.5_27: 63.36..66.27 V/us at 3 corners, worst 63.363 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
+- `opamp_vocm_fs_mv` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 69.59..102.2 mV at 3 corners, worst 102.21 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
+- `opamp_vocm_fs_mv` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 72.5..105.3 mV at 3 corners, worst 105.29 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
+- `opamp_vocm_fs_mv` pvt ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 ss_1.35_-40 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85: 60.54..164.6 mV at 43 corners, worst 164.61 mV at ss_1.35_-40. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
+- `opamp_vocm_fs_mv` sch ff_1.65_-40 ss_1.35_85 tt_1.5_27: 72.51..105.3 mV at 3 corners, worst 105.29 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
+- `opamp_vos_mv` mc mc7_7: 9.5319 mV at mc7_7. Why: the load mirror XM5's mismatch, referred by gm5/gm1 ~ 0.5, adds about as much as the input pair's (measured by zeroing each group's mismatch, op-amp README); 3 sigma of the pair alone is the 8.6 mV limit Fix: larger XM5 area at the same W/L (2x W and L) or a lower gm5/gm1 (longer L5); op-amp issue 3
+- `sh_droop_na` pexc ff_1.65_-40 ss_1.35_85: -437.9..294.8 nA at 2 corners, worst -437.92 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_droop_na` pvt ff_1.35_-40 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40 tt_1.35_27: 217.6..587.2 nA at 8 corners, worst 587.23 nA at ss_1.35_-40. Why: at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners Fix: op-amp headroom at 1.35 V and the compensation: issue 16
+- `sh_fullscale_ua` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 19.92..19.98 uA at 3 corners, worst 19.918 uA at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_fullscale_ua` pexc ff_1.65_-40 tt_1.5_27: 19.99..20 uA at 2 corners, worst 19.992 uA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_fullscale_ua` pvt ff_1.35_-40 ff_1.5_-40: 19.99..20 uA at 2 corners, worst 19.987 uA at ff_1.35_-40. Why: at ff and -40 C the largest test level whose slope stays within 1 % of the full-scale gain falls a hair short of 20 uA (19.99): the 1.25 FS level's slope deviates by just over 1 % there Fix: more linear headroom at the 1.25 FS level at ff cold (mirror bias or gate-CM window): issue 16
+- `sh_hold_settle_ns` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 7.307..10.94 ns at 3 corners, worst 10.937 ns at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_hold_settle_ns` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 5.75..10.16 ns at 3 corners, worst 10.164 ns at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_noise_na` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: no value (missing) at 3 corners: the deck stops before the figure is computed. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
+- `sh_noise_na` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: no value (missing) at 3 corners: the deck stops before the figure is computed. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
+- `sh_noise_na` sch ff_1.65_-40 tt_1.5_27: 90.71..98.54 nA at 2 corners, worst 98.542 nA at ff_1.65_-40. Why: the op-amp's noise (~45 % of the held variance, most of it at 0.1-1 GHz) adds to M1's kT/C share; the track loop is peaky, so its noise band is ~3x the single-pole gm1/(4C) of the hand figure (sh_core README) Fix: a damped track loop (op-amp phase at ~100 MHz into the hold caps) or a lower-noise op-amp input pair, then mirror bias 30 uA: issue 16
+- `sh_noise_ratio` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: no value (missing) at 3 corners: the deck stops before the figure is computed. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
+- `sh_noise_ratio` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: no value (missing) at 3 corners: the deck stops before the figure is computed. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
+- `sh_pattern_err_pct` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 22.14..28.11 % at 3 corners, worst 28.106 % at ss_1.35_85. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_pattern_err_pct` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 5.936..16.71 % at 3 corners, worst 16.715 % at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_pattern_nvals` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 3..8 at 3 corners, worst 3 at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_pattern_nvals` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 3..4 at 3 corners, worst 3 at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_pedestal_na` pex ff_1.65_-40: -523.51 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_pedestal_na` pexc ff_1.65_-40 tt_1.5_27: -703.1..1208 nA at 2 corners, worst 1207.7 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_settle_ns` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 25 ns at 3 corners. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_settle_ns` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 25 ns at 3 corners. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_settle_ns` pvt sf_1.35_-40 ss_1.35_-40: 23.21..24.97 ns at 2 corners, worst 24.971 ns at ss_1.35_-40. Why: at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners Fix: op-amp headroom at 1.35 V and the compensation: issue 16
+- `vi_match_pct` mc mc7_5 mc7_6 mc7_7: 1.525..2.153 % at 3 corners, worst 2.1533 % at mc7_6. Why: the two res_xhigh_po_2p85 resistors (W 2.85, L 17.4 um) match to sigma ~0.9..1.2 % (kit Pelgrom 4.64 %um/sqrt(WL)); 1 % is passed by 7 of 10 runs Fix: nine times the resistor area per side (3 x 3 common-centroid units) for 3 sigma ~1 %: V/I converter issue 20
 
 ## Reasons for each limit
 
