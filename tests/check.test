@@ -38,9 +38,11 @@ proc rejudge {rows} {
 }
 
 # ---- the run
+# its tables and the wall time of each stage go straight to the CI log
+# (no -output: tcltest does not capture them)
 test check-1 {ksc check: every block's physical checks and every bench on every view ran} -body {
     ksc::verb::check -noverdict
-} -output {*} -match glob -result 0
+} -result 0
 
 set rows [ksc::unmet::readresults]
 set plan [ksc::unmet::plan]
