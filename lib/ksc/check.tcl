@@ -30,12 +30,7 @@ proc ksc::check::stage {name script} {
 # left in ::ksc::phys::made for the benches of this run.
 proc ksc::check::physical {block} {
     set d [ksc::rundir check_$block]
-    if {[catch {ksc::phys::layout $block $d} err]} {
-        puts "check $block: layout FAILED: $err"
-        ksc::record drc_$block [list [list drc_magic_errors $block failed $err] [list drc_klayout_errors $block failed $err]]
-        ksc::record lvs_$block [list [list lvs_match $block failed $err]]
-        return
-    }
+    ksc::phys::layout $block $d
     set nm [ksc::phys::drc_magic $d $block why]
     set nk [ksc::phys::drc_klayout [file join $d $block.gds] $block rules]
     foreach w $why { puts "  magic: $w" }
@@ -58,12 +53,18 @@ proc ksc::check::physguard {block} {
     puts "check $block: physical checks FAILED: $err"
     ksc::record drc_$block [list [list drc_magic_errors $block failed $err] [list drc_klayout_errors $block failed $err]]
     ksc::record lvs_$block [list [list lvs_match $block failed $err]]
+    set rows [layfailed $block $err]
+    if {[llength $rows]} { ksc::record lay_$block $rows }
+    return 1
+}
+
+# The block's layout-check rows, each failed with ERR: {id block failed err}
+proc ksc::check::layfailed {block err} {
     set rows {}
     foreach r [ksc::spec::rows] {
         if {[dict get $r bench] eq "lay_$block"} { lappend rows [list [dict get $r id] $block failed $err] }
     }
-    if {[llength $rows]} { ksc::record lay_$block $rows }
-    return 1
+    return $rows
 }
 
 # Record failed rows for a bench run that could not even be prepared (an
@@ -98,15 +99,13 @@ proc ksc::check::laychecks {block mag} {
         $i eval [list set ::blockdir [file dirname $f]]
         $i eval [list source $f]
         set rows [$i eval [list laycheck $mag]]
+        set rows [lmap r $rows { linsert $r 1 $block }]
     } on error {err} {
-        set rows {}
-        foreach r [ksc::spec::rows] {
-            if {[dict get $r bench] eq "lay_$block"} { lappend rows [list [dict get $r id] $block failed $err] }
-        }
+        set rows [layfailed $block $err]
     } finally {
         interp delete $i
     }
-    return [lmap r $rows { linsert $r 1 $block }]
+    return $rows
 }
 
 proc ksc::verb::check {args} {

@@ -4,7 +4,6 @@
 namespace eval ksc {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable runseq 0
-    variable recorded {}
     namespace eval verb {}
     namespace eval spec {
         variable rows {}
@@ -308,10 +307,7 @@ proc ksc::fmt {x} {
 
 # rows: {id corner value ?note?}. A value that is not a finite number is a
 # FAIL with its note (the log path). Returns the number of FAIL rows.
-# Every record also goes to the in-process list `recorded` (ksc check
-# judges the rows of its own run from it).
 proc ksc::record {bench rows} {
-    variable recorded
     set out {}
     set nfail 0
     foreach r $rows {
@@ -338,7 +334,6 @@ proc ksc::record {bench rows} {
         }
         if {$status eq "FAIL"} { incr nfail }
         lappend out [list $id $corner $value $unit $lim $brief $margin $status $note]
-        lappend recorded [list $bench $id $corner $value $status]
     }
     set dir [resultsdir]
     file mkdir $dir

@@ -117,14 +117,14 @@ proc ksc::deck::slurp {f} {
     set fh [open $f]; set t [read $fh]; close $fh; return $t
 }
 
-# Run BENCH at CORNERS. opts: view short mc runs seed params(dict NAME val).
-# Returns a list of result rows {id corner value note} for ksc::record.
-proc ksc::deck::run {bench corners opts} {
-    set p [prepare $bench $corners $opts]
-    return [collect $p [runall [dict get $p jobs]]]
+# Run a prepared run (ksc::deck::prepare) on its own pool -> result rows
+# {id corner value note} for ksc::record.
+proc ksc::deck::run {prep} {
+    return [collect $prep [runall [dict get $prep jobs]]]
 }
 
-# Write the decks of BENCH at CORNERS into a fresh run folder -> dict
+# Write the decks of BENCH at CORNERS into a fresh run folder.  opts: view
+# short mc runs seed params(dict NAME val).  -> dict
 # {bench ids mc runs seed corners top jobs}; jobs = {dir deck} per corner.
 # `ksc check` prepares every bench first and runs all their jobs in one pool.
 proc ksc::deck::prepare {bench corners opts} {

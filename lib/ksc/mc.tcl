@@ -4,8 +4,7 @@
 
 proc ksc::verb::mc {args} {
     lassign [ksc::mc::prep {*}$args] name prep
-    set rows [ksc::deck::collect $prep [ksc::deck::runall [dict get $prep jobs]]]
-    return [ksc::record $name $rows]
+    return [ksc::record $name [ksc::deck::run $prep]]
 }
 
 namespace eval ksc::mc {}

@@ -59,6 +59,5 @@ proc ksc::sim::prep {args} {
 
 proc ksc::verb::sim {args} {
     lassign [ksc::sim::prep {*}$args] name prep
-    set rows [ksc::deck::collect $prep [ksc::deck::runall [dict get $prep jobs]]]
-    return [ksc::record $name $rows]
+    return [ksc::record $name [ksc::deck::run $prep]]
 }
