@@ -223,9 +223,10 @@ proc ksc::spec::load {{file ""}} {
 proc ksc::spec::setfrozen {v} { variable frozen; set frozen $v }
 # row ID BRIEF LIMIT UNIT BENCH CORNERS REASON ?-was LIMIT0? ?-revised WHY?
 #   -was      the limit the row was first written with (default: LIMIT)
-#   -revised  the written engineering reason of its one revision; required
-#             when LIMIT differs from -was, refused otherwise.  A second
-#             -revised is kept (count 2) so that tests/spec.test fails on it.
+#   -revised  the written engineering reason of its one revision.  The
+#             loader keeps every -revised it is given; tests/spec.test
+#             requires exactly one when LIMIT differs from -was, none
+#             otherwise, and fails on a second.
 proc ksc::spec::addrow {id brief limit unit bench corners reason args} {
     variable rows
     foreach r $rows { if {[dict get $r id] eq $id} { error "spec: duplicate row $id" } }
