@@ -28,6 +28,9 @@ pvt:
 	for b in $(PVT); do $(KSC) sim $$b -corners pvt || true; done
 	$(KSC) sim xo_kick -cycles 40 -corners pvt || true
 	$(KSC) sim sh_step -short -corners pvt || true
+	# the sample-hold's loops in place, both sources, schematic
+	$(KSC) sim sh_loop -corners pvt || true
+	$(KSC) sim sh_loop -variant hiz -corners pvt || true
 	# the extracted views that long transients leave out of CI (their *@views line), at the ci corners
 	$(KSC) check -longviews
 	$(KSC) sheet

@@ -22,9 +22,9 @@ row supply_v "supply 1.5 V +/-10%" {in 1.35 1.65} V top_dc ci \
 row clock_mhz "clock 20 MHz" {in 19.998 20.002} MHz xo_kick ci \
     "confirmed: T/N = 25 ns per phase at 20 MHz holds the 22 ns settling with 3 ns for non-overlap (hand sh); +/-100 ppm = crystal tolerance plus load pulling"
 row sh_settle_ns "1% settling <= 22 ns" {<= 22} ns sh_step ci \
-    "confirmed from eq. 4.7 (gamma = 1 %, N = 2, T = 50 ns): 0.5 pF needs g2 >= 92 uS; the mirror sized for 131 uS settles in 21.6 ns at ss 85 C with an ideal op-amp, 12.4 ns with a 100 MHz one (hand sh)"
+    "confirmed from eq. 4.7 (gamma = 1 %, N = 2, T = 50 ns): 0.5 pF needs g2 >= 92 uS; the mirror sized for 131 uS settles in 21.6 ns at ss 85 C with an ideal op-amp, 12.4 ns with a 100 MHz one (hand sh). Measured (sh_step) from the clock edge that starts tracking to the last exit from the band of 1 % of the step (eq. 4.5's gamma) around the held value: 0.8 uA differential on the -FS to +FS step"
 row sh_fullscale_ua "full-scale +/-20 uA differential" {>= 20} uA sh_step ci \
-    "confirmed: mirror bias 40 uA = 2 x full scale keeps >= 20 uA in each device at +/-20 uA (hand sh); the V/I gives 17.0..23.1 uA over -40..85 C from the kit's resistor tc (hand vi)"
+    "confirmed: mirror bias 40 uA = 2 x full scale keeps >= 20 uA in each device at +/-20 uA (hand sh); the V/I gives 17.0..23.1 uA over -40..85 C from the kit's resistor tc (hand vi). Measured (sh_step) as the capacity: the largest per-side input amplitude up to which the held slope, each level reached by a step of about twice its amplitude, stays within 1 % of the 0.5 FS slope (levels 0.5, 1, 1.15, 1.3, 1.5 FS, interpolated; 1.5 FS is the most it reports)"
 row sh_thd_db "THD <= -50 dB at 1 MHz" {<= -50} dB sh_thd ci \
     "confirmed: settling-error distortion at ss 85 C is -78 dB and the square-law even order cancels in the balanced pair (hand sh)"
 row opamp_gain_db "op-amp gain >= 50 dB" {>= 50} dB opamp_ac ci \

@@ -40,6 +40,36 @@ test fill-4 {the model library line names the corner section} -body {
          [string match "*\" ff_mm" [ksc::deck::libline ff 1]]
 } -result {1 1}
 
+# ---- conditional template lines (*@if NAME=VALUE / NAME!=VALUE, *@else, *@endif)
+test cond-1 {*@if keeps or drops lines by a parameter's value; nesting; directives stay as comments} -body {
+    set t "a\n*@if RSRC=vi\nVI @RSRC@\n*@else\nNORTON\n*@if RSRC!=inf\nR @RSRC@\n*@endif\n*@endif\nz"
+    lmap v {vi 1e6 inf} { lsearch -all -inline -not -glob [split [ksc::deck::fill $t [list RSRC $v]] \n] {\*@*} }
+} -result {{a {VI vi} z} {a NORTON {R 1e6} z} {a NORTON z}}
+test cond-2 {malformed conditionals are errors, never silently kept} -body {
+    list [catch {ksc::deck::fill "*@if RSRC=vi\nx" {RSRC vi}} e1] [string match *endif* $e1] \
+         [catch {ksc::deck::fill "*@endif" {RSRC vi}}] \
+         [catch {ksc::deck::fill "*@if NOPE=1\n*@endif" {RSRC vi}} e3] [string match *NOPE* $e3] \
+         [catch {ksc::deck::fill "*@if RSRC\n*@endif" {RSRC vi}}]
+} -result {1 1 1 1 1 1}
+
+# ---- bench variants (*@variant NAME PARAM=VALUE ?views=...?)
+test variant-1 {sh_step and sh_loop declare the high-impedance source variant} -body {
+    list [dict get [ksc::benchvariants sh_step] hiz params] [dict get [ksc::benchvariants sh_loop] hiz params] \
+         [dict get [ksc::benchvariants sh_loop] hiz views] [dict size [ksc::benchvariants vi_dc]]
+} -result {{RSRC inf} {RSRC inf} {sch pex} 0}
+test variant-2 {a variant's tables map to its own views in the unmet list} -body {
+    lmap n {sh_step_hiz sh_step_hiz_pex sh_step_hiz_pexc sh_loop_hiz_pvt sh_step sh_step_pex opamp_ac_pvt} { ksc::unmet::nameview $n }
+} -result {{sh_step sch_hiz} {sh_step pex_hiz} {sh_step pexc_hiz} {sh_loop pvt_hiz} {sh_step sch} {sh_step pex} {opamp_ac pvt}}
+test variant-3 {an unknown variant, or a parameter given twice (by -variant and by hand), is a usage error} -body {
+    list [ksc_exec sim sh_step -variant nope] [lindex [ksc_exec sim sh_step -variant hiz -rsrc 1e6] 0] [lindex [ksc_exec sim vi_dc -variant hiz] 0]
+} -match glob -result {{2 *no variant 'nope'*} 2 2}
+test variant-4 {check plans every ci row of a variant on each of its views} -body {
+    set plan [ksc::unmet::plan sh_core]
+    lmap n {sh_step_hiz sh_step_hiz_pexc sh_step_hiz_pex sh_loop_hiz sh_loop_hiz_pex sh_loop_hiz_pexc} {
+        llength [lsearch -all -index 0 $plan $n]
+    }
+} -result [list 7 7 7 11 11 0]
+
 # ---- .meas parsing on logs made above from the decks in tests/cases
 test parse-1 {print lines of an ngspice log} -body {
     set d [dict get [ksc::deck::parse [slurp [file join $logs print5.log]]] vals]

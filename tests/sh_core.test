@@ -11,6 +11,10 @@
 #     the input-CM integrator is frozen during hold and faster);
 #   - sh_noise_na / sh_noise_ratio PASS or UNMET at every ci corner and view
 #     (the held noise misses 89 nA at tt and ff: on the unmet list);
+#   - sh_loop (the loops measured in place) and the high-impedance source
+#     variant (sh_step_hiz, sh_loop_hiz) run at every ci corner; their
+#     failing rows are on the unmet list (sh-rows-1); the probes never move
+#     the operating point (sh_loop_probe_mv PASSes everywhere);
 #   - the extracted views (which miss settling, full scale, hold settling and
 #     the pattern read-back from track-loop ringing, and the noise rows: on
 #     the unmet list) PASS or UNMET, and check's extracted runs used its own
@@ -90,6 +94,28 @@ test sh-pex-2 {check's extracted runs simulated its own extracted netlists (C on
     lassign [::chk::viewnet sh_step pex] - rr cr
     list [expr {$rc == 0 && $cc > 0}] [expr {$rr > 0 && $cr > 0}]
 } -result {1 1}
+
+test sh-loop-1 {sh_loop: the probes leave the operating point alone (sh_loop_probe_mv PASSes, never UNMET) at every ci corner, schematic and R+C view, both sources} -body {
+    set out {}
+    foreach name {sh_loop sh_loop_pex sh_loop_hiz sh_loop_hiz_pex} {
+        foreach c $::ci {
+            set s [::chk::st $name sh_loop_probe_mv $c]
+            if {$s ne "PASS"} { lappend out "$name $c $s" }
+        }
+    }
+    set out
+} -result {}
+
+test sh-hiz-1 {check runs sh_step and sh_loop with the high-impedance source (variant hiz) beside the default, on the views they declare} -body {
+    set out {}
+    foreach b {sh_step sh_loop} {
+        foreach v [dict get [ksc::benchvariants $b] hiz views] {
+            set name [expr {$v eq "sch" ? "${b}_hiz" : "${b}_hiz_$v"}]
+            foreach c $::ci { lappend out [expr {[llength [lsearch -all -index 1 [::chk::rows $name] $c]] == [llength [ksc::spec::forbench $b ci]]}] }
+        }
+    }
+    lsort -unique $out
+} -result 1
 
 test sh-mc-1 {seed-7 Monte Carlo: every run of every sh_step mc row PASSes (check's sh_step_mc.tsv)} -body {
     set n [llength [ksc::spec::forbench sh_step mc]]

@@ -602,7 +602,7 @@ proc ::spectest::unmetcheck {entries} {
     foreach e $entries {
         set id [dict get $e id]
         if {[ksc::spec::get $id] eq ""} { lappend bad "$id: not a spec row" }
-        if {[dict get $e view] ni $::ksc::unmet::views} { lappend bad "$id: bad view [dict get $e view]" }
+        if {[dict get $e view] ni [ksc::unmet::allviews]} { lappend bad "$id: bad view [dict get $e view]" }
         foreach k {corners measured why fix} {
             if {[string trim [dict get $e $k]] eq ""} { lappend bad "$id: empty $k" }
         }

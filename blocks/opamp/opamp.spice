@@ -10,6 +10,10 @@
 * than three w = 2 devices), and mult = m scales the kit's mismatch term
 * (AGAUSS/sqrt(l w mult)) so Monte Carlo sees the averaged fingers.
 *
+* ad/as/pd/ps (drain/source junctions, one finger each) are written by
+* lib/ksc/geom.tcl (`tclsh lib/ksc/geom.tcl FILE` after any w change),
+* never by hand; tests/geom.test holds every MOSFET line to them.
+*
 * Bias unit: 10 uA = 4 x pfet_01v8_lvt W12/L2 (XBMP1); L = 2 um for every
 *   pbias source: the tail's gds couples the input CM (half the output CM
 *   in the closed configuration) into stage 1 as positive CM feedback; at
@@ -39,44 +43,44 @@
 * Dummies XDP1/XDP2 (pair) and XDN1/XDN2 (XM5/XM6 array): layout ends.
 .subckt opamp inp inn outp outn vcm vdd vss
 * ---- bias (as blocks/bias/bias.spice)
-XBMP1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=4 mult=4
-XBMP2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=4 mult=4
-XBMN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XBMN2 pbias nbias rs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=8 mult=8
+XBMP1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=4 mult=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XBMP2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=4 mult=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XBMN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBMN2 pbias nbias rs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBRS1 rs rs1 vss sky130_fd_pr__res_generic_nd w=1 l=46
 XBRS2 rs1 vss vss sky130_fd_pr__res_generic_nd w=1 l=46
-XBMS1 pbias st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-XBMS2 st vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-XBMS3 st nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+XBMS1 pbias st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBMS2 st vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBMS3 st nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- stage 1
-XM0 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=24 mult=24
-XM1A x1a inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 m=8 mult=8
-XM1B x1b inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 m=8 mult=8
+XM0 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=24 mult=24 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM1A x1a inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM1B x1b inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * dummies at both ends of the interdigitated input pair (layout), all terminals at vdd
-XDP1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6
-XDP2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6
-XM5A x1a vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=3 mult=3
-XM5B x1b vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=3 mult=3
+XDP1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM5A x1a vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5B x1b vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- stage 2
-XM6A outp x1a vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=8 mult=8
-XM6B outn x1b vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=8 mult=8
+XM6A outp x1a vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM6B outn x1b vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * dummies at both ends of the interdigitated XM5/XM6 array (layout), all terminals at vss
-XDN1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
-XDN2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5
-XM7A outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=52 mult=52
-XM7B outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=52 mult=52
+XDN1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDN2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM7A outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=52 mult=52 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM7B outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=52 mult=52 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XRZA x1a za vss sky130_fd_pr__res_high_po_0p35 l=5
 XRZB x1b zb vss sky130_fd_pr__res_high_po_0p35 l=5
 XCCA za outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCCB zb outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ---- CMFB: M3-M4 series detector, bypass caps, error amplifier
-XM3 outp vdd y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5
-XM4 outn vdd y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5
+XM3 outp vdd y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM4 outn vdd y vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCD3 outp y sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCD4 outn y sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XMCT ctail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=8 mult=8
-XMC1 vcmfb y ctail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=4 mult=4
-XMC2 cd2 vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=4 mult=4
-XMD1 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
-XMD2 cd2 cd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1
+XMCT ctail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 m=8 mult=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMC1 vcmfb y ctail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC2 cd2 vcm ctail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMD1 vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2 cd2 cd2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends opamp

@@ -11,6 +11,10 @@
 *              V/I converter's reference and the load's virtual ground
 *   vdd, vss   supply
 *
+* ad/as/pd/ps (drain/source junctions, one finger each) are written by
+* lib/ksc/geom.tcl (`tclsh lib/ksc/geom.tcl FILE` after any w change),
+* never by hand; tests/geom.test holds every MOSFET line to them.
+*
 * Topology (own design, from the chapter's Fig. 4.1/4.9 and eq. 4.4-4.7):
 * - Hold mirror per side: M1 (memory, drain at the input node x) and M2
 *   (output), nfet_01v8_lvt 2 x 5/2 um each (m = 2 fingers, mult = 2 so the
@@ -47,14 +51,14 @@
 * - VCM: three matched res_xhigh_po_0p35 units (VDD/3) with MIM decoupling.
 .subckt sh_core inp inn outp outn clk vcm vdd vss
 * ---------------------------------------------------------------- bias
-XRP1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
-XRP2 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1
-XRN1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-XRN2 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4
+XRP1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRP2 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRN1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRN2 pb nb rs vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRRS rs vss vss sky130_fd_pr__res_high_po_0p35 l=7
-XRS1 pb st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
-XRS2 st vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
-XRS3 st nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+XRS1 pb st vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS2 st vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRS3 st nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---------------------------------------------------------------- VCM
 XRV1 vdd v1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 XRV2 v1 vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=20
@@ -72,31 +76,31 @@ XCV vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * not move: a gate common-mode shift during hold turns differential through
 * gm1a != gm1b at large signal (measured before: up to 1.4 % of full scale
 * drift over one hold at ff, the sh_pattern failure).
-XMCE cte p1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-XMCT ct pb cte vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4
-XMCA1 ca inp ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-XMCA2 ca inn ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-XMCB vci vcm ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2
-XMCLA ca ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
-XMCLB vci ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
+XMCE cte p1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCT ct pb cte vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCA1 ca inp ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCA2 ca inn ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB vci vcm ct vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLA ca ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLB vci ca vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XSC (pfet: vcmo sits at 0.7-0.85 V, above what an nfet passes at
 * 1.35 V) connects the integrator's output vci to its capacitor XCR (vcmo) only
 * while tracking (phase 1), so vcmo is frozen at its sampling-edge value for
 * the whole hold phase (XMCE alone lets the tail current die out over ~20 ns).
-XSC vcmo p1b vci vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XSC vcmo p1b vci vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCR vcmo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * pfet sources: MPD diode fed by 4 bias units (40 uA)
-XMF pbx nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4
-XMPD pbx pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
+XMF pbx nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPD pbx pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * ---------------------------------------------------------------- hold mirrors and sources
-XMPXA inp pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
-XMPXB inn pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
-XMPOA outp pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
-XMPOB outn pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2
-XM1A inp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
-XM2A outp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
-XM1B inn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
-XM2B outn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
+XMPXA inp pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPXB inn pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPOA outp pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPOB outn pbx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM1A inp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2A outp ga vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1B inn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2B outn gb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * ---------------------------------------------------------------- op-amp integrator, hold caps, switches
 XOA va vb ga gb vcmo vdd vss opamp
 XCHA va gb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -112,33 +116,33 @@ XCHB vb ga sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * 14.1 / 13.8 / 15.2 ns tt / ss / ff (14.5 / 16.0 / 12.7 without)
 XCLA ga vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
 XCLB gb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
-XSA inp p1 va vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
-XSB inn p1 vb vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
-XDA va p1b va vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15
-XDB vb p1b vb vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15
-XSH inp p2 inn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
+XSA inp p1 va vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XSB inn p1 vb vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XDA va p1b va vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XDB vb p1b vb vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XSH inp p2 inn vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * ---------------------------------------------------------------- clock phases
-XCI1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XCI2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XCI1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCI2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * n1 = NOR(clkb, p2) -> phi1 ; n2 = NOR(clk, p1) -> phi2
-XN1A n1 clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN1B n1 p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN1C n1s clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XN1D n1 p2 n1s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XN2A n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN2B n2 p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN2C n2s clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-XN2D n2 p1 n2s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+XN1A n1 clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1B n1 p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1C n1s clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1D n1 p2 n1s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2A n2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2B n2 p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2C n2s clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2D n2 p1 n2s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * phi1 buffers: p1b = not n1, p1 = not p1b (switches)
-XB1A p1b n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XB1B p1b n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XB1C p1 p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XB1D p1 p1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XB1A p1b n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB1B p1b n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB1C p1 p1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB1D p1 p1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * p1d = not p1: the dummies turn on just after the switches turn off
-XB1E p1d p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XB1F p1d p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XB2A p2b n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XB2B p2b n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XB2C p2 p2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XB2D p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XB1E p1d p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB1F p1d p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2A p2b n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2B p2b n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2C p2 p2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2D p2 p2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sh_core

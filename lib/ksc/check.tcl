@@ -69,7 +69,7 @@ proc ksc::check::layfailed {block err} {
 
 # Record failed rows for a bench run that could not even be prepared (an
 # extraction or a deck that cannot be written): never lost, never skipped.
-proc ksc::check::failrows {bench view err} {
+proc ksc::check::failrows {bench view err {var ""}} {
     puts "check $bench $view: FAILED: $err"
     set mode [expr {$view eq "mc" ? "mc" : "ci"}]
     set corners [expr {$view eq "mc" ? {mc} : $::ksc::corner::sets(ci)}]
@@ -77,7 +77,8 @@ proc ksc::check::failrows {bench view err} {
     foreach id [ksc::spec::forbench $bench $mode] {
         foreach c $corners { lappend rows [list $id $c failed $err] }
     }
-    set name [expr {$view eq "sch" ? $bench : "${bench}_$view"}]
+    set name [expr {$var eq "" ? $bench : "${bench}_$var"}]
+    if {$view ne "sch"} { append name _$view }
     return [ksc::record $name $rows]
 }
 
@@ -143,12 +144,27 @@ proc ksc::verb::check {args} {
                 foreach v $vs {
                     lappend todo $v [list ksc::sim::prep $b -short -corners ci -view $v]
                 }
+                # the bench's variants (`*@variant`: another source, say) on their views
+                dict for {var vd} [ksc::benchvariants $b] {
+                    set vv [dict get $vd views]
+                    if {$long} {
+                        set vv [lmap v {pexc pex} { expr {$v ni $vv ? $v : [continue]} }]
+                    }
+                    if {$blk ni $laid} { set vv [lsearch -all -inline -exact $vv sch] }
+                    foreach v $vv {
+                        lappend todo $v [list ksc::sim::prep $b -short -corners ci -view $v -variant $var]
+                    }
+                }
             }
             if {!$long && [llength [ksc::spec::forbench $b mc]]} {
                 lappend todo mc [list ksc::mc::prep $b -runs $runs -seed $seed -short]
             }
             foreach {v cmd} $todo {
-                if {[catch {uplevel #0 $cmd} r]} { ksc::check::failrows $b $v $r; continue }
+                if {[catch {uplevel #0 $cmd} r]} {
+                    set var [expr {[set i [lsearch -exact $cmd -variant]] >= 0 ? [lindex $cmd $i+1] : ""}]
+                    ksc::check::failrows $b $v $r $var
+                    continue
+                }
                 lappend runs_ [list $b $v {*}$r]
             }
         }

@@ -104,6 +104,38 @@ proc ksc::benchviews {bench} {
     if {!$laid} { return [lsearch -all -inline -exact $v sch] }
     return $v
 }
+# Variants of a bench that `ksc check` runs beside its default form: a
+# template line `*@variant NAME KEY=VALUE ... ?views=sch,pex?` fills the
+# bench parameters KEY (its `*@param` lines) with VALUE; `views=` names the
+# views CI runs it on (default: the bench's own, ksc::benchviews).  The
+# results table is BENCH_NAME (BENCH_NAME_pex ...), and the unmet list's
+# view is the view with _NAME added (sch_hiz, pex_hiz, pvt_hiz).
+# -> dict NAME -> {params DICT views LIST}
+proc ksc::benchvariants {bench} {
+    set fh [open [benchfile $bench]]; set t [read $fh 8000]; close $fh
+    set out {}
+    foreach {- name rest} [regexp -all -inline -line {^\*@variant\s+([a-z][a-z0-9]*)\s*(.*?)\s*$} $t] {
+        set params {}
+        set views [benchviews $bench]
+        foreach kv $rest {
+            if {![regexp {^([A-Za-z][A-Za-z0-9_]*)=(.*)$} $kv -> k v]} { die "bench $bench: bad *@variant item '$kv'" }
+            if {$k eq "views"} {
+                set views [split $v ,]
+                foreach x $views { if {$x ni [benchviews $bench]} { die "bench $bench: variant $name view '$x' is not one of the bench's views" } }
+            } else {
+                dict set params [string toupper $k] $v
+            }
+        }
+        dict set out $name [dict create params $params views $views]
+    }
+    return $out
+}
+# every variant name declared by any bench
+proc ksc::variantnames {} {
+    set out {}
+    foreach b [benches] { lappend out {*}[dict keys [benchvariants $b]] }
+    return [lsort -unique $out]
+}
 proc ksc::benchblock {bench} {
     return [file tail [file dirname [file dirname [benchfile $bench]]]]
 }

@@ -5,7 +5,14 @@ namespace eval ksc::deck {}
 
 # Placeholders are @NAME@ (upper case). Every one must be filled: a deck
 # with an unfilled placeholder is an error, never a silent default.
+#
+# Conditional lines: `*@if NAME=VALUE` (or NAME!=VALUE), `*@else`,
+# `*@endif` keep or drop the lines between them by the value a parameter
+# is filled with (nesting allowed); so one template holds, for instance,
+# both the V/I converter and a Norton source (sh_step's -rsrc).  The
+# directive lines stay in the deck as comments.
 proc ksc::deck::fill {text map} {
+    set text [conds $text $map]
     set m {}
     dict for {k v} $map { lappend m "@$k@" $v }
     set out [string map $m $text]
@@ -13,6 +20,39 @@ proc ksc::deck::fill {text map} {
         ksc::die "template placeholder $left is not filled"
     }
     return $out
+}
+
+proc ksc::deck::conds {text map} {
+    set out {}
+    set stack {}
+    set n 0
+    foreach l [split $text \n] {
+        incr n
+        set keep [expr {[lsearch -exact $stack 0] < 0}]
+        if {[regexp {^\*@if\s+([A-Z][A-Z0-9_]*)\s*(!?=)\s*(\S+)\s*$} $l -> k op v]} {
+            if {![dict exists $map $k]} { ksc::die "template line $n: *@if on unknown parameter $k" }
+            set eq [expr {[dict get $map $k] eq $v}]
+            lappend stack [expr {$op eq "=" ? $eq : !$eq}]
+            lappend out $l
+            continue
+        }
+        if {[regexp {^\*@else\s*$} $l]} {
+            if {![llength $stack]} { ksc::die "template line $n: *@else without *@if" }
+            lset stack end [expr {![lindex $stack end]}]
+            lappend out $l
+            continue
+        }
+        if {[regexp {^\*@endif\s*$} $l]} {
+            if {![llength $stack]} { ksc::die "template line $n: *@endif without *@if" }
+            set stack [lrange $stack 0 end-1]
+            lappend out $l
+            continue
+        }
+        if {[regexp {^\*@(if|else|endif)\y} $l]} { ksc::die "template line $n: malformed directive '$l'" }
+        if {$keep} { lappend out $l }
+    }
+    if {[llength $stack]} { ksc::die "template: *@if without *@endif" }
+    return [join $out \n]
 }
 
 # Section of the combined library: tt, ss ... or tt_mm ... for mismatch.
@@ -124,7 +164,7 @@ proc ksc::deck::run {prep} {
 }
 
 # Write the decks of BENCH at CORNERS into a fresh run folder.  opts: view
-# short mc runs seed params(dict NAME val).  -> dict
+# short mc runs seed params(dict NAME val) tag(run folder name).  -> dict
 # {bench ids mc runs seed corners top jobs}; jobs = {dir deck} per corner.
 # `ksc check` prepares every bench first and runs all their jobs in one pool.
 proc ksc::deck::prepare {bench corners opts} {
@@ -141,7 +181,14 @@ proc ksc::deck::prepare {bench corners opts} {
     ksc::need ngspice
     set dut [dutfile $block $view]
     set text [ksc::deck::slurp $tpl]
-    set top [ksc::rundir $bench]
+    # a variant's runs get their own folder name (BENCH_VARIANT-...)
+    set top [ksc::rundir [expr {[dict exists $opts tag] ? [dict get $opts tag] : $bench}]]
+    # a bench that probes loops inside its block (`*@probe` lines) gets the
+    # view's netlist with those breaks (lib/ksc/probe.tcl)
+    set dirs [ksc::probe::directives $text]
+    if {[llength [dict get $dirs breaks]]} {
+        set dut [ksc::probe::make $dut $block $dirs [file join $top ${block}_probed.spice]]
+    }
     set jobs {}
     foreach c $corners {
         lassign [ksc::corner::parse $c] p v t

@@ -42,7 +42,25 @@ proc ksc::sim::prep {args} {
     if {![llength $args]} { ksc::usage "sim needs a bench; valid: [join [ksc::benches] {, }]" }
     set args [lassign $args bench]
     ksc::benchfile $bench
-    lassign [ksc::sim::argsplit $bench $args {-corner -temp -vdd -corners -view} {-short}] o pd
+    lassign [ksc::sim::argsplit $bench $args {-corner -temp -vdd -corners -view -variant} {-short}] o pd
+    # -variant NAME: the bench's `*@variant NAME ...` parameters; its
+    # results go to their own table (BENCH_NAME ...), never the default's
+    set var ""
+    if {[dict exists $o -variant]} {
+        set var [dict get $o -variant]
+        set vs [ksc::benchvariants $bench]
+        if {![dict exists $vs $var]} {
+            ksc::usage "bench $bench has no variant '$var'; valid: [expr {[dict size $vs] ? [join [dict keys $vs] {, }] : {none}}]"
+        }
+        set given [ksc::sim::params $bench]
+        dict for {k v} [dict get $vs $var params] {
+            if {![dict exists $given $k]} { ksc::die "bench $bench: variant $var sets $k, which is not a *@param of the template" }
+            if {[dict get $pd $k] ne [dict get $given $k]} {
+                ksc::usage "-[string tolower $k] is set by -variant $var ($v); give one or the other"
+            }
+            dict set pd $k $v
+        }
+    }
     if {[dict exists $o -short] && ![dict exists $o -corners] && ![dict exists $o -corner]} {
         dict set o -corners ci
     }
@@ -50,8 +68,10 @@ proc ksc::sim::prep {args} {
     set view [expr {[dict exists $o -view] ? [dict get $o -view] : "sch"}]
     if {$view ni {sch lay pexc pex}} { ksc::usage "unknown view '$view'; valid: sch, lay, pexc, pex" }
     set prep [ksc::deck::prepare $bench $corners [dict create view $view \
-                  short [dict exists $o -short] params $pd]]
-    set name [expr {$view eq "sch" ? $bench : "${bench}_$view"}]
+                  short [dict exists $o -short] params $pd \
+                  tag [expr {$var eq "" ? $bench : "${bench}_$var"}]]]
+    set name [expr {$var eq "" ? $bench : "${bench}_$var"}]
+    if {$view ne "sch"} { append name _$view }
     # the 45-corner long run keeps its own table beside the ci one
     if {[dict exists $o -corners] && [dict get $o -corners] eq "pvt"} { append name _pvt }
     return [list $name $prep]

@@ -38,9 +38,22 @@ proc ksc::unmet::load {{f ""}} {
     return [llength $entries]
 }
 
+# The views an entry may name: the fixed ones, and each with a bench
+# variant's name added (sch_hiz, pex_hiz, pvt_hiz ...: a `*@variant` of a
+# bench, run beside its default form).
+proc ksc::unmet::allviews {} {
+    variable views
+    set out $views
+    foreach var [ksc::variantnames] {
+        foreach v $views { if {$v ni {lay mc}} { lappend out ${v}_$var } }
+    }
+    return $out
+}
+
 proc ksc::unmet::add {id view corners measured why fix} {
-    variable entries; variable views
+    variable entries
     if {[ksc::spec::get $id] eq ""} { error "entry for '$id', which is not a spec row" }
+    set views [allviews]
     if {$view ni $views} { error "entry $id: bad view '$view'; valid: [join $views {, }]" }
     foreach {k v} [list corners $corners measured $measured why $why fix $fix] {
         if {[string trim $v] eq ""} { error "entry $id $view: empty $k" }
@@ -82,12 +95,18 @@ proc ksc::unmet::find {id view corner} {
 
 # results name -> {bench view}: drc_B, lvs_B and lay_B are physical (lay);
 # BENCH, BENCH_pexc, BENCH_pex, BENCH_mc, BENCH_pvt, BENCH_pex_pvt ...
+# A variant's tables: BENCH_VAR, BENCH_VAR_pex, BENCH_VAR_pvt -> {BENCH
+# sch_VAR}, {BENCH pex_VAR}, {BENCH pvt_VAR} (VAR declared by BENCH).
 proc ksc::unmet::nameview {name} {
     if {[regexp {^(drc|lvs)_} $name -> b]} { return [list $b lay] }
     if {[string match lay_* $name]} { return [list $name lay] }
     if {[regexp {^(.*?)(?:_(pexc|pex|lay|mc))?(_pvt)?$} $name -> b v p]} {
         if {$v eq ""} { set v sch }
         if {$p ne ""} { set v [expr {$v eq "sch" ? "pvt" : "${v}_pvt"}] }
+        if {[regexp {^(.*)_([a-z][a-z0-9]*)$} $b -> b0 var] && $b ni [ksc::benches] && $b0 in [ksc::benches]
+            && [dict exists [ksc::benchvariants $b0] $var]} {
+            return [list $b0 ${v}_$var]
+        }
         return [list $b $v]
     }
     return [list $name sch]
@@ -133,6 +152,14 @@ proc ksc::unmet::plan {{blocks ""}} {
                     if {$blk in $laid} {
                         foreach v [ksc::benchviews $b] {
                             if {$v ne "sch"} { lappend out [list ${b}_$v $id $ci] }
+                        }
+                    }
+                    if {$blk ne ""} {
+                        dict for {var vd} [ksc::benchvariants $b] {
+                            foreach v [dict get $vd views] {
+                                if {$v eq "sch"} { lappend out [list ${b}_$var $id $ci]; continue }
+                                if {$blk in $laid} { lappend out [list ${b}_${var}_$v $id $ci] }
+                            }
                         }
                     }
                 }

@@ -5,7 +5,7 @@
 # M1/M2 nfet_01v8_lvt 2 x 5/2 um (WL = 20 um2) at Ib = 40 uA, gm ~ 0.45 mS;
 # kit pair mismatch A_VT = 7.64 mV.um (hand mocd) -> sigma(dVt) = 1.71 mV.
 row sh_gain_err_pct "-" {in -5 5} % sh_step {ci mc} \
-    "added: held differential output over sampled differential input at +/-FS, minus 1. Systematic part ~0: the integrator loop has no static error and M1/M2 see the same Vds (x and the output both at VCM). Mismatch: slope error = dVt x dgm/dI (~0.6 gm/I = 6.5 /V in moderate inversion at 40 uA) = 1.1 %, plus beta mismatch ~0.5 % -> sigma 1.2 %, 3 sigma 3.6 %; 5 % passes that and fails M2 widened 20 % (+20 %)"
+    "added: held differential output over sampled differential input at +/-FS, minus 1, taken right after the two full-scale steps (-FS to +FS and back: a ring or slow tail of the step shows in it; before issue 14 it was taken on repeated levels, where neither shows). Systematic part ~0: the integrator loop has no static error and M1/M2 see the same Vds (x and the output both at VCM). Mismatch: slope error = dVt x dgm/dI (~0.6 gm/I = 6.5 /V in moderate inversion at 40 uA) = 1.1 %, plus beta mismatch ~0.5 % -> sigma 1.2 %, 3 sigma 3.6 %; 5 % passes that and fails M2 widened 20 % (+20 %)"
 row sh_offset_na "-" {in -4000 4000} nA sh_step {ci mc} \
     "added: held differential output at zero input. Mismatch: M1/M2 dVt x gm = 1.71 mV x 0.45 mS = 0.77 uA per side, pfet sources MPX/MPO (W 24 L 1, 1.56 mV x 0.25 mS) 0.39 uA per side -> 0.86 uA per side, x sqrt(2) differential = 1.2 uA sigma, 3 sigma 3.7 uA (9 % of the 40 uA differential full scale); a fixed error the system trims, not a distortion"
 row sh_hold_settle_ns "-" {<= 5} ns sh_step ci \
@@ -26,3 +26,29 @@ row sh_noise_na "-" {<= 89} nA sh_noise ci \
     "added: rms differential noise of the held value must keep SNR >= 50 dB at full scale (28.3 uA rms / 10^(50/20) = 89 nA), so noise does not spend the THD budget. Hand kT/C with channel-noise shaping: gm2 sqrt(2 kT/C (2/3)(1 + gmp/gm1)) = 48 nA at tt 27 C (x_hand_na)"
 row sh_noise_ratio "-" {in 0.5 3} x sh_noise ci \
     "added: simulated over hand (kT/C shaped by M1 and source channel noise); above 1 the op-amp's own noise, which the hand figure leaves out; 3x bounds it at twice the sampled thermal noise"
+# ---- the loops measured in place (bench sh_loop, issue 14).  Hand analysis
+# (ksc hand sh: the track loop's poles and zeros from the node capacitances)
+row sh_loop_dm_pm_deg "-" {>= 55} deg sh_loop ci \
+    "added: the track-phase differential loop (x -> SA -> op-amp -> gate -> M1 -> x, the hold caps around the op-amp) in place: 55 deg, the brief's op-amp PM figure, keeps the closed-loop step overshoot under ~13 % (second-order equivalent, zeta ~ 0.6) so the 1 % band is reached in the settling time eq. 4.7 assumes; the op-amp's own PM row is measured at beta = 0.5, here the caps feed back ~0.85"
+row sh_loop_dm_gm_db "-" {>= 10} dB sh_loop ci \
+    "added: gain margin of the same loop: 10 dB leaves room for the loop gain to rise by 3x (gm1 at ff cold and at +FS, where M1 carries 60 uA: gm ~ sqrt(1.5) x; extraction) before the loop rings"
+row sh_loop_cm_pm_deg "-" {>= 55} deg sh_loop ci \
+    "added: the op-amp's CMFB loop in place in the track phase (detector on the held gates, loads M1/M2 and the gate caps): the same 55 deg as opamp_cmfb_pm_deg"
+row sh_loop_cm_gm_db "-" {>= 6} dB sh_loop ci \
+    "added: gain margin of the CMFB loop in place: 6 dB as opamp_cmhold_gm_db; the CM path carries the switch kick and supply ripple, not the signal, so the DM loop's 10 dB is not asked"
+row sh_loop_icm_pm_deg "-" {>= 55} deg sh_loop ci \
+    "added: the input-CM loop (x common mode -> gm-C integrator -> vcmo -> CMFB -> gate CM -> M1 -> x) in the track phase: an integrator loop whose second pole is the CMFB loop; 55 deg so the x common mode returns to VCM without ringing within the track phase"
+row sh_loop_icm_gm_db "-" {>= 6} dB sh_loop ci \
+    "added: gain margin of the input-CM loop: 6 dB, as the other CM loops"
+row sh_loop_hcm_pm_deg "-" {>= 55} deg sh_loop ci \
+    "added: the CMFB loop in the hold phase (op-amp inputs floating on the hold caps, which return ~0.85 of the output CM to them): 55 deg as in track"
+row sh_loop_hcm_gm_db "-" {>= 6} dB sh_loop ci \
+    "added: gain margin of the CMFB loop in hold, in place (opamp_cmhold measures it on a copy of the hold network): 6 dB"
+row sh_loop_hdm_pm_deg "-" {>= 55} deg sh_loop ci \
+    "added: the hold-phase differential loop: the op-amp with its outputs fed back through the 0.5 pF hold caps to its floating inputs (beta ~ 0.85): its ringing after the sampling edge is the pedestal and hold-settling error; 55 deg as the track loop"
+row sh_loop_hdm_gm_db "-" {>= 10} dB sh_loop ci \
+    "added: gain margin of the hold-phase differential loop: 10 dB, as the track loop"
+row sh_loop_probe_mv "-" {<= 1} mV sh_loop ci \
+    "added: the probes must not move the operating point: largest difference between the probed core and an unprobed copy over va, vb, y, vcmo and the held gates, track phase; 1 mV on a held gate is gm1 x 1 mV = 0.45 uA of M1 current, ~1 % of the 40 uA differential full scale"
+row sh_loop_dm_xchk_db "-" {<= 1} dB sh_loop ci \
+    "added: the probe cross-checked by another method in the same run: the unprobed copy's closed track loop (DM current into x, DM gate voltage out) follows T/(1+T) of the probe, normalised at 1 kHz, within 1 dB up to 3x the crossover; T off by 2x moves T/(1+T) by up to 6 dB near the crossover, a swapped sign or a wrong break by far more"

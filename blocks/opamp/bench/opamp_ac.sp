@@ -10,8 +10,18 @@
 * run 1 injects a differential voltage, run 2 a differential current;
 * T = (Tv Ti - 1)/(Tv + Ti + 2).  The open-loop gain A = vod/vid is read in
 * run 1 at the op-amp's own pins, with its real load and feedback network.
-* opamp_gain_db = |A| at 10 Hz; opamp_gbw_mhz = frequency where |A| = 1;
-* opamp_pm_deg = 180 + phase(T) where |T| = 1 (x_ugf_mhz).
+* opamp_gain_db = |A| at 10 Hz; opamp_pm_deg = 180 + phase(T) where |T| = 1.
+* Three frequencies are printed, all from these two AC runs:
+*   opamp_gbw_mhz  the brief's GBW row: the frequency where the open-loop
+*                  gain |A| = |T/beta| = 1, with the real 2 pF load and
+*                  feedback network on the op-amp's pins.  The nulling
+*                  resistor's zero (Rz) lifts it above A0 x f-3dB.
+*   x_a0f3db_mhz   the classical gain-bandwidth product A0 x f-3dB: A0 = |A|
+*                  at 10 Hz (linear), f-3dB = first frequency where |A| is
+*                  3 dB below its 10 Hz value (x_f3db_khz).  Printed only.
+*   x_ugf_mhz      the loop's own crossover, |T| = 1 (T = A beta, beta = 1/2
+*                  at DC), where opamp_pm_deg is read.  Printed only.
+* x_ figures have no spec row: `ksc sheet` reads them from the run logs.
 @LIB@
 @DUT@
 .include "@ROOT@/blocks/vi/vi.spice"
@@ -73,8 +83,13 @@ meas ac opamp_gain_db find adb at=10
 meas ac x_gbw when adb=0
 meas ac x_ugf when tdb=0
 meas ac x_tph find tph when tdb=0
+* A0 x f-3dB: adbl is 0 where |A| is 3 dB below its 10 Hz value
+let adbl = adb - opamp_gain_db + 3
+meas ac x_f3db when adbl=0
 let opamp_gbw_mhz = x_gbw/1e6
 let x_ugf_mhz = x_ugf/1e6
+let x_f3db_khz = x_f3db/1e3
+let x_a0f3db_mhz = 10^(opamp_gain_db/20)*x_f3db/1e6
 * phase of T folded into (-360, 0]
 let ph = x_tph
 while ph > 0
@@ -84,6 +99,6 @@ while ph <= -360
   let ph = ph + 360
 end
 let opamp_pm_deg = 180 + ph
-print opamp_gbw_mhz x_ugf_mhz opamp_pm_deg
+print opamp_gbw_mhz x_a0f3db_mhz x_f3db_khz x_ugf_mhz opamp_pm_deg
 .endc
 .end

@@ -6,6 +6,7 @@
 * (XCLA/XCLB: 2 x 1 pF MIM per gate, the op-amp's rated 2 pF), the input
 * switch is off (SA: 7.5/0.15, gate at vss) and its half-size dummy on (DA,
 * gate at vdd).
+* ad/as/pd/ps as in sh_core.spice, written by lib/ksc/geom.tcl.
 * The CMFB reference is the S/H's vcmo: Vgs of the mirror at its 40 uA
 * bias, from an ideal 40 uA into a diode of the same device (bench only).
 * The inputs get their DC from 1 Gohm to VCM (the sampled value): below
@@ -37,25 +38,25 @@
 Vdd vdd 0 @VDD@
 Vcm vcm 0 {@VDD@/3}
 Ib vdd vr dc 40u
-XMR vr vr 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
+XMR vr vr 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Vcmac vrd vr dc 0 ac 1
 Xdut va vb ga gb vrd vdd 0 opamp
 * hold caps, cross-coupled as in sh_core (input a to output b)
 XCHA va gb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCHB vb ga sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * hold mirrors: M1 (drain x) and M2 (drain out), both near VCM
-XM1A vcm ga 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
-XM2A vcm ga 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
-XM1B vcm gb 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
-XM2B vcm gb 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2
+XM1A vcm ga 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2A vcm ga 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1B vcm gb 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2B vcm gb 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * gate load, as XCLA/XCLB of sh_core
 XCLA ga 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
 XCLB gb 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
 * switch off, dummy on
-XSA vcm 0 va 0 sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
-XSB vcm 0 vb 0 sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15
-XDA va vdd va 0 sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15
-XDB vb vdd vb 0 sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15
+XSA vcm 0 va 0 sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XSB vcm 0 vb 0 sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XDA va vdd va 0 sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+XDB vb vdd vb 0 sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 Rba va vcm 1G
 Rbb vb vcm 1G
 .nodeset v(ga)=0.7 v(gb)=0.7 v(va)={@VDD@/3} v(vb)={@VDD@/3}

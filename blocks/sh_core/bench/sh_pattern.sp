@@ -1,4 +1,6 @@
 * sh_pattern: current-memory write-and-read pattern: 20 stored values (zero, +/-FS, alternating, halves, pseudo-random) each read back within 1 % of full scale
+*@param RSRC vi
+* Source (-rsrc): `vi` (default) the V/I converter (blocks/vi, 12.5 k per side); a number R (ohm) a Norton source (+/-vd/(2 x 12.5 k) per side, R to vcm); `inf` an ideal current source.
 *@views sch pex
 * ksc check runs this bench on the schematic and the R+C extracted view;
 * its C-only view runs in the long run (`make pvt`: ksc check -longviews): the R+C view is the sign-off view, and
@@ -40,9 +42,19 @@ Vclk clk 0 pulse(@VDD@ 0 35n 0.1n 0.1n 24.9n 50n)
 .nodeset v(xdut.xoa.y)=0.7 v(xdut.xoa.vcmfb)=0.65 v(xdut.xoa.x1a)=0.6 v(xdut.xoa.x1b)=0.6
 Evb vcmb 0 vcm 0 1
 Vd vd 0 pwl(0 0 45n 0 45.1n 0.5 95n 0.5 95.1n -0.5 145n -0.5 145.1n 0.5 195n 0.5 195.1n -0.5 245n -0.5 245.1n 0.25 295n 0.25 295.1n -0.25 345n -0.25 345.1n 0.125 395n 0.125 395.1n -0.125 445n -0.125 445.1n 0.16405 495n 0.16405 495.1n -0.4844 545n -0.4844 545.1n -0.25 595n -0.25 595.1n 0.27345 645n 0.27345 645.1n -0.3203 695n -0.3203 695.1n -0.41405 745n -0.41405 745.1n -0.1719 795n -0.1719 795.1n -0.0625 845n -0.0625 845.1n 0.40625 895n 0.40625 895.1n 0.10155 945n 0.10155 945.1n 0.4297)
+*@if RSRC=vi
 Esp sp 0 vol='v(vcmb) + v(vd)/2'
 Esn sn 0 vol='v(vcmb) - v(vd)/2'
 Xin sp sn ip in 0 vi
+*@else
+* Norton source: 20 uA per side at full scale (vd = 0.5 V), R to vcm
+Bsp 0 ip i='v(vd)/25k'
+Bsn 0 in i='-v(vd)/25k'
+*@if RSRC!=inf
+Rsp ip vcmb @RSRC@
+Rsn in vcmb @RSRC@
+*@endif
+*@endif
 Vip ip inp 0
 Vin in inn 0
 Vop vcmb outp 0

@@ -1,4 +1,6 @@
 * sh_thd: coherent full-scale sine near 1 MHz sampled at 20 MHz; DFT of the held samples: THD and SNDR
+*@param RSRC vi
+* Source (-rsrc): `vi` (default) the V/I converter (blocks/vi, 12.5 k per side); a number R (ohm) a Norton source (+/-vd/(2 x 12.5 k) per side, R to vcm); `inf` an ideal current source.
 *@views sch
 * ksc check runs this bench on the schematic only; its C-only and R+C
 * extracted views run in the long run (`make pvt`: ksc check -longviews): the
@@ -45,9 +47,19 @@ Vclk clk 0 pulse(@VDD@ 0 35n 0.1n 0.1n 24.9n 50n)
 .nodeset v(xdut.xoa.y)=0.7 v(xdut.xoa.vcmfb)=0.65 v(xdut.xoa.x1a)=0.6 v(xdut.xoa.x1b)=0.6
 Evb vcmb 0 vcm 0 1
 Vd vd 0 sin(0 0.5 {fin})
+*@if RSRC=vi
 Esp sp 0 vol='v(vcmb) + v(vd)/2'
 Esn sn 0 vol='v(vcmb) - v(vd)/2'
 Xin sp sn ip in 0 vi
+*@else
+* Norton source: 20 uA per side at full scale (vd = 0.5 V), R to vcm
+Bsp 0 ip i='v(vd)/25k'
+Bsn 0 in i='-v(vd)/25k'
+*@if RSRC!=inf
+Rsp ip vcmb @RSRC@
+Rsn in vcmb @RSRC@
+*@endif
+*@endif
 Vip ip inp 0
 Vin in inn 0
 Vop vcmb outp 0

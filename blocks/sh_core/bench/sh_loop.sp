@@ -1,0 +1,373 @@
+* sh_loop: the sample-hold's loops measured in place (Middlebrook double injection inside the core, clock held at DC): track DM, track CM, input CM, hold CM, hold DM
+*@param RSRC vi
+*@variant hiz RSRC=inf
+*@views sch pex
+* The R+C extracted view is the sign-off view of the loops; the C-only
+* view (wiring C without its R) runs in the long run (`make pvt`: ksc check -longviews)
+* with the schematic's 45 pvt corners: CI keeps inside 60 min on 2 cores.
+* Source (-rsrc), as sh_step: `vi` (default) the V/I converter (12.5 k per
+* side, kit res_xhigh_po, far ends at vcm); a number R (ohm) a Norton source
+* of R to vcm; `inf` an ideal current source (variant hiz).  Zero signal.
+*
+* The probes (lib/ksc/probe.tcl; the same selectors find the devices on the
+* schematic, flattened, and on the extracted netlists):
+*@probe break swa sd va nfet_01v8_lvt 7.5 0.15
+*@probe break swb sd vb nfet_01v8_lvt 7.5 0.15
+*@probe break cmf g XOA.vcmfb nfet_01v8_lvt 2 1 d!=XOA.vcmfb s!=XOA.vcmfb
+*@probe break cmr g vcmo pfet_01v8_lvt 6 0.5
+*@probe break cha any gb cap_mim_m3_1 15.66 15.66
+*@probe break chb any ga cap_mim_m3_1 15.66 15.66
+*@probe ref va vb XOA.vcmfb vcmo ga gb
+*   swa/swb  the input switches SA/SB at their op-amp side (va, vb): the
+*            track loop x -> SA -> va -> op-amp -> gate -> M1 -> x
+*   cmf      the stage-1 loads XM5A/XM5B at their gates (vcmfb, the CMFB
+*            error amplifier's output; not its diode XMD1): every CM loop
+*            passes there (the CMFB detector loop, and in track the
+*            input-CM loop through M1, the integrator and vcmo)
+*   cmr      XMC2's gate (the op-amp's vcm pin, vcmo): the input-CM loop
+*            x -> gm-C integrator -> vcmo -> CMFB -> gate CM -> M1 -> x
+*   cha/chb  the hold caps CHA/CHB at their op-amp-output side (gb, ga):
+*            in hold the op-amp's only DM feedback
+* At each break: o = the side that drives the loop (the switch, the
+* vcmfb net, the vcmo net, the op-amp output), l = the side it loads;
+* a 0 V source from l to o (AC 1 in run 1) and a current source into l
+* (AC 1 in run 2): Tv = -v(o)/v(l), Ti = i/(1 - i) with i the probe
+* source's current, T = (Tv Ti - 1)/(Tv + Ti + 2) (as opamp_ac).  DM loops
+* inject +1/-1 on the two probes of a pair and use the differences.
+* Loops and their rows (PM = 180 + phase of T at the last |T| = 1 crossing,
+* x_<loop>_ugf_mhz; GM = -|T| in dB at the largest |T| beyond that crossing
+* where the phase is past -180 deg, or -|T| at 10 GHz if the phase never
+* gets there, a lower bound):
+*   dm   track (clk high), differential, at swa/swb    sh_loop_dm_pm_deg  sh_loop_dm_gm_db
+*   cm   track, every CM loop at cmf                   sh_loop_cm_pm_deg  sh_loop_cm_gm_db
+*   icm  track, the input-CM loop at cmr (the CMFB
+*        loop closed inside it)                        sh_loop_icm_pm_deg sh_loop_icm_gm_db
+*   hcm  hold (clk low), the CMFB loop at cmf          sh_loop_hcm_pm_deg sh_loop_hcm_gm_db
+*   hdm  hold, differential, at cha/chb                sh_loop_hdm_pm_deg sh_loop_hdm_gm_db
+* Hold operating point: the op-amp inputs (va, vb) and vcmo float on
+* capacitors in hold, and with a high-impedance source nothing holds x
+* (inp, inn) either, so the DC point is made the held one: in hold mode a
+* switch (1 ohm) and 1 MH in series tie va, vb, vcmo, inp and inn to
+* sources set to their values in the track operating point (plot op1, full
+* precision).  The loops are linearised where the held state starts, right
+* after the sampling edge; the 1 MH paths are a short at DC and 6 Gohm at
+* 1 kHz, where the sweep starts (with 1 H they resonated with the hold caps
+* at ~200 kHz and wrecked the hold loops' phase).
+* Cross-check of the dm probe (another method, same run):
+* sh_loop_dm_xchk_db = largest difference, 1 kHz to 3x the dm crossover,
+* between the closed-loop response of the unprobed copy (DM current into x,
+* DM gate voltage out, normalised) and T/(1 + T) from the probe; the peaks
+* of both are printed (x_dm_clpk_db, x_dm_tpk_db).
+* Probe transparency: a second copy of the core without breaks (Xref, the
+* same netlist, its own source and loads) runs beside it;
+* sh_loop_probe_mv = largest |v| difference between the copies over va, vb,
+* vcmfb, vcmo, ga, gb (the net sides of the breaks) in the track operating point (the probes are 0 V, so a
+* difference means the surgery changed the circuit).
+@LIB@
+@DUT@
+.include "@ROOT@/blocks/vi/vi.spice"
+.temp @TEMP@
+.option savecurrents=0 gminsteps=0 klu
+Vdd vdd 0 @VDD@
+Vclk clk 0 dc @VDD@
+* hold-mode switches (off in track) and the held values
+Vmode mode 0 dc 0
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e18
+Vhva hva 0 dc 0.5
+Vhvb hvb 0 dc 0.5
+Vhcr hcr 0 dc 0.7
+Vhxa hxa 0 dc 0.5
+Vhxb hxb 0 dc 0.5
+* ---------------------------------------------------------- probed copy
+Xdut inp inn outp outn clk vcm vdd 0 swa_d swa_n swb_d swb_n cmf_d cmf_n cmr_d cmr_n cha_d cha_n chb_d chb_n sh_core_prb
+Evb vcmb 0 vcm 0 1
+*@if RSRC=vi
+Xin vcmb vcmb inp inn 0 vi
+*@else
+*@if RSRC!=inf
+Rsp inp vcmb @RSRC@
+Rsn inn vcmb @RSRC@
+*@endif
+*@endif
+Vop vcmb outp 0
+Von vcmb outn 0
+* probes: Vxx l o (AC in run 1), Ixx into l (AC in run 2)
+Vswa swa_n swa_d dc 0 ac 0
+Vswb swb_n swb_d dc 0 ac 0
+Iswa 0 swa_n dc 0 ac 0
+Iswb 0 swb_n dc 0 ac 0
+Vcmf cmf_d cmf_n dc 0 ac 0
+Icmf 0 cmf_d dc 0 ac 0
+Vcmr cmr_d cmr_n dc 0 ac 0
+Icmr 0 cmr_d dc 0 ac 0
+Vcha cha_d cha_n dc 0 ac 0
+Vchb chb_d chb_n dc 0 ac 0
+Icha 0 cha_d dc 0 ac 0
+Ichb 0 chb_d dc 0 ac 0
+Sha swa_n lha mode 0 swhold
+Lha lha hva 1meg
+Shb swb_n lhb mode 0 swhold
+Lhb lhb hvb 1meg
+Shc cmr_n lhc mode 0 swhold
+Lhc lhc hcr 1meg
+Shxa inp lhxa mode 0 swhold
+Lhxa lhxa hxa 1meg
+Shxb inn lhxb mode 0 swhold
+Lhxb lhxb hxb 1meg
+* ---------------------------------------------------------- reference copy
+Xref rinp rinn routp routn clk rvcm vdd 0 rva rvb rvcmfb rvcmo rga rgb sh_core_ref
+Erb rvcmb 0 rvcm 0 1
+*@if RSRC=vi
+Xrin rvcmb rvcmb rinp rinn 0 vi
+*@else
+*@if RSRC!=inf
+Rrsp rinp rvcmb @RSRC@
+Rrsn rinn rvcmb @RSRC@
+*@endif
+*@endif
+Vrop rvcmb routp 0
+Vron rvcmb routn 0
+* the dm cross-check's injection (closed loop, no probe)
+Irxa 0 rinp dc 0 ac 0
+Irxb 0 rinn dc 0 ac 0
+Srha rva lrha mode 0 swhold
+Lrha lrha hva 1meg
+Srhb rvb lrhb mode 0 swhold
+Lrhb lrhb hvb 1meg
+Srhc rvcmo lrhc mode 0 swhold
+Lrhc lrhc hcr 1meg
+Srhxa rinp lrhxa mode 0 swhold
+Lrhxa lrhxa hxa 1meg
+Srhxb rinn lrhxb mode 0 swhold
+Lrhxb lrhxb hxb 1meg
+.nodeset v(cmf_n)=0.65 v(rvcmfb)=0.65 v(xdut.xoa.y)=0.7 v(xref.xoa.y)=0.7
+.control
+op
+let x_track_vga = v(chb_n)
+let x_track_vcmo = v(cmr_n)
+let x_track_xin_v = (v(inp) + v(inn))/2
+let d1 = max(abs(v(swa_n) - v(rva)), abs(v(swb_n) - v(rvb)))
+let d2 = max(abs(v(cmf_n) - v(rvcmfb)), abs(v(cmr_n) - v(rvcmo)))
+let d3 = max(abs(v(chb_n) - v(rga)), abs(v(cha_n) - v(rgb)))
+let sh_loop_probe_mv = 1000*max(max(d1, d2), d3)
+let hva0 = v(swa_n)
+let hvb0 = v(swb_n)
+let hcr0 = v(cmr_n)
+let hxa0 = v(inp)
+let hxb0 = v(inn)
+print sh_loop_probe_mv x_track_vga x_track_vcmo x_track_xin_v
+* ---------------- dm: track, differential, at the switches
+alter @vswa[acmag] = 1
+alter @vswb[acmag] = 1
+alter @vswb[acphase] = 180
+ac dec 20 1e3 1e10
+let tv = -(v(swa_d) - v(swb_d))/(v(swa_n) - v(swb_n))
+alter @vswa[acmag] = 0
+alter @vswb[acmag] = 0
+alter @iswa[acmag] = 1
+alter @iswb[acmag] = 1
+alter @iswb[acphase] = 180
+ac dec 20 1e3 1e10
+let id = (i(vswa) - i(vswb))/2
+let ti = id/(1 - id)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+alter @iswa[acmag] = 0
+alter @iswb[acmag] = 0
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let p0 = tph[0]
+while p0 > 90
+  let tph = tph - 360
+  let p0 = p0 - 360
+end
+while p0 <= -270
+  let tph = tph + 360
+  let p0 = p0 + 360
+end
+meas ac x_dm_ugf when tdb=0 fall=last
+meas ac x_dm_ph find tph when tdb=0 fall=last
+let sh_loop_dm_pm_deg = 180 + x_dm_ph
+let x_dm_ugf_mhz = x_dm_ugf/1e6
+let f = frequency
+let past = (tph le -180)*(real(f) ge x_dm_ugf)
+let sh_loop_dm_gm_db = -tdb[length(tdb) - 1]
+if vecmax(past) > 0
+  let sh_loop_dm_gm_db = -vecmax(tdb*past - 1000*(1 - past))
+end
+let x_dm_t0_db = tdb[0]
+print sh_loop_dm_pm_deg sh_loop_dm_gm_db x_dm_ugf_mhz x_dm_t0_db
+* cross-check of the dm probe, another method in the same run: the closed
+* track loop of the unprobed copy, a DM current into x (rinp, rinn), the DM
+* gate voltage out: v(g)/i(x) = T/(1 + T) / gm1 (M1's current and the input
+* sum at x), so its shape, normalised at 1 kHz, must follow T/(1 + T) of
+* the probe up to 3x the crossover
+alter @irxa[acmag] = 1
+alter @irxb[acmag] = 1
+alter @irxb[acphase] = 180
+ac dec 20 1e3 1e10
+alter @irxa[acmag] = 0
+alter @irxb[acmag] = 0
+let hcl = v(rga) - v(rgb)
+let hn = hcl/hcl[0]
+let tcl = ac2.t/(1 + ac2.t)
+let tn = tcl/tcl[0]
+let inband = real(frequency) le 3*ac2.x_dm_ugf
+let sh_loop_dm_xchk_db = vecmax(abs(db(hn) - db(tn))*inband)
+let x_dm_clpk_db = vecmax(db(hn))
+let x_dm_tpk_db = vecmax(db(tn))
+print sh_loop_dm_xchk_db x_dm_clpk_db x_dm_tpk_db
+* ---------------- cm: track, every CM loop at the stage-1 loads' gates
+alter @vcmf[acmag] = 1
+ac dec 20 1e3 1e10
+let tv = -v(cmf_n)/v(cmf_d)
+alter @vcmf[acmag] = 0
+alter @icmf[acmag] = 1
+ac dec 20 1e3 1e10
+let id = i(vcmf)
+let ti = id/(1 - id)
+let t = (ac4.tv*ti - 1)/(ac4.tv + ti + 2)
+alter @icmf[acmag] = 0
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let p0 = tph[0]
+while p0 > 90
+  let tph = tph - 360
+  let p0 = p0 - 360
+end
+while p0 <= -270
+  let tph = tph + 360
+  let p0 = p0 + 360
+end
+meas ac x_cm_ugf when tdb=0 fall=last
+meas ac x_cm_ph find tph when tdb=0 fall=last
+let sh_loop_cm_pm_deg = 180 + x_cm_ph
+let x_cm_ugf_mhz = x_cm_ugf/1e6
+let f = frequency
+let past = (tph le -180)*(real(f) ge x_cm_ugf)
+let sh_loop_cm_gm_db = -tdb[length(tdb) - 1]
+if vecmax(past) > 0
+  let sh_loop_cm_gm_db = -vecmax(tdb*past - 1000*(1 - past))
+end
+let x_cm_t0_db = tdb[0]
+print sh_loop_cm_pm_deg sh_loop_cm_gm_db x_cm_ugf_mhz x_cm_t0_db
+* ---------------- icm: track, the input-CM loop at XMC2's gate (vcmo)
+alter @vcmr[acmag] = 1
+ac dec 20 1e3 1e10
+let tv = -v(cmr_n)/v(cmr_d)
+alter @vcmr[acmag] = 0
+alter @icmr[acmag] = 1
+ac dec 20 1e3 1e10
+let id = i(vcmr)
+let ti = id/(1 - id)
+let t = (ac6.tv*ti - 1)/(ac6.tv + ti + 2)
+alter @icmr[acmag] = 0
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let p0 = tph[0]
+while p0 > 90
+  let tph = tph - 360
+  let p0 = p0 - 360
+end
+while p0 <= -270
+  let tph = tph + 360
+  let p0 = p0 + 360
+end
+meas ac x_icm_ugf when tdb=0 fall=last
+meas ac x_icm_ph find tph when tdb=0 fall=last
+let sh_loop_icm_pm_deg = 180 + x_icm_ph
+let x_icm_ugf_mhz = x_icm_ugf/1e6
+let f = frequency
+let past = (tph le -180)*(real(f) ge x_icm_ugf)
+let sh_loop_icm_gm_db = -tdb[length(tdb) - 1]
+if vecmax(past) > 0
+  let sh_loop_icm_gm_db = -vecmax(tdb*past - 1000*(1 - past))
+end
+let x_icm_t0_db = tdb[0]
+print sh_loop_icm_pm_deg sh_loop_icm_gm_db x_icm_ugf_mhz x_icm_t0_db
+* ---------------- hold: clock low, the held values on va, vb, vcmo (from the
+* track operating point, plot op1, at full precision)
+alter vclk dc = 0
+alter vhva dc = op1.hva0
+alter vhvb dc = op1.hvb0
+alter vhcr dc = op1.hcr0
+alter vhxa dc = op1.hxa0
+alter vhxb dc = op1.hxb0
+alter vmode dc = 1
+op
+* the held gate against its track value: the hold point is the track point
+let x_hold_dga_mv = 1000*(v(chb_n) - op1.x_track_vga)
+print x_hold_dga_mv
+* ---------------- hcm: hold, the CMFB loop at the stage-1 loads' gates
+alter @vcmf[acmag] = 1
+ac dec 20 1e3 1e10
+let tv = -v(cmf_n)/v(cmf_d)
+alter @vcmf[acmag] = 0
+alter @icmf[acmag] = 1
+ac dec 20 1e3 1e10
+let id = i(vcmf)
+let ti = id/(1 - id)
+let t = (ac8.tv*ti - 1)/(ac8.tv + ti + 2)
+alter @icmf[acmag] = 0
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let p0 = tph[0]
+while p0 > 90
+  let tph = tph - 360
+  let p0 = p0 - 360
+end
+while p0 <= -270
+  let tph = tph + 360
+  let p0 = p0 + 360
+end
+meas ac x_hcm_ugf when tdb=0 fall=last
+meas ac x_hcm_ph find tph when tdb=0 fall=last
+let sh_loop_hcm_pm_deg = 180 + x_hcm_ph
+let x_hcm_ugf_mhz = x_hcm_ugf/1e6
+let f = frequency
+let past = (tph le -180)*(real(f) ge x_hcm_ugf)
+let sh_loop_hcm_gm_db = -tdb[length(tdb) - 1]
+if vecmax(past) > 0
+  let sh_loop_hcm_gm_db = -vecmax(tdb*past - 1000*(1 - past))
+end
+let x_hcm_t0_db = tdb[0]
+print sh_loop_hcm_pm_deg sh_loop_hcm_gm_db x_hcm_ugf_mhz x_hcm_t0_db
+* ---------------- hdm: hold, differential, at the hold caps' output side
+alter @vcha[acmag] = 1
+alter @vchb[acmag] = 1
+alter @vchb[acphase] = 180
+ac dec 20 1e3 1e10
+let tv = -(v(cha_n) - v(chb_n))/(v(cha_d) - v(chb_d))
+alter @vcha[acmag] = 0
+alter @vchb[acmag] = 0
+alter @icha[acmag] = 1
+alter @ichb[acmag] = 1
+alter @ichb[acphase] = 180
+ac dec 20 1e3 1e10
+let id = (i(vcha) - i(vchb))/2
+let ti = id/(1 - id)
+let t = (ac10.tv*ti - 1)/(ac10.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let p0 = tph[0]
+while p0 > 90
+  let tph = tph - 360
+  let p0 = p0 - 360
+end
+while p0 <= -270
+  let tph = tph + 360
+  let p0 = p0 + 360
+end
+meas ac x_hdm_ugf when tdb=0 fall=last
+meas ac x_hdm_ph find tph when tdb=0 fall=last
+let sh_loop_hdm_pm_deg = 180 + x_hdm_ph
+let x_hdm_ugf_mhz = x_hdm_ugf/1e6
+let f = frequency
+let past = (tph le -180)*(real(f) ge x_hdm_ugf)
+let sh_loop_hdm_gm_db = -tdb[length(tdb) - 1]
+if vecmax(past) > 0
+  let sh_loop_hdm_gm_db = -vecmax(tdb*past - 1000*(1 - past))
+end
+let x_hdm_t0_db = tdb[0]
+print sh_loop_hdm_pm_deg sh_loop_hdm_gm_db x_hdm_ugf_mhz x_hdm_t0_db
+.endc
+.end

@@ -48,6 +48,17 @@ engineering reason, by a factor of 2 at most (`-was`/`-revised` in the row;
 each row, while `spec/unmet.tcl` holds an entry; otherwise it prints
 "release possible" with the commit (it tags nothing yet).
 
+A bench may declare a **variant** (`*@variant NAME PARAM=VALUE`), run by
+`ksc check` beside its default form and judged on its own tables:
+`sh_step` and `sh_loop` run with the V/I converter's 12.5 kohm source (the
+default, `-rsrc vi`) and with an ideal current source (`hiz`, `-rsrc inf`:
+a second S/H cell or the divider drives the core from a high impedance);
+the unmet list names a variant's rows by view `sch_hiz`, `pex_hiz`,
+`pvt_hiz`.  `sh_loop` measures the sample-hold's loops in place: the
+bench's `*@probe` lines break chosen device terminals inside the core on
+every view (`lib/ksc/probe.tcl`) for Middlebrook double injection, and an
+unprobed copy beside it proves the operating point did not move.
+
 `make pvt` is the long run (every 45-corner table the datasheet shows);
 its rows are judged the same way against the list's `pvt` entries.
 
@@ -56,7 +67,7 @@ its rows are judged the same way against the list's `pvt` entries.
 | verb | example | what |
 |---|---|---|
 | hand  | `bin/ksc hand sh` | hand analysis (eq. 4.5, 4.7, kT/C, sizing from ngspice device runs) -> `docs/hand.md` |
-| sim   | `bin/ksc sim vi_dc -corner ss -temp 85 -vdd 1.35` | one bench; `-corners ci`, `-corners pvt` (45; results `<bench>_pvt.tsv`), `-corners {tt ss ff}`, `-view sch|lay|pexc|pex`, `-short` |
+| sim   | `bin/ksc sim vi_dc -corner ss -temp 85 -vdd 1.35` | one bench; `-corners ci`, `-corners pvt` (45; results `<bench>_pvt.tsv`), `-corners {tt ss ff}`, `-view sch|lay|pexc|pex`, `-short`; a bench's own parameters as options (`*@param` lines: `sh_step -rsrc 1e6`), a declared variant with `-variant NAME` (`sh_step -variant hiz`: results `sh_step_hiz.tsv`) |
 | mc    | `bin/ksc mc vi_dc -runs 30 -seed 7` | mismatch Monte Carlo (`tt_mm`), reproducible per seed; rows `mc7_0 ...` |
 | lay   | `bin/ksc lay vi` | Magic layout from `blocks/vi/layout.tcl` into `build/lay/vi/` |
 | drc   | `bin/ksc drc all` | Magic `drc(full)` and KLayout `sky130A_mr.drc` (feol beol offgrid floating_met) |
