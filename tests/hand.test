@@ -105,6 +105,128 @@ test usage-1 {an unknown topic is a usage error listing the topics} -body {
     list [dict get $opt -errorcode] $msg
 } -result {{KSC USAGE} {ksc: unknown topic bogus; valid: sh opamp mocd xo vi all}}
 
+# ---- track loop model (pure parts: no ngspice)
+test tl-wirecaps-1 {wiring C: SPICE suffixes, continuation lines, sums per loop net, couplings under both nets} -body {
+    set f [makeFile {* fabricated C-only extraction
+.subckt sh_core inp inn va vb vss
+C0 ga vss 10f
+C1 ga XOA.x1a 2.5f
+C2 XOA.x1a a_1_2# 0.5p
+C3 ga
++ gb 1e-15
+C4 gb vdd 3f
+C5 ga ga 7f
+X1 ga vss sky130_fd_pr__cap_mim_m3_1 l=22.4 w=22.4
+.ends} tlwire.spice]
+    set caps [ksc::hand::tl_wirecaps [ksc::deck::slurp $f]]
+    set s [ksc::hand::tl_wiresum $caps {ga {g 1} gb {g -1} XOA.x1a {x1 1}}]
+    list [llength $caps] [near [lindex $caps 2 2] 0.5e-12] \
+        [near [dict get $s ga gnd] 10e-15] [near [dict get $s ga to XOA.x1a] 2.5e-15] [near [dict get $s ga to gb] 1e-15] \
+        [near [dict get $s XOA.x1a gnd] 0.5e-12] [near [dict get $s XOA.x1a to ga] 2.5e-15] [near [dict get $s gb gnd] 3e-15]
+} -cleanup { removeFile tlwire.spice } -result {6 1 1 1 1 1 1 1}
+test tl-num-1 {SPICE numbers with scale suffixes} -body {
+    list [ksc::hand::tl_num 18.9732f] [ksc::hand::tl_num 2meg] [ksc::hand::tl_num 1.5] [ksc::hand::tl_num 3pF] [ksc::hand::tl_num abc]
+} -result {1.89732e-14 2000000.0 1.5 3e-12 {}}
+test tl-findnets-1 {an unnamed extracted net is found through the schematic element joining it to named nets} -body {
+    set text "X1 XOA.x1a a_5_6# vss sky130_fd_pr__res_high_po_0p35 l=5\nX2 XOA.x1b a_7_8# vss sky130_fd_pr__res_high_po_0p35 l=5\nX3 a_5_6# ga sky130_fd_pr__cap_mim_m3_1 l=16 w=16\n"
+    set schem {{XOA.XRZA {XOA.x1a XOA.za vss} sky130_fd_pr__res_high_po_0p35 l=5} {XOA.XRZB {XOA.x1b XOA.zb vss} sky130_fd_pr__res_high_po_0p35 l=5}
+               {XOA.XCCA {XOA.za ga} sky130_fd_pr__cap_mim_m3_1 {w=16 l=16}}}
+    ksc::hand::tl_findnets $text $schem {ga XOA.x1a XOA.za XOA.zb}
+} -result {ga ga XOA.x1a XOA.x1a XOA.za a_5_6# XOA.zb a_7_8#}
+test tl-half-1 {differential half circuit: ground, same-side, partner and cross-side capacitors} -body {
+    set nm {a {x 1} b {x -1} c {g 1} d {g -1}}
+    set H [ksc::hand::tl_half {{C a 0 4 o1} {C b vss 2 o2} {C a c 6 o3} {C a b 1 o4} {C a d 8 o5}} $nm]
+    lmap k {{C x 0} {C c g} {C g x} {C x g~} {C g x~}} { expr {[dict exists $H $k] ? [dict get $H $k value] : "-"} }
+} -result {5.0 - 3.0 4.0 4.0}
+test tl-half-2 {differential half circuit: a VCCS and its mirror give one gm, control from the other side flips its sign} -body {
+    set nm {a {x 1} b {x -1} c {g 1} d {g -1}}
+    set H [ksc::hand::tl_half {{VCCS a 0 c 0 2e-3 M1A} {VCCS b 0 d vss 2e-3 M1B} {VCCS c 0 b 0 1e-3 X} {CT a c -3e-15 M1A}} $nm]
+    list [dict get $H {VCCS x g} value] [dict get $H {VCCS g x} value] [dict get $H {CT x g} value] [dict keys [dict get $H {VCCS x g} org]]
+} -result {0.002 -0.0005 -1.5e-15 {M1A M1B}}
+test tl-stamps-1 {a MOSFET's capacitors keep each terminal's total; the drain's non-reciprocal rest is a transcapacitance} -body {
+    set p {}
+    foreach q [ksc::hand::tl_mosparams] { dict set p $q 0.0 }
+    dict set p gm 1e-3; dict set p gds 1e-5
+    dict set p cgg 10e-15; dict set p cgd -0.1e-15; dict set p cgs -8e-15; dict set p cgb -1.9e-15
+    dict set p cdg -4e-15; dict set p cdd 0.2e-15; dict set p cds 4e-15; dict set p cdb -0.2e-15
+    dict set p csg -5e-15; dict set p csd 0; dict set p css 6e-15; dict set p csb -1e-15
+    dict set p cgso 1e-15; dict set p cgdo 1e-15; dict set p capbd 2e-15; dict set p capbs 2e-15
+    set st [ksc::hand::tl_stamps {{xm1 {d g 0 0} sky130_fd_pr__nfet_01v8_lvt {w=1 l=1}}} [dict create mos [dict create xm1 $p]]]
+    foreach n {d g} { set tot($n) 0.0 }
+    foreach s $st {
+        if {[lindex $s 0] ne "C" || [lindex $s 1] eq [lindex $s 2]} continue
+        foreach n {d g} { if {$n in [lrange $s 1 2]} { set tot($n) [expr {$tot($n) + [lindex $s 3]}] } }
+    }
+    set ct [lsearch -inline -index 0 [lsearch -all -inline -index 4 $st {XM1 cdg-cgd}] CT]
+    list [near $tot(g) 12e-15] [near $tot(d) 3.2e-15] [lrange $ct 1 2] [near [lindex $ct 3] -3.9e-15] \
+        [lsearch -inline -index 6 [lsearch -all -inline -index 0 $st VCCS] {XM1 gm}]
+} -result {1 1 {d g} 1 {VCCS d 0 g 0 1e-3 {XM1 gm}}}
+test tl-deck-1 {model deck writer: loop mode probes va-sw, rr drives the mirror's gm from tst, cl joins sw to va, capacitor scale} -body {
+    set H [dict create]
+    foreach {k v} {{C g 0} 2e-12 {C va g~} 0.5e-12 {G sw x} 4e-3 {G x 0} 8e-5 {VCCS x g} 3e-4 {VCCS g x1} 2e-3
+                   {VCCS x1 va} 4e-4 {C x1 0} 1e-13 {CT x g} -3e-14 {G g 0} 1e-20} {
+        dict set H $k [dict create value $v org [dict create test $v]]
+    }
+    set loop [dict get [ksc::hand::tl_deck $H loop t ac.dat] text]
+    set rr [ksc::hand::tl_deck $H rr t ac.dat 1000]
+    set cl [dict get [ksc::hand::tl_deck $H cl t ac.dat] text]
+    set rt [dict get $rr text]
+    list [regexp -line {^Vprb va sw dc 0 ac 0$} $loop] [regexp -line {^R\d+ sw x 2\.5} $loop] \
+        [regexp -line {^Gi_g g_n 0 g 0 } $loop] [regexp -line {^C\d+ x g_b 3\.0+e-14$} $loop] [regexp -line {^C\d+ x 0 -3\.0+e-14$} $loop] \
+        [regexp -line {^G\d+ x 0 tst 0 3\.0+e-04$} $rt] [regexp -line {^C\d+ g 0 2\.0+e-09$} $rt] [regexp -line {^pz tst 0 g 0 cur pz$} $rt] \
+        [regexp -line {^R\d+ va x } $cl] [regexp {\ysw\y} [join [lsearch -all -inline -regexp [split $cl \n] {^[CRG]}] \n]] \
+        [regexp -line {^\* left out.*G g-gnd} $loop] [dict size [dict get $rr names]] [regexp {@[A-Z]+@} $loop$rt$cl]
+} -result {1 1 1 1 1 1 1 1 1 0 1 9 0}
+test tl-margins-1 {crossover and phase margin as sh_loop computes them: integrator with one pole (never -180: GM at the last point)} -body {
+    # T = w0/s / (1 + s/wp): |T| = 1 at w with w^2 (1 + w^2/wp^2) = w0^2; PM = 90 - atan(w/wp)
+    set w0 [expr {2 * 3.141592653589793 * 1e8}]; set wp [expr {2 * 3.141592653589793 * 1e8}]
+    set f {}; set db {}; set ph {}
+    for {set i 0} {$i <= 140} {incr i} {
+        set x [expr {1e3 * 10 ** ($i / 20.0)}]; set w [expr {2 * 3.141592653589793 * $x}]
+        lappend f $x; lappend db [expr {20 * log10($w0 / $w / sqrt(1 + ($w / $wp) ** 2))}]
+        lappend ph [expr {-90 - atan($w / $wp) * 180 / 3.141592653589793}]
+    }
+    set m [ksc::hand::tl_margins $f $db $ph]
+    set wc [expr {sqrt(($wp ** 2) * (sqrt(1 + 4 * $w0 ** 2 / $wp ** 2) - 1) / 2)}]
+    list [near [dict get $m ugf] [expr {$wc / 2 / 3.141592653589793}] 0.01] [near [dict get $m pm] [expr {90 - atan($wc / $wp) * 180 / 3.141592653589793}] 0.01] \
+        [near [dict get $m gm] [expr {-[lindex $db end]}]] [dict get $m f180]
+} -result {1 1 1 {}}
+test tl-margins-2 {gain margin at the -180 deg crossing after the crossover, interpolated (two poles: |T| = w0/(2 wp) at wp)} -body {
+    set pi 3.141592653589793
+    set w0 [expr {2 * $pi * 1e7}]; set wp [expr {2 * $pi * 1.1e8}]
+    set f {}; set db {}; set ph {}
+    for {set i 0} {$i <= 140} {incr i} {
+        set x [expr {1e3 * 10 ** ($i / 20.0)}]; set w [expr {2 * $pi * $x}]
+        lappend f $x; lappend db [expr {20 * log10($w0 / $w / (1 + ($w / $wp) ** 2))}]
+        lappend ph [expr {-90 - 2 * atan($w / $wp) * 180 / $pi}]
+    }
+    set m [ksc::hand::tl_margins $f $db $ph]
+    list [near [dict get $m gm] [expr {-20 * log10($w0 / $wp / 2)}] 0.01] [near [dict get $m f180] 1.1e8 0.01]
+} -result {1 1}
+test tl-clpoles-1 {closed-loop poles of RR = K/((s+a)(s+b)): roots of s^2 + (a+b)s + ab + K; the roots reproduce a response} -body {
+    set a 1e6; set b 1e9; set K 1e17
+    set w [expr {2 * 3.141592653589793 * 1e3}]
+    # RR(jw) = K/((jw+a)(jw+b))
+    set dr [expr {$a * $b - $w * $w}]; set di [expr {$w * ($a + $b)}]
+    set d2 [expr {$dr * $dr + $di * $di}]
+    set rr [list [expr {$K * $dr / $d2}] [expr {-$K * $di / $d2}]]
+    set p [ksc::hand::tl_clpoles [list [list -$a 0] [list -$b 0]] {} $rr 1e3]
+    set disc [expr {($a + $b) ** 2 - 4 * ($a * $b + $K)}]
+    set want [list [expr {(-($a + $b) + sqrt($disc)) / 2}] [expr {(-($a + $b) - sqrt($disc)) / 2}]]
+    set got [lsort -real [lmap r $p {lindex $r 0}]]
+    # one real pole: its response (dB, deg) is reproduced exactly
+    set f {1e3 1e6 1e9}
+    set e [ksc::hand::tl_pzerr {{-1e6 0}} {} $f [lmap x $f {expr {-10 * log10(1 + (2 * 3.141592653589793 * $x / 1e6) ** 2)}}] \
+        [lmap x $f {expr {-atan(2 * 3.141592653589793 * $x / 1e6) * 180 / 3.141592653589793}}]]
+    list [near [lindex $got 0] [lindex [lsort -real $want] 0] 1e-6] [near [lindex $got 1] [lindex [lsort -real $want] 1] 1e-6] \
+        [expr {[lindex $e 0] < 1e-9 && [lindex $e 1] < 1e-9}]
+} -result {1 1 1}
+test tl-parsepz-1 {pz lines of a log per KSC_PZ tag, multiplied by the capacitor scale; the 1 kHz return ratio} -body {
+    set log "KSC_PZ base\npole(1) = -1.0e+05,0.0e+00\npole(2) = -2.0e+06,3.0e+06\nzero(1) = 4.0e+07,0.0e+00\nksc_rre = 2.5e+03\nksc_rim = -1.0e+01\nKSC_PZ C1\nDoing analysis\npole(1) = -1.1e+05,0.0e+00\n"
+    set p [ksc::hand::tl_parsepz $log 1000]
+    list [dict get $p base poles] [dict get $p base zeros] [dict get $p base rrre] [dict get $p base f0] [dict get $p C1 poles]
+} -result {{{-100000000.0 0.0} {-2000000000.0 3000000000.0}} {{40000000000.0 0.0}} 2.5e+03 1000000.0 {{-110000000.0 0.0}}}
+
 # ---- one real run
 namespace eval ::nullchan {
     proc initialize {h m} { return {initialize finalize write} }

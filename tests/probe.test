@@ -47,6 +47,12 @@ test probe-6 {R+C subnodes: the moved terminal's old node is the net side; a nod
     list $lines $ports
 } -result {{{X1 swa_d p1 inp.t4 vss.t1 sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15}} {swa_d va.t2}}
 
+test probe-8 {sh_probe checks the very probes sh_loop uses: their *@probe lines are the same} -body {
+    set a [lsearch -all -inline [split $tpl \n] {\*@probe *}]
+    set b [lsearch -all -inline [split [::chk::slurp [ksc::benchfile sh_probe]] \n] {\*@probe *}]
+    list [expr {[llength $a] > 0}] [expr {$a eq $b}]
+} -result {1 1}
+
 test probe-7 {malformed directives are errors} -body {
     list [catch {ksc::probe::directives "*@probe break x q va nfet_01v8_lvt 1 1"}] \
          [catch {ksc::probe::directives "*@probe break x g va nfet_01v8_lvt 1 1 d~va"}] \

@@ -95,9 +95,9 @@ test sh-pex-2 {check's extracted runs simulated its own extracted netlists (C on
     list [expr {$rc == 0 && $cc > 0}] [expr {$rr > 0 && $cr > 0}]
 } -result {1 1}
 
-test sh-loop-1 {sh_loop: the probes leave the operating point alone (sh_loop_probe_mv PASSes, never UNMET) at every ci corner, schematic and R+C view, both sources} -body {
+test sh-loop-1 {sh_probe: the loop probes leave the operating point alone (sh_loop_probe_mv PASSes, never UNMET) at every ci corner, schematic and R+C view, both sources} -body {
     set out {}
-    foreach name {sh_loop sh_loop_pex sh_loop_hiz sh_loop_hiz_pex} {
+    foreach name {sh_probe sh_probe_pex sh_probe_hiz sh_probe_hiz_pex} {
         foreach c $::ci {
             set s [::chk::st $name sh_loop_probe_mv $c]
             if {$s ne "PASS"} { lappend out "$name $c $s" }
@@ -106,9 +106,9 @@ test sh-loop-1 {sh_loop: the probes leave the operating point alone (sh_loop_pro
     set out
 } -result {}
 
-test sh-hiz-1 {check runs sh_step and sh_loop with the high-impedance source (variant hiz) beside the default, on the views they declare} -body {
+test sh-hiz-1 {check runs sh_step, sh_loop and sh_probe with the high-impedance source (variant hiz) beside the default, on the views they declare} -body {
     set out {}
-    foreach b {sh_step sh_loop} {
+    foreach b {sh_step sh_loop sh_probe} {
         foreach v [dict get [ksc::benchvariants $b] hiz views] {
             set name [expr {$v eq "sch" ? "${b}_hiz" : "${b}_hiz_$v"}]
             foreach c $::ci { lappend out [expr {[llength [lsearch -all -index 1 [::chk::rows $name] $c]] == [llength [ksc::spec::forbench $b ci]]}] }

@@ -1062,6 +1062,7 @@ proc ksc::hand::rep_sh {D} {
     lappend L [verdict sh_fullscale_ua [expr {[dict get $r Imin] > 0}] "Ib = [eng [dict get $r Ib] A] keeps M1/M2 at >= [eng [dict get $r Imin] A] at +/-[eng [dict get $r Ifs] A]; g2 at the lowest current still meets the settling" "?"]
     lappend L [verdict sh_thd_db [expr {[dict get $r thd] <= [limv sh_thd_db]}] "settling-error distortion (differential, ss 85 C) is [fx [dict get $r thd] 1] dB; the square-law even order cancels in the balanced pair" "[fx [expr {ceil([dict get $r thd] + 3)}] 0] dB"]
     lappend L [verdict psr_spur_dbc [expr {[dict get $r spur] <= [limv psr_spur_dbc]}] "ripple through the bias-source gds is common mode; with 10 % gds mismatch the differential spur is [fx [dict get $r spur] 1] dBc" "[fx [expr {ceil([dict get $r spur] + 6)}] 0] dBc"]
+    lappend L "" {*}[rep_trackloop $D]
     return [list $L $r]
 }
 
@@ -1319,6 +1320,1157 @@ proc ksc::hand::rep_vi {D} {
     set ok [expr {$t85b <= [dict get $sh tlim]}]
     lappend L [verdict sh_fullscale_ua $ok "the S/H takes +/-[eng [Ifs] A] at its input; the V/I turns 0.25 V into [eng $im40 A] at -40 C and [eng $i85 A] at 85 C, where the mirror still settles in [eng $t85b s] with the [eng [dict get $sh gbw_spec] Hz] op-amp" ">= 20 uA with Ib >= [eng $ibneed A]"]
     return [list $L $r]
+}
+
+# ====================================================================
+# track loop model (sh topic): the sample-hold's differential track loop
+# (x -> SA -> va -> op-amp -> ga -> M1 -> x) as a linear half circuit of
+# VCCS, R and C.  Device parameters from an ngspice operating point of
+# the schematic core at each ci corner; wiring C from the C-only extracted
+# netlist; ngspice solves the model (.pz, and the loop gain broken where
+# sh_loop breaks it); the measured sh_loop figures are printed beside.
+# ====================================================================
+
+# The loop's nets (design input): role -> {side-a net, side-b net} in the
+# sh_core subcircuit.  sw is added by the break (sh_loop's swa/swb probes:
+# the switch's op-amp-side terminal moved off va/vb).
+proc ksc::hand::tl_roles {} {
+    return {x {inp inn} va {va vb} x1 {XOA.x1a XOA.x1b} z {XOA.za XOA.zb} g {ga gb}}
+}
+proc ksc::hand::tl_rolename {r} {
+    return [dict get {x "x (inp)" va "va (op-amp input)" sw "sw (SA, op-amp side)" x1 "x1 (XOA.x1a)"
+        z "z (XOA Rz-Cc)" g "g (ga, held gate)"} $r]
+}
+proc ksc::hand::tl_bench {} { return sh_loop }
+proc ksc::hand::tl_breaktags {} { return {swa swb} }
+# the bench around the core (sh_step at t = 0): the DUT and the V/I converter
+proc ksc::hand::tl_top {} { return "Xdut inp inn outp outn clk vcm vdd 0 sh_core\nXin vcmb vcmb inp inn 0 vi" }
+# BSIM4 values read per MOSFET (ngspice `show` names)
+proc ksc::hand::tl_mosparams {} {
+    return {id vgs vds gm gds gmbs cgg cgd cgs cgb cdg cdd cds cdb csg csd css csb cbd cbs capbd capbs cgso cgdo cgbo}
+}
+# gain of the ideal inverters/buffers (S, into 1/gain ohm)
+proc ksc::hand::tl_ginv {} { return 1000.0 }
+# poles/zeros above this (Hz) belong to the helper nodes, not to the circuit
+proc ksc::hand::tl_fmax {} { return 1e12 }
+# relative step of the sensitivity runs
+proc ksc::hand::tl_step {} { return 0.01 }
+# capacitor scales of the .pz decks (tl_deck, tl_pzpick)
+proc ksc::hand::tl_kscales {} { return {1 1000} }
+
+proc ksc::hand::tl_kind {model} {
+    if {[regexp {^sky130_fd_pr__[np]fet_} $model]} { return mos }
+    if {[regexp {^sky130_fd_pr__cap_mim_m[34]_[12]$} $model]} { return mim }
+    if {[regexp {^sky130_fd_pr__res_x?high_po_[0-9]+p[0-9]+$} $model]} { return res }
+    return ""
+}
+# SPICE number with scale suffix -> double ("" if not a number)
+proc ksc::hand::tl_num {s} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $s -> v sfx]} { return "" }
+    set m [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} [string tolower $sfx]]
+    return [expr {$v * $m}]
+}
+
+# Flat element list {path nodes model params} of subcircuit TOP (own
+# subcircuits expanded; paths and inner nets INST.name as Magic and
+# ngspice name them).
+proc ksc::hand::tl_flat {subs top {prefix ""} {map {}}} {
+    set out {}
+    foreach line [dict get $subs $top lines] {
+        lassign [ksc::probe::split_el $line] name nodes model params
+        set nn {}
+        foreach n $nodes {
+            if {$n eq "0"} { lappend nn 0 } elseif {[dict exists $map $n]} { lappend nn [dict get $map $n] } elseif {$prefix eq ""} { lappend nn $n } else { lappend nn $prefix.$n }
+        }
+        set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
+        if {[string match -nocase x* $name] && [dict exists $subs $model]} {
+            set m {}
+            foreach p [dict get $subs $model ports] n $nn { dict set m $p $n }
+            lappend out {*}[tl_flat $subs $model $path $m]
+        } else {
+            lappend out [list $path $nn $model $params]
+        }
+    }
+    return $out
+}
+
+# The circuit of the operating-point deck, flattened: dict
+#   elems   {path nodes model params} of every element (ngspice names,
+#           lower case; the DUT's under xdut., the V/I's under xin.),
+#           the switch's op-amp-side terminal on swa_d/swb_d (the break)
+#   netmap  net -> {role side} (side 1 = a, -1 = b) for the loop nets
+#   blkmap  sh_core net -> bench net
+proc ksc::hand::tl_circuit {} {
+    set subs {}
+    foreach b {sh_core opamp vi} {
+        set subs [dict merge $subs [ksc::probe::parse [ksc::deck::slurp [file join [ksc::root] blocks $b $b.spice]]]]
+    }
+    set top [ksc::probe::parse ".subckt ksc_tltop\n[tl_top]\n.ends"]
+    set subs [dict merge $subs $top]
+    # sh_core's ports -> bench nets (from the Xdut line)
+    set blkmap {}
+    foreach l [dict get $top ksc_tltop lines] {
+        lassign [ksc::probe::split_el $l] name nodes model
+        if {$model eq "sh_core"} {
+            foreach p [dict get $subs sh_core ports] n $nodes { dict set blkmap $p $n }
+        }
+    }
+    # the break: sh_loop's probes, applied to the block-level flat netlist
+    set dirs [ksc::probe::directives [ksc::deck::slurp [ksc::benchfile [tl_bench]]]]
+    set brks {}
+    foreach b [dict get $dirs breaks] { if {[lindex $b 0] in [tl_breaktags]} { lappend brks $b } }
+    if {[llength $brks] != [llength [tl_breaktags]]} { ksc::die "hand: [tl_bench] has no '*@probe break' [join [tl_breaktags] /]" }
+    set lines {}
+    foreach e [tl_flat $subs sh_core] { lappend lines [join [concat [lindex $e 0] [lindex $e 1] [lindex $e 2] [lindex $e 3]]] }
+    lassign [ksc::probe::breaks $lines $brks] lines bports
+    set elems {}
+    foreach l $lines {
+        lassign [ksc::probe::split_el $l] path nodes model params
+        set nn {}
+        foreach n $nodes {
+            if {[dict exists $blkmap $n]} { lappend nn [dict get $blkmap $n] } elseif {[dict exists $bports $n] || $n eq "0"} { lappend nn $n } else { lappend nn [string tolower xdut.$n] }
+        }
+        lappend elems [list [string tolower xdut.$path] $nn $model $params]
+    }
+    foreach e [tl_flat $subs ksc_tltop] {
+        lassign $e path nodes model params
+        if {[string match -nocase xdut.* $path]} continue
+        lappend elems [list [string tolower $path] [string tolower $nodes] $model $params]
+    }
+    set netmap {}
+    dict for {r nets} [tl_roles] {
+        foreach n $nets s {1 -1} {
+            set bn [expr {[dict exists $blkmap $n] ? [dict get $blkmap $n] : [string tolower xdut.$n]}]
+            dict set netmap $bn [list $r $s]
+        }
+    }
+    foreach {d -} $bports s {1 -1} { dict set netmap $d [list sw $s] }
+    return [dict create elems $elems netmap $netmap blkmap $blkmap]
+}
+# elements with a terminal on a loop net
+proc ksc::hand::tl_loopelems {elems netmap} {
+    set out {}
+    foreach e $elems {
+        foreach n [lindex $e 1] { if {[dict exists $netmap $n]} { lappend out $e; break } }
+    }
+    return $out
+}
+
+# The operating-point deck of one corner for the loop elements.
+proc ksc::hand::tl_opdeck {corner elems} {
+    lassign [ksc::corner::parse $corner] p v t
+    set echo {}; set reps {}; set i 0
+    foreach e $elems {
+        lassign $e path nodes model params
+        switch -- [tl_kind $model] {
+            mos {
+                foreach q [tl_mosparams] { lappend echo "echo KSC_OP $path $q \$&@m.$path.m$model\[$q\]" }
+            }
+            mim { lappend echo "echo KSC_C $path c \$&@c.$path.c1\[capacitance\]" }
+            res {
+                lappend echo "echo KSC_C $path c0 \$&@c.$path.x0.xc0.c0\[capacitance\]" \
+                             "echo KSC_C $path c1 \$&@c.$path.x0.xc1.c0\[capacitance\]"
+                lassign $nodes n0 n1 sub
+                incr i
+                lappend reps "Era$i ra$i 0 $n0 0 1" "Erb$i rb$i 0 $n1 0 1"
+                foreach {s d} {p 0.5m m -0.5m} {
+                    lappend reps "Vr$s$i r$s$i rb$i dc $d" "Xr$s$i ra$i r$s$i $sub $model [join $params]"
+                }
+                lappend echo "let ksc_r$i = -1e-3/(i(vrp$i) - i(vrm$i))" "echo KSC_R $path \$&ksc_r$i"
+            }
+            default { ksc::die "hand: track loop: no small-signal rule for $model ($path on [join $nodes {, }])" }
+        }
+    }
+    return [ksc::deck::fill [tpl tlop] [dict create LIB [ksc::deck::libline $p] ROOT [ksc::root] \
+        CORNER $corner VDD $v TEMP $t TOP [tl_top] REPLICAS [join $reps \n] ECHO [join $echo \n]]]
+}
+# KSC_ lines of the operating-point log -> dict mos PATH Q v, cap PATH WHICH v, res PATH v
+proc ksc::hand::tl_parseop {log} {
+    set out [dict create mos {} cap {} res {}]
+    foreach {- p q v} [regexp -all -inline -line {^KSC_OP\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $log] {
+        if {[string is double -strict $v]} { dict set out mos $p $q $v }
+    }
+    foreach {- p q v} [regexp -all -inline -line {^KSC_C\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $log] {
+        if {[string is double -strict $v]} { dict set out cap $p $q $v }
+    }
+    foreach {- p v} [regexp -all -inline -line {^KSC_R\s+(\S+)\s+(\S+)\s*$} $log] {
+        if {[string is double -strict $v]} { dict set out res $p $v }
+    }
+    return $out
+}
+
+# Small-signal stamps of the loop elements from the operating point:
+#   {C n1 n2 F org class}    capacitor (class mos, cap or wiring)
+#   {G n1 n2 S org}          conductance
+#   {VCCS o1 o2 c1 c2 S org} current o1 -> o2 (out of o1) = S (v(c1) - v(c2))
+#   {CT o c F org}           transcapacitance: current out of o = s F v(c)
+# A MOSFET's charge derivatives (BSIM4, intrinsic + overlap + junction)
+# become capacitors: between the gate and each other terminal the gate's
+# own row (cgX - cgXo), between drain and source the mean of the two rows,
+# and to ground what keeps each terminal's total (cgg+cgso+cgdo+cgbo,
+# cdd+cgdo+capbd, css+cgso+capbs); the rest of the drain and source rows
+# (cdg - cgd: the channel charge the gate moves into the drain) is the
+# transcapacitance.
+proc ksc::hand::tl_stamps {elems op} {
+    set st {}
+    foreach e $elems {
+        lassign $e path nodes model params
+        set org [string toupper [regsub {^xdut\.} $path {}]]
+        switch -- [tl_kind $model] {
+            mos {
+                if {![dict exists $op mos $path]} { ksc::die "hand: track loop: no operating point of $path" }
+                set P [dict get $op mos $path]
+                foreach q [tl_mosparams] {
+                    if {![dict exists $P $q]} { ksc::die "hand: track loop: $path has no '$q' in the operating-point log" }
+                    set $q [dict get $P $q]
+                }
+                lassign $nodes d g s b
+                lappend st [list G $d $s $gds "$org gds"] [list VCCS $d $s $g $s $gm "$org gm"] \
+                    [list VCCS $d $s $b $s $gmbs "$org gmbs"]
+                set Cg [expr {$cgg + $cgso + $cgdo + $cgbo}]
+                set Cd [expr {$cdd + $cgdo + $capbd}]
+                set Cs [expr {$css + $cgso + $capbs}]
+                set cgd_ [expr {$cgdo - $cgd}]; set cgs_ [expr {$cgso - $cgs}]; set cgb_ [expr {$cgbo - $cgb}]
+                set cds_ [expr {-($cds + $csd) / 2.0}]
+                set cdb_ [expr {$capbd - $cdb}]; set csb_ [expr {$capbs - $csb}]
+                lappend st [list C $g $d $cgd_ "$org cgd" mos] [list C $g $s $cgs_ "$org cgs" mos] [list C $g $b $cgb_ "$org cgb" mos] \
+                    [list C $d $s $cds_ "$org cds" mos] [list C $d $b $cdb_ "$org cdb" mos] [list C $s $b $csb_ "$org csb" mos] \
+                    [list C $g 0 [expr {$Cg - $cgd_ - $cgs_ - $cgb_}] "$org cg rest" mos] \
+                    [list C $d 0 [expr {$Cd - $cgd_ - $cds_ - $cdb_}] "$org cd rest" mos] \
+                    [list C $s 0 [expr {$Cs - $cgs_ - $cds_ - $csb_}] "$org cs rest" mos] \
+                    [list CT $d $g [expr {($cdg - $cgdo) + $cgd_}] "$org cdg-cgd"] \
+                    [list CT $s $g [expr {($csg - $cgso) + $cgs_}] "$org csg-cgs"] \
+                    [list CT $d $s [expr {$cds + $cds_}] "$org cds-csd"] \
+                    [list CT $s $d [expr {$csd + $cds_}] "$org csd-cds"]
+            }
+            mim {
+                if {![dict exists $op cap $path c]} { ksc::die "hand: track loop: no capacitance of $path" }
+                lassign $nodes a b
+                lappend st [list C $a $b [dict get $op cap $path c] $org cap]
+            }
+            res {
+                foreach k {c0 c1} { if {![dict exists $op cap $path $k]} { ksc::die "hand: track loop: no parasitic $k of $path" } }
+                if {![dict exists $op res $path]} { ksc::die "hand: track loop: no resistance of $path" }
+                lassign $nodes a b sub
+                lappend st [list G $a $b [expr {1.0 / [dict get $op res $path]}] $org] \
+                    [list C $a $sub [dict get $op cap $path c0] "$org c0" cap] [list C $b $sub [dict get $op cap $path c1] "$org c1" cap]
+            }
+            default { ksc::die "hand: track loop: no small-signal rule for $model ($path)" }
+        }
+    }
+    return $st
+}
+
+# ---- C-only extracted netlist: the wiring capacitors
+# C elements of a netlist text -> list {n1 n2 F} (continuations joined)
+proc ksc::hand::tl_wirecaps {text} {
+    set out {}
+    regsub -all {\n\+} $text { } text
+    foreach l [split $text \n] {
+        if {![regexp -nocase {^\s*C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b v]} continue
+        set f [tl_num $v]
+        if {$f eq ""} { ksc::die "hand: capacitor value '$v' not understood in: $l" }
+        lappend out [list $a $b $f]
+    }
+    return $out
+}
+# Sum the wiring capacitors on the loop nets.  netmap: extracted net -> {role
+# side}.  -> dict NET -> {gnd F to nets that are not loop nets (DM ground),
+# to {NET2 F ...} to other loop nets}; a capacitor between two loop nets is
+# listed under both.
+proc ksc::hand::tl_wiresum {caps netmap} {
+    set out {}
+    foreach n [dict keys $netmap] { dict set out $n [dict create gnd 0.0 to {}] }
+    foreach c $caps {
+        lassign $c a b f
+        if {$a eq $b} continue
+        foreach {x y} [list $a $b $b $a] {
+            if {![dict exists $netmap $x]} continue
+            if {[dict exists $netmap $y]} {
+                set t [dict get $out $x to]
+                dict set t $y [expr {([dict exists $t $y] ? [dict get $t $y] : 0.0) + $f}]
+                dict set out $x to $t
+            } else {
+                dict set out $x gnd [expr {[dict get $out $x gnd] + $f}]
+            }
+        }
+    }
+    return $out
+}
+# Nets of the loop that the extraction left unnamed (a_..#): found through
+# the element of the schematic that joins them to a named loop net (Rz:
+# XOA.za is the far end of the res_high_po whose near end is XOA.x1a).
+# schem: {path nodes model params} block-level; want: nets to find.
+# -> dict schematic net -> extracted net
+proc ksc::hand::tl_findnets {text schem want} {
+    regsub -all {\n\+} $text { } text
+    set ext {}
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\s*X} $l]} { lappend ext [ksc::probe::split_el [string trim $l]] }
+    }
+    set named {}
+    foreach e $ext { foreach n [lindex $e 1] { dict set named $n 1 } }
+    set out {}
+    foreach w $want {
+        if {[dict exists $named $w]} { dict set out $w $w; continue }
+        set found {}
+        # an extracted element of the same model and size whose other
+        # terminals are on the same named nets as the schematic's
+        foreach e $schem {
+            lassign $e - nodes model params
+            set i [lsearch -exact $nodes $w]
+            if {$i < 0} continue
+            set known {}
+            foreach k [lsearch -all -exact -not $nodes $w] {
+                if {[dict exists $named [lindex $nodes $k]]} { dict set known $k [lindex $nodes $k] }
+            }
+            if {![dict size $known]} continue
+            foreach x $ext {
+                lassign $x - xn xm xp
+                if {$xm ne $model || [llength $xn] != [llength $nodes]} continue
+                set ok 1
+                dict for {k K} $known { if {[lindex $xn $k] ne $K} { set ok 0 } }
+                foreach p {w l} {
+                    set a [ksc::probe::pval $params $p]; set c [ksc::probe::pval $xp $p]
+                    if {$a ne "" && ($c eq "" || abs([tl_num $a] - [tl_num $c]) > 1e-6 * abs([tl_num $a]))} { set ok 0 }
+                }
+                if {$ok} { lappend found [lindex $xn $i] }
+            }
+        }
+        set found [lsort -unique $found]
+        if {[llength $found] != 1} {
+            ksc::die "hand: track loop: net $w not found in the extracted netlist ([expr {[llength $found] ? "candidates [join $found {, }]" : "no matching element"}])"
+        }
+        dict set out $w [lindex $found 0]
+    }
+    return $out
+}
+# The newest C-only extracted netlist of sh_core; made by the flow if none.
+proc ksc::hand::tl_pexcfile {} {
+    set fs {}
+    foreach pat {check_sh_core-* pexc_sh_core-*} {
+        lappend fs {*}[glob -nocomplain [file join [ksc::root] build runs $pat sh_core_pexc.spice]]
+    }
+    if {![llength $fs]} {
+        if {[info commands ::ksc::phys::netlist] eq ""} { ksc::die "physical flow not loaded (lib/ksc/phys.tcl)" }
+        return [list [ksc::phys::netlist sh_core pexc] made]
+    }
+    set best ""; set bt -1
+    foreach f $fs { if {[file mtime $f] > $bt} { set bt [file mtime $f]; set best $f } }
+    return [list $best found]
+}
+# wiring stamps {C n1 n2 F wiring} on the bench's nets, and the per-net sums
+proc ksc::hand::tl_wiring {file circ schemblk} {
+    set text [ksc::deck::slurp $file]
+    set blkmap [dict get $circ blkmap]
+    set want {}
+    dict for {r nets} [tl_roles] { lappend want {*}$nets }
+    set found [tl_findnets $text $schemblk $want]
+    # extracted net -> bench net
+    set e2b {}
+    dict for {w x} $found {
+        dict set e2b $x [expr {[dict exists $blkmap $w] ? [dict get $blkmap $w] : [string tolower xdut.$w]}]
+    }
+    set caps [tl_wirecaps $text]
+    set st {}
+    foreach c $caps {
+        lassign $c a b f
+        set a [expr {[dict exists $e2b $a] ? [dict get $e2b $a] : "w:$a"}]
+        set b [expr {[dict exists $e2b $b] ? [dict get $e2b $b] : "w:$b"}]
+        lappend st [list C $a $b $f wiring wiring]
+    }
+    set netmap {}
+    dict for {x bn} $e2b { dict set netmap $bn [dict get [dict get $circ netmap] $bn] }
+    set sums [tl_wiresum [lmap s $st {lrange $s 1 3}] $netmap]
+    return [dict create stamps $st sums $sums found $found ncaps [llength $caps]]
+}
+
+# ---- the differential-mode half circuit
+proc ksc::hand::tl_side {netmap n} {
+    if {[dict exists $netmap $n]} { return [dict get $netmap $n] }
+    return {0 0}
+}
+proc ksc::hand::tl_add {hv key v org} {
+    upvar 1 $hv H
+    if {$v == 0} return
+    if {![dict exists $H $key]} { dict set H $key [dict create value 0.0 org {}] }
+    dict set H $key value [expr {[dict get $H $key value] + $v}]
+    set o [dict get $H $key org]
+    dict set o $org [expr {([dict exists $o $org] ? [dict get $o $org] : 0.0) + $v}]
+    dict set H $key org $o
+}
+# Stamps -> half-circuit elements of the differential mode (v(side b) =
+# -v(side a), every other net at AC ground): each node's KCL row is the
+# mean of its side-a row and its side-b row negated, so a pair of mirror
+# elements gives one element of their mean value.  Keys:
+#   {C a b} {G a b}   two-terminal (b may be 0, or R~ = the inverted node R)
+#   {VCCS o c}        current out of o = value v(c)
+#   {CT o c}          current out of o = s value v(c)
+# -> dict key -> {value v org {origin v ...}}
+proc ksc::hand::tl_half {stamps netmap} {
+    set H {}
+    foreach st $stamps {
+        set kind [lindex $st 0]
+        if {$kind in {C G}} {
+            lassign $st - n1 n2 y org
+            lassign [tl_side $netmap $n1] r1 s1
+            lassign [tl_side $netmap $n2] r2 s2
+            if {$s1 == 0} { lassign [list $r2 $s2 $r1 $s1] r1 s1 r2 s2 }
+            if {$s1 == 0} continue
+            if {$s2 == 0} {
+                tl_add H [list $kind $r1 0] [expr {$y / 2.0}] $org
+            } elseif {$s1 == $s2} {
+                if {$r1 ne $r2} { tl_add H [list $kind {*}[lsort [list $r1 $r2]]] [expr {$y / 2.0}] $org }
+            } elseif {$r1 eq $r2} {
+                tl_add H [list $kind $r1 0] [expr {2.0 * $y}] $org
+            } else {
+                tl_add H [list $kind $r1 $r2~] [expr {$y / 2.0}] $org
+                tl_add H [list $kind $r2 $r1~] [expr {$y / 2.0}] $org
+            }
+            continue
+        }
+        if {$kind eq "VCCS"} {
+            lassign $st - o1 o2 c1 c2 k org
+        } elseif {$kind eq "CT"} {
+            lassign $st - o1 c1 k org
+            set o2 0; set c2 0
+        } else {
+            ksc::die "hand: unknown stamp '$kind'"
+        }
+        foreach o [list $o1 $o2] eo {1 -1} {
+            lassign [tl_side $netmap $o] ro so
+            if {$so == 0} continue
+            foreach c [list $c1 $c2] ec {1 -1} {
+                lassign [tl_side $netmap $c] rc sc
+                if {$sc == 0} continue
+                tl_add H [list $kind $ro $rc] [expr {$so * $sc * $eo * $ec * $k / 2.0}] $org
+            }
+        }
+    }
+    return $H
+}
+# short label of a half-circuit element
+proc ksc::hand::tl_label {key} {
+    lassign $key k a b
+    set nb [expr {$b eq "0" ? "gnd" : ([string index $b end] eq "~" ? "(-[string range $b 0 end-1])" : $b)}]
+    switch -- $k {
+        C { return "C $a-$nb" }
+        G { return "G $a-$nb" }
+        VCCS { return [expr {$a eq $b ? "G $a (controlled)" : "gm $b->$a"}] }
+        CT { return "sC $b->$a" }
+    }
+}
+# origins of an element, per device (the first word of each origin),
+# largest first: "DEV v, ..." (n at most)
+proc ksc::hand::tl_orgtext {org unit {n 4}} {
+    set agg {}
+    dict for {o v} $org {
+        set dev [lindex $o 0]
+        dict set agg $dev [expr {([dict exists $agg $dev] ? [dict get $agg $dev] : 0.0) + $v}]
+    }
+    set l {}
+    dict for {o v} $agg { lappend l [list $o [expr {abs($v)}] $v] }
+    set l [lsort -real -decreasing -index 1 $l]
+    set out {}
+    foreach x [lrange $l 0 [expr {$n - 1}]] { lappend out "[lindex $x 0] [tl_eng [lindex $x 2] $unit]" }
+    if {[llength $l] > $n} { lappend out "+[expr {[llength $l] - $n}] more" }
+    return [join $out ", "]
+}
+# eng, with values below the atto range as plain numbers
+proc ksc::hand::tl_eng {x unit} {
+    if {[string is double -strict $x] && $x != 0 && abs($x) < 1e-18} { return "[format %.3g $x] $unit" }
+    return [eng $x $unit]
+}
+# an element too small to matter (left out of the decks)
+proc ksc::hand::tl_small {key v} {
+    return [expr {abs($v) < ([lindex $key 0] in {C CT} ? 1e-19 : 1e-12)}]
+}
+# ---- the model deck
+# Half-circuit elements (tl_half) -> dict text (the deck), names (deck
+# element name -> {key alter value}).  mode: loop = the loop closed
+# through the 0 V probe va-sw, for the loop gain at the break (AC only);
+# cl = closed, sw joined to va: the response v(g) to input current at
+# x (AC); rr = the hold mirror's gm (the VCCS x <- g) driven from tst
+# instead of g, sw joined to va (ngspice's .pz gives wrong roots with a
+# voltage source inside the loop): its return ratio -v(g)/v(tst), AC,
+# .pz and its value at 1 kHz, also with each element 1 % up in turn.
+# (ngspice's .pz on the closed loop gives up after one or two roots, at
+# most capacitor scales: the closed-loop poles come from the return
+# ratio's roots instead, tl_clpoles.)
+# A transcapacitance s T v(c) out of o is a capacitor |T| from o to an
+# ideal buffer of v(c) (T < 0) or inverter (T > 0) with -|T| from o to
+# ground (a derivative node instead made ngspice's .pz give up).
+# Elements below 1 pS / 0.1 aF are left out (listed in the deck).
+# kscale multiplies every capacitor (all time constants: the roots come
+# out divided by it): ngspice's .pz (Muller's method) gives up on some
+# root sets at one frequency scale and finds them at another.
+proc ksc::hand::tl_deck {H mode title out {kscale 1}} {
+    set L {}; set names {}; set inv {}; set der {}
+    set ic 0; set ir 0; set ig 0
+    set rrkey {VCCS x g}
+    if {$mode eq "rr" && ![dict exists $H $rrkey]} { ksc::die "hand: track loop model has no gm of the hold mirror (VCCS x <- g)" }
+    set skip {}
+    foreach key [lsort [dict keys $H]] {
+        set v [dict get $H $key value]
+        lassign $key k a b
+        if {[tl_small $key $v]} { lappend skip "[tl_label $key] [format %.3g $v]"; continue }
+        # node names in this deck
+        set nn {}
+        foreach n [list $a $b] {
+            set inv_ [expr {[string index $n end] eq "~"}]
+            set r [expr {$inv_ ? [string range $n 0 end-1] : $n}]
+            if {$mode ne "loop" && $r eq "sw"} { set r va }
+            if {$inv_} { dict set inv $r 1; lappend nn ${r}_n } else { lappend nn $r }
+        }
+        lassign $nn na nb
+        lappend L "* [tl_label $key]: [tl_orgtext [dict get $H $key org] [dict get {C F G S VCCS S CT F} $k] 6]"
+        switch -- $k {
+            C { set nm C[incr ic]; set v [expr {$v * $kscale}]; lappend L "$nm $na $nb [format %.6e $v]"; dict set names $nm [list $key "alter $nm =" $v] }
+            G { set nm R[incr ir]; set r [expr {1.0 / $v}]; lappend L "$nm $na $nb [format %.6e $r]"; dict set names $nm [list $key "alter $nm =" $r] }
+            VCCS {
+                set nm G[incr ig]
+                set c [expr {$mode eq "rr" && $key eq $rrkey ? "tst" : $nb}]
+                lappend L "$nm $na 0 $c 0 [format %.6e $v]"; dict set names $nm [list $key "alter @[string tolower $nm]\[gain\] =" $v]
+            }
+            CT {
+                # s T v(c) out of o: |T| from o to v(c) (T < 0) or to -v(c)
+                # (T > 0), and -|T| from o to ground
+                set nm C[incr ic]; set nm2 C[incr ic]
+                set r [string range $nb 0 end]
+                if {$v < 0} { dict set der $r 1; set to ${r}_b } else { dict set inv $r 1; set to ${r}_n }
+                set v [expr {abs($v) * $kscale}]
+                lappend L "$nm $na $to [format %.6e $v]" "$nm2 $na 0 [format %.6e [expr {-$v}]]"
+                dict set names $nm [list $key "alter $nm =" $v "alter $nm2 =" [expr {-$v}]]
+            }
+        }
+    }
+    if {[llength $skip]} { lappend L "* left out (below 1 pS / 0.1 aF): [join $skip {, }]" }
+    set gi [tl_ginv]
+    foreach n [dict keys $inv] {
+        lappend L "* ${n}_n = -v($n) (ideal inverter: VCCS into [eng [expr {1.0 / $gi}] Ohm])" \
+            "Gi_$n ${n}_n 0 $n 0 $gi" "Ri_$n ${n}_n 0 [expr {1.0 / $gi}]"
+    }
+    foreach n [dict keys $der] {
+        lappend L "* ${n}_b = v($n) (ideal buffer: VCCS into [eng [expr {1.0 / $gi}] Ohm])" \
+            "Gb_$n 0 ${n}_b $n 0 $gi" "Rb_$n ${n}_b 0 [expr {1.0 / $gi}]"
+    }
+    set S {}
+    if {$mode eq "rr"} {
+        set f [expr {1.0 + [tl_step]}]
+        foreach nm [dict keys $names] {
+            set a [lassign [dict get $names $nm] key]
+            foreach {alt v} $a { lappend S "$alt [format %.9e [expr {$v * $f}]]" }
+            lappend S "echo KSC_PZ $nm" "pz tst 0 g 0 cur pz" "let ksc_end = 0" "print all" \
+                "ac lin 1 1e3 1e3" "let ksc_rr = -v(g)/v(tst)" "let ksc_rre = real(ksc_rr)" "let ksc_rim = imag(ksc_rr)" "print ksc_rre ksc_rim"
+            foreach {alt v} $a { lappend S "$alt [format %.9e $v]" }
+        }
+    } else {
+        set names {}
+    }
+    if {$kscale != 1} { set title "$title, capacitors x $kscale" }
+    set text [ksc::deck::fill [tpl tloop] [dict create TITLE $title MODE $mode AC [expr {$kscale == 1}] \
+        ELEMENTS [join $L \n] OUT $out SENS [join $S \n]]]
+    return [dict create text $text names $names]
+}
+# pz results of a model log -> dict TAG -> {poles {{re im} ...} zeros {...}},
+# roots multiplied by kscale (the deck's capacitor scale); rrre rrim f0:
+# the return ratio at 1 kHz (f0: the frequency that is, unscaled).  ngspice's
+# warning when it gives up on a root lands anywhere in the log (stderr),
+# so a list is judged by tl_pzpick against the AC response instead.
+proc ksc::hand::tl_parsepz {log {kscale 1}} {
+    set out {}
+    set tag ""
+    foreach l [split $log \n] {
+        if {[regexp {^KSC_PZ\s+(\S+)} $l -> t]} { set tag $t; dict set out $tag [dict create poles {} zeros {}]; continue }
+        if {$tag eq ""} continue
+        if {[regexp {^\s*ksc_r(re|im)\s*=\s*(\S+)\s*$} $l -> k v] && [string is double -strict $v]} {
+            dict set out $tag rr$k $v
+            dict set out $tag f0 [expr {1e3 * $kscale}]
+        }
+        if {[regexp {^\s*(pole|zero)\(\d+\)\s*=\s*(\S+?)\s*,\s*(\S+)\s*$} $l -> k re im]} {
+            if {[string is double -strict $re] && [string is double -strict $im]} {
+                dict update out $tag d { dict lappend d ${k}s [list [expr {$re * $kscale}] [expr {$im * $kscale}]] }
+            }
+        }
+    }
+    return $out
+}
+# How far the roots reproduce a response (f Hz, dB, continuous phase in
+# deg): H = K prod(s - z)/prod(s - p) with K fitted at the first point;
+# -> {largest |dB error| largest |phase error| in deg} (log domain: the
+# helper roots reach 1e18 rad/s).
+proc ksc::hand::tl_pzerr {poles zeros f db ph} {
+    set mdb 0.0; set mph 0.0
+    set k0 ""
+    foreach x $f d $db p $ph {
+        set w [expr {2 * [pi] * $x}]
+        set lm 0.0; set an 0.0
+        foreach {l sg} [list $zeros 1 $poles -1] {
+            foreach r $l {
+                lassign $r re im
+                set lm [expr {$lm + $sg * log(hypot(-$re, $w - $im))}]
+                set an [expr {$an + $sg * atan2($w - $im, -$re)}]
+            }
+        }
+        set mdbv [expr {20.0 * $lm / log(10.0)}]
+        set mph_ [expr {$an * 180.0 / [pi]}]
+        if {$k0 eq ""} { set k0 [list [expr {$d - $mdbv}] [expr {$p - $mph_}]] }
+        set ed [expr {abs($mdbv + [lindex $k0 0] - $d)}]
+        set ep [expr {fmod(abs($mph_ + [lindex $k0 1] - $p), 360.0)}]
+        if {$ep > 180} { set ep [expr {360.0 - $ep}] }
+        set mdb [expr {max($mdb, $ed)}]; set mph [expr {max($mph, $ep)}]
+    }
+    return [list $mdb $mph]
+}
+# The .pz of one model at several capacitor scales (dict kscale -> parsed
+# log) -> dict TAG -> {poles zeros scale err}: per tag the first scale
+# whose roots reproduce the model's AC response (curve {f db ph}, of the
+# unperturbed model: within 0.1 dB / 1 deg for the base run, 1 dB / 10 deg
+# for the 1 % sensitivity runs); a tag without one is left out.
+proc ksc::hand::tl_pzpick {byscale curve} {
+    lassign $curve f db ph
+    set out {}
+    set tags {}
+    dict for {k v} $byscale { lappend tags {*}[dict keys $v] }
+    foreach tag [lsort -unique $tags] {
+        lassign [expr {$tag eq "base" ? {0.1 1.0} : {1.0 10.0}}] tdb tph
+        dict for {k v} $byscale {
+            if {![dict exists $v $tag]} continue
+            set a [dict get $v $tag]
+            if {![llength [dict get $a poles]]} continue
+            lassign [tl_pzerr [dict get $a poles] [dict get $a zeros] $f $db $ph] ed ep
+            if {$ed <= $tdb && $ep <= $tph} {
+                dict set out $tag [dict merge $a [dict create scale $k err [list $ed $ep]]]
+                break
+            }
+        }
+    }
+    return $out
+}
+# Closed-loop poles from the return ratio RR = K prod(s - z)/prod(s - p)
+# (roots of ngspice's .pz, rad/s; K from RR's value rr = {re im} at f0 Hz):
+# the roots of prod(s - p) + K prod(s - z), by Durand-Kerner from the open
+# loop's poles, in log-polar form (the helper roots reach 1e18 rad/s).
+# -> list of {re im}, "" if it does not converge.
+proc ksc::hand::tl_clpoles {poles zeros rr f0} {
+    set w0 [expr {2 * [pi] * $f0}]
+    lassign $rr rre rim
+    set lk [expr {log(hypot($rre, $rim))}]; set ak [expr {atan2($rim, $rre)}]
+    foreach {l sg} [list $poles 1 $zeros -1] {
+        foreach r $l {
+            lassign $r re im
+            set lk [expr {$lk + $sg * log(hypot(-$re, $w0 - $im))}]
+            set ak [expr {$ak + $sg * atan2($w0 - $im, -$re)}]
+        }
+    }
+    set n [llength $poles]
+    set s {}
+    set i 0
+    foreach r $poles {
+        lassign $r re im
+        set m [expr {hypot($re, $im)}]
+        lappend s [list [expr {$re * 1.01 + 1e-3 * $m * ($i % 3 - 1)}] [expr {$im * 1.01 + 1e-2 * $m * (1 + $i % 2)}]]
+        incr i
+    }
+    for {set it 0} {$it < 500} {incr it} {
+        set big 0.0
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $s $i] x y
+            # A = prod(s - p)/prod_{j != i}(s - s_j), B = K prod(s - z)/prod_{j != i}(s - s_j)
+            set la 0.0; set aa 0.0; set lb $lk; set ab $ak
+            foreach r $poles { lassign $r re im; set la [expr {$la + log(hypot($x - $re, $y - $im))}]; set aa [expr {$aa + atan2($y - $im, $x - $re)}] }
+            foreach r $zeros { lassign $r re im; set lb [expr {$lb + log(hypot($x - $re, $y - $im))}]; set ab [expr {$ab + atan2($y - $im, $x - $re)}] }
+            for {set j 0} {$j < $n} {incr j} {
+                if {$j == $i} continue
+                lassign [lindex $s $j] u v
+                set d [expr {log(hypot($x - $u, $y - $v))}]; set e [expr {atan2($y - $v, $x - $u)}]
+                set la [expr {$la - $d}]; set aa [expr {$aa - $e}]; set lb [expr {$lb - $d}]; set ab [expr {$ab - $e}]
+            }
+            set dx [expr {exp($la) * cos($aa) + exp($lb) * cos($ab)}]
+            set dy [expr {exp($la) * sin($aa) + exp($lb) * sin($ab)}]
+            lset s $i [list [expr {$x - $dx}] [expr {$y - $dy}]]
+            set big [expr {max($big, hypot($dx, $dy) / max(1e-300, hypot($x, $y)))}]
+        }
+        if {$big < 1e-10} { return $s }
+    }
+    return ""
+}
+# sh_loop's margins of a loop gain (dB, continuous phase in deg, at f):
+# phase moved by 360s so the first point lies in (-270, 90]; crossover =
+# the last falling 0 dB crossing (linear in f); PM = 180 + phase there;
+# GM = -dB where the phase first crosses -180 deg after the crossover
+# (linear in f), or -dB at the last point if it never does (a lower
+# bound).  -> dict ugf pm gm f180 t0 ("" if none)
+proc ksc::hand::tl_margins {f db ph} {
+    set p0 [lindex $ph 0]
+    set sh 0.0
+    while {$p0 + $sh > 90} { set sh [expr {$sh - 360}] }
+    while {$p0 + $sh <= -270} { set sh [expr {$sh + 360}] }
+    set ph [lmap x $ph {expr {$x + $sh}}]
+    set ugf ""; set pm ""
+    for {set i 0} {$i < [llength $f] - 1} {incr i} {
+        set a [lindex $db $i]; set b [lindex $db $i+1]
+        if {$a > 0 && $b <= 0} {
+            set u [expr {$a == $b ? 0.0 : $a / ($a - $b)}]
+            set ugf [expr {[lindex $f $i] + $u * ([lindex $f $i+1] - [lindex $f $i])}]
+            set pm [expr {180.0 + [lindex $ph $i] + $u * ([lindex $ph $i+1] - [lindex $ph $i])}]
+        }
+    }
+    set gm [expr {-[lindex $db end]}]
+    set f180 ""
+    if {$ugf ne ""} {
+        for {set i 0} {$i < [llength $f] - 1} {incr i} {
+            if {[lindex $f $i+1] < $ugf} continue
+            set a [lindex $ph $i]; set b [lindex $ph $i+1]
+            if {($a + 180) * ($b + 180) <= 0 && $a != $b} {
+                set u [expr {($a + 180) / ($a - $b)}]
+                set fx_ [expr {[lindex $f $i] + $u * ([lindex $f $i+1] - [lindex $f $i])}]
+                if {$fx_ < $ugf} continue
+                set f180 $fx_
+                set gm [expr {-([lindex $db $i] + $u * ([lindex $db $i+1] - [lindex $db $i]))}]
+                break
+            }
+        }
+    }
+    return [dict create ugf $ugf pm $pm gm $gm f180 $f180 t0 [lindex $db 0]]
+}
+# wrdata file (frequency, dB, phase) -> {f db ph}
+proc ksc::hand::tl_readcurve {file} {
+    set fh [open $file]; set lines [split [string trim [read $fh]] \n]; close $fh
+    set f {}; set db {}; set ph {}
+    foreach l [lrange $lines 1 end] {
+        lassign $l x d p
+        lappend f $x; lappend db $d; lappend ph $p
+    }
+    return [list $f $db $ph]
+}
+# Poles or zeros (rad/s) -> list of {f_Hz Q re im} for display: one line
+# per conjugate pair (Q = |p|/(2|re|)), real ones (|im| <= 1e-6 |p|) with Q ""; those above
+# tl_fmax dropped (the helper nodes).  -> {items dropped}
+proc ksc::hand::tl_roots {l} {
+    set out {}; set drop 0
+    foreach p $l {
+        lassign $p re im
+        set w [expr {hypot($re, $im)}]
+        if {$w / (2 * [pi]) > [tl_fmax]} { incr drop; continue }
+        if {abs($im) <= 1e-6 * $w} { set im 0.0 }
+        if {$im < 0} continue
+        set q [expr {$im > 0 && $re != 0 ? $w / (2 * abs($re)) : ""}]
+        lappend out [list [expr {$w / (2 * [pi])}] $q $re $im]
+    }
+    return [list [lsort -real -index 0 $out] $drop]
+}
+# Which elements move a root: relative shift per relative step of each
+# element, largest first -> list of {label S}
+proc ksc::hand::tl_sens {root kind pz names} {
+    lassign $root - - re im
+    set w [expr {hypot($re, $im)}]
+    set out {}
+    dict for {nm d} $names {
+        if {![dict exists $pz $nm]} continue
+        set best ""
+        foreach q [dict get $pz $nm ${kind}s] {
+            lassign $q r2 i2
+            set dd [expr {hypot($r2 - $re, abs($i2) - abs($im))}]
+            if {$best eq "" || $dd < $best} { set best $dd }
+        }
+        if {$best eq ""} continue
+        lappend out [list [tl_label [lindex $d 0]] [expr {$best / $w / [tl_step]}]]
+    }
+    return [lsort -real -decreasing -index 1 $out]
+}
+
+# a path relative to the project root when it lies inside it
+proc ksc::hand::tl_rel {f} {
+    set r [ksc::root]/
+    return [expr {[string first $r $f] == 0 ? [string range $f [string length $r] end] : $f}]
+}
+# ---- the measured figures (sh_loop): results table and the run's log
+# view sch | pex.  -> dict pm gm ugf (MHz) from (text).  The crossover is
+# taken from the newest sh_loop run of that view (by its netlist: *_pex.spice
+# for pex) whose phase and gain margins are the table's, so the three come
+# from one run.
+proc ksc::hand::tl_measured {view corner} {
+    set b [tl_bench]
+    set tsv [file join [ksc::resultsdir] [expr {$view eq "sch" ? "$b.tsv" : "${b}_$view.tsv"}]]
+    set r [dict create pm "not run" gm "not run" ugf "not run" from "[file tail $tsv]: not run"]
+    if {![file exists $tsv]} { return $r }
+    foreach l [lrange [split [string trim [ksc::deck::slurp $tsv]] \n] 1 end] {
+        set c [split $l \t]
+        if {[lindex $c 1] ne $corner} continue
+        switch -- [lindex $c 0] {
+            sh_loop_dm_pm_deg { dict set r pm [lindex $c 2] }
+            sh_loop_dm_gm_db { dict set r gm [lindex $c 2] }
+        }
+    }
+    if {![string is double -strict [dict get $r pm]]} {
+        return [dict create pm "no row" gm "no row" ugf "no row" from "[file tail $tsv]: no $corner row"]
+    }
+    dict set r from [file tail $tsv]
+    dict set r ugf "no matching log"
+    # the crossover is printed in the run log only: the newest run of that
+    # view whose PM is the table's
+    set runs [glob -nocomplain [file join [ksc::root] build runs $b-* $corner ngspice.log]]
+    set runs [lsort -command {apply {{a b} {expr {[file mtime $b] - [file mtime $a]}}}} $runs]
+    foreach log $runs {
+        set top [file dirname [file dirname $log]]
+        set first [lindex [split [ksc::deck::slurp [file join $top sh_core_probed.spice]] \n] 0]
+        if {![regexp {made by ksc::probe::make from (\S+)} $first -> dut]} continue
+        set v [expr {[string match *_pex.spice $dut] ? "pex" : ([string match *_pexc.spice $dut] ? "pexc" : "sch")}]
+        if {$v ne $view} continue
+        set vals [dict get [ksc::deck::parse [ksc::deck::slurp $log]] vals]
+        if {![dict exists $vals sh_loop_dm_pm_deg] || ![dict exists $vals sh_loop_dm_gm_db] || ![dict exists $vals x_dm_ugf_mhz]} continue
+        set pm [lindex [dict get $vals sh_loop_dm_pm_deg] end]
+        set gm [lindex [dict get $vals sh_loop_dm_gm_db] end]
+        if {abs($pm - [dict get $r pm]) > 1e-4 * max(1.0, abs($pm))} continue
+        if {[string is double -strict [dict get $r gm]] && abs($gm - [dict get $r gm]) > 1e-4 * max(1.0, abs($gm))} continue
+        dict set r ugf [lindex [dict get $vals x_dm_ugf_mhz] end]
+        dict set r from "[file tail $tsv], [tl_rel $log] (netlist [tl_rel $dut])"
+        break
+    }
+    return $r
+}
+
+# ---- the section of the sh topic
+proc ksc::hand::rep_trackloop {D} {
+    set top [file join [dict get $D rundir] trackloop]
+    file mkdir $top
+    set circ [tl_circuit]
+    set netmap [dict get $circ netmap]
+    set lel [tl_loopelems [dict get $circ elems] $netmap]
+    set corners [set ::ksc::corner::sets(ci)]
+    # 1. operating points
+    set jobs {}
+    foreach c $corners {
+        set d [file join $top op_$c]; file mkdir $d
+        set fh [open [file join $d tlop.sp] w]; puts -nonewline $fh [tl_opdeck $c $lel]; close $fh
+        lappend jobs [list $d [file join $d tlop.sp]]
+    }
+    set res [ksc::deck::runall $jobs]
+    set OP {}
+    foreach c $corners {
+        set d [file join $top op_$c]
+        set e [runcheck $res $d]
+        if {$e ne ""} { ksc::die "hand: track loop operating point ($c) failed: [dict get $e why] ([dict get $e log])" }
+        dict set OP $c [tl_parseop [ksc::deck::slurp [file join $d ngspice.log]]]
+    }
+    # 2. wiring
+    lassign [tl_pexcfile] pexc how
+    set subs {}
+    foreach b {sh_core opamp} { set subs [dict merge $subs [ksc::probe::parse [ksc::deck::slurp [file join [ksc::root] blocks $b $b.spice]]]] }
+    set W [tl_wiring $pexc $circ [tl_flat $subs sh_core]]
+    # 3. models: schematic caps, + wiring; closed loop and return ratio
+    set jobs {}
+    set M {}
+    foreach c $corners {
+        set st [tl_stamps $lel [dict get $OP $c]]
+        dict set M $c stamps $st
+        foreach col {sch wire} {
+            set all [expr {$col eq "sch" ? $st : [concat $st [dict get $W stamps]]}]
+            set H [tl_half $all $netmap]
+            dict set M $c $col H $H
+            if {$col eq "wire"} {
+                # the wiring's cost per node: the loop gain without the
+                # wiring capacitors on that node's nets (both sides)
+                dict for {r nets} [tl_roles] {
+                    set bn {}
+                    dict for {n rs} $netmap { if {[lindex $rs 0] eq $r} { lappend bn $n } }
+                    set ws {}
+                    foreach w [dict get $W stamps] {
+                        if {[lindex $w 1] ni $bn && [lindex $w 2] ni $bn} { lappend ws $w }
+                    }
+                    set d [file join $top model_${c}_wire_no${r}]; file mkdir $d
+                    set dk [tl_deck [tl_half [concat $st $ws] $netmap] loop "$c, device + extracted wiring caps except on $r" ac.dat]
+                    set fh [open [file join $d tloop.sp] w]; puts -nonewline $fh [dict get $dk text]; close $fh
+                    lappend jobs [list $d [file join $d tloop.sp]]
+                }
+            }
+            foreach {mode k} [concat {loop 1 cl 1} {*}[lmap k [tl_kscales] {list rr $k}]] {
+                set d [file join $top model_${c}_${col}_${mode}_k$k]; file mkdir $d
+                set dk [tl_deck $H $mode "$c, [expr {$col eq "sch" ? "schematic device caps" : "device + extracted wiring caps"}]" ac.dat $k]
+                set fh [open [file join $d tloop.sp] w]; puts -nonewline $fh [dict get $dk text]; close $fh
+                if {$k == 1} { dict set M $c $col $mode names [dict get $dk names] }
+                lappend jobs [list $d [file join $d tloop.sp]]
+            }
+        }
+    }
+    set res [ksc::deck::runall $jobs]
+    foreach c $corners {
+        dict for {r -} [tl_roles] {
+            set d [file join $top model_${c}_wire_no${r}]
+            lassign [dict get $res $d] rc log
+            if {$rc != 0 || ![file exists [file join $d ac.dat]]} { ksc::die "hand: track loop model ($c, wiring except on $r) failed: see $log" }
+            dict set M $c wire no$r [tl_margins {*}[tl_readcurve [file join $d ac.dat]]]
+        }
+        foreach col {sch wire} {
+            foreach mode {loop cl rr} {
+                set bys {}
+                foreach k [expr {$mode eq "rr" ? [tl_kscales] : 1}] {
+                    set d [file join $top model_${c}_${col}_${mode}_k$k]
+                    lassign [dict get $res $d] rc log
+                    set txt [ksc::deck::slurp $log]
+                    if {$rc != 0 || ![string match *KSC_DONE* $txt] || ($k == 1 && ![file exists [file join $d ac.dat]])} {
+                        ksc::die "hand: track loop model ($c $col $mode, capacitors x $k) failed: see $log"
+                    }
+                    if {$k == 1} {
+                        set curve [tl_readcurve [file join $d ac.dat]]
+                        dict set M $c $col $mode ac [tl_margins {*}$curve]
+                    }
+                    if {$mode eq "cl"} { dict set M $c $col cl curve $curve }
+                    if {$mode eq "rr"} { dict set bys $k [tl_parsepz $txt $k] }
+                }
+                if {$mode eq "rr"} {
+                    set pz [tl_pzpick $bys $curve]
+                    dict set M $c $col rr pz $pz
+                    # the closed loop's poles, per run: 1 + RR = 0
+                    set cl {}
+                    dict for {tag r} $pz {
+                        if {![dict exists $r rrre]} continue
+                        set p [tl_clpoles [dict get $r poles] [dict get $r zeros] [list [dict get $r rrre] [dict get $r rrim]] [dict get $r f0]]
+                        if {$p ne ""} { dict set cl $tag [dict create poles $p zeros [dict get $r zeros]] }
+                    }
+                    # checked against the closed loop's own AC response (its zeros are RR's)
+                    if {[dict exists $cl base]} {
+                        dict set cl base err [tl_pzerr [dict get $cl base poles] [dict get $cl base zeros] {*}[dict get $M $c $col cl curve]]
+                    }
+                    dict set M $c $col cl pz $cl
+                    dict set M $c $col cl names [dict get $M $c $col rr names]
+                }
+            }
+        }
+    }
+    return [tl_report $D $top $circ $lel $OP $W $pexc $how $M $corners]
+}
+
+# lines of the section
+proc ksc::hand::tl_report {D top circ lel OP W pexc how M corners} {
+    set netmap [dict get $circ netmap]
+    set L {}
+    lappend L "Track loop (differential, track phase): linear model vs sh_loop"
+    lappend L "  loop x -> SA -> va -> op-amp (XOA.XM1A, x1a, XOA.XM6A) -> ga -> M1 -> x, broken for the loop gain at SA's op-amp side"
+    lappend L "  (sh_loop's probes [join [tl_breaktags] /]); CHA/CHB (va to gb, vb to ga) keep the op-amp an integrator inside it."
+    lappend L "  Operating point: ngspice per ci corner on the schematic core in track (clk = VDD, V/I inputs at vcm,"
+    lappend L "  outputs held at vcm; lib/ksc/hand/tlop.sp), runs in [tl_rel $top]."
+    lappend L "  Model: the half circuit of the differential mode (v(side b) = -v(side a), every other net AC ground;"
+    lappend L "  each element the mean of the two sides'), VCCS, R, C only (lib/ksc/hand/tloop.sp), solved by ngspice."
+    # ---- 1. devices
+    lappend L "" "1. Small-signal parameters of the elements on the loop nets, side a (ngspice op; BSIM4 values of m.<inst>.msky130_fd_pr__...):"
+    set rows {}
+    foreach c $corners {
+        set op [dict get $OP $c]
+        foreach e $lel {
+            lassign $e path nodes model params
+            if {[tl_kind $model] ne "mos"} continue
+            set sides {}
+            foreach n $nodes { lappend sides [lindex [tl_side $netmap $n] 1] }
+            if {1 ni $sides} continue
+            set P [dict get $op mos $path]
+            set term {}
+            foreach t {d g s} n [lrange $nodes 0 2] {
+                lassign [tl_side $netmap $n] r s
+                lappend term "$t=[expr {$s == 0 ? "gnd" : ($s == 1 ? $r : "-$r")}]"
+            }
+            dict with P {
+                set Cg [expr {$cgg + $cgso + $cgdo + $cgbo}]
+                set Cd [expr {$cdd + $cgdo + $capbd}]
+                set Cgd [expr {$cgdo - $cgd}]
+                set Tdg [expr {$cdg - $cgd}]
+            }
+            lappend rows [list $c [string toupper [regsub {^xdut\.} $path {}]] [join $term " "] [tl_eng [dict get $P id] A] \
+                [tl_eng [dict get $P gm] S] [tl_eng [dict get $P gds] S] [tl_eng $Cg F] [tl_eng $Cgd F] [tl_eng $Cd F] [tl_eng $Tdg F]]
+        }
+    }
+    lappend L {*}[table {corner device terminals Id gm gds "Cg total" "Cgd" "Cd total" "cdg-cgd"} $rows]
+    lappend L "  Cg total = cgg+cgso+cgdo+cgbo, Cgd = cgdo-cgd (the gate's row), Cd total = cdd+cgdo+capbd; cdg-cgd = the drain's"
+    lappend L "  non-reciprocal part (the model's transcapacitance, current s (cdg-cgd) v(g) out of the drain)."
+    set rows {}
+    foreach e $lel {
+        lassign $e path nodes model params
+        set k [tl_kind $model]
+        if {$k eq "mos"} continue
+        set r [list [string toupper [regsub {^xdut\.} $path {}]] [regsub {^sky130_fd_pr__} $model {}] [join $nodes " "]]
+        foreach c $corners {
+            set op [dict get $OP $c]
+            lappend r [expr {$k eq "mim" ? [eng [dict get $op cap $path c] F] :
+                "[eng [dict get $op res $path] Ohm], [eng [dict get $op cap $path c0] F]+[eng [dict get $op cap $path c1] F]"}]
+        }
+        lappend rows $r
+    }
+    lappend L "  Capacitors and resistors on the loop nets (resistors: small-signal R by replicas, then the kit's parasitic C at each end):"
+    lappend L {*}[table [concat element model nodes $corners] $rows]
+    # ---- 2. node capacitances
+    lappend L "" "2. Node capacitances, both sides: devices (sum of the MOSFET terminal totals on the net, va/vb with SA/SB's), capacitors (MIM and"
+    lappend L "   resistor parasitics, schematic values), wiring from the C-only extracted netlist ($how: [tl_rel $pexc],"
+    lappend L "   [dict get $W ncaps] capacitors; wiring to nets outside the loop counts as ground in differential mode):"
+    set sums [dict get $W sums]
+    set found [dict get $W found]
+    set b2e {}
+    dict for {w x} $found { dict set b2e [expr {[dict exists [dict get $circ blkmap] $w] ? [dict get [dict get $circ blkmap] $w] : [string tolower xdut.$w]}] [list $w $x] }
+    set rows {}
+    dict for {r nets} [tl_roles] {
+        foreach w $nets s {1 -1} {
+            set bn [expr {[dict exists [dict get $circ blkmap] $w] ? [dict get [dict get $circ blkmap] $w] : [string tolower xdut.$w]}]
+            # the net with the switch's terminal that the break moved off it
+            set nets [list $bn]
+            dict for {n rs} $netmap { if {$rs eq [list sw $s] && $r eq "va"} { lappend nets $n } }
+            set dev {}
+            foreach c $corners {
+                set t 0.0
+                foreach st [dict get $M $c stamps] {
+                    if {[lindex $st 0] ne "C" || [lindex $st 5] ne "mos"} continue
+                    lassign $st - a b
+                    set ia [expr {$a in $nets}]; set ib [expr {$b in $nets}]
+                    if {$ia != $ib} { set t [expr {$t + [lindex $st 3]}] }
+                }
+                lappend dev [eng $t F]
+            }
+            set caps {}
+            foreach st [dict get $M [lindex $corners 0] stamps] {
+                if {[lindex $st 0] ne "C" || !($bn in [lrange $st 1 2])} continue
+                if {[lindex $st 5] eq "cap"} { lappend caps "[lindex [lindex $st 4] 0] [eng [lindex $st 3] F]" }
+            }
+            set wn [lindex [dict get $b2e $bn] 1]
+            set ws [dict get $sums $bn]
+            set to {}
+            foreach {n2 f} [lsort -real -decreasing -stride 2 -index 1 [dict get $ws to]] {
+                lappend to "[lindex [dict get $b2e $n2] 0] [eng $f F]"
+            }
+            lappend rows [list "$w ($r)" [expr {$wn eq $w ? $w : $wn}] {*}$dev [join $caps ", "] [eng [dict get $ws gnd] F] [join $to ", "]]
+        }
+    }
+    lappend L {*}[table [list net extracted "devices [lindex $corners 0]" {*}[lrange $corners 1 end] capacitors "wiring to gnd" "wiring to loop nets"] $rows]
+    # the CM detector node: ground in differential mode, its wiring for reference
+    set yc 0.0; set yn 0
+    foreach st [dict get $W stamps] {
+        if {"w:XOA.y" in [lrange $st 1 2]} { set yc [expr {$yc + [lindex $st 3]}]; incr yn }
+    }
+    lappend L "  XOA.y (CM detector; an AC ground in differential mode): wiring [eng $yc F] in $yn capacitors."
+    # ---- 3. model elements
+    lappend L "" "3. Model elements (half circuit; (-n) = the other side's net n, an inverted copy of node n)."
+    lappend L "   Nodes: [join [lmap r {x sw va x1 z g} {tl_rolename $r}] {, }]."
+    lappend L "   Schematic values per corner, the extracted wiring's share (added in the second model), and where each"
+    lappend L "   value comes from ([lindex $corners 0]; per device, the two sides' halves):"
+    set WH [tl_half [dict get $W stamps] $netmap]
+    set keys {}
+    foreach c $corners { lappend keys {*}[dict keys [dict get $M $c wire H]] }
+    set rows {}
+    set small {}
+    foreach key [lsort -unique $keys] {
+        set k [lindex $key 0]
+        set u [dict get {C F G S VCCS S CT F} $k]
+        set big 0
+        foreach c $corners {
+            set H [dict get $M $c wire H]
+            if {[dict exists $H $key] && ![tl_small $key [dict get $H $key value]]} { set big 1 }
+        }
+        if {!$big} { lappend small [tl_label $key]; continue }
+        set r [list [tl_label $key]]
+        foreach c $corners {
+            set H [dict get $M $c sch H]
+            lappend r [expr {[dict exists $H $key] ? [eng [dict get $H $key value] $u] : "-"}]
+        }
+        lappend r [expr {[dict exists $WH $key] ? [eng [dict get $WH $key value] $u] : "-"}]
+        set H [dict get $M [lindex $corners 0] sch H]
+        lappend r [expr {[dict exists $H $key] ? [tl_orgtext [dict get $H $key org] $u 3] : "wiring"}]
+        lappend rows $r
+    }
+    lappend L {*}[table [list element {*}$corners wiring "origin ([lindex $corners 0], largest first)"] $rows]
+    if {[llength $small]} { lappend L "  left out (below 1 pS / 0.1 aF at every corner): [join $small {, }]" }
+    # ---- 4. poles and zeros
+    lappend L "" "4. Poles and zeros (Hz = |s|/2pi; Q of a complex pair = |s|/(2|Re s|); 'moved by' = the elements whose"
+    lappend L "   [expr {int([tl_step] * 100)}] % change moves the root most, relative shift per relative change)."
+    lappend L "   Loop gain: ngspice .pz of the hold mirror's return ratio RR = -v(g)/v(tst) (its gm driven from tst);"
+    lappend L "   its zeros are also those of input current at x -> v(g).  Closed loop: the roots of 1 + RR, from RR's"
+    lappend L "   .pz roots and its value at 1 kHz (ngspice's .pz on the closed loop gives up after one or two roots),"
+    lappend L "   checked against the closed loop's AC response x -> v(g)."
+    foreach c $corners {
+        foreach col {sch wire} {
+            lappend L "  $c, [expr {$col eq "sch" ? "schematic device caps" : "device + extracted wiring caps"}]:"
+            set rows {}
+            foreach {mode kind what} {rr pole "loop gain pole" rr zero "zero" cl pole "closed-loop pole"} {
+                set pz [dict get $M $c $col $mode pz]
+                if {![dict exists $pz base]} {
+                    lappend rows [list $what [expr {$mode eq "rr" ? "no .pz result reproduces the AC response (capacitor scales [join [tl_kscales] {, }])" : "1 + RR = 0 not solved"}] "" ""]
+                    continue
+                }
+                lassign [tl_roots [dict get $pz base ${kind}s]] items drop
+                foreach it $items {
+                    lassign $it f q re im
+                    set s [lrange [tl_sens $it $kind $pz [dict get $M $c $col $mode names]] 0 1]
+                    set side [expr {$re > 0 ? " RHP" : ""}]
+                    lappend rows [list $what [eng $f Hz] [expr {$q eq "" ? "real$side" : "Q [fx $q 2]$side"}] \
+                        [join [lmap x $s {format "%s (%.2f)" [lindex $x 0] [lindex $x 1]}] ", "]]
+                }
+                if {$drop} { lappend rows [list $what "($drop above [eng [tl_fmax] Hz]: the helper nodes)" "" ""] }
+            }
+            lappend L {*}[lmap x [table {root f type "moved by"} $rows] {string cat "    " $x}]
+            set chk {}
+            foreach {mode what} {rr "loop gain" cl "closed loop"} {
+                set pz [dict get $M $c $col $mode pz]
+                if {[dict exists $pz base err]} {
+                    lassign [dict get $pz base err] ed ep
+                    lappend chk "$what [format %.3f $ed] dB / [format %.2f $ep] deg[expr {[dict exists $pz base scale] ? " (capacitors x [dict get $pz base scale])" : ""}]"
+                }
+                set nsens [expr {[dict size $pz] - [dict exists $pz base]}]
+                set nall [dict size [dict get $M $c $col $mode names]]
+                if {$nsens < $nall} { lappend chk "$what: [expr {$nall - $nsens}] of $nall sensitivity runs without a valid result" }
+            }
+            lappend L "    roots against the model's AC response (largest error, 1 kHz-10 GHz): [join $chk {; }]"
+        }
+    }
+    # ---- 5. against sh_loop
+    lappend L "" "5. Crossover, phase margin, gain margin: the model (loop gain at SA's op-amp side as sh_loop computes it: Tv, Ti,"
+    lappend L "   T = (Tv Ti - 1)/(Tv + Ti + 2), PM at the last 0 dB crossing, GM at the next -180 deg) beside sh_loop (sh_loop_dm_pm_deg,"
+    lappend L "   sh_loop_dm_gm_db from build/results, x_dm_ugf_mhz from the run's log); schematic model vs sh_loop on the"
+    lappend L "   schematic, model with wiring vs sh_loop on the R+C extracted view (pex)."
+    set pairs {sch sch wire pex}
+    set b [tl_bench]
+    set pexcnote ""
+    if {[file exists [file join [ksc::resultsdir] ${b}_pexc.tsv]]} {
+        lappend pairs wire pexc
+    } else {
+        set pexcnote "  sh_loop on the C-only extracted view (pexc: the model's own wiring, without its R): not run (${b}_pexc.tsv absent; the long run's view)."
+    }
+    set rows {}
+    set notes {}
+    foreach c $corners {
+        foreach {col view} $pairs {
+            set a [dict get $M $c $col loop ac]
+            set rr [dict get $M $c $col rr ac]
+            set m [tl_measured $view $c]
+            set fc [expr {[dict get $a ugf] eq "" ? "none" : [fx [expr {[dict get $a ugf] / 1e6}] 1]}]
+            set pm [expr {[dict get $a pm] eq "" ? "-" : [fx [dict get $a pm] 1]}]
+            set gm [fx [dict get $a gm] 1]
+            set mf [dict get $m ugf]; set mp [dict get $m pm]; set mg [dict get $m gm]
+            set dfc [expr {[string is double -strict $mf] && [dict get $a ugf] ne "" ? "[fx [expr {100.0 * ([dict get $a ugf] / 1e6 - $mf) / $mf}] 1] %" : "-"}]
+            set dpm [expr {[string is double -strict $mp] && [dict get $a pm] ne "" ? [fx [expr {[dict get $a pm] - $mp}] 1] : "-"}]
+            set dgm [expr {[string is double -strict $mg] ? [fx [expr {[dict get $a gm] - $mg}] 1] : "-"}]
+            set rfc [expr {[dict get $rr ugf] eq "" ? "none" : [fx [expr {[dict get $rr ugf] / 1e6}] 1]}]
+            set rpm [expr {[dict get $rr pm] eq "" ? "-" : [fx [dict get $rr pm] 1]}]
+            lappend rows [list $c [expr {$col eq "sch" ? "sch" : "sch+wiring"}] $fc $pm $gm $view \
+                [expr {[string is double -strict $mf] ? [fx $mf 1] : $mf}] $mp $mg $dfc $dpm $dgm "$rfc / $rpm"]
+            lappend notes "$c $view: [dict get $m from]"
+        }
+    }
+    lappend L {*}[table {corner model "fc/MHz" "PM/deg" "GM/dB" sh_loop "fc/MHz" "PM/deg" "GM/dB" "dfc" "dPM" "dGM" "RR fc/PM"} $rows]
+    lappend L "  d = model - sh_loop.  GM at the first -180 deg crossing after the crossover, interpolated (sh_loop's rule since"
+    lappend L "  it interpolates; a table written before took the largest |T| past -180 on its grid, up to a grid step, ~1 dB, more)."
+    lappend L "  RR = the return ratio at M1's gm (crossover MHz / PM deg), for comparison."
+    if {$pexcnote ne ""} { lappend L $pexcnote }
+    lappend L "  measured from:" {*}[lmap n $notes {string cat "    " $n}]
+    # the wiring's cost per node
+    lappend L "" "   Where the wiring costs phase: the model with all extracted wiring, and with the wiring capacitors on one"
+    lappend L "   node's nets left out (both sides; those between two loop nodes leave with either), crossover MHz / PM deg:"
+    set rows {}
+    foreach c $corners {
+        set r [list $c]
+        foreach a [list [dict get $M $c sch loop ac] [dict get $M $c wire loop ac] {*}[lmap x [dict keys [tl_roles]] {dict get $M $c wire no$x}]] {
+            lappend r "[expr {[dict get $a ugf] eq "" ? "none" : [fx [expr {[dict get $a ugf] / 1e6}] 1]}] / [expr {[dict get $a pm] eq "" ? "-" : [fx [dict get $a pm] 1]}]"
+        }
+        lappend rows $r
+    }
+    lappend L {*}[table [list corner "no wiring" "all wiring" {*}[lmap x [dict keys [tl_roles]] {string cat "all but on " $x}]] $rows]
+    return $L
 }
 
 # ====================================================================

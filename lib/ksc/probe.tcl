@@ -25,11 +25,16 @@
 #       is the net side (the first such device's old node).  At least one
 #       device must match.
 #   *@probe tap NET ...      ports on these nets (probed copy)
-#   *@probe ref NET ...      ports on these nets (reference copy, no breaks)
-# -> subcircuits BLOCK_prb (ports: the block's, then TAG_d TAG_n per break,
-#    then the taps) and BLOCK_ref (the block's, then the ref nets).
+# -> subcircuit BLOCK_prb (ports: the block's, then TAG_d TAG_n per break,
+#    then the taps), and an .include of the view's own netlist (and of the
+#    project blocks it instantiates), so that a bench can put the untouched
+#    BLOCK beside it as the reference: its internal nodes are reached by
+#    name (xref.va, xref.xoa.vcmfb) the same way on every view, since the
+#    flattening names nets INST.net as Magic does.
 
-namespace eval ksc::probe {}
+namespace eval ksc::probe {
+    variable loaded {}
+}
 
 # Netlist text -> dict SUBCKT -> {ports LIST lines LIST} (continuations
 # joined, comments and blank lines dropped).
@@ -100,6 +105,7 @@ proc ksc::probe::flatten {subs top {prefix ""} {map {}}} {
                 set f [file join [ksc::root] blocks $model $model.spice]
                 if {![file exists $f]} { ksc::die "probe: subcircuit '$model' of $name not found" }
                 set subs [dict merge $subs [parse [ksc::deck::slurp $f]]]
+                lappend ::ksc::probe::loaded $f
                 if {![dict exists $subs $model]} { ksc::die "probe: $f has no subcircuit $model" }
             }
             set sp [dict get $subs $model ports]
@@ -195,9 +201,9 @@ proc ksc::probe::breaks {lines brks} {
     return [list $lines $ports $hits]
 }
 
-# Parse the *@probe lines of a template -> dict breaks taps refs
+# Parse the *@probe lines of a template -> dict breaks taps
 proc ksc::probe::directives {text} {
-    set d [dict create breaks {} taps {} refs {}]
+    set d [dict create breaks {} taps {}]
     foreach l [split $text \n] {
         if {![regexp {^\*@probe\s+(\S+)\s*(.*?)\s*$} $l -> kind rest]} continue
         switch -- $kind {
@@ -209,16 +215,17 @@ proc ksc::probe::directives {text} {
                 dict lappend d breaks $rest
             }
             tap { dict lappend d taps {*}$rest }
-            ref { dict lappend d refs {*}$rest }
             default { ksc::die "template: unknown '*@probe $kind'" }
         }
     }
     return $d
 }
 
-# Write BLOCK_prb and BLOCK_ref from the netlist file DUT (subcircuit BLOCK)
-# into FILE; -> FILE.
+# Write BLOCK_prb from the netlist file DUT (subcircuit BLOCK) into FILE,
+# with .includes of DUT and of the project blocks it instantiates; -> FILE.
 proc ksc::probe::make {dut block dirs file} {
+    variable loaded
+    set loaded {}
     set subs [parse [ksc::deck::slurp $dut]]
     if {![dict exists $subs $block]} { ksc::die "probe: $dut has no subcircuit $block" }
     set ports [dict get $subs $block ports]
@@ -226,15 +233,12 @@ proc ksc::probe::make {dut block dirs file} {
     lassign [breaks $flat [dict get $dirs breaks]] plines bports hits
     set pports [concat $ports $bports]
     foreach n [dict get $dirs taps] { lappend pports [nodeof $plines $n] }
-    set rports $ports
-    foreach n [dict get $dirs refs] { lappend rports [nodeof $flat $n] }
-    foreach {nm ps} [list ${block}_prb $pports ${block}_ref $rports] {
-        if {[llength [lsort -unique $ps]] != [llength $ps]} { ksc::die "probe: $nm: a node is a port twice ($ps)" }
-    }
+    if {[llength [lsort -unique $pports]] != [llength $pports]} { ksc::die "probe: ${block}_prb: a node is a port twice ($pports)" }
     set L [list "* $file: made by ksc::probe::make from $dut (lib/ksc/probe.tcl)" \
-               "* ${block}_prb: breaks (devices moved) [join [lmap {k v} $hits {list $k $v}] {, }]; ${block}_ref: no breaks"]
+               "* ${block}_prb: breaks (devices moved) [join [lmap {k v} $hits {list $k $v}] {, }]"]
     lappend L ".subckt ${block}_prb [join $pports]" {*}$plines ".ends ${block}_prb" ""
-    lappend L ".subckt ${block}_ref [join $rports]" {*}$flat ".ends ${block}_ref"
+    lappend L "* the untouched view, for a reference copy" ".include \"$dut\""
+    foreach f [lsort -unique $loaded] { lappend L ".include \"$f\"" }
     set fh [open $file w]; puts $fh [join $L \n]; close $fh
     return $file
 }

@@ -48,7 +48,7 @@ row sh_loop_hdm_pm_deg "-" {>= 55} deg sh_loop ci \
     "added: the hold-phase differential loop: the op-amp with its outputs fed back through the 0.5 pF hold caps to its floating inputs (beta ~ 0.85): its ringing after the sampling edge is the pedestal and hold-settling error; 55 deg as the track loop"
 row sh_loop_hdm_gm_db "-" {>= 10} dB sh_loop ci \
     "added: gain margin of the hold-phase differential loop: 10 dB, as the track loop"
-row sh_loop_probe_mv "-" {<= 1} mV sh_loop ci \
+row sh_loop_probe_mv "-" {<= 1} mV sh_probe ci \
     "added: the probes must not move the operating point: largest difference between the probed core and an unprobed copy over va, vb, y, vcmo and the held gates, track phase; 1 mV on a held gate is gm1 x 1 mV = 0.45 uA of M1 current, ~1 % of the 40 uA differential full scale"
 row sh_loop_dm_xchk_db "-" {<= 1} dB sh_loop ci \
     "added: the probe cross-checked by another method in the same run: the unprobed copy's closed track loop (DM current into x, DM gate voltage out) follows T/(1+T) of the probe, normalised at 1 kHz, within 1 dB up to 3x the crossover; T off by 2x moves T/(1+T) by up to 6 dB near the crossover, a swapped sign or a wrong break by far more"

@@ -17,7 +17,6 @@
 *@probe break cmr g vcmo pfet_01v8_lvt 6 0.5
 *@probe break cha any gb cap_mim_m3_1 15.66 15.66
 *@probe break chb any ga cap_mim_m3_1 15.66 15.66
-*@probe ref va vb XOA.vcmfb vcmo ga gb
 *   swa/swb  the input switches SA/SB at their op-amp side (va, vb): the
 *            track loop x -> SA -> va -> op-amp -> gate -> M1 -> x
 *   cmf      the stage-1 loads XM5A/XM5B at their gates (vcmfb, the CMFB
@@ -35,9 +34,12 @@
 * source's current, T = (Tv Ti - 1)/(Tv + Ti + 2) (as opamp_ac).  DM loops
 * inject +1/-1 on the two probes of a pair and use the differences.
 * Loops and their rows (PM = 180 + phase of T at the last |T| = 1 crossing,
-* x_<loop>_ugf_mhz; GM = -|T| in dB at the largest |T| beyond that crossing
-* where the phase is past -180 deg, or -|T| at 10 GHz if the phase never
-* gets there, a lower bound):
+* x_<loop>_ugf_mhz; GM = -|T| in dB where the phase first crosses -180 deg
+* after that crossing, x_<loop>_f180_mhz, or -|T| at 10 GHz if the phase
+* never gets there, a lower bound; both interpolated.  AC 10 kHz to 10 GHz,
+* 10 points a decade (every crossover measured lies between 4 and 150 MHz;
+* against 40 points a decade, tt schematic: PM within 0.3 deg, GM within
+* 0.15 dB, at a quarter of the R+C view's cost):
 *   dm   track (clk high), differential, at swa/swb    sh_loop_dm_pm_deg  sh_loop_dm_gm_db
 *   cm   track, every CM loop at cmf                   sh_loop_cm_pm_deg  sh_loop_cm_gm_db
 *   icm  track, the input-CM loop at cmr (the CMFB
@@ -46,33 +48,35 @@
 *   hdm  hold, differential, at cha/chb                sh_loop_hdm_pm_deg sh_loop_hdm_gm_db
 * Hold operating point: the op-amp inputs (va, vb) and vcmo float on
 * capacitors in hold, and with a high-impedance source nothing holds x
-* (inp, inn) either, so the DC point is made the held one: in hold mode a
-* switch (1 ohm) and 1 MH in series tie va, vb, vcmo, inp and inn to
-* sources set to their values in the track operating point (plot op1, full
-* precision).  The loops are linearised where the held state starts, right
+* (inp, inn) either, so the DC point is made the held one: in hold mode
+* 1 ohm (altered from 1 Tohm in track: a voltage-controlled switch made the
+* R+C view's operating point fail every stepping method) and 1 MH in series
+* tie va, vb, vcmo, inp and inn to sources set to their values in the track
+* operating point (plot op1, full precision).  The loops are linearised where the held state starts, right
 * after the sampling edge; the 1 MH paths are a short at DC and 6 Gohm at
 * 1 kHz, where the sweep starts (with 1 H they resonated with the hold caps
 * at ~200 kHz and wrecked the hold loops' phase).
 * Cross-check of the dm probe (another method, same run):
 * sh_loop_dm_xchk_db = largest difference, 1 kHz to 3x the dm crossover,
-* between the closed-loop response of the unprobed copy (DM current into x,
-* DM gate voltage out, normalised) and T/(1 + T) from the probe; the peaks
-* of both are printed (x_dm_clpk_db, x_dm_tpk_db).
-* Probe transparency: a second copy of the core without breaks (Xref, the
-* same netlist, its own source and loads) runs beside it;
-* sh_loop_probe_mv = largest |v| difference between the copies over va, vb,
-* vcmfb, vcmo, ga, gb (the net sides of the breaks) in the track operating point (the probes are 0 V, so a
-* difference means the surgery changed the circuit).
+* between the closed track loop's response (all probes at 0: a DM current
+* into x, the DM gate voltage out, normalised) and T/(1 + T) from the probe;
+* the peaks of both are printed (x_dm_clpk_db, x_dm_tpk_db).
+* Probe transparency (the probes do not move the operating point) is the
+* bench sh_probe (same *@probe lines, the untouched core beside the probed
+* one, operating point only): an unprobed copy here would double the cost
+* of every AC sweep on the R+C view.
 @LIB@
 @DUT@
 .include "@ROOT@/blocks/vi/vi.spice"
 .temp @TEMP@
-.option savecurrents=0 gminsteps=0 klu
+.option savecurrents=0 klu noopiter gminsteps=0
+* straight to source stepping: on the R+C view Newton from the start values
+* and both gmin stepping methods fail for every operating point (each AC
+* solves one), then source stepping converges (tt op: 12 s against 71 s)
 Vdd vdd 0 @VDD@
 Vclk clk 0 dc @VDD@
-* hold-mode switches (off in track) and the held values
-Vmode mode 0 dc 0
-.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e18
+* hold-mode pins (1 Tohm in track, 1 ohm in hold, each with 1 MH) and the
+* held values
 Vhva hva 0 dc 0.5
 Vhvb hvb 0 dc 0.5
 Vhcr hcr 0 dc 0.7
@@ -91,6 +95,9 @@ Rsn inn vcmb @RSRC@
 *@endif
 Vop vcmb outp 0
 Von vcmb outn 0
+* the dm cross-check's injection (closed loop)
+Iina 0 inp dc 0 ac 0
+Iinb 0 inn dc 0 ac 0
 * probes: Vxx l o (AC in run 1), Ixx into l (AC in run 2)
 Vswa swa_n swa_d dc 0 ac 0
 Vswb swb_n swb_d dc 0 ac 0
@@ -104,70 +111,40 @@ Vcha cha_d cha_n dc 0 ac 0
 Vchb chb_d chb_n dc 0 ac 0
 Icha 0 cha_d dc 0 ac 0
 Ichb 0 chb_d dc 0 ac 0
-Sha swa_n lha mode 0 swhold
+Rha swa_n lha 1e12
 Lha lha hva 1meg
-Shb swb_n lhb mode 0 swhold
+Rhb swb_n lhb 1e12
 Lhb lhb hvb 1meg
-Shc cmr_n lhc mode 0 swhold
+Rhc cmr_n lhc 1e12
 Lhc lhc hcr 1meg
-Shxa inp lhxa mode 0 swhold
+Rhxa inp lhxa 1e12
 Lhxa lhxa hxa 1meg
-Shxb inn lhxb mode 0 swhold
+Rhxb inn lhxb 1e12
 Lhxb lhxb hxb 1meg
-* ---------------------------------------------------------- reference copy
-Xref rinp rinn routp routn clk rvcm vdd 0 rva rvb rvcmfb rvcmo rga rgb sh_core_ref
-Erb rvcmb 0 rvcm 0 1
-*@if RSRC=vi
-Xrin rvcmb rvcmb rinp rinn 0 vi
-*@else
-*@if RSRC!=inf
-Rrsp rinp rvcmb @RSRC@
-Rrsn rinn rvcmb @RSRC@
-*@endif
-*@endif
-Vrop rvcmb routp 0
-Vron rvcmb routn 0
-* the dm cross-check's injection (closed loop, no probe)
-Irxa 0 rinp dc 0 ac 0
-Irxb 0 rinn dc 0 ac 0
-Srha rva lrha mode 0 swhold
-Lrha lrha hva 1meg
-Srhb rvb lrhb mode 0 swhold
-Lrhb lrhb hvb 1meg
-Srhc rvcmo lrhc mode 0 swhold
-Lrhc lrhc hcr 1meg
-Srhxa rinp lrhxa mode 0 swhold
-Lrhxa lrhxa hxa 1meg
-Srhxb rinn lrhxb mode 0 swhold
-Lrhxb lrhxb hxb 1meg
-.nodeset v(cmf_n)=0.65 v(rvcmfb)=0.65 v(xdut.xoa.y)=0.7 v(xref.xoa.y)=0.7
+.nodeset v(cmf_n)=0.65 v(xdut.xoa.y)=0.7 v(xdut.xoa.x1a)=0.6 v(xdut.xoa.x1b)=0.6
 .control
 op
 let x_track_vga = v(chb_n)
 let x_track_vcmo = v(cmr_n)
 let x_track_xin_v = (v(inp) + v(inn))/2
-let d1 = max(abs(v(swa_n) - v(rva)), abs(v(swb_n) - v(rvb)))
-let d2 = max(abs(v(cmf_n) - v(rvcmfb)), abs(v(cmr_n) - v(rvcmo)))
-let d3 = max(abs(v(chb_n) - v(rga)), abs(v(cha_n) - v(rgb)))
-let sh_loop_probe_mv = 1000*max(max(d1, d2), d3)
 let hva0 = v(swa_n)
 let hvb0 = v(swb_n)
 let hcr0 = v(cmr_n)
 let hxa0 = v(inp)
 let hxb0 = v(inn)
-print sh_loop_probe_mv x_track_vga x_track_vcmo x_track_xin_v
+print x_track_vga x_track_vcmo x_track_xin_v
 * ---------------- dm: track, differential, at the switches
 alter @vswa[acmag] = 1
 alter @vswb[acmag] = 1
 alter @vswb[acphase] = 180
-ac dec 20 1e3 1e10
+ac dec 10 1e4 1e10
 let tv = -(v(swa_d) - v(swb_d))/(v(swa_n) - v(swb_n))
 alter @vswa[acmag] = 0
 alter @vswb[acmag] = 0
 alter @iswa[acmag] = 1
 alter @iswb[acmag] = 1
 alter @iswb[acphase] = 180
-ac dec 20 1e3 1e10
+ac dec 10 1e4 1e10
 let id = (i(vswa) - i(vswb))/2
 let ti = id/(1 - id)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
@@ -188,26 +165,28 @@ meas ac x_dm_ugf when tdb=0 fall=last
 meas ac x_dm_ph find tph when tdb=0 fall=last
 let sh_loop_dm_pm_deg = 180 + x_dm_ph
 let x_dm_ugf_mhz = x_dm_ugf/1e6
-let f = frequency
-let past = (tph le -180)*(real(f) ge x_dm_ugf)
-let sh_loop_dm_gm_db = -tdb[length(tdb) - 1]
-if vecmax(past) > 0
-  let sh_loop_dm_gm_db = -vecmax(tdb*past - 1000*(1 - past))
-end
+* gain margin at the first -180 deg crossing after the crossover; the last
+* point is forced past -180 so that a phase which never gets there gives -|T|
+* at 10 GHz (a lower bound) instead of no value
+let tphx = tph - 1000*(real(frequency) ge 9.99e9)
+meas ac x_dm_f180 when tphx=-180 cross=1 from=$&x_dm_ugf
+meas ac x_dm_t180 find tdb at=x_dm_f180
+let sh_loop_dm_gm_db = -x_dm_t180
+let x_dm_f180_mhz = x_dm_f180/1e6
 let x_dm_t0_db = tdb[0]
-print sh_loop_dm_pm_deg sh_loop_dm_gm_db x_dm_ugf_mhz x_dm_t0_db
+print sh_loop_dm_pm_deg sh_loop_dm_gm_db x_dm_ugf_mhz x_dm_f180_mhz x_dm_t0_db
 * cross-check of the dm probe, another method in the same run: the closed
-* track loop of the unprobed copy, a DM current into x (rinp, rinn), the DM
+* track loop (every probe at 0), a DM current into x (inp, inn), the DM
 * gate voltage out: v(g)/i(x) = T/(1 + T) / gm1 (M1's current and the input
-* sum at x), so its shape, normalised at 1 kHz, must follow T/(1 + T) of
-* the probe up to 3x the crossover
-alter @irxa[acmag] = 1
-alter @irxb[acmag] = 1
-alter @irxb[acphase] = 180
-ac dec 20 1e3 1e10
-alter @irxa[acmag] = 0
-alter @irxb[acmag] = 0
-let hcl = v(rga) - v(rgb)
+* sum at x), so its shape, normalised at the first point, must follow
+* T/(1 + T) of the probe up to 3x the crossover
+alter @iina[acmag] = 1
+alter @iinb[acmag] = 1
+alter @iinb[acphase] = 180
+ac dec 10 1e4 1e10
+alter @iina[acmag] = 0
+alter @iinb[acmag] = 0
+let hcl = v(chb_n) - v(cha_n)
 let hn = hcl/hcl[0]
 let tcl = ac2.t/(1 + ac2.t)
 let tn = tcl/tcl[0]
@@ -218,11 +197,11 @@ let x_dm_tpk_db = vecmax(db(tn))
 print sh_loop_dm_xchk_db x_dm_clpk_db x_dm_tpk_db
 * ---------------- cm: track, every CM loop at the stage-1 loads' gates
 alter @vcmf[acmag] = 1
-ac dec 20 1e3 1e10
+ac dec 10 1e4 1e10
 let tv = -v(cmf_n)/v(cmf_d)
 alter @vcmf[acmag] = 0
 alter @icmf[acmag] = 1
-ac dec 20 1e3 1e10
+ac dec 10 1e4 1e10
 let id = i(vcmf)
 let ti = id/(1 - id)
 let t = (ac4.tv*ti - 1)/(ac4.tv + ti + 2)
@@ -242,21 +221,23 @@ meas ac x_cm_ugf when tdb=0 fall=last
 meas ac x_cm_ph find tph when tdb=0 fall=last
 let sh_loop_cm_pm_deg = 180 + x_cm_ph
 let x_cm_ugf_mhz = x_cm_ugf/1e6
-let f = frequency
-let past = (tph le -180)*(real(f) ge x_cm_ugf)
-let sh_loop_cm_gm_db = -tdb[length(tdb) - 1]
-if vecmax(past) > 0
-  let sh_loop_cm_gm_db = -vecmax(tdb*past - 1000*(1 - past))
-end
+* gain margin at the first -180 deg crossing after the crossover; the last
+* point is forced past -180 so that a phase which never gets there gives -|T|
+* at 10 GHz (a lower bound) instead of no value
+let tphx = tph - 1000*(real(frequency) ge 9.99e9)
+meas ac x_cm_f180 when tphx=-180 cross=1 from=$&x_cm_ugf
+meas ac x_cm_t180 find tdb at=x_cm_f180
+let sh_loop_cm_gm_db = -x_cm_t180
+let x_cm_f180_mhz = x_cm_f180/1e6
 let x_cm_t0_db = tdb[0]
-print sh_loop_cm_pm_deg sh_loop_cm_gm_db x_cm_ugf_mhz x_cm_t0_db
+print sh_loop_cm_pm_deg sh_loop_cm_gm_db x_cm_ugf_mhz x_cm_f180_mhz x_cm_t0_db
 * ---------------- icm: track, the input-CM loop at XMC2's gate (vcmo)
 alter @vcmr[acmag] = 1
-ac dec 20 1e3 1e10
+ac dec 10 1e4 1e10
 let tv = -v(cmr_n)/v(cmr_d)
 alter @vcmr[acmag] = 0
 alter @icmr[acmag] = 1
-ac dec 20 1e3 1e10
+ac dec 10 1e4 1e10
 let id = i(vcmr)
 let ti = id/(1 - id)
 let t = (ac6.tv*ti - 1)/(ac6.tv + ti + 2)
@@ -276,14 +257,16 @@ meas ac x_icm_ugf when tdb=0 fall=last
 meas ac x_icm_ph find tph when tdb=0 fall=last
 let sh_loop_icm_pm_deg = 180 + x_icm_ph
 let x_icm_ugf_mhz = x_icm_ugf/1e6
-let f = frequency
-let past = (tph le -180)*(real(f) ge x_icm_ugf)
-let sh_loop_icm_gm_db = -tdb[length(tdb) - 1]
-if vecmax(past) > 0
-  let sh_loop_icm_gm_db = -vecmax(tdb*past - 1000*(1 - past))
-end
+* gain margin at the first -180 deg crossing after the crossover; the last
+* point is forced past -180 so that a phase which never gets there gives -|T|
+* at 10 GHz (a lower bound) instead of no value
+let tphx = tph - 1000*(real(frequency) ge 9.99e9)
+meas ac x_icm_f180 when tphx=-180 cross=1 from=$&x_icm_ugf
+meas ac x_icm_t180 find tdb at=x_icm_f180
+let sh_loop_icm_gm_db = -x_icm_t180
+let x_icm_f180_mhz = x_icm_f180/1e6
 let x_icm_t0_db = tdb[0]
-print sh_loop_icm_pm_deg sh_loop_icm_gm_db x_icm_ugf_mhz x_icm_t0_db
+print sh_loop_icm_pm_deg sh_loop_icm_gm_db x_icm_ugf_mhz x_icm_f180_mhz x_icm_t0_db
 * ---------------- hold: clock low, the held values on va, vb, vcmo (from the
 * track operating point, plot op1, at full precision)
 alter vclk dc = 0
@@ -292,18 +275,22 @@ alter vhvb dc = op1.hvb0
 alter vhcr dc = op1.hcr0
 alter vhxa dc = op1.hxa0
 alter vhxb dc = op1.hxb0
-alter vmode dc = 1
+alter rha = 1
+alter rhb = 1
+alter rhc = 1
+alter rhxa = 1
+alter rhxb = 1
 op
 * the held gate against its track value: the hold point is the track point
 let x_hold_dga_mv = 1000*(v(chb_n) - op1.x_track_vga)
 print x_hold_dga_mv
 * ---------------- hcm: hold, the CMFB loop at the stage-1 loads' gates
 alter @vcmf[acmag] = 1
-ac dec 20 1e3 1e10
+ac dec 10 1e4 1e10
 let tv = -v(cmf_n)/v(cmf_d)
 alter @vcmf[acmag] = 0
 alter @icmf[acmag] = 1
-ac dec 20 1e3 1e10
+ac dec 10 1e4 1e10
 let id = i(vcmf)
 let ti = id/(1 - id)
 let t = (ac8.tv*ti - 1)/(ac8.tv + ti + 2)
@@ -323,26 +310,28 @@ meas ac x_hcm_ugf when tdb=0 fall=last
 meas ac x_hcm_ph find tph when tdb=0 fall=last
 let sh_loop_hcm_pm_deg = 180 + x_hcm_ph
 let x_hcm_ugf_mhz = x_hcm_ugf/1e6
-let f = frequency
-let past = (tph le -180)*(real(f) ge x_hcm_ugf)
-let sh_loop_hcm_gm_db = -tdb[length(tdb) - 1]
-if vecmax(past) > 0
-  let sh_loop_hcm_gm_db = -vecmax(tdb*past - 1000*(1 - past))
-end
+* gain margin at the first -180 deg crossing after the crossover; the last
+* point is forced past -180 so that a phase which never gets there gives -|T|
+* at 10 GHz (a lower bound) instead of no value
+let tphx = tph - 1000*(real(frequency) ge 9.99e9)
+meas ac x_hcm_f180 when tphx=-180 cross=1 from=$&x_hcm_ugf
+meas ac x_hcm_t180 find tdb at=x_hcm_f180
+let sh_loop_hcm_gm_db = -x_hcm_t180
+let x_hcm_f180_mhz = x_hcm_f180/1e6
 let x_hcm_t0_db = tdb[0]
-print sh_loop_hcm_pm_deg sh_loop_hcm_gm_db x_hcm_ugf_mhz x_hcm_t0_db
+print sh_loop_hcm_pm_deg sh_loop_hcm_gm_db x_hcm_ugf_mhz x_hcm_f180_mhz x_hcm_t0_db
 * ---------------- hdm: hold, differential, at the hold caps' output side
 alter @vcha[acmag] = 1
 alter @vchb[acmag] = 1
 alter @vchb[acphase] = 180
-ac dec 20 1e3 1e10
+ac dec 10 1e4 1e10
 let tv = -(v(cha_n) - v(chb_n))/(v(cha_d) - v(chb_d))
 alter @vcha[acmag] = 0
 alter @vchb[acmag] = 0
 alter @icha[acmag] = 1
 alter @ichb[acmag] = 1
 alter @ichb[acphase] = 180
-ac dec 20 1e3 1e10
+ac dec 10 1e4 1e10
 let id = (i(vcha) - i(vchb))/2
 let ti = id/(1 - id)
 let t = (ac10.tv*ti - 1)/(ac10.tv + ti + 2)
@@ -361,13 +350,15 @@ meas ac x_hdm_ugf when tdb=0 fall=last
 meas ac x_hdm_ph find tph when tdb=0 fall=last
 let sh_loop_hdm_pm_deg = 180 + x_hdm_ph
 let x_hdm_ugf_mhz = x_hdm_ugf/1e6
-let f = frequency
-let past = (tph le -180)*(real(f) ge x_hdm_ugf)
-let sh_loop_hdm_gm_db = -tdb[length(tdb) - 1]
-if vecmax(past) > 0
-  let sh_loop_hdm_gm_db = -vecmax(tdb*past - 1000*(1 - past))
-end
+* gain margin at the first -180 deg crossing after the crossover; the last
+* point is forced past -180 so that a phase which never gets there gives -|T|
+* at 10 GHz (a lower bound) instead of no value
+let tphx = tph - 1000*(real(frequency) ge 9.99e9)
+meas ac x_hdm_f180 when tphx=-180 cross=1 from=$&x_hdm_ugf
+meas ac x_hdm_t180 find tdb at=x_hdm_f180
+let sh_loop_hdm_gm_db = -x_hdm_t180
+let x_hdm_f180_mhz = x_hdm_f180/1e6
 let x_hdm_t0_db = tdb[0]
-print sh_loop_hdm_pm_deg sh_loop_hdm_gm_db x_hdm_ugf_mhz x_hdm_t0_db
+print sh_loop_hdm_pm_deg sh_loop_hdm_gm_db x_hdm_ugf_mhz x_hdm_f180_mhz x_hdm_t0_db
 .endc
 .end

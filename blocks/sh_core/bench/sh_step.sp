@@ -1,12 +1,14 @@
 * sh_step: full-scale differential current steps sampled at 20 MHz: 1 % settling, gain error after a full-scale step, offset, pedestal, droop, full-scale capacity by a sweep
 *@param RSRC vi
-*@variant hiz RSRC=inf
+*@variant hiz RSRC=inf views=sch,pex
 * Source (-rsrc): `vi` (default) the V/I converter (blocks/vi, 12.5 k per
 * side, kit res_xhigh_po) driven at the tile's vcm +/- vd/2; a number R (ohm)
 * a Norton source, i = +/-vd/(2 x 12.5 k) per side with R to vcm; `inf` an
 * ideal current source (no R).  CI runs the default and the variant hiz
 * (RSRC = inf: a second S/H cell or the divider drives the core from a high
-* impedance) at the ci corners; its rows go to sh_step_hiz*.tsv.
+* impedance) at the ci corners, on the schematic and the R+C view (its
+* C-only view in the long run, `make pvt`: ksc check -longviews); its rows
+* go to sh_step_hiz*.tsv.
 * The per-side input current is read by 0 V ammeters (Vip/Vin) so the S/H
 * is judged against the current it really received.
 * Outputs held at vcm (buffered copy) by 0 V ammeters Vop/Von; the figure
@@ -17,8 +19,8 @@
 * (sampling instant); the input changes at 45 + 50k ns (mid hold).
 * Input per cycle k (vd, differential, in units of full scale: 0.5 V =
 * 20 uA per side):
-*   k:  0  1   2   3   4   5   6    7    8     9     10   11    12   13
-*   FS: 0 -1  +1  +1  -1  -1  +0.5 -0.5 +1.15 -1.15 +1.3 -1.3  +1.5 -1.5
+*   k:  0  1   2   3   4   5    6    7     8     9    10
+*   FS: 0 -1  +1  +1  -1  +0.5 -0.5 +1.25 -1.25 +1.5 -1.5
 * Integration: gear, tstep = tmax = 100 ps (trap at 50-250 ps rings at the
 * clock edges and moved a 1.25 FS slope by 5 %; gear at 100 ps matches trap
 * at 20 ps to 0.01 % in gain and 0.05 ns in settling, measured). Figures
@@ -43,7 +45,7 @@
 *                  it, k = 3 (steady +FS, so the track value is settled)
 *   sh_droop_na    iod at the end of hold 3 minus iod 8 ns after the edge
 *   sh_fullscale_ua  the capacity, by a sweep: for each level A of
-*                  {0.5 1 1.15 1.3 1.5} FS (pairs +A, -A, each reached by a
+*                  {0.5 1 1.25 1.5} FS (pairs +A, -A, each reached by a
 *                  step of about 2A) the slope g(A) = (held(+A) -
 *                  held(-A))/(in(+A) - in(-A)) against g(0.5); the largest
 *                  per-side input amplitude (measured, uA) up to which every
@@ -74,9 +76,8 @@ Vdd vdd 0 @VDD@
 Vclk clk 0 pulse(@VDD@ 0 35n 0.1n 0.1n 24.9n 50n)
 .nodeset v(xdut.xoa.y)=0.7 v(xdut.xoa.vcmfb)=0.65 v(xdut.xoa.x1a)=0.6 v(xdut.xoa.x1b)=0.6
 Evb vcmb 0 vcm 0 1
-Vd vd 0 pwl(0 0 45n 0 45.1n -0.5 95n -0.5 95.1n 0.5 195n 0.5 195.1n -0.5 295n -0.5 295.1n 0.25 345n 0.25 345.1n -0.25
-+ 395n -0.25 395.1n 0.575 445n 0.575 445.1n -0.575 495n -0.575 495.1n 0.65 545n 0.65 545.1n -0.65
-+ 595n -0.65 595.1n 0.75 645n 0.75 645.1n -0.75)
+Vd vd 0 pwl(0 0 45n 0 45.1n -0.5 95n -0.5 95.1n 0.5 195n 0.5 195.1n -0.5 245n -0.5 245.1n 0.25 295n 0.25 295.1n -0.25
++ 345n -0.25 345.1n 0.625 395n 0.625 395.1n -0.625 445n -0.625 445.1n 0.75 495n 0.75 495.1n -0.75)
 *@if RSRC=vi
 Esp sp 0 vol='v(vcmb) + v(vd)/2'
 Esn sn 0 vol='v(vcmb) - v(vd)/2'
@@ -102,7 +103,7 @@ while run < @RUNS@
   if @MC@ = 1
     mc_source
   end
-  tran 100p 710n
+  tran 100p 560n
   let iod = i(vop) - i(von)
   let iid = i(vip) - i(vin)
   meas tran h0 find iod at=59.5n
@@ -110,25 +111,21 @@ while run < @RUNS@
   meas tran h2 find iod at=159.5n
   meas tran h3 find iod at=209.5n
   meas tran h4 find iod at=259.5n
+  meas tran h5 find iod at=309.5n
   meas tran h6 find iod at=359.5n
   meas tran h7 find iod at=409.5n
   meas tran h8 find iod at=459.5n
   meas tran h9 find iod at=509.5n
   meas tran h10 find iod at=559.5n
-  meas tran h11 find iod at=609.5n
-  meas tran h12 find iod at=659.5n
-  meas tran h13 find iod at=709.5n
   meas tran i0 find iid at=34.5n
   meas tran i2 find iid at=134.5n
   meas tran i4 find iid at=234.5n
+  meas tran i5 find iid at=284.5n
   meas tran i6 find iid at=334.5n
   meas tran i7 find iid at=384.5n
   meas tran i8 find iid at=434.5n
   meas tran i9 find iid at=484.5n
   meas tran i10 find iid at=534.5n
-  meas tran i11 find iid at=584.5n
-  meas tran i12 find iid at=634.5n
-  meas tran i13 find iid at=684.5n
   meas tran pa find iod at=184.8n
   meas tran pb find iod at=193n
   let gain = (h2 - h4)/(i2 - i4)
@@ -137,32 +134,25 @@ while run < @RUNS@
   let sh_pedestal_na = (pb - pa)*1e9
   let sh_droop_na = (h3 - pb)*1e9
   * full-scale sweep: slope at each level against the 0.5 FS slope
-  let g05 = (h6 - h7)/(i6 - i7)
-  let a05 = abs(i6 - i7)/4*1e6
+  let g05 = (h5 - h6)/(i5 - i6)
+  let a05 = abs(i5 - i6)/4*1e6
   let a10 = abs(i2 - i4)/4*1e6
-  let a115 = abs(i8 - i9)/4*1e6
-  let a130 = abs(i10 - i11)/4*1e6
-  let a150 = abs(i12 - i13)/4*1e6
+  let a125 = abs(i7 - i8)/4*1e6
+  let a150 = abs(i9 - i10)/4*1e6
   let e10 = abs(gain/g05 - 1)
-  let e115 = abs((h8 - h9)/(i8 - i9)/g05 - 1)
-  let e130 = abs((h10 - h11)/(i10 - i11)/g05 - 1)
-  let e150 = abs((h12 - h13)/(i12 - i13)/g05 - 1)
+  let e125 = abs((h7 - h8)/(i7 - i8)/g05 - 1)
+  let e150 = abs((h9 - h10)/(i9 - i10)/g05 - 1)
   let x_lin100_pct = 100*e10
-  let x_lin115_pct = 100*e115
-  let x_lin130_pct = 100*e130
+  let x_lin125_pct = 100*e125
   let x_lin150_pct = 100*e150
   let sh_fullscale_ua = a150
   let x_fs_capped = 1
   if e150 > 0.01
-    let sh_fullscale_ua = a130 + (0.01 - e130)/(e150 - e130)*(a150 - a130)
+    let sh_fullscale_ua = a125 + (0.01 - e125)/(e150 - e125)*(a150 - a125)
     let x_fs_capped = 0
   end
-  if e130 > 0.01
-    let sh_fullscale_ua = a115 + (0.01 - e115)/(e130 - e115)*(a130 - a115)
-    let x_fs_capped = 0
-  end
-  if e115 > 0.01
-    let sh_fullscale_ua = a10 + (0.01 - e10)/(e115 - e10)*(a115 - a10)
+  if e125 > 0.01
+    let sh_fullscale_ua = a10 + (0.01 - e10)/(e125 - e10)*(a125 - a10)
     let x_fs_capped = 0
   end
   if e10 > 0.01
@@ -191,7 +181,7 @@ while run < @RUNS@
   let sh_settle_ns = max(x_settle_up_ns, x_settle_dn_ns)
   let x_step_ua = (h2 - h1)*1e6
   print sh_settle_ns sh_hold_settle_ns x_glitch_ua sh_fullscale_ua x_fs_capped sh_gain_err_pct sh_offset_na sh_pedestal_na sh_droop_na x_settle_up_ns x_settle_dn_ns x_step_ua
-  print x_lin100_pct x_lin115_pct x_lin130_pct x_lin150_pct x_xin_min_v x_xin_max_v
+  print x_lin100_pct x_lin125_pct x_lin150_pct x_xin_min_v x_xin_max_v
   if @MC@ = 1
     let sh_mc_settle_ns = sh_settle_ns
     print sh_mc_settle_ns

@@ -123,6 +123,292 @@ verdict sh_settle_ns     confirm (<= 22; brief: 1% settling <= 22 ns) because eq
 verdict sh_fullscale_ua  confirm (>= 20; brief: full-scale +/-20 uA differential) because Ib = 40.0 uA keeps M1/M2 at >= 20.0 uA at +/-20.0 uA; g2 at the lowest current still meets the settling
 verdict sh_thd_db        confirm (<= -50; brief: THD <= -50 dB at 1 MHz) because settling-error distortion (differential, ss 85 C) is -78.0 dB; the square-law even order cancels in the balanced pair
 verdict psr_spur_dbc     confirm (<= -40; brief: output spur from 100 mV digital ripple at 1 MHz <= -40 dBc) because ripple through the bias-source gds is common mode; with 10 % gds mismatch the differential spur is -49.6 dBc
+
+Track loop (differential, track phase): linear model vs sh_loop
+  loop x -> SA -> va -> op-amp (XOA.XM1A, x1a, XOA.XM6A) -> ga -> M1 -> x, broken for the loop gain at SA's op-amp side
+  (sh_loop's probes swa/swb); CHA/CHB (va to gb, vb to ga) keep the op-amp an integrator inside it.
+  Operating point: ngspice per ci corner on the schematic core in track (clk = VDD, V/I inputs at vcm,
+  outputs held at vcm; lib/ksc/hand/tlop.sp), runs in build/runs/hand-20261217-045237-1470-1/trackloop.
+  Model: the half circuit of the differential mode (v(side b) = -v(side a), every other net AC ground;
+  each element the mean of the two sides'), VCCS, R, C only (lib/ksc/hand/tloop.sp), solved by ngspice.
+
+1. Small-signal parameters of the elements on the loop nets, side a (ngspice op; BSIM4 values of m.<inst>.msky130_fd_pr__...):
+corner       device    terminals         Id          gm          gds         Cg total  Cgd      Cd total  cdg-cgd
+-----------  --------  ----------------  ----------  ----------  ----------  --------  -------  --------  ----------
+tt_1.5_27    XMCA1     d=gnd g=x s=gnd   1.09 uA     7.26 uS     74.6 nS     10.4 fF   24.9 aF  469 aF    -3.35 fF
+tt_1.5_27    XMPXA     d=x g=gnd s=gnd   40.1 uA     134 uS      1.35 uS     72.1 fF   162 aF   2.52 fF   -24.0 fF
+tt_1.5_27    XM1A      d=x g=g s=gnd     40.0 uA     302 uS      3.16 uS     117 fF    3.17 fF  7.71 fF   -36.8 fF
+tt_1.5_27    XM2A      d=gnd g=g s=gnd   40.0 uA     302 uS      3.17 uS     117 fF    3.18 fF  7.73 fF   -36.8 fF
+tt_1.5_27    XOA.XM1A  d=x1 g=va s=gnd   29.1 uA     381 uS      15.1 uS     84.3 fF   979 aF   20.3 fF   -18.3 fF
+tt_1.5_27    XOA.XM5A  d=x1 g=gnd s=gnd  29.1 uA     278 uS      3.64 uS     34.2 fF   1.58 fF  4.15 fF   -10.3 fF
+tt_1.5_27    XOA.XM6A  d=g g=x1 s=gnd    131 uA      1.98 mS     23.3 uS     117 fF    10.2 fF  26.6 fF   -30.8 fF
+tt_1.5_27    XOA.XM7A  d=g g=gnd s=gnd   131 uA      1.58 mS     10.5 uS     4.22 pF   12.8 fF  268 fF    -1.05 pF
+tt_1.5_27    XOA.XM3   d=g g=gnd s=gnd   704 fA      3.31 pS     4.19 uS     13.1 fF   6.56 fF  6.26 fF   42.2 aF
+tt_1.5_27    XSA       d=x g=gnd s=sw    1.52 pA     4.65 pS     4.29 mS     10.7 fF   4.94 fF  8.84 fF   -399 aF
+tt_1.5_27    XDA       d=va g=gnd s=va   9.11e-34 A  2.43e-32 S  7.82 aS     2.95 fF   935 aF   2.58 fF   5.07 aF
+tt_1.5_27    XSH       d=x g=gnd s=-x    6.99e-31 A  1.83e-29 S  36.6 aS     5.84 fF   1.89 fF  5.18 fF   15.2 aF
+ss_1.35_85   XMCA1     d=gnd g=x s=gnd   1.00 uA     6.19 uS     78.3 nS     10.2 fF   27.5 aF  530 aF    -3.26 fF
+ss_1.35_85   XMPXA     d=x g=gnd s=gnd   39.5 uA     117 uS      2.10 uS     71.8 fF   197 aF   2.83 fF   -23.9 fF
+ss_1.35_85   XM1A      d=x g=g s=gnd     39.2 uA     258 uS      3.68 uS     116 fF    3.77 fF  9.34 fF   -36.2 fF
+ss_1.35_85   XM2A      d=gnd g=g s=gnd   39.2 uA     258 uS      3.72 uS     116 fF    3.81 fF  9.39 fF   -36.2 fF
+ss_1.35_85   XOA.XM1A  d=x1 g=va s=gnd   30.8 uA     359 uS      15.3 uS     92.2 fF   971 aF   22.8 fF   -21.6 fF
+ss_1.35_85   XOA.XM5A  d=x1 g=gnd s=gnd  30.8 uA     251 uS      3.39 uS     33.8 fF   1.54 fF  4.54 fF   -10.2 fF
+ss_1.35_85   XOA.XM6A  d=g g=x1 s=gnd    138 uA      1.83 mS     21.5 uS     115 fF    9.89 fF  28.9 fF   -30.3 fF
+ss_1.35_85   XOA.XM7A  d=g g=gnd s=gnd   138 uA      1.54 mS     10.8 uS     4.34 pF   12.9 fF  304 fF    -1.11 pF
+ss_1.35_85   XOA.XM3   d=g g=gnd s=gnd   1.01 pA     11.1 pS     907 nS      11.5 fF   6.28 fF  6.01 fF   726 aF
+ss_1.35_85   XSA       d=x g=gnd s=sw    8.09 pA     41.1 pS     2.00 mS     10.3 fF   4.95 fF  9.49 fF   -120 aF
+ss_1.35_85   XDA       d=va g=gnd s=va   0 A         0 S         2.27 fS     2.89 fF   930 aF   2.90 fF   25.5 aF
+ss_1.35_85   XSH       d=x g=gnd s=-x    1.01e-28 A  2.26e-27 S  7.33 fS     5.76 fF   1.89 fF  5.82 fF   64.5 aF
+ff_1.65_-40  XMCA1     d=gnd g=x s=gnd   973 nA      7.89 uS     70.8 nS     10.2 fF   23.1 aF  410 aF    -3.29 fF
+ff_1.65_-40  XMPXA     d=x g=gnd s=gnd   37.2 uA     150 uS      1.06 uS     72.4 fF   145 aF   2.23 fF   -24.1 fF
+ff_1.65_-40  XM1A      d=x g=g s=gnd     37.1 uA     357 uS      3.15 uS     118 fF    2.94 fF  6.53 fF   -37.3 fF
+ff_1.65_-40  XM2A      d=gnd g=g s=gnd   37.1 uA     357 uS      3.16 uS     118 fF    2.94 fF  6.54 fF   -37.3 fF
+ff_1.65_-40  XOA.XM1A  d=x1 g=va s=gnd   26.7 uA     423 uS      15.7 uS     73.9 fF   1.00 fF  17.8 fF   -13.8 fF
+ff_1.65_-40  XOA.XM5A  d=x1 g=gnd s=gnd  26.7 uA     320 uS      4.07 uS     34.8 fF   1.62 fF  3.72 fF   -10.5 fF
+ff_1.65_-40  XOA.XM6A  d=g g=x1 s=gnd    121 uA      2.19 mS     26.2 uS     121 fF    10.6 fF  24.1 fF   -31.9 fF
+ff_1.65_-40  XOA.XM7A  d=g g=gnd s=gnd   121 uA      1.70 mS     10.9 uS     4.04 pF   13.1 fF  234 fF    -962 fF
+ff_1.65_-40  XOA.XM3   d=g g=gnd s=gnd   682 fA      1.86 pS     12.0 uS     13.9 fF   6.74 fF  6.42 fF   -201 aF
+ff_1.65_-40  XSA       d=x g=gnd s=sw    1.65 pA     3.48 pS     8.72 mS     11.1 fF   4.84 fF  8.09 fF   -710 aF
+ff_1.65_-40  XDA       d=va g=gnd s=va   0 A         0 S         3.72e-22 S  3.02 fF   961 aF   2.28 fF   2.93e-19 F
+ff_1.65_-40  XSH       d=x g=gnd s=-x    3.52e-34 A  1.16e-32 S  4.14e-21 S  5.92 fF   1.94 fF  4.57 fF   1.24 aF
+  Cg total = cgg+cgso+cgdo+cgbo, Cgd = cgdo-cgd (the gate's row), Cd total = cdd+cgdo+capbd; cdg-cgd = the drain's
+  non-reciprocal part (the model's transcapacitance, current s (cdg-cgd) v(g) out of the drain).
+  Capacitors and resistors on the loop nets (resistors: small-signal R by replicas, then the kit's parasitic C at each end):
+element   model              nodes                       tt_1.5_27                   ss_1.35_85                  ff_1.65_-40
+--------  -----------------  --------------------------  --------------------------  --------------------------  --------------------------
+XOA.XRZA  res_high_po_0p35   xdut.xoa.x1a xdut.xoa.za 0  5.94 kOhm, 122 aF+122 aF    5.92 kOhm, 127 aF+127 aF    5.98 kOhm, 118 aF+118 aF
+XOA.XRZB  res_high_po_0p35   xdut.xoa.x1b xdut.xoa.zb 0  5.94 kOhm, 122 aF+122 aF    5.92 kOhm, 127 aF+127 aF    5.98 kOhm, 118 aF+118 aF
+XOA.XCCA  cap_mim_m3_1       xdut.xoa.za xdut.ga         522 fF                      522 fF                      522 fF
+XOA.XCCB  cap_mim_m3_1       xdut.xoa.zb xdut.gb         522 fF                      522 fF                      522 fF
+XOA.XCD3  cap_mim_m3_1       xdut.ga xdut.xoa.y          295 fF                      295 fF                      295 fF
+XOA.XCD4  cap_mim_m3_1       xdut.gb xdut.xoa.y          295 fF                      295 fF                      295 fF
+XCHA      cap_mim_m3_1       xdut.va xdut.gb             500 fF                      500 fF                      500 fF
+XCHB      cap_mim_m3_1       xdut.vb xdut.ga             500 fF                      500 fF                      500 fF
+XCLA      cap_mim_m3_1       xdut.ga 0                   2.03 pF                     2.03 pF                     2.03 pF
+XCLB      cap_mim_m3_1       xdut.gb 0                   2.03 pF                     2.03 pF                     2.03 pF
+XIN.XR1   res_xhigh_po_2p85  vcmb inp 0                  12.5 kOhm, 2.88 fF+2.88 fF  12.5 kOhm, 2.88 fF+2.88 fF  12.5 kOhm, 2.88 fF+2.88 fF
+XIN.XR2   res_xhigh_po_2p85  vcmb inn 0                  12.5 kOhm, 2.88 fF+2.88 fF  12.5 kOhm, 2.88 fF+2.88 fF  12.5 kOhm, 2.88 fF+2.88 fF
+
+2. Node capacitances, both sides: devices (sum of the MOSFET terminal totals on the net, va/vb with SA/SB's), capacitors (MIM and
+   resistor parasitics, schematic values), wiring from the C-only extracted netlist (found: build/runs/check_sh_core-20261217-042902-32163-1/sh_core_pexc.spice,
+   580 capacitors; wiring to nets outside the loop counts as ground in differential mode):
+net           extracted       devices tt_1.5_27  ss_1.35_85  ff_1.65_-40  capacitors                                                   wiring to gnd  wiring to loop nets
+------------  --------------  -----------------  ----------  -----------  -----------------------------------------------------------  -------------  ----------------------------------------------------------------------------------------------------------------------------
+inp (x)       inp             34.6 fF            37.7 fF     31.6 fF      XIN.XR1 2.88 fF                                              48.9 fF        va 5.20 fF, inn 4.77 fF, ga 1.16 fF, gb 431 aF, vb 216 aF
+inn (x)       inn             34.6 fF            37.6 fF     31.6 fF      XIN.XR2 2.88 fF                                              55.0 fF        vb 5.93 fF, inp 4.77 fF, gb 1.51 fF, va 631 aF, ga 567 aF
+va (va)       va              96.8 fF            106 fF      85.4 fF      XCHA 500 fF                                                  45.5 fF        gb 22.9 fF, vb 5.95 fF, inp 5.20 fF, XOA.x1b 4.01 fF, XOA.x1a 2.68 fF, ga 769 aF, inn 631 aF, XOA.za 97.1 aF, XOA.zb 93.6 aF
+vb (va)       vb              96.8 fF            106 fF      85.4 fF      XCHB 500 fF                                                  47.8 fF        ga 27.2 fF, va 5.95 fF, inn 5.93 fF, gb 2.58 fF, XOA.x1b 2.58 fF, XOA.x1a 720 aF, inp 216 aF, XOA.zb 82.9 aF, XOA.za 82.6 aF
+XOA.x1a (x1)  XOA.x1a         142 fF             143 fF      142 fF       XOA.XRZA 122 aF                                              76.6 fF        va 2.68 fF, XOA.x1b 2.55 fF, ga 2.23 fF, gb 783 aF, vb 720 aF, XOA.za 189 aF, XOA.zb 184 aF
+XOA.x1b (x1)  XOA.x1b         142 fF             143 fF      142 fF       XOA.XRZB 122 aF                                              89.6 fF        va 4.01 fF, vb 2.58 fF, XOA.x1a 2.55 fF, gb 2.13 fF, ga 686 aF, XOA.zb 175 aF, XOA.za 171 aF
+XOA.za (z)    a_51511_21628#  0 F                0 F         0 F          XOA.XRZA 122 aF, XOA.XCCA 522 fF                             39.4 fF        ga 24.2 fF, XOA.zb 9.28 fF, gb 778 aF, XOA.x1a 189 aF, XOA.x1b 171 aF, va 97.1 aF, vb 82.6 aF
+XOA.zb (z)    a_52213_21628#  0 F                0 F         0 F          XOA.XRZB 122 aF, XOA.XCCB 522 fF                             40.5 fF        gb 24.2 fF, XOA.za 9.28 fF, ga 1.37 fF, XOA.x1a 184 aF, XOA.x1b 175 aF, va 93.6 aF, vb 82.9 aF
+ga (g)        ga              535 fF             571 fF      500 fF       XOA.XCCA 522 fF, XOA.XCD3 295 fF, XCHB 500 fF, XCLA 2.03 pF  599 fF         gb 51.4 fF, vb 27.2 fF, XOA.za 24.2 fF, XOA.x1a 2.23 fF, XOA.zb 1.37 fF, inp 1.16 fF, va 769 aF, XOA.x1b 686 aF, inn 567 aF
+gb (g)        gb              535 fF             571 fF      500 fF       XOA.XCCB 522 fF, XOA.XCD4 295 fF, XCHA 500 fF, XCLB 2.03 pF  623 fF         ga 51.4 fF, XOA.zb 24.2 fF, va 22.9 fF, vb 2.58 fF, XOA.x1b 2.13 fF, inn 1.51 fF, XOA.x1a 783 aF, XOA.za 778 aF, inp 431 aF
+  XOA.y (CM detector; an AC ground in differential mode): wiring 119 fF in 18 capacitors.
+
+3. Model elements (half circuit; (-n) = the other side's net n, an inverted copy of node n).
+   Nodes: x (inp), sw (SA, op-amp side), va (op-amp input), x1 (XOA.x1a), z (XOA Rz-Cc), g (ga, held gate).
+   Schematic values per corner, the extracted wiring's share (added in the second model), and where each
+   value comes from (tt_1.5_27; per device, the two sides' halves):
+element            tt_1.5_27  ss_1.35_85  ff_1.65_-40  wiring   origin (tt_1.5_27, largest first)
+-----------------  ---------  ----------  -----------  -------  -------------------------------------------------------------
+C g-gnd            2.85 pF    2.89 pF     2.82 pF      714 fF   XCLA 1.02 pF, XCLB 1.02 pF, XOA.XCD3 148 fF, +11 more
+C g-va             -          -           -            1.68 fF  wiring
+C g-(-va)          500 fF     500 fF      500 fF       25.1 fF  XCHA 250 fF, XCHB 250 fF
+C g-x              3.17 fF    3.77 fF     2.94 fF      1.33 fF  XM1A 1.58 fF, XM1B 1.58 fF
+C g-x1             10.2 fF    9.89 fF     10.6 fF      2.18 fF  XOA.XM6A 5.12 fF, XOA.XM6B 5.12 fF
+C g-(-x1)          -          -           -            735 aF   wiring
+C g-(-x)           -          -           -            499 aF   wiring
+C g-z              522 fF     522 fF      522 fF       24.2 fF  XOA.XCCA 261 fF, XOA.XCCB 261 fF
+C g-(-z)           -          -           -            1.08 fF  wiring
+C sw-gnd           8.16 fF    8.40 fF     7.84 fF      -        XSA 4.08 fF, XSB 4.08 fF
+C sw-x             -899 aF    -818 aF     -940 aF      -        XSA -449 aF, XSB -449 aF
+C va-gnd           88.5 fF    97.0 fF     77.5 fF      58.6 fF  XOA.XM1A 41.7 fF, XOA.XM1B 41.7 fF, XDA 2.58 fF, +1 more
+C va-(-g)          500 fF     500 fF      500 fF       25.1 fF  XCHA 250 fF, XCHB 250 fF
+C va-x             -          -           -            5.57 fF  wiring
+C va-x1            979 aF     971 aF      1.00 fF      2.63 fF  XOA.XM1A 489 aF, XOA.XM1B 489 aF
+C va-(-x1)         -          -           -            2.36 fF  wiring
+C va-(-x)          -          -           -            424 aF   wiring
+C va-z             -          -           -            90.0 aF  wiring
+C va-(-z)          -          -           -            88.1 aF  wiring
+C x-gnd            35.2 fF    37.6 fF     32.5 fF      61.5 fF  XMCA1 5.18 fF, XMCA2 5.18 fF, XSH 5.16 fF, +8 more
+C x-(-g)           -          -           -            499 aF   wiring
+C x-(-va)          -          -           -            424 aF   wiring
+C x1-gnd           131 fF     132 fF      131 fF       88.2 fF  XOA.XM6A 53.6 fF, XOA.XM6B 53.6 fF, XOA.XM1A 9.65 fF, +5 more
+C x1-(-g)          -          -           -            735 aF   wiring
+C x1-(-va)         -          -           -            2.36 fF  wiring
+C x1-z             -          -           -            182 aF   wiring
+C x1-(-z)          -          -           -            177 aF   wiring
+C z-gnd            122 aF     127 aF      118 aF       58.5 fF  XOA.XRZA 61.2 aF, XOA.XRZB 61.2 aF
+C z-(-g)           -          -           -            1.08 fF  wiring
+C z-(-va)          -          -           -            88.1 aF  wiring
+C z-(-x1)          -          -           -            177 aF   wiring
+sC x1->g           -30.8 fF   -30.3 fF    -31.9 fF     -        XOA.XM6A -15.4 fF, XOA.XM6B -15.4 fF
+sC x->sw           790 aF     956 aF      595 aF       -        XSA 395 aF, XSB 395 aF
+sC g->x            -36.8 fF   -36.2 fF    -37.3 fF     -        XM1A -18.4 fF, XM1B -18.4 fF
+sC sw->x           -790 aF    -956 aF     -595 aF      -        XSA -395 aF, XSB -395 aF
+sC va->x1          -18.3 fF   -21.6 fF    -13.8 fF     -        XOA.XM1A -9.17 fF, XOA.XM1B -9.17 fF
+G g-gnd            38.0 uS    33.2 uS     49.2 uS      -        XOA.XM6A 11.7 uS, XOA.XM6B 11.7 uS, XOA.XM7A 5.25 uS, +3 more
+G sw-x             4.29 mS    2.00 mS     8.72 mS      -        XSA 2.15 mS, XSB 2.15 mS
+G x-gnd            84.5 uS    85.8 uS     84.2 uS      -        XIN.XR1 40.0 uS, XIN.XR2 40.0 uS, XM1A 1.58 uS, +4 more
+G x1-gnd           18.8 uS    18.7 uS     19.8 uS      -        XOA.XM1A 7.56 uS, XOA.XM1B 7.56 uS, XOA.XM5A 1.82 uS, +1 more
+G x1-z             168 uS     169 uS      167 uS       -        XOA.XRZA 84.2 uS, XOA.XRZB 84.2 uS
+gm x1->g           1.98 mS    1.83 mS     2.19 mS      -        XOA.XM6A 991 uS, XOA.XM6B 991 uS
+G sw (controlled)  5.04 pS    45.0 pS     3.73 pS      -        XSA 2.52 pS, XSB 2.52 pS
+gm g->x            302 uS     258 uS      357 uS       -        XM1A 151 uS, XM1B 151 uS
+gm sw->x           -5.04 pS   -45.0 pS    -3.73 pS     -        XSA -2.52 pS, XSB -2.52 pS
+gm va->x1          381 uS     359 uS      423 uS       -        XOA.XM1A 190 uS, XOA.XM1B 190 uS
+  left out (below 1 pS / 0.1 aF at every corner): sC va->va, sC x->x, G va (controlled), G x (controlled)
+
+4. Poles and zeros (Hz = |s|/2pi; Q of a complex pair = |s|/(2|Re s|); 'moved by' = the elements whose
+   1 % change moves the root most, relative shift per relative change).
+   Loop gain: ngspice .pz of the hold mirror's return ratio RR = -v(g)/v(tst) (its gm driven from tst);
+   its zeros are also those of input current at x -> v(g).  Closed loop: the roots of 1 + RR, from RR's
+   .pz roots and its value at 1 kHz (ngspice's .pz on the closed loop gives up after one or two roots),
+   checked against the closed loop's AC response x -> v(g).
+  tt_1.5_27, schematic device caps:
+    root              f                                     type      moved by
+    ----------------  ------------------------------------  --------  ---------------------------------
+    loop gain pole    21.2 kHz                              real      G g-gnd (0.98), G x1-gnd (0.98)
+    loop gain pole    46.0 MHz                              real      C g-z (0.99), G x1-z (0.89)
+    loop gain pole    215 MHz                               Q 0.89    gm x1->g (0.69), C g-gnd (0.62)
+    loop gain pole    20.2 GHz                              real      G sw-x (0.97), C x-gnd (0.87)
+    loop gain pole    (6 above 1.00 THz: the helper nodes)
+    zero              54.0 MHz                              real      G x1-z (1.00), C g-z (0.95)
+    zero              374 MHz                               real RHP  gm x1->g (0.60), gm va->x1 (0.60)
+    zero              697 MHz                               real      C x1-gnd (0.60), gm x1->g (0.45)
+    zero              123 GHz                               real RHP  G sw-x (0.99), C g-(-va) (0.70)
+    zero              (6 above 1.00 THz: the helper nodes)
+    closed-loop pole  78.1 MHz                              Q 0.50    gm g->x (2.85), C va-(-g) (2.45)
+    closed-loop pole  167 MHz                               Q 1.40    gm x1->g (0.95), C g-gnd (0.82)
+    closed-loop pole  20.2 GHz                              real      G sw-x (0.97), C x-gnd (0.87)
+    closed-loop pole  (6 above 1.00 THz: the helper nodes)
+    roots against the model's AC response (largest error, 1 kHz-10 GHz): loop gain 0.000 dB / 0.00 deg (capacitors x 1); closed loop 0.000 dB / 0.00 deg
+  tt_1.5_27, device + extracted wiring caps:
+    root              f                                     type      moved by
+    ----------------  ------------------------------------  --------  ---------------------------------
+    loop gain pole    20.2 kHz                              real      G g-gnd (0.98), G x1-gnd (0.97)
+    loop gain pole    40.0 MHz                              real      C g-z (1.00), G x1-z (0.98)
+    loop gain pole    134 MHz                               Q 0.88    gm x1->g (0.72), C g-gnd (0.63)
+    loop gain pole    7.57 GHz                              real      G sw-x (0.98), C x-gnd (0.77)
+    loop gain pole    (8 above 1.00 THz: the helper nodes)
+    zero              46.2 MHz                              real      G x1-z (1.00), C g-z (0.86)
+    zero              302 MHz                               real RHP  gm x1->g (0.58), gm va->x1 (0.57)
+    zero              492 MHz                               real      C x1-gnd (0.57), gm x1->g (0.46)
+    zero              360 GHz                               real RHP  C g-x (3.09), C va-x (3.01)
+    zero              (8 above 1.00 THz: the helper nodes)
+    closed-loop pole  53.6 MHz                              real      G x1-z (1.13), C g-z (0.77)
+    closed-loop pole  90.1 MHz                              real      C va-(-g) (1.15), gm g->x (1.06)
+    closed-loop pole  107 MHz                               Q 2.62    gm x1->g (0.75), C g-gnd (0.63)
+    closed-loop pole  7.58 GHz                              real      G sw-x (0.98), C x-gnd (0.77)
+    closed-loop pole  (8 above 1.00 THz: the helper nodes)
+    roots against the model's AC response (largest error, 1 kHz-10 GHz): loop gain 0.000 dB / 0.00 deg (capacitors x 1); closed loop 0.000 dB / 0.00 deg
+  ss_1.35_85, schematic device caps:
+    root              f                                     type      moved by
+    ----------------  ------------------------------------  --------  ---------------------------------
+    loop gain pole    20.8 kHz                              real      G g-gnd (0.98), G x1-gnd (0.97)
+    loop gain pole    46.3 MHz                              real      C g-z (1.02), G x1-z (0.92)
+    loop gain pole    198 MHz                               Q 0.83    gm x1->g (0.74), C g-gnd (0.66)
+    loop gain pole    8.88 GHz                              real      G sw-x (0.96), C x-gnd (0.86)
+    loop gain pole    (6 above 1.00 THz: the helper nodes)
+    zero              54.2 MHz                              real      G x1-z (1.00), C g-z (0.95)
+    zero              340 MHz                               real RHP  gm va->x1 (0.60), gm x1->g (0.60)
+    zero              664 MHz                               real      C x1-gnd (0.62), gm x1->g (0.45)
+    zero              49.4 GHz                              real RHP  G sw-x (0.99), C g-(-va) (0.73)
+    zero              (6 above 1.00 THz: the helper nodes)
+    closed-loop pole  73.9 MHz                              Q 0.52    C va-(-g) (1.25), gm g->x (1.24)
+    closed-loop pole  148 MHz                               Q 1.11    gm x1->g (1.15), C g-gnd (0.99)
+    closed-loop pole  8.89 GHz                              real      G sw-x (0.95), C x-gnd (0.86)
+    closed-loop pole  (6 above 1.00 THz: the helper nodes)
+    roots against the model's AC response (largest error, 1 kHz-10 GHz): loop gain 0.000 dB / 0.00 deg (capacitors x 1); closed loop 0.000 dB / 0.00 deg
+  ss_1.35_85, device + extracted wiring caps:
+    root              f                                     type      moved by
+    ----------------  ------------------------------------  --------  ---------------------------------
+    loop gain pole    19.7 kHz                              real      G g-gnd (0.98), G x1-gnd (0.97)
+    loop gain pole    40.7 MHz                              real      C g-z (1.07), G x1-z (1.05)
+    loop gain pole    124 MHz                               Q 0.82    gm x1->g (0.78), C g-gnd (0.68)
+    loop gain pole    3.48 GHz                              real      G sw-x (0.96), C x-gnd (0.77)
+    loop gain pole    (8 above 1.00 THz: the helper nodes)
+    zero              46.4 MHz                              real      G x1-z (1.00), C g-z (0.85)
+    zero              277 MHz                               real RHP  gm x1->g (0.58), gm va->x1 (0.58)
+    zero              466 MHz                               real      C x1-gnd (0.58), gm x1->g (0.46)
+    zero              110 GHz                               real RHP  C g-x (2.37), C g-(-va) (2.23)
+    zero              (8 above 1.00 THz: the helper nodes)
+    closed-loop pole  55.7 MHz                              real      gm x1->g (1.02), G x1-z (0.89)
+    closed-loop pole  82.0 MHz                              real      gm x1->g (1.62), C va-(-g) (1.47)
+    closed-loop pole  92.7 MHz                              Q 1.95    gm x1->g (0.83), C g-gnd (0.70)
+    closed-loop pole  3.49 GHz                              real      G sw-x (0.96), C x-gnd (0.77)
+    closed-loop pole  (8 above 1.00 THz: the helper nodes)
+    roots against the model's AC response (largest error, 1 kHz-10 GHz): loop gain 0.000 dB / 0.00 deg (capacitors x 1); closed loop 0.000 dB / 0.00 deg
+  ff_1.65_-40, schematic device caps:
+    root              f                                     type      moved by
+    ----------------  ------------------------------------  --------  ---------------------------------
+    loop gain pole    24.2 kHz                              real      G g-gnd (0.98), G x1-gnd (0.98)
+    loop gain pole    45.8 MHz                              real      C g-z (0.96), G x1-z (0.86)
+    loop gain pole    240 MHz                               Q 0.99    gm x1->g (0.64), C g-gnd (0.58)
+    loop gain pole    44.0 GHz                              real      G sw-x (0.98), C x-gnd (0.88)
+    loop gain pole    (6 above 1.00 THz: the helper nodes)
+    zero              53.5 MHz                              real      G x1-z (1.01), C g-z (0.96)
+    zero              428 MHz                               real RHP  gm x1->g (0.60), gm va->x1 (0.58)
+    zero              744 MHz                               real      C x1-gnd (0.59), C g-(-va) (0.45)
+    zero              275 GHz                               real RHP  G sw-x (0.99), C g-(-va) (0.70)
+    zero              (6 above 1.00 THz: the helper nodes)
+    closed-loop pole  64.1 MHz                              real      G x1-z (1.59), C g-z (1.28)
+    closed-loop pole  104 MHz                               real      C va-(-g) (1.76), gm g->x (1.61)
+    closed-loop pole  196 MHz                               Q 1.86    gm x1->g (0.80), C g-gnd (0.70)
+    closed-loop pole  44.1 GHz                              real      G sw-x (0.98), C x-gnd (0.88)
+    closed-loop pole  (6 above 1.00 THz: the helper nodes)
+    roots against the model's AC response (largest error, 1 kHz-10 GHz): loop gain 0.000 dB / 0.00 deg (capacitors x 1); closed loop 0.000 dB / 0.00 deg
+  ff_1.65_-40, device + extracted wiring caps:
+    root              f                                     type      moved by
+    ----------------  ------------------------------------  --------  ---------------------------------
+    loop gain pole    23.0 kHz                              real      G g-gnd (0.98), G x1-gnd (0.98)
+    loop gain pole    39.5 MHz                              real      C g-z (0.95), G x1-z (0.92)
+    loop gain pole    150 MHz                               Q 0.97    gm x1->g (0.66), C g-gnd (0.59)
+    loop gain pole    15.7 GHz                              real      G sw-x (0.98), C x-gnd (0.77)
+    loop gain pole    (8 above 1.00 THz: the helper nodes)
+    zero              45.8 MHz                              real      G x1-z (1.01), C g-z (0.86)
+    zero              344 MHz                               real RHP  gm x1->g (0.58), gm va->x1 (0.56)
+    zero              530 MHz                               real      C x1-gnd (0.56), gm x1->g (0.46)
+    zero              (9 above 1.00 THz: the helper nodes)
+    closed-loop pole  51.4 MHz                              real      G x1-z (1.20), C g-z (0.88)
+    closed-loop pole  99.7 MHz                              real      C va-(-g) (0.97), gm g->x (0.92)
+    closed-loop pole  127 MHz                               Q 3.91    gm x1->g (0.67), C g-gnd (0.58)
+    closed-loop pole  15.7 GHz                              real      G sw-x (0.98), C x-gnd (0.77)
+    closed-loop pole  (8 above 1.00 THz: the helper nodes)
+    roots against the model's AC response (largest error, 1 kHz-10 GHz): loop gain 0.000 dB / 0.00 deg (capacitors x 1); closed loop 0.000 dB / 0.00 deg
+
+5. Crossover, phase margin, gain margin: the model (loop gain at SA's op-amp side as sh_loop computes it: Tv, Ti,
+   T = (Tv Ti - 1)/(Tv + Ti + 2), PM at the last 0 dB crossing, GM at the next -180 deg) beside sh_loop (sh_loop_dm_pm_deg,
+   sh_loop_dm_gm_db from build/results, x_dm_ugf_mhz from the run's log); schematic model vs sh_loop on the
+   schematic, model with wiring vs sh_loop on the R+C extracted view (pex).
+corner       model       fc/MHz  PM/deg  GM/dB  sh_loop  fc/MHz  PM/deg  GM/dB   dfc     dPM  dGM   RR fc/PM
+-----------  ----------  ------  ------  -----  -------  ------  ------  ------  ------  ---  ----  -----------
+tt_1.5_27    sch         72.8    55.7    6.9    sch      72.9    55.448  8.0774  -0.2 %  0.3  -1.2  76.8 / 55.7
+tt_1.5_27    sch+wiring  73.3    38.5    4.2    pex      69.7    32.615  6.5765  5.1 %   5.9  -2.4  76.4 / 36.9
+ss_1.35_85   sch         59.8    57.0    7.9    sch      59.8    56.836  7.9862  -0.0 %  0.1  -0.0  62.7 / 57.2
+ss_1.35_85   sch+wiring  59.1    42.7    5.2    pex      56.9    37.145  5.8234  3.7 %   5.6  -0.6  61.5 / 41.7
+ff_1.65_-40  sch         90.2    55.5    5.7    sch      90.5    55.131  8.0648  -0.3 %  0.4  -2.4  96.0 / 55.1
+ff_1.65_-40  sch+wiring  94.2    33.4    3.0    pex      87.9    27.744  3.606   7.2 %   5.7  -0.6  98.4 / 31.1
+  d = model - sh_loop.  GM at the first -180 deg crossing after the crossover, interpolated (sh_loop's rule since
+  it interpolates; a table written before took the largest |T| past -180 on its grid, up to a grid step, ~1 dB, more).
+  RR = the return ratio at M1's gm (crossover MHz / PM deg), for comparison.
+  sh_loop on the C-only extracted view (pexc: the model's own wiring, without its R): not run (sh_loop_pexc.tsv absent; the long run's view).
+  measured from:
+    tt_1.5_27 sch: sh_loop.tsv, build/runs/sh_loop-20261217-035749-20062-34/tt_1.5_27/ngspice.log (netlist blocks/sh_core/sh_core.spice)
+    tt_1.5_27 pex: sh_loop_pex.tsv, build/runs/sh_loop-20261217-035749-20062-35/tt_1.5_27/ngspice.log (netlist build/runs/check_sh_core-20261217-035610-20062-4/sh_core_pex.spice)
+    ss_1.35_85 sch: sh_loop.tsv, build/runs/sh_loop-20261217-035749-20062-34/ss_1.35_85/ngspice.log (netlist blocks/sh_core/sh_core.spice)
+    ss_1.35_85 pex: sh_loop_pex.tsv, build/runs/sh_loop-20261217-035749-20062-35/ss_1.35_85/ngspice.log (netlist build/runs/check_sh_core-20261217-035610-20062-4/sh_core_pex.spice)
+    ff_1.65_-40 sch: sh_loop.tsv, build/runs/sh_loop-20261217-035749-20062-34/ff_1.65_-40/ngspice.log (netlist blocks/sh_core/sh_core.spice)
+    ff_1.65_-40 pex: sh_loop_pex.tsv, build/runs/sh_loop-20261217-035749-20062-35/ff_1.65_-40/ngspice.log (netlist build/runs/check_sh_core-20261217-035610-20062-4/sh_core_pex.spice)
+
+   Where the wiring costs phase: the model with all extracted wiring, and with the wiring capacitors on one
+   node's nets left out (both sides; those between two loop nodes leave with either), crossover MHz / PM deg:
+corner       no wiring    all wiring   all but on x  all but on va  all but on x1  all but on z  all but on g
+-----------  -----------  -----------  ------------  -------------  -------------  ------------  ------------
+tt_1.5_27    72.8 / 55.7  73.3 / 38.5  75.3 / 40.5   78.0 / 38.7    67.5 / 48.3    73.3 / 38.1   77.0 / 43.4
+ss_1.35_85   59.8 / 57.0  59.1 / 42.7  60.4 / 45.1   62.4 / 43.4    55.5 / 50.0    59.5 / 42.1   61.7 / 47.1
+ff_1.65_-40  90.2 / 55.5  94.2 / 33.4  97.5 / 35.1   101.2 / 32.8   83.7 / 47.5    93.4 / 33.9   99.8 / 39.0
 ```
 <!-- /hand:sh -->
 
