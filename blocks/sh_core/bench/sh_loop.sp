@@ -36,8 +36,8 @@
 * Loops and their rows (PM = 180 + phase of T at the last |T| = 1 crossing,
 * x_<loop>_ugf_mhz; GM = -|T| in dB where the phase first crosses -180 deg
 * after that crossing, x_<loop>_f180_mhz, or -|T| at 10 GHz if the phase
-* never gets there, a lower bound; both interpolated.  AC 10 kHz to 10 GHz,
-* 10 points a decade (every crossover measured lies between 4 and 150 MHz;
+* never gets there, a lower bound; both interpolated.  AC 10 kHz (hold
+* loops 100 kHz) to 10 GHz, 10 points a decade (every crossover measured lies between 4 and 150 MHz;
 * against 40 points a decade, tt schematic: PM within 0.3 deg, GM within
 * 0.15 dB, at a quarter of the R+C view's cost):
 *   dm   track (clk high), differential, at swa/swb    sh_loop_dm_pm_deg  sh_loop_dm_gm_db
@@ -47,15 +47,20 @@
 *   hcm  hold (clk low), the CMFB loop at cmf          sh_loop_hcm_pm_deg sh_loop_hcm_gm_db
 *   hdm  hold, differential, at cha/chb                sh_loop_hdm_pm_deg sh_loop_hdm_gm_db
 * Hold operating point: the op-amp inputs (va, vb) and vcmo float on
-* capacitors in hold, and with a high-impedance source nothing holds x
-* (inp, inn) either, so the DC point is made the held one: in hold mode
-* 1 ohm (altered from 1 Tohm in track: a voltage-controlled switch made the
-* R+C view's operating point fail every stepping method) and 1 MH in series
-* tie va, vb, vcmo, inp and inn to sources set to their values in the track
-* operating point (plot op1, full precision).  The loops are linearised where the held state starts, right
-* after the sampling edge; the 1 MH paths are a short at DC and 6 Gohm at
-* 1 kHz, where the sweep starts (with 1 H they resonated with the hold caps
-* at ~200 kHz and wrecked the hold loops' phase).
+* capacitors in hold, so the DC point is made the held one: in hold mode
+* 100 Mohm ties va, vb and vcmo to sources set to their values in the
+* track operating point (plot op1, full precision); in track the same
+* resistors are 1 Tohm.  ~17 pA leaks off va in hold (ff, R+C): through
+* 1 Gohm it moved the held gate by 11 mV, through 100 Mohm by ~1 mV
+* (x_hold_dga_mv).  With the hold caps, 100 Mohm makes a zero-pole pair
+* near 3 kHz that turns the hold loops' phase by up to 180 deg, so the hold
+* sweeps start at 100 kHz, where that turn is over (with 1 Mohm it sat at
+* 300 kHz, inside the sweep, and shifted the unwrapped phase by 360 deg).
+* Above 30 MHz, where the hold loops cross over, 100 Mohm is an open.  A
+* series inductor (an AC open at every frequency) made source stepping fail
+* on the R+C view at ff.  x (inp, inn) is not tied: with an ideal source
+* nothing holds it in hold, and the operating point is where it drifts to
+* (x_hold_xin_v); the hold loops reach x only through M1's Cgd.
 * Cross-check of the dm probe (another method, same run):
 * sh_loop_dm_xchk_db = largest difference, 1 kHz to 3x the dm crossover,
 * between the closed track loop's response (all probes at 0: a DM current
@@ -75,13 +80,10 @@
 * solves one), then source stepping converges (tt op: 12 s against 71 s)
 Vdd vdd 0 @VDD@
 Vclk clk 0 dc @VDD@
-* hold-mode pins (1 Tohm in track, 1 ohm in hold, each with 1 MH) and the
-* held values
+* hold-mode pins (1 Tohm in track, 1 Mohm in hold) and the held values
 Vhva hva 0 dc 0.5
 Vhvb hvb 0 dc 0.5
 Vhcr hcr 0 dc 0.7
-Vhxa hxa 0 dc 0.5
-Vhxb hxb 0 dc 0.5
 * ---------------------------------------------------------- probed copy
 Xdut inp inn outp outn clk vcm vdd 0 swa_d swa_n swb_d swb_n cmf_d cmf_n cmr_d cmr_n cha_d cha_n chb_d chb_n sh_core_prb
 Evb vcmb 0 vcm 0 1
@@ -111,16 +113,9 @@ Vcha cha_d cha_n dc 0 ac 0
 Vchb chb_d chb_n dc 0 ac 0
 Icha 0 cha_d dc 0 ac 0
 Ichb 0 chb_d dc 0 ac 0
-Rha swa_n lha 1e12
-Lha lha hva 1meg
-Rhb swb_n lhb 1e12
-Lhb lhb hvb 1meg
-Rhc cmr_n lhc 1e12
-Lhc lhc hcr 1meg
-Rhxa inp lhxa 1e12
-Lhxa lhxa hxa 1meg
-Rhxb inn lhxb 1e12
-Lhxb lhxb hxb 1meg
+Rha swa_n hva 1e12
+Rhb swb_n hvb 1e12
+Rhc cmr_n hcr 1e12
 .nodeset v(cmf_n)=0.65 v(xdut.xoa.y)=0.7 v(xdut.xoa.x1a)=0.6 v(xdut.xoa.x1b)=0.6
 .control
 op
@@ -130,8 +125,6 @@ let x_track_xin_v = (v(inp) + v(inn))/2
 let hva0 = v(swa_n)
 let hvb0 = v(swb_n)
 let hcr0 = v(cmr_n)
-let hxa0 = v(inp)
-let hxb0 = v(inn)
 print x_track_vga x_track_vcmo x_track_xin_v
 * ---------------- dm: track, differential, at the switches
 alter @vswa[acmag] = 1
@@ -273,24 +266,21 @@ alter vclk dc = 0
 alter vhva dc = op1.hva0
 alter vhvb dc = op1.hvb0
 alter vhcr dc = op1.hcr0
-alter vhxa dc = op1.hxa0
-alter vhxb dc = op1.hxb0
-alter rha = 1
-alter rhb = 1
-alter rhc = 1
-alter rhxa = 1
-alter rhxb = 1
+alter rha = 1e8
+alter rhb = 1e8
+alter rhc = 1e8
 op
 * the held gate against its track value: the hold point is the track point
 let x_hold_dga_mv = 1000*(v(chb_n) - op1.x_track_vga)
-print x_hold_dga_mv
+let x_hold_xin_v = (v(inp) + v(inn))/2
+print x_hold_dga_mv x_hold_xin_v
 * ---------------- hcm: hold, the CMFB loop at the stage-1 loads' gates
 alter @vcmf[acmag] = 1
-ac dec 10 1e4 1e10
+ac dec 10 1e5 1e10
 let tv = -v(cmf_n)/v(cmf_d)
 alter @vcmf[acmag] = 0
 alter @icmf[acmag] = 1
-ac dec 10 1e4 1e10
+ac dec 10 1e5 1e10
 let id = i(vcmf)
 let ti = id/(1 - id)
 let t = (ac8.tv*ti - 1)/(ac8.tv + ti + 2)
@@ -324,14 +314,14 @@ print sh_loop_hcm_pm_deg sh_loop_hcm_gm_db x_hcm_ugf_mhz x_hcm_f180_mhz x_hcm_t0
 alter @vcha[acmag] = 1
 alter @vchb[acmag] = 1
 alter @vchb[acphase] = 180
-ac dec 10 1e4 1e10
+ac dec 10 1e5 1e10
 let tv = -(v(cha_n) - v(chb_n))/(v(cha_d) - v(chb_d))
 alter @vcha[acmag] = 0
 alter @vchb[acmag] = 0
 alter @icha[acmag] = 1
 alter @ichb[acmag] = 1
 alter @ichb[acphase] = 180
-ac dec 10 1e4 1e10
+ac dec 10 1e5 1e10
 let id = (i(vcha) - i(vchb))/2
 let ti = id/(1 - id)
 let t = (ac10.tv*ti - 1)/(ac10.tv + ti + 2)
