@@ -10,20 +10,25 @@
 #              the verdict prints today's beside it)
 #
 # MEASURED is from `ksc check` (short forms, ci corners, 10-run seed-7 Monte
-# Carlo; 2 cores, 2026-12-17) and `ksc sim BENCH -corners pvt` (the long
+# Carlo; 2026-12-17, issue 14's tree: junction geometry on every MOSFET,
+# sh_loop, the ideal-source variants) and `ksc sim BENCH -corners pvt` (the long
 # run) of this tree, written by command from those result tables.
 
 # ---- rows whose bench or block does not exist yet ----------------------
-unmet supply_v sch ci "not measured: bench top_dc not written" \
+unmet supply_v sch {ci} \
+    "no value (not measured) at 3 corners" \
     "the tile (every block on one supply) and its top_dc bench do not exist yet; the supply row is judged on the whole tile" \
     "the tile and its top_dc bench, after the compact floor plans (issues 15, 19)"
-unmet total_current_ma sch ci "not measured: bench top_dc not written" \
+unmet total_current_ma sch {ci} \
+    "no value (not measured) at 3 corners" \
     "no tile yet: the total is the sum over the tile's blocks on one supply (the blocks' own rows: op-amp <= 420 uA, xo <= 300 uA)" \
     "the tile and its top_dc bench"
-unmet psr_spur_dbc sch ci "not measured: bench top_psr not written" \
+unmet psr_spur_dbc sch {ci} \
+    "no value (not measured) at 3 corners" \
     "no tile yet, so no shared supply for the sky130_fd_sc_hd inverter-chain aggressor" \
     "the tile and its top_psr bench (the supply-spur test)"
-unmet area_mm2 lay top "not measured: no tile layout (block top)" \
+unmet area_mm2 lay {top} \
+    "no value (not measured) at 1 corners" \
     "no tile layout yet; the blocks' own layouts are single rows, 0.36 mm2 together" \
     "the compact floor plans (issues 15, 19), then the tile"
 
@@ -33,7 +38,7 @@ unmet opamp_cmfb_gain_db pvt {sf_1.35_-40} \
     "at sf_1.35_-40 the tail and CMFB devices lose headroom (pMOS slow and cold, 1.35 V): the CM loop gain falls to 37 dB" \
     "CM-loop headroom at 1.35 V cold (tail at lower Vdsat, detector bias): issue 16"
 unmet opamp_cmhold_gm_db pexc {ff_1.65_-40 tt_1.5_27} \
-    "4.289..5.247 dB at 2 corners, worst 4.2893 dB at ff_1.65_-40" \
+    "4.3206..5.2849 dB at 2 corners, worst 4.3206 dB at ff_1.65_-40" \
     "the C-only view puts the wiring C of the long-row layout on x1 and y without the R that damps it: the CM loop in the S/H's hold configuration keeps 4.3-5.2 dB of gain margin against 6 (the R+C view meets it)" \
     "the compact op-amp floor plan (issue 15) cuts that wiring C; the compensation (issue 16)"
 unmet opamp_gain_db pvt {fs_1.35_27 fs_1.35_85 fs_1.5_85} \
@@ -44,44 +49,44 @@ unmet opamp_psrr_db pvt {sf_1.35_-40 ss_1.35_-40} \
     "18.2..24.88 dB at 2 corners, worst 18.204 dB at sf_1.35_-40" \
     "the CM PSRR follows the CM loop gain, which collapses at 1.35 V cold (sf, ss): 18-25 dB" \
     "as opamp_cmfb_gain_db: CM-loop headroom at 1.35 V cold, issue 16"
-unmet opamp_settle_ns pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "17.81..18.41 ns at 3 corners, worst 18.406 ns at ss_1.35_85" \
+unmet opamp_settle_ns pex {ci} \
+    "17.812..18.406 ns at 3 corners, worst 18.406 ns at ss_1.35_85" \
     "slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet" \
     "faster slew (above) and a compensation without the Rz doublet (issue 16)"
-unmet opamp_settle_ns pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "15.22..17.98 ns at 3 corners, worst 17.982 ns at tt_1.5_27" \
+unmet opamp_settle_ns pexc {ci} \
+    "15.217..17.982 ns at 3 corners, worst 17.982 ns at tt_1.5_27" \
     "slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet" \
     "faster slew (above) and a compensation without the Rz doublet (issue 16)"
-unmet opamp_settle_ns sch {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "15.45..17.15 ns at 3 corners, worst 17.146 ns at ss_1.35_85" \
+unmet opamp_settle_ns sch {ss_1.35_85 tt_1.5_27} \
+    "15.471..16.213 ns at 2 corners, worst 16.213 ns at ss_1.35_85" \
     "slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet" \
     "faster slew (above) and a compensation without the Rz doublet (issue 16)"
-unmet opamp_slew_vus pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "44.23..53.51 V/us at 3 corners, worst 44.227 V/us at ff_1.65_-40" \
+unmet opamp_slew_vus pex {ci} \
+    "44.227..53.512 V/us at 3 corners, worst 44.227 V/us at ff_1.65_-40" \
     "class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further" \
     "a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16"
-unmet opamp_slew_vus pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "48.4..59.98 V/us at 3 corners, worst 48.395 V/us at ff_1.65_-40" \
+unmet opamp_slew_vus pexc {ci} \
+    "48.395..59.979 V/us at 3 corners, worst 48.395 V/us at ff_1.65_-40" \
     "class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further" \
     "a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16"
-unmet opamp_slew_vus sch {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "63.36..66.27 V/us at 3 corners, worst 63.363 V/us at ff_1.65_-40" \
+unmet opamp_slew_vus sch {ci} \
+    "59.526..62.1 V/us at 3 corners, worst 59.526 V/us at ff_1.65_-40" \
     "class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further" \
     "a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16"
-unmet opamp_vocm_fs_mv pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "69.59..102.2 mV at 3 corners, worst 102.21 mV at ss_1.35_85" \
+unmet opamp_vocm_fs_mv pex {ci} \
+    "69.591..102.21 mV at 3 corners, worst 102.21 mV at ss_1.35_85" \
     "the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest" \
     "a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16"
-unmet opamp_vocm_fs_mv pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "72.5..105.3 mV at 3 corners, worst 105.29 mV at ss_1.35_85" \
+unmet opamp_vocm_fs_mv pexc {ci} \
+    "72.504..105.29 mV at 3 corners, worst 105.29 mV at ss_1.35_85" \
     "the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest" \
     "a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16"
 unmet opamp_vocm_fs_mv pvt {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 ss_1.35_-40 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
     "60.54..164.6 mV at 43 corners, worst 164.61 mV at ss_1.35_-40" \
     "the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest" \
     "a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16"
-unmet opamp_vocm_fs_mv sch {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "72.51..105.3 mV at 3 corners, worst 105.29 mV at ss_1.35_85" \
+unmet opamp_vocm_fs_mv sch {ci} \
+    "72.508..105.29 mV at 3 corners, worst 105.29 mV at ss_1.35_85" \
     "the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest" \
     "a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16"
 unmet opamp_vos_mv mc {mc7_7} \
@@ -89,64 +94,81 @@ unmet opamp_vos_mv mc {mc7_7} \
     "the load mirror XM5's mismatch, referred by gm5/gm1 ~ 0.5, adds about as much as the input pair's (measured by zeroing each group's mismatch, op-amp README); 3 sigma of the pair alone is the 8.6 mV limit" \
     "larger XM5 area at the same W/L (2x W and L) or a lower gm5/gm1 (longer L5); op-amp issue 3"
 
-# ---- the sample-hold core (blocks/sh_core) -----------------------------
+# ---- the sample-hold core (blocks/sh_core): its benches on the V/I source
+# (views sch pexc pex) and on the ideal source (views *_hiz, issue 14) --
 unmet sh_droop_na pexc {ff_1.65_-40 ss_1.35_85} \
-    "-437.9..294.8 nA at 2 corners, worst -437.92 nA at ff_1.65_-40" \
+    "-437.92..294.84 nA at 2 corners, worst -437.92 nA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_droop_na pvt {ff_1.35_-40 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40 tt_1.35_27} \
     "217.6..587.2 nA at 8 corners, worst 587.23 nA at ss_1.35_-40" \
     "at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners" \
     "op-amp headroom at 1.35 V and the compensation: issue 16"
-unmet sh_fullscale_ua pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "19.92..19.98 uA at 3 corners, worst 19.918 uA at tt_1.5_27" \
+unmet sh_fullscale_ua pex {ci} \
+    "9.7128..13.068 uA at 3 corners, worst 9.7128 uA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_fullscale_ua pexc {ff_1.65_-40 tt_1.5_27} \
-    "19.99..20 uA at 2 corners, worst 19.992 uA at ff_1.65_-40" \
+unmet sh_fullscale_ua pexc {ci} \
+    "10.518..10.777 uA at 3 corners, worst 10.518 uA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_fullscale_ua pvt {ff_1.35_-40 ff_1.5_-40} \
     "19.99..20 uA at 2 corners, worst 19.987 uA at ff_1.35_-40" \
     "at ff and -40 C the largest test level whose slope stays within 1 % of the full-scale gain falls a hair short of 20 uA (19.99): the 1.25 FS level's slope deviates by just over 1 % there" \
     "more linear headroom at the 1.25 FS level at ff cold (mirror bias or gate-CM window): issue 16"
-unmet sh_hold_settle_ns pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "7.307..10.94 ns at 3 corners, worst 10.937 ns at tt_1.5_27" \
+unmet sh_fullscale_ua sch_hiz {ff_1.65_-40 ss_1.35_85} \
+    "12.941..15.011 uA at 2 corners, worst 12.941 uA at ff_1.65_-40" \
+    "as sh_settle_ns sch_hiz: the held slope at 1.25 FS and above deviates by more than 1 % from the 0.5 FS slope: 12.9-15.0 uA (ss, ff)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_gain_err_pct pex {ci} \
+    "-24.329..28.947 % at 3 corners, worst 28.947 % at ss_1.35_85" \
+    "measured now right after the full-scale steps (issue 14; before, on repeated levels where the ring had died out, +0.009 %): the extracted track loop rings (PM 28-37 deg) and the held value after a 2 FS step is -24..+29 % off" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_gain_err_pct pexc {ff_1.65_-40 tt_1.5_27} \
+    "-14.022..10.695 % at 2 corners, worst -14.022 % at tt_1.5_27" \
+    "as sh_gain_err_pct pex, on the C-only view: -14..+11 % after the full-scale steps" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_hold_settle_ns pex {ci} \
+    "7.3074..11.02 ns at 3 corners, worst 11.02 ns at tt_1.5_27" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_hold_settle_ns pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "5.75..10.16 ns at 3 corners, worst 10.164 ns at tt_1.5_27" \
+unmet sh_hold_settle_ns pexc {ci} \
+    "5.7499..10.32 ns at 3 corners, worst 10.32 ns at tt_1.5_27" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_noise_na pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "no value (missing) at 3 corners: the deck stops before the figure is computed" \
+unmet sh_noise_na pex {ci} \
+    "no value (missing) at 3 corners" \
     "not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops" \
     "take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14"
-unmet sh_noise_na pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "no value (missing) at 3 corners: the deck stops before the figure is computed" \
+unmet sh_noise_na pexc {ci} \
+    "no value (missing) at 3 corners" \
     "not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops" \
     "take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14"
 unmet sh_noise_na sch {ff_1.65_-40 tt_1.5_27} \
-    "90.71..98.54 nA at 2 corners, worst 98.542 nA at ff_1.65_-40" \
+    "92.394..100.59 nA at 2 corners, worst 100.59 nA at ff_1.65_-40" \
     "the op-amp's noise (~45 % of the held variance, most of it at 0.1-1 GHz) adds to M1's kT/C share; the track loop is peaky, so its noise band is ~3x the single-pole gm1/(4C) of the hand figure (sh_core README)" \
     "a damped track loop (op-amp phase at ~100 MHz into the hold caps) or a lower-noise op-amp input pair, then mirror bias 30 uA: issue 16"
-unmet sh_noise_ratio pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "no value (missing) at 3 corners: the deck stops before the figure is computed" \
+unmet sh_noise_ratio pex {ci} \
+    "no value (missing) at 3 corners" \
     "not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops" \
     "take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14"
-unmet sh_noise_ratio pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "no value (missing) at 3 corners: the deck stops before the figure is computed" \
+unmet sh_noise_ratio pexc {ci} \
+    "no value (missing) at 3 corners" \
     "not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops" \
     "take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14"
-unmet sh_pattern_err_pct pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "22.14..28.11 % at 3 corners, worst 28.106 % at ss_1.35_85" \
+unmet sh_pattern_err_pct pex {ci} \
+    "22.139..28.106 % at 3 corners, worst 28.106 % at ss_1.35_85" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_pattern_err_pct pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
     "5.936..16.71 % at 3 corners, worst 16.715 % at tt_1.5_27" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_pattern_nvals pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
+unmet sh_pattern_err_pct sch {ff_1.65_-40} \
+    "1.0217 % at ff_1.65_-40" \
+    "with drain/source junction capacitance on every MOSFET (ad/as/pd/ps, issue 14) the schematic's track loop is slower at ff cold: the worst value reads back 1.02 % off (0.41 % without the junctions); tt and ss pass" \
+    "the track-loop compensation (issue 16): the pattern's worst jump settles within the phase again"
+unmet sh_pattern_nvals pex {ci} \
     "3..8 at 3 corners, worst 3 at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
@@ -154,29 +176,127 @@ unmet sh_pattern_nvals pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
     "3..4 at 3 corners, worst 3 at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_pattern_nvals sch {ff_1.65_-40} \
+    "19 at ff_1.65_-40" \
+    "as sh_pattern_err_pct sch: 19 of 20 values within 1 % at ff cold once the junction capacitance is in the schematic" \
+    "the track-loop compensation (issue 16)"
 unmet sh_pedestal_na pex {ff_1.65_-40} \
     "-523.51 nA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_pedestal_na pexc {ff_1.65_-40 tt_1.5_27} \
-    "-703.1..1208 nA at 2 corners, worst 1207.7 nA at ff_1.65_-40" \
+    "-703.09..1207.7 nA at 2 corners, worst 1207.7 nA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_settle_ns pex {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "25 ns at 3 corners" \
+unmet sh_pedestal_na sch_hiz {ff_1.65_-40 ss_1.35_85} \
+    "-562.95..430.45 nA at 2 corners, worst -562.95 nA at ss_1.35_85" \
+    "as sh_settle_ns sch_hiz: the x common-mode excursion at the sampling edge turns into a differential step through gm1a != gm1b at +FS: -563..430 nA" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_settle_ns pex {ci} \
+    "25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_settle_ns pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "25 ns at 3 corners" \
+unmet sh_settle_ns pexc {ci} \
+    "25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_settle_ns pvt {sf_1.35_-40 ss_1.35_-40} \
     "23.21..24.97 ns at 2 corners, worst 24.971 ns at ss_1.35_-40" \
     "at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners" \
     "op-amp headroom at 1.35 V and the compensation: issue 16"
+unmet sh_settle_ns sch_hiz {ci} \
+    "24.803..25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
+    "with an ideal source nothing holds x's common mode in hold (SH passes only the differential current): x drifts (x_xin range 0.06-1.3 V) and each track phase starts far from VCM; the input-CM loop, unstable with this source (sh_loop_icm_pm_deg sch_hiz), cannot bring it back: the 1 % band is reached at 24.8-25 ns, or never" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_sndr_db sch_hiz {ci} \
+    "32.088..45.369 dB at 3 corners, worst 32.088 dB at tt_1.5_27" \
+    "as sh_thd_db sch_hiz: SNDR 32-45 dB" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_thd_db sch_hiz {ci} \
+    "-45.41..-32.388 dB at 3 corners, worst -32.388 dB at tt_1.5_27" \
+    "with an ideal source the held 1 MHz sine picks up the x common-mode drift and the unstable input-CM loop: THD -32 dB at tt, -45 at ss, -34 at ff (the 12.5 kohm source gives -52..-64 dB)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+
+# ---- the sample-hold's loops in place (sh_loop, issue 14) --------------
+unmet sh_loop_cm_gm_db pex_hiz {ci} \
+    "-22.216..-10.774 dB at 3 corners, worst -22.216 dB at ff_1.65_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_cm_gm_db sch_hiz {ci} \
+    "-25.291..-10.383 dB at 3 corners, worst -25.291 dB at ff_1.65_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_cm_pm_deg pex_hiz {ci} \
+    "-288.41..-281.51 deg at 3 corners, worst -288.41 deg at ss_1.35_85" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_cm_pm_deg sch_hiz {ci} \
+    "-275.37..-265.92 deg at 3 corners, worst -275.37 deg at ss_1.35_85" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_dm_gm_db pex {ci} \
+    "3.0035..5.0158 dB at 3 corners, worst 3.0035 dB at ff_1.65_-40" \
+    "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_gm_db pex_hiz {ci} \
+    "1.1246..2.4461 dB at 3 corners, worst 1.1246 dB at ff_1.65_-40" \
+    "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source: 1.1-2.4 dB" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_gm_db sch {ci} \
+    "5.7663..7.9669 dB at 3 corners, worst 5.7663 dB at ff_1.65_-40" \
+    "the track loop's |T| at the -180 deg point: with the hold caps feeding ~0.85 of the output back, the op-amp's second pole pair (215 MHz, Q 0.9, with the Rz zero near 54 MHz and a right-half-plane zero near 374 MHz) leaves 5.8-8.0 dB where 10 was written (hand model: 6.9 dB at tt, within 0.1 dB of sh_loop); PM still 55-57 deg" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_gm_db sch_hiz {ci} \
+    "4.3741..6.1231 dB at 3 corners, worst 4.3741 dB at ff_1.65_-40" \
+    "as sh_loop_dm_pm_deg sch_hiz: the higher loop gain with an ideal source leaves 4.4-6.1 dB of gain margin" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_pm_deg pex {ci} \
+    "27.744..37.145 deg at 3 corners, worst 27.744 deg at ff_1.65_-40" \
+    "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_pm_deg pex_hiz {ci} \
+    "10.13..18.115 deg at 3 corners, worst 10.13 deg at ff_1.65_-40" \
+    "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source the crossover rises further: 10-18 deg" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_pm_deg sch_hiz {ci} \
+    "46.368..47.451 deg at 3 corners, worst 46.368 deg at tt_1.5_27" \
+    "with an ideal source the x node loses the V/I's 12.5 kohm: the track loop's gain rises ~24 dB at low frequency and its crossover moves from 73 to 83 MHz, further into the op-amp's second pole pair: PM 46-47 deg" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view; the crossover must be set for the ideal source, the worst case"
+unmet sh_loop_hcm_pm_deg pex {ci} \
+    "51.988..54.934 deg at 3 corners, worst 51.988 deg at ss_1.35_85" \
+    "the CMFB loop in hold on the R+C view: the extracted y and x1 wiring C (the long-row layout) takes ~8 deg: 52-55 deg against 55 (schematic 57-63 deg)" \
+    "the compact op-amp floor plan (issue 15) and the compensation (issue 16)"
+unmet sh_loop_hcm_pm_deg pex_hiz {ff_1.65_-40 ss_1.35_85} \
+    "53.188..53.994 deg at 2 corners, worst 53.188 deg at ss_1.35_85" \
+    "the CMFB loop in hold on the R+C view: the extracted y and x1 wiring C (the long-row layout) takes ~8 deg: 53-54 deg against 55 (schematic 59-65 deg)" \
+    "the compact op-amp floor plan (issue 15) and the compensation (issue 16)"
+unmet sh_loop_icm_gm_db pex_hiz {ci} \
+    "-11.216..-5.1507 dB at 3 corners, worst -11.216 dB at ff_1.65_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_icm_gm_db sch_hiz {ci} \
+    "-11.496..-3.3928 dB at 3 corners, worst -11.496 dB at ff_1.65_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_icm_pm_deg pex {ff_1.65_-40 tt_1.5_27} \
+    "34.166..38.458 deg at 2 corners, worst 34.166 deg at ff_1.65_-40" \
+    "the input-CM loop on the R+C view: crossing at 7-9 MHz (tt, ff) under the CMFB loop's extra extracted phase: 34-38 deg (ss 56 deg)" \
+    "as sh_loop_icm_pm_deg sch: issue 16"
+unmet sh_loop_icm_pm_deg pex_hiz {ci} \
+    "-21.163..-11.773 deg at 3 corners, worst -21.163 deg at tt_1.5_27" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_icm_pm_deg sch {ff_1.65_-40 tt_1.5_27} \
+    "42.615..48.547 deg at 2 corners, worst 42.615 deg at ff_1.65_-40" \
+    "the input-CM loop (gm-C integrator, 4-unit tail) crosses at 8.4-9 MHz at tt and ff, where the CMFB loop nested inside it (crossing 50-60 MHz) already adds ~40 deg: 42.6-48.5 deg (ss 64 deg)" \
+    "issue 16: a lower integrator gm (tail current) or a larger XCR so the input-CM loop crosses a decade below the CMFB loop; check that sh_pattern's CM recovery within one track phase still holds"
+unmet sh_loop_icm_pm_deg sch_hiz {ci} \
+    "-20.727..-7.8105 deg at 3 corners, worst -20.727 deg at ff_1.65_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 
 # ---- the V/I converter (blocks/vi) --------------------------------------
 unmet vi_match_pct mc {mc7_5 mc7_6 mc7_7} \
-    "1.525..2.153 % at 3 corners, worst 2.1533 % at mc7_6" \
+    "1.5246..2.1533 % at 3 corners, worst 2.1533 % at mc7_6" \
     "the two res_xhigh_po_2p85 resistors (W 2.85, L 17.4 um) match to sigma ~0.9..1.2 % (kit Pelgrom 4.64 %um/sqrt(WL)); 1 % is passed by 7 of 10 runs" \
     "nine times the resistor area per side (3 x 3 common-centroid units) for 3 sigma ~1 %: V/I converter issue 20"

@@ -95,9 +95,9 @@ test sh-pex-2 {check's extracted runs simulated its own extracted netlists (C on
     list [expr {$rc == 0 && $cc > 0}] [expr {$rr > 0 && $cr > 0}]
 } -result {1 1}
 
-test sh-loop-1 {sh_probe: the loop probes leave the operating point alone (sh_loop_probe_mv PASSes, never UNMET) at every ci corner, schematic and R+C view, both sources} -body {
+test sh-loop-1 {sh_probe: the loop probes leave the operating point alone (sh_loop_probe_mv PASSes, never UNMET) at every ci corner: schematic with both sources, R+C view with the V/I source} -body {
     set out {}
-    foreach name {sh_probe sh_probe_pex sh_probe_hiz sh_probe_hiz_pex} {
+    foreach name {sh_probe sh_probe_pex sh_probe_hiz} {
         foreach c $::ci {
             set s [::chk::st $name sh_loop_probe_mv $c]
             if {$s ne "PASS"} { lappend out "$name $c $s" }

@@ -160,14 +160,25 @@ let sh_loop_dm_pm_deg = 180 + x_dm_ph
 let x_dm_ugf_mhz = x_dm_ugf/1e6
 * gain margin at the first -180 deg crossing after the crossover; the last
 * point is forced past -180 so that a phase which never gets there gives -|T|
-* at 10 GHz (a lower bound) instead of no value
+* at 10 GHz (a lower bound) instead of no value; a loop already past -180
+* at its crossover (PM < 0) gets -|T| at the last -180 crossing before it
+* (negative: the loop is unstable)
 let tphx = tph - 1000*(real(frequency) ge 9.99e9)
-meas ac x_dm_f180 when tphx=-180 cross=1 from=$&x_dm_ugf
+* (meas looks from the sample point before the crossover: from= inside the
+* sample interval that holds the -180 crossing misses it)
+let x_dm_from = x_dm_ugf/1.3
+let x_dm_to = x_dm_ugf*1.3
+if sh_loop_dm_pm_deg > 0
+  meas ac x_dm_f180 when tphx=-180 cross=1 from=$&x_dm_from
+else
+  meas ac x_dm_f180 when tphx=-180 cross=last to=$&x_dm_to
+end
 meas ac x_dm_t180 find tdb at=x_dm_f180
 let sh_loop_dm_gm_db = -x_dm_t180
 let x_dm_f180_mhz = x_dm_f180/1e6
 let x_dm_t0_db = tdb[0]
-print sh_loop_dm_pm_deg sh_loop_dm_gm_db x_dm_ugf_mhz x_dm_f180_mhz x_dm_t0_db
+print sh_loop_dm_pm_deg x_dm_ugf_mhz x_dm_t0_db
+print sh_loop_dm_gm_db x_dm_f180_mhz
 * cross-check of the dm probe, another method in the same run: the closed
 * track loop (every probe at 0), a DM current into x (inp, inn), the DM
 * gate voltage out: v(g)/i(x) = T/(1 + T) / gm1 (M1's current and the input
@@ -216,14 +227,25 @@ let sh_loop_cm_pm_deg = 180 + x_cm_ph
 let x_cm_ugf_mhz = x_cm_ugf/1e6
 * gain margin at the first -180 deg crossing after the crossover; the last
 * point is forced past -180 so that a phase which never gets there gives -|T|
-* at 10 GHz (a lower bound) instead of no value
+* at 10 GHz (a lower bound) instead of no value; a loop already past -180
+* at its crossover (PM < 0) gets -|T| at the last -180 crossing before it
+* (negative: the loop is unstable)
 let tphx = tph - 1000*(real(frequency) ge 9.99e9)
-meas ac x_cm_f180 when tphx=-180 cross=1 from=$&x_cm_ugf
+* (meas looks from the sample point before the crossover: from= inside the
+* sample interval that holds the -180 crossing misses it)
+let x_cm_from = x_cm_ugf/1.3
+let x_cm_to = x_cm_ugf*1.3
+if sh_loop_cm_pm_deg > 0
+  meas ac x_cm_f180 when tphx=-180 cross=1 from=$&x_cm_from
+else
+  meas ac x_cm_f180 when tphx=-180 cross=last to=$&x_cm_to
+end
 meas ac x_cm_t180 find tdb at=x_cm_f180
 let sh_loop_cm_gm_db = -x_cm_t180
 let x_cm_f180_mhz = x_cm_f180/1e6
 let x_cm_t0_db = tdb[0]
-print sh_loop_cm_pm_deg sh_loop_cm_gm_db x_cm_ugf_mhz x_cm_f180_mhz x_cm_t0_db
+print sh_loop_cm_pm_deg x_cm_ugf_mhz x_cm_t0_db
+print sh_loop_cm_gm_db x_cm_f180_mhz
 * ---------------- icm: track, the input-CM loop at XMC2's gate (vcmo)
 alter @vcmr[acmag] = 1
 ac dec 10 1e4 1e10
@@ -252,14 +274,25 @@ let sh_loop_icm_pm_deg = 180 + x_icm_ph
 let x_icm_ugf_mhz = x_icm_ugf/1e6
 * gain margin at the first -180 deg crossing after the crossover; the last
 * point is forced past -180 so that a phase which never gets there gives -|T|
-* at 10 GHz (a lower bound) instead of no value
+* at 10 GHz (a lower bound) instead of no value; a loop already past -180
+* at its crossover (PM < 0) gets -|T| at the last -180 crossing before it
+* (negative: the loop is unstable)
 let tphx = tph - 1000*(real(frequency) ge 9.99e9)
-meas ac x_icm_f180 when tphx=-180 cross=1 from=$&x_icm_ugf
+* (meas looks from the sample point before the crossover: from= inside the
+* sample interval that holds the -180 crossing misses it)
+let x_icm_from = x_icm_ugf/1.3
+let x_icm_to = x_icm_ugf*1.3
+if sh_loop_icm_pm_deg > 0
+  meas ac x_icm_f180 when tphx=-180 cross=1 from=$&x_icm_from
+else
+  meas ac x_icm_f180 when tphx=-180 cross=last to=$&x_icm_to
+end
 meas ac x_icm_t180 find tdb at=x_icm_f180
 let sh_loop_icm_gm_db = -x_icm_t180
 let x_icm_f180_mhz = x_icm_f180/1e6
 let x_icm_t0_db = tdb[0]
-print sh_loop_icm_pm_deg sh_loop_icm_gm_db x_icm_ugf_mhz x_icm_f180_mhz x_icm_t0_db
+print sh_loop_icm_pm_deg x_icm_ugf_mhz x_icm_t0_db
+print sh_loop_icm_gm_db x_icm_f180_mhz
 * ---------------- hold: clock low, the held values on va, vb, vcmo (from the
 * track operating point, plot op1, at full precision)
 alter vclk dc = 0
@@ -302,14 +335,25 @@ let sh_loop_hcm_pm_deg = 180 + x_hcm_ph
 let x_hcm_ugf_mhz = x_hcm_ugf/1e6
 * gain margin at the first -180 deg crossing after the crossover; the last
 * point is forced past -180 so that a phase which never gets there gives -|T|
-* at 10 GHz (a lower bound) instead of no value
+* at 10 GHz (a lower bound) instead of no value; a loop already past -180
+* at its crossover (PM < 0) gets -|T| at the last -180 crossing before it
+* (negative: the loop is unstable)
 let tphx = tph - 1000*(real(frequency) ge 9.99e9)
-meas ac x_hcm_f180 when tphx=-180 cross=1 from=$&x_hcm_ugf
+* (meas looks from the sample point before the crossover: from= inside the
+* sample interval that holds the -180 crossing misses it)
+let x_hcm_from = x_hcm_ugf/1.3
+let x_hcm_to = x_hcm_ugf*1.3
+if sh_loop_hcm_pm_deg > 0
+  meas ac x_hcm_f180 when tphx=-180 cross=1 from=$&x_hcm_from
+else
+  meas ac x_hcm_f180 when tphx=-180 cross=last to=$&x_hcm_to
+end
 meas ac x_hcm_t180 find tdb at=x_hcm_f180
 let sh_loop_hcm_gm_db = -x_hcm_t180
 let x_hcm_f180_mhz = x_hcm_f180/1e6
 let x_hcm_t0_db = tdb[0]
-print sh_loop_hcm_pm_deg sh_loop_hcm_gm_db x_hcm_ugf_mhz x_hcm_f180_mhz x_hcm_t0_db
+print sh_loop_hcm_pm_deg x_hcm_ugf_mhz x_hcm_t0_db
+print sh_loop_hcm_gm_db x_hcm_f180_mhz
 * ---------------- hdm: hold, differential, at the hold caps' output side
 alter @vcha[acmag] = 1
 alter @vchb[acmag] = 1
@@ -342,13 +386,24 @@ let sh_loop_hdm_pm_deg = 180 + x_hdm_ph
 let x_hdm_ugf_mhz = x_hdm_ugf/1e6
 * gain margin at the first -180 deg crossing after the crossover; the last
 * point is forced past -180 so that a phase which never gets there gives -|T|
-* at 10 GHz (a lower bound) instead of no value
+* at 10 GHz (a lower bound) instead of no value; a loop already past -180
+* at its crossover (PM < 0) gets -|T| at the last -180 crossing before it
+* (negative: the loop is unstable)
 let tphx = tph - 1000*(real(frequency) ge 9.99e9)
-meas ac x_hdm_f180 when tphx=-180 cross=1 from=$&x_hdm_ugf
+* (meas looks from the sample point before the crossover: from= inside the
+* sample interval that holds the -180 crossing misses it)
+let x_hdm_from = x_hdm_ugf/1.3
+let x_hdm_to = x_hdm_ugf*1.3
+if sh_loop_hdm_pm_deg > 0
+  meas ac x_hdm_f180 when tphx=-180 cross=1 from=$&x_hdm_from
+else
+  meas ac x_hdm_f180 when tphx=-180 cross=last to=$&x_hdm_to
+end
 meas ac x_hdm_t180 find tdb at=x_hdm_f180
 let sh_loop_hdm_gm_db = -x_hdm_t180
 let x_hdm_f180_mhz = x_hdm_f180/1e6
 let x_hdm_t0_db = tdb[0]
-print sh_loop_hdm_pm_deg sh_loop_hdm_gm_db x_hdm_ugf_mhz x_hdm_f180_mhz x_hdm_t0_db
+print sh_loop_hdm_pm_deg x_hdm_ugf_mhz x_hdm_t0_db
+print sh_loop_hdm_gm_db x_hdm_f180_mhz
 .endc
 .end

@@ -1,9 +1,10 @@
 * sh_probe: the loop probes of sh_loop leave the operating point alone: the probed core against the untouched one, track phase
 *@param RSRC vi
-*@variant hiz RSRC=inf
+*@variant hiz RSRC=inf views=sch
 *@views sch pex
 * Run where sh_loop runs (schematic and R+C view in CI; the C-only view in
-* the long run, `make pvt`: ksc check -longviews), with both sources.
+* the long run, `make pvt`: ksc check -longviews); the ideal-source variant
+* on the schematic in CI, its extracted views in the long run.
 * The same *@probe lines as sh_loop (tests/probe.test keeps them equal):
 *@probe break swa sd va nfet_01v8_lvt 7.5 0.15
 *@probe break swb sd vb nfet_01v8_lvt 7.5 0.15
@@ -23,10 +24,11 @@
 @DUT@
 .include "@ROOT@/blocks/vi/vi.spice"
 .temp @TEMP@
-.option savecurrents=0 klu noopiter gminsteps=0
-* straight to source stepping: on the R+C view Newton from the start values
-* and both gmin stepping methods fail for every operating point (each AC
-* solves one), then source stepping converges (tt op: 12 s against 71 s)
+.option savecurrents=0 klu
+* one operating point only: the default chain (Newton, gmin stepping,
+* source stepping, then a transient); the transient fallback is not settled
+* tightly enough for a 1 mV comparison of two copies (ideal source, ff R+C:
+* 2.2 mV with straight source stepping, which failed there)
 Vdd vdd 0 @VDD@
 Vclk clk 0 dc @VDD@
 * ---------------------------------------------------------- probed copy

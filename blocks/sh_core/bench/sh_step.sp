@@ -1,14 +1,14 @@
 * sh_step: full-scale differential current steps sampled at 20 MHz: 1 % settling, gain error after a full-scale step, offset, pedestal, droop, full-scale capacity by a sweep
 *@param RSRC vi
-*@variant hiz RSRC=inf views=sch,pex
+*@variant hiz RSRC=inf views=sch
 * Source (-rsrc): `vi` (default) the V/I converter (blocks/vi, 12.5 k per
 * side, kit res_xhigh_po) driven at the tile's vcm +/- vd/2; a number R (ohm)
 * a Norton source, i = +/-vd/(2 x 12.5 k) per side with R to vcm; `inf` an
 * ideal current source (no R).  CI runs the default and the variant hiz
 * (RSRC = inf: a second S/H cell or the divider drives the core from a high
-* impedance) at the ci corners, on the schematic and the R+C view (its
-* C-only view in the long run, `make pvt`: ksc check -longviews); its rows
-* go to sh_step_hiz*.tsv.
+* impedance) at the ci corners on the schematic; its C-only and R+C views
+* run in the long run (`make pvt`: ksc check -longviews), for CI's 60 min
+* on 2 cores (R+C: ~170 CPU-s a corner); its rows go to sh_step_hiz*.tsv.
 * The per-side input current is read by 0 V ammeters (Vip/Vin) so the S/H
 * is judged against the current it really received.
 * Outputs held at vcm (buffered copy) by 0 V ammeters Vop/Von; the figure

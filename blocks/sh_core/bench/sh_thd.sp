@@ -1,6 +1,7 @@
 * sh_thd: coherent full-scale sine near 1 MHz sampled at 20 MHz; DFT of the held samples: THD and SNDR
 *@param RSRC vi
-* Source (-rsrc): `vi` (default) the V/I converter (blocks/vi, 12.5 k per side); a number R (ohm) a Norton source (+/-vd/(2 x 12.5 k) per side, R to vcm); `inf` an ideal current source.
+*@variant hiz RSRC=inf views=sch
+* Source (-rsrc): `vi` (default) the V/I converter (blocks/vi, 12.5 k per side); a number R (ohm) a Norton source (+/-vd/(2 x 12.5 k) per side, R to vcm); `inf` an ideal current source (variant hiz, run by CI on the schematic).
 *@views sch
 * ksc check runs this bench on the schematic only; its C-only and R+C
 * extracted views run in the long run (`make pvt`: ksc check -longviews): the

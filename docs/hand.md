@@ -128,7 +128,7 @@ Track loop (differential, track phase): linear model vs sh_loop
   loop x -> SA -> va -> op-amp (XOA.XM1A, x1a, XOA.XM6A) -> ga -> M1 -> x, broken for the loop gain at SA's op-amp side
   (sh_loop's probes swa/swb); CHA/CHB (va to gb, vb to ga) keep the op-amp an integrator inside it.
   Operating point: ngspice per ci corner on the schematic core in track (clk = VDD, V/I inputs at vcm,
-  outputs held at vcm; lib/ksc/hand/tlop.sp), runs in build/runs/hand-20261217-045237-1470-1/trackloop.
+  outputs held at vcm; lib/ksc/hand/tlop.sp), runs in build/runs/hand-20261217-060336-4970-1/trackloop.
   Model: the half circuit of the differential mode (v(side b) = -v(side a), every other net AC ground;
   each element the mean of the two sides'), VCCS, R, C only (lib/ksc/hand/tloop.sp), solved by ngspice.
 
@@ -190,7 +190,7 @@ XIN.XR1   res_xhigh_po_2p85  vcmb inp 0                  12.5 kOhm, 2.88 fF+2.88
 XIN.XR2   res_xhigh_po_2p85  vcmb inn 0                  12.5 kOhm, 2.88 fF+2.88 fF  12.5 kOhm, 2.88 fF+2.88 fF  12.5 kOhm, 2.88 fF+2.88 fF
 
 2. Node capacitances, both sides: devices (sum of the MOSFET terminal totals on the net, va/vb with SA/SB's), capacitors (MIM and
-   resistor parasitics, schematic values), wiring from the C-only extracted netlist (found: build/runs/check_sh_core-20261217-042902-32163-1/sh_core_pexc.spice,
+   resistor parasitics, schematic values), wiring from the C-only extracted netlist (found: build/runs/check_sh_core-20261217-054127-2999-1/sh_core_pexc.spice,
    580 capacitors; wiring to nets outside the loop counts as ground in differential mode):
 net           extracted       devices tt_1.5_27  ss_1.35_85  ff_1.65_-40  capacitors                                                   wiring to gnd  wiring to loop nets
 ------------  --------------  -----------------  ----------  -----------  -----------------------------------------------------------  -------------  ----------------------------------------------------------------------------------------------------------------------------
@@ -384,23 +384,23 @@ gm va->x1          381 uS     359 uS      423 uS       -        XOA.XM1A 190 uS,
    schematic, model with wiring vs sh_loop on the R+C extracted view (pex).
 corner       model       fc/MHz  PM/deg  GM/dB  sh_loop  fc/MHz  PM/deg  GM/dB   dfc     dPM  dGM   RR fc/PM
 -----------  ----------  ------  ------  -----  -------  ------  ------  ------  ------  ---  ----  -----------
-tt_1.5_27    sch         72.8    55.7    6.9    sch      72.9    55.448  8.0774  -0.2 %  0.3  -1.2  76.8 / 55.7
-tt_1.5_27    sch+wiring  73.3    38.5    4.2    pex      69.7    32.615  6.5765  5.1 %   5.9  -2.4  76.4 / 36.9
-ss_1.35_85   sch         59.8    57.0    7.9    sch      59.8    56.836  7.9862  -0.0 %  0.1  -0.0  62.7 / 57.2
-ss_1.35_85   sch+wiring  59.1    42.7    5.2    pex      56.9    37.145  5.8234  3.7 %   5.6  -0.6  61.5 / 41.7
-ff_1.65_-40  sch         90.2    55.5    5.7    sch      90.5    55.131  8.0648  -0.3 %  0.4  -2.4  96.0 / 55.1
-ff_1.65_-40  sch+wiring  94.2    33.4    3.0    pex      87.9    27.744  3.606   7.2 %   5.7  -0.6  98.4 / 31.1
+tt_1.5_27    sch         72.8    55.7    6.9    sch      72.9    55.448  6.9135  -0.2 %  0.3  -0.1  76.8 / 55.7
+tt_1.5_27    sch+wiring  73.3    38.5    4.2    pex      69.7    32.615  4.05    5.1 %   5.9  0.1   76.4 / 36.9
+ss_1.35_85   sch         59.8    57.0    7.9    sch      59.8    56.836  7.9669  -0.0 %  0.1  -0.0  62.7 / 57.2
+ss_1.35_85   sch+wiring  59.1    42.7    5.2    pex      56.9    37.145  5.0158  3.7 %   5.6  0.2   61.5 / 41.7
+ff_1.65_-40  sch         90.2    55.5    5.7    sch      90.5    55.131  5.7663  -0.3 %  0.4  -0.1  96.0 / 55.1
+ff_1.65_-40  sch+wiring  94.2    33.4    3.0    pex      87.9    27.744  3.0035  7.2 %   5.7  0.0   98.4 / 31.1
   d = model - sh_loop.  GM at the first -180 deg crossing after the crossover, interpolated (sh_loop's rule since
   it interpolates; a table written before took the largest |T| past -180 on its grid, up to a grid step, ~1 dB, more).
   RR = the return ratio at M1's gm (crossover MHz / PM deg), for comparison.
   sh_loop on the C-only extracted view (pexc: the model's own wiring, without its R): not run (sh_loop_pexc.tsv absent; the long run's view).
   measured from:
-    tt_1.5_27 sch: sh_loop.tsv, build/runs/sh_loop-20261217-035749-20062-34/tt_1.5_27/ngspice.log (netlist blocks/sh_core/sh_core.spice)
-    tt_1.5_27 pex: sh_loop_pex.tsv, build/runs/sh_loop-20261217-035749-20062-35/tt_1.5_27/ngspice.log (netlist build/runs/check_sh_core-20261217-035610-20062-4/sh_core_pex.spice)
-    ss_1.35_85 sch: sh_loop.tsv, build/runs/sh_loop-20261217-035749-20062-34/ss_1.35_85/ngspice.log (netlist blocks/sh_core/sh_core.spice)
-    ss_1.35_85 pex: sh_loop_pex.tsv, build/runs/sh_loop-20261217-035749-20062-35/ss_1.35_85/ngspice.log (netlist build/runs/check_sh_core-20261217-035610-20062-4/sh_core_pex.spice)
-    ff_1.65_-40 sch: sh_loop.tsv, build/runs/sh_loop-20261217-035749-20062-34/ff_1.65_-40/ngspice.log (netlist blocks/sh_core/sh_core.spice)
-    ff_1.65_-40 pex: sh_loop_pex.tsv, build/runs/sh_loop-20261217-035749-20062-35/ff_1.65_-40/ngspice.log (netlist build/runs/check_sh_core-20261217-035610-20062-4/sh_core_pex.spice)
+    tt_1.5_27 sch: sh_loop.tsv, build/runs/sh_loop-20261217-060225-4613-1/tt_1.5_27/ngspice.log (netlist blocks/sh_core/sh_core.spice)
+    tt_1.5_27 pex: sh_loop_pex.tsv, build/runs/sh_loop-20261217-055943-4578-1/tt_1.5_27/ngspice.log (netlist build/runs/check_sh_core-20261217-054127-2999-1/sh_core_pex.spice)
+    ss_1.35_85 sch: sh_loop.tsv, build/runs/sh_loop-20261217-060225-4613-1/ss_1.35_85/ngspice.log (netlist blocks/sh_core/sh_core.spice)
+    ss_1.35_85 pex: sh_loop_pex.tsv, build/runs/sh_loop-20261217-055943-4578-1/ss_1.35_85/ngspice.log (netlist build/runs/check_sh_core-20261217-054127-2999-1/sh_core_pex.spice)
+    ff_1.65_-40 sch: sh_loop.tsv, build/runs/sh_loop-20261217-060328-4888-1/ff_1.65_-40/ngspice.log (netlist blocks/sh_core/sh_core.spice)
+    ff_1.65_-40 pex: sh_loop_pex.tsv, build/runs/sh_loop-20261217-055943-4578-1/ff_1.65_-40/ngspice.log (netlist build/runs/check_sh_core-20261217-054127-2999-1/sh_core_pex.spice)
 
    Where the wiring costs phase: the model with all extracted wiring, and with the wiring capacitors on one
    node's nets left out (both sides; those between two loop nodes leave with either), crossover MHz / PM deg:

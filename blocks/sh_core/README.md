@@ -37,6 +37,131 @@ The op-amp is referenced by name (`XOA ... opamp`), not included: benches
 - **Bias**: own beta multiplier (10 µA units) with start-up; **VCM**: three
   res_xhigh_po_0p35 units (VDD/3) + MIM.
 
+## The loops measured in place (bench `sh_loop`, issue 14)
+The core's loops are broken *inside* the core, on the schematic and on the
+extracted views alike: the bench's `*@probe` lines name device terminals
+(SA/SB at their op-amp side; the stage-1 loads XM5A/B at their gates, the
+CMFB error amplifier's output `vcmfb`; XMC2's gate, the op-amp's `vcm` pin
+`vcmo`; the hold caps at their op-amp-output side) and `lib/ksc/probe.tcl`
+moves those terminals to new ports (the schematic is flattened first, the
+op-amp's nets named `XOA.net` as Magic's flat extraction names them), so a
+Middlebrook double injection (0 V source + current source, T = (Tv Ti - 1)/
+(Tv + Ti + 2), as `opamp_ac`) reads each loop with everything else closed.
+The clock is held at DC: high for the track loops, low for the hold loops,
+whose floating nodes (va, vb, vcmo) are tied by 100 Mohm to their track
+values so the loop is linearised at the held state.
+
+| loop | where broken | what it is |
+|---|---|---|
+| dm | SA/SB, differential | track: x -> SA -> op-amp -> gate -> M1 -> x, hold caps around the op-amp |
+| cm | XM5 gates (vcmfb), common | track: every CM loop (CMFB detector, and the input-CM loop through M1 and vcmo) |
+| icm | XMC2 gate (vcmo) | track: x CM -> gm-C integrator -> vcmo -> CMFB -> gate CM -> M1 -> x |
+| hcm | XM5 gates, common | hold: the CMFB loop with the op-amp inputs on the hold caps |
+| hdm | hold caps' output side, differential | hold: the op-amp around its hold caps (beta ~ 0.85) |
+
+Checks of the measurement itself: `sh_loop_dm_xchk_db` (the closed track
+loop's response, DM current into x, against T/(1+T) of the probe: within
+0.06-0.2 dB up to 3x the crossover), `sh_loop_probe_mv` (bench `sh_probe`:
+the probed core against the untouched view, operating point, < 1e-5 mV),
+`tests/probe.test` (each break moves exactly the devices it names on every
+view), and `ksc hand sh`, whose small-signal model of the track loop from
+the operating point and the extracted node capacitances agrees with `dm`
+on the schematic within 0.3 % in crossover and 0.4 deg in PM.
+
+Figures (ci corners; `x_<loop>_ugf_mhz`, `sh_loop_<loop>_pm_deg`,
+`sh_loop_<loop>_gm_db`, `x_<loop>_f180_mhz`; limits: PM >= 55 deg, GM >= 10
+dB for dm/hdm and >= 6 dB for the CM loops):
+
+| loop | source | view | corner | crossover MHz | PM deg | GM dB | -180 deg at MHz |
+|---|---|---|---|---|---|---|---|
+| dm | 12.5 k (V/I) | sch | tt_1.5_27 | 72.9 | 55.4 | 6.9 | 178 |
+| dm | 12.5 k (V/I) | sch | ss_1.35_85 | 59.8 | 56.8 | 8.0 | 158 |
+| dm | 12.5 k (V/I) | sch | ff_1.65_-40 | 90.5 | 55.1 | 5.8 | 206 |
+| dm | 12.5 k (V/I) | pex | tt_1.5_27 | 69.7 | 32.6 | 4.0 | 105 |
+| dm | 12.5 k (V/I) | pex | ss_1.35_85 | 56.9 | 37.1 | 5.0 | 94 |
+| dm | 12.5 k (V/I) | pex | ff_1.65_-40 | 87.9 | 27.7 | 3.0 | 120 |
+| dm | ideal | sch | tt_1.5_27 | 85.4 | 46.4 | 5.4 | 170 |
+| dm | ideal | sch | ss_1.35_85 | 72.2 | 46.5 | 6.1 | 150 |
+| dm | ideal | sch | ff_1.65_-40 | 103.7 | 47.5 | 4.4 | 198 |
+| dm | ideal | pex | tt_1.5_27 | 82.5 | 14.8 | 1.8 | 97 |
+| dm | ideal | pex | ss_1.35_85 | 69.5 | 18.1 | 2.4 | 86 |
+| dm | ideal | pex | ff_1.65_-40 | 102.1 | 10.1 | 1.1 | 113 |
+| cm | 12.5 k (V/I) | sch | tt_1.5_27 | 53.8 | 101.0 | 12.4 | 236 |
+| cm | 12.5 k (V/I) | sch | ss_1.35_85 | 59.7 | 92.4 | 12.3 | 214 |
+| cm | 12.5 k (V/I) | sch | ff_1.65_-40 | 67.7 | 101.9 | 11.5 | 257 |
+| cm | 12.5 k (V/I) | pex | tt_1.5_27 | 49.9 | 91.1 | 18.4 | 204 |
+| cm | 12.5 k (V/I) | pex | ss_1.35_85 | 49.5 | 80.8 | 17.5 | 178 |
+| cm | 12.5 k (V/I) | pex | ff_1.65_-40 | 63.0 | 88.7 | 18.9 | 240 |
+| cm | ideal | sch | tt_1.5_27 | 73.6 | -265.9 | -22.3 | 7 |
+| cm | ideal | sch | ss_1.35_85 | 73.9 | -275.4 | -10.4 | 8 |
+| cm | ideal | sch | ff_1.65_-40 | 94.9 | -270.3 | -25.3 | 8 |
+| cm | ideal | pex | tt_1.5_27 | 61.0 | -281.5 | -20.2 | 6 |
+| cm | ideal | pex | ss_1.35_85 | 56.6 | -288.4 | -10.8 | 6 |
+| cm | ideal | pex | ff_1.65_-40 | 74.1 | -283.8 | -22.2 | 6 |
+| icm | 12.5 k (V/I) | sch | tt_1.5_27 | 8.4 | 48.5 | 10.6 | 20 |
+| icm | 12.5 k (V/I) | sch | ss_1.35_85 | 5.0 | 64.4 | 14.6 | 19 |
+| icm | 12.5 k (V/I) | sch | ff_1.65_-40 | 10.5 | 42.6 | 9.5 | 22 |
+| icm | 12.5 k (V/I) | pex | tt_1.5_27 | 7.5 | 38.5 | 8.1 | 14 |
+| icm | 12.5 k (V/I) | pex | ss_1.35_85 | 4.6 | 55.7 | 12.0 | 14 |
+| icm | 12.5 k (V/I) | pex | ff_1.65_-40 | 9.1 | 34.2 | 7.2 | 16 |
+| icm | ideal | sch | tt_1.5_27 | 13.3 | -19.4 | -10.0 | 7 |
+| icm | ideal | sch | ss_1.35_85 | 10.1 | -7.8 | -3.4 | 8 |
+| icm | ideal | sch | ff_1.65_-40 | 15.2 | -20.7 | -11.5 | 8 |
+| icm | ideal | pex | tt_1.5_27 | 10.6 | -21.2 | -10.7 | 6 |
+| icm | ideal | pex | ss_1.35_85 | 8.1 | -11.8 | -5.2 | 6 |
+| icm | ideal | pex | ff_1.65_-40 | 12.0 | -20.6 | -11.2 | 6 |
+| hcm | 12.5 k (V/I) | sch | tt_1.5_27 | 89.3 | 63.1 | 11.2 | 214 |
+| hcm | 12.5 k (V/I) | sch | ss_1.35_85 | 80.8 | 61.0 | 11.2 | 195 |
+| hcm | 12.5 k (V/I) | sch | ff_1.65_-40 | 112.6 | 57.0 | 10.1 | 232 |
+| hcm | 12.5 k (V/I) | pex | tt_1.5_27 | 58.0 | 54.9 | 17.5 | 190 |
+| hcm | 12.5 k (V/I) | pex | ss_1.35_85 | 52.9 | 52.0 | 16.6 | 165 |
+| hcm | 12.5 k (V/I) | pex | ff_1.65_-40 | 70.1 | 52.8 | 17.8 | 221 |
+| hcm | ideal | sch | tt_1.5_27 | 87.6 | 65.0 | 11.3 | 215 |
+| hcm | ideal | sch | ss_1.35_85 | 79.4 | 62.5 | 11.3 | 197 |
+| hcm | ideal | sch | ff_1.65_-40 | 110.7 | 59.2 | 10.3 | 234 |
+| hcm | ideal | pex | tt_1.5_27 | 58.3 | 56.2 | 17.5 | 190 |
+| hcm | ideal | pex | ss_1.35_85 | 53.1 | 53.2 | 16.5 | 165 |
+| hcm | ideal | pex | ff_1.65_-40 | 70.6 | 54.0 | 17.8 | 221 |
+| hdm | 12.5 k (V/I) | sch | tt_1.5_27 | 135.1 | 70.3 | 22.8 | 698 |
+| hdm | 12.5 k (V/I) | sch | ss_1.35_85 | 115.0 | 72.9 | 22.8 | 632 |
+| hdm | 12.5 k (V/I) | sch | ff_1.65_-40 | 168.0 | 64.6 | 23.1 | 798 |
+| hdm | 12.5 k (V/I) | pex | tt_1.5_27 | 75.7 | 69.1 | 26.0 | 480 |
+| hdm | 12.5 k (V/I) | pex | ss_1.35_85 | 66.3 | 69.8 | 25.9 | 440 |
+| hdm | 12.5 k (V/I) | pex | ff_1.65_-40 | 91.8 | 66.2 | 26.2 | 547 |
+| hdm | ideal | sch | tt_1.5_27 | 135.1 | 70.3 | 22.8 | 698 |
+| hdm | ideal | sch | ss_1.35_85 | 115.0 | 72.9 | 22.8 | 632 |
+| hdm | ideal | sch | ff_1.65_-40 | 168.0 | 64.6 | 23.1 | 798 |
+| hdm | ideal | pex | tt_1.5_27 | 75.7 | 69.1 | 26.0 | 480 |
+| hdm | ideal | pex | ss_1.35_85 | 66.3 | 69.8 | 25.9 | 440 |
+| hdm | ideal | pex | ff_1.65_-40 | 91.8 | 66.2 | 26.2 | 547 |
+
+What they say: the track DM loop has its 55 deg on the schematic but only
+6-8 dB of gain margin, and the extracted wiring (x1 ~10 deg, the gate
+~5 deg, x ~2 deg, wiring R ~5.5 deg: `ksc hand sh`) takes it to 28-37 deg:
+that is the ~6 ns ring of the extracted S/H. With an ideal current source
+(variant `hiz`) the DM crossover rises (no 12.5 kohm at x) and the CM loops
+in track are unstable (PM < 0, GM < 0): nothing holds x's common mode, the
+failure the source-impedance runs of `sh_step` and `sh_thd` show. The hold
+loops keep their margins (hcm 52-55 deg on the R+C view, just short).
+These are the numbers the compensation (issue 16) is designed on.
+
+## Source impedance (`-rsrc`, variant `hiz`) and the sh_step figures
+`sh_step`, `sh_thd`, `sh_pattern` take `-rsrc vi` (default: the V/I
+converter, 12.5 kohm res_xhigh_po per side), `-rsrc R` (a Norton source) or
+`-rsrc inf` (ideal current source); CI runs `sh_step`, `sh_thd`, `sh_loop`
+and `sh_probe` with `hiz` (ideal) beside the default.  `sh_fullscale_ua` is
+now a measurement (the largest per-side input up to which the held slope,
+each level reached by a ~2A step, stays within 1 % of the 0.5 FS slope;
+levels 0.5, 1, 1.25, 1.5 FS), `sh_gain_err_pct` is taken right after the
+full-scale steps, the settling band is 1 % of the step (eq. 4.5's gamma),
+and the bench prints the input nodes' range (`x_xin_min_v`, `x_xin_max_v`).
+Schematic with ad/as/pd/ps on every MOSFET (`lib/ksc/geom.tcl`), tt / ss / ff:
+settling 15.6 / 15.0 / 18.3 ns, full scale 27.2 / 29.9 / 25.0 uA, gain error
+-0.76 / -0.07 / -1.04 %; with the ideal source settling 25 / 24.8 / 25 ns
+(never inside the band), full scale 20.06 / 15.0 / 12.9 uA, THD -32.4 / -45.4
+/ -34.4 dB.  The extracted views ring (above); every failing row is on the
+unmet list with its figure.
+
 ## What changed on 2026-12-16 (second pass), and why
 1. **Monte Carlo "no settling" runs (6 of 8): a wrong DC point, not mismatch.**
    The benches started with clk low, i.e. in hold: the op-amp inputs float on
