@@ -294,6 +294,58 @@ unmet sh_loop_icm_pm_deg sch_hiz {ci} \
     "-20.727..-7.8105 deg at 3 corners, worst -20.727 deg at ff_1.65_-40" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_cm_gm_db pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
+    "-27.286..3.7334 dB at 43 corners, worst -27.286 dB at ff_1.65_85" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_cm_pm_deg pvt {ss_1.35_-40} \
+    "54.739 deg at ss_1.35_-40" \
+    "the track CM loops at ss 1.35 V -40 C: 54.7 deg, where the CMFB devices lose headroom" \
+    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
+unmet sh_loop_cm_pm_deg pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
+    "-279.88..-261.27 deg at 43 corners, worst -279.88 deg at sf_1.35_27" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_dm_gm_db pvt {pvt} \
+    "5.7663..9.513 dB at 45 corners, worst 5.7663 dB at ff_1.65_-40" \
+    "as sh_loop_dm_gm_db sch: the op-amp's second pole pair under the track loop's crossover leaves less than 10 dB at every pvt corner (schematic)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_gm_db pvt_hiz {pvt} \
+    "4.3741..6.1294 dB at 45 corners, worst 4.3741 dB at ff_1.65_-40" \
+    "with an ideal source the track loop's gain margin falls to 4-6 dB at every pvt corner (schematic)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_pm_deg pvt {ff_1.35_27 ff_1.5_27 ff_1.5_85 ff_1.65_27 ff_1.65_85 fs_1.35_27 fs_1.35_85 fs_1.5_27 fs_1.5_85 fs_1.65_85} \
+    "54.378..54.95 deg at 10 corners, worst 54.378 deg at fs_1.35_85" \
+    "the track loop's PM falls just under 55 deg at the hot ff/fs corners (54.4-55.0 deg): the crossover rises with gm1 while the op-amp's second pole pair stays" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_pm_deg pvt_hiz {pvt} \
+    "37.731..49.437 deg at 45 corners, worst 37.731 deg at ss_1.35_-40" \
+    "with an ideal source the track loop's crossover rises (no 12.5 kohm at x): PM 46-48 deg at every pvt corner (schematic)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_hcm_pm_deg pvt {sf_1.35_-40 ss_1.35_-40} \
+    "53.72..53.914 deg at 2 corners, worst 53.72 deg at sf_1.35_-40" \
+    "the CMFB loop in hold at 1.35 V cold (sf, ss): 53.7-53.9 deg, where the CM loop's devices lose headroom (as opamp_cmfb_gain_db pvt)" \
+    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
+unmet sh_loop_hcm_pm_deg pvt_hiz {sf_1.35_-40 ss_1.35_-40} \
+    "46.815..49.37 deg at 2 corners, worst 46.815 deg at ss_1.35_-40" \
+    "the CMFB loop in hold at 1.35 V cold (sf, ss) with the ideal source: 46.8-49.4 deg, the CM devices short of headroom" \
+    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
+unmet sh_loop_icm_gm_db pvt {sf_1.35_-40 ss_1.35_-40} \
+    "no value (missing) at 2 corners" \
+    "at sf/ss 1.35 V -40 C the input-CM loop has no crossover (|T| < 1 everywhere: it has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt), so no gain margin is defined: no value" \
+    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
+unmet sh_loop_icm_gm_db pvt_hiz {pvt} \
+    "-11.617..4.1172 dB at 45 corners, worst -11.617 dB at fs_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_icm_pm_deg pvt {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.5_85 sf_1.65_27 sf_1.65_85 ss_1.35_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
+    "42.615..54.794 deg at 33 corners, worst 42.615 deg at ff_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40" \
+    "as sh_loop_icm_pm_deg sch: the input-CM loop crosses at 5-11 MHz where the nested CMFB loop already adds its phase; at sf/ss 1.35 V -40 C it has no crossover at all (no value: |T| < 1, the loop has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt)" \
+    "as sh_loop_icm_pm_deg sch: issue 16 (integrator gm and XCR), and the op-amp's CM-loop headroom at 1.35 V cold"
+unmet sh_loop_icm_pm_deg pvt_hiz {pvt} \
+    "-21.503..13.121 deg at 45 corners, worst -21.503 deg at ff_1.65_27; no value at sf_1.35_-40 ss_1.35_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 
 # ---- the V/I converter (blocks/vi) --------------------------------------
 unmet vi_match_pct mc {mc7_5 mc7_6 mc7_7} \

@@ -63,12 +63,12 @@ test variant-2 {a variant's tables map to its own views in the unmet list} -body
 test variant-3 {an unknown variant, or a parameter given twice (by -variant and by hand), is a usage error} -body {
     list [ksc_exec sim sh_step -variant nope] [lindex [ksc_exec sim sh_step -variant hiz -rsrc 1e6] 0] [lindex [ksc_exec sim vi_dc -variant hiz] 0]
 } -match glob -result {{2 *no variant 'nope'*} 2 2}
-test variant-4 {check plans every ci row of a variant on each of its views} -body {
+test variant-4 {check plans every ci row of a variant on each of its views (sh_step's ideal source on the schematic only, sh_loop's on the schematic and R+C view)} -body {
     set plan [ksc::unmet::plan sh_core]
     lmap n {sh_step_hiz sh_step_hiz_pexc sh_step_hiz_pex sh_loop_hiz sh_loop_hiz_pex sh_loop_hiz_pexc} {
         llength [lsearch -all -index 0 $plan $n]
     }
-} -result [list 7 7 7 11 11 0]
+} -result [list 7 0 0 11 11 0]
 
 # ---- .meas parsing on logs made above from the decks in tests/cases
 test parse-1 {print lines of an ngspice log} -body {

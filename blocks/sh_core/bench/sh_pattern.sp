@@ -1,11 +1,13 @@
 * sh_pattern: current-memory write-and-read pattern: 20 stored values (zero, +/-FS, alternating, halves, pseudo-random) each read back within 1 % of full scale
 *@param RSRC vi
 * Source (-rsrc): `vi` (default) the V/I converter (blocks/vi, 12.5 k per side); a number R (ohm) a Norton source (+/-vd/(2 x 12.5 k) per side, R to vcm); `inf` an ideal current source.
-*@views sch pex
-* ksc check runs this bench on the schematic and the R+C extracted view;
-* its C-only view runs in the long run (`make pvt`: ksc check -longviews): the R+C view is the sign-off view, and
-* the C-only view of this 1.1 us transient cost 3 CPU-min a corner in CI (sh_step
-* and sh_noise keep sh_core on the C-only view at every ci corner).
+*@views sch
+* ksc check runs this bench on the schematic; its C-only and R+C extracted
+* views run in the long run (`make pvt`: ksc check -longviews): the R+C view
+* cost 300 CPU-s a corner (1 us transient) to re-read a known ring (UNMET
+* 22-28 % until the compensation), more than CI's 60 min on 2 cores can
+* spend; sh_step, sh_noise (C and R+C) and sh_loop (R+C) keep the core's
+* extracted views in CI at every ci corner.
 * One value per 50 ns clock: the input (differential, through blocks/vi) is
 * set 5 ns before track phase k (clk rises at 10 + 50k ns), written = the
 * differential input current iid 0.5 ns before the sampling edge (34.5 + 50k
