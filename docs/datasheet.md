@@ -1,6 +1,6 @@
 # kosampleclock datasheet
 
-Made by `ksc sheet` from `spec/table.tcl` and `build/results/*.tsv` (the runs of this checkout).
+Made by `ksc sheet` from `spec/table.tcl` and `build/results/*.tsv` (the runs of this checkout); the op-amp GBW section also reads the `opamp_ac` run logs under `build/runs`.
 Spec table frozen: yes.
 
 | figure | brief | limit | unit | source | typical | worst corner | worst value | worst margin | corners | status |
@@ -8,31 +8,25 @@ Spec table frozen: yes.
 | supply_v | supply 1.5 V +/-10% | 1.35..1.65 | V | top_dc | not measured | | | | 0 | UNMET (not measured) |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick | 20 | ff_1.65_-40 | 20 | 0.0015 | 3 | PASS |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pex | 20 | ff_1.65_-40 | 20 | 0.00157 | 3 | PASS |
-| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pexc | 20 | tt_1.5_27 | 20 | 0.00169 | 3 | PASS |
-| clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pvt | 20 | ff_1.65_-40 | 20 | 0.0015 | 45 | PASS |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | 14.129 | ff_1.65_-40 | 15.207 | 6.793 | 3 | PASS |
+| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | 15.58 | ff_1.65_-40 | 18.284 | 3.7161 | 3 | PASS |
+| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_hiz | 24.967 | ff_1.65_-40 | 25 | -3 | 3 | UNMET |
 | sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pex | 25 | ff_1.65_-40 | 25 | -3 | 3 | UNMET |
 | sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pexc | 25 | ff_1.65_-40 | 25 | -3 | 3 | UNMET |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pvt | 14.129 | ss_1.35_-40 | 24.971 | -2.971 | 45 | UNMET |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step | 24.947 | tt_1.5_27 | 24.947 | 4.9465 | 3 | PASS |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pex | 19.918 | tt_1.5_27 | 19.918 | -0.08151 | 3 | UNMET |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pexc | 19.999 | ff_1.65_-40 | 19.992 | -0.00818 | 3 | UNMET |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pvt | 24.947 | ff_1.35_-40 | 19.987 | -0.01313 | 45 | UNMET |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | -56.406 | ss_1.35_85 | -51.968 | 1.9684 | 3 | PASS |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_pex | -56.831 | ss_1.35_85 | -52.003 | 2.0032 | 3 | PASS |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_pexc | -61.538 | ff_1.65_-40 | -50.646 | 0.6464 | 3 | PASS |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step | 27.18 | ff_1.65_-40 | 24.975 | 4.9747 | 3 | PASS |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_hiz | 20.06 | ff_1.65_-40 | 12.941 | -7.0587 | 3 | UNMET |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pex | 13.068 | ff_1.65_-40 | 9.7128 | -10.287 | 3 | UNMET |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pexc | 10.761 | ff_1.65_-40 | 10.518 | -9.4818 | 3 | UNMET |
+| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | -56.841 | ss_1.35_85 | -52.263 | 2.2633 | 3 | PASS |
+| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_hiz | -32.388 | tt_1.5_27 | -32.388 | -17.612 | 3 | UNMET |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac | 53.364 | ss_1.35_85 | 52.502 | 2.5018 | 3 | PASS |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pex | 52.815 | ss_1.35_85 | 51.994 | 1.9939 | 3 | PASS |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pexc | 53.364 | ss_1.35_85 | 52.502 | 2.5018 | 3 | PASS |
-| opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pvt | 53.364 | fs_1.35_85 | 44.677 | -5.3234 | 45 | UNMET |
-| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac | 191.49 | ss_1.35_85 | 167.96 | 67.964 | 3 | PASS |
+| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac | 176.78 | ss_1.35_85 | 154.04 | 54.036 | 3 | PASS |
 | opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac_pex | 115.59 | ss_1.35_85 | 102.74 | 2.7379 | 3 | PASS |
 | opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac_pexc | 130.82 | ss_1.35_85 | 116.01 | 16.005 | 3 | PASS |
-| opamp_gbw_mhz | GBW >= 100 MHz into 2 pF | >= 100 | MHz | opamp_ac_pvt | 191.49 | fs_1.35_85 | 146.1 | 46.099 | 45 | PASS |
-| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac | 83.999 | ff_1.65_-40 | 80.685 | 25.685 | 3 | PASS |
+| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac | 81.576 | ff_1.65_-40 | 78.738 | 23.738 | 3 | PASS |
 | opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac_pex | 66.165 | ff_1.65_-40 | 63.437 | 8.4371 | 3 | PASS |
 | opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac_pexc | 67.526 | ff_1.65_-40 | 63.279 | 8.2787 | 3 | PASS |
-| opamp_pm_deg | PM >= 55 deg | >= 55 | deg | opamp_ac_pvt | 83.999 | fs_1.65_-40 | 79.289 | 24.289 | 45 | PASS |
 | mocd_inl_lsb | divider INL <= 1 LSB | <= 1 | LSB | mocd_sweep | 0.041976 | ss_1.35_85 | 0.30409 | 0.69591 | 3 | PASS |
 | mocd_inl_lsb | divider INL <= 1 LSB | <= 1 | LSB | mocd_sweep_pex | 0.36052 | ff_1.65_-40 | 0.55154 | 0.44846 | 3 | PASS |
 | mocd_inl_lsb | divider INL <= 1 LSB | <= 1 | LSB | mocd_sweep_pexc | 0.041976 | ss_1.35_85 | 0.30409 | 0.69591 | 3 | PASS |
@@ -43,15 +37,10 @@ Spec table frozen: yes.
 | xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres | 4.1308 | ss_1.35_85 | 4.0655 | 1.0655 | 3 | PASS |
 | xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pex | 3.8803 | ss_1.35_85 | 3.8164 | 0.81637 | 3 | PASS |
 | xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pexc | 3.8485 | ss_1.35_85 | 3.7673 | 0.76734 | 3 | PASS |
-| xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pvt | 4.1308 | sf_1.35_-40 | 3.6157 | 0.61566 | 45 | PASS |
 | xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick | 185.6 | ss_1.35_85 | 208.41 | 91.591 | 3 | PASS |
-| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pex | 191.94 | ss_1.35_85 | 211.51 | 88.49 | 3 | PASS |
-| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pexc | 205.46 | ss_1.35_85 | 222.87 | 77.131 | 3 | PASS |
-| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pvt | 185.59 | fs_1.65_85 | 247.56 | 52.436 | 45 | PASS |
+| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pex | 191.95 | ss_1.35_85 | 211.51 | 88.49 | 3 | PASS |
 | xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick | 50.279 | ff_1.65_-40 | 50.745 | 4.2547 | 3 | PASS |
 | xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pex | 49.231 | ss_1.35_85 | 49.115 | 4.1146 | 3 | PASS |
-| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pexc | 47.865 | tt_1.5_27 | 47.865 | 2.8654 | 3 | PASS |
-| xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pvt | 50.276 | sf_1.65_-40 | 53.223 | 1.7771 | 45 | PASS |
 | total_current_ma | total <= 1.5 mA | <= 1.5 | mA | top_dc | not measured | | | | 0 | UNMET (not measured) |
 | area_mm2 | area <= 0.15 mm2 | <= 0.15 | mm2 | lay_top | not measured | | | | 0 | UNMET (not measured) |
 | drc_magic_errors | - | == 0 | errors | drc_bias | - | bias | 0 | 0 | 1 | PASS |
@@ -80,11 +69,9 @@ Spec table frozen: yes.
 | bias_iref_ua | - | 8..12.5 | uA | bias_dc | 10.23 | ff_1.65_-40 | 9.4901 | 1.4901 | 3 | PASS |
 | bias_iref_ua | - | 8..12.5 | uA | bias_dc_pex | 9.6928 | ff_1.65_-40 | 8.9951 | 0.99509 | 3 | PASS |
 | bias_iref_ua | - | 8..12.5 | uA | bias_dc_pexc | 10.23 | ff_1.65_-40 | 9.4901 | 1.4901 | 3 | PASS |
-| bias_iref_ua | - | 8..12.5 | uA | bias_dc_pvt | 10.23 | sf_1.35_-40 | 8.5786 | 0.5786 | 45 | PASS |
 | bias_start_ua | - | 8..12.5 | uA | bias_dc | 10.23 | ff_1.65_-40 | 9.4901 | 1.4901 | 3 | PASS |
 | bias_start_ua | - | 8..12.5 | uA | bias_dc_pex | 9.6928 | ff_1.65_-40 | 8.9951 | 0.99509 | 3 | PASS |
 | bias_start_ua | - | 8..12.5 | uA | bias_dc_pexc | 10.23 | ff_1.65_-40 | 9.4901 | 1.4901 | 3 | PASS |
-| bias_start_ua | - | 8..12.5 | uA | bias_dc_pvt | 10.23 | sf_1.35_-40 | 8.5786 | 0.5786 | 45 | PASS |
 | mocd_dnl_lsb | - | <= 1 | LSB | mocd_sweep | 0.083943 | ss_1.35_85 | 0.60806 | 0.39194 | 3 | PASS |
 | mocd_dnl_lsb | - | <= 1 | LSB | mocd_sweep_pex | 0.44933 | ss_1.35_85 | 0.81711 | 0.18289 | 3 | PASS |
 | mocd_dnl_lsb | - | <= 1 | LSB | mocd_sweep_pexc | 0.083943 | ss_1.35_85 | 0.60806 | 0.39194 | 3 | PASS |
@@ -115,184 +102,295 @@ Spec table frozen: yes.
 | opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb | 44.475 | tt_1.5_27 | 44.475 | 4.4747 | 3 | PASS |
 | opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb_pex | 43.081 | tt_1.5_27 | 43.081 | 3.0808 | 3 | PASS |
 | opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb_pexc | 44.475 | tt_1.5_27 | 44.475 | 4.4747 | 3 | PASS |
-| opamp_cmfb_gain_db | - | >= 40 | dB | opamp_cmfb_pvt | 44.475 | sf_1.35_-40 | 37.377 | -2.6232 | 45 | UNMET |
-| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb | 67.441 | ss_1.35_85 | 56.627 | 36.627 | 3 | PASS |
+| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb | 60.756 | ss_1.35_85 | 51.475 | 31.475 | 3 | PASS |
 | opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb_pex | 40.4 | ss_1.35_85 | 35.618 | 15.618 | 3 | PASS |
 | opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb_pexc | 45.853 | ss_1.35_85 | 39.731 | 19.731 | 3 | PASS |
-| opamp_cmfb_ugf_mhz | - | >= 20 | MHz | opamp_cmfb_pvt | 67.441 | fs_1.35_85 | 27.253 | 7.2527 | 45 | PASS |
-| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb | 82.061 | ff_1.65_-40 | 78.525 | 23.525 | 3 | PASS |
+| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb | 78.91 | ff_1.65_-40 | 77.28 | 22.28 | 3 | PASS |
 | opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb_pex | 65.242 | ss_1.35_85 | 64.256 | 9.2558 | 3 | PASS |
 | opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb_pexc | 69.01 | ff_1.65_-40 | 67.969 | 12.969 | 3 | PASS |
-| opamp_cmfb_pm_deg | - | >= 55 | deg | opamp_cmfb_pvt | 82.061 | fs_1.65_-40 | 77.409 | 22.409 | 45 | PASS |
-| opamp_idd_ua | - | <= 420 | uA | opamp_dc | 364.44 | ss_1.35_85 | 386.14 | 33.861 | 3 | PASS |
+| opamp_idd_ua | - | <= 420 | uA | opamp_dc | 364.44 | ss_1.35_85 | 386.14 | 33.86 | 3 | PASS |
 | opamp_idd_ua | - | <= 420 | uA | opamp_dc_pex | 326.51 | ss_1.35_85 | 346.46 | 73.543 | 3 | PASS |
 | opamp_idd_ua | - | <= 420 | uA | opamp_dc_pexc | 364.44 | ss_1.35_85 | 386.14 | 33.86 | 3 | PASS |
-| opamp_idd_ua | - | <= 420 | uA | opamp_dc_pvt | 364.44 | ss_1.65_85 | 411.87 | 8.1347 | 45 | PASS |
 | opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc | -0.27538 | tt_1.5_27 | -0.27538 | 19.725 | 3 | PASS |
 | opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc_pex | -3.4993 | tt_1.5_27 | -3.4993 | 16.501 | 3 | PASS |
 | opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc_pexc | -0.27544 | tt_1.5_27 | -0.27544 | 19.725 | 3 | PASS |
-| opamp_vocm_err_mv | - | -20..20 | mV | opamp_dc_pvt | -0.27538 | sf_1.35_-40 | 6.8971 | 13.103 | 45 | PASS |
-| opamp_vocm_fs_mv | - | <= 60 | mV | opamp_dc | 85.263 | ss_1.35_85 | 105.29 | -45.29 | 3 | UNMET |
+| opamp_vocm_fs_mv | - | <= 60 | mV | opamp_dc | 85.263 | ss_1.35_85 | 105.29 | -45.291 | 3 | UNMET |
 | opamp_vocm_fs_mv | - | <= 60 | mV | opamp_dc_pex | 82.339 | ss_1.35_85 | 102.21 | -42.211 | 3 | UNMET |
 | opamp_vocm_fs_mv | - | <= 60 | mV | opamp_dc_pexc | 85.258 | ss_1.35_85 | 105.29 | -45.291 | 3 | UNMET |
-| opamp_vocm_fs_mv | - | <= 60 | mV | opamp_dc_pvt | 85.263 | ss_1.35_-40 | 164.61 | -104.61 | 45 | UNMET |
 | opamp_swing_v | - | >= 0.48 | V | opamp_dc | 0.49693 | ss_1.35_85 | 0.49667 | 0.016667 | 3 | PASS |
 | opamp_swing_v | - | >= 0.48 | V | opamp_dc_pex | 0.49667 | ss_1.35_85 | 0.4964 | 0.016403 | 3 | PASS |
 | opamp_swing_v | - | >= 0.48 | V | opamp_dc_pexc | 0.49693 | ss_1.35_85 | 0.49667 | 0.016667 | 3 | PASS |
-| opamp_swing_v | - | >= 0.48 | V | opamp_dc_pvt | 0.49693 | fs_1.35_85 | 0.49397 | 0.01397 | 45 | PASS |
-| opamp_psrr_db | - | >= 30 | dB | opamp_dc | 52.107 | ss_1.35_85 | 37.691 | 7.6915 | 3 | PASS |
+| opamp_psrr_db | - | >= 30 | dB | opamp_dc | 51.09 | ss_1.35_85 | 37.793 | 7.7931 | 3 | PASS |
 | opamp_psrr_db | - | >= 30 | dB | opamp_dc_pex | 47.555 | ss_1.35_85 | 35.979 | 5.9794 | 3 | PASS |
 | opamp_psrr_db | - | >= 30 | dB | opamp_dc_pexc | 47.974 | ss_1.35_85 | 36.631 | 6.6306 | 3 | PASS |
-| opamp_psrr_db | - | >= 30 | dB | opamp_dc_pvt | 52.107 | sf_1.35_-40 | 18.204 | -11.796 | 45 | UNMET |
 | opamp_vos_mv | - | -8.6..8.6 | mV | opamp_dc_mc | - | mc7_7 | 9.5319 | -0.93187 | 10 | UNMET |
-| opamp_slew_vus | - | >= 100 | V/us | opamp_step | 65.046 | ff_1.65_-40 | 63.363 | -36.637 | 3 | UNMET |
+| opamp_slew_vus | - | >= 100 | V/us | opamp_step | 60.814 | ff_1.65_-40 | 59.526 | -40.474 | 3 | UNMET |
 | opamp_slew_vus | - | >= 100 | V/us | opamp_step_pex | 48.511 | ff_1.65_-40 | 44.227 | -55.773 | 3 | UNMET |
 | opamp_slew_vus | - | >= 100 | V/us | opamp_step_pexc | 53.374 | ff_1.65_-40 | 48.395 | -51.605 | 3 | UNMET |
-| opamp_settle_ns | - | <= 15 | ns | opamp_step | 16.815 | ss_1.35_85 | 17.146 | -2.1458 | 3 | UNMET |
+| opamp_settle_ns | - | <= 15 | ns | opamp_step | 15.471 | ss_1.35_85 | 16.213 | -1.2131 | 3 | UNMET |
 | opamp_settle_ns | - | <= 15 | ns | opamp_step_pex | 17.824 | ss_1.35_85 | 18.406 | -3.4063 | 3 | UNMET |
 | opamp_settle_ns | - | <= 15 | ns | opamp_step_pexc | 17.982 | tt_1.5_27 | 17.982 | -2.9818 | 3 | UNMET |
 | opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise | 29.333 | ss_1.35_85 | 33.127 | 26.873 | 3 | PASS |
 | opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise_pex | 30.395 | ss_1.35_85 | 34.3 | 25.7 | 3 | PASS |
 | opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise_pexc | 29.333 | ss_1.35_85 | 33.128 | 26.872 | 3 | PASS |
-| opamp_noise_int_uv | - | <= 300 | uV | opamp_noise | 228.67 | ss_1.35_85 | 262.76 | 37.236 | 3 | PASS |
+| opamp_noise_int_uv | - | <= 300 | uV | opamp_noise | 215.16 | ss_1.35_85 | 247.88 | 52.123 | 3 | PASS |
 | opamp_noise_int_uv | - | <= 300 | uV | opamp_noise_pex | 208.64 | ss_1.35_85 | 238.36 | 61.639 | 3 | PASS |
 | opamp_noise_int_uv | - | <= 300 | uV | opamp_noise_pexc | 200.76 | ss_1.35_85 | 231.62 | 68.379 | 3 | PASS |
-| opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold | 9.5474 | ff_1.65_-40 | 8.5906 | 2.5906 | 3 | PASS |
-| opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold_pex | 6.954 | ff_1.65_-40 | 6.2785 | 0.27853 | 3 | PASS |
-| opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold_pexc | 5.2468 | ff_1.65_-40 | 4.2893 | -1.7107 | 3 | UNMET |
-| opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold_pvt | 9.5482 | fs_1.65_-40 | 8.4678 | 2.4678 | 45 | PASS |
-| sh_gain_err_pct | - | -5..5 | % | sh_step | -0.12611 | ss_1.35_85 | 0.27372 | 4.7263 | 3 | PASS |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_mc | - | mc7_8 | -1.041 | 3.959 | 10 | PASS |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_pex | 0.0091623 | ff_1.65_-40 | -0.85132 | 4.1487 | 3 | PASS |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_pexc | -0.43177 | ss_1.35_85 | 0.69127 | 4.3087 | 3 | PASS |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_pvt | -0.12611 | ss_1.35_-40 | 1.3752 | 3.6248 | 45 | PASS |
-| sh_offset_na | - | -4000..4000 | nA | sh_step | 0.020296 | ss_1.35_85 | 0.14186 | 3999.9 | 3 | PASS |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_mc | - | mc7_3 | 2477.9 | 1522.1 | 10 | PASS |
+| opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold | 8.0231 | ff_1.65_-40 | 7.1415 | 1.1415 | 3 | PASS |
+| opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold_pex | 6.9857 | ff_1.65_-40 | 6.304 | 0.30396 | 3 | PASS |
+| opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold_pexc | 5.2849 | ff_1.65_-40 | 4.3206 | -1.6794 | 3 | UNMET |
+| sh_gain_err_pct | - | -5..5 | % | sh_step | -0.7621 | ff_1.65_-40 | -1.0364 | 3.9636 | 3 | PASS |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_hiz | -1.8543 | ff_1.65_-40 | -3.6667 | 1.3333 | 3 | PASS |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_mc | - | mc7_8 | -2.034 | 2.966 | 10 | PASS |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_pex | -14.602 | ss_1.35_85 | 28.947 | -23.947 | 3 | UNMET |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_pexc | -14.022 | tt_1.5_27 | -14.022 | -9.0217 | 3 | UNMET |
+| sh_offset_na | - | -4000..4000 | nA | sh_step | 0.01871 | ss_1.35_85 | 0.13214 | 3999.9 | 3 | PASS |
+| sh_offset_na | - | -4000..4000 | nA | sh_step_hiz | -1.0541 | tt_1.5_27 | -1.0541 | 3998.9 | 3 | PASS |
+| sh_offset_na | - | -4000..4000 | nA | sh_step_mc | - | mc7_3 | 2478.6 | 1521.4 | 10 | PASS |
 | sh_offset_na | - | -4000..4000 | nA | sh_step_pex | -33.466 | ss_1.35_85 | -49.008 | 3951 | 3 | PASS |
 | sh_offset_na | - | -4000..4000 | nA | sh_step_pexc | -72.059 | ss_1.35_85 | -85.307 | 3914.7 | 3 | PASS |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_pvt | 0.020296 | sf_1.35_85 | 0.17682 | 3999.8 | 45 | PASS |
 | sh_hold_settle_ns | - | <= 5 | ns | sh_step | 0 | ff_1.65_-40 | 0 | 5 | 3 | PASS |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pex | 10.937 | tt_1.5_27 | 10.937 | -5.9374 | 3 | UNMET |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pexc | 10.164 | tt_1.5_27 | 10.164 | -5.1641 | 3 | UNMET |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pvt | 0 | ff_1.35_-40 | 0 | 5 | 45 | PASS |
-| sh_pedestal_na | - | -400..400 | nA | sh_step | -66.08 | ss_1.35_85 | -76.07 | 323.93 | 3 | PASS |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_pex | 189.37 | ff_1.65_-40 | -523.51 | -123.51 | 3 | UNMET |
+| sh_hold_settle_ns | - | <= 5 | ns | sh_step_hiz | 0 | ff_1.65_-40 | 0.54042 | 4.4596 | 3 | PASS |
+| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pex | 11.02 | tt_1.5_27 | 11.02 | -6.02 | 3 | UNMET |
+| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pexc | 10.32 | tt_1.5_27 | 10.32 | -5.32 | 3 | UNMET |
+| sh_pedestal_na | - | -400..400 | nA | sh_step | -156.25 | tt_1.5_27 | -156.25 | 243.75 | 3 | PASS |
+| sh_pedestal_na | - | -400..400 | nA | sh_step_hiz | 24.42 | ss_1.35_85 | -562.95 | -162.95 | 3 | UNMET |
+| sh_pedestal_na | - | -400..400 | nA | sh_step_pex | 189.36 | ff_1.65_-40 | -523.51 | -123.51 | 3 | UNMET |
 | sh_pedestal_na | - | -400..400 | nA | sh_step_pexc | -703.09 | ff_1.65_-40 | 1207.7 | -807.69 | 3 | UNMET |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_pvt | -66.08 | sf_1.5_27 | -146.68 | 253.32 | 45 | PASS |
-| sh_droop_na | - | -200..200 | nA | sh_step | 100.15 | ss_1.35_85 | 169.7 | 30.3 | 3 | PASS |
-| sh_droop_na | - | -200..200 | nA | sh_step_pex | 126.02 | ss_1.35_85 | 147.86 | 52.14 | 3 | PASS |
+| sh_droop_na | - | -200..200 | nA | sh_step | 64.54 | ss_1.35_85 | 138.59 | 61.41 | 3 | PASS |
+| sh_droop_na | - | -200..200 | nA | sh_step_hiz | 42.3 | ss_1.35_85 | 121.1 | 78.9 | 3 | PASS |
+| sh_droop_na | - | -200..200 | nA | sh_step_pex | 126.03 | ss_1.35_85 | 147.86 | 52.14 | 3 | PASS |
 | sh_droop_na | - | -200..200 | nA | sh_step_pexc | -20.14 | ff_1.65_-40 | -437.92 | -237.92 | 3 | UNMET |
-| sh_droop_na | - | -200..200 | nA | sh_step_pvt | 100.15 | ss_1.35_-40 | 587.23 | -387.23 | 45 | UNMET |
-| sh_mc_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_mc | - | mc7_0 | 14.836 | 7.1644 | 10 | PASS |
-| sh_sndr_db | - | >= 50 | dB | sh_thd | 56.406 | ss_1.35_85 | 51.96 | 1.9598 | 3 | PASS |
-| sh_sndr_db | - | >= 50 | dB | sh_thd_pex | 56.829 | ss_1.35_85 | 52.001 | 2.0015 | 3 | PASS |
-| sh_sndr_db | - | >= 50 | dB | sh_thd_pexc | 61.522 | ff_1.65_-40 | 50.645 | 0.64539 | 3 | PASS |
-| sh_pattern_err_pct | - | <= 1 | % | sh_pattern | 0.44265 | ss_1.35_85 | 0.74728 | 0.25272 | 3 | PASS |
-| sh_pattern_err_pct | - | <= 1 | % | sh_pattern_pex | 22.139 | ss_1.35_85 | 28.106 | -27.106 | 3 | UNMET |
-| sh_pattern_err_pct | - | <= 1 | % | sh_pattern_pexc | 16.715 | tt_1.5_27 | 16.715 | -15.715 | 3 | UNMET |
-| sh_pattern_nvals | - | >= 20 | - | sh_pattern | 20 | ff_1.65_-40 | 20 | 0 | 3 | PASS |
-| sh_pattern_nvals | - | >= 20 | - | sh_pattern_pex | 8 | ff_1.65_-40 | 3 | -17 | 3 | UNMET |
-| sh_pattern_nvals | - | >= 20 | - | sh_pattern_pexc | 4 | ff_1.65_-40 | 3 | -17 | 3 | UNMET |
-| sh_noise_na | - | <= 89 | nA | sh_noise | 90.707 | ff_1.65_-40 | 98.542 | -9.5422 | 3 | UNMET |
+| sh_mc_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_mc | - | mc7_0 | 18.28 | 3.7201 | 10 | PASS |
+| sh_sndr_db | - | >= 50 | dB | sh_thd | 56.838 | ss_1.35_85 | 52.26 | 2.2599 | 3 | PASS |
+| sh_sndr_db | - | >= 50 | dB | sh_thd_hiz | 32.088 | tt_1.5_27 | 32.088 | -17.912 | 3 | UNMET |
+| sh_pattern_err_pct | - | <= 1 | % | sh_pattern | 0.79978 | ff_1.65_-40 | 1.0217 | -0.021725 | 3 | UNMET |
+| sh_pattern_nvals | - | >= 20 | - | sh_pattern | 20 | ff_1.65_-40 | 19 | -1 | 3 | UNMET |
+| sh_noise_na | - | <= 89 | nA | sh_noise | 92.394 | ff_1.65_-40 | 100.59 | -11.591 | 3 | UNMET |
 | sh_noise_na | - | <= 89 | nA | sh_noise_pex | missing | tt_1.5_27 | missing | - | 3 | UNMET |
 | sh_noise_na | - | <= 89 | nA | sh_noise_pexc | missing | tt_1.5_27 | missing | - | 3 | UNMET |
-| sh_noise_ratio | - | 0.5..3 | x | sh_noise | 2.3779 | ff_1.65_-40 | 2.5019 | 0.49809 | 3 | PASS |
+| sh_noise_ratio | - | 0.5..3 | x | sh_noise | 2.4221 | ff_1.65_-40 | 2.5539 | 0.44607 | 3 | PASS |
 | sh_noise_ratio | - | 0.5..3 | x | sh_noise_pex | missing | tt_1.5_27 | missing | - | 3 | UNMET |
 | sh_noise_ratio | - | 0.5..3 | x | sh_noise_pexc | missing | tt_1.5_27 | missing | - | 3 | UNMET |
+| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop | 55.448 | ff_1.65_-40 | 55.131 | 0.1307 | 3 | PASS |
+| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 46.368 | tt_1.5_27 | 46.368 | -8.6324 | 3 | UNMET |
+| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pex | 14.799 | ff_1.65_-40 | 10.13 | -44.87 | 3 | UNMET |
+| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pvt | 46.368 | ss_1.35_-40 | 37.731 | -17.269 | 45 | UNMET |
+| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_pex | 32.615 | ff_1.65_-40 | 27.744 | -27.256 | 3 | UNMET |
+| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_pvt | 55.448 | fs_1.35_85 | 54.378 | -0.6218 | 45 | UNMET |
+| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop | 6.9135 | ff_1.65_-40 | 5.7663 | -4.2337 | 3 | UNMET |
+| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_hiz | 5.3622 | ff_1.65_-40 | 4.3741 | -5.6259 | 3 | UNMET |
+| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_hiz_pex | 1.7636 | ff_1.65_-40 | 1.1246 | -8.8754 | 3 | UNMET |
+| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_hiz_pvt | 5.3622 | ff_1.65_-40 | 4.3741 | -5.6259 | 45 | UNMET |
+| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_pex | 4.05 | ff_1.65_-40 | 3.0035 | -6.9965 | 3 | UNMET |
+| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_pvt | 6.9135 | ff_1.65_-40 | 5.7663 | -4.2337 | 45 | UNMET |
+| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop | 101.04 | ss_1.35_85 | 92.411 | 37.411 | 3 | PASS |
+| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_hiz | -265.92 | ss_1.35_85 | -275.37 | -330.37 | 3 | UNMET |
+| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pex | -281.51 | ss_1.35_85 | -288.41 | -343.41 | 3 | UNMET |
+| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pvt | -265.92 | sf_1.35_27 | -279.88 | -334.88 | 45 | UNMET |
+| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_pex | 91.08 | ss_1.35_85 | 80.785 | 25.785 | 3 | PASS |
+| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_pvt | 101.04 | ss_1.35_-40 | 54.739 | -0.2614 | 45 | UNMET |
+| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop | 12.435 | ff_1.65_-40 | 11.517 | 5.517 | 3 | PASS |
+| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_hiz | -22.311 | ff_1.65_-40 | -25.291 | -31.291 | 3 | UNMET |
+| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_hiz_pex | -20.151 | ff_1.65_-40 | -22.216 | -28.216 | 3 | UNMET |
+| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_hiz_pvt | -22.311 | ff_1.65_85 | -27.286 | -33.286 | 45 | UNMET |
+| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_pex | 18.438 | ss_1.35_85 | 17.458 | 11.458 | 3 | PASS |
+| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_pvt | 12.435 | ss_1.35_-40 | 11.161 | 5.1607 | 45 | PASS |
+| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop | 48.547 | ff_1.65_-40 | 42.615 | -12.385 | 3 | UNMET |
+| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_hiz | -19.421 | ff_1.65_-40 | -20.727 | -75.727 | 3 | UNMET |
+| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pex | -21.163 | tt_1.5_27 | -21.163 | -76.163 | 3 | UNMET |
+| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pvt | -19.421 | ss_1.35_-40 | missing | - | 45 | UNMET |
+| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_pex | 38.458 | ff_1.65_-40 | 34.166 | -20.834 | 3 | UNMET |
+| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_pvt | 48.547 | ss_1.35_-40 | missing | - | 45 | UNMET |
+| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop | 10.626 | ff_1.65_-40 | 9.4942 | 3.4942 | 3 | PASS |
+| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_hiz | -9.9608 | ff_1.65_-40 | -11.496 | -17.496 | 3 | UNMET |
+| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_hiz_pex | -10.708 | ff_1.65_-40 | -11.216 | -17.216 | 3 | UNMET |
+| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_hiz_pvt | -9.9608 | ss_1.35_-40 | missing | - | 45 | UNMET |
+| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_pex | 8.065 | ff_1.65_-40 | 7.2172 | 1.2172 | 3 | PASS |
+| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_pvt | 10.626 | ss_1.35_-40 | missing | - | 45 | UNMET |
+| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop | 63.141 | ff_1.65_-40 | 57.025 | 2.0252 | 3 | PASS |
+| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 64.978 | ff_1.65_-40 | 59.199 | 4.1994 | 3 | PASS |
+| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pex | 56.205 | ss_1.35_85 | 53.188 | -1.8115 | 3 | UNMET |
+| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pvt | 64.978 | ss_1.35_-40 | 46.815 | -8.1847 | 45 | UNMET |
+| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_pex | 54.934 | ss_1.35_85 | 51.988 | -3.0121 | 3 | UNMET |
+| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_pvt | 63.141 | sf_1.35_-40 | 53.72 | -1.28 | 45 | UNMET |
+| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop | 11.183 | ff_1.65_-40 | 10.129 | 4.1292 | 3 | PASS |
+| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_hiz | 11.315 | ff_1.65_-40 | 10.274 | 4.274 | 3 | PASS |
+| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_hiz_pex | 17.521 | ss_1.35_85 | 16.55 | 10.55 | 3 | PASS |
+| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_hiz_pvt | 11.315 | tt_1.65_-40 | 10.214 | 4.2141 | 45 | PASS |
+| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_pex | 17.537 | ss_1.35_85 | 16.56 | 10.56 | 3 | PASS |
+| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_pvt | 11.183 | fs_1.65_-40 | 9.9695 | 3.9695 | 45 | PASS |
+| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop | 70.312 | ff_1.65_-40 | 64.645 | 9.6454 | 3 | PASS |
+| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 70.313 | ff_1.65_-40 | 64.645 | 9.6455 | 3 | PASS |
+| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pex | 69.083 | ff_1.65_-40 | 66.234 | 11.234 | 3 | PASS |
+| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pvt | 70.313 | ff_1.65_-40 | 64.645 | 9.6455 | 45 | PASS |
+| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_pex | 69.079 | ff_1.65_-40 | 66.233 | 11.233 | 3 | PASS |
+| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_pvt | 70.312 | ff_1.65_-40 | 64.645 | 9.6454 | 45 | PASS |
+| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop | 22.806 | ss_1.35_85 | 22.788 | 12.788 | 3 | PASS |
+| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_hiz | 22.806 | ss_1.35_85 | 22.789 | 12.789 | 3 | PASS |
+| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_hiz_pex | 25.969 | ss_1.35_85 | 25.911 | 15.911 | 3 | PASS |
+| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_hiz_pvt | 22.806 | fs_1.65_85 | 21.405 | 11.405 | 45 | PASS |
+| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_pex | 25.966 | ss_1.35_85 | 25.905 | 15.905 | 3 | PASS |
+| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_pvt | 22.806 | fs_1.65_85 | 21.405 | 11.405 | 45 | PASS |
+| sh_loop_probe_mv | - | <= 1 | mV | sh_probe | 6.999e-10 | ff_1.65_-40 | 5.922e-10 | 1 | 3 | PASS |
+| sh_loop_probe_mv | - | <= 1 | mV | sh_probe_hiz | 1.075e-09 | ff_1.65_-40 | 7.466e-10 | 1 | 3 | PASS |
+| sh_loop_probe_mv | - | <= 1 | mV | sh_probe_pex | 5.071e-07 | ff_1.65_-40 | 4.038e-07 | 1 | 3 | PASS |
+| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop | 0.13588 | ff_1.65_-40 | 0.15239 | 0.84761 | 3 | PASS |
+| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_hiz | 0.20573 | tt_1.5_27 | 0.20573 | 0.79427 | 3 | PASS |
+| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_hiz_pex | 0.057942 | ss_1.35_85 | 0.10446 | 0.89554 | 3 | PASS |
+| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_hiz_pvt | 0.20573 | ss_1.5_27 | 0.2119 | 0.7881 | 45 | PASS |
+| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_pex | 0.058003 | ss_1.35_85 | 0.060982 | 0.93902 | 3 | PASS |
+| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_pvt | 0.13588 | ff_1.5_-40 | 0.16927 | 0.83073 | 45 | PASS |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 3 | PASS |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc_pex | 0.50017 | ff_1.65_-40 | 0.5502 | 0.0098013 | 3 | PASS |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc_pexc | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 3 | PASS |
-| vcm_v | - | 0.44..0.56 | V | vcm_dc_pvt | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 45 | PASS |
 | vcm_ratio_pct | - | -1..1 | % | vcm_dc | 0.008799 | ff_1.65_-40 | 0.0096857 | 0.99031 | 3 | PASS |
 | vcm_ratio_pct | - | -1..1 | % | vcm_dc_pex | 0.011154 | ff_1.65_-40 | 0.01204 | 0.98796 | 3 | PASS |
 | vcm_ratio_pct | - | -1..1 | % | vcm_dc_pexc | 0.008799 | ff_1.65_-40 | 0.0096857 | 0.99031 | 3 | PASS |
-| vcm_ratio_pct | - | -1..1 | % | vcm_dc_pvt | 0.008799 | ff_1.65_-40 | 0.0096857 | 0.99031 | 45 | PASS |
 | vi_gm_us | - | 66..94 | uS | vi_dc | 80.019 | ss_1.35_85 | 80.06 | 13.94 | 3 | PASS |
 | vi_gm_us | - | 66..94 | uS | vi_dc_pex | 79.951 | tt_1.5_27 | 79.951 | 13.951 | 3 | PASS |
 | vi_gm_us | - | 66..94 | uS | vi_dc_pexc | 80.019 | ss_1.35_85 | 80.06 | 13.94 | 3 | PASS |
-| vi_gm_us | - | 66..94 | uS | vi_dc_pvt | 80.019 | ff_1.35_85 | 80.06 | 13.94 | 45 | PASS |
 | vi_fs_ua | - | >= 16.5 | uA | vi_dc | 20.005 | tt_1.5_27 | 20.005 | 3.5046 | 3 | PASS |
 | vi_fs_ua | - | >= 16.5 | uA | vi_dc_pex | 19.988 | tt_1.5_27 | 19.988 | 3.4876 | 3 | PASS |
 | vi_fs_ua | - | >= 16.5 | uA | vi_dc_pexc | 20.005 | tt_1.5_27 | 20.005 | 3.5046 | 3 | PASS |
-| vi_fs_ua | - | >= 16.5 | uA | vi_dc_pvt | 20.005 | ff_1.35_27 | 20.005 | 3.5046 | 45 | PASS |
 | vi_lin_pct | - | <= 0.1 | % | vi_dc | 0.0009799 | ss_1.35_85 | 0.0009814 | 0.099019 | 3 | PASS |
 | vi_lin_pct | - | <= 0.1 | % | vi_dc_pex | 0.0009781 | ss_1.35_85 | 0.0009796 | 0.09902 | 3 | PASS |
 | vi_lin_pct | - | <= 0.1 | % | vi_dc_pexc | 0.0009799 | ss_1.35_85 | 0.0009814 | 0.099019 | 3 | PASS |
-| vi_lin_pct | - | <= 0.1 | % | vi_dc_pvt | 0.0009799 | ff_1.35_85 | 0.0009814 | 0.099019 | 45 | PASS |
 | vi_match_pct | - | -1..1 | % | vi_dc_mc | - | mc7_6 | 2.1533 | -1.1533 | 10 | UNMET |
 | xo_buf_ua | - | <= 40 | uA | xo_kick | 6.8582 | ff_1.65_-40 | 11.95 | 28.05 | 3 | PASS |
-| xo_buf_ua | - | <= 40 | uA | xo_kick_pex | 17.252 | ff_1.65_-40 | 24.573 | 15.427 | 3 | PASS |
-| xo_buf_ua | - | <= 40 | uA | xo_kick_pexc | 27.17 | ff_1.65_-40 | 39.683 | 0.31746 | 3 | PASS |
-| xo_buf_ua | - | <= 40 | uA | xo_kick_pvt | 6.8486 | ff_1.65_85 | 19.287 | 20.713 | 45 | PASS |
+| xo_buf_ua | - | <= 40 | uA | xo_kick_pex | 17.253 | ff_1.65_-40 | 24.573 | 15.427 | 3 | PASS |
 | xo_drive_uw | - | <= 100 | uW | xo_kick | 30.668 | ss_1.35_85 | 34.208 | 65.792 | 3 | PASS |
 | xo_drive_uw | - | <= 100 | uW | xo_kick_pex | 29.346 | ss_1.35_85 | 32.32 | 67.68 | 3 | PASS |
-| xo_drive_uw | - | <= 100 | uW | xo_kick_pexc | 32.269 | ss_1.35_85 | 35.564 | 64.436 | 3 | PASS |
-| xo_drive_uw | - | <= 100 | uW | xo_kick_pvt | 30.782 | ss_1.65_85 | 37.685 | 62.315 | 45 | PASS |
 | xo_env_drift_ppm | - | -100..100 | ppm | xo_kick | 0.94971 | ff_1.65_-40 | 1.0106 | 98.989 | 3 | PASS |
-| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pex | 0.78001 | tt_1.5_27 | 0.78001 | 99.22 | 3 | PASS |
-| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pexc | 0.51611 | tt_1.5_27 | 0.51611 | 99.484 | 3 | PASS |
-| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pvt | 0.63079 | ss_1.65_-40 | 1.1674 | 98.833 | 45 | PASS |
+| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pex | 0.78271 | tt_1.5_27 | 0.78271 | 99.217 | 3 | PASS |
 | xo_env_conv_pct | - | -3..3 | % | xo_kick | 0.57473 | ff_1.65_-40 | 0.69077 | 2.3092 | 3 | PASS |
-| xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | 0.46462 | tt_1.5_27 | 0.46462 | 2.5354 | 3 | PASS |
-| xo_env_conv_pct | - | -3..3 | % | xo_kick_pexc | 0.33562 | tt_1.5_27 | 0.33562 | 2.6644 | 3 | PASS |
-| xo_env_conv_pct | - | -3..3 | % | xo_kick_pvt | 0.38153 | ss_1.65_-40 | 0.89378 | 2.1062 | 45 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 2.9155 | tt_1.5_27 | 2.9155 | 7.0845 | 3 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pex | 0.94587 | ff_1.65_-40 | 1.2021 | 8.7979 | 3 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pexc | 1.6812 | tt_1.5_27 | 1.6812 | 8.3188 | 3 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pvt | 2.5951 | sf_1.65_-40 | 4.0651 | 5.9349 | 45 | PASS |
+| xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | 0.4663 | tt_1.5_27 | 0.4663 | 2.5337 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 3.1564 | tt_1.5_27 | 3.1564 | 6.8436 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pex | 1.1088 | ss_1.35_85 | 1.3994 | 8.6006 | 3 | PASS |
 
 UNMET: failing where spec/unmet.tcl lists it (measured value above; the list says why and what would fix it). FAIL: failing and not listed.
 
+## Op-amp GBW: the definition the row uses
+
+The row `opamp_gbw_mhz` ("GBW >= 100 MHz into 2 pF") is the frequency where the open-loop gain |A| = |T/beta| = 1, measured on the op-amp's pins with its real 2 pF load and feedback network (the op-amp's own bandwidth into the brief's load); the nulling resistor's zero (Rz) lifts it above the classical A0 x f-3dB, and the loop crossover |T| = 1, where the PM is read, lies lower still (beta = 1/2).
+
+Each figure is from the newest `opamp_ac` run of the view at that corner (`build/runs/opamp_ac-*/<corner>/ngspice.log`, the folder in the last column); "not run": no log of that view at that corner.
+
+### schematic (`opamp_ac`)
+
+| corner | opamp_gbw_mhz: \|A\| = 1, the row (MHz) | A0 x f-3dB (MHz) | loop crossover \|T\| = 1 (MHz) | PM (deg) | run |
+|---|---|---|---|---|---|
+| tt_1.5_27 | 176.78 | 102.02 | 71.968 | 81.576 | opamp_ac-20261217-035749-20062-15 |
+| ss_1.35_85 | 154.04 | 95.672 | 62.13 | 81.111 | opamp_ac-20261217-035749-20062-15 |
+| ff_1.65_-40 | 211.68 | 113.36 | 92.625 | 78.738 | opamp_ac-20261217-035749-20062-15 |
+
+### C extracted (`opamp_ac_pexc`)
+
+| corner | opamp_gbw_mhz: \|A\| = 1, the row (MHz) | A0 x f-3dB (MHz) | loop crossover \|T\| = 1 (MHz) | PM (deg) | run |
+|---|---|---|---|---|---|
+| tt_1.5_27 | 130.82 | 95.926 | 63.266 | 67.526 | opamp_ac-20261217-035749-20062-16 |
+| ss_1.35_85 | 116.01 | 89.893 | 55.18 | 68.418 | opamp_ac-20261217-035749-20062-16 |
+| ff_1.65_-40 | 153.56 | 106.61 | 78.407 | 63.279 | opamp_ac-20261217-035749-20062-16 |
+
+### R+C extracted (`opamp_ac_pex`)
+
+| corner | opamp_gbw_mhz: \|A\| = 1, the row (MHz) | A0 x f-3dB (MHz) | loop crossover \|T\| = 1 (MHz) | PM (deg) | run |
+|---|---|---|---|---|---|
+| tt_1.5_27 | 115.59 | 93.118 | 56.413 | 66.165 | opamp_ac-20261217-035749-20062-17 |
+| ss_1.35_85 | 102.74 | 87.46 | 49.921 | 66.362 | opamp_ac-20261217-035749-20062-17 |
+| ff_1.65_-40 | 135.56 | 103.26 | 68.507 | 63.437 | opamp_ac-20261217-035749-20062-17 |
+
 ## The unmet list (spec/unmet.tcl)
 
-- `supply_v` sch ci: not measured: bench top_dc not written. Why: the tile (every block on one supply) and its top_dc bench do not exist yet; the supply row is judged on the whole tile Fix: the tile and its top_dc bench, after the compact floor plans (issues 15, 19)
-- `total_current_ma` sch ci: not measured: bench top_dc not written. Why: no tile yet: the total is the sum over the tile's blocks on one supply (the blocks' own rows: op-amp <= 420 uA, xo <= 300 uA) Fix: the tile and its top_dc bench
-- `psr_spur_dbc` sch ci: not measured: bench top_psr not written. Why: no tile yet, so no shared supply for the sky130_fd_sc_hd inverter-chain aggressor Fix: the tile and its top_psr bench (the supply-spur test)
-- `area_mm2` lay top: not measured: no tile layout (block top). Why: no tile layout yet; the blocks' own layouts are single rows, 0.36 mm2 together Fix: the compact floor plans (issues 15, 19), then the tile
+- `supply_v` sch ci: no value (not measured) at 3 corners. Why: the tile (every block on one supply) and its top_dc bench do not exist yet; the supply row is judged on the whole tile Fix: the tile and its top_dc bench, after the compact floor plans (issues 15, 19)
+- `total_current_ma` sch ci: no value (not measured) at 3 corners. Why: no tile yet: the total is the sum over the tile's blocks on one supply (the blocks' own rows: op-amp <= 420 uA, xo <= 300 uA) Fix: the tile and its top_dc bench
+- `psr_spur_dbc` sch ci: no value (not measured) at 3 corners. Why: no tile yet, so no shared supply for the sky130_fd_sc_hd inverter-chain aggressor Fix: the tile and its top_psr bench (the supply-spur test)
+- `area_mm2` lay top: no value (not measured) at 1 corners. Why: no tile layout yet; the blocks' own layouts are single rows, 0.36 mm2 together Fix: the compact floor plans (issues 15, 19), then the tile
 - `opamp_cmfb_gain_db` pvt sf_1.35_-40: 37.377 dB at sf_1.35_-40. Why: at sf_1.35_-40 the tail and CMFB devices lose headroom (pMOS slow and cold, 1.35 V): the CM loop gain falls to 37 dB Fix: CM-loop headroom at 1.35 V cold (tail at lower Vdsat, detector bias): issue 16
-- `opamp_cmhold_gm_db` pexc ff_1.65_-40 tt_1.5_27: 4.289..5.247 dB at 2 corners, worst 4.2893 dB at ff_1.65_-40. Why: the C-only view puts the wiring C of the long-row layout on x1 and y without the R that damps it: the CM loop in the S/H's hold configuration keeps 4.3-5.2 dB of gain margin against 6 (the R+C view meets it) Fix: the compact op-amp floor plan (issue 15) cuts that wiring C; the compensation (issue 16)
+- `opamp_cmhold_gm_db` pexc ff_1.65_-40 tt_1.5_27: 4.3206..5.2849 dB at 2 corners, worst 4.3206 dB at ff_1.65_-40. Why: the C-only view puts the wiring C of the long-row layout on x1 and y without the R that damps it: the CM loop in the S/H's hold configuration keeps 4.3-5.2 dB of gain margin against 6 (the R+C view meets it) Fix: the compact op-amp floor plan (issue 15) cuts that wiring C; the compensation (issue 16)
 - `opamp_gain_db` pvt fs_1.35_27 fs_1.35_85 fs_1.5_85: 44.68..49.84 dB at 3 corners, worst 44.677 dB at fs_1.35_85. Why: at 1.35 V, fs and hot, the second stage's devices come out of saturation at the output CM: 44.7 dB at fs_1.35_85 Fix: output-stage headroom at 1.35 V (lower Vdsat of XM6/XM7, output CM from the revised VCM): issue 16
 - `opamp_psrr_db` pvt sf_1.35_-40 ss_1.35_-40: 18.2..24.88 dB at 2 corners, worst 18.204 dB at sf_1.35_-40. Why: the CM PSRR follows the CM loop gain, which collapses at 1.35 V cold (sf, ss): 18-25 dB Fix: as opamp_cmfb_gain_db: CM-loop headroom at 1.35 V cold, issue 16
-- `opamp_settle_ns` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 17.81..18.41 ns at 3 corners, worst 18.406 ns at ss_1.35_85. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
-- `opamp_settle_ns` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 15.22..17.98 ns at 3 corners, worst 17.982 ns at tt_1.5_27. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
-- `opamp_settle_ns` sch ff_1.65_-40 ss_1.35_85 tt_1.5_27: 15.45..17.15 ns at 3 corners, worst 17.146 ns at ss_1.35_85. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
-- `opamp_slew_vus` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 44.23..53.51 V/us at 3 corners, worst 44.227 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
-- `opamp_slew_vus` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 48.4..59.98 V/us at 3 corners, worst 48.395 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
-- `opamp_slew_vus` sch ff_1.65_-40 ss_1.35_85 tt_1.5_27: 63.36..66.27 V/us at 3 corners, worst 63.363 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
-- `opamp_vocm_fs_mv` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 69.59..102.2 mV at 3 corners, worst 102.21 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
-- `opamp_vocm_fs_mv` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 72.5..105.3 mV at 3 corners, worst 105.29 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
+- `opamp_settle_ns` pex ci: 17.812..18.406 ns at 3 corners, worst 18.406 ns at ss_1.35_85. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
+- `opamp_settle_ns` pexc ci: 15.217..17.982 ns at 3 corners, worst 17.982 ns at tt_1.5_27. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
+- `opamp_settle_ns` sch ss_1.35_85 tt_1.5_27: 15.471..16.213 ns at 2 corners, worst 16.213 ns at ss_1.35_85. Why: slew-limited on the 0.5 V step (opamp_slew_vus) plus the slow linear tail of the nulling-resistor pole-zero doublet Fix: faster slew (above) and a compensation without the Rz doublet (issue 16)
+- `opamp_slew_vus` pex ci: 44.227..53.512 V/us at 3 corners, worst 44.227 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
+- `opamp_slew_vus` pexc ci: 48.395..59.979 V/us at 3 corners, worst 48.395 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
+- `opamp_slew_vus` sch ci: 59.526..62.1 V/us at 3 corners, worst 59.526 V/us at ff_1.65_-40. Why: class-A second stage: 130 uA into the 2 pF load per side is 65 V/us single-ended; on the extracted views the x1 wiring and junction C and the Rz doublet slow it further Fix: a class-AB output stage or more stage-2 current inside opamp_idd_ua; op-amp issue 3 with the compensation issue 16
+- `opamp_vocm_fs_mv` pex ci: 69.591..102.21 mV at 3 corners, worst 102.21 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
+- `opamp_vocm_fs_mv` pexc ci: 72.504..105.29 mV at 3 corners, worst 105.29 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
 - `opamp_vocm_fs_mv` pvt ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 ss_1.35_-40 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85: 60.54..164.6 mV at 43 corners, worst 164.61 mV at ss_1.35_-40. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
-- `opamp_vocm_fs_mv` sch ff_1.65_-40 ss_1.35_85 tt_1.5_27: 72.51..105.3 mV at 3 corners, worst 105.29 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
+- `opamp_vocm_fs_mv` sch ci: 72.508..105.29 mV at 3 corners, worst 105.29 mV at ss_1.35_85. Why: the chapter's M3-M4 series triode detector is square-law in vod: y sits d^2/(2 Veff) below the outputs' mean (hand 104 mV at ss 1.35 V with d = 0.25 V, Veff ~ 0.30 V); 30 mV (revised once, to 60) was written for a detector linear in vod; worst at 1.35 V cold where Veff is smallest Fix: a larger detector Veff (pMOS triode pair or a level-shifted drive) or a linearised detector (the draft's four-device one gave 22 mV): op-amp issue 3 with the compensation issue 16
 - `opamp_vos_mv` mc mc7_7: 9.5319 mV at mc7_7. Why: the load mirror XM5's mismatch, referred by gm5/gm1 ~ 0.5, adds about as much as the input pair's (measured by zeroing each group's mismatch, op-amp README); 3 sigma of the pair alone is the 8.6 mV limit Fix: larger XM5 area at the same W/L (2x W and L) or a lower gm5/gm1 (longer L5); op-amp issue 3
-- `sh_droop_na` pexc ff_1.65_-40 ss_1.35_85: -437.9..294.8 nA at 2 corners, worst -437.92 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_droop_na` pexc ff_1.65_-40 ss_1.35_85: -437.92..294.84 nA at 2 corners, worst -437.92 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_droop_na` pvt ff_1.35_-40 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40 tt_1.35_27: 217.6..587.2 nA at 8 corners, worst 587.23 nA at ss_1.35_-40. Why: at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners Fix: op-amp headroom at 1.35 V and the compensation: issue 16
-- `sh_fullscale_ua` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 19.92..19.98 uA at 3 corners, worst 19.918 uA at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_fullscale_ua` pexc ff_1.65_-40 tt_1.5_27: 19.99..20 uA at 2 corners, worst 19.992 uA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_fullscale_ua` pex ci: 9.7128..13.068 uA at 3 corners, worst 9.7128 uA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_fullscale_ua` pexc ci: 10.518..10.777 uA at 3 corners, worst 10.518 uA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_fullscale_ua` pvt ff_1.35_-40 ff_1.5_-40: 19.99..20 uA at 2 corners, worst 19.987 uA at ff_1.35_-40. Why: at ff and -40 C the largest test level whose slope stays within 1 % of the full-scale gain falls a hair short of 20 uA (19.99): the 1.25 FS level's slope deviates by just over 1 % there Fix: more linear headroom at the 1.25 FS level at ff cold (mirror bias or gate-CM window): issue 16
-- `sh_hold_settle_ns` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 7.307..10.94 ns at 3 corners, worst 10.937 ns at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_hold_settle_ns` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 5.75..10.16 ns at 3 corners, worst 10.164 ns at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_noise_na` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: no value (missing) at 3 corners: the deck stops before the figure is computed. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
-- `sh_noise_na` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: no value (missing) at 3 corners: the deck stops before the figure is computed. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
-- `sh_noise_na` sch ff_1.65_-40 tt_1.5_27: 90.71..98.54 nA at 2 corners, worst 98.542 nA at ff_1.65_-40. Why: the op-amp's noise (~45 % of the held variance, most of it at 0.1-1 GHz) adds to M1's kT/C share; the track loop is peaky, so its noise band is ~3x the single-pole gm1/(4C) of the hand figure (sh_core README) Fix: a damped track loop (op-amp phase at ~100 MHz into the hold caps) or a lower-noise op-amp input pair, then mirror bias 30 uA: issue 16
-- `sh_noise_ratio` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: no value (missing) at 3 corners: the deck stops before the figure is computed. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
-- `sh_noise_ratio` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: no value (missing) at 3 corners: the deck stops before the figure is computed. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
-- `sh_pattern_err_pct` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 22.14..28.11 % at 3 corners, worst 28.106 % at ss_1.35_85. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_fullscale_ua` sch_hiz ff_1.65_-40 ss_1.35_85: 12.941..15.011 uA at 2 corners, worst 12.941 uA at ff_1.65_-40. Why: as sh_settle_ns sch_hiz: the held slope at 1.25 FS and above deviates by more than 1 % from the 0.5 FS slope: 12.9-15.0 uA (ss, ff) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_gain_err_pct` pex ci: -24.329..28.947 % at 3 corners, worst 28.947 % at ss_1.35_85. Why: measured now right after the full-scale steps (issue 14; before, on repeated levels where the ring had died out, +0.009 %): the extracted track loop rings (PM 28-37 deg) and the held value after a 2 FS step is -24..+29 % off Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_gain_err_pct` pexc ff_1.65_-40 tt_1.5_27: -14.022..10.695 % at 2 corners, worst -14.022 % at tt_1.5_27. Why: as sh_gain_err_pct pex, on the C-only view: -14..+11 % after the full-scale steps Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_hold_settle_ns` pex ci: 7.3074..11.02 ns at 3 corners, worst 11.02 ns at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_hold_settle_ns` pexc ci: 5.7499..10.32 ns at 3 corners, worst 10.32 ns at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_noise_na` pex ci: no value (missing) at 3 corners. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
+- `sh_noise_na` pexc ci: no value (missing) at 3 corners. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
+- `sh_noise_na` sch ff_1.65_-40 tt_1.5_27: 92.394..100.59 nA at 2 corners, worst 100.59 nA at ff_1.65_-40. Why: the op-amp's noise (~45 % of the held variance, most of it at 0.1-1 GHz) adds to M1's kT/C share; the track loop is peaky, so its noise band is ~3x the single-pole gm1/(4C) of the hand figure (sh_core README) Fix: a damped track loop (op-amp phase at ~100 MHz into the hold caps) or a lower-noise op-amp input pair, then mirror bias 30 uA: issue 16
+- `sh_noise_ratio` pex ci: no value (missing) at 3 corners. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
+- `sh_noise_ratio` pexc ci: no value (missing) at 3 corners. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
+- `sh_pattern_err_pct` pex ci: 22.139..28.106 % at 3 corners, worst 28.106 % at ss_1.35_85. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_pattern_err_pct` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 5.936..16.71 % at 3 corners, worst 16.715 % at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_pattern_nvals` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 3..8 at 3 corners, worst 3 at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_pattern_err_pct` sch ff_1.65_-40: 1.0217 % at ff_1.65_-40. Why: with drain/source junction capacitance on every MOSFET (ad/as/pd/ps, issue 14) the schematic's track loop is slower at ff cold: the worst value reads back 1.02 % off (0.41 % without the junctions); tt and ss pass Fix: the track-loop compensation (issue 16): the pattern's worst jump settles within the phase again
+- `sh_pattern_nvals` pex ci: 3..8 at 3 corners, worst 3 at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_pattern_nvals` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 3..4 at 3 corners, worst 3 at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_pattern_nvals` sch ff_1.65_-40: 19 at ff_1.65_-40. Why: as sh_pattern_err_pct sch: 19 of 20 values within 1 % at ff cold once the junction capacitance is in the schematic Fix: the track-loop compensation (issue 16)
 - `sh_pedestal_na` pex ff_1.65_-40: -523.51 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_pedestal_na` pexc ff_1.65_-40 tt_1.5_27: -703.1..1208 nA at 2 corners, worst 1207.7 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_settle_ns` pex ff_1.65_-40 ss_1.35_85 tt_1.5_27: 25 ns at 3 corners. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_settle_ns` pexc ff_1.65_-40 ss_1.35_85 tt_1.5_27: 25 ns at 3 corners. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_pedestal_na` pexc ff_1.65_-40 tt_1.5_27: -703.09..1207.7 nA at 2 corners, worst 1207.7 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_pedestal_na` sch_hiz ff_1.65_-40 ss_1.35_85: -562.95..430.45 nA at 2 corners, worst -562.95 nA at ss_1.35_85. Why: as sh_settle_ns sch_hiz: the x common-mode excursion at the sampling edge turns into a differential step through gm1a != gm1b at +FS: -563..430 nA Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_settle_ns` pex ci: 25 ns at 3 corners, worst 25 ns at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_settle_ns` pexc ci: 25 ns at 3 corners, worst 25 ns at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_settle_ns` pvt sf_1.35_-40 ss_1.35_-40: 23.21..24.97 ns at 2 corners, worst 24.971 ns at ss_1.35_-40. Why: at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners Fix: op-amp headroom at 1.35 V and the compensation: issue 16
-- `vi_match_pct` mc mc7_5 mc7_6 mc7_7: 1.525..2.153 % at 3 corners, worst 2.1533 % at mc7_6. Why: the two res_xhigh_po_2p85 resistors (W 2.85, L 17.4 um) match to sigma ~0.9..1.2 % (kit Pelgrom 4.64 %um/sqrt(WL)); 1 % is passed by 7 of 10 runs Fix: nine times the resistor area per side (3 x 3 common-centroid units) for 3 sigma ~1 %: V/I converter issue 20
+- `sh_settle_ns` sch_hiz ci: 24.803..25 ns at 3 corners, worst 25 ns at ff_1.65_-40. Why: with an ideal source nothing holds x's common mode in hold (SH passes only the differential current): x drifts (x_xin range 0.06-1.3 V) and each track phase starts far from VCM; the input-CM loop, unstable with this source (sh_loop_icm_pm_deg sch_hiz), cannot bring it back: the 1 % band is reached at 24.8-25 ns, or never Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_sndr_db` sch_hiz ci: 32.088..45.369 dB at 3 corners, worst 32.088 dB at tt_1.5_27. Why: as sh_thd_db sch_hiz: SNDR 32-45 dB Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_thd_db` sch_hiz ci: -45.41..-32.388 dB at 3 corners, worst -32.388 dB at tt_1.5_27. Why: with an ideal source the held 1 MHz sine picks up the x common-mode drift and the unstable input-CM loop: THD -32 dB at tt, -45 at ss, -34 at ff (the 12.5 kohm source gives -52..-64 dB) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_cm_gm_db` pex_hiz ci: -22.216..-10.774 dB at 3 corners, worst -22.216 dB at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_cm_gm_db` sch_hiz ci: -25.291..-10.383 dB at 3 corners, worst -25.291 dB at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_cm_pm_deg` pex_hiz ci: -288.41..-281.51 deg at 3 corners, worst -288.41 deg at ss_1.35_85. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_cm_pm_deg` sch_hiz ci: -275.37..-265.92 deg at 3 corners, worst -275.37 deg at ss_1.35_85. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_dm_gm_db` pex ci: 3.0035..5.0158 dB at 3 corners, worst 3.0035 dB at ff_1.65_-40. Why: the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_loop_dm_gm_db` pex_hiz ci: 1.1246..2.4461 dB at 3 corners, worst 1.1246 dB at ff_1.65_-40. Why: the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source: 1.1-2.4 dB Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_loop_dm_gm_db` sch ci: 5.7663..7.9669 dB at 3 corners, worst 5.7663 dB at ff_1.65_-40. Why: the track loop's |T| at the -180 deg point: with the hold caps feeding ~0.85 of the output back, the op-amp's second pole pair (215 MHz, Q 0.9, with the Rz zero near 54 MHz and a right-half-plane zero near 374 MHz) leaves 5.8-8.0 dB where 10 was written (hand model: 6.9 dB at tt, within 0.1 dB of sh_loop); PM still 55-57 deg Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_loop_dm_gm_db` sch_hiz ci: 4.3741..6.1231 dB at 3 corners, worst 4.3741 dB at ff_1.65_-40. Why: as sh_loop_dm_pm_deg sch_hiz: the higher loop gain with an ideal source leaves 4.4-6.1 dB of gain margin Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_loop_dm_pm_deg` pex ci: 27.744..37.145 deg at 3 corners, worst 27.744 deg at ff_1.65_-40. Why: the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_loop_dm_pm_deg` pex_hiz ci: 10.13..18.115 deg at 3 corners, worst 10.13 deg at ff_1.65_-40. Why: the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source the crossover rises further: 10-18 deg Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_loop_dm_pm_deg` sch_hiz ci: 46.368..47.451 deg at 3 corners, worst 46.368 deg at tt_1.5_27. Why: with an ideal source the x node loses the V/I's 12.5 kohm: the track loop's gain rises ~24 dB at low frequency and its crossover moves from 73 to 83 MHz, further into the op-amp's second pole pair: PM 46-47 deg Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view; the crossover must be set for the ideal source, the worst case
+- `sh_loop_hcm_pm_deg` pex ci: 51.988..54.934 deg at 3 corners, worst 51.988 deg at ss_1.35_85. Why: the CMFB loop in hold on the R+C view: the extracted y and x1 wiring C (the long-row layout) takes ~8 deg: 52-55 deg against 55 (schematic 57-63 deg) Fix: the compact op-amp floor plan (issue 15) and the compensation (issue 16)
+- `sh_loop_hcm_pm_deg` pex_hiz ff_1.65_-40 ss_1.35_85: 53.188..53.994 deg at 2 corners, worst 53.188 deg at ss_1.35_85. Why: the CMFB loop in hold on the R+C view: the extracted y and x1 wiring C (the long-row layout) takes ~8 deg: 53-54 deg against 55 (schematic 59-65 deg) Fix: the compact op-amp floor plan (issue 15) and the compensation (issue 16)
+- `sh_loop_icm_gm_db` pex_hiz ci: -11.216..-5.1507 dB at 3 corners, worst -11.216 dB at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_icm_gm_db` sch_hiz ci: -11.496..-3.3928 dB at 3 corners, worst -11.496 dB at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_icm_pm_deg` pex ff_1.65_-40 tt_1.5_27: 34.166..38.458 deg at 2 corners, worst 34.166 deg at ff_1.65_-40. Why: the input-CM loop on the R+C view: crossing at 7-9 MHz (tt, ff) under the CMFB loop's extra extracted phase: 34-38 deg (ss 56 deg) Fix: as sh_loop_icm_pm_deg sch: issue 16
+- `sh_loop_icm_pm_deg` pex_hiz ci: -21.163..-11.773 deg at 3 corners, worst -21.163 deg at tt_1.5_27. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_icm_pm_deg` sch ff_1.65_-40 tt_1.5_27: 42.615..48.547 deg at 2 corners, worst 42.615 deg at ff_1.65_-40. Why: the input-CM loop (gm-C integrator, 4-unit tail) crosses at 8.4-9 MHz at tt and ff, where the CMFB loop nested inside it (crossing 50-60 MHz) already adds ~40 deg: 42.6-48.5 deg (ss 64 deg) Fix: issue 16: a lower integrator gm (tail current) or a larger XCR so the input-CM loop crosses a decade below the CMFB loop; check that sh_pattern's CM recovery within one track phase still holds
+- `sh_loop_icm_pm_deg` sch_hiz ci: -20.727..-7.8105 deg at 3 corners, worst -20.727 deg at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_cm_gm_db` pvt_hiz ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85: -27.286..3.7334 dB at 43 corners, worst -27.286 dB at ff_1.65_85. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_cm_pm_deg` pvt ss_1.35_-40: 54.739 deg at ss_1.35_-40. Why: the track CM loops at ss 1.35 V -40 C: 54.7 deg, where the CMFB devices lose headroom Fix: the op-amp's CM-loop headroom at 1.35 V cold (issue 16)
+- `sh_loop_cm_pm_deg` pvt_hiz ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85: -279.88..-261.27 deg at 43 corners, worst -279.88 deg at sf_1.35_27. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_dm_gm_db` pvt pvt: 5.7663..9.513 dB at 45 corners, worst 5.7663 dB at ff_1.65_-40. Why: as sh_loop_dm_gm_db sch: the op-amp's second pole pair under the track loop's crossover leaves less than 10 dB at every pvt corner (schematic) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_loop_dm_gm_db` pvt_hiz pvt: 4.3741..6.1294 dB at 45 corners, worst 4.3741 dB at ff_1.65_-40. Why: with an ideal source the track loop's gain margin falls to 4-6 dB at every pvt corner (schematic) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_loop_dm_pm_deg` pvt ff_1.35_27 ff_1.5_27 ff_1.5_85 ff_1.65_27 ff_1.65_85 fs_1.35_27 fs_1.35_85 fs_1.5_27 fs_1.5_85 fs_1.65_85: 54.378..54.95 deg at 10 corners, worst 54.378 deg at fs_1.35_85. Why: the track loop's PM falls just under 55 deg at the hot ff/fs corners (54.4-55.0 deg): the crossover rises with gm1 while the op-amp's second pole pair stays Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_loop_dm_pm_deg` pvt_hiz pvt: 37.731..49.437 deg at 45 corners, worst 37.731 deg at ss_1.35_-40. Why: with an ideal source the track loop's crossover rises (no 12.5 kohm at x): PM 46-48 deg at every pvt corner (schematic) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_loop_hcm_pm_deg` pvt sf_1.35_-40 ss_1.35_-40: 53.72..53.914 deg at 2 corners, worst 53.72 deg at sf_1.35_-40. Why: the CMFB loop in hold at 1.35 V cold (sf, ss): 53.7-53.9 deg, where the CM loop's devices lose headroom (as opamp_cmfb_gain_db pvt) Fix: the op-amp's CM-loop headroom at 1.35 V cold (issue 16)
+- `sh_loop_hcm_pm_deg` pvt_hiz sf_1.35_-40 ss_1.35_-40: 46.815..49.37 deg at 2 corners, worst 46.815 deg at ss_1.35_-40. Why: the CMFB loop in hold at 1.35 V cold (sf, ss) with the ideal source: 46.8-49.4 deg, the CM devices short of headroom Fix: the op-amp's CM-loop headroom at 1.35 V cold (issue 16)
+- `sh_loop_icm_gm_db` pvt sf_1.35_-40 ss_1.35_-40: no value (missing) at 2 corners. Why: at sf/ss 1.35 V -40 C the input-CM loop has no crossover (|T| < 1 everywhere: it has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt), so no gain margin is defined: no value Fix: the op-amp's CM-loop headroom at 1.35 V cold (issue 16)
+- `sh_loop_icm_gm_db` pvt_hiz pvt: -11.617..4.1172 dB at 45 corners, worst -11.617 dB at fs_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_icm_pm_deg` pvt ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.5_85 sf_1.65_27 sf_1.65_85 ss_1.35_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85: 42.615..54.794 deg at 33 corners, worst 42.615 deg at ff_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40. Why: as sh_loop_icm_pm_deg sch: the input-CM loop crosses at 5-11 MHz where the nested CMFB loop already adds its phase; at sf/ss 1.35 V -40 C it has no crossover at all (no value: |T| < 1, the loop has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt) Fix: as sh_loop_icm_pm_deg sch: issue 16 (integrator gm and XCR), and the op-amp's CM-loop headroom at 1.35 V cold
+- `sh_loop_icm_pm_deg` pvt_hiz pvt: -21.503..13.121 deg at 45 corners, worst -21.503 deg at ff_1.65_27; no value at sf_1.35_-40 ss_1.35_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `vi_match_pct` mc mc7_5 mc7_6 mc7_7: 1.5246..2.1533 % at 3 corners, worst 2.1533 % at mc7_6. Why: the two res_xhigh_po_2p85 resistors (W 2.85, L 17.4 um) match to sigma ~0.9..1.2 % (kit Pelgrom 4.64 %um/sqrt(WL)); 1 % is passed by 7 of 10 runs Fix: nine times the resistor area per side (3 x 3 common-centroid units) for 3 sigma ~1 %: V/I converter issue 20
 
 ## Reasons for each limit
 
 - `supply_v`: confirmed from hand sh: at 1.35 V (ss) the M1/M2 gate needs 0.947 V at full scale, leaving 0.40 V for the op-amp output; this holds only with VCM = 0.5 V (at VDD/2 the VCM-biased switch has 10 mV overdrive)
 - `clock_mhz`: confirmed: T/N = 25 ns per phase at 20 MHz holds the 22 ns settling with 3 ns for non-overlap (hand sh); +/-100 ppm = crystal tolerance plus load pulling
-- `sh_settle_ns`: confirmed from eq. 4.7 (gamma = 1 %, N = 2, T = 50 ns): 0.5 pF needs g2 >= 92 uS; the mirror sized for 131 uS settles in 21.6 ns at ss 85 C with an ideal op-amp, 12.4 ns with a 100 MHz one (hand sh)
-- `sh_fullscale_ua`: confirmed: mirror bias 40 uA = 2 x full scale keeps >= 20 uA in each device at +/-20 uA (hand sh); the V/I gives 17.0..23.1 uA over -40..85 C from the kit's resistor tc (hand vi)
+- `sh_settle_ns`: confirmed from eq. 4.7 (gamma = 1 %, N = 2, T = 50 ns): 0.5 pF needs g2 >= 92 uS; the mirror sized for 131 uS settles in 21.6 ns at ss 85 C with an ideal op-amp, 12.4 ns with a 100 MHz one (hand sh). Measured (sh_step) from the clock edge that starts tracking to the last exit from the band of 1 % of the step (eq. 4.5's gamma) around the held value: 0.8 uA differential on the -FS to +FS step
+- `sh_fullscale_ua`: confirmed: mirror bias 40 uA = 2 x full scale keeps >= 20 uA in each device at +/-20 uA (hand sh); the V/I gives 17.0..23.1 uA over -40..85 C from the kit's resistor tc (hand vi). Measured (sh_step) as the capacity: the largest per-side input amplitude up to which the held slope, each level reached by a step of about twice its amplitude, stays within 1 % of the 0.5 FS slope (levels 0.5, 1, 1.25, 1.5 FS, interpolated; 1.5 FS is the most it reports)
 - `sh_thd_db`: confirmed: settling-error distortion at ss 85 C is -78 dB and the square-law even order cancels in the balanced pair (hand sh)
 - `opamp_gain_db`: confirmed: a two-stage Miller op-amp with measured gm/gds reaches 56 dB at ss 85 C, Gm 62 mS >> 5.6 mS asked by eq. 4.4.a (hand opamp)
 - `opamp_gbw_mhz`: confirmed: with one op-amp pole inside the S/H loop the 22 ns settling needs >= 66.6 MHz at ss 85 C (hand opamp); 100 MHz keeps 1.5x margin. The chapter's 10 g2/C step would ask 416 MHz, which the second-order settling does not need
@@ -337,7 +435,7 @@ UNMET: failing where spec/unmet.tcl lists it (measured value above; the list say
 - `opamp_noise_nv`: added: input-referred density of the closed gain -1 stage, resistors included: four 12.5 k resistors give sqrt(4) x 14.4 = 29 nV/rtHz at 27 C; the op-amp (gm1 ~ 0.45 mS per side: 4kT x 2/3 / gm1 x 2 -> ~ 8 nV/rtHz, plus loads) adds little; 60 nV/rtHz leaves room for the 85 C corner and flicker
 - `opamp_noise_int_uv`: added: the op-amp's own share of the integrated differential output noise (1 kHz..1 GHz) in the gain -1 bench: the bench subtracts the four 12.5 k V/I resistors' share, 4 x 4kTR |H|^2 integrated with the measured closed-loop |H| and the kit resistor's value at the corner (~320..360 uV by themselves, which no op-amp could bring under 300 uV). The op-amp's share must stay below the S/H kT/C floor scaled to the output: 2 x 91 uV (both held caps, brief) -> ~ 130 uV per side; the op-amp's noise reaching the held gate is band-limited by the S/H loop, so its own wideband figure may be ~ 2x that: 300 uV
 - `opamp_cmhold_gm_db`: added: CM loop gain margin in the S/H's hold configuration (inputs floating on the 0.5 pF hold caps: ~0.85 of the output CM returns to the inputs, against 0.5 through opamp_cmfb's resistors; outputs on the mirror gates and sh_core's 2 pF gate load). On the bare gates the loop is short of gain margin, not phase: |T| stays near 1 above its crossing while the phase falls to -180 (the Rz zero lifts the CM path too). 6 dB (|T| <= 0.5 at -180 deg) bounds the closed-loop CM peaking to ~6 dB; the switch-off kick (~1 mV CM on the held gates) then rings down within a few periods, and its residue through the mirrors' gm mismatch at +FS (~0.2 mS) stays well inside the +/-200 nA droop and +/-400 nA pedestal rows
-- `sh_gain_err_pct`: added: held differential output over sampled differential input at +/-FS, minus 1. Systematic part ~0: the integrator loop has no static error and M1/M2 see the same Vds (x and the output both at VCM). Mismatch: slope error = dVt x dgm/dI (~0.6 gm/I = 6.5 /V in moderate inversion at 40 uA) = 1.1 %, plus beta mismatch ~0.5 % -> sigma 1.2 %, 3 sigma 3.6 %; 5 % passes that and fails M2 widened 20 % (+20 %)
+- `sh_gain_err_pct`: added: held differential output over sampled differential input at +/-FS, minus 1, taken right after the two full-scale steps (-FS to +FS and back: a ring or slow tail of the step shows in it; before issue 14 it was taken on repeated levels, where neither shows). Systematic part ~0: the integrator loop has no static error and M1/M2 see the same Vds (x and the output both at VCM). Mismatch: slope error = dVt x dgm/dI (~0.6 gm/I = 6.5 /V in moderate inversion at 40 uA) = 1.1 %, plus beta mismatch ~0.5 % -> sigma 1.2 %, 3 sigma 3.6 %; 5 % passes that and fails M2 widened 20 % (+20 %)
 - `sh_offset_na`: added: held differential output at zero input. Mismatch: M1/M2 dVt x gm = 1.71 mV x 0.45 mS = 0.77 uA per side, pfet sources MPX/MPO (W 24 L 1, 1.56 mV x 0.25 mS) 0.39 uA per side -> 0.86 uA per side, x sqrt(2) differential = 1.2 uA sigma, 3 sigma 3.7 uA (9 % of the 40 uA differential full scale); a fixed error the system trims, not a distortion
 - `sh_hold_settle_ns`: added: the switch-off kick (VCM-biased switch charge and clock feedthrough, cancelled to first order by the dummies and the balanced pair, leaves a CM gate kick that gm1a - gm1b turns differential) must be back inside the 1 % band within 5 ns so that the next stage, sampling during this hold, has 20 ns of the 25 ns phase
 - `sh_pedestal_na`: added: hold step at +FS = 1 % of the 40 uA differential full scale. Hand: Q = W L Cox (Vgs - Vt)/2 = 0.63 fC, dV = Q/C = 1.0 mV on each held gate, common mode; its differential part is the gm mismatch at +FS (gm at 60 vs 20 uA, ~0.5 x 0.45 mS x 1 mV ~ 0.2 uA) before the dummies take back their half -> < 0.4 uA
@@ -348,6 +446,18 @@ UNMET: failing where spec/unmet.tcl lists it (measured value above; the list say
 - `sh_pattern_nvals`: added: the 20 written values (zero, +/-FS alternating, halves, 11 pseudo-random) all read back within the stated 1 %; the brief asks >= 16
 - `sh_noise_na`: added: rms differential noise of the held value must keep SNR >= 50 dB at full scale (28.3 uA rms / 10^(50/20) = 89 nA), so noise does not spend the THD budget. Hand kT/C with channel-noise shaping: gm2 sqrt(2 kT/C (2/3)(1 + gmp/gm1)) = 48 nA at tt 27 C (x_hand_na)
 - `sh_noise_ratio`: added: simulated over hand (kT/C shaped by M1 and source channel noise); above 1 the op-amp's own noise, which the hand figure leaves out; 3x bounds it at twice the sampled thermal noise
+- `sh_loop_dm_pm_deg`: added: the track-phase differential loop (x -> SA -> op-amp -> gate -> M1 -> x, the hold caps around the op-amp) in place: 55 deg, the brief's op-amp PM figure, keeps the closed-loop step overshoot under ~13 % (second-order equivalent, zeta ~ 0.6) so the 1 % band is reached in the settling time eq. 4.7 assumes; the op-amp's own PM row is measured at beta = 0.5, here the caps feed back ~0.85
+- `sh_loop_dm_gm_db`: added: gain margin of the same loop: 10 dB leaves room for the loop gain to rise by 3x (gm1 at ff cold and at +FS, where M1 carries 60 uA: gm ~ sqrt(1.5) x; extraction) before the loop rings
+- `sh_loop_cm_pm_deg`: added: the op-amp's CMFB loop in place in the track phase (detector on the held gates, loads M1/M2 and the gate caps): the same 55 deg as opamp_cmfb_pm_deg
+- `sh_loop_cm_gm_db`: added: gain margin of the CMFB loop in place: 6 dB as opamp_cmhold_gm_db; the CM path carries the switch kick and supply ripple, not the signal, so the DM loop's 10 dB is not asked
+- `sh_loop_icm_pm_deg`: added: the input-CM loop (x common mode -> gm-C integrator -> vcmo -> CMFB -> gate CM -> M1 -> x) in the track phase: an integrator loop whose second pole is the CMFB loop; 55 deg so the x common mode returns to VCM without ringing within the track phase
+- `sh_loop_icm_gm_db`: added: gain margin of the input-CM loop: 6 dB, as the other CM loops
+- `sh_loop_hcm_pm_deg`: added: the CMFB loop in the hold phase (op-amp inputs floating on the hold caps, which return ~0.85 of the output CM to them): 55 deg as in track
+- `sh_loop_hcm_gm_db`: added: gain margin of the CMFB loop in hold, in place (opamp_cmhold measures it on a copy of the hold network): 6 dB
+- `sh_loop_hdm_pm_deg`: added: the hold-phase differential loop: the op-amp with its outputs fed back through the 0.5 pF hold caps to its floating inputs (beta ~ 0.85): its ringing after the sampling edge is the pedestal and hold-settling error; 55 deg as the track loop
+- `sh_loop_hdm_gm_db`: added: gain margin of the hold-phase differential loop: 10 dB, as the track loop
+- `sh_loop_probe_mv`: added: the probes must not move the operating point: largest difference between the probed core and an unprobed copy over va, vb, y, vcmo and the held gates, track phase; 1 mV on a held gate is gm1 x 1 mV = 0.45 uA of M1 current, ~1 % of the 40 uA differential full scale
+- `sh_loop_dm_xchk_db`: added: the probe cross-checked by another method in the same run: the unprobed copy's closed track loop (DM current into x, DM gate voltage out) follows T/(1+T) of the probe, normalised at 1 kHz, within 1 dB up to 3x the crossover; T off by 2x moves T/(1+T) by up to 6 dB near the crossover, a swapped sign or a wrong break by far more
 - `vcm_v`: added: docs/hand.md (hand sh) sets VCM = 0.5 V at 1.5 V: at VDD = 1.35 V the VCM-biased switch needs VCM <= 0.5 V for 0.2 V overdrive (hand: 0.45 V gives 0.26 V), and the pMOS input pair's tail keeps its headroom; VDD/3 gives 0.45..0.55 V over 1.35..1.65 V, +/-10 mV allowed for the divider's mismatch and ends
 - `vcm_ratio_pct`: added: VCM tracks VDD/3 within 1 % of VDD: the ratio comes from three identical res_xhigh_po units (matching, not sheet resistance), so it holds at every corner
 - `vi_gm_us`: added: 1/R = 80 uS; the kit model's body tc1 = -1.47e-3 - 5e-7 rs (rs = 2 kohm/sq) = -2.47e-3/K, tc2 = 2.7e-6 moves R by +17 % at -40 C and -14 % at 85 C (hand vi): 80 uS -15 %/+17 %. ngspice drops tc on the kit's expression-valued body resistor, so the simulated figure barely moves; the limit is set by the model file (revised from 68..92: the first bounds (+/-15 %) came from tc1/tc2 read as -9..+12 % over -40..85 C; the model file's body tc (tc1 = -2.47e-3/K at rs = 2 kohm/sq, tc2 = 2.7e-6) gives +17 %/-14 % (hand vi), so the window became 80 uS -15 %/+17 %)
