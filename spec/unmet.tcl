@@ -15,20 +15,16 @@
 # run) of this tree, written by command from those result tables.
 
 # ---- rows whose bench or block does not exist yet ----------------------
-unmet supply_v sch {ci} \
-    "no value (not measured) at 3 corners" \
+unmet supply_v sch ci "not measured: bench top_dc not written" \
     "the tile (every block on one supply) and its top_dc bench do not exist yet; the supply row is judged on the whole tile" \
     "the tile and its top_dc bench, after the compact floor plans (issues 15, 19)"
-unmet total_current_ma sch {ci} \
-    "no value (not measured) at 3 corners" \
+unmet total_current_ma sch ci "not measured: bench top_dc not written" \
     "no tile yet: the total is the sum over the tile's blocks on one supply (the blocks' own rows: op-amp <= 420 uA, xo <= 300 uA)" \
     "the tile and its top_dc bench"
-unmet psr_spur_dbc sch {ci} \
-    "no value (not measured) at 3 corners" \
+unmet psr_spur_dbc sch ci "not measured: bench top_psr not written" \
     "no tile yet, so no shared supply for the sky130_fd_sc_hd inverter-chain aggressor" \
     "the tile and its top_psr bench (the supply-spur test)"
-unmet area_mm2 lay {top} \
-    "no value (not measured) at 1 corners" \
+unmet area_mm2 lay top "not measured: no tile layout (block top)" \
     "no tile layout yet; the blocks' own layouts are single rows, 0.36 mm2 together" \
     "the compact floor plans (issues 15, 19), then the tile"
 

@@ -302,10 +302,10 @@ Each figure is from the newest `opamp_ac` run of the view at that corner (`build
 
 ## The unmet list (spec/unmet.tcl)
 
-- `supply_v` sch ci: no value (not measured) at 3 corners. Why: the tile (every block on one supply) and its top_dc bench do not exist yet; the supply row is judged on the whole tile Fix: the tile and its top_dc bench, after the compact floor plans (issues 15, 19)
-- `total_current_ma` sch ci: no value (not measured) at 3 corners. Why: no tile yet: the total is the sum over the tile's blocks on one supply (the blocks' own rows: op-amp <= 420 uA, xo <= 300 uA) Fix: the tile and its top_dc bench
-- `psr_spur_dbc` sch ci: no value (not measured) at 3 corners. Why: no tile yet, so no shared supply for the sky130_fd_sc_hd inverter-chain aggressor Fix: the tile and its top_psr bench (the supply-spur test)
-- `area_mm2` lay top: no value (not measured) at 1 corners. Why: no tile layout yet; the blocks' own layouts are single rows, 0.36 mm2 together Fix: the compact floor plans (issues 15, 19), then the tile
+- `supply_v` sch ci: not measured: bench top_dc not written. Why: the tile (every block on one supply) and its top_dc bench do not exist yet; the supply row is judged on the whole tile Fix: the tile and its top_dc bench, after the compact floor plans (issues 15, 19)
+- `total_current_ma` sch ci: not measured: bench top_dc not written. Why: no tile yet: the total is the sum over the tile's blocks on one supply (the blocks' own rows: op-amp <= 420 uA, xo <= 300 uA) Fix: the tile and its top_dc bench
+- `psr_spur_dbc` sch ci: not measured: bench top_psr not written. Why: no tile yet, so no shared supply for the sky130_fd_sc_hd inverter-chain aggressor Fix: the tile and its top_psr bench (the supply-spur test)
+- `area_mm2` lay top: not measured: no tile layout (block top). Why: no tile layout yet; the blocks' own layouts are single rows, 0.36 mm2 together Fix: the compact floor plans (issues 15, 19), then the tile
 - `opamp_cmfb_gain_db` pvt sf_1.35_-40: 37.377 dB at sf_1.35_-40. Why: at sf_1.35_-40 the tail and CMFB devices lose headroom (pMOS slow and cold, 1.35 V): the CM loop gain falls to 37 dB Fix: CM-loop headroom at 1.35 V cold (tail at lower Vdsat, detector bias): issue 16
 - `opamp_cmhold_gm_db` pexc ff_1.65_-40 tt_1.5_27: 4.3206..5.2849 dB at 2 corners, worst 4.3206 dB at ff_1.65_-40. Why: the C-only view puts the wiring C of the long-row layout on x1 and y without the R that damps it: the CM loop in the S/H's hold configuration keeps 4.3-5.2 dB of gain margin against 6 (the R+C view meets it) Fix: the compact op-amp floor plan (issue 15) cuts that wiring C; the compensation (issue 16)
 - `opamp_gain_db` pvt fs_1.35_27 fs_1.35_85 fs_1.5_85: 44.68..49.84 dB at 3 corners, worst 44.677 dB at fs_1.35_85. Why: at 1.35 V, fs and hot, the second stage's devices come out of saturation at the output CM: 44.7 dB at fs_1.35_85 Fix: output-stage headroom at 1.35 V (lower Vdsat of XM6/XM7, output CM from the revised VCM): issue 16
