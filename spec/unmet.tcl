@@ -92,10 +92,18 @@ unmet opamp_vos_mv mc {mc7_7} \
 
 # ---- the sample-hold core (blocks/sh_core): its benches on the V/I source
 # (views sch pexc pex) and on the ideal source (views *_hiz, issue 14) --
+unmet sh_droop_na pex_hiz {ci} \
+    "-1012.9..-527 nA at 3 corners, worst -1012.9 nA at ff_1.65_-40" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_droop_na pexc {ff_1.65_-40 ss_1.35_85} \
     "-437.92..294.84 nA at 2 corners, worst -437.92 nA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_droop_na pexc_hiz {ff_1.65_-40 tt_1.5_27} \
+    "-1222.2..-1015.2 nA at 2 corners, worst -1222.2 nA at tt_1.5_27" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_droop_na pvt {ff_1.35_-40 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40 tt_1.35_27} \
     "217.6..587.2 nA at 8 corners, worst 587.23 nA at ss_1.35_-40" \
     "at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners" \
@@ -104,10 +112,18 @@ unmet sh_fullscale_ua pex {ci} \
     "9.7128..13.068 uA at 3 corners, worst 9.7128 uA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_fullscale_ua pex_hiz {ci} \
+    "10.034..10.153 uA at 3 corners, worst 10.034 uA at tt_1.5_27" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_fullscale_ua pexc {ci} \
     "10.518..10.777 uA at 3 corners, worst 10.518 uA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_fullscale_ua pexc_hiz {ci} \
+    "10.134..10.965 uA at 3 corners, worst 10.134 uA at tt_1.5_27" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_fullscale_ua pvt {ff_1.35_-40 ff_1.5_-40} \
     "19.99..20 uA at 2 corners, worst 19.987 uA at ff_1.35_-40" \
     "at ff and -40 C the largest test level whose slope stays within 1 % of the full-scale gain falls a hair short of 20 uA (19.99): the 1.25 FS level's slope deviates by just over 1 % there" \
@@ -120,18 +136,34 @@ unmet sh_gain_err_pct pex {ci} \
     "-24.329..28.947 % at 3 corners, worst 28.947 % at ss_1.35_85" \
     "measured now right after the full-scale steps (issue 14; before, on repeated levels where the ring had died out, +0.009 %): the extracted track loop rings (PM 28-37 deg) and the held value after a 2 FS step is -24..+29 % off" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_gain_err_pct pex_hiz {ci} \
+    "-123.23..-74.266 % at 3 corners, worst -123.23 % at tt_1.5_27" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_gain_err_pct pexc {ff_1.65_-40 tt_1.5_27} \
     "-14.022..10.695 % at 2 corners, worst -14.022 % at tt_1.5_27" \
     "as sh_gain_err_pct pex, on the C-only view: -14..+11 % after the full-scale steps" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_gain_err_pct pexc_hiz {ci} \
+    "17.815..85.172 % at 3 corners, worst 85.172 % at ff_1.65_-40" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_hold_settle_ns pex {ci} \
     "7.3074..11.02 ns at 3 corners, worst 11.02 ns at tt_1.5_27" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_hold_settle_ns pex_hiz {ci} \
+    "21.22..24.32 ns at 3 corners, worst 24.32 ns at tt_1.5_27" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_hold_settle_ns pexc {ci} \
     "5.7499..10.32 ns at 3 corners, worst 10.32 ns at tt_1.5_27" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_hold_settle_ns pexc_hiz {ci} \
+    "11.02..20.42 ns at 3 corners, worst 20.42 ns at ff_1.65_-40" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_noise_na pex {ci} \
     "no value (missing) at 3 corners" \
     "not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops" \
@@ -156,8 +188,8 @@ unmet sh_pattern_err_pct pex {ci} \
     "22.139..28.106 % at 3 corners, worst 28.106 % at ss_1.35_85" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_pattern_err_pct pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
-    "5.936..16.71 % at 3 corners, worst 16.715 % at tt_1.5_27" \
+unmet sh_pattern_err_pct pexc {ci} \
+    "5.9362..16.715 % at 3 corners, worst 16.715 % at tt_1.5_27" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_pattern_err_pct sch {ff_1.65_-40} \
@@ -168,7 +200,7 @@ unmet sh_pattern_nvals pex {ci} \
     "3..8 at 3 corners, worst 3 at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_pattern_nvals pexc {ff_1.65_-40 ss_1.35_85 tt_1.5_27} \
+unmet sh_pattern_nvals pexc {ci} \
     "3..4 at 3 corners, worst 3 at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
@@ -180,10 +212,18 @@ unmet sh_pedestal_na pex {ff_1.65_-40} \
     "-523.51 nA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_pedestal_na pex_hiz {ci} \
+    "-10005..1917.1 nA at 3 corners, worst -10005 nA at ss_1.35_85" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_pedestal_na pexc {ff_1.65_-40 tt_1.5_27} \
     "-703.09..1207.7 nA at 2 corners, worst 1207.7 nA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_pedestal_na pexc_hiz {ci} \
+    "-6261.2..4374.5 nA at 3 corners, worst -6261.2 nA at tt_1.5_27" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_pedestal_na sch_hiz {ff_1.65_-40 ss_1.35_85} \
     "-562.95..430.45 nA at 2 corners, worst -562.95 nA at ss_1.35_85" \
     "as sh_settle_ns sch_hiz: the x common-mode excursion at the sampling edge turns into a differential step through gm1a != gm1b at +FS: -563..430 nA" \
@@ -192,10 +232,18 @@ unmet sh_settle_ns pex {ci} \
     "25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_settle_ns pex_hiz {ci} \
+    "25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_settle_ns pexc {ci} \
     "25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
+unmet sh_settle_ns pexc_hiz {ci} \
+    "25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_settle_ns pvt {sf_1.35_-40 ss_1.35_-40} \
     "23.21..24.97 ns at 2 corners, worst 24.971 ns at ss_1.35_-40" \
     "at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners" \
@@ -204,10 +252,26 @@ unmet sh_settle_ns sch_hiz {ci} \
     "24.803..25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
     "with an ideal source nothing holds x's common mode in hold (SH passes only the differential current): x drifts (x_xin range 0.06-1.3 V) and each track phase starts far from VCM; the input-CM loop, unstable with this source (sh_loop_icm_pm_deg sch_hiz), cannot bring it back: the 1 % band is reached at 24.8-25 ns, or never" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_sndr_db pex_hiz {ci} \
+    "28.05..32.136 dB at 3 corners, worst 28.05 dB at ff_1.65_-40" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
+unmet sh_sndr_db pexc_hiz {ci} \
+    "28.91..48.614 dB at 3 corners, worst 28.91 dB at ff_1.65_-40" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_sndr_db sch_hiz {ci} \
     "32.088..45.369 dB at 3 corners, worst 32.088 dB at tt_1.5_27" \
     "as sh_thd_db sch_hiz: SNDR 32-45 dB" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_thd_db pex_hiz {ci} \
+    "-32.245..-28.684 dB at 3 corners, worst -28.684 dB at tt_1.5_27" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
+unmet sh_thd_db pexc_hiz {ci} \
+    "-48.72..-31.624 dB at 3 corners, worst -31.624 dB at ff_1.65_-40" \
+    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_thd_db sch_hiz {ci} \
     "-45.41..-32.388 dB at 3 corners, worst -32.388 dB at tt_1.5_27" \
     "with an ideal source the held 1 MHz sine picks up the x common-mode drift and the unstable input-CM loop: THD -32 dB at tt, -45 at ss, -34 at ff (the 12.5 kohm source gives -52..-64 dB)" \
@@ -218,6 +282,14 @@ unmet sh_loop_cm_gm_db pex_hiz {ci} \
     "-22.216..-10.774 dB at 3 corners, worst -22.216 dB at ff_1.65_-40" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_cm_gm_db pexc_hiz {ci} \
+    "-21.635..-11.613 dB at 3 corners, worst -21.635 dB at ff_1.65_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_cm_gm_db pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
+    "-27.286..3.7334 dB at 43 corners, worst -27.286 dB at ff_1.65_85" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_cm_gm_db sch_hiz {ci} \
     "-25.291..-10.383 dB at 3 corners, worst -25.291 dB at ff_1.65_-40" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
@@ -225,6 +297,18 @@ unmet sh_loop_cm_gm_db sch_hiz {ci} \
 unmet sh_loop_cm_pm_deg pex_hiz {ci} \
     "-288.41..-281.51 deg at 3 corners, worst -288.41 deg at ss_1.35_85" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_cm_pm_deg pexc_hiz {ci} \
+    "-297.01..-290.33 deg at 3 corners, worst -297.01 deg at ff_1.65_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_cm_pm_deg pvt {ss_1.35_-40} \
+    "54.739 deg at ss_1.35_-40" \
+    "the track CM loops at ss 1.35 V -40 C: 54.7 deg, where the CMFB devices lose headroom" \
+    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
+unmet sh_loop_cm_pm_deg pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
+    "-279.88..-261.27 deg at 43 corners, worst -279.88 deg at sf_1.35_27" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_cm_pm_deg sch_hiz {ci} \
     "-275.37..-265.92 deg at 3 corners, worst -275.37 deg at ss_1.35_85" \
@@ -237,6 +321,22 @@ unmet sh_loop_dm_gm_db pex {ci} \
 unmet sh_loop_dm_gm_db pex_hiz {ci} \
     "1.1246..2.4461 dB at 3 corners, worst 1.1246 dB at ff_1.65_-40" \
     "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source: 1.1-2.4 dB" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_gm_db pexc {ci} \
+    "3.1472..5.3124 dB at 3 corners, worst 3.1472 dB at ff_1.65_-40" \
+    "the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_gm_db pexc_hiz {ci} \
+    "1.3658..2.9701 dB at 3 corners, worst 1.3658 dB at ff_1.65_-40" \
+    "the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh); with an ideal source the crossover rises further (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_gm_db pvt {pvt} \
+    "5.7663..9.513 dB at 45 corners, worst 5.7663 dB at ff_1.65_-40" \
+    "as sh_loop_dm_gm_db sch: the op-amp's second pole pair under the track loop's crossover leaves less than 10 dB at every pvt corner (schematic)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_gm_db pvt_hiz {pvt} \
+    "4.3741..6.1294 dB at 45 corners, worst 4.3741 dB at ff_1.65_-40" \
+    "with an ideal source the track loop's gain margin falls to 4-6 dB at every pvt corner (schematic)" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
 unmet sh_loop_dm_gm_db sch {ci} \
     "5.7663..7.9669 dB at 3 corners, worst 5.7663 dB at ff_1.65_-40" \
@@ -254,6 +354,22 @@ unmet sh_loop_dm_pm_deg pex_hiz {ci} \
     "10.13..18.115 deg at 3 corners, worst 10.13 deg at ff_1.65_-40" \
     "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source the crossover rises further: 10-18 deg" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_pm_deg pexc {ci} \
+    "33.097..42.317 deg at 3 corners, worst 33.097 deg at ff_1.65_-40" \
+    "the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_pm_deg pexc_hiz {ci} \
+    "15.394..24.89 deg at 3 corners, worst 15.394 deg at ff_1.65_-40" \
+    "the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh); with an ideal source the crossover rises further (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_pm_deg pvt {ff_1.35_27 ff_1.5_27 ff_1.5_85 ff_1.65_27 ff_1.65_85 fs_1.35_27 fs_1.35_85 fs_1.5_27 fs_1.5_85 fs_1.65_85} \
+    "54.378..54.95 deg at 10 corners, worst 54.378 deg at fs_1.35_85" \
+    "the track loop's PM falls just under 55 deg at the hot ff/fs corners (54.4-55.0 deg): the crossover rises with gm1 while the op-amp's second pole pair stays" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
+unmet sh_loop_dm_pm_deg pvt_hiz {pvt} \
+    "37.731..49.437 deg at 45 corners, worst 37.731 deg at ss_1.35_-40" \
+    "with an ideal source the track loop's crossover rises (no 12.5 kohm at x): PM 46-48 deg at every pvt corner (schematic)" \
+    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
 unmet sh_loop_dm_pm_deg sch_hiz {ci} \
     "46.368..47.451 deg at 3 corners, worst 46.368 deg at tt_1.5_27" \
     "with an ideal source the x node loses the V/I's 12.5 kohm: the track loop's gain rises ~24 dB at low frequency and its crossover moves from 73 to 83 MHz, further into the op-amp's second pole pair: PM 46-47 deg" \
@@ -266,9 +382,37 @@ unmet sh_loop_hcm_pm_deg pex_hiz {ff_1.65_-40 ss_1.35_85} \
     "53.188..53.994 deg at 2 corners, worst 53.188 deg at ss_1.35_85" \
     "the CMFB loop in hold on the R+C view: the extracted y and x1 wiring C (the long-row layout) takes ~8 deg: 53-54 deg against 55 (schematic 59-65 deg)" \
     "the compact op-amp floor plan (issue 15) and the compensation (issue 16)"
+unmet sh_loop_hcm_pm_deg pexc {ci} \
+    "40.837..46.401 deg at 3 corners, worst 40.837 deg at ff_1.65_-40" \
+    "the CMFB loop in hold with the extracted y and x1 wiring C (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "the compact op-amp floor plan (issue 15) and the compensation (issue 16)"
+unmet sh_loop_hcm_pm_deg pexc_hiz {ci} \
+    "41.263..47.314 deg at 3 corners, worst 41.263 deg at ff_1.65_-40" \
+    "the CMFB loop in hold with the extracted y and x1 wiring C (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "the compact op-amp floor plan (issue 15) and the compensation (issue 16)"
+unmet sh_loop_hcm_pm_deg pvt {sf_1.35_-40 ss_1.35_-40} \
+    "53.72..53.914 deg at 2 corners, worst 53.72 deg at sf_1.35_-40" \
+    "the CMFB loop in hold at 1.35 V cold (sf, ss): 53.7-53.9 deg, where the CM loop's devices lose headroom (as opamp_cmfb_gain_db pvt)" \
+    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
+unmet sh_loop_hcm_pm_deg pvt_hiz {sf_1.35_-40 ss_1.35_-40} \
+    "46.815..49.37 deg at 2 corners, worst 46.815 deg at ss_1.35_-40" \
+    "the CMFB loop in hold at 1.35 V cold (sf, ss) with the ideal source: 46.8-49.4 deg, the CM devices short of headroom" \
+    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
 unmet sh_loop_icm_gm_db pex_hiz {ci} \
     "-11.216..-5.1507 dB at 3 corners, worst -11.216 dB at ff_1.65_-40" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_icm_gm_db pexc_hiz {ci} \
+    "-13.877..-6.6959 dB at 3 corners, worst -13.877 dB at ff_1.65_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_icm_gm_db pvt {sf_1.35_-40 ss_1.35_-40} \
+    "no value (missing) at 2 corners" \
+    "at sf/ss 1.35 V -40 C the input-CM loop has no crossover (|T| < 1 everywhere: it has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt), so no gain margin is defined: no value" \
+    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
+unmet sh_loop_icm_gm_db pvt_hiz {pvt} \
+    "-11.617..4.1172 dB at 45 corners, worst -11.617 dB at fs_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_icm_gm_db sch_hiz {ci} \
     "-11.496..-3.3928 dB at 3 corners, worst -11.496 dB at ff_1.65_-40" \
@@ -282,57 +426,13 @@ unmet sh_loop_icm_pm_deg pex_hiz {ci} \
     "-21.163..-11.773 deg at 3 corners, worst -21.163 deg at tt_1.5_27" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_icm_pm_deg sch {ff_1.65_-40 tt_1.5_27} \
-    "42.615..48.547 deg at 2 corners, worst 42.615 deg at ff_1.65_-40" \
-    "the input-CM loop (gm-C integrator, 4-unit tail) crosses at 8.4-9 MHz at tt and ff, where the CMFB loop nested inside it (crossing 50-60 MHz) already adds ~40 deg: 42.6-48.5 deg (ss 64 deg)" \
-    "issue 16: a lower integrator gm (tail current) or a larger XCR so the input-CM loop crosses a decade below the CMFB loop; check that sh_pattern's CM recovery within one track phase still holds"
-unmet sh_loop_icm_pm_deg sch_hiz {ci} \
-    "-20.727..-7.8105 deg at 3 corners, worst -20.727 deg at ff_1.65_-40" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_cm_gm_db pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
-    "-27.286..3.7334 dB at 43 corners, worst -27.286 dB at ff_1.65_85" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_cm_pm_deg pvt {ss_1.35_-40} \
-    "54.739 deg at ss_1.35_-40" \
-    "the track CM loops at ss 1.35 V -40 C: 54.7 deg, where the CMFB devices lose headroom" \
-    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
-unmet sh_loop_cm_pm_deg pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
-    "-279.88..-261.27 deg at 43 corners, worst -279.88 deg at sf_1.35_27" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_dm_gm_db pvt {pvt} \
-    "5.7663..9.513 dB at 45 corners, worst 5.7663 dB at ff_1.65_-40" \
-    "as sh_loop_dm_gm_db sch: the op-amp's second pole pair under the track loop's crossover leaves less than 10 dB at every pvt corner (schematic)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_gm_db pvt_hiz {pvt} \
-    "4.3741..6.1294 dB at 45 corners, worst 4.3741 dB at ff_1.65_-40" \
-    "with an ideal source the track loop's gain margin falls to 4-6 dB at every pvt corner (schematic)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_pm_deg pvt {ff_1.35_27 ff_1.5_27 ff_1.5_85 ff_1.65_27 ff_1.65_85 fs_1.35_27 fs_1.35_85 fs_1.5_27 fs_1.5_85 fs_1.65_85} \
-    "54.378..54.95 deg at 10 corners, worst 54.378 deg at fs_1.35_85" \
-    "the track loop's PM falls just under 55 deg at the hot ff/fs corners (54.4-55.0 deg): the crossover rises with gm1 while the op-amp's second pole pair stays" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_pm_deg pvt_hiz {pvt} \
-    "37.731..49.437 deg at 45 corners, worst 37.731 deg at ss_1.35_-40" \
-    "with an ideal source the track loop's crossover rises (no 12.5 kohm at x): PM 46-48 deg at every pvt corner (schematic)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_hcm_pm_deg pvt {sf_1.35_-40 ss_1.35_-40} \
-    "53.72..53.914 deg at 2 corners, worst 53.72 deg at sf_1.35_-40" \
-    "the CMFB loop in hold at 1.35 V cold (sf, ss): 53.7-53.9 deg, where the CM loop's devices lose headroom (as opamp_cmfb_gain_db pvt)" \
-    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
-unmet sh_loop_hcm_pm_deg pvt_hiz {sf_1.35_-40 ss_1.35_-40} \
-    "46.815..49.37 deg at 2 corners, worst 46.815 deg at ss_1.35_-40" \
-    "the CMFB loop in hold at 1.35 V cold (sf, ss) with the ideal source: 46.8-49.4 deg, the CM devices short of headroom" \
-    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
-unmet sh_loop_icm_gm_db pvt {sf_1.35_-40 ss_1.35_-40} \
-    "no value (missing) at 2 corners" \
-    "at sf/ss 1.35 V -40 C the input-CM loop has no crossover (|T| < 1 everywhere: it has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt), so no gain margin is defined: no value" \
-    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
-unmet sh_loop_icm_gm_db pvt_hiz {pvt} \
-    "-11.617..4.1172 dB at 45 corners, worst -11.617 dB at fs_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
+unmet sh_loop_icm_pm_deg pexc {ff_1.65_-40 tt_1.5_27} \
+    "32.435..37.608 deg at 2 corners, worst 32.435 deg at ff_1.65_-40" \
+    "the input-CM loop crossing at 7-9 MHz (tt, ff) under the CMFB loop's extra extracted phase (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
+    "as sh_loop_icm_pm_deg sch: issue 16"
+unmet sh_loop_icm_pm_deg pexc_hiz {ci} \
+    "-28.27..-17.624 deg at 3 corners, worst -28.27 deg at tt_1.5_27" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_icm_pm_deg pvt {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.5_85 sf_1.65_27 sf_1.65_85 ss_1.35_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
     "42.615..54.794 deg at 33 corners, worst 42.615 deg at ff_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40" \
@@ -341,6 +441,14 @@ unmet sh_loop_icm_pm_deg pvt {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.
 unmet sh_loop_icm_pm_deg pvt_hiz {pvt} \
     "-21.503..13.121 deg at 45 corners, worst -21.503 deg at ff_1.65_27; no value at sf_1.35_-40 ss_1.35_-40" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
+    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+unmet sh_loop_icm_pm_deg sch {ff_1.65_-40 tt_1.5_27} \
+    "42.615..48.547 deg at 2 corners, worst 42.615 deg at ff_1.65_-40" \
+    "the input-CM loop (gm-C integrator, 4-unit tail) crosses at 8.4-9 MHz at tt and ff, where the CMFB loop nested inside it (crossing 50-60 MHz) already adds ~40 deg: 42.6-48.5 deg (ss 64 deg)" \
+    "issue 16: a lower integrator gm (tail current) or a larger XCR so the input-CM loop crosses a decade below the CMFB loop; check that sh_pattern's CM recovery within one track phase still holds"
+unmet sh_loop_icm_pm_deg sch_hiz {ci} \
+    "-20.727..-7.8105 deg at 3 corners, worst -20.727 deg at ff_1.65_-40" \
+    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 
 # ---- the V/I converter (blocks/vi) --------------------------------------
