@@ -56,19 +56,19 @@ test cond-2 {malformed conditionals are errors, never silently kept} -body {
 test variant-1 {sh_step and sh_loop declare the high-impedance source variant} -body {
     list [dict get [ksc::benchvariants sh_step] hiz params] [dict get [ksc::benchvariants sh_loop] hiz params] \
          [dict get [ksc::benchvariants sh_loop] hiz views] [dict size [ksc::benchvariants vi_dc]]
-} -result {{RSRC inf} {RSRC inf} {sch pex} 0}
+} -result {{RSRC inf} {RSRC inf} sch 0}
 test variant-2 {a variant's tables map to its own views in the unmet list} -body {
     lmap n {sh_step_hiz sh_step_hiz_pex sh_step_hiz_pexc sh_loop_hiz_pvt sh_step sh_step_pex opamp_ac_pvt} { ksc::unmet::nameview $n }
 } -result {{sh_step sch_hiz} {sh_step pex_hiz} {sh_step pexc_hiz} {sh_loop pvt_hiz} {sh_step sch} {sh_step pex} {opamp_ac pvt}}
 test variant-3 {an unknown variant, or a parameter given twice (by -variant and by hand), is a usage error} -body {
     list [ksc_exec sim sh_step -variant nope] [lindex [ksc_exec sim sh_step -variant hiz -rsrc 1e6] 0] [lindex [ksc_exec sim vi_dc -variant hiz] 0]
 } -match glob -result {{2 *no variant 'nope'*} 2 2}
-test variant-4 {check plans every ci row of a variant on each of its views (sh_step's ideal source on the schematic only, sh_loop's on the schematic and R+C view)} -body {
+test variant-4 {check plans every ci row of a variant on each of its views (the ideal source on the schematic only: its extracted views are the long run's)} -body {
     set plan [ksc::unmet::plan sh_core]
     lmap n {sh_step_hiz sh_step_hiz_pexc sh_step_hiz_pex sh_loop_hiz sh_loop_hiz_pex sh_loop_hiz_pexc} {
         llength [lsearch -all -index 0 $plan $n]
     }
-} -result [list 7 0 0 11 11 0]
+} -result [list 7 0 0 11 0 0]
 
 # ---- .meas parsing on logs made above from the decks in tests/cases
 test parse-1 {print lines of an ngspice log} -body {

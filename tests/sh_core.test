@@ -92,7 +92,7 @@ test sh-pex-1 {the extracted views check runs sh_step, sh_thd, sh_pattern on (ks
 } -result {}
 
 test sh-pex-2 {check's extracted runs simulated its own extracted netlists (C only; R and C)} -body {
-    lassign [::chk::viewnet sh_step pexc] - rc cc
+    lassign [::chk::viewnet sh_noise pexc] - rc cc
     lassign [::chk::viewnet sh_step pex] - rr cr
     list [expr {$rc == 0 && $cc > 0}] [expr {$rr > 0 && $cr > 0}]
 } -result {1 1}

@@ -1,4 +1,10 @@
 * opamp_step: closed-loop large-signal step at the S/H full scale: slew rate, 1 % settling, swing
+*@views sch pexc
+* ksc check runs this bench on the schematic and the C-only view; its R+C
+* view runs in the long run (`make pvt`: ksc check -longviews): 100 CPU-s a
+* corner to re-read slew and settling that fail on every view (UNMET), and
+* CI keeps 60 min on 2 cores; opamp_ac, _cmfb, _cmhold, _dc and _noise keep
+* the op-amp's R+C view in CI at every ci corner.
 * Same closed configuration as opamp_dc (gain -1 through the 12.5 k V/I
 * resistors, 2 pF per output).  The differential input steps from -@VSTEP@/2
 * to +@VSTEP@/2 with 0.2 ns edges at t = 2 ns: vod swings @VSTEP@ V.

@@ -1,13 +1,15 @@
 * sh_loop: the sample-hold's loops measured in place (Middlebrook double injection inside the core, clock held at DC): track DM, track CM, input CM, hold CM, hold DM
 *@param RSRC vi
-*@variant hiz RSRC=inf
+*@variant hiz RSRC=inf views=sch
 *@views sch pex
 * The R+C extracted view is the sign-off view of the loops; the C-only
 * view (wiring C without its R) runs in the long run (`make pvt`: ksc check -longviews)
 * with the schematic's 45 pvt corners: CI keeps inside 60 min on 2 cores.
 * Source (-rsrc), as sh_step: `vi` (default) the V/I converter (12.5 k per
 * side, kit res_xhigh_po, far ends at vcm); a number R (ohm) a Norton source
-* of R to vcm; `inf` an ideal current source (variant hiz).  Zero signal.
+* of R to vcm; `inf` an ideal current source (variant hiz: CI runs it on
+* the schematic, its extracted views in the long run, for CI's 60 min on
+* 2 cores).  Zero signal.
 *
 * The probes (lib/ksc/probe.tcl; the same selectors find the devices on the
 * schematic, flattened, and on the extracted netlists):

@@ -1,4 +1,9 @@
 * sh_noise: noise of the held value (kT/C plus switch, op-amp and source noise) from .noise in track mode, against the hand kT/C estimate
+*@views sch pexc
+* ksc check runs this bench on the schematic and the C-only view; its R+C
+* view runs in the long run (`make pvt`: ksc check -longviews): on the
+* extracted views the bench gives no value yet (gm read by schematic instance
+* names, UNMET), and CI keeps 60 min on 2 cores (60 CPU-s a corner).
 * Method (equivalent to transient noise, no trnoise sources needed): what the
 * switch freezes is the charge on the two hold caps, Q/C = (v(gb) - v(va))
 * and (v(ga) - v(vb)); in hold the op-amp (an integrator with floating

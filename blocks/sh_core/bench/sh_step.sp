@@ -1,4 +1,9 @@
 * sh_step: full-scale differential current steps sampled at 20 MHz: 1 % settling, gain error after a full-scale step, offset, pedestal, droop, full-scale capacity by a sweep
+*@views sch pex
+* ksc check runs this bench on the schematic and the R+C view; its C-only
+* view runs in the long run (`make pvt`: ksc check -longviews), for CI's 60
+* min on 2 cores (65 CPU-s a corner); sh_noise keeps the core on the C-only
+* view in CI at every ci corner.
 *@param RSRC vi
 *@variant hiz RSRC=inf views=sch
 * Source (-rsrc): `vi` (default) the V/I converter (blocks/vi, 12.5 k per
