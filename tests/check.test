@@ -96,8 +96,9 @@ test check-6 {every bench ran on each view it declares for CI (schematic, C and 
 
 test check-7 {the extracted runs simulated the netlists extracted in this run, not the schematic} -body {
     set bad {}
-    foreach {b blk} {vi_dc vi sh_step sh_core opamp_ac opamp} {
-        foreach v {pexc pex} {
+    foreach {b blk} {vi_dc vi sh_step sh_core sh_noise sh_core opamp_ac opamp} {
+        # the extracted views check runs this bench on (its *@views line)
+        foreach v [lsearch -all -inline -not -exact [ksc::benchviews $b] sch] {
             set decks [lsort [glob -nocomplain [file join $root build runs $b-* tt_1.5_27 $b.sp]]]
             set hit 0
             foreach d $decks {
