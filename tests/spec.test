@@ -366,55 +366,107 @@ test plan-neg {the plan check bites: a plan without the R+C view or with one ci 
          [expr {[llength [::spectest::plancheck $nomc]] > 0}]
 } -result {1 1 1}
 
-# SPICE number with a scale suffix (f p n u m k meg g t; trailing letters
-# after the suffix are a unit)
+# A SPICE time: mantissa, exponent, scale (f p n u m k meg mil g t, any
+# case), the unit s if written.  Anything else is an error, not a guess:
+# ngspice ignores letters it does not know, so 50x would quietly be 50 s.
 proc ::spectest::spicenum {s} {
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)$} $s -> x suf]} { error "bad number '$s'" }
-    set suf [string tolower $suf]
-    set m 1.0
-    foreach {k v} {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
-        if {[string match $k* $suf]} { set m $v; break }
-    }
+    set re {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpf])?s?$}
+    if {![regexp -nocase $re $s -> x suf]} { error "bad number '$s'" }
+    set m [dict get {"" 1.0 meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suf]]
     expr {$x * $m}
 }
-# The period of the `Vclk clk 0 pulse(V1 V2 TD TR TF PW PER)` line, or "".
+# The clock of a bench: "" when it has no clock line, dc when its clock
+# is held at a level (the op, ac and noise benches), else the period in
+# seconds of its pulse(V1 V2 TD TR TF PW PER).  A clock line is the Vclk
+# source or any V source on node clk; one whose period cannot be read is
+# an error naming the line, so that a bench cannot drop out of the check.
 proc ::spectest::clockper {text} {
-    foreach l [split $text \n] {
-        if {[regexp -nocase {^\s*vclk\s+\S+\s+\S+\s+pulse\s*\(?([^)]*)\)?} $l -> args]} {
-            set a [regexp -all -inline {\S+} $args]
-            if {[llength $a] < 7} { error "pulse without a period: $l" }
-            return [spicenum [lindex $a 6]]
+    set found {}
+    # a SPICE line goes on over `+` lines
+    foreach l [split [regsub -all {\n\s*\+\s*} $text " "] \n] {
+        if {![regexp -nocase {^\s*(v\S*)\s+(\S+)\s+(\S+)\s+(.*?)\s*$} $l -> name n1 n2 src]} continue
+        if {[string tolower $name] ne "vclk" && "clk" ni [string tolower [list $n1 $n2]]} continue
+        if {[llength $found]} { error "a second clock line: $l" }
+        if {[regexp -nocase {^pulse\s*\(?([^()]*?)\)?$} $src -> args]} {
+            set a [regexp -all -inline {[^\s,]+} $args]
+            if {[llength $a] < 7} { error "clock without a period: $l" }
+            if {[catch {spicenum [lindex $a 6]} per]} { error "clock period '[lindex $a 6]' is not a number: $l" }
+            if {$per <= 0} { error "clock period '[lindex $a 6]' is not positive: $l" }
+            set found [list $per]
+        } elseif {[regexp -nocase {^(?:dc\s+)?[^\s()]+$} $src]} {
+            set found dc
+        } else {
+            error "clock neither a pulse nor a level: $l"
         }
     }
-    return ""
+    lindex $found 0
 }
-# -> list of problems of the S/H clocks (1/PER = 20 MHz, inside clock_mhz)
+# -> list of problems of the S/H clocks: every bench has a clock line
+# (clk is a pin of the core), read without error; a transient bench clocks
+# with a pulse of 1/PER = 20 MHz, inside clock_mhz
 proc ::spectest::clockcheck {texts} {
     set lim [dict get [ksc::spec::get clock_mhz] limit]
     set bad {}
     dict for {name t} $texts {
-        set per [clockper $t]
-        if {$per eq ""} continue
+        if {[catch {clockper $t} per]} { lappend bad "$name: $per"; continue }
+        if {$per eq ""} { lappend bad "$name: no clock line"; continue }
+        if {$per eq "dc"} {
+            if {[regexp -nocase -line {^\s*\.?tran\s} $t]} { lappend bad "$name: a transient with the clock held at a level" }
+            continue
+        }
         set f [expr {1e-6 / $per}]
         if {![near $f 20.0]} { lappend bad "$name: clock [format %.6g $f] MHz, want 20" }
         if {[ksc::spec::judge $lim $f] ne "PASS"} { lappend bad "$name: clock [format %.6g $f] MHz outside clock_mhz {$lim}" }
     }
     return $bad
 }
-test clock-1 {the S/H benches clock at 20 MHz, inside the clock_mhz window; sh_step has a pulse clock} -body {
+test clock-1 {every S/H bench has a clock; the transient ones (sh_step among them) a 20 MHz pulse inside the clock_mhz window, the others a held level} -body {
     set texts {}
     foreach f [lsort [glob [file join $root blocks sh_core bench *.sp]]] {
         dict set texts [file rootname [file tail $f]] [::spectest::slurp $f]
     }
-    set withclk [lmap {n t} $texts { expr {[::spectest::clockper $t] ne "" ? $n : [continue]} }]
-    list [expr {"sh_step" in $withclk}] [::spectest::clockcheck $texts]
+    # an unreadable clock shows in clockcheck's list, by bench
+    set pulsed [lmap {n t} $texts { expr {![catch {::spectest::clockper $t} p] && [string is double -strict $p] ? $n : [continue]} }]
+    list [expr {"sh_step" in $pulsed}] [::spectest::clockcheck $texts]
 } -result {1 {}}
 test clock-neg {the clock check bites: a 40 ns period (25 MHz) is refused} -body {
     llength [::spectest::clockcheck [dict create x "Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 19.9n 40n)\n"]]
 } -result 2
-test clock-num {SPICE numbers with scale suffixes} -body {
-    lmap s {50n 50ns 1.5 2meg 3k 0.1u 4e-9} { format %.4g [::spectest::spicenum $s] }
-} -result {5e-08 5e-08 1.5 2e+06 3000 1e-07 4e-09}
+# Each bench whose clock cannot be read is a FAIL naming it and its line.
+test clock-neg-read {a clock whose period cannot be read is refused, by name: garbled periods, no period, a source neither pulse nor level, a pulse on clk under another name, two clock lines, a continued line short of its period, a zero period} -body {
+    set ok "Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n 50n)"
+    ::spectest::clockcheck [dict create \
+        garbled "Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n 50x)\n" \
+        truncexp "Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n 8.0e)\n" \
+        noper "Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n)\n" \
+        sine "Vclk clk 0 sin(0.75 0.75 20meg)\n" \
+        other "V1 clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n 1.2.3)\n" \
+        two "$ok\nV2 0 clk pulse(1.5 0 35n 0.1n 0.1n 24.9n 50n)\n" \
+        cont "Vclk clk 0 pulse(1.5 0 35n\n+ 0.1n 0.1n 24.9n)\n" \
+        zero "Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n 0)\n"]
+} -result [list \
+    {garbled: clock period '50x' is not a number: Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n 50x)} \
+    {truncexp: clock period '8.0e' is not a number: Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n 8.0e)} \
+    {noper: clock without a period: Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n)} \
+    {sine: clock neither a pulse nor a level: Vclk clk 0 sin(0.75 0.75 20meg)} \
+    {other: clock period '1.2.3' is not a number: V1 clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n 1.2.3)} \
+    {two: a second clock line: V2 0 clk pulse(1.5 0 35n 0.1n 0.1n 24.9n 50n)} \
+    {cont: clock without a period: Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n)} \
+    {zero: clock period '0' is not positive: Vclk clk 0 pulse(1.5 0 35n 0.1n 0.1n 24.9n 0)}]
+test clock-neg-need {a bench without a clock line, and a transient with its clock held at a level, are refused; a held clock elsewhere and a continued pulse line pass} -body {
+    ::spectest::clockcheck [dict create \
+        noclk "Xdut inp inn outp outn clk vcm vdd 0 sh_core\n" \
+        heldtran "Vclk clk 0 dc 1.5\n.control\n  tran 100p 560n\n.endc\n" \
+        heldac "Vclk clk 0 dc 1.5\nac dec 10 1e4 1e10\n" \
+        bare "Vclk CLK 0 @VDD@\nop\n" \
+        cont "Vclk clk 0 pulse(1.5 0 35n\n+ 0.1n 0.1n 24.9n 50n)\ntran 100p 560n\n"]
+} -result {{noclk: no clock line} {heldtran: a transient with the clock held at a level}}
+test clock-num {SPICE times with scale suffixes and the unit s} -body {
+    lmap s {50n 50ns 50NS 1.5 2meg 3k 0.1u 4e-9 .5p 5.} { format %.4g [::spectest::spicenum $s] }
+} -result {5e-08 5e-08 5e-08 1.5 2e+06 3000 1e-07 4e-09 5e-13 5}
+test clock-num-neg {a garbled SPICE number is an error, not a guess} -body {
+    lmap s {8.0e 1.2.3 {} 50x 1e . - 5megx n 50n5} { list [catch {::spectest::spicenum $s} e] $e }
+} -result {{1 {bad number '8.0e'}} {1 {bad number '1.2.3'}} {1 {bad number ''}} {1 {bad number '50x'}} {1 {bad number '1e'}} {1 {bad number '.'}} {1 {bad number '-'}} {1 {bad number '5megx'}} {1 {bad number 'n'}} {1 {bad number '50n5'}}}
 
 # ======================================================================
 # 4. Limit history against the milestone-1 snapshot spec/frozen.tsv
@@ -488,13 +540,26 @@ test hist-3 {the frozen flag of the table is 1} -body { ksc::spec::frozen } -res
 
 # Negative cases: a small table (and its snapshot) in a run folder with one
 # row per rule; the check must name each.  A row the loader itself refuses
-# counts as caught too (the error names the row).
+# gives the one problem "load: MESSAGE".
 proc ::spectest::histof {table snap} {
     set d [ksc::rundir spectest_hist]
     spit [file join $d t.tcl] $table
     spit [file join $d frozen.tsv] $snap
     if {[catch {ksc::spec::load [file join $d t.tcl]} err]} { return [list "load: $err"] }
     history [ksc::spec::rows] [readfrozen [file join $d frozen.tsv]] [ksc::spec::frozen]
+}
+# GOT (from histof) against the refusal a case expects, WANT: a rule
+# pattern ("x: c:*") that every problem matches, or "load: MESSAGE", the
+# loader's exact refusal and nothing else.  -> caught, or GOT when the
+# problems are none, another rule's or another refusal (so that a case
+# cannot pass on the wrong error).
+proc ::spectest::refused {got want} {
+    if {[string match "load: *" $want]} {
+        set ok [expr {$got eq [list $want]}]
+    } else {
+        set ok [expr {[llength $got] >= 1 && [llength [lsearch -all -glob $got $want]] == [llength $got]}]
+    }
+    expr {$ok ? "caught" : $got}
 }
 set R {"a reason that is long enough to count"}
 set negsnap "id\twas\tlimit\nok\t<= 30\t<= 30\nx\t<= 30\t<= 30\n"
@@ -528,14 +593,35 @@ foreach {name what table snap want} [list \
         "frozen 1\nrow ok - {<= 30} mV b ci r\nrow x {x <= 30 mV} {<= 45} mV b ci r -was {<= 30} -revised $R\n" $negsnap {x: b:*} \
     unfrozen "a table not frozen" \
         "row ok - {<= 30} mV b ci r\nrow x - {<= 30} mV b ci r\n" $negsnap {table: f:*} \
+    badwas "a -was that is not a limit (the loader refuses it)" \
+        "frozen 1\nrow ok - {<= 30} mV b ci r\nrow x - {<= 45} mV b ci r -was {<= 3O} -revised $R\n" $negsnap \
+        {load: spec: t.tcl: spec: bad limit '<= 3O' in row x} \
+    wasnolimit "a -was without its limit (the loader refuses it)" \
+        "frozen 1\nrow ok - {<= 30} mV b ci r\nrow x - {<= 45} mV b ci r -was\n" $negsnap \
+        {load: spec: t.tcl: spec: row x: options come in pairs (-was LIMIT, -revised WHY)} \
+    revtypo "a misspelt -revised (the loader refuses it)" \
+        "frozen 1\nrow ok - {<= 30} mV b ci r\nrow x - {<= 45} mV b ci r -was {<= 30} -revise $R\n" $negsnap \
+        {load: spec: t.tcl: spec: row x: unknown option '-revise'; valid: -was, -revised} \
+    revinverted "a revised window with lo > hi (the loader refuses it)" \
+        "frozen 1\nrow ok - {<= 30} mV b ci r\nrow x - {in 30 20} mV b ci r -was {in 20 30} -revised $R\n" $negsnap \
+        {load: spec: t.tcl: spec: bad limit 'in 30 20' in row x (lo > hi)} \
     ] {
     test hist-neg-$name "the history check bites: $what" -body {
-        set got [::spectest::histof $table $snap]
-        # exactly the planted problem, named by its rule (or the loader's refusal)
-        expr {[llength $got] >= 1 && ([llength [lsearch -all -glob $got $want]] == [llength $got]
-              || [string match "load:*" [lindex $got 0]]) ? "caught" : $got}
+        ::spectest::refused [::spectest::histof $table $snap] $want
     } -result caught -cleanup { ksc::spec::load }
 }
+test hist-neg-match {a case is caught only by its own refusal: not by none, another rule, another loader error, or a loader error where a rule is due} -body {
+    set load {load: spec: t.tcl: spec: bad limit '<= 3O' in row x}
+    list [::spectest::refused {} {x: c:*}] \
+         [::spectest::refused {{x: c: one} {x: d: two}} {x: c:*}] \
+         [::spectest::refused [list $load] {x: c:*}] \
+         [::spectest::refused {{load: spec: t.tcl: spec: duplicate row x}} $load] \
+         [::spectest::refused [list $load {x: c: one}] $load] \
+         [::spectest::refused {{x: c: one}} $load] \
+         [::spectest::refused [list $load] $load]
+} -result [list {} {{x: c: one} {x: d: two}} {{load: spec: t.tcl: spec: bad limit '<= 3O' in row x}} \
+    {{load: spec: t.tcl: spec: duplicate row x}} \
+    {{load: spec: t.tcl: spec: bad limit '<= 3O' in row x} {x: c: one}} {{x: c: one}} caught]
 test hist-neg-real {a copy of the real table with supply_v moved to 1.3..1.65 V fails the brief and history checks on that row only} -body {
     set d [ksc::rundir spectest_real]
     file mkdir [file join $d rows]

@@ -73,10 +73,7 @@ proc ksc::check::failrows {bench view err {var ""}} {
     puts "check $bench $view: FAILED: $err"
     set mode [expr {$view eq "mc" ? "mc" : "ci"}]
     set corners [expr {$view eq "mc" ? {mc} : $::ksc::corner::sets(ci)}]
-    set rows {}
-    foreach id [ksc::spec::forbench $bench $mode] {
-        foreach c $corners { lappend rows [list $id $c failed $err] }
-    }
+    set rows [ksc::deck::failed $bench $mode $corners $err]
     set name [expr {$var eq "" ? $bench : "${bench}_$var"}]
     if {$view ne "sch"} { append name _$view }
     return [ksc::record $name $rows]
@@ -168,6 +165,9 @@ proc ksc::verb::check {args} {
                 lappend runs_ [list $b $v {*}$r]
             }
         }
+        # this run's tables go before its jobs start: a run that stops in
+        # the pool leaves them missing ("not measured"), never the old rows
+        foreach r $runs_ { file delete [file join [ksc::resultsdir] [lindex $r 2].tsv] }
         set jobs {}
         foreach w {0 1 2 3} {
             foreach r $runs_ {

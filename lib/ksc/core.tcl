@@ -23,9 +23,11 @@ proc ksc::resultsdir {{dir ""}} {
     return $results
 }
 
-# Errors: usage -> exit 2, die -> exit 1; both one line, no Tcl trace.
+# Errors: usage and badinput -> exit 2, die -> exit 1; one line, no Tcl trace.
 proc ksc::usage {msg} { return -code error -errorcode {KSC USAGE} "ksc: $msg" }
 proc ksc::die {msg}   { return -code error -errorcode {KSC FAIL} "ksc: $msg" }
+# An input the verb cannot run without is missing or unreadable: exit 2.
+proc ksc::badinput {msg} { return -code error -errorcode {KSC INPUT} "ksc: $msg" }
 
 proc ksc::pdk {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -36,11 +38,13 @@ proc ksc::pdk {} {
     return $p
 }
 
-proc ksc::modellib {} {
-    set f [file join [pdk] libs.tech combined sky130.lib.spice]
+# A file of the kit, under $PDK_ROOT/sky130A; a missing one stops the verb.
+proc ksc::kitfile {args} {
+    set f [file join [pdk] {*}$args]
     if {![file exists $f]} { die "kit file missing: $f" }
     return $f
 }
+proc ksc::modellib {} { kitfile libs.tech combined sky130.lib.spice }
 
 proc ksc::need {tool} {
     if {[auto_execok $tool] eq ""} { die "tool not found on PATH: $tool" }
@@ -340,7 +344,9 @@ proc ksc::fmt {x} {
 
 # rows: {id corner value ?note?}. A value that is not a finite number is a
 # FAIL with its note (the log path). Returns the number of FAIL rows.
-proc ksc::record {bench rows} {
+# The table is printed unless PRINT is 0 (a verb that stops says why in
+# its one line instead).
+proc ksc::record {bench rows {print 1}} {
     set out {}
     set nfail 0
     foreach r $rows {
@@ -378,7 +384,7 @@ proc ksc::record {bench rows} {
         puts $fh $line
     }
     close $fh
-    printtable $bench $out
+    if {$print} { printtable $bench $out }
     return $nfail
 }
 
@@ -460,7 +466,7 @@ proc ksc::main {argv} {
         set code [dict get $opt -errorcode]
         if {[lindex $code 0] eq "KSC"} {
             puts stderr $rc
-            return [expr {[lindex $code 1] eq "USAGE" ? 2 : 1}]
+            return [expr {[lindex $code 1] in {USAGE INPUT} ? 2 : 1}]
         }
         puts stderr "ksc: internal error: $rc\n[dict get $opt -errorinfo]"
         return 1

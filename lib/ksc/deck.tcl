@@ -76,13 +76,16 @@ proc ksc::deck::dutfile {block view} {
 
 # Parse an ngspice log: "name = value" lines (from .meas, meas and print).
 # Returns a dict name -> list of values in order of appearance, plus the
-# list of measurements that ngspice reported as failed.
+# list of measurements that ngspice reported as failed.  The value is the
+# whole word after "=": one that is not a finite number (a garbled "8.0e",
+# "1.2.3", nan, inf) is kept as NaN, which the gate fails; it is never
+# dropped or read as its leading digits.
 proc ksc::deck::parse {text} {
     set vals {}
     set failed {}
     foreach l [split $text \n] {
-        if {[regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\y} $l -> k v]} {
-            if {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]} {
+        if {[regexp {^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*([^\s,]+)} $l -> k v]} {
+            if {[ksc::spec::isnum $v]} {
                 dict lappend vals [string tolower $k] $v
             } else {
                 dict lappend vals [string tolower $k] NaN
@@ -95,6 +98,18 @@ proc ksc::deck::parse {text} {
     }
     return [dict create vals $vals failed [lsort -unique $failed]]
 }
+
+# The line every deck echoes as the last line of its .control block
+# (ksc::deck::endmark): a log without it was cut short or stopped early,
+# and none of its figures is taken.
+proc ksc::deck::endline {} { return KSC_DECK_END }
+proc ksc::deck::endmark {text} {
+    set n [regexp -all -line -nocase {^\.endc\s*$} $text]
+    if {$n != 1} { ksc::die "deck has $n .endc lines, expected 1: its end cannot be marked" }
+    regsub -line -nocase {^\.endc\s*$} $text "echo [endline]\n.endc" text
+    return $text
+}
+proc ksc::deck::complete {text} { regexp -line "^[endline]\\s*\$" $text }
 
 # Signs that a run did not converge or stopped early. Only terminal ones:
 # gmin or source stepping may fail on the way to a good operating point.
@@ -163,6 +178,34 @@ proc ksc::deck::run {prep} {
     return [collect $prep [runall [dict get $prep jobs]]]
 }
 
+# The verbs' form (ksc sim, ksc mc): results table NAME of BENCH at
+# CORNERS.  The old table goes first, so that a run that stops anywhere
+# never leaves an earlier run's rows to pass; a run that cannot be
+# prepared (a kit file, an extraction, a template) writes its rows as
+# failed, naming the cause, and dies with it.  -> number of FAIL rows.
+proc ksc::deck::runtable {name bench corners popts} {
+    file delete [file join [ksc::resultsdir] $name.tsv]
+    if {[catch {prepare $bench $corners $popts} prep opt]} {
+        if {[lindex [dict get $opt -errorcode] 1] ne "USAGE"} {
+            set mc [expr {[dict exists $popts mc] && [dict get $popts mc]}]
+            ksc::record $name [failed $bench [expr {$mc ? "mc" : "ci"}] [expr {$mc ? {mc} : $corners}] \
+                                   [string map {"ksc: " ""} $prep]] 0
+        }
+        return -options $opt $prep
+    }
+    return [ksc::record $name [run $prep]]
+}
+
+# Rows of BENCH's spec rows of MODE (ci or mc) at CORNERS, each failed
+# with the note ERR: what a run that never simulated records.
+proc ksc::deck::failed {bench mode corners err} {
+    set rows {}
+    foreach id [ksc::spec::forbench $bench $mode] {
+        foreach c $corners { lappend rows [list $id $c failed $err] }
+    }
+    return $rows
+}
+
 # Write the decks of BENCH at CORNERS into a fresh run folder.  opts: view
 # short mc runs seed params(dict NAME val) tag(run folder name).  -> dict
 # {bench ids mc runs seed corners top jobs}; jobs = {dir deck} per corner.
@@ -199,7 +242,7 @@ proc ksc::deck::prepare {bench corners opts} {
                      RUNDIR $dir BENCH $bench VIEW $view ROOT [ksc::root]]
         dict for {k val} $params { dict set map $k $val }
         set deck [file join $dir $bench.sp]
-        set fh [open $deck w]; puts -nonewline $fh [fill $text $map]; close $fh
+        set fh [open $deck w]; puts -nonewline $fh [endmark [fill $text $map]]; close $fh
         lappend jobs [list $dir $deck]
     }
     return [dict create bench $bench ids $ids mc $mc runs $runs seed $seed corners $corners top $top jobs $jobs]
@@ -216,7 +259,10 @@ proc ksc::deck::collect {prep done} {
         set p [parse $txt]
         set vals [dict get $p vals]
         set bad [trouble $txt]
-        set note [expr {$rc != 0 ? "ngspice exit $rc; see $log" : ($bad ne "" ? "$bad; see $log" : "")}]
+        if {$bad eq "" && ![complete $txt]} {
+            set bad [expr {[string trim $txt] eq "" ? "empty log" : "log ends before the deck's last line"}]
+        }
+        set note [expr {$rc ne "0" ? "ngspice exit $rc; see $log" : ($bad ne "" ? "$bad; see $log" : "")}]
         foreach id $ids {
             set vs [expr {[dict exists $vals $id] ? [dict get $vals $id] : {}}]
             if {$mc} {

@@ -8,10 +8,16 @@ namespace eval ksc::verb {}
 
 proc ksc::verb::drc {args} {
     set blocks [ksc::phys::blockargs drc $args]
+    # earlier rows go first; then a missing kit stops the verb in one line
+    foreach b $blocks { file delete [file join [ksc::resultsdir] drc_$b.tsv] }
+    ksc::phys::kitcheck
     set bad 0
     foreach b $blocks {
         if {[catch {ksc::phys::drcblock $b} res]} {
+            # a run that stops before its counts still rewrites the rows
             puts "drc $b: FAIL: $res"
+            set e [string map {"ksc: " ""} $res]
+            ksc::record drc_$b [list [list drc_magic_errors $b failed $e] [list drc_klayout_errors $b failed $e]]
             incr bad
             continue
         }

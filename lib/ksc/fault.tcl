@@ -128,7 +128,8 @@ proc ksc::fault::cmdetshort {text} {
 }
 
 # Row ID at CORNER of results NAME (NAME.tsv in DIR, default the results
-# folder) -> {value status}; {"" none} when there is no such row.
+# folder) -> {value status}; {"" none} when there is no such row.  The
+# status is the value re-judged against the spec (ksc::unmet::rejudge).
 proc ksc::fault::row {name id corner {dir ""}} {
     if {$dir eq ""} { set dir [ksc::resultsdir] }
     set f [file join $dir $name.tsv]
@@ -136,7 +137,9 @@ proc ksc::fault::row {name id corner {dir ""}} {
     set fh [open $f]; set t [read $fh]; close $fh
     foreach r [lrange [split [string trim $t] \n] 1 end] {
         set x [split $r \t]
-        if {[lindex $x 0] eq $id && [lindex $x 1] eq $corner} { return [list [lindex $x 2] [lindex $x 7]] }
+        if {[lindex $x 0] eq $id && [lindex $x 1] eq $corner} {
+            return [list [lindex $x 2] [ksc::unmet::rejudge $id [lindex $x 2] [lindex $x 7]]]
+        }
     }
     return {{} none}
 }

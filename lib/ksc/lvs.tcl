@@ -8,10 +8,15 @@ namespace eval ksc::verb {}
 
 proc ksc::verb::lvs {args} {
     set blocks [ksc::phys::blockargs lvs $args]
+    # earlier rows go first; then a missing kit stops the verb in one line
+    foreach b $blocks { file delete [file join [ksc::resultsdir] lvs_$b.tsv] }
+    ksc::phys::kitcheck
     set bad 0
     foreach b $blocks {
         if {[catch {ksc::phys::lvsblock $b} r]} {
+            # a run that stops before its verdict still rewrites the row
             puts "lvs $b: FAIL: $r"
+            ksc::record lvs_$b [list [list lvs_match $b failed [string map {"ksc: " ""} $r]]]
             incr bad
             continue
         }

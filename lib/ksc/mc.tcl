@@ -3,13 +3,13 @@
 # seed gives the same draws every time.
 
 proc ksc::verb::mc {args} {
-    lassign [ksc::mc::prep {*}$args] name prep
-    return [ksc::record $name [ksc::deck::run $prep]]
+    lassign [ksc::mc::plan {*}$args] name bench corners popts
+    return [ksc::deck::runtable $name $bench $corners $popts]
 }
 
 namespace eval ksc::mc {}
-# Parse an mc command line and write its deck -> {name prep}.
-proc ksc::mc::prep {args} {
+# Parse an mc command line -> {name bench corners opts} (ksc::sim::plan).
+proc ksc::mc::plan {args} {
     if {![llength $args]} { ksc::usage "mc needs a bench; valid: [join [ksc::benches] {, }]" }
     set args [lassign $args bench]
     ksc::benchfile $bench
@@ -23,7 +23,11 @@ proc ksc::mc::prep {args} {
     dict unset o -view
     set corners [ksc::corner::resolve $o]
     if {[llength $corners] != 1} { ksc::usage "mc runs at one corner" }
-    set prep [ksc::deck::prepare $bench $corners [dict create view $view mc 1 runs $runs seed $seed \
+    return [list ${bench}_mc $bench $corners [dict create view $view mc 1 runs $runs seed $seed \
                   short [dict exists $o -short] params $pd]]
-    return [list ${bench}_mc $prep]
+}
+# Parse an mc command line and write its deck -> {name prep}.
+proc ksc::mc::prep {args} {
+    lassign [plan {*}$args] name bench corners popts
+    return [list $name [ksc::deck::prepare $bench $corners $popts]]
 }

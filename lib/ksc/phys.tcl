@@ -18,6 +18,13 @@ namespace eval ksc::phys {
     variable views {lay pexc pex}
 }
 
+# The kit's set-up files the physical flow reads: any missing stops it.
+proc ksc::phys::kitcheck {} {
+    foreach f {{magic sky130A.magicrc} {netgen sky130A_setup.tcl} {klayout drc sky130A_mr.drc}} {
+        ksc::kitfile libs.tech {*}$f
+    }
+}
+
 proc ksc::phys::schematic {block} {
     set f [file join [ksc::root] blocks $block $block.spice]
     if {![file exists $f]} { ksc::usage "unknown block '$block'; valid: [join [ksc::blocks] {, }]" }
@@ -82,7 +89,7 @@ proc ksc::phys::blockargs {verb argv} {
 # stray prompt cannot hang.  Returns the log path; dies on failure.
 proc ksc::phys::magic {dir name body} {
     set exe [ksc::need magic]
-    set rc [file join [ksc::pdk] libs.tech magic sky130A.magicrc]
+    set rc [ksc::kitfile libs.tech magic sky130A.magicrc]
     set script [file join $dir $name.tcl]
     set log [file join $dir $name.log]
     set fh [open $script w]
@@ -124,16 +131,9 @@ proc ksc::phys::layout {block dir {script ""}} {
 
 # Port list of `.subckt CELL` in a SPICE file (continuation lines joined).
 proc ksc::phys::ports {spice cell} {
-    set fh [open $spice]; set t [read $fh]; close $fh
-    regsub -all {\n\+} $t { } t
-    foreach l [split $t \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $l -> n rest] && [string equal -nocase $n $cell]} {
-            set p {}
-            foreach w $rest { if {[string first = $w] < 0} { lappend p $w } }
-            return $p
-        }
-    }
-    ksc::die "no .subckt $cell in $spice"
+    if {![file exists $spice]} { ksc::die "no netlist $spice" }
+    if {[catch {ports_text [ksc::deck::slurp $spice] $cell} p]} { ksc::die "no .subckt $cell in $spice" }
+    return $p
 }
 
 # Extract CELL from the .mag tree in DIR.  VIEW lay: devices only
@@ -284,10 +284,32 @@ proc ksc::phys::drc_magic {magdir cell {whyvar ""}} {
         foreach {w boxes} [drc listall why] { puts "KSC_DRC_WHY $w" }
     }]]
     set fh [open $log]; set t [read $fh]; close $fh
-    if {![regexp {KSC_DRC_COUNT (\d+)} $t -> n]} { ksc::die "magic DRC gave no count (log $log)" }
-    set why {}
-    foreach {- w} [regexp -all -inline -line {^KSC_DRC_WHY (.*)$} $t] { lappend why $w }
+    lassign [drc_magic_parse $t $log] n why
     return $n
+}
+
+# The count and rule texts of a Magic DRC log written by drc_magic ->
+# {count whylist}.  Fails closed: the log must end its script (KSC_DONE
+# after the count), hold exactly one count line that is a whole
+# non-negative integer, and name at least one rule when the count is
+# not 0 (none when it is 0).  Anything else dies naming LOG.
+proc ksc::phys::drc_magic_parse {text log} {
+    set counts [regexp -all -inline -line {^KSC_DRC_COUNT.*$} $text]
+    if {[llength $counts] != 1} {
+        ksc::die "magic DRC log has [llength $counts] count lines, expected 1 (log $log)"
+    }
+    if {![regexp {^KSC_DRC_COUNT (\d+)$} [lindex $counts 0] -> n]} {
+        ksc::die "magic DRC count unreadable: '[lindex $counts 0]' (log $log)"
+    }
+    set at [string first [lindex $counts 0] $text]
+    if {[string first KSC_DONE $text $at] < 0} {
+        ksc::die "magic DRC log ends before its script finished (no KSC_DONE after the count; log $log)"
+    }
+    set why {}
+    foreach {- w} [regexp -all -inline -line {^KSC_DRC_WHY (.*)$} $text] { lappend why $w }
+    if {$n > 0 && ![llength $why]} { ksc::die "magic DRC counts $n errors but names no rule (log $log)" }
+    if {$n == 0 && [llength $why]} { ksc::die "magic DRC counts 0 errors but names [llength $why] rules (log $log)" }
+    return [list [scan $n %d] $why]
 }
 
 # KLayout sky130A_mr.drc with feol beol offgrid floating_met.  Returns the
@@ -295,9 +317,9 @@ proc ksc::phys::drc_magic {magdir cell {whyvar ""}} {
 proc ksc::phys::drc_klayout {gds cell {rulesvar ""}} {
     if {$rulesvar ne ""} { upvar 1 $rulesvar rules }
     set exe [ksc::need klayout]
-    set deck [file join [ksc::pdk] libs.tech klayout drc sky130A_mr.drc]
-    if {![file exists $deck]} { ksc::die "kit file missing: $deck" }
+    set deck [ksc::kitfile libs.tech klayout drc sky130A_mr.drc]
     set gds [file normalize $gds]
+    if {![file exists $gds]} { ksc::die "klayout DRC: no GDS $gds" }
     set dir [file dirname $gds]
     set rep [file join $dir [file rootname [file tail $gds]].lyrdb]
     set log [file join $dir klayout_drc.log]
@@ -308,15 +330,48 @@ proc ksc::phys::drc_klayout {gds cell {rulesvar ""}} {
     }
     if {![file exists $rep]} { ksc::die "klayout DRC wrote no report (log $log)" }
     set fh [open $rep]; set t [read $fh]; close $fh
+    lassign [lyrdb_parse $t $cell $rep] n rules
+    return $n
+}
+
+# Items of a KLayout report database (.lyrdb) -> {count {rule count ...}}.
+# Fails closed: the report must be whole (an XML declaration, one
+# <report-database> element closed at the end), name CELL as its top cell,
+# hold its <categories> and exactly one <items> element (closed, or the
+# empty <items/>), with every <item> closed and naming its category.
+# Anything else dies naming REP.
+proc ksc::phys::lyrdb_parse {text cell rep} {
+    set t [string trim $text]
+    if {$t eq ""} { ksc::die "klayout DRC report is empty ($rep)" }
+    if {![string match "<?xml*" $t]} { ksc::die "klayout DRC report is not XML ($rep)" }
+    if {[regexp -all {<report-database>} $t] != 1 || ![string match "*</report-database>" $t]} {
+        ksc::die "klayout DRC report is cut short: no closing </report-database> ($rep)"
+    }
+    if {![regexp {<top-cell>([^<]*)</top-cell>} $t -> top] || $top ne $cell} {
+        ksc::die "klayout DRC report's top cell is '[expr {[info exists top] ? $top : {}}]', expected $cell ($rep)"
+    }
+    if {![regexp {<categories>} $t]} { ksc::die "klayout DRC report has no <categories> ($rep)" }
+    set nopen [regexp -all {<items>} $t]
+    set nempty [regexp -all {<items\s*/>} $t]
+    set nclose [regexp -all {</items>} $t]
+    if {$nopen + $nempty != 1 || $nclose != $nopen} {
+        ksc::die "klayout DRC report has no single closed <items> element ($nopen open, $nclose closed, $nempty empty; $rep)"
+    }
+    set items ""
+    regexp {<items>(.*)</items>} $t -> items
+    set nb [regexp -all {<item>} $items]
+    set ne [regexp -all {</item>} $items]
+    if {$nb != $ne} { ksc::die "klayout DRC report: $nb <item> opened, $ne closed ($rep)" }
     set n 0
     set rules {}
-    if {[regexp {<items>(.*)</items>} $t -> items]} {
-        foreach {- it} [regexp -all -inline {<item>(.*?)</item>} $items] {
-            incr n
-            if {[regexp {<category>'?([^<']*)'?</category>} $it -> c]} { dict incr rules $c }
+    foreach {- it} [regexp -all -inline {<item>(.*?)</item>} $items] {
+        incr n
+        if {![regexp {<category>'?([^<']*)'?</category>} $it -> c] || $c eq ""} {
+            ksc::die "klayout DRC report: item $n names no category ($rep)"
         }
+        dict incr rules $c
     }
-    return $n
+    return [list $n $rules]
 }
 
 # netgen LVS.  Pass only on a unique match with no property errors, no pin
@@ -326,7 +381,7 @@ proc ksc::phys::drc_klayout {gds cell {rulesvar ""}} {
 #   unique 0|1, badnets N, badelements N
 proc ksc::phys::lvs {lay sch cell {log ""}} {
     set exe [ksc::need netgen]
-    set setup [file join [ksc::pdk] libs.tech netgen sky130A_setup.tcl]
+    set setup [ksc::kitfile libs.tech netgen sky130A_setup.tcl]
     set lay [file normalize $lay]; set sch [file normalize $sch]
     if {$log eq ""} { set log [file join [file dirname $lay] lvs_$cell.log] }
     set log [file normalize $log]
@@ -339,49 +394,52 @@ proc ksc::phys::lvs {lay sch cell {log ""}} {
         catch {exec $exe -batch lvs [list $lay $cell] [list $sch $cell] $setup $log -json \
                    < /dev/null > $out 2>@1}
     } finally { cd $here }
-    set r [dict create ok 0 reason "" log $log json $json property_errors 0 unique 0 badnets 0 badelements 0]
-    if {![file exists $log]} { dict set r reason "netgen wrote no log (see $out)"; return $r }
-    set fh [open $log]; set t [read $fh]; close $fh
+    set t [expr {[file exists $log] ? [ksc::deck::slurp $log] : ""}]
+    set j [expr {[file exists $json] ? [ksc::deck::slurp $json] : ""}]
+    set r [lvs_judge $t $j $cell [ports $lay $cell] [ports $sch $cell]]
+    if {![file exists $log]} { dict set r reason "netgen wrote no log (see $out); [dict get $r reason]" }
+    dict set r log $log
+    dict set r json $json
+    return $r
+}
+
+# The verdict on one netgen run from its log TEXT and its -json report
+# JTEXT, for CELL whose layout and schematic ports are PL and PS (in
+# .subckt order).  Fails closed: the match needs the log's final
+# "Circuits match uniquely" line AND a -json report that parses and holds,
+# for CELL, the sections the verdict reads (name devices nets badnets
+# badelements pins), equal device lists, net counts and pin sets on both
+# sides, empty badnets and badelements and no properties section; a
+# missing or garbled section is a mismatch that names it.  -> dict
+#   ok 0|1, reason TEXT, property_errors 0|1, unique 0|1, badnets N,
+#   badelements N
+proc ksc::phys::lvs_judge {text jtext cell pl ps} {
+    set r [dict create ok 0 reason "" property_errors 0 unique 0 badnets 0 badelements 0]
     set why {}
-    if {[string match "*Final result: Circuits match uniquely.*" $t]} {
+    if {[string trim $text] eq ""} {
+        lappend why "netgen log is empty"
+    } elseif {[string match "*Final result: Circuits match uniquely.*" $text]} {
         dict set r unique 1
     } else {
         set fr "no final result"
-        regexp {Final result: ([^\n]*)} $t -> fr
+        regexp {Final result: ([^\n]*)} $text -> fr
         lappend why "not a unique match ($fr)"
     }
-    if {[string match "*Property errors were found*" $t]} {
+    if {[string match "*Property errors were found*" $text]} {
         dict set r property_errors 1
         set pe {}
-        foreach {- a b} [regexp -all -inline -line {^\s*(\S+) circuit1: (.*)$} $t] { lappend pe "$a $b" }
+        foreach {- a b} [regexp -all -inline -line {^\s*(\S+) circuit1: (.*)$} $text] { lappend pe "$a $b" }
         lappend why "property errors: [join [lrange $pe 0 3] {; }]"
     }
-    if {[regexp -nocase {failed pin matching|pin mismatch|port errors|ports do not match} $t m]} {
+    if {[regexp -nocase {failed pin matching|pin mismatch|port errors|ports do not match} $text m]} {
         lappend why "pin/port failure ($m)"
     }
-    foreach {- c} [regexp -all -inline -line {cell (\S+) is a placeholder, treated as a black box} $t] {
+    foreach {- c} [regexp -all -inline -line {cell (\S+) is a placeholder, treated as a black box} $text] {
         if {![string match sky130_fd_pr__* $c] && ![string match sky130_fd_sc_* $c]} {
             lappend why "own cell $c became a black box"
         }
     }
-    if {[file exists $json]} {
-        set fh [open $json]; set j [read $fh]; close $fh
-        if {[regexp {"properties"\s*:} $j]} {
-            dict set r property_errors 1
-            if {![string match "*property errors*" $why]} { lappend why "property errors (json)" }
-        }
-        foreach k {badnets badelements} {
-            set cnt 0
-            foreach {- body} [regexp -all -inline "\"$k\"\\s*:\\s*\\\[(\[^\\\]\]*)" $j] {
-                if {[string trim $body] ne ""} { incr cnt }
-            }
-            dict set r $k $cnt
-            if {$cnt} { lappend why "$k not empty" }
-        }
-    } else {
-        lappend why "no json report"
-    }
-    set pl [ports $lay $cell]; set ps [ports $sch $cell]
+    lappend why {*}[lvs_json $jtext $cell r]
     if {$pl ne $ps} { lappend why "port order: layout '$pl' vs schematic '$ps'" }
     if {![llength $why]} {
         dict set r ok 1
@@ -390,4 +448,66 @@ proc ksc::phys::lvs {lay sch cell {log ""}} {
         dict set r reason [join $why "; "]
     }
     return $r
+}
+
+# The -json report's part of the LVS verdict -> list of problems (empty
+# when the report shows a clean match of CELL); sets property_errors,
+# badnets and badelements in the caller's dict variable RV.
+proc ksc::phys::lvs_json {jtext cell rv} {
+    upvar 1 $rv r
+    package require json
+    if {[string trim $jtext] eq ""} { return [list "no json report"] }
+    if {[catch {json::json2dict $jtext} js]} { return [list "json report does not parse"] }
+    # netgen writes a list of circuit pairs: one object per compared cell
+    set top {}
+    set bad {}
+    foreach c $js {
+        if {[catch {dict size $c}]} { return [list "json report is not a list of circuit objects"] }
+        if {[dict exists $c properties]} {
+            dict set r property_errors 1
+            lappend bad "property errors (json)"
+        }
+        if {[dict exists $c name] && [llength [dict get $c name]] == 2
+            && [string equal -nocase [lindex [dict get $c name] 0] $cell]
+            && [string equal -nocase [lindex [dict get $c name] 1] $cell]} { set top $c }
+    }
+    if {$top eq ""} { return [concat $bad [list "json report has no circuit $cell"]] }
+    foreach k {devices nets badnets badelements pins} {
+        if {![dict exists $top $k]} { lappend bad "json report lacks $k for $cell" }
+    }
+    if {[llength $bad]} { return $bad }
+    foreach k {badnets badelements} {
+        set n [llength [dict get $top $k]]
+        dict set r $k $n
+        if {$n} { lappend bad "$k not empty ($n)" }
+    }
+    foreach k {devices nets pins} {
+        set v [dict get $top $k]
+        if {[llength $v] != 2} { lappend bad "json $k of $cell is not a pair"; continue }
+        lassign $v a b
+        if {$k eq "nets"} {
+            if {![string is integer -strict $a] || ![string is integer -strict $b]} {
+                lappend bad "json net counts of $cell unreadable ('$a', '$b')"
+            } elseif {$a != $b} { lappend bad "net counts differ: layout $a, schematic $b" }
+            continue
+        }
+        if {![llength $a] || ![llength $b]} { lappend bad "json $k list of $cell is empty"; continue }
+        if {[lsort $a] ne [lsort $b]} {
+            lappend bad "$k differ: layout {[lsort $a]}, schematic {[lsort $b]}"
+        }
+    }
+    return $bad
+}
+
+# Port list of `.subckt CELL` in SPICE text T; an error when there is none.
+proc ksc::phys::ports_text {t cell} {
+    regsub -all {\n\+} $t { } t
+    foreach l [split $t \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $l -> n rest] && [string equal -nocase $n $cell]} {
+            set p {}
+            foreach w $rest { if {[string first = $w] < 0} { lappend p $w } }
+            return $p
+        }
+    }
+    return -code error "no .subckt $cell"
 }

@@ -5,15 +5,23 @@
 
 namespace eval ksc::sheet {}
 
+# Rows of a results table; the status column is the verdict's
+# (ksc::unmet::tablerows: each value re-judged against the spec, a
+# malformed line a FAIL of its own).
 proc ksc::sheet::readtsv {f} {
+    set t [ksc::deck::slurp $f]
+    set judged [ksc::unmet::tablerows [file rootname [file tail $f]] $t]
     set rows {}
-    set fh [open $f]
-    gets $fh
-    while {[gets $fh l] >= 0} {
+    foreach l [lrange [split $t \n] 1 end] {
         if {$l eq ""} continue
-        lappend rows [split $l \t]
+        set x [split $l \t]
+        set j [lindex $judged [llength $rows]]
+        while {[llength $x] < 8} { lappend x - }
+        lset x 7 [lindex $j 4]
+        lappend rows $x
     }
-    close $fh
+    # a table without its header: one FAIL row naming it
+    if {[lindex [lindex $judged 0] 1] eq "(table)"} { return [list [list (table) - "bad header" - - - - FAIL]] }
     return $rows
 }
 

@@ -36,9 +36,10 @@ proc ksc::sim::argsplit {bench argv allowed flags} {
     return [list $o $pd]
 }
 
-# Parse a sim command line and write its decks -> {name prep}; name is
-# the results table (BENCH, BENCH_VIEW, +_pvt for the 45-corner run).
-proc ksc::sim::prep {args} {
+# Parse a sim command line -> {name bench corners opts}: name is the
+# results table (BENCH, BENCH_VIEW, +_pvt for the 45-corner run), opts
+# those of ksc::deck::prepare.  Writes nothing.
+proc ksc::sim::plan {args} {
     if {![llength $args]} { ksc::usage "sim needs a bench; valid: [join [ksc::benches] {, }]" }
     set args [lassign $args bench]
     ksc::benchfile $bench
@@ -67,17 +68,22 @@ proc ksc::sim::prep {args} {
     set corners [ksc::corner::resolve $o]
     set view [expr {[dict exists $o -view] ? [dict get $o -view] : "sch"}]
     if {$view ni {sch lay pexc pex}} { ksc::usage "unknown view '$view'; valid: sch, lay, pexc, pex" }
-    set prep [ksc::deck::prepare $bench $corners [dict create view $view \
-                  short [dict exists $o -short] params $pd \
-                  tag [expr {$var eq "" ? $bench : "${bench}_$var"}]]]
     set name [expr {$var eq "" ? $bench : "${bench}_$var"}]
     if {$view ne "sch"} { append name _$view }
     # the 45-corner long run keeps its own table beside the ci one
     if {[dict exists $o -corners] && [dict get $o -corners] eq "pvt"} { append name _pvt }
-    return [list $name $prep]
+    set popts [dict create view $view short [dict exists $o -short] params $pd \
+                   tag [expr {$var eq "" ? $bench : "${bench}_$var"}]]
+    return [list $name $bench $corners $popts]
+}
+
+# Parse a sim command line and write its decks -> {name prep}.
+proc ksc::sim::prep {args} {
+    lassign [plan {*}$args] name bench corners popts
+    return [list $name [ksc::deck::prepare $bench $corners $popts]]
 }
 
 proc ksc::verb::sim {args} {
-    lassign [ksc::sim::prep {*}$args] name prep
-    return [ksc::record $name [ksc::deck::run $prep]]
+    lassign [ksc::sim::plan {*}$args] name bench corners popts
+    return [ksc::deck::runtable $name $bench $corners $popts]
 }

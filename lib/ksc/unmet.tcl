@@ -23,17 +23,20 @@ namespace eval ksc::unmet {
 
 proc ksc::unmet::path {} { return [file join [ksc::root] spec unmet.tcl] }
 
+# A missing, unreadable or malformed list stops every verb that reads it
+# (exit 2): an absent list is never an empty one.
 proc ksc::unmet::load {{f ""}} {
     variable entries; variable loaded
     if {$f eq ""} { set f [path] }
     set entries {}
-    if {[file exists $f]} {
-        set i [interp create -safe]
-        $i alias unmet ksc::unmet::add
-        set fh [open $f]; set src [read $fh]; close $fh
-        if {[catch {$i eval $src} err]} { interp delete $i; error "unmet: [file tail $f]: $err" }
-        interp delete $i
-    }
+    set loaded 0
+    if {![file exists $f]} { ksc::badinput "the unmet list $f is missing" }
+    if {[catch {open $f} fh]} { ksc::badinput "the unmet list $f cannot be read: $fh" }
+    set src [read $fh]; close $fh
+    set i [interp create -safe]
+    $i alias unmet ksc::unmet::add
+    if {[catch {$i eval $src} err]} { interp delete $i; set entries {}; ksc::badinput "unmet: [file tail $f]: $err" }
+    interp delete $i
     set loaded 1
     return [llength $entries]
 }
@@ -183,21 +186,52 @@ proc ksc::unmet::plan {{blocks ""}} {
     return $out
 }
 
-# Rows of every results table in DIR -> list of {name id corner value status}
+# Rows of every results table in DIR -> list of {name id corner value
+# status}.  The status is the verdict's own: each row's value re-judged
+# against the spec table (ksc::unmet::rejudge), never the table's status
+# column taken on trust.  A table without the header ksc::record writes,
+# or a line without its eight columns, is a FAIL row of its own.
 proc ksc::unmet::readresults {{dir ""}} {
     if {$dir eq ""} { set dir [ksc::resultsdir] }
     set out {}
     foreach f [lsort [glob -nocomplain -directory $dir *.tsv]] {
         set name [file rootname [file tail $f]]
-        set fh [open $f]; gets $fh
-        while {[gets $fh l] >= 0} {
-            if {$l eq ""} continue
-            set x [split $l \t]
-            lappend out [list $name [lindex $x 0] [lindex $x 1] [lindex $x 2] [lindex $x 7]]
-        }
-        close $fh
+        lappend out {*}[tablerows $name [ksc::deck::slurp $f]]
     }
     return $out
+}
+proc ksc::unmet::header {} { return [join {id corner value unit limit brief margin status} \t] }
+# the rows of one results table NAME from its TEXT (see readresults)
+proc ksc::unmet::tablerows {name text} {
+    set lines [split $text \n]
+    if {[lindex $lines 0] ne [header]} {
+        return [list [list $name (table) - "bad or missing header" FAIL]]
+    }
+    set out {}
+    set n 1
+    foreach l [lrange $lines 1 end] {
+        incr n
+        if {$l eq ""} continue
+        set x [split $l \t]
+        if {[llength $x] < 8} {
+            lappend out [list $name [lindex $x 0] "line $n" "[llength $x] columns, expected 8" FAIL]
+            continue
+        }
+        lassign $x id corner value
+        lappend out [list $name $id $corner $value [rejudge $id $value [lindex $x 7]]]
+    }
+    return $out
+}
+# The status of a recorded row: its VALUE judged against the limit of spec
+# row ID.  FAIL when there is no such row, when the value is not a finite
+# number or misses the limit, and when the recorded STATUS says otherwise
+# (a table edited by hand, or a limit changed since the run).
+proc ksc::unmet::rejudge {id value status} {
+    set s [ksc::spec::get $id]
+    if {$s eq ""} { return FAIL }
+    set st [ksc::spec::judge [dict get $s limit] $value]
+    if {$st ne $status} { return FAIL }
+    return $st
 }
 
 # Judge ROWS ({name id corner value status}) with the plan PLAN.
@@ -279,6 +313,7 @@ proc ksc::unmet::summary {res} {
 # an unexpected FAIL or a stale entry.  The last line is the summary.
 proc ksc::verb::verdict {args} {
     set o [ksc::opts $args {-blocks -plan} {-quiet}]
+    ksc::unmet::entries
     set blocks [expr {[dict exists $o -blocks] ? [dict get $o -blocks] : ""}]
     foreach b $blocks { if {$b ni [ksc::blocks]} { ksc::usage "unknown block '$b'; valid: [join [ksc::blocks] {, }]" } }
     set plan [expr {![dict exists $o -plan] || [dict get $o -plan] ? [ksc::unmet::plan $blocks] : {}}]
