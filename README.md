@@ -9,7 +9,7 @@ one ngspice per corner in parallel and holds each `.meas` figure against the
 single specification table `spec/table.tcl`. Layout is Magic Tcl, LVS netgen,
 DRC both Magic `drc(full)` and the kit's KLayout deck.
 
-## Set-up on a fresh machine (needs `$PDK_ROOT` with sky130A, ngspice, magic, netgen, klayout, tclsh)
+## Set-up on a fresh machine (needs `$PDK_ROOT` with sky130A, ngspice, magic, netgen (Debian: netgen-lvs, whose program `.ci/run` names netgen), klayout, tclsh with tcllib, make, git)
 
     make            # the main job: hand analysis, layouts, `ksc check`, datasheet, verdict
     make test       # the tests; the last line is "N passed, N failed"
@@ -43,6 +43,22 @@ list, one line an entry, before its last line.  `bin/ksc list` shows each
 block's count of unmet entries.  A limit changes once, for a written
 engineering reason, by a factor of 2 at most (`-was`/`-revised` in the row;
 `spec/frozen.tsv` is the milestone-1 snapshot; `tests/spec.test` enforces it).
+
+**Every gate fails closed**: a missing, empty, cut or garbled input is a
+FAIL with one line naming it, never a pass or a zero.  Magic's DRC log must
+hold one whole count and end its script; KLayout's report must be whole
+XML for the right top cell with one closed `<items>`; netgen must print
+"Circuits match uniquely" *and* its `-json` report must hold, for the
+cell, equal device lists, net counts and pin sets, empty `badnets` and
+`badelements` and no `properties`, with the layout's port order the
+schematic's; every deck ends its `.control` block with `echo KSC_DECK_END`
+and a log without it gives failed rows; a figure that is not a whole
+finite number is NaN; the verdict re-judges every recorded value against
+the spec (never the status column); a missing or malformed
+`spec/unmet.tcl` stops `verdict` and `release` (exit 2); a verb that
+stops before its rows rewrites them as failed; a missing kit file stops
+the verb naming it.  `tests/gates.test` feeds each gate the damaged inputs
+in `tests/cases/gates` (made by `tests/cases/gates/make.tcl`).
 
 **Release rule:** `make release` (`ksc release`) refuses, exit 1, naming
 each row, while `spec/unmet.tcl` holds an entry; otherwise it prints
