@@ -146,9 +146,10 @@ proc ksc::fault::row {name id corner {dir ""}} {
 
 # A planted fault is caught only by a simulated value: a deck that did not
 # run leaves "failed" rows, which are FAIL too and would let a broken copy
-# pass a fault test.  -> the row's status, "nosim" when it has no number.
+# pass a fault test.  -> the row's status, "nosim" when it has no finite
+# number (failed, missing, NaN, Inf).
 proc ksc::fault::simstatus {name id corner {dir ""}} {
     lassign [row $name $id $corner $dir] v st
-    if {$st ne "none" && ![string is double -strict $v]} { return nosim }
+    if {$st ne "none" && ![ksc::spec::isnum $v]} { return nosim }
     return $st
 }
