@@ -151,10 +151,14 @@ test mocd-fault-1 {opened divider unit: LVS fails, lvs_match FAILs} -body {
     list [dict get $f lvs ok] [::chk::gate lvs_match [dict get $f lvs ok]]
 } -output {*} -match glob -result {0 FAIL}
 
-test mocd-fault-2 {opened divider unit: the extracted INL row FAILs (rows in the fault's own folder)} -body {
+# caught only on a simulated, finite number: ksc::fault::simstatus is
+# "nosim" for a row the deck left without a number (failed, missing), and
+# isnum rules out NaN and Inf (simstatus takes them for numbers)
+test mocd-fault-2 {opened divider unit: the extracted INL row FAILs on a simulated number over 1 LSB (rows in the fault's own folder)} -body {
     set f [::mocdtest::fault]
-    lassign [dict get $f inl] v st
-    list $st [expr {![string is double -strict $v] ? "no value" : ($v > 1 ? "over 1 LSB" : $v)}] \
+    lassign [dict get $f inl] v
+    list [ksc::fault::simstatus mocd_sweep_lay mocd_inl_lsb tt_1.5_27 [dict get $f dir]] \
+        [expr {![ksc::spec::isnum $v] ? "no value" : ($v > 1 ? "over 1 LSB" : $v)}] \
         [string match [file join [ksc::root] build runs]/* [dict get $f dir]]
 } -output {*} -match glob -result {FAIL {over 1 LSB} 1}
 

@@ -30,6 +30,16 @@ package require ksc
 source [file join [file dirname [file normalize [info script]]] chk.tcl]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 set ci {tt_1.5_27 ss_1.35_85 ff_1.65_-40}
+# A planted fault is caught only by a simulated number on the failing side:
+# row ID at CORNER of results NAME (in DIR, default the results folder) ->
+# {status finite}: ksc::fault::simstatus ("nosim" when the deck left no
+# number: failed, missing) and whether the value is a finite number
+# (simstatus takes NaN and Inf for numbers).  A deck that did not run gives
+# {nosim 0}.
+proc faultrow {name id corner {dir ""}} {
+    list [ksc::fault::simstatus $name $id $corner $dir] \
+        [ksc::spec::isnum [lindex [ksc::fault::row $name $id $corner $dir] 0]]
+}
 
 # ---- the intact op-amp: check's rows
 test opamp-rows-1 {every planned row of opamp (ci on the schematic and extracted views; mc; DRC, LVS) is PASS or on the unmet list} -body {
@@ -68,7 +78,7 @@ test opamp-step-1 {slew and 1 % settling: PASS or on the unmet list at every ci 
     set out
 } -result {}
 
-test opamp-fault-1 {CM detector device shorted (copy under build/runs): the CM-at-full-scale row fails} -setup {
+test opamp-fault-1 {CM detector device shorted (copy under build/runs): the CM-at-full-scale row fails on a simulated, finite number} -setup {
     set d [ksc::rundir fault_cmdet_opamp]
     set ::opamp_faultdir $d
     lassign [ksc::fault::cmdetshort [slurp [file join $root blocks opamp opamp.spice]]] n t
@@ -80,12 +90,12 @@ test opamp-fault-1 {CM detector device shorted (copy under build/runs): the CM-a
     ksc::resultsdir $d
 } -body {
     ksc::verb::sim opamp_dc -corner tt
-    list $n [ksc::fault::simstatus opamp_dc opamp_vocm_fs_mv tt_1.5_27]
+    list $n [faultrow opamp_dc opamp_vocm_fs_mv tt_1.5_27]
 } -cleanup {
     ksc::resultsdir $keep
     rename ksc::deck::dutfile {}
     rename _dutfile ksc::deck::dutfile
-} -output {*} -match glob -result {1 FAIL}
+} -output {*} -match glob -result {1 {FAIL 1}}
 
 test opamp-fault-2 {the shorted detector moves opamp_vocm_fs_mv to >= 1.5 x the intact value (check's opamp_dc.tsv, tt)} -body {
     if {![info exists ::opamp_faultdir]} { error "opamp-fault-1 did not run" }
@@ -126,7 +136,7 @@ test opamp-cmhold-1 {opamp_cmhold: CM gain margin in hold >= 6 dB at the ci corn
     lmap c $::ci { ::chk::st opamp_cmhold opamp_cmhold_gm_db $c }
 } -result {PASS PASS PASS}
 
-test opamp-cmhold-2 {the same bench without the gate load (a copy under build/runs) FAILs at ff: the check can fail} -setup {
+test opamp-cmhold-2 {the same bench without the gate load (a copy under build/runs) FAILs at ff on a simulated, finite number: the check can fail} -setup {
     set d [ksc::rundir cmhold_noload]
     set t [slurp [ksc::benchfile opamp_cmhold]]
     set n [regsub -all {(?n)^XCL[AB] .*\n} $t {} t]
@@ -140,14 +150,14 @@ test opamp-cmhold-2 {the same bench without the gate load (a copy under build/ru
     ksc::resultsdir $d
 } -body {
     ksc::verb::sim opamp_cmhold -corner ff -vdd 1.65 -temp -40
-    list $n [ksc::fault::simstatus opamp_cmhold opamp_cmhold_gm_db ff_1.65_-40]
+    list $n [faultrow opamp_cmhold opamp_cmhold_gm_db ff_1.65_-40]
 } -cleanup {
     ksc::resultsdir $keep
     rename ksc::benchfile {}
     rename _benchfile ksc::benchfile
     rename ksc::benchblock {}
     rename _benchblock ksc::benchblock
-} -output {*} -match glob -result {2 FAIL}
+} -output {*} -match glob -result {2 {FAIL 1}}
 
 # ---- layout: check's rows for the intact layout, faults on copies
 test opamp-lay-1 {CM detector shorted in a layout copy (met1 strap outp-y) -> LVS fails, lvs_match FAILs} -body {
@@ -155,7 +165,7 @@ test opamp-lay-1 {CM detector shorted in a layout copy (met1 strap outp-y) -> LV
     list [dict get $::shortres caught] [::chk::gate lvs_match [dict get $::shortres ok]]
 } -output {*} -match glob -result {1 FAIL}
 
-test opamp-lay-2 {the extracted shorted copy fails the CM-at-full-scale row in simulation} -setup {
+test opamp-lay-2 {the extracted shorted copy fails the CM-at-full-scale row in simulation, on a finite number} -setup {
     set f0 [ksc::phys::extract [dict get $::shortres dir] opamp lay 0]
     # the strap merged y into outp, so the extracted netlist has no node y
     # for the bench's .nodeset: name it again as an alias of outp (1 mohm,
@@ -173,12 +183,12 @@ test opamp-lay-2 {the extracted shorted copy fails the CM-at-full-scale row in s
     ksc::resultsdir [dict get $::shortres dir]
 } -body {
     ksc::verb::sim opamp_dc -corner tt
-    list $::aliased [ksc::fault::simstatus opamp_dc opamp_vocm_fs_mv tt_1.5_27]
+    list $::aliased [faultrow opamp_dc opamp_vocm_fs_mv tt_1.5_27]
 } -cleanup {
     ksc::resultsdir $keep
     rename ksc::deck::dutfile {}
     rename _dutfile ksc::deck::dutfile
-} -output {*} -match glob -result {1 FAIL}
+} -output {*} -match glob -result {1 {FAIL 1}}
 
 test opamp-lay-3 {input pair mis-sized (XM1B L 0.6 -> 0.7 um in a layout copy) -> LVS property error, lvs_match FAILs} -body {
     set r [ksc::fault::missize opamp M1B 0.7]

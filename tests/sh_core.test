@@ -20,8 +20,9 @@
 #     the unmet list) PASS or UNMET, and check's extracted runs used its own
 #     extracted netlists.
 # Planted faults on COPIES under build/runs that the spec rows must catch
-# (different netlists, so not reruns; rows in the fault's own run folder,
-# never build/results):
+# with a simulated, finite number (a deck that did not run leaves "failed"
+# rows, FAIL too, which never count; different netlists, so not reruns;
+# rows in the fault's own run folder, never build/results):
 #   - M2 of the hold mirror (both halves) widened 20 % -> sh_gain_err_pct FAILs
 #   - the op-amp's M3-M4 CM detector with XM3 shorted (drain to source: net y
 #     joined to outp) in a copy of blocks/opamp/opamp.spice, used through a
@@ -40,8 +41,15 @@ package require ksc
 source [file join [file dirname [file normalize [info script]]] chk.tcl]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
-# status of row ID at CORNER in the results NAME of a fault's run folder DIR
-proc status {name id corner dir} { lindex [ksc::fault::row $name $id $corner $dir] 1 }
+# A planted fault is caught only by a simulated number on the failing side:
+# row ID at CORNER of results NAME in a fault's run folder DIR -> {status
+# finite}: ksc::fault::simstatus ("nosim" when the deck left no number:
+# failed, missing) and whether the value is a finite number (simstatus
+# takes NaN and Inf for numbers).  A deck that did not run gives {nosim 0}.
+proc faultrow {name id corner dir} {
+    list [ksc::fault::simstatus $name $id $corner $dir] \
+        [ksc::spec::isnum [lindex [ksc::fault::row $name $id $corner $dir] 0]]
+}
 set ci {tt_1.5_27 ss_1.35_85 ff_1.65_-40}
 # rows of BENCH's ci ids on VIEWS that are neither PASS nor UNMET
 proc notmet {bench views} {
@@ -126,7 +134,7 @@ test sh-mc-1 {seed-7 Monte Carlo: every run of every sh_step mc row PASSes (chec
 } -result {1 PASS}
 
 # ---- planted faults on copies
-test sh-fault-1 {M2 widened 20 % (copy under build/runs): sh_gain_err_pct FAILs} -setup {
+test sh-fault-1 {M2 widened 20 % (copy under build/runs): sh_gain_err_pct FAILs on a simulated, finite number} -setup {
     set d [ksc::rundir fault_m2wide_sh_core]
     set t [slurp [file join $root blocks sh_core sh_core.spice]]
     set n [regsub -all -line {^(XM2[AB] .* sky130_fd_pr__nfet_01v8_lvt) w=5 } $t {\1 w=6 } t]
@@ -137,14 +145,14 @@ test sh-fault-1 {M2 widened 20 % (copy under build/runs): sh_gain_err_pct FAILs}
     ksc::resultsdir $d
 } -body {
     ksc::verb::sim sh_step -corner tt
-    list $n [status sh_step sh_gain_err_pct tt_1.5_27 $d]
+    list $n [faultrow sh_step sh_gain_err_pct tt_1.5_27 $d]
 } -cleanup {
     ksc::resultsdir $keep
     rename ksc::deck::dutfile {}
     rename _dutfile ksc::deck::dutfile
-} -output {*} -match glob -result {2 FAIL}
+} -output {*} -match glob -result {2 {FAIL 1}}
 
-test sh-fault-2 {op-amp CM detector device shorted (copies under build/runs): sh_settle_ns FAILs} -setup {
+test sh-fault-2 {op-amp CM detector device shorted (copies under build/runs): sh_settle_ns FAILs on a simulated, finite number} -setup {
     set d [ksc::rundir fault_cmdet_sh_core]
     lassign [ksc::fault::cmdetshort [slurp [file join $root blocks opamp opamp.spice]]] n t
     spit [file join $d opamp.spice] $t
@@ -159,13 +167,13 @@ test sh-fault-2 {op-amp CM detector device shorted (copies under build/runs): sh
     ksc::resultsdir $d
 } -body {
     ksc::verb::sim sh_step -corner tt
-    list $n $m [ksc::fault::simstatus sh_step sh_settle_ns tt_1.5_27 $d]
+    list $n $m [faultrow sh_step sh_settle_ns tt_1.5_27 $d]
 } -cleanup {
     ksc::resultsdir $keep
     rename ksc::benchfile {}
     rename _benchfile ksc::benchfile
     rename ksc::benchblock {}
     rename _benchblock ksc::benchblock
-} -output {*} -match glob -result {1 1 FAIL}
+} -output {*} -match glob -result {1 1 {FAIL 1}}
 
 cleanupTests

@@ -123,8 +123,12 @@ test xo-spec-1 {the brief's xo rows exist and are held by the xo benches} -body 
 
 # Planted fault: W of the three amplifier devices (Mt, Mp, Mn) halved in a
 # copy of the schematic under build/runs -> xo_negres_ratio must FAIL at
-# every ci corner.  Its rows go to a run folder of their own.
-test xo-fault-1 {amplifier width halved: xo_negres_ratio FAILs at every ci corner} -setup {
+# every ci corner on a simulated, finite number: ksc::fault::simstatus is
+# "nosim" for a row the deck left without a number (failed, missing), and
+# isnum rules out NaN and Inf (which simstatus takes for numbers), so a deck
+# that did not run gives {nosim 0} and can never pass.  Its rows go to a run
+# folder of their own.
+test xo-fault-1 {amplifier width halved: xo_negres_ratio FAILs on a simulated, finite number at every ci corner} -setup {
     set keep [ksc::resultsdir]
     set ::xotest::faultres [ksc::rundir fault_xo_results]
     ksc::resultsdir $::xotest::faultres
@@ -144,13 +148,16 @@ test xo-fault-1 {amplifier width halved: xo_negres_ratio FAILs at every ci corne
     proc ksc::deck::dutfile {b v} { return $::xotest::faulty }
 } -body {
     ksc::verb::sim xo_negres -short -corners ci
-    set st [lmap r [::xotest::rows xo_negres $::xotest::faultres] { lindex $r 7 }]
+    set st [lmap c [ksc::corner::resolve {-corners ci}] {
+        list [ksc::fault::simstatus xo_negres xo_negres_ratio $c $::xotest::faultres] \
+            [ksc::spec::isnum [lindex [ksc::fault::row xo_negres xo_negres_ratio $c $::xotest::faultres] 0]]
+    }]
     list $n $st
 } -cleanup {
     rename ksc::deck::dutfile {}
     rename ::xotest::_dutfile ksc::deck::dutfile
     ksc::resultsdir $keep
-} -output {*} -match glob -result {3 {FAIL FAIL FAIL}}
+} -output {*} -match glob -result {3 {{FAIL 1} {FAIL 1} {FAIL 1}}}
 
 # ---- layout: check's DRC, LVS and shield rows for the intact layout; the
 # erased shield and the halved-width fault on layout copies, each laid out

@@ -146,7 +146,7 @@ proc ksc::deck::runall {jobs} {
             puts $fh "set num_threads=1"
             close $fh
             # cd so that wrdata/write land in the run folder
-            exec sh -c "cd '$dir' && '$ng' -b '$deck' > ngspice.log 2>&1; echo \$? > rc" &
+            set pid($dir) [exec sh -c "cd '$dir' && '$ng' -b '$deck' > ngspice.log 2>&1; echo \$? > rc" &]
             lappend running $dir
             set start($dir) [::tcl::clock::milliseconds]
         }
@@ -154,17 +154,31 @@ proc ksc::deck::runall {jobs} {
         set still {}
         foreach dir $running {
             set rcf [file join $dir rc]
+            # a job whose shell has ended without its rc file (its folder
+            # removed under it, cd failed) is done and failed, never awaited
+            set gone [expr {![alive $pid($dir)]}]
             if {[file exists $rcf] && [file size $rcf] > 0} {
                 set fh [open $rcf]; set rc [string trim [read $fh]]; close $fh
-                dict set done $dir [list $rc [file join $dir ngspice.log] \
-                    [expr {([::tcl::clock::milliseconds] - $start($dir)) / 1000.0}]]
+            } elseif {$gone && !([file exists $rcf] && [file size $rcf] > 0)} {
+                set rc "none (the job ended without writing its exit status)"
             } else {
                 lappend still $dir
+                continue
             }
+            dict set done $dir [list $rc [file join $dir ngspice.log] \
+                [expr {([::tcl::clock::milliseconds] - $start($dir)) / 1000.0}]]
         }
         set running $still
     }
     return $done
+}
+
+# Is process PID still running (not ended, not a zombie waiting to be reaped)?
+proc ksc::deck::alive {pid} {
+    if {[catch {open /proc/$pid/stat} fh]} { return 0 }
+    set st [read $fh]; close $fh
+    # the state follows the command name in parentheses
+    expr {![regexp {\)\s+([ZX])} $st]}
 }
 
 proc ksc::deck::slurp {f} {

@@ -1,4 +1,4 @@
-* xo_jitter: period jitter from trnoise sized by the amplifier's input-referred .noise
+* xo_jitter: period jitter from seeded white noise sized by the amplifier's input-referred .noise
 *@views sch pex
 * ksc check runs this bench on the schematic and the R+C extracted view; its
 * C-only view runs in the long run (`make pvt`: ksc check -longviews): the
@@ -11,10 +11,17 @@
 *    the block's total noise at xout referred to a source Vn in series with
 *    the xin pin -> en (V/rtHz) at 20 MHz.  Every device of the block (amp,
 *    bias, Rf, buffer) is in it.
-* 2. Ejit (in series with xin, in place of Vn) = unit-rms trnoise (white,
-*    sample time NT = 0.5 ns, band 1/(2 NT) = 1 GHz) times en sqrt(1/(2 NT)),
-*    i.e. the same white density.  Flicker is left out (period jitter over
-*    tens of cycles is set by the white floor).
+* 2. Ejit (in series with xin, in place of Vn) = unit-sigma Gaussian samples
+*    held for NT = 0.5 ns (trrandom type 2) times en sqrt(1/(2 NT)): density
+*    en, sinc^2-shaped, noise bandwidth exactly 1/(2 NT) = 1 GHz.  Flicker
+*    is left out (period jitter over tens of cycles is set by the white
+*    floor).  Not trnoise: ngspice-45 fills its Gaussian pool at start-up
+*    from the pid, out of reach of setseed and rndseed (.control or
+*    .spiceinit): one deck gave 2.19 and 2.15 ps.  trrandom draws from the
+*    generator setseed seeds: one figure per @SEED@.  trnoise's linear
+*    interpolation also cut the noise bandwidth to 2/3 GHz (sinc^4); at tt
+*    the mean over 10 trnoise runs was 2.11 ps, over seeds 1-11 here 2.56 ps
+*    (power ratio 1.48, the bandwidth ratio 1.5).
 * 3. The envelope is seeded at the equilibrium amplitude (from xo_kick),
 *    then @CYCLES@ cycles, step capped at @TSTEP@.  Periods of clk from the 6th rising edge on; xo_jitter_ps is their
 *    rms deviation from the mean.  The same run with Ejit = 0 gives the
@@ -42,12 +49,14 @@ Xdut xinn xout en clk pb vdd vddb vss xo
 Cclk clk 0 20f
 Vn xin xn 0 ac 1
 Ejit xn xinn nz 0 0
-Vnz nz 0 trnoise(1 0.5n 0 0)
+Vnz nz 0 trrandom(2 0.5n 0 1 0)
 Rnz nz 0 1k
 Xpi xin bi 0 pkg_pin
 Xpo xout bo 0 pkg_pin
 Xq bi bo xtal_20m_s
 .control
+* fixed seed (the driver's @SEED@): the noise samples, so xo_jitter_ps, repeat
+setseed @SEED@
 set noaskquit
 let lm = 21.1143m
 let cm = 3f

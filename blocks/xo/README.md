@@ -76,8 +76,14 @@ clock out, bias test/trim node — leave open, amplifier supply, buffer supply, 
   Over a 2 us run the edges read +62..73 ppm on the schematic and +6..10 ppm on pex:
   the old "+63..73 ppm" was this walk and not the clock frequency.
 - `xo_jitter`: `.noise` with the arm opened gives the block's input-referred density at
-  20 MHz. An E source in series with xin carries unit trnoise (NT = 0.5 ns, 1 GHz
-  band) scaled to that density. Period jitter is measured over @CYCLES@-7 = 23 periods, and a
+  20 MHz. An E source in series with xin carries unit-sigma Gaussian samples
+  held for NT = 0.5 ns (`trrandom` type 2: noise bandwidth 1/(2 NT) = 1 GHz)
+  scaled to that density, drawn after `setseed @SEED@`, so a seed gives one
+  figure (`tests/seed.test`).  The brief names trnoise; ngspice-45 fills
+  trnoise's pool from the process id, out of reach of setseed (two runs of
+  one deck: 2.19 and 2.15 ps), and its interpolation cut the band to about
+  2/3 GHz, so the jitter read about 20 % low (mean 2.11 ps over 10 trnoise
+  runs at tt against 2.56 ps over seeds 1-11). Period jitter is measured over @CYCLES@-7 = 23 periods, and a
   noiseless run gives the numerical floor. If the noise figure is missing the row is
   missing (a failed alter once gave a silent noiseless "PASS" during this work).
 - `cold/run.tcl` (long run only, not a spec bench): one transient from a small seed.
