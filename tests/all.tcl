@@ -4,7 +4,8 @@
 # project's figures are simulated; the other files read its rows.
 # Each file is a stage whose wall time is printed; at the end come the
 # verdict's summary and the whole unmet list, one line an entry, then the
-# last line.  A file that ends without tcltest's summary line counts as one
+# last line.  When check.test ran, an unexpected FAIL or a stale entry in
+# that final verdict counts as one failure.  A file that ends without tcltest's summary line counts as one
 # failure.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -45,6 +46,16 @@ if {[catch {
     set res [ksc::unmet::judge [ksc::unmet::readresults] [ksc::unmet::plan]]
     puts [ksc::unmet::summary $res]
     ksc::unmet::printlist $res
+    # after every file has run, check's rows must still stand: a test that
+    # overwrote one (or an entry gone stale) fails the run
+    if {$first in $files} {
+        foreach r [dict get $res fail] {
+            lassign $r name id corner value
+            puts "verdict after all tests: unexpected FAIL $id [lindex [ksc::unmet::nameview $name] 1] $corner: $value ($name)"
+        }
+        foreach e [dict get $res stale] { puts "verdict after all tests: STALE [dict get $e id] [dict get $e view]" }
+        if {[llength [dict get $res fail]] || [llength [dict get $res stale]]} { incr F }
+    }
 } err]} {
     puts "verdict: $err"
     incr F

@@ -78,3 +78,14 @@ proc ::chk::viewnet {bench view} {
     set f [file join [physdir $block] ${block}_$view.spice]
     list $f {*}[ksc::phys::pexstats $f]
 }
+# A scratch copy of the driver and the design under build/runs (bin, lib,
+# spec, blocks, tests/fixtures): a verb run from it writes into the copy's
+# own build/, never over the rows check wrote in this run.  -> its root
+proc ::chk::tree {tag} {
+    set root [ksc::root]
+    set d [ksc::rundir tree_$tag]
+    foreach p {bin lib spec blocks} { file copy [file join $root $p] $d }
+    file mkdir [file join $d tests]
+    file copy [file join $root tests fixtures] [file join $d tests]
+    return $d
+}

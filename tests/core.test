@@ -8,6 +8,7 @@ package require ksc
 set cases [file join $root tests cases]
 ksc::resultsdir [ksc::rundir coretest]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+source [file join $root tests chk.tcl]
 # The logs the parser is tested on are made here, from decks kept in
 # tests/cases, into a run folder: no simulator output is committed.
 set logs [ksc::rundir corelogs]
@@ -179,12 +180,18 @@ test bad-2 {unknown bench} -body { ksc_exec sim nosuch } -match glob -result {2 
 test bad-3 {unknown corner} -body { ksc_exec sim vi_dc -corner zz } -match glob \
     -result {2 {ksc: unknown corner 'zz'; valid: tt, ss, ff, sf, fs}}
 test bad-4 {unknown option} -body { ksc_exec sim vi_dc -colour red } -match glob -result {2 {ksc: unknown option '-colour'*}}
-test bad-5 {missing PDK_ROOT names it} -body {
+# run in a scratch copy of the tree: the stopped verb rewrites its table
+# (as failed), which must not be check's vi_dc table of this run
+test bad-5 {missing PDK_ROOT names it (a scratch copy of the tree), and the table it stopped on is failed} -body {
+    set t [::chk::tree bad5]
     set save $::env(PDK_ROOT); unset ::env(PDK_ROOT)
-    set r [ksc_exec sim vi_dc]
-    set ::env(PDK_ROOT) $save
-    set r
-} -result {1 {ksc: PDK_ROOT is not set (expected the folder holding sky130A)}}
+    try {
+        set rc [catch {exec tclsh [file join $t bin ksc] sim vi_dc 2>@1} out]
+    } finally { set ::env(PDK_ROOT) $save }
+    regsub {\nchild process exited abnormally$} $out {} out
+    set tab [slurp [file join $t build results vi_dc.tsv]]
+    list $rc $out [regexp -all -line {\tfailed\t.*\tFAIL\tPDK_ROOT is not set} $tab]
+} -result {1 {ksc: PDK_ROOT is not set (expected the folder holding sky130A)} 3}
 test bad-6 {missing tool names it} -body {
     set save $::env(PATH); set ::env(PATH) /nonexistent
     set r [catch {ksc::need ngspice} m]

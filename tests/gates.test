@@ -60,16 +60,7 @@ proc ::gt::ksc {tree envd args} {
     }
     return [list 0 $out]
 }
-# A scratch copy of the driver and the design under build/runs (bin, lib,
-# spec, blocks, tests/fixtures): its verbs write into its own build/, so
-# that nothing here touches the rows check wrote.
-proc ::gt::tree {tag} {
-    set d [ksc::rundir gates_tree_$tag]
-    foreach p {bin lib spec blocks} { file copy [file join $::root $p] $d }
-    file mkdir [file join $d tests]
-    file copy [file join $::root tests fixtures] [file join $d tests]
-    return $d
-}
+proc ::gt::tree {tag} { ::chk::tree gates_$tag }
 
 # ======================================================================
 # Magic DRC: the count line, KSC_DONE after it, rules named iff errors
