@@ -131,8 +131,8 @@ Result: `bin/ksc sim xo_kick -cycles 40 -corners ci` 38 s wall (sch, 3 jobs, loa
 | xo_drive_uw | 30.8 | 34.0 | 27.8 | 29.4 | 32.3 | 26.4 | <= 100 | 66 (ss sch) |
 | xo_env_drift_ppm /cycle | 0.63 | 0.68 | 0.88 | 0.63 | 0.48 | 0.89 | +/-100 | 99 |
 | xo_env_conv_pct | 0.38 | 0.39 | 0.60 | 0.37 | 0.27 | 0.60 | +/-3 | 2.4 (ff) |
-| xo_jitter_ps (23 periods) | 1.96 | 2.13 | 2.97 | 1.12 | 1.31 | 1.25 | <= 10 | 7.0 (ff sch) |
-| jitter floor (noiseless run) | 0.97 | 0.35 | 0.68 | 0.10 | 0.37 | 0.47 | - | - |
+| xo_jitter_ps (23 periods; seed 1, `trrandom`: `ksc check` in `.ci/run` on a clean clone of 666059e) | 2.30 | 2.39 | 2.48 | 1.34 | 1.61 | 1.27 | <= 10 | 7.5 (ff sch) |
+| jitter floor (noiseless run; the long form, before the seeded source) | 0.97 | 0.35 | 0.68 | 0.10 | 0.37 | 0.47 | - | - |
 | input noise en, nV/rtHz | 20.2 | 22.9 | 17.2 | 17.5 | 19.6 | 15.0 | - | - |
 
 - Equilibrium motional current (search): sch 0.785 / 0.824 / 0.745 mA, pex 0.767 / 0.804 / 0.727 mA
