@@ -145,8 +145,13 @@ proc ksc::deck::runall {jobs} {
             set fh [open [file join $dir .spiceinit] w]
             puts $fh "set num_threads=1"
             close $fh
-            # cd so that wrdata/write land in the run folder
-            set pid($dir) [exec sh -c "cd '$dir' && '$ng' -b '$deck' > ngspice.log 2>&1; echo \$? > rc" &]
+            # cd so that wrdata/write land in the run folder.  stderr goes
+            # to its own file and is appended after stdout once the run
+            # ends: written into one file as they come, a warning lands in
+            # the middle of a buffered figure line ("ksc_Warning: ...rim =")
+            set pid($dir) [exec sh -c "cd '$dir' && '$ng' -b '$deck' > ngspice.log 2> ngspice.err; r=\$?; \
+                if \[ -s ngspice.err \]; then echo '---- ngspice stderr' >> ngspice.log; cat ngspice.err >> ngspice.log; fi; \
+                echo \$r > rc" &]
             lappend running $dir
             set start($dir) [::tcl::clock::milliseconds]
         }

@@ -1614,9 +1614,13 @@ proc ksc::hand::tl_findnets {text schem want} {
     foreach w $want {
         if {[dict exists $named $w]} { dict set out $w $w; continue }
         set found {}
+        set sure {}
         # an extracted element of the same model and size whose other
-        # terminals are on the same named nets as the schematic's
+        # terminals are on the same named nets as the schematic's; an
+        # element that several extracted ones match (four equal resistors
+        # to vss) does not decide, one matched by exactly one does
         foreach e $schem {
+            set mine {}
             lassign $e - nodes model params
             set i [lsearch -exact $nodes $w]
             if {$i < 0} continue
@@ -1626,18 +1630,30 @@ proc ksc::hand::tl_findnets {text schem want} {
             }
             if {![dict size $known]} continue
             foreach x $ext {
-                lassign $x - xn xm xp
-                if {$xm ne $model || [llength $xn] != [llength $nodes]} continue
-                set ok 1
-                dict for {k K} $known { if {[lindex $xn $k] ne $K} { set ok 0 } }
+                lassign $x - xn0 xm xp
+                if {$xm ne $model || [llength $xn0] != [llength $nodes]} continue
+                set size 1
                 foreach p {w l} {
                     set a [ksc::probe::pval $params $p]; set c [ksc::probe::pval $xp $p]
-                    if {$a ne "" && ($c eq "" || abs([tl_num $a] - [tl_num $c]) > 1e-6 * abs([tl_num $a]))} { set ok 0 }
+                    if {$a ne "" && ($c eq "" || abs([tl_num $a] - [tl_num $c]) > 1e-6 * abs([tl_num $a]))} { set size 0 }
                 }
-                if {$ok} { lappend found [lindex $xn $i] }
+                if {!$size} continue
+                # a MOSFET's drain and source come out of the extraction in either order
+                set orders [list $xn0]
+                if {[tl_kind $model] eq "mos"} { lappend orders [lreplace $xn0 0 2 [lindex $xn0 2] [lindex $xn0 1] [lindex $xn0 0]] }
+                foreach xn $orders {
+                    set ok 1
+                    dict for {k K} $known { if {[lindex $xn $k] ne $K} { set ok 0 } }
+                    if {$ok} { lappend mine [lindex $xn $i] }
+                }
             }
+            set mine [lsort -unique $mine]
+            lappend found {*}$mine
+            if {[llength $mine] == 1} { lappend sure {*}$mine }
         }
         set found [lsort -unique $found]
+        set sure [lsort -unique $sure]
+        if {[llength $sure] == 1} { set found $sure }
         if {[llength $found] != 1} {
             ksc::die "hand: track loop: net $w not found in the extracted netlist ([expr {[llength $found] ? "candidates [join $found {, }]" : "no matching element"}])"
         }
