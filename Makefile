@@ -28,9 +28,13 @@ pvt:
 	for b in $(PVT); do $(KSC) sim $$b -corners pvt || true; done
 	$(KSC) sim xo_kick -cycles 40 -corners pvt || true
 	$(KSC) sim sh_step -short -corners pvt || true
+	$(KSC) sim sh_step -short -variant hiz -corners pvt || true
 	# the sample-hold's loops in place, both sources, schematic
 	$(KSC) sim sh_loop -corners pvt || true
 	$(KSC) sim sh_loop -variant hiz -corners pvt || true
+	# the 40-cycle coherent record (THD), about 11 min a corner: ci corners, both sources
+	$(KSC) sim sh_thd -corners ci || true
+	$(KSC) sim sh_thd -variant hiz -corners ci || true
 	# the extracted views that long transients leave out of CI (their *@views line), at the ci corners
 	$(KSC) check -longviews
 	$(KSC) sheet

@@ -10,9 +10,12 @@
 #              the verdict prints today's beside it)
 #
 # MEASURED is from `ksc check` (short forms, ci corners, 10-run seed-7 Monte
-# Carlo; 2026-12-17, issue 14's tree: junction geometry on every MOSFET,
-# sh_loop, the ideal-source variants) and `ksc sim BENCH -corners pvt` (the long
-# run) of this tree, written by command from those result tables.
+# Carlo) of issue 25's tree (2026-12-17: the core's feed-forward caps, x
+# terminations and VCM buffer), with sh_step re-run for its new row
+# sh_x_vcm_mv, written by command from those result tables.  Entries on the
+# long run's views (pvt, pvt_hiz, pexc_hiz, pex_hiz, and the C-only views
+# CI leaves out) keep the figures of issue 14's tree, the circuit before
+# issue 25, until `make pvt` re-measures them.
 
 # ---- rows whose bench or block does not exist yet ----------------------
 unmet supply_v sch ci "not measured: bench top_dc not written" \
@@ -108,10 +111,6 @@ unmet sh_droop_na pvt {ff_1.35_-40 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 ss_1.35_-40
     "217.6..587.2 nA at 8 corners, worst 587.23 nA at ss_1.35_-40" \
     "at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners" \
     "op-amp headroom at 1.35 V and the compensation: issue 16"
-unmet sh_fullscale_ua pex {ci} \
-    "9.7128..13.068 uA at 3 corners, worst 9.7128 uA at ff_1.65_-40" \
-    "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
-    "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_fullscale_ua pex_hiz {ci} \
     "10.034..10.153 uA at 3 corners, worst 10.034 uA at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
@@ -128,14 +127,6 @@ unmet sh_fullscale_ua pvt {ff_1.35_-40 ff_1.5_-40} \
     "19.99..20 uA at 2 corners, worst 19.987 uA at ff_1.35_-40" \
     "at ff and -40 C the largest test level whose slope stays within 1 % of the full-scale gain falls a hair short of 20 uA (19.99): the 1.25 FS level's slope deviates by just over 1 % there" \
     "more linear headroom at the 1.25 FS level at ff cold (mirror bias or gate-CM window): issue 16"
-unmet sh_fullscale_ua sch_hiz {ff_1.65_-40 ss_1.35_85} \
-    "12.941..15.011 uA at 2 corners, worst 12.941 uA at ff_1.65_-40" \
-    "as sh_settle_ns sch_hiz: the held slope at 1.25 FS and above deviates by more than 1 % from the 0.5 FS slope: 12.9-15.0 uA (ss, ff)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_gain_err_pct pex {ci} \
-    "-24.329..28.947 % at 3 corners, worst 28.947 % at ss_1.35_85" \
-    "measured now right after the full-scale steps (issue 14; before, on repeated levels where the ring had died out, +0.009 %): the extracted track loop rings (PM 28-37 deg) and the held value after a 2 FS step is -24..+29 % off" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
 unmet sh_gain_err_pct pex_hiz {ci} \
     "-123.23..-74.266 % at 3 corners, worst -123.23 % at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
@@ -148,10 +139,6 @@ unmet sh_gain_err_pct pexc_hiz {ci} \
     "17.815..85.172 % at 3 corners, worst 85.172 % at ff_1.65_-40" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_hold_settle_ns pex {ci} \
-    "7.3074..11.02 ns at 3 corners, worst 11.02 ns at tt_1.5_27" \
-    "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
-    "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_hold_settle_ns pex_hiz {ci} \
     "21.22..24.32 ns at 3 corners, worst 24.32 ns at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
@@ -172,10 +159,6 @@ unmet sh_noise_na pexc {ci} \
     "no value (missing) at 3 corners" \
     "not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops" \
     "take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14"
-unmet sh_noise_na sch {ff_1.65_-40 tt_1.5_27} \
-    "92.394..100.59 nA at 2 corners, worst 100.59 nA at ff_1.65_-40" \
-    "the op-amp's noise (~45 % of the held variance, most of it at 0.1-1 GHz) adds to M1's kT/C share; the track loop is peaky, so its noise band is ~3x the single-pole gm1/(4C) of the hand figure (sh_core README)" \
-    "a damped track loop (op-amp phase at ~100 MHz into the hold caps) or a lower-noise op-amp input pair, then mirror bias 30 uA: issue 16"
 unmet sh_noise_ratio pex {ci} \
     "no value (missing) at 3 corners" \
     "not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops" \
@@ -192,24 +175,12 @@ unmet sh_pattern_err_pct pexc {ci} \
     "5.9362..16.715 % at 3 corners, worst 16.715 % at tt_1.5_27" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_pattern_err_pct sch {ff_1.65_-40} \
-    "1.0217 % at ff_1.65_-40" \
-    "with drain/source junction capacitance on every MOSFET (ad/as/pd/ps, issue 14) the schematic's track loop is slower at ff cold: the worst value reads back 1.02 % off (0.41 % without the junctions); tt and ss pass" \
-    "the track-loop compensation (issue 16): the pattern's worst jump settles within the phase again"
 unmet sh_pattern_nvals pex {ci} \
     "3..8 at 3 corners, worst 3 at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_pattern_nvals pexc {ci} \
     "3..4 at 3 corners, worst 3 at ff_1.65_-40" \
-    "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
-    "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_pattern_nvals sch {ff_1.65_-40} \
-    "19 at ff_1.65_-40" \
-    "as sh_pattern_err_pct sch: 19 of 20 values within 1 % at ff cold once the junction capacitance is in the schematic" \
-    "the track-loop compensation (issue 16)"
-unmet sh_pedestal_na pex {ff_1.65_-40} \
-    "-523.51 nA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_pedestal_na pex_hiz {ci} \
@@ -224,12 +195,8 @@ unmet sh_pedestal_na pexc_hiz {ci} \
     "-6261.2..4374.5 nA at 3 corners, worst -6261.2 nA at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_pedestal_na sch_hiz {ff_1.65_-40 ss_1.35_85} \
-    "-562.95..430.45 nA at 2 corners, worst -562.95 nA at ss_1.35_85" \
-    "as sh_settle_ns sch_hiz: the x common-mode excursion at the sampling edge turns into a differential step through gm1a != gm1b at +FS: -563..430 nA" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_settle_ns pex {ci} \
-    "25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
+    "23.084..25 ns at 3 corners, worst 25 ns at ss_1.35_85" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_settle_ns pex_hiz {ci} \
@@ -248,10 +215,6 @@ unmet sh_settle_ns pvt {sf_1.35_-40 ss_1.35_-40} \
     "23.21..24.97 ns at 2 corners, worst 24.971 ns at ss_1.35_-40" \
     "at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners" \
     "op-amp headroom at 1.35 V and the compensation: issue 16"
-unmet sh_settle_ns sch_hiz {ci} \
-    "24.803..25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
-    "with an ideal source nothing holds x's common mode in hold (SH passes only the differential current): x drifts (x_xin range 0.06-1.3 V) and each track phase starts far from VCM; the input-CM loop, unstable with this source (sh_loop_icm_pm_deg sch_hiz), cannot bring it back: the 1 % band is reached at 24.8-25 ns, or never" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_sndr_db pex_hiz {ci} \
     "28.05..32.136 dB at 3 corners, worst 28.05 dB at ff_1.65_-40" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
@@ -260,10 +223,6 @@ unmet sh_sndr_db pexc_hiz {ci} \
     "28.91..48.614 dB at 3 corners, worst 28.91 dB at ff_1.65_-40" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_sndr_db sch_hiz {ci} \
-    "32.088..45.369 dB at 3 corners, worst 32.088 dB at tt_1.5_27" \
-    "as sh_thd_db sch_hiz: SNDR 32-45 dB" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_thd_db pex_hiz {ci} \
     "-32.245..-28.684 dB at 3 corners, worst -28.684 dB at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
@@ -272,10 +231,27 @@ unmet sh_thd_db pexc_hiz {ci} \
     "-48.72..-31.624 dB at 3 corners, worst -31.624 dB at ff_1.65_-40" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
+unmet sh_thd_db sch {ci} \
+    "not measured in CI: the short record reports SNDR only" \
+    "the short record CI runs (one coherent cycle in 21 samples) cannot tell harmonics from settling error, so sh_thd no longer prints a THD there (it read the SNDR within 0.3 dB); the 40-cycle coherent record takes about 11 min a corner on the schematic, so it runs in the long run (`make pvt`: ksc sim sh_thd -corners ci, and -variant hiz). SNDR >= 50 dB, which CI holds at every ci corner with both sources, bounds THD below -50 dB (the harmonics are part of the SNDR error power)" \
+    "the 40-cycle record in CI once the model load is cut (issue 30) or a faster transient of the same record; until then the long run"
 unmet sh_thd_db sch_hiz {ci} \
-    "-45.41..-32.388 dB at 3 corners, worst -32.388 dB at tt_1.5_27" \
-    "with an ideal source the held 1 MHz sine picks up the x common-mode drift and the unstable input-CM loop: THD -32 dB at tt, -45 at ss, -34 at ff (the 12.5 kohm source gives -52..-64 dB)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
+    "not measured in CI: the short record reports SNDR only" \
+    "as sh_thd_db sch, with the ideal source" \
+    "the 40-cycle record in CI once the model load is cut (issue 30) or a faster transient of the same record; until then the long run"
+
+unmet sh_x_vcm_mv sch {ss_1.35_85 tt_1.5_27} \
+    "108.48..121.26 mV at 2 corners, worst 121.26 mV at ss_1.35_85" \
+    "the record includes the full-scale sweep up to 1.5 FS (30 uA per side): the largest excursion comes right after the track phase starts on those steps, before the loop has caught them (tt, ideal source: -131 mV at 512.5 ns, clk just high; in hold x stays within 76 mV); at the sampling edges of the largest levels x's common mode sits 30-45 mV below vcm, the input-CM integrator's residual at large signal" \
+    "a faster hold on x's common mode at large signal (more input-CM integrator gain or a lower termination resistance, each with its loop re-measured by sh_loop) and a quicker catch at the start of the track phase; issue 26 re-measures on the R+C view"
+unmet sh_x_vcm_mv sch_hiz {ci} \
+    "116.94..147.95 mV at 3 corners, worst 147.95 mV at ss_1.35_85" \
+    "as sh_x_vcm_mv sch: with the ideal source the input current has no path but M1 and the termination, so the catch at the track-phase start is larger" \
+    "a faster hold on x's common mode at large signal (more input-CM integrator gain or a lower termination resistance, each with its loop re-measured by sh_loop) and a quicker catch at the start of the track phase; issue 26 re-measures on the R+C view"
+unmet sh_x_vcm_mv pex {ci} \
+    "161.3..212.47 mV at 3 corners, worst 212.47 mV at ss_1.35_85" \
+    "as sh_x_vcm_mv sch, and on the R+C view the track loop still rings at the step (sh_settle_ns pex 25 ns): x stays away longer" \
+    "a faster hold on x's common mode at large signal (more input-CM integrator gain or a lower termination resistance, each with its loop re-measured by sh_loop) and a quicker catch at the start of the track phase; issue 26 re-measures on the R+C view"
 
 # ---- the sample-hold's loops in place (sh_loop, issue 14) --------------
 unmet sh_loop_cm_gm_db pex_hiz {ci} \
@@ -289,10 +265,6 @@ unmet sh_loop_cm_gm_db pexc_hiz {ci} \
 unmet sh_loop_cm_gm_db pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
     "-27.286..3.7334 dB at 43 corners, worst -27.286 dB at ff_1.65_85" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_cm_gm_db sch_hiz {ci} \
-    "-25.291..-10.383 dB at 3 corners, worst -25.291 dB at ff_1.65_-40" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_cm_pm_deg pex_hiz {ci} \
     "-288.41..-281.51 deg at 3 corners, worst -288.41 deg at ss_1.35_85" \
@@ -310,14 +282,6 @@ unmet sh_loop_cm_pm_deg pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff
     "-279.88..-261.27 deg at 43 corners, worst -279.88 deg at sf_1.35_27" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_cm_pm_deg sch_hiz {ci} \
-    "-275.37..-265.92 deg at 3 corners, worst -275.37 deg at ss_1.35_85" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_dm_gm_db pex {ci} \
-    "3.0035..5.0158 dB at 3 corners, worst 3.0035 dB at ff_1.65_-40" \
-    "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
 unmet sh_loop_dm_gm_db pex_hiz {ci} \
     "1.1246..2.4461 dB at 3 corners, worst 1.1246 dB at ff_1.65_-40" \
     "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source: 1.1-2.4 dB" \
@@ -337,18 +301,6 @@ unmet sh_loop_dm_gm_db pvt {pvt} \
 unmet sh_loop_dm_gm_db pvt_hiz {pvt} \
     "4.3741..6.1294 dB at 45 corners, worst 4.3741 dB at ff_1.65_-40" \
     "with an ideal source the track loop's gain margin falls to 4-6 dB at every pvt corner (schematic)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_gm_db sch {ci} \
-    "5.7663..7.9669 dB at 3 corners, worst 5.7663 dB at ff_1.65_-40" \
-    "the track loop's |T| at the -180 deg point: with the hold caps feeding ~0.85 of the output back, the op-amp's second pole pair (215 MHz, Q 0.9, with the Rz zero near 54 MHz and a right-half-plane zero near 374 MHz) leaves 5.8-8.0 dB where 10 was written (hand model: 6.9 dB at tt, within 0.1 dB of sh_loop); PM still 55-57 deg" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_gm_db sch_hiz {ci} \
-    "4.3741..6.1231 dB at 3 corners, worst 4.3741 dB at ff_1.65_-40" \
-    "as sh_loop_dm_pm_deg sch_hiz: the higher loop gain with an ideal source leaves 4.4-6.1 dB of gain margin" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_pm_deg pex {ci} \
-    "27.744..37.145 deg at 3 corners, worst 27.744 deg at ff_1.65_-40" \
-    "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh)" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
 unmet sh_loop_dm_pm_deg pex_hiz {ci} \
     "10.13..18.115 deg at 3 corners, worst 10.13 deg at ff_1.65_-40" \
@@ -370,14 +322,6 @@ unmet sh_loop_dm_pm_deg pvt_hiz {pvt} \
     "37.731..49.437 deg at 45 corners, worst 37.731 deg at ss_1.35_-40" \
     "with an ideal source the track loop's crossover rises (no 12.5 kohm at x): PM 46-48 deg at every pvt corner (schematic)" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_pm_deg sch_hiz {ci} \
-    "46.368..47.451 deg at 3 corners, worst 46.368 deg at tt_1.5_27" \
-    "with an ideal source the x node loses the V/I's 12.5 kohm: the track loop's gain rises ~24 dB at low frequency and its crossover moves from 73 to 83 MHz, further into the op-amp's second pole pair: PM 46-47 deg" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view; the crossover must be set for the ideal source, the worst case"
-unmet sh_loop_hcm_pm_deg pex {ci} \
-    "51.988..54.934 deg at 3 corners, worst 51.988 deg at ss_1.35_85" \
-    "the CMFB loop in hold on the R+C view: the extracted y and x1 wiring C (the long-row layout) takes ~8 deg: 52-55 deg against 55 (schematic 57-63 deg)" \
-    "the compact op-amp floor plan (issue 15) and the compensation (issue 16)"
 unmet sh_loop_hcm_pm_deg pex_hiz {ff_1.65_-40 ss_1.35_85} \
     "53.188..53.994 deg at 2 corners, worst 53.188 deg at ss_1.35_85" \
     "the CMFB loop in hold on the R+C view: the extracted y and x1 wiring C (the long-row layout) takes ~8 deg: 53-54 deg against 55 (schematic 59-65 deg)" \
@@ -414,14 +358,6 @@ unmet sh_loop_icm_gm_db pvt_hiz {pvt} \
     "-11.617..4.1172 dB at 45 corners, worst -11.617 dB at fs_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_icm_gm_db sch_hiz {ci} \
-    "-11.496..-3.3928 dB at 3 corners, worst -11.496 dB at ff_1.65_-40" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_icm_pm_deg pex {ff_1.65_-40 tt_1.5_27} \
-    "34.166..38.458 deg at 2 corners, worst 34.166 deg at ff_1.65_-40" \
-    "the input-CM loop on the R+C view: crossing at 7-9 MHz (tt, ff) under the CMFB loop's extra extracted phase: 34-38 deg (ss 56 deg)" \
-    "as sh_loop_icm_pm_deg sch: issue 16"
 unmet sh_loop_icm_pm_deg pex_hiz {ci} \
     "-21.163..-11.773 deg at 3 corners, worst -21.163 deg at tt_1.5_27" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
@@ -441,14 +377,6 @@ unmet sh_loop_icm_pm_deg pvt {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.
 unmet sh_loop_icm_pm_deg pvt_hiz {pvt} \
     "-21.503..13.121 deg at 45 corners, worst -21.503 deg at ff_1.65_27; no value at sf_1.35_-40 ss_1.35_-40" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_icm_pm_deg sch {ff_1.65_-40 tt_1.5_27} \
-    "42.615..48.547 deg at 2 corners, worst 42.615 deg at ff_1.65_-40" \
-    "the input-CM loop (gm-C integrator, 4-unit tail) crosses at 8.4-9 MHz at tt and ff, where the CMFB loop nested inside it (crossing 50-60 MHz) already adds ~40 deg: 42.6-48.5 deg (ss 64 deg)" \
-    "issue 16: a lower integrator gm (tail current) or a larger XCR so the input-CM loop crosses a decade below the CMFB loop; check that sh_pattern's CM recovery within one track phase still holds"
-unmet sh_loop_icm_pm_deg sch_hiz {ci} \
-    "-20.727..-7.8105 deg at 3 corners, worst -20.727 deg at ff_1.65_-40" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 
 # ---- the V/I converter (blocks/vi) --------------------------------------

@@ -133,6 +133,17 @@ test tl-findnets-1 {an unnamed extracted net is found through the schematic elem
                {XOA.XCCA {XOA.za ga} sky130_fd_pr__cap_mim_m3_1 {w=16 l=16}}}
     ksc::hand::tl_findnets $text $schem {ga XOA.x1a XOA.za XOA.zb}
 } -result {ga ga XOA.x1a XOA.x1a XOA.za a_5_6# XOA.zb a_7_8#}
+test tl-findnets-2 {four equal resistors to vss do not decide a net; the MOSFET on it does, with drain and source in either order} -body {
+    set text ""
+    foreach {i n} {1 a_1# 2 a_2# 3 a_3# 4 a_4#} { append text "XR$i $n vss vss sky130_fd_pr__res_high_po_1p41 l=1.4\n" }
+    append text "XM1 a_1# ga inp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2\nXM2 outp ga a_2# vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2\n"
+    set schem {{XM1A {inp ga s1a vss} sky130_fd_pr__nfet_01v8_lvt {w=5 l=2}} {XM2A {outp ga s2a vss} sky130_fd_pr__nfet_01v8_lvt {w=5 l=2}}
+               {XRDA1 {s1a vss vss} sky130_fd_pr__res_high_po_1p41 l=1.4} {XRDA2 {s2a vss vss} sky130_fd_pr__res_high_po_1p41 l=1.4}}
+    set r1 [ksc::hand::tl_findnets $text $schem {s1a s2a}]
+    # without the MOSFETs the resistors alone cannot tell the four nets apart
+    set r2 [catch {ksc::hand::tl_findnets [join [lrange [split $text \n] 0 3] \n] [lrange $schem 2 3] {s1a}} e]
+    list $r1 $r2 [string match "*net s1a not found*candidates*" $e]
+} -result {{s1a a_1# s2a a_2#} 1 1}
 test tl-half-1 {differential half circuit: ground, same-side, partner and cross-side capacitors} -body {
     set nm {a {x 1} b {x -1} c {g 1} d {g -1}}
     set H [ksc::hand::tl_half {{C a 0 4 o1} {C b vss 2 o2} {C a c 6 o3} {C a b 1 o4} {C a d 8 o5}} $nm]

@@ -17,19 +17,19 @@ proc hits {file} {
     lindex [ksc::probe::breaks [ksc::probe::flatten $subs sh_core] [dict get $::dirs breaks]] 2
 }
 
-test probe-1 {sh_loop's breaks on the schematic: the switches, the two XM5 lines (not the diode XMD1), XMC2, the two hold caps} -body {
+test probe-1 {sh_loop's breaks on the schematic: the switches, the two XM5 lines (not the diode XMD1), XMC2, the two hold caps, the VCM buffer's XVBA} -body {
     hits [file join $root blocks sh_core sh_core.spice]
-} -result {swa 1 swb 1 cmf 2 cmr 1 cha 1 chb 1}
+} -result {swa 1 swb 1 cmf 2 cmr 1 cha 1 chb 1 vbf 1}
 
 test probe-2 {flattening names the op-amp's nets XOA.net, as Magic's flat extraction does} -body {
     set f [ksc::probe::flatten [ksc::probe::parse [::chk::slurp [file join $root blocks sh_core sh_core.spice]]] sh_core]
     list [llength [lsearch -all $f "XXOA_M5A XOA.x1a XOA.vcmfb vss vss *"]] [llength [lsearch -all -regexp $f {^XXOA_\S+ .*\yvcmo\y}]]
 } -result {1 1}
 
-test probe-3 {on check's R+C and C extracted netlists the same breaks move each finger: 3 + 3 XM5, 4 XMC2} -body {
+test probe-3 {on check's R+C and C extracted netlists the same breaks move each finger: 3 + 3 XM5, 4 XMC2, 4 XVBA} -body {
     set d [::chk::physdir sh_core]
     list [hits [file join $d sh_core_pex.spice]] [hits [file join $d sh_core_pexc.spice]]
-} -result {{swa 1 swb 1 cmf 6 cmr 4 cha 1 chb 1} {swa 1 swb 1 cmf 6 cmr 4 cha 1 chb 1}}
+} -result {{swa 1 swb 1 cmf 6 cmr 4 cha 1 chb 1 vbf 4} {swa 1 swb 1 cmf 6 cmr 4 cha 1 chb 1 vbf 4}}
 
 test probe-4 {a break that matches no device is an error} -body {
     ksc::probe::breaks {{XSA inp p1 va vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15}} {{swa sd va nfet_01v8_lvt 7.0 0.15}}

@@ -32,7 +32,7 @@
 # and MIM bottom plates drop to met3 tracks below; a net in both channels is
 # joined by a met2 link in the routing gap right of the core.  Pins: met1
 # pads right of the links, labelled in the schematic's port order; va vb ga
-# gb vcmo get labels on their met3 tracks (node names the benches use).
+# gb vcmo vcmx get labels on their met3 tracks (node names the benches use).
 #
 # Planted fault hook ("M2 of the hold mirror widened"): a COPY of this file
 # with one of the lines below set to a width (um) draws that device's fingers
@@ -195,6 +195,9 @@ foreach it $order {
     lappend placed $it
     set x [expr {$x + $bx1 - $bx0}]
     if {[string match *cap_mim* $model]} { incr x 300 }
+    # a resistor's bottom terminal drops in met2 0.9 um right of its cell:
+    # keep the next cell's drops clear of it (m2.2)
+    if {[string match *res_*high_po* $model]} { incr x 300 }
 }
 set xrow $x
 
@@ -479,7 +482,7 @@ foreach net $padnets {
     if {$k >= 0} { port make [expr {$k + 1}] }
 }
 # internal nets the benches name (xdut.ga ...): labels on their tracks
-foreach net {va vb ga gb vcmo} {
+foreach net {va vb ga gb vcmo vcmx} {
     set ch [expr {[info exists ty($net,top)] ? "top" : "bot"}]
     if {![info exists ty($net,$ch)]} continue
     set x0 [expr {[tcl::mathfunc::min {*}$xs($net,$ch)] - 60}]

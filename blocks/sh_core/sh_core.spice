@@ -49,6 +49,9 @@
 *   by a cross-coupled NOR pair with inverter delays (nfet/pfet_01v8).
 * - Bias: constant-gm (beta multiplier) reference with start-up, 10 uA units.
 * - VCM: three matched res_xhigh_po_0p35 units (VDD/3) with MIM decoupling.
+* - The track loop's compensation and x's common mode (issue 25): feed-forward
+*   MIM caps from each x to the opposite held gate, and each x terminated to a
+*   buffered copy of vcm (below, before the devices).
 .subckt sh_core inp inn outp outn clk vcm vdd vss
 * ---------------------------------------------------------------- bias
 XRP1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -116,6 +119,44 @@ XCHB vb ga sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * 14.1 / 13.8 / 15.2 ns tt / ss / ff (14.5 / 16.0 / 12.7 without)
 XCLA ga vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
 XCLB gb vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2 mult=2
+* ---------------------------------------------------------------- x: feed-forward caps, termination, VCM buffer (issue 25)
+* XCEA/XCEB: 0.24 pF MIM (10.8 x 10.8 um) from each x to the OPPOSITE held
+* gate: a path from x to the gate around the op-amp, beside the hold caps
+* (va -> gb, vb -> ga).  With it and the terminations below, the track DM
+* loop went from 55 deg / 6.9 dB GM (crossover 73 MHz) to 77 deg / 15.6 dB
+* (54 MHz) at tt on the schematic (sh_loop; `ksc hand sh` within 0.2 deg),
+* 59-65 deg / 10.4-13.6 dB on the R+C view.  No source degeneration: with
+* these the loop keeps its margins and settling its room at ss (a 2 kohm
+* degeneration trial had settled in 23.2 ns at ss).
+* XRTA/XRTB: each x terminated by res_high_po_0p35 (l 5.3: 6.2 kohm at tt,
+* `ksc hand sh`) to vcmx, a buffered copy of vcm.  In
+* track x is the loop's virtual ground at vcm, so no current flows in them;
+* with an ideal (high-impedance) source they give x a conductance to VCM,
+* which the input-CM integrator's loop needs: without it that loop and the
+* CMFB loop nested in it were two integrators in series (unstable, x wandered
+* 0.06-1.4 V in hold).  Always on (not switched): a switch would put its own
+* charge on x at the sampling edge.
+* VCM buffer (vcm -> vcmx, unity gain): a two-stage Miller amplifier, pfet
+* pair XVBA/XVBB (5/0.5, 4 fingers) on a 10 uA tail (XVBT 16/1 from pb),
+* nfet mirror XVBLA/XVBLB, nfet common source XVBN (2/1, 4 fingers) on a
+* 20 uA pfet source (XVBS 16/1, 2 fingers), Miller cap XVBCC (0.39 pF) with
+* nulling resistor XVBRZ (res_high_po_0p35 l 8), 0.2 pF MIM XVBC at the
+* output: 30 uA in all, from the core's own bias.  vcm itself (the divider)
+* stays the pin; vcmx serves only the terminations.
+XCEA inp gb sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+XCEB inn ga sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
+XRTA inp vcmx vss sky130_fd_pr__res_high_po_0p35 l=5.3
+XRTB inn vcmx vss sky130_fd_pr__res_high_po_0p35 l=5.3
+XVBT vbt pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XVBA vbd vcmx vbt vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVBB vbo vcm vbt vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XVBLA vbd vbd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVBLB vbo vbd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVBN vcmx vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XVBS vcmx pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XVBCC vcmz vbo sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XVBC vcmx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XVBRZ vcmx vcmz vss sky130_fd_pr__res_high_po_0p35 l=8
 XSA inp p1 va vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XSB inn p1 vb vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XDA va p1b va vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08

@@ -14,6 +14,8 @@ row sh_pedestal_na "-" {in -400 400} nA sh_step ci \
     "added: hold step at +FS = 1 % of the 40 uA differential full scale. Hand: Q = W L Cox (Vgs - Vt)/2 = 0.63 fC, dV = Q/C = 1.0 mV on each held gate, common mode; its differential part is the gm mismatch at +FS (gm at 60 vs 20 uA, ~0.5 x 0.45 mS x 1 mV ~ 0.2 uA) before the dummies take back their half -> < 0.4 uA"
 row sh_droop_na "-" {in -200 200} nA sh_step ci \
     "added: change of the held differential output over one hold phase (8 ns after the edge to its end). Leakage of the floating op-amp inputs (pfet gates, off switch at Vds ~ 0) is < 1 pA, i.e. < 0.05 mV/us on 0.5 pF; what remains is the tail of the switch-off recovery: 0.5 % of full scale"
+row sh_x_vcm_mv "-" {<= 100} mV sh_step ci \
+    "added (issue 25): each input node x stays within 100 mV of vcm over the whole sh_step record, whatever the source (CI runs it with the V/I's 12.5 kohm and with an ideal current source). At 1.35 V vcm = VDD/3 = 0.45 V, and M1's drain needs Vdsat (<= 0.2 V) plus 0.1 V of room to stay a current source; the switches SA/SB and SH open at vcm only if x is there (signal-independent charge); a 100 mV excursion drives at most 100 mV / 6.2 kohm = 16 uA into the x termination, which the track loop returns within the phase. Chosen before the figure was measured."
 row sh_mc_settle_ns "1% settling <= 22 ns" {<= 22} ns sh_step mc \
     "added: the brief's settling row per mismatch run (tt_mm): mismatch moves gm1 by < 1 %, so tau = C/gm1 and the 1 % time barely move"
 row sh_sndr_db "-" {>= 50} dB sh_thd ci \
@@ -48,6 +50,10 @@ row sh_loop_hdm_pm_deg "-" {>= 55} deg sh_loop ci \
     "added: the hold-phase differential loop: the op-amp with its outputs fed back through the 0.5 pF hold caps to its floating inputs (beta ~ 0.85): its ringing after the sampling edge is the pedestal and hold-settling error; 55 deg as the track loop"
 row sh_loop_hdm_gm_db "-" {>= 10} dB sh_loop ci \
     "added: gain margin of the hold-phase differential loop: 10 dB, as the track loop"
+row sh_loop_vb_pm_deg "-" {>= 55} deg sh_loop ci \
+    "added (issue 25): the VCM buffer's own loop (vcm -> vcmx, unity gain, into the x terminations and its output MIM), measured in place in the track phase: 55 deg, as the core's other loops, so vcmx returns without ringing after the x excursions of a step"
+row sh_loop_vb_gm_db "-" {>= 10} dB sh_loop ci \
+    "added (issue 25): the buffer is an amplifier in unity feedback, a main loop like the track DM loop: 10 dB of gain margin, because a loop with little gain margin rings near its -180 deg frequency whatever its phase margin"
 row sh_loop_probe_mv "-" {<= 1} mV sh_probe ci \
     "added: the probes must not move the operating point: largest difference between the probed core and an unprobed copy over va, vb, y, vcmo and the held gates, track phase; 1 mV on a held gate is gm1 x 1 mV = 0.45 uA of M1 current, ~1 % of the 40 uA differential full scale"
 row sh_loop_dm_xchk_db "-" {<= 1} dB sh_loop ci \

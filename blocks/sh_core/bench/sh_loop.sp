@@ -19,6 +19,7 @@
 *@probe break cmr g vcmo pfet_01v8_lvt 6 0.5
 *@probe break cha any gb cap_mim_m3_1 15.66 15.66
 *@probe break chb any ga cap_mim_m3_1 15.66 15.66
+*@probe break vbf g vcmx pfet_01v8_lvt 5 0.5
 *   swa/swb  the input switches SA/SB at their op-amp side (va, vb): the
 *            track loop x -> SA -> va -> op-amp -> gate -> M1 -> x
 *   cmf      the stage-1 loads XM5A/XM5B at their gates (vcmfb, the CMFB
@@ -29,6 +30,8 @@
 *            x -> gm-C integrator -> vcmo -> CMFB -> gate CM -> M1 -> x
 *   cha/chb  the hold caps CHA/CHB at their op-amp-output side (gb, ga):
 *            in hold the op-amp's only DM feedback
+*   vbf      the VCM buffer's feedback input XVBA at its gate (vcmx): the
+*            buffer's own loop, into the x terminations and XVBC
 * At each break: o = the side that drives the loop (the switch, the
 * vcmfb net, the vcmo net, the op-amp output), l = the side it loads;
 * a 0 V source from l to o (AC 1 in run 1) and a current source into l
@@ -48,6 +51,7 @@
 *        loop closed inside it)                        sh_loop_icm_pm_deg sh_loop_icm_gm_db
 *   hcm  hold (clk low), the CMFB loop at cmf          sh_loop_hcm_pm_deg sh_loop_hcm_gm_db
 *   hdm  hold, differential, at cha/chb                sh_loop_hdm_pm_deg sh_loop_hdm_gm_db
+*   vb   track, the VCM buffer's loop at vbf           sh_loop_vb_pm_deg  sh_loop_vb_gm_db
 * Hold operating point: the op-amp inputs (va, vb) and vcmo float on
 * capacitors in hold, so the DC point is made the held one: in hold mode
 * 100 Mohm ties va, vb and vcmo to sources set to their values in the
@@ -87,7 +91,7 @@ Vhva hva 0 dc 0.5
 Vhvb hvb 0 dc 0.5
 Vhcr hcr 0 dc 0.7
 * ---------------------------------------------------------- probed copy
-Xdut inp inn outp outn clk vcm vdd 0 swa_d swa_n swb_d swb_n cmf_d cmf_n cmr_d cmr_n cha_d cha_n chb_d chb_n sh_core_prb
+Xdut inp inn outp outn clk vcm vdd 0 swa_d swa_n swb_d swb_n cmf_d cmf_n cmr_d cmr_n cha_d cha_n chb_d chb_n vbf_d vbf_n sh_core_prb
 Evb vcmb 0 vcm 0 1
 *@if RSRC=vi
 Xin vcmb vcmb inp inn 0 vi
@@ -115,6 +119,8 @@ Vcha cha_d cha_n dc 0 ac 0
 Vchb chb_d chb_n dc 0 ac 0
 Icha 0 cha_d dc 0 ac 0
 Ichb 0 chb_d dc 0 ac 0
+Vvbf vbf_d vbf_n dc 0 ac 0
+Ivbf 0 vbf_d dc 0 ac 0
 Rha swa_n hva 1e12
 Rhb swb_n hvb 1e12
 Rhc cmr_n hcr 1e12
@@ -295,6 +301,53 @@ let x_icm_f180_mhz = x_icm_f180/1e6
 let x_icm_t0_db = tdb[0]
 print sh_loop_icm_pm_deg x_icm_ugf_mhz x_icm_t0_db
 print sh_loop_icm_gm_db x_icm_f180_mhz
+* ---------------- vb: track, the VCM buffer's loop at XVBA's gate (vcmx)
+alter @vvbf[acmag] = 1
+ac dec 10 1e4 1e10
+let tv = -v(vbf_n)/v(vbf_d)
+alter @vvbf[acmag] = 0
+alter @ivbf[acmag] = 1
+ac dec 10 1e4 1e10
+let id = i(vvbf)
+let ti = id/(1 - id)
+let t = (ac8.tv*ti - 1)/(ac8.tv + ti + 2)
+alter @ivbf[acmag] = 0
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let p0 = tph[0]
+while p0 > 90
+  let tph = tph - 360
+  let p0 = p0 - 360
+end
+while p0 <= -270
+  let tph = tph + 360
+  let p0 = p0 + 360
+end
+meas ac x_vb_ugf when tdb=0 fall=last
+meas ac x_vb_ph find tph when tdb=0 fall=last
+let sh_loop_vb_pm_deg = 180 + x_vb_ph
+let x_vb_ugf_mhz = x_vb_ugf/1e6
+* gain margin at the first -180 deg crossing after the crossover; the last
+* point is forced past -180 so that a phase which never gets there gives -|T|
+* at 10 GHz (a lower bound) instead of no value; a loop already past -180
+* at its crossover (PM < 0) gets -|T| at the last -180 crossing before it
+* (negative: the loop is unstable)
+let tphx = tph - 1000*(real(frequency) ge 9.99e9)
+* (meas looks from the sample point before the crossover: from= inside the
+* sample interval that holds the -180 crossing misses it)
+let x_vb_from = x_vb_ugf/1.3
+let x_vb_to = x_vb_ugf*1.3
+if sh_loop_vb_pm_deg > 0
+  meas ac x_vb_f180 when tphx=-180 cross=1 from=$&x_vb_from
+else
+  meas ac x_vb_f180 when tphx=-180 cross=last to=$&x_vb_to
+end
+meas ac x_vb_t180 find tdb at=x_vb_f180
+let sh_loop_vb_gm_db = -x_vb_t180
+let x_vb_f180_mhz = x_vb_f180/1e6
+let x_vb_t0_db = tdb[0]
+print sh_loop_vb_pm_deg x_vb_ugf_mhz x_vb_t0_db
+print sh_loop_vb_gm_db x_vb_f180_mhz
 * ---------------- hold: clock low, the held values on va, vb, vcmo (from the
 * track operating point, plot op1, at full precision)
 alter vclk dc = 0
@@ -318,7 +371,7 @@ alter @icmf[acmag] = 1
 ac dec 10 1e5 1e10
 let id = i(vcmf)
 let ti = id/(1 - id)
-let t = (ac8.tv*ti - 1)/(ac8.tv + ti + 2)
+let t = (ac10.tv*ti - 1)/(ac10.tv + ti + 2)
 alter @icmf[acmag] = 0
 let tdb = db(t)
 let tph = 180/pi*cph(t)
@@ -370,7 +423,7 @@ alter @ichb[acphase] = 180
 ac dec 10 1e5 1e10
 let id = (i(vcha) - i(vchb))/2
 let ti = id/(1 - id)
-let t = (ac10.tv*ti - 1)/(ac10.tv + ti + 2)
+let t = (ac12.tv*ti - 1)/(ac12.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let p0 = tph[0]

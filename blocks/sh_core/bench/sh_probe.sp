@@ -12,6 +12,7 @@
 *@probe break cmr g vcmo pfet_01v8_lvt 6 0.5
 *@probe break cha any gb cap_mim_m3_1 15.66 15.66
 *@probe break chb any ga cap_mim_m3_1 15.66 15.66
+*@probe break vbf g vcmx pfet_01v8_lvt 5 0.5
 * Xdut is the probed core (every break a 0 V source); Xref the view's own
 * netlist, untouched (the probed file includes it), its internal nodes
 * reached by name (xref.va, xref.xoa.vcmfb: the flattening names the
@@ -32,7 +33,7 @@
 Vdd vdd 0 @VDD@
 Vclk clk 0 dc @VDD@
 * ---------------------------------------------------------- probed copy
-Xdut inp inn outp outn clk vcm vdd 0 swa_d swa_n swb_d swb_n cmf_d cmf_n cmr_d cmr_n cha_d cha_n chb_d chb_n sh_core_prb
+Xdut inp inn outp outn clk vcm vdd 0 swa_d swa_n swb_d swb_n cmf_d cmf_n cmr_d cmr_n cha_d cha_n chb_d chb_n vbf_d vbf_n sh_core_prb
 Evb vcmb 0 vcm 0 1
 *@if RSRC=vi
 Xin vcmb vcmb inp inn 0 vi
@@ -50,6 +51,7 @@ Vcmf cmf_d cmf_n 0
 Vcmr cmr_d cmr_n 0
 Vcha cha_d cha_n 0
 Vchb chb_d chb_n 0
+Vvbf vbf_d vbf_n 0
 * ---------------------------------------------------------- untouched copy
 Xref rinp rinn routp routn clk rvcm vdd 0 sh_core
 Erb rvcmb 0 rvcm 0 1
@@ -70,7 +72,8 @@ let d1 = max(abs(v(swa_n) - v(xref.va)), abs(v(swb_n) - v(xref.vb)))
 let d2 = max(abs(v(cmf_n) - v(xref.xoa.vcmfb)), abs(v(cmr_n) - v(xref.vcmo)))
 let d3 = max(abs(v(chb_n) - v(xref.ga)), abs(v(cha_n) - v(xref.gb)))
 let d4 = max(max(abs(v(inp) - v(rinp)), abs(v(inn) - v(rinn))), abs(v(vcm) - v(rvcm)))
-let sh_loop_probe_mv = 1000*max(max(d1, d2), max(d3, d4))
+let d5 = abs(v(vbf_n) - v(xref.vcmx))
+let sh_loop_probe_mv = 1000*max(max(max(d1, d2), max(d3, d4)), d5)
 let x_vga = v(xref.ga)
 let x_vcmfb = v(xref.xoa.vcmfb)
 print sh_loop_probe_mv x_vga x_vcmfb

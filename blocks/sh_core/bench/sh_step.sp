@@ -169,6 +169,8 @@ while run < @RUNS@
   let late = t ge 10n
   let x_xin_min_v = min(vecmin(v(inp) + 10*(1 - late)), vecmin(v(inn) + 10*(1 - late)))
   let x_xin_max_v = max(vecmax(v(inp) - 10*(1 - late)), vecmax(v(inn) - 10*(1 - late)))
+  * how far each x leaves vcm over the record (after the first 10 ns)
+  let sh_x_vcm_mv = 1000*max(vecmax(abs(v(inp) - v(vcm))*late), vecmax(abs(v(inn) - v(vcm))*late))
   * settling: last time outside the 1 % band, after the clk edge
   let tolu = 0.01*abs(h2 - h1)
   let badu = (abs(iod - h2) gt tolu) * (t ge 110n) * (t le 135n)
@@ -186,7 +188,7 @@ while run < @RUNS@
   let sh_settle_ns = max(x_settle_up_ns, x_settle_dn_ns)
   let x_step_ua = (h2 - h1)*1e6
   print sh_settle_ns sh_hold_settle_ns x_glitch_ua sh_fullscale_ua x_fs_capped sh_gain_err_pct sh_offset_na sh_pedestal_na sh_droop_na x_settle_up_ns x_settle_dn_ns x_step_ua
-  print x_lin100_pct x_lin125_pct x_lin150_pct x_xin_min_v x_xin_max_v
+  print x_lin100_pct x_lin125_pct x_lin150_pct x_xin_min_v x_xin_max_v sh_x_vcm_mv
   if @MC@ = 1
     let sh_mc_settle_ns = sh_settle_ns
     print sh_mc_settle_ns

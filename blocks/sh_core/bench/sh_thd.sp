@@ -23,7 +23,15 @@
 * linearize on the 50 ns output grid of tran (tstart = 159.5 ns), with the
 * internal step capped at 100 ps (gear; see sh_step).
 * DFT at the signal and harmonic bins 2..9 (aliases folded into 0..N/2):
-*   sh_thd_db  = 10 log10(sum |X_h|^2 / |X_1|^2)
+*   sh_thd_db  = 10 log10(sum |X_h|^2 / |X_1|^2), full record only: one
+*                coherent cycle in 21 samples cannot separate harmonics from
+*                settling error (its "THD" read the SNDR within 0.3 dB), so
+*                the short form (CI) does not print it.  The full record
+*                takes about 11 min a corner (tt, schematic, loaded 8-core
+*                machine): the long run (`make pvt`) runs it at the ci corners
+*                with both sources; in CI the THD row reads "not measured"
+*                (spec/unmet.tcl), and SNDR >= 50 dB at every ci corner
+*                bounds it (the harmonics are part of the SNDR's error power)
 *   sh_sndr_db = 10 log10(2|X_1|^2 / (N sum (x - mean)^2 - 2|X_1|^2)) (Parseval);
 *   the transient has no device noise, so this SNDR holds distortion and
 *   numerical error only; thermal noise is sh_noise's
@@ -98,6 +106,12 @@ let sh_sndr_db = 10*log10(2*s1/(tot - 2*s1))
 let x_amp_ua = 2*sqrt(s1)*1e6
 let x_tfirst_ns = time[0]*1e9
 let x_nsamp = length(x)
-print sh_thd_db sh_sndr_db x_amp_ua x_tfirst_ns x_nsamp
+* the short record cannot tell harmonics from error (its "THD" equals its
+* SNDR within a few tenths of a dB): it reports SNDR only
+if @SHORT@ = 1
+  print sh_sndr_db x_amp_ua x_tfirst_ns x_nsamp
+else
+  print sh_thd_db sh_sndr_db x_amp_ua x_tfirst_ns x_nsamp
+end
 .endc
 .end
