@@ -12,10 +12,13 @@
 # MEASURED is from `ksc check` (short forms, ci corners, 10-run seed-7 Monte
 # Carlo) of issue 25's tree (2026-12-17: the core's feed-forward caps, x
 # terminations and VCM buffer), with sh_step re-run for its new row
-# sh_x_vcm_mv, written by command from those result tables.  Entries on the
-# long run's views (pvt, pvt_hiz, pexc_hiz, pex_hiz, and the C-only views
-# CI leaves out) keep the figures of issue 14's tree, the circuit before
-# issue 25, until `make pvt` re-measures them.
+# sh_x_vcm_mv and `sh_loop`/`sh_probe` for the buffer's loop, and the 45
+# corners of `sh_step -short` and `sh_loop` with both sources (`ksc sim
+# BENCH -corners pvt`, `-variant hiz`), written by command from those
+# result tables.  The other long-run entries (the other blocks' pvt rows,
+# the ideal source's extracted views pexc_hiz/pex_hiz, the C-only views CI
+# leaves out) keep the figures of issue 14's tree until `make pvt`
+# re-measures them.
 
 # ---- rows whose bench or block does not exist yet ----------------------
 unmet supply_v sch ci "not measured: bench top_dc not written" \
@@ -107,8 +110,8 @@ unmet sh_droop_na pexc_hiz {ff_1.65_-40 tt_1.5_27} \
     "-1222.2..-1015.2 nA at 2 corners, worst -1222.2 nA at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_droop_na pvt {ff_1.35_-40 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40 tt_1.35_27} \
-    "217.6..587.2 nA at 8 corners, worst 587.23 nA at ss_1.35_-40" \
+unmet sh_droop_na pvt {ff_1.35_-40 fs_1.35_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40} \
+    "200.38..540.98 nA at 5 corners, worst 540.98 nA at ss_1.35_-40" \
     "at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners" \
     "op-amp headroom at 1.35 V and the compensation: issue 16"
 unmet sh_fullscale_ua pex_hiz {ci} \
@@ -123,10 +126,10 @@ unmet sh_fullscale_ua pexc_hiz {ci} \
     "10.134..10.965 uA at 3 corners, worst 10.134 uA at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_fullscale_ua pvt {ff_1.35_-40 ff_1.5_-40} \
-    "19.99..20 uA at 2 corners, worst 19.987 uA at ff_1.35_-40" \
-    "at ff and -40 C the largest test level whose slope stays within 1 % of the full-scale gain falls a hair short of 20 uA (19.99): the 1.25 FS level's slope deviates by just over 1 % there" \
-    "more linear headroom at the 1.25 FS level at ff cold (mirror bias or gate-CM window): issue 16"
+unmet sh_fullscale_ua pvt {ff_1.35_-40 sf_1.35_-40 sf_1.35_27 ss_1.35_-40 ss_1.5_-40 tt_1.35_-40} \
+    "12.709..18.716 uA at 6 corners, worst 12.709 uA at ss_1.35_-40" \
+    "at the cold 1.35 V corners the held slope at 1 FS falls below the 0.5 FS slope by more than 1 % (3.7 % at ss_1.35_-40, where x swings down to 0.30 V, 150 mV under vcm): with issue 25's x terminations an x error left at the sampling edge takes current from M1, and at 1.35 V cold the op-amp's output range limits the gate; before issue 25 only ff cold fell short (19.99 uA). Analysis not finished" \
+    "gate range at 1.35 V cold (op-amp output headroom, issue 16) or a higher termination resistance with the input-CM loop re-measured (issue 25 follow-up)"
 unmet sh_gain_err_pct pex_hiz {ci} \
     "-123.23..-74.266 % at 3 corners, worst -123.23 % at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
@@ -212,7 +215,7 @@ unmet sh_settle_ns pexc_hiz {ci} \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_settle_ns pvt {sf_1.35_-40 ss_1.35_-40} \
-    "23.21..24.97 ns at 2 corners, worst 24.971 ns at ss_1.35_-40" \
+    "24.744..24.987 ns at 2 corners, worst 24.987 ns at ss_1.35_-40" \
     "at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners" \
     "op-amp headroom at 1.35 V and the compensation: issue 16"
 unmet sh_sndr_db pex_hiz {ci} \
@@ -232,11 +235,11 @@ unmet sh_thd_db pexc_hiz {ci} \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_thd_db sch {ci} \
-    "not measured in CI: the short record reports SNDR only" \
+    "not measured in CI: the short record reports SNDR only (40-cycle record, tt, long run: -54.097 dB)" \
     "the short record CI runs (one coherent cycle in 21 samples) cannot tell harmonics from settling error, so sh_thd no longer prints a THD there (it read the SNDR within 0.3 dB); the 40-cycle coherent record takes about 11 min a corner on the schematic, so it runs in the long run (`make pvt`: ksc sim sh_thd -corners ci, and -variant hiz). SNDR >= 50 dB, which CI holds at every ci corner with both sources, bounds THD below -50 dB (the harmonics are part of the SNDR error power)" \
     "the 40-cycle record in CI once the model load is cut (issue 30) or a faster transient of the same record; until then the long run"
 unmet sh_thd_db sch_hiz {ci} \
-    "not measured in CI: the short record reports SNDR only" \
+    "not measured in CI: the short record reports SNDR only (40-cycle record, tt, long run: -56.807 dB)" \
     "as sh_thd_db sch, with the ideal source" \
     "the 40-cycle record in CI once the model load is cut (issue 30) or a faster transient of the same record; until then the long run"
 
@@ -253,6 +256,27 @@ unmet sh_x_vcm_mv pex {ci} \
     "as sh_x_vcm_mv sch, and on the R+C view the track loop still rings at the step (sh_settle_ns pex 25 ns): x stays away longer" \
     "a faster hold on x's common mode at large signal (more input-CM integrator gain or a lower termination resistance, each with its loop re-measured by sh_loop) and a quicker catch at the start of the track phase; issue 26 re-measures on the R+C view"
 
+unmet sh_x_vcm_mv pvt {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 sf_1.35_-40 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_-40 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_85} \
+    "100.06..147.98 mV at 38 corners, worst 147.98 mV at sf_1.35_-40" \
+    "as sh_x_vcm_mv sch (largest after the track phase starts on the 1.5 FS steps), worse at 1.35 V and cold: down to 0.30 V at ss_1.35_-40" \
+    "a faster hold on x's common mode at large signal and a quicker catch at the start of the track phase (issue 25 follow-up); the op-amp's output range at 1.35 V (issue 16)"
+unmet sh_droop_na pvt_hiz {ff_1.35_-40 fs_1.35_-40 fs_1.5_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40 tt_1.35_27} \
+    "204.23..525.68 nA at 7 corners, worst 525.68 nA at ss_1.35_-40" \
+    "as sh_droop_na pvt, with the ideal source" \
+    "op-amp headroom at 1.35 V and the compensation: issue 16"
+unmet sh_x_vcm_mv pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_-40 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
+    "112.08..276.11 mV at 45 corners, worst 276.11 mV at sf_1.5_-40" \
+    "as sh_x_vcm_mv pvt, with the ideal source" \
+    "as sh_x_vcm_mv pvt"
+unmet sh_settle_ns pvt_hiz {sf_1.35_-40 ss_1.35_-40} \
+    "22.944..24.986 ns at 2 corners, worst 24.986 ns at ss_1.35_-40" \
+    "as sh_settle_ns pvt, with the ideal source" \
+    "op-amp headroom at 1.35 V and the compensation: issue 16"
+unmet sh_fullscale_ua pvt_hiz {sf_1.35_-40 sf_1.35_27 sf_1.5_-40 ss_1.35_-40 ss_1.5_-40 tt_1.35_-40} \
+    "12.907..18.977 uA at 6 corners, worst 12.907 uA at ss_1.35_-40" \
+    "as sh_fullscale_ua pvt, with the ideal source" \
+    "as sh_fullscale_ua pvt"
+
 # ---- the sample-hold's loops in place (sh_loop, issue 14) --------------
 unmet sh_loop_cm_gm_db pex_hiz {ci} \
     "-22.216..-10.774 dB at 3 corners, worst -22.216 dB at ff_1.65_-40" \
@@ -262,10 +286,6 @@ unmet sh_loop_cm_gm_db pexc_hiz {ci} \
     "-21.635..-11.613 dB at 3 corners, worst -21.635 dB at ff_1.65_-40" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_cm_gm_db pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
-    "-27.286..3.7334 dB at 43 corners, worst -27.286 dB at ff_1.65_85" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_cm_pm_deg pex_hiz {ci} \
     "-288.41..-281.51 deg at 3 corners, worst -288.41 deg at ss_1.35_85" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
@@ -273,14 +293,6 @@ unmet sh_loop_cm_pm_deg pex_hiz {ci} \
 unmet sh_loop_cm_pm_deg pexc_hiz {ci} \
     "-297.01..-290.33 deg at 3 corners, worst -297.01 deg at ff_1.65_-40" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_cm_pm_deg pvt {ss_1.35_-40} \
-    "54.739 deg at ss_1.35_-40" \
-    "the track CM loops at ss 1.35 V -40 C: 54.7 deg, where the CMFB devices lose headroom" \
-    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
-unmet sh_loop_cm_pm_deg pvt_hiz {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
-    "-279.88..-261.27 deg at 43 corners, worst -279.88 deg at sf_1.35_27" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_dm_gm_db pex_hiz {ci} \
     "1.1246..2.4461 dB at 3 corners, worst 1.1246 dB at ff_1.65_-40" \
@@ -294,14 +306,6 @@ unmet sh_loop_dm_gm_db pexc_hiz {ci} \
     "1.3658..2.9701 dB at 3 corners, worst 1.3658 dB at ff_1.65_-40" \
     "the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh); with an ideal source the crossover rises further (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_gm_db pvt {pvt} \
-    "5.7663..9.513 dB at 45 corners, worst 5.7663 dB at ff_1.65_-40" \
-    "as sh_loop_dm_gm_db sch: the op-amp's second pole pair under the track loop's crossover leaves less than 10 dB at every pvt corner (schematic)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_gm_db pvt_hiz {pvt} \
-    "4.3741..6.1294 dB at 45 corners, worst 4.3741 dB at ff_1.65_-40" \
-    "with an ideal source the track loop's gain margin falls to 4-6 dB at every pvt corner (schematic)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
 unmet sh_loop_dm_pm_deg pex_hiz {ci} \
     "10.13..18.115 deg at 3 corners, worst 10.13 deg at ff_1.65_-40" \
     "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source the crossover rises further: 10-18 deg" \
@@ -313,14 +317,6 @@ unmet sh_loop_dm_pm_deg pexc {ci} \
 unmet sh_loop_dm_pm_deg pexc_hiz {ci} \
     "15.394..24.89 deg at 3 corners, worst 15.394 deg at ff_1.65_-40" \
     "the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh); with an ideal source the crossover rises further (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_pm_deg pvt {ff_1.35_27 ff_1.5_27 ff_1.5_85 ff_1.65_27 ff_1.65_85 fs_1.35_27 fs_1.35_85 fs_1.5_27 fs_1.5_85 fs_1.65_85} \
-    "54.378..54.95 deg at 10 corners, worst 54.378 deg at fs_1.35_85" \
-    "the track loop's PM falls just under 55 deg at the hot ff/fs corners (54.4-55.0 deg): the crossover rises with gm1 while the op-amp's second pole pair stays" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_pm_deg pvt_hiz {pvt} \
-    "37.731..49.437 deg at 45 corners, worst 37.731 deg at ss_1.35_-40" \
-    "with an ideal source the track loop's crossover rises (no 12.5 kohm at x): PM 46-48 deg at every pvt corner (schematic)" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
 unmet sh_loop_hcm_pm_deg pex_hiz {ff_1.65_-40 ss_1.35_85} \
     "53.188..53.994 deg at 2 corners, worst 53.188 deg at ss_1.35_85" \
@@ -334,14 +330,6 @@ unmet sh_loop_hcm_pm_deg pexc_hiz {ci} \
     "41.263..47.314 deg at 3 corners, worst 41.263 deg at ff_1.65_-40" \
     "the CMFB loop in hold with the extracted y and x1 wiring C (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "the compact op-amp floor plan (issue 15) and the compensation (issue 16)"
-unmet sh_loop_hcm_pm_deg pvt {sf_1.35_-40 ss_1.35_-40} \
-    "53.72..53.914 deg at 2 corners, worst 53.72 deg at sf_1.35_-40" \
-    "the CMFB loop in hold at 1.35 V cold (sf, ss): 53.7-53.9 deg, where the CM loop's devices lose headroom (as opamp_cmfb_gain_db pvt)" \
-    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
-unmet sh_loop_hcm_pm_deg pvt_hiz {sf_1.35_-40 ss_1.35_-40} \
-    "46.815..49.37 deg at 2 corners, worst 46.815 deg at ss_1.35_-40" \
-    "the CMFB loop in hold at 1.35 V cold (sf, ss) with the ideal source: 46.8-49.4 deg, the CM devices short of headroom" \
-    "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
 unmet sh_loop_icm_gm_db pex_hiz {ci} \
     "-11.216..-5.1507 dB at 3 corners, worst -11.216 dB at ff_1.65_-40" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
@@ -351,11 +339,11 @@ unmet sh_loop_icm_gm_db pexc_hiz {ci} \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_icm_gm_db pvt {sf_1.35_-40 ss_1.35_-40} \
-    "no value (missing) at 2 corners" \
+    "missing at 2 corners" \
     "at sf/ss 1.35 V -40 C the input-CM loop has no crossover (|T| < 1 everywhere: it has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt), so no gain margin is defined: no value" \
     "the op-amp's CM-loop headroom at 1.35 V cold (issue 16)"
-unmet sh_loop_icm_gm_db pvt_hiz {pvt} \
-    "-11.617..4.1172 dB at 45 corners, worst -11.617 dB at fs_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40" \
+unmet sh_loop_icm_gm_db pvt_hiz {sf_1.35_-40 ss_1.35_-40} \
+    "missing at 2 corners" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_icm_pm_deg pex_hiz {ci} \
@@ -370,12 +358,12 @@ unmet sh_loop_icm_pm_deg pexc_hiz {ci} \
     "-28.27..-17.624 deg at 3 corners, worst -28.27 deg at tt_1.5_27" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_icm_pm_deg pvt {ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.5_85 sf_1.65_27 sf_1.65_85 ss_1.35_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85} \
-    "42.615..54.794 deg at 33 corners, worst 42.615 deg at ff_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40" \
+unmet sh_loop_icm_pm_deg pvt {sf_1.35_-40 ss_1.35_-40} \
+    "missing at 2 corners" \
     "as sh_loop_icm_pm_deg sch: the input-CM loop crosses at 5-11 MHz where the nested CMFB loop already adds its phase; at sf/ss 1.35 V -40 C it has no crossover at all (no value: |T| < 1, the loop has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt)" \
     "as sh_loop_icm_pm_deg sch: issue 16 (integrator gm and XCR), and the op-amp's CM-loop headroom at 1.35 V cold"
-unmet sh_loop_icm_pm_deg pvt_hiz {pvt} \
-    "-21.503..13.121 deg at 45 corners, worst -21.503 deg at ff_1.65_27; no value at sf_1.35_-40 ss_1.35_-40" \
+unmet sh_loop_icm_pm_deg pvt_hiz {sf_1.35_-40 ss_1.35_-40} \
+    "missing at 2 corners" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 

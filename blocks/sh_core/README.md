@@ -119,7 +119,10 @@ re-run (`ksc sim sh_step -short -corners ci`, `-variant hiz`, `-view pex`)
 for its new row and `sh_loop`/`sh_probe` (`ksc sim sh_loop -corners ci`,
 `-variant hiz`, `-view pex`) for the buffer's loop.  `sh_thd_db` is not measured in CI: the one-cycle
 short record reports SNDR only; the 40-cycle record runs in the long run
-(`make pvt`, about 11 min a corner).  UNMET rows are on `spec/unmet.tcl`.
+(`make pvt`, about 11 min a corner).  Run on this circuit at tt only
+(`ksc sim sh_thd -corner tt`, and `-variant hiz`): THD -54.1 dB with the V/I
+source, -56.8 dB with the ideal one (SNDR 54.1 / 56.8 dB: the harmonics
+are the error); ss and ff were not run in this session.  UNMET rows are on `spec/unmet.tcl`.
 
 | figure | table | limit | tt_1.5_27 | ss_1.35_85 | ff_1.65_-40 | status |
 |---|---|---|---|---|---|---|
