@@ -222,6 +222,18 @@ Loops (`sh_loop`, both sources; the ideal source's R+C view is the long run's):
 | vb | 12.5 k (V/I) | pex | ss_1.35_85 | 13.9 | 72.9 | 28.9 | 196.9 |
 | vb | 12.5 k (V/I) | pex | ff_1.65_-40 | 16.5 | 72.7 | 27.6 | 226.4 |
 
+45 corners (`ksc sim sh_loop -corners pvt`, `ksc sim sh_step -short -corners
+pvt`, each also with `-variant hiz`; schematic; this circuit):
+- Loops: every row passes at every corner with both sources except the
+  input-CM loop at sf/ss 1.35 V -40 C, which has no crossover (no value:
+  the loop has lost its gain there).  Worst elsewhere, V/I / ideal source:
+  dm 76.2 / 70.8 deg and 13.9 / 12.8 dB, cm 69.8 / 61.8 deg, hcm 60.7 /
+  61.2 deg, hdm 65.5 deg, vb 83.0 / 67.5 deg and 24.7 dB.
+- `sh_step` fails at the cold 1.35 V corners: full scale 12.7-18.7 µA
+  (ss_1.35_-40 worst: the 1 FS slope 3.7 % under the 0.5 FS slope),
+  settling 24.7-25 ns at sf/ss 1.35 V -40 C, droop 200-541 nA; the x window
+  at most corners.  All on `spec/unmet.tcl` with their figures.
+
 ## Noise: what the bench measures
 - Method check: the held value is the hold caps' charge, q = (ga − gb) +
   (va − vb) at the sampling edge; its variance is the whole track-mode
