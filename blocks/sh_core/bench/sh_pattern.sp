@@ -1,6 +1,7 @@
 * sh_pattern: current-memory write-and-read pattern: 20 stored values (zero, +/-FS, alternating, halves, pseudo-random) each read back within 1 % of full scale
 *@param RSRC vi
-* Source (-rsrc): `vi` (default) the V/I converter (blocks/vi, 12.5 k per side); a number R (ohm) a Norton source (+/-vd/(2 x 12.5 k) per side, R to vcm); `inf` an ideal current source.
+*@variant hiz RSRC=inf views=sch
+* Source (-rsrc): `vi` (default) the V/I converter (blocks/vi, 12.5 k per side); a number R (ohm) a Norton source (+/-vd/(2 x 12.5 k) per side, R to vcm); `inf` an ideal current source (variant hiz, run by CI on the schematic: issue 25 holds the pattern with either source).
 *@views sch
 * ksc check runs this bench on the schematic; its C-only and R+C extracted
 * views run in the long run (`make pvt`: ksc check -longviews): the R+C view

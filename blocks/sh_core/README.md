@@ -156,6 +156,8 @@ are the error); ss and ff were not run in this session.  UNMET rows are on `spec
 | sh_sndr_db | sh_thd_hiz | >= 50 dB | 57.426 | 52.73 | 63.129 | PASS |
 | sh_pattern_err_pct | sh_pattern | <= 1 % | 0.45677 | 0.49593 | 0.53407 | PASS |
 | sh_pattern_nvals | sh_pattern | >= 20 - | 20 | 20 | 20 | PASS |
+| sh_pattern_err_pct | sh_pattern_hiz | <= 1 % | 0.86133 | 0.38035 | 0.9656 | PASS |
+| sh_pattern_nvals | sh_pattern_hiz | >= 20 - | 20 | 20 | 20 | PASS |
 | sh_noise_na | sh_noise | <= 89 nA | 61.423 | 56.561 | 64.904 | PASS |
 | sh_noise_ratio | sh_noise | 0.5..3 x | 1.6129 | 1.5906 | 1.65 | PASS |
 | sh_noise_na | sh_noise_pexc | <= 89 nA | missing | missing | missing | UNMET |
