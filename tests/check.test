@@ -130,7 +130,7 @@ test bite-1 {taking any one confirmed entry off the unmet list turns its rows in
 
 test bite-2 {tightening a limit just past a measured value fails the verdict (one brief row per kind)} -body {
     set out {}
-    foreach {id how} {sh_thd_db <= opamp_gain_db >= vcm_v in} {
+    foreach {id how} {sh_settle_ns <= opamp_gain_db >= vcm_v in} {
         set s [ksc::spec::get $id]
         set keep [dict get $s limit]
         # the typical schematic value of the row
@@ -152,7 +152,7 @@ test bite-2 {tightening a limit just past a measured value fails the verdict (on
         }
     }
     set out
-} -result {sh_thd_db 1 opamp_gain_db 1 vcm_v 1}
+} -result {sh_settle_ns 1 opamp_gain_db 1 vcm_v 1}
 
 test bite-3 {a planned row that no run wrote is a FAIL ("not measured"), unless listed} -body {
     set r2 [ksc::unmet::judge [lsearch -all -inline -not -index 0 $rows vi_dc_pex] $plan]

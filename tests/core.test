@@ -69,7 +69,7 @@ test variant-4 {check plans every ci row of a variant on each of its views (the 
     lmap n {sh_step_hiz sh_step_hiz_pexc sh_step_hiz_pex sh_loop_hiz sh_loop_hiz_pex sh_loop_hiz_pexc} {
         llength [lsearch -all -index 0 $plan $n]
     }
-} -result [list 7 0 0 11 0 0]
+} -result [list 8 0 0 13 0 0]
 
 # ---- .meas parsing on logs made above from the decks in tests/cases
 test parse-1 {print lines of an ngspice log} -body {

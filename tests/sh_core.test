@@ -72,20 +72,24 @@ test sh-rows-1 {every planned row of sh_core (ci on the schematic and extracted 
     ::chk::bad sh_core
 } -result {}
 
-test sh-step-1 {sh_step: every row PASSes at the three ci corners (short form; check's sh_step.tsv)} -body {
-    set ids [ksc::spec::forbench sh_step ci]
-    list [llength $ids] [lmap c $::ci { lsort -unique [lmap id $ids { ::chk::st sh_step $id $c }] }]
-} -result {7 {PASS PASS PASS}}
+# the x window (issue 25) is the one row sh_step misses on the schematic:
+# x leaves vcm by 99-148 mV right after the track phase starts on the
+# record's 1.5 FS steps (spec/unmet.tcl)
+test sh-step-1 {sh_step, both sources: every row but the x window PASSes at the three ci corners (short form; check's sh_step.tsv, sh_step_hiz.tsv)} -body {
+    set ids [lsearch -all -inline -not -exact [ksc::spec::forbench sh_step ci] sh_x_vcm_mv]
+    list [llength $ids] [lmap t {sh_step sh_step_hiz} { lmap c $::ci { lsort -unique [lmap id $ids { ::chk::st $t $id $c }] } }] \
+        [lmap t {sh_step sh_step_hiz} { lmap c $::ci { ::chk::st $t sh_x_vcm_mv $c } }]
+} -result {7 {{PASS PASS PASS} {PASS PASS PASS}} {{UNMET UNMET PASS} {UNMET UNMET UNMET}}}
 
-test sh-thd-1 {sh_thd: THD and SNDR PASS at the ci corners (short record; check's sh_thd.tsv)} -body {
-    lmap c $::ci { list [::chk::st sh_thd sh_thd_db $c] [::chk::st sh_thd sh_sndr_db $c] }
-} -result {{PASS PASS} {PASS PASS} {PASS PASS}}
+# the short record reports SNDR only: no THD is read from one cycle (the
+# THD row is the 40-cycle record's, the long run's; spec/unmet.tcl)
+test sh-thd-1 {sh_thd, both sources: SNDR PASSes at the ci corners; the short record prints no THD (check's sh_thd.tsv, sh_thd_hiz.tsv)} -body {
+    lmap t {sh_thd sh_thd_hiz} { lmap c $::ci { list [::chk::val $t sh_thd_db $c] [::chk::st $t sh_thd_db $c] [::chk::st $t sh_sndr_db $c] } }
+} -result {{{missing UNMET PASS} {missing UNMET PASS} {missing UNMET PASS}} {{missing UNMET PASS} {missing UNMET PASS} {missing UNMET PASS}}}
 
-# ff: the worst value reads back 1.02 % off once every MOSFET carries its
-# junction geometry (issue 14): on the unmet list until the compensation
-test sh-pattern-1 {sh_pattern: 20 values written and read back within 1 % of full scale at tt and ss; ff UNMET (check's sh_pattern.tsv)} -body {
-    lmap c $::ci { list [::chk::st sh_pattern sh_pattern_err_pct $c] [::chk::st sh_pattern sh_pattern_nvals $c] }
-} -result {{PASS PASS} {PASS PASS} {UNMET UNMET}}
+test sh-pattern-1 {sh_pattern, both sources: 20 values written and read back within 1 % of full scale at every ci corner (check's sh_pattern.tsv, sh_pattern_hiz.tsv)} -body {
+    lmap t {sh_pattern sh_pattern_hiz} { lmap c $::ci { list [::chk::st $t sh_pattern_err_pct $c] [::chk::st $t sh_pattern_nvals $c] } }
+} -result {{{PASS PASS} {PASS PASS} {PASS PASS}} {{PASS PASS} {PASS PASS} {PASS PASS}}}
 
 test sh-noise-1 {sh_noise: held noise and its ratio to the hand kT/C PASS or UNMET at every ci corner, schematic and extracted} -body {
     notmet sh_noise [ksc::benchviews sh_noise]
