@@ -2,30 +2,21 @@
 
 Made by `ksc sheet` from `spec/table.tcl` and `build/results/*.tsv` (the runs of this checkout); the op-amp GBW section also reads the `opamp_ac` run logs under `build/runs`.
 Spec table frozen: yes.
+Runs: `bash .ci/run` (`ksc check`: ci corners, short forms, both sources, 10-run seed-7 Monte Carlo) on a clean clone of commit 079dc9d, 2026-12-17. The 45-corner tables (`make pvt`) are not part of that run: the blocks' READMEs give theirs.
 
 | figure | brief | limit | unit | source | typical | worst corner | worst value | worst margin | corners | status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | supply_v | supply 1.5 V +/-10% | 1.35..1.65 | V | top_dc | not measured | | | | 0 | UNMET (not measured) |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick | 20 | ff_1.65_-40 | 20 | 0.0015 | 3 | PASS |
 | clock_mhz | clock 20 MHz | 19.998..20.002 | MHz | xo_kick_pex | 20 | ff_1.65_-40 | 20 | 0.00157 | 3 | PASS |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | 15.58 | ff_1.65_-40 | 18.284 | 3.7161 | 3 | PASS |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_hiz | 24.967 | ff_1.65_-40 | 25 | -3 | 3 | UNMET |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_hiz_pex | 25 | ff_1.65_-40 | 25 | -3 | 3 | UNMET |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_hiz_pexc | 25 | ff_1.65_-40 | 25 | -3 | 3 | UNMET |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pex | 25 | ff_1.65_-40 | 25 | -3 | 3 | UNMET |
-| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pexc | 25 | ff_1.65_-40 | 25 | -3 | 3 | UNMET |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step | 27.18 | ff_1.65_-40 | 24.975 | 4.9747 | 3 | PASS |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_hiz | 20.06 | ff_1.65_-40 | 12.941 | -7.0587 | 3 | UNMET |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_hiz_pex | 10.034 | tt_1.5_27 | 10.034 | -9.9664 | 3 | UNMET |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_hiz_pexc | 10.134 | tt_1.5_27 | 10.134 | -9.8658 | 3 | UNMET |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pex | 13.068 | ff_1.65_-40 | 9.7128 | -10.287 | 3 | UNMET |
-| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pexc | 10.761 | ff_1.65_-40 | 10.518 | -9.4818 | 3 | UNMET |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | -56.841 | ss_1.35_85 | -52.263 | 2.2633 | 3 | PASS |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_hiz | -32.388 | tt_1.5_27 | -32.388 | -17.612 | 3 | UNMET |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_hiz_pex | -28.684 | tt_1.5_27 | -28.684 | -21.316 | 3 | UNMET |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_hiz_pexc | -48.72 | ff_1.65_-40 | -31.624 | -18.376 | 3 | UNMET |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_pex | -56.832 | ss_1.35_85 | -52.006 | 2.0062 | 3 | PASS |
-| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_pexc | -61.495 | ff_1.65_-40 | -50.64 | 0.6402 | 3 | PASS |
+| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step | 12.353 | ss_1.35_85 | 15.077 | 6.9233 | 3 | PASS |
+| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_hiz | 14.95 | tt_1.5_27 | 14.95 | 7.0499 | 3 | PASS |
+| sh_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_pex | 25 | ss_1.35_85 | 25 | -3 | 3 | UNMET |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step | 29.96 | tt_1.5_27 | 29.96 | 9.96 | 3 | PASS |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_hiz | 30 | ff_1.65_-40 | 27.47 | 7.4703 | 3 | PASS |
+| sh_fullscale_ua | full-scale +/-20 uA differential | >= 20 | uA | sh_step_pex | 27.485 | ff_1.65_-40 | 21.023 | 1.0233 | 3 | PASS |
+| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd | missing | tt_1.5_27 | missing | - | 3 | UNMET |
+| sh_thd_db | THD <= -50 dB at 1 MHz | <= -50 | dB | sh_thd_hiz | missing | tt_1.5_27 | missing | - | 3 | UNMET |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac | 53.364 | ss_1.35_85 | 52.502 | 2.5018 | 3 | PASS |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pex | 52.815 | ss_1.35_85 | 51.994 | 1.9939 | 3 | PASS |
 | opamp_gain_db | op-amp gain >= 50 dB | >= 50 | dB | opamp_ac_pexc | 53.364 | ss_1.35_85 | 52.502 | 2.5018 | 3 | PASS |
@@ -46,7 +37,7 @@ Spec table frozen: yes.
 | xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pex | 3.8803 | ss_1.35_85 | 3.8164 | 0.81637 | 3 | PASS |
 | xo_negres_ratio | crystal amplifier negative resistance >= 3x ESR | >= 3 | x | xo_negres_pexc | 3.8485 | ss_1.35_85 | 3.7673 | 0.76734 | 3 | PASS |
 | xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick | 185.6 | ss_1.35_85 | 208.41 | 91.591 | 3 | PASS |
-| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pex | 191.95 | ss_1.35_85 | 211.51 | 88.49 | 3 | PASS |
+| xo_current_ua | <= 300 uA | <= 300 | uA | xo_kick_pex | 191.94 | ss_1.35_85 | 211.51 | 88.49 | 3 | PASS |
 | xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick | 50.279 | ff_1.65_-40 | 50.745 | 4.2547 | 3 | PASS |
 | xo_duty_pct | duty 50 +/- 5% | 45..55 | % | xo_kick_pex | 49.231 | ss_1.35_85 | 49.115 | 4.1146 | 3 | PASS |
 | total_current_ma | total <= 1.5 mA | <= 1.5 | mA | top_dc | not measured | | | | 0 | UNMET (not measured) |
@@ -133,10 +124,8 @@ Spec table frozen: yes.
 | opamp_psrr_db | - | >= 30 | dB | opamp_dc_pexc | 47.974 | ss_1.35_85 | 36.631 | 6.6306 | 3 | PASS |
 | opamp_vos_mv | - | -8.6..8.6 | mV | opamp_dc_mc | - | mc7_7 | 9.5319 | -0.93187 | 10 | UNMET |
 | opamp_slew_vus | - | >= 100 | V/us | opamp_step | 60.814 | ff_1.65_-40 | 59.526 | -40.474 | 3 | UNMET |
-| opamp_slew_vus | - | >= 100 | V/us | opamp_step_pex | 48.511 | ff_1.65_-40 | 44.227 | -55.773 | 3 | UNMET |
 | opamp_slew_vus | - | >= 100 | V/us | opamp_step_pexc | 53.374 | ff_1.65_-40 | 48.395 | -51.605 | 3 | UNMET |
 | opamp_settle_ns | - | <= 15 | ns | opamp_step | 15.471 | ss_1.35_85 | 16.213 | -1.2131 | 3 | UNMET |
-| opamp_settle_ns | - | <= 15 | ns | opamp_step_pex | 17.824 | ss_1.35_85 | 18.406 | -3.4063 | 3 | UNMET |
 | opamp_settle_ns | - | <= 15 | ns | opamp_step_pexc | 17.982 | tt_1.5_27 | 17.982 | -2.9818 | 3 | UNMET |
 | opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise | 29.333 | ss_1.35_85 | 33.127 | 26.873 | 3 | PASS |
 | opamp_noise_nv | - | <= 60 | nV/rtHz | opamp_noise_pex | 30.395 | ss_1.35_85 | 34.3 | 25.7 | 3 | PASS |
@@ -147,151 +136,79 @@ Spec table frozen: yes.
 | opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold | 8.0231 | ff_1.65_-40 | 7.1415 | 1.1415 | 3 | PASS |
 | opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold_pex | 6.9857 | ff_1.65_-40 | 6.304 | 0.30396 | 3 | PASS |
 | opamp_cmhold_gm_db | - | >= 6 | dB | opamp_cmhold_pexc | 5.2849 | ff_1.65_-40 | 4.3206 | -1.6794 | 3 | UNMET |
-| sh_gain_err_pct | - | -5..5 | % | sh_step | -0.7621 | ff_1.65_-40 | -1.0364 | 3.9636 | 3 | PASS |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_hiz | -1.8543 | ff_1.65_-40 | -3.6667 | 1.3333 | 3 | PASS |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_hiz_pex | -123.23 | tt_1.5_27 | -123.23 | -118.23 | 3 | UNMET |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_hiz_pexc | 59.092 | ff_1.65_-40 | 85.172 | -80.172 | 3 | UNMET |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_mc | - | mc7_8 | -2.034 | 2.966 | 10 | PASS |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_pex | -14.602 | ss_1.35_85 | 28.947 | -23.947 | 3 | UNMET |
-| sh_gain_err_pct | - | -5..5 | % | sh_step_pexc | -14.022 | tt_1.5_27 | -14.022 | -9.0217 | 3 | UNMET |
-| sh_offset_na | - | -4000..4000 | nA | sh_step | 0.01871 | ss_1.35_85 | 0.13214 | 3999.9 | 3 | PASS |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_hiz | -1.0541 | tt_1.5_27 | -1.0541 | 3998.9 | 3 | PASS |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_hiz_pex | -287.15 | tt_1.5_27 | -287.15 | 3712.8 | 3 | PASS |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_hiz_pexc | -845.65 | tt_1.5_27 | -845.65 | 3154.3 | 3 | PASS |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_mc | - | mc7_3 | 2478.6 | 1521.4 | 10 | PASS |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_pex | -33.466 | ss_1.35_85 | -49.008 | 3951 | 3 | PASS |
-| sh_offset_na | - | -4000..4000 | nA | sh_step_pexc | -72.059 | ss_1.35_85 | -85.307 | 3914.7 | 3 | PASS |
+| sh_gain_err_pct | - | -5..5 | % | sh_step | -0.39204 | ff_1.65_-40 | -0.45751 | 4.5425 | 3 | PASS |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_hiz | -0.83244 | ff_1.65_-40 | -0.83988 | 4.1601 | 3 | PASS |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_mc | - | mc7_5 | -1.2228 | 3.7772 | 10 | PASS |
+| sh_gain_err_pct | - | -5..5 | % | sh_step_pex | -1.5422 | tt_1.5_27 | -1.5422 | 3.4578 | 3 | PASS |
+| sh_offset_na | - | -4000..4000 | nA | sh_step | -0.49474 | ss_1.35_85 | -1.0765 | 3998.9 | 3 | PASS |
+| sh_offset_na | - | -4000..4000 | nA | sh_step_hiz | -0.44223 | ss_1.35_85 | -1.0094 | 3999 | 3 | PASS |
+| sh_offset_na | - | -4000..4000 | nA | sh_step_mc | - | mc7_4 | 2917.1 | 1082.9 | 10 | PASS |
+| sh_offset_na | - | -4000..4000 | nA | sh_step_pex | -42.505 | ss_1.35_85 | -50.548 | 3949.5 | 3 | PASS |
 | sh_hold_settle_ns | - | <= 5 | ns | sh_step | 0 | ff_1.65_-40 | 0 | 5 | 3 | PASS |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_hiz | 0 | ff_1.65_-40 | 0.54042 | 4.4596 | 3 | PASS |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_hiz_pex | 24.32 | tt_1.5_27 | 24.32 | -19.32 | 3 | UNMET |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_hiz_pexc | 17.12 | ff_1.65_-40 | 20.42 | -15.42 | 3 | UNMET |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pex | 11.02 | tt_1.5_27 | 11.02 | -6.02 | 3 | UNMET |
-| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pexc | 10.32 | tt_1.5_27 | 10.32 | -5.32 | 3 | UNMET |
-| sh_pedestal_na | - | -400..400 | nA | sh_step | -156.25 | tt_1.5_27 | -156.25 | 243.75 | 3 | PASS |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_hiz | 24.42 | ss_1.35_85 | -562.95 | -162.95 | 3 | UNMET |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_hiz_pex | 1917.1 | ss_1.35_85 | -10005 | -9604.7 | 3 | UNMET |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_hiz_pexc | -6261.2 | tt_1.5_27 | -6261.2 | -5861.2 | 3 | UNMET |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_pex | 189.36 | ff_1.65_-40 | -523.51 | -123.51 | 3 | UNMET |
-| sh_pedestal_na | - | -400..400 | nA | sh_step_pexc | -703.09 | ff_1.65_-40 | 1207.7 | -807.69 | 3 | UNMET |
-| sh_droop_na | - | -200..200 | nA | sh_step | 64.54 | ss_1.35_85 | 138.59 | 61.41 | 3 | PASS |
-| sh_droop_na | - | -200..200 | nA | sh_step_hiz | 42.3 | ss_1.35_85 | 121.1 | 78.9 | 3 | PASS |
-| sh_droop_na | - | -200..200 | nA | sh_step_hiz_pex | -662.14 | ff_1.65_-40 | -1012.9 | -812.92 | 3 | UNMET |
-| sh_droop_na | - | -200..200 | nA | sh_step_hiz_pexc | -1222.2 | tt_1.5_27 | -1222.2 | -1022.2 | 3 | UNMET |
-| sh_droop_na | - | -200..200 | nA | sh_step_pex | 126.03 | ss_1.35_85 | 147.86 | 52.14 | 3 | PASS |
-| sh_droop_na | - | -200..200 | nA | sh_step_pexc | -20.14 | ff_1.65_-40 | -437.92 | -237.92 | 3 | UNMET |
-| sh_mc_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_mc | - | mc7_0 | 18.28 | 3.7201 | 10 | PASS |
-| sh_sndr_db | - | >= 50 | dB | sh_thd | 56.838 | ss_1.35_85 | 52.26 | 2.2599 | 3 | PASS |
-| sh_sndr_db | - | >= 50 | dB | sh_thd_hiz | 32.088 | tt_1.5_27 | 32.088 | -17.912 | 3 | UNMET |
-| sh_sndr_db | - | >= 50 | dB | sh_thd_hiz_pex | 28.568 | ff_1.65_-40 | 28.05 | -21.95 | 3 | UNMET |
-| sh_sndr_db | - | >= 50 | dB | sh_thd_hiz_pexc | 48.614 | ff_1.65_-40 | 28.91 | -21.09 | 3 | UNMET |
-| sh_sndr_db | - | >= 50 | dB | sh_thd_pex | 56.829 | ss_1.35_85 | 52.004 | 2.0044 | 3 | PASS |
-| sh_sndr_db | - | >= 50 | dB | sh_thd_pexc | 61.479 | ff_1.65_-40 | 50.639 | 0.63909 | 3 | PASS |
-| sh_pattern_err_pct | - | <= 1 | % | sh_pattern | 0.79978 | ff_1.65_-40 | 1.0217 | -0.021725 | 3 | UNMET |
-| sh_pattern_err_pct | - | <= 1 | % | sh_pattern_pex | 22.139 | ss_1.35_85 | 28.106 | -27.106 | 3 | UNMET |
-| sh_pattern_err_pct | - | <= 1 | % | sh_pattern_pexc | 16.715 | tt_1.5_27 | 16.715 | -15.715 | 3 | UNMET |
-| sh_pattern_nvals | - | >= 20 | - | sh_pattern | 20 | ff_1.65_-40 | 19 | -1 | 3 | UNMET |
-| sh_pattern_nvals | - | >= 20 | - | sh_pattern_pex | 8 | ff_1.65_-40 | 3 | -17 | 3 | UNMET |
-| sh_pattern_nvals | - | >= 20 | - | sh_pattern_pexc | 4 | ff_1.65_-40 | 3 | -17 | 3 | UNMET |
-| sh_noise_na | - | <= 89 | nA | sh_noise | 92.394 | ff_1.65_-40 | 100.59 | -11.591 | 3 | UNMET |
-| sh_noise_na | - | <= 89 | nA | sh_noise_pex | missing | tt_1.5_27 | missing | - | 3 | UNMET |
+| sh_hold_settle_ns | - | <= 5 | ns | sh_step_hiz | 0 | ff_1.65_-40 | 0 | 5 | 3 | PASS |
+| sh_hold_settle_ns | - | <= 5 | ns | sh_step_pex | 1.4203 | tt_1.5_27 | 1.4203 | 3.5797 | 3 | PASS |
+| sh_pedestal_na | - | -400..400 | nA | sh_step | -105.08 | tt_1.5_27 | -105.08 | 294.92 | 3 | PASS |
+| sh_pedestal_na | - | -400..400 | nA | sh_step_hiz | -211.23 | tt_1.5_27 | -211.23 | 188.77 | 3 | PASS |
+| sh_pedestal_na | - | -400..400 | nA | sh_step_pex | -103.59 | ss_1.35_85 | -231.99 | 168.01 | 3 | PASS |
+| sh_droop_na | - | -200..200 | nA | sh_step | 77.47 | ss_1.35_85 | 149.93 | 50.07 | 3 | PASS |
+| sh_droop_na | - | -200..200 | nA | sh_step_hiz | 88.59 | ss_1.35_85 | 162.02 | 37.98 | 3 | PASS |
+| sh_droop_na | - | -200..200 | nA | sh_step_pex | 2 | ff_1.65_-40 | -88.77 | 111.23 | 3 | PASS |
+| sh_x_vcm_mv | - | <= 100 | mV | sh_step | 108.48 | ss_1.35_85 | 121.26 | -21.259 | 3 | UNMET |
+| sh_x_vcm_mv | - | <= 100 | mV | sh_step_hiz | 130.83 | ss_1.35_85 | 147.95 | -47.945 | 3 | UNMET |
+| sh_x_vcm_mv | - | <= 100 | mV | sh_step_pex | 192.17 | ss_1.35_85 | 212.48 | -112.48 | 3 | UNMET |
+| sh_mc_settle_ns | 1% settling <= 22 ns | <= 22 | ns | sh_step_mc | - | mc7_1 | 13.045 | 8.9554 | 10 | PASS |
+| sh_sndr_db | - | >= 50 | dB | sh_thd | 54.859 | ss_1.35_85 | 51.96 | 1.9597 | 3 | PASS |
+| sh_sndr_db | - | >= 50 | dB | sh_thd_hiz | 57.426 | ss_1.35_85 | 52.73 | 2.7299 | 3 | PASS |
+| sh_pattern_err_pct | - | <= 1 | % | sh_pattern | 0.45677 | ff_1.65_-40 | 0.53407 | 0.46593 | 3 | PASS |
+| sh_pattern_err_pct | - | <= 1 | % | sh_pattern_hiz | 0.86133 | ff_1.65_-40 | 0.9656 | 0.0344 | 3 | PASS |
+| sh_pattern_nvals | - | >= 20 | - | sh_pattern | 20 | ff_1.65_-40 | 20 | 0 | 3 | PASS |
+| sh_pattern_nvals | - | >= 20 | - | sh_pattern_hiz | 20 | ff_1.65_-40 | 20 | 0 | 3 | PASS |
+| sh_noise_na | - | <= 89 | nA | sh_noise | 61.423 | ff_1.65_-40 | 64.904 | 24.096 | 3 | PASS |
 | sh_noise_na | - | <= 89 | nA | sh_noise_pexc | missing | tt_1.5_27 | missing | - | 3 | UNMET |
-| sh_noise_ratio | - | 0.5..3 | x | sh_noise | 2.4221 | ff_1.65_-40 | 2.5539 | 0.44607 | 3 | PASS |
-| sh_noise_ratio | - | 0.5..3 | x | sh_noise_pex | missing | tt_1.5_27 | missing | - | 3 | UNMET |
+| sh_noise_ratio | - | 0.5..3 | x | sh_noise | 1.6129 | ss_1.35_85 | 1.5906 | 1.0906 | 3 | PASS |
 | sh_noise_ratio | - | 0.5..3 | x | sh_noise_pexc | missing | tt_1.5_27 | missing | - | 3 | UNMET |
-| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop | 55.448 | ff_1.65_-40 | 55.131 | 0.1307 | 3 | PASS |
-| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 46.368 | tt_1.5_27 | 46.368 | -8.6324 | 3 | UNMET |
-| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pex | 14.799 | ff_1.65_-40 | 10.13 | -44.87 | 3 | UNMET |
-| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pexc | 21.047 | ff_1.65_-40 | 15.394 | -39.606 | 3 | UNMET |
-| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pvt | 46.368 | ss_1.35_-40 | 37.731 | -17.269 | 45 | UNMET |
-| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_pex | 32.615 | ff_1.65_-40 | 27.744 | -27.256 | 3 | UNMET |
-| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_pexc | 38.01 | ff_1.65_-40 | 33.097 | -21.903 | 3 | UNMET |
-| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_pvt | 55.448 | fs_1.35_85 | 54.378 | -0.6218 | 45 | UNMET |
-| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop | 6.9135 | ff_1.65_-40 | 5.7663 | -4.2337 | 3 | UNMET |
-| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_hiz | 5.3622 | ff_1.65_-40 | 4.3741 | -5.6259 | 3 | UNMET |
-| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_hiz_pex | 1.7636 | ff_1.65_-40 | 1.1246 | -8.8754 | 3 | UNMET |
-| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_hiz_pexc | 2.2736 | ff_1.65_-40 | 1.3658 | -8.6342 | 3 | UNMET |
-| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_hiz_pvt | 5.3622 | ff_1.65_-40 | 4.3741 | -5.6259 | 45 | UNMET |
-| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_pex | 4.05 | ff_1.65_-40 | 3.0035 | -6.9965 | 3 | UNMET |
-| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_pexc | 4.2403 | ff_1.65_-40 | 3.1472 | -6.8528 | 3 | UNMET |
-| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_pvt | 6.9135 | ff_1.65_-40 | 5.7663 | -4.2337 | 45 | UNMET |
-| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop | 101.04 | ss_1.35_85 | 92.411 | 37.411 | 3 | PASS |
-| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_hiz | -265.92 | ss_1.35_85 | -275.37 | -330.37 | 3 | UNMET |
-| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pex | -281.51 | ss_1.35_85 | -288.41 | -343.41 | 3 | UNMET |
-| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pexc | -290.33 | ff_1.65_-40 | -297.01 | -352.01 | 3 | UNMET |
-| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pvt | -265.92 | sf_1.35_27 | -279.88 | -334.88 | 45 | UNMET |
-| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_pex | 91.08 | ss_1.35_85 | 80.785 | 25.785 | 3 | PASS |
-| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_pexc | 85.374 | ss_1.35_85 | 76.315 | 21.315 | 3 | PASS |
-| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_pvt | 101.04 | ss_1.35_-40 | 54.739 | -0.2614 | 45 | UNMET |
-| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop | 12.435 | ff_1.65_-40 | 11.517 | 5.517 | 3 | PASS |
-| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_hiz | -22.311 | ff_1.65_-40 | -25.291 | -31.291 | 3 | UNMET |
-| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_hiz_pex | -20.151 | ff_1.65_-40 | -22.216 | -28.216 | 3 | UNMET |
-| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_hiz_pexc | -19.908 | ff_1.65_-40 | -21.635 | -27.635 | 3 | UNMET |
-| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_hiz_pvt | -22.311 | ff_1.65_85 | -27.286 | -33.286 | 45 | UNMET |
-| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_pex | 18.438 | ss_1.35_85 | 17.458 | 11.458 | 3 | PASS |
-| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_pexc | 10.172 | ff_1.65_-40 | 8.9534 | 2.9534 | 3 | PASS |
-| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_pvt | 12.435 | ss_1.35_-40 | 11.161 | 5.1607 | 45 | PASS |
-| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop | 48.547 | ff_1.65_-40 | 42.615 | -12.385 | 3 | UNMET |
-| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_hiz | -19.421 | ff_1.65_-40 | -20.727 | -75.727 | 3 | UNMET |
-| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pex | -21.163 | tt_1.5_27 | -21.163 | -76.163 | 3 | UNMET |
-| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pexc | -28.27 | tt_1.5_27 | -28.27 | -83.269 | 3 | UNMET |
-| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pvt | -19.421 | ss_1.35_-40 | missing | - | 45 | UNMET |
-| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_pex | 38.458 | ff_1.65_-40 | 34.166 | -20.834 | 3 | UNMET |
-| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_pexc | 37.608 | ff_1.65_-40 | 32.435 | -22.565 | 3 | UNMET |
-| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_pvt | 48.547 | ss_1.35_-40 | missing | - | 45 | UNMET |
-| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop | 10.626 | ff_1.65_-40 | 9.4942 | 3.4942 | 3 | PASS |
-| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_hiz | -9.9608 | ff_1.65_-40 | -11.496 | -17.496 | 3 | UNMET |
-| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_hiz_pex | -10.708 | ff_1.65_-40 | -11.216 | -17.216 | 3 | UNMET |
-| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_hiz_pexc | -12.732 | ff_1.65_-40 | -13.877 | -19.877 | 3 | UNMET |
-| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_hiz_pvt | -9.9608 | ss_1.35_-40 | missing | - | 45 | UNMET |
-| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_pex | 8.065 | ff_1.65_-40 | 7.2172 | 1.2172 | 3 | PASS |
-| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_pexc | 7.5231 | ff_1.65_-40 | 6.5435 | 0.54346 | 3 | PASS |
-| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_pvt | 10.626 | ss_1.35_-40 | missing | - | 45 | UNMET |
-| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop | 63.141 | ff_1.65_-40 | 57.025 | 2.0252 | 3 | PASS |
-| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 64.978 | ff_1.65_-40 | 59.199 | 4.1994 | 3 | PASS |
-| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pex | 56.205 | ss_1.35_85 | 53.188 | -1.8115 | 3 | UNMET |
-| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pexc | 47.314 | ff_1.65_-40 | 41.263 | -13.737 | 3 | UNMET |
-| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pvt | 64.978 | ss_1.35_-40 | 46.815 | -8.1847 | 45 | UNMET |
-| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_pex | 54.934 | ss_1.35_85 | 51.988 | -3.0121 | 3 | UNMET |
-| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_pexc | 46.401 | ff_1.65_-40 | 40.837 | -14.163 | 3 | UNMET |
-| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_pvt | 63.141 | sf_1.35_-40 | 53.72 | -1.28 | 45 | UNMET |
-| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop | 11.183 | ff_1.65_-40 | 10.129 | 4.1292 | 3 | PASS |
-| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_hiz | 11.315 | ff_1.65_-40 | 10.274 | 4.274 | 3 | PASS |
-| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_hiz_pex | 17.521 | ss_1.35_85 | 16.55 | 10.55 | 3 | PASS |
-| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_hiz_pexc | 8.8618 | ff_1.65_-40 | 7.7061 | 1.7061 | 3 | PASS |
-| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_hiz_pvt | 11.315 | tt_1.65_-40 | 10.214 | 4.2141 | 45 | PASS |
-| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_pex | 17.537 | ss_1.35_85 | 16.56 | 10.56 | 3 | PASS |
-| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_pexc | 8.8984 | ff_1.65_-40 | 7.7639 | 1.7639 | 3 | PASS |
-| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_pvt | 11.183 | fs_1.65_-40 | 9.9695 | 3.9695 | 45 | PASS |
-| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop | 70.312 | ff_1.65_-40 | 64.645 | 9.6454 | 3 | PASS |
-| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 70.313 | ff_1.65_-40 | 64.645 | 9.6455 | 3 | PASS |
-| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pex | 69.083 | ff_1.65_-40 | 66.234 | 11.234 | 3 | PASS |
-| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pexc | 67.448 | ff_1.65_-40 | 63.093 | 8.0932 | 3 | PASS |
-| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_hiz_pvt | 70.313 | ff_1.65_-40 | 64.645 | 9.6455 | 45 | PASS |
-| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_pex | 69.079 | ff_1.65_-40 | 66.233 | 11.233 | 3 | PASS |
-| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_pexc | 67.448 | ff_1.65_-40 | 63.089 | 8.0888 | 3 | PASS |
-| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_pvt | 70.312 | ff_1.65_-40 | 64.645 | 9.6454 | 45 | PASS |
-| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop | 22.806 | ss_1.35_85 | 22.788 | 12.788 | 3 | PASS |
-| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_hiz | 22.806 | ss_1.35_85 | 22.789 | 12.789 | 3 | PASS |
-| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_hiz_pex | 25.969 | ss_1.35_85 | 25.911 | 15.911 | 3 | PASS |
-| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_hiz_pexc | 26.043 | ss_1.35_85 | 26.01 | 16.01 | 3 | PASS |
-| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_hiz_pvt | 22.806 | fs_1.65_85 | 21.405 | 11.405 | 45 | PASS |
-| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_pex | 25.966 | ss_1.35_85 | 25.905 | 15.905 | 3 | PASS |
-| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_pexc | 26.043 | ss_1.35_85 | 26.007 | 16.007 | 3 | PASS |
-| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_pvt | 22.806 | fs_1.65_85 | 21.405 | 11.405 | 45 | PASS |
-| sh_loop_probe_mv | - | <= 1 | mV | sh_probe | 6.999e-10 | ff_1.65_-40 | 5.922e-10 | 1 | 3 | PASS |
-| sh_loop_probe_mv | - | <= 1 | mV | sh_probe_hiz | 1.075e-09 | ff_1.65_-40 | 7.466e-10 | 1 | 3 | PASS |
-| sh_loop_probe_mv | - | <= 1 | mV | sh_probe_hiz_pex | 4.673e-07 | ff_1.65_-40 | 8.559e-07 | 1 | 3 | PASS |
-| sh_loop_probe_mv | - | <= 1 | mV | sh_probe_hiz_pexc | 4.455e-10 | ff_1.65_-40 | 5.89e-10 | 1 | 3 | PASS |
-| sh_loop_probe_mv | - | <= 1 | mV | sh_probe_pex | 5.071e-07 | ff_1.65_-40 | 4.038e-07 | 1 | 3 | PASS |
-| sh_loop_probe_mv | - | <= 1 | mV | sh_probe_pexc | 8.568e-10 | ff_1.65_-40 | 1.43e-09 | 1 | 3 | PASS |
-| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop | 0.13588 | ff_1.65_-40 | 0.15239 | 0.84761 | 3 | PASS |
-| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_hiz | 0.20573 | tt_1.5_27 | 0.20573 | 0.79427 | 3 | PASS |
-| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_hiz_pex | 0.057942 | ss_1.35_85 | 0.10446 | 0.89554 | 3 | PASS |
-| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_hiz_pexc | 0.22694 | ff_1.65_-40 | 0.25159 | 0.74841 | 3 | PASS |
-| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_hiz_pvt | 0.20573 | ss_1.5_27 | 0.2119 | 0.7881 | 45 | PASS |
-| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_pex | 0.058003 | ss_1.35_85 | 0.060982 | 0.93902 | 3 | PASS |
-| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_pexc | 0.15565 | ff_1.65_-40 | 0.1724 | 0.8276 | 3 | PASS |
-| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_pvt | 0.13588 | ff_1.5_-40 | 0.16927 | 0.83073 | 45 | PASS |
+| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop | 77.326 | ff_1.65_-40 | 77.017 | 22.017 | 3 | PASS |
+| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 72.964 | tt_1.5_27 | 72.964 | 17.964 | 3 | PASS |
+| sh_loop_dm_pm_deg | - | >= 55 | deg | sh_loop_pex | 61.657 | ff_1.65_-40 | 58.524 | 3.5241 | 3 | PASS |
+| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop | 15.611 | ff_1.65_-40 | 13.945 | 3.9448 | 3 | PASS |
+| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_hiz | 14.291 | ff_1.65_-40 | 12.786 | 2.7855 | 3 | PASS |
+| sh_loop_dm_gm_db | - | >= 10 | dB | sh_loop_pex | 12.177 | ff_1.65_-40 | 10.344 | 0.34391 | 3 | PASS |
+| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop | 95.89 | ss_1.35_85 | 89.414 | 34.414 | 3 | PASS |
+| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 96.192 | ss_1.35_85 | 87.359 | 32.359 | 3 | PASS |
+| sh_loop_cm_pm_deg | - | >= 55 | deg | sh_loop_pex | 86.514 | ss_1.35_85 | 77.67 | 22.67 | 3 | PASS |
+| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop | 12.82 | ff_1.65_-40 | 11.942 | 5.9415 | 3 | PASS |
+| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_hiz | 12.503 | ff_1.65_-40 | 11.561 | 5.5607 | 3 | PASS |
+| sh_loop_cm_gm_db | - | >= 6 | dB | sh_loop_pex | 18.931 | ss_1.35_85 | 17.89 | 11.89 | 3 | PASS |
+| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop | 82.927 | ff_1.65_-40 | 80.686 | 25.686 | 3 | PASS |
+| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 73.689 | ff_1.65_-40 | 67.967 | 12.967 | 3 | PASS |
+| sh_loop_icm_pm_deg | - | >= 55 | deg | sh_loop_pex | 81.024 | ff_1.65_-40 | 79.759 | 24.759 | 3 | PASS |
+| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop | 15.978 | ff_1.65_-40 | 15.074 | 9.0744 | 3 | PASS |
+| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_hiz | 10.755 | ff_1.65_-40 | 9.9473 | 3.9473 | 3 | PASS |
+| sh_loop_icm_gm_db | - | >= 6 | dB | sh_loop_pex | 13.035 | ff_1.65_-40 | 12.244 | 6.2436 | 3 | PASS |
+| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop | 70.479 | ss_1.35_85 | 66.606 | 11.606 | 3 | PASS |
+| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 74.543 | ss_1.35_85 | 70.468 | 15.468 | 3 | PASS |
+| sh_loop_hcm_pm_deg | - | >= 55 | deg | sh_loop_pex | 59.556 | ss_1.35_85 | 55.476 | 0.4757 | 3 | PASS |
+| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop | 13.056 | ff_1.65_-40 | 12.074 | 6.0744 | 3 | PASS |
+| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_hiz | 12.856 | ff_1.65_-40 | 11.867 | 5.8671 | 3 | PASS |
+| sh_loop_hcm_gm_db | - | >= 6 | dB | sh_loop_pex | 19.175 | ss_1.35_85 | 18.168 | 12.168 | 3 | PASS |
+| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop | 70.731 | ff_1.65_-40 | 65.487 | 10.487 | 3 | PASS |
+| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_hiz | 70.731 | ff_1.65_-40 | 65.491 | 10.491 | 3 | PASS |
+| sh_loop_hdm_pm_deg | - | >= 55 | deg | sh_loop_pex | 68.609 | ff_1.65_-40 | 66.237 | 11.237 | 3 | PASS |
+| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop | 23.604 | tt_1.5_27 | 23.604 | 13.604 | 3 | PASS |
+| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_hiz | 23.605 | tt_1.5_27 | 23.605 | 13.605 | 3 | PASS |
+| sh_loop_hdm_gm_db | - | >= 10 | dB | sh_loop_pex | 26.081 | tt_1.5_27 | 26.081 | 16.081 | 3 | PASS |
+| sh_loop_vb_pm_deg | - | >= 55 | deg | sh_loop | 84.183 | tt_1.5_27 | 84.183 | 29.183 | 3 | PASS |
+| sh_loop_vb_pm_deg | - | >= 55 | deg | sh_loop_hiz | 68.345 | tt_1.5_27 | 68.345 | 13.345 | 3 | PASS |
+| sh_loop_vb_pm_deg | - | >= 55 | deg | sh_loop_pex | 71.676 | tt_1.5_27 | 71.676 | 16.676 | 3 | PASS |
+| sh_loop_vb_gm_db | - | >= 10 | dB | sh_loop | 26.283 | ff_1.65_-40 | 25.6 | 15.6 | 3 | PASS |
+| sh_loop_vb_gm_db | - | >= 10 | dB | sh_loop_hiz | 26.281 | ff_1.65_-40 | 25.6 | 15.6 | 3 | PASS |
+| sh_loop_vb_gm_db | - | >= 10 | dB | sh_loop_pex | 28.448 | ff_1.65_-40 | 27.567 | 17.567 | 3 | PASS |
+| sh_loop_probe_mv | - | <= 1 | mV | sh_probe | 6.324e-10 | ff_1.65_-40 | 3.821e-10 | 1 | 3 | PASS |
+| sh_loop_probe_mv | - | <= 1 | mV | sh_probe_hiz | 6.387e-10 | ff_1.65_-40 | 4.144e-10 | 1 | 3 | PASS |
+| sh_loop_probe_mv | - | <= 1 | mV | sh_probe_pex | 0.027193 | ss_1.35_85 | 0.050807 | 0.94919 | 3 | PASS |
+| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop | 0.13918 | ss_1.35_85 | 0.17475 | 0.82525 | 3 | PASS |
+| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_hiz | 0.13622 | ss_1.35_85 | 0.17008 | 0.82992 | 3 | PASS |
+| sh_loop_dm_xchk_db | - | <= 1 | dB | sh_loop_pex | 0.19172 | ff_1.65_-40 | 0.23443 | 0.76557 | 3 | PASS |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 3 | PASS |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc_pex | 0.50017 | ff_1.65_-40 | 0.5502 | 0.0098013 | 3 | PASS |
 | vcm_v | - | 0.44..0.56 | V | vcm_dc_pexc | 0.50013 | ff_1.65_-40 | 0.55016 | 0.0098402 | 3 | PASS |
@@ -309,15 +226,15 @@ Spec table frozen: yes.
 | vi_lin_pct | - | <= 0.1 | % | vi_dc_pexc | 0.0009799 | ss_1.35_85 | 0.0009814 | 0.099019 | 3 | PASS |
 | vi_match_pct | - | -1..1 | % | vi_dc_mc | - | mc7_6 | 2.1533 | -1.1533 | 10 | UNMET |
 | xo_buf_ua | - | <= 40 | uA | xo_kick | 6.8582 | ff_1.65_-40 | 11.95 | 28.05 | 3 | PASS |
-| xo_buf_ua | - | <= 40 | uA | xo_kick_pex | 17.253 | ff_1.65_-40 | 24.573 | 15.427 | 3 | PASS |
+| xo_buf_ua | - | <= 40 | uA | xo_kick_pex | 17.252 | ff_1.65_-40 | 24.573 | 15.427 | 3 | PASS |
 | xo_drive_uw | - | <= 100 | uW | xo_kick | 30.668 | ss_1.35_85 | 34.208 | 65.792 | 3 | PASS |
 | xo_drive_uw | - | <= 100 | uW | xo_kick_pex | 29.346 | ss_1.35_85 | 32.32 | 67.68 | 3 | PASS |
 | xo_env_drift_ppm | - | -100..100 | ppm | xo_kick | 0.94971 | ff_1.65_-40 | 1.0106 | 98.989 | 3 | PASS |
-| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pex | 0.78271 | tt_1.5_27 | 0.78271 | 99.217 | 3 | PASS |
+| xo_env_drift_ppm | - | -100..100 | ppm | xo_kick_pex | 0.78001 | tt_1.5_27 | 0.78001 | 99.22 | 3 | PASS |
 | xo_env_conv_pct | - | -3..3 | % | xo_kick | 0.57473 | ff_1.65_-40 | 0.69077 | 2.3092 | 3 | PASS |
-| xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | 0.4663 | tt_1.5_27 | 0.4663 | 2.5337 | 3 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 3.1564 | tt_1.5_27 | 3.1564 | 6.8436 | 3 | PASS |
-| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pex | 1.1088 | ss_1.35_85 | 1.3994 | 8.6006 | 3 | PASS |
+| xo_env_conv_pct | - | -3..3 | % | xo_kick_pex | 0.46471 | tt_1.5_27 | 0.46471 | 2.5353 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter | 2.2999 | ff_1.65_-40 | 2.4812 | 7.5188 | 3 | PASS |
+| xo_jitter_ps | - | <= 10 | ps | xo_jitter_pex | 1.3419 | ss_1.35_85 | 1.6141 | 8.3859 | 3 | PASS |
 
 UNMET: failing where spec/unmet.tcl lists it (measured value above; the list says why and what would fix it). FAIL: failing and not listed.
 
@@ -331,25 +248,25 @@ Each figure is from the newest `opamp_ac` run of the view at that corner (`build
 
 | corner | opamp_gbw_mhz: \|A\| = 1, the row (MHz) | A0 x f-3dB (MHz) | loop crossover \|T\| = 1 (MHz) | PM (deg) | run |
 |---|---|---|---|---|---|
-| tt_1.5_27 | 176.78 | 102.02 | 71.968 | 81.576 | opamp_ac-20261217-035749-20062-15 |
-| ss_1.35_85 | 154.04 | 95.672 | 62.13 | 81.111 | opamp_ac-20261217-035749-20062-15 |
-| ff_1.65_-40 | 211.68 | 113.36 | 92.625 | 78.738 | opamp_ac-20261217-035749-20062-15 |
+| tt_1.5_27 | 176.78 | 102.02 | 71.968 | 81.576 | opamp_ac-20261217-154059-19870-15 |
+| ss_1.35_85 | 154.04 | 95.672 | 62.13 | 81.111 | opamp_ac-20261217-154059-19870-15 |
+| ff_1.65_-40 | 211.68 | 113.36 | 92.625 | 78.738 | opamp_ac-20261217-154059-19870-15 |
 
 ### C extracted (`opamp_ac_pexc`)
 
 | corner | opamp_gbw_mhz: \|A\| = 1, the row (MHz) | A0 x f-3dB (MHz) | loop crossover \|T\| = 1 (MHz) | PM (deg) | run |
 |---|---|---|---|---|---|
-| tt_1.5_27 | 130.82 | 95.926 | 63.266 | 67.526 | opamp_ac-20261217-035749-20062-16 |
-| ss_1.35_85 | 116.01 | 89.893 | 55.18 | 68.418 | opamp_ac-20261217-035749-20062-16 |
-| ff_1.65_-40 | 153.56 | 106.61 | 78.407 | 63.279 | opamp_ac-20261217-035749-20062-16 |
+| tt_1.5_27 | 130.82 | 95.926 | 63.266 | 67.526 | opamp_ac-20261217-154059-19870-16 |
+| ss_1.35_85 | 116.01 | 89.893 | 55.18 | 68.418 | opamp_ac-20261217-154059-19870-16 |
+| ff_1.65_-40 | 153.56 | 106.61 | 78.407 | 63.279 | opamp_ac-20261217-154059-19870-16 |
 
 ### R+C extracted (`opamp_ac_pex`)
 
 | corner | opamp_gbw_mhz: \|A\| = 1, the row (MHz) | A0 x f-3dB (MHz) | loop crossover \|T\| = 1 (MHz) | PM (deg) | run |
 |---|---|---|---|---|---|
-| tt_1.5_27 | 115.59 | 93.118 | 56.413 | 66.165 | opamp_ac-20261217-035749-20062-17 |
-| ss_1.35_85 | 102.74 | 87.46 | 49.921 | 66.362 | opamp_ac-20261217-035749-20062-17 |
-| ff_1.65_-40 | 135.56 | 103.26 | 68.507 | 63.437 | opamp_ac-20261217-035749-20062-17 |
+| tt_1.5_27 | 115.59 | 93.118 | 56.413 | 66.165 | opamp_ac-20261217-154059-19870-17 |
+| ss_1.35_85 | 102.74 | 87.46 | 49.921 | 66.362 | opamp_ac-20261217-154059-19870-17 |
+| ff_1.65_-40 | 135.56 | 103.26 | 68.507 | 63.437 | opamp_ac-20261217-154059-19870-17 |
 
 ## The unmet list (spec/unmet.tcl)
 
@@ -375,92 +292,69 @@ Each figure is from the newest `opamp_ac` run of the view at that corner (`build
 - `sh_droop_na` pex_hiz ci: -1012.9..-527 nA at 3 corners, worst -1012.9 nA at ff_1.65_-40. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
 - `sh_droop_na` pexc ff_1.65_-40 ss_1.35_85: -437.92..294.84 nA at 2 corners, worst -437.92 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_droop_na` pexc_hiz ff_1.65_-40 tt_1.5_27: -1222.2..-1015.2 nA at 2 corners, worst -1222.2 nA at tt_1.5_27. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
-- `sh_droop_na` pvt ff_1.35_-40 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40 tt_1.35_27: 217.6..587.2 nA at 8 corners, worst 587.23 nA at ss_1.35_-40. Why: at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners Fix: op-amp headroom at 1.35 V and the compensation: issue 16
-- `sh_fullscale_ua` pex ci: 9.7128..13.068 uA at 3 corners, worst 9.7128 uA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_droop_na` pvt ff_1.35_-40 fs_1.35_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40: 200.38..540.98 nA at 5 corners, worst 540.98 nA at ss_1.35_-40. Why: at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners Fix: op-amp headroom at 1.35 V and the compensation: issue 16
 - `sh_fullscale_ua` pex_hiz ci: 10.034..10.153 uA at 3 corners, worst 10.034 uA at tt_1.5_27. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
 - `sh_fullscale_ua` pexc ci: 10.518..10.777 uA at 3 corners, worst 10.518 uA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_fullscale_ua` pexc_hiz ci: 10.134..10.965 uA at 3 corners, worst 10.134 uA at tt_1.5_27. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
-- `sh_fullscale_ua` pvt ff_1.35_-40 ff_1.5_-40: 19.99..20 uA at 2 corners, worst 19.987 uA at ff_1.35_-40. Why: at ff and -40 C the largest test level whose slope stays within 1 % of the full-scale gain falls a hair short of 20 uA (19.99): the 1.25 FS level's slope deviates by just over 1 % there Fix: more linear headroom at the 1.25 FS level at ff cold (mirror bias or gate-CM window): issue 16
-- `sh_fullscale_ua` sch_hiz ff_1.65_-40 ss_1.35_85: 12.941..15.011 uA at 2 corners, worst 12.941 uA at ff_1.65_-40. Why: as sh_settle_ns sch_hiz: the held slope at 1.25 FS and above deviates by more than 1 % from the 0.5 FS slope: 12.9-15.0 uA (ss, ff) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_gain_err_pct` pex ci: -24.329..28.947 % at 3 corners, worst 28.947 % at ss_1.35_85. Why: measured now right after the full-scale steps (issue 14; before, on repeated levels where the ring had died out, +0.009 %): the extracted track loop rings (PM 28-37 deg) and the held value after a 2 FS step is -24..+29 % off Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
+- `sh_fullscale_ua` pvt ff_1.35_-40 sf_1.35_-40 sf_1.35_27 ss_1.35_-40 ss_1.5_-40 tt_1.35_-40: 12.709..18.716 uA at 6 corners, worst 12.709 uA at ss_1.35_-40. Why: at the cold 1.35 V corners the held slope at 1 FS falls below the 0.5 FS slope by more than 1 % (3.7 % at ss_1.35_-40, where x swings down to 0.30 V, 150 mV under vcm): with issue 25's x terminations an x error left at the sampling edge takes current from M1, and at 1.35 V cold the op-amp's output range limits the gate; before issue 25 only ff cold fell short (19.99 uA). Analysis not finished Fix: gate range at 1.35 V cold (op-amp output headroom, issue 16) or a higher termination resistance with the input-CM loop re-measured (issue 25 follow-up)
 - `sh_gain_err_pct` pex_hiz ci: -123.23..-74.266 % at 3 corners, worst -123.23 % at tt_1.5_27. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
 - `sh_gain_err_pct` pexc ff_1.65_-40 tt_1.5_27: -14.022..10.695 % at 2 corners, worst -14.022 % at tt_1.5_27. Why: as sh_gain_err_pct pex, on the C-only view: -14..+11 % after the full-scale steps Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
 - `sh_gain_err_pct` pexc_hiz ci: 17.815..85.172 % at 3 corners, worst 85.172 % at ff_1.65_-40. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
-- `sh_hold_settle_ns` pex ci: 7.3074..11.02 ns at 3 corners, worst 11.02 ns at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_hold_settle_ns` pex_hiz ci: 21.22..24.32 ns at 3 corners, worst 24.32 ns at tt_1.5_27. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
 - `sh_hold_settle_ns` pexc ci: 5.7499..10.32 ns at 3 corners, worst 10.32 ns at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_hold_settle_ns` pexc_hiz ci: 11.02..20.42 ns at 3 corners, worst 20.42 ns at ff_1.65_-40. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
 - `sh_noise_na` pex ci: no value (missing) at 3 corners. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
 - `sh_noise_na` pexc ci: no value (missing) at 3 corners. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
-- `sh_noise_na` sch ff_1.65_-40 tt_1.5_27: 92.394..100.59 nA at 2 corners, worst 100.59 nA at ff_1.65_-40. Why: the op-amp's noise (~45 % of the held variance, most of it at 0.1-1 GHz) adds to M1's kT/C share; the track loop is peaky, so its noise band is ~3x the single-pole gm1/(4C) of the hand figure (sh_core README) Fix: a damped track loop (op-amp phase at ~100 MHz into the hold caps) or a lower-noise op-amp input pair, then mirror bias 30 uA: issue 16
 - `sh_noise_ratio` pex ci: no value (missing) at 3 corners. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
 - `sh_noise_ratio` pexc ci: no value (missing) at 3 corners. Why: not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops Fix: take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14
 - `sh_pattern_err_pct` pex ci: 22.139..28.106 % at 3 corners, worst 28.106 % at ss_1.35_85. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_pattern_err_pct` pexc ci: 5.9362..16.715 % at 3 corners, worst 16.715 % at tt_1.5_27. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_pattern_err_pct` sch ff_1.65_-40: 1.0217 % at ff_1.65_-40. Why: with drain/source junction capacitance on every MOSFET (ad/as/pd/ps, issue 14) the schematic's track loop is slower at ff cold: the worst value reads back 1.02 % off (0.41 % without the junctions); tt and ss pass Fix: the track-loop compensation (issue 16): the pattern's worst jump settles within the phase again
 - `sh_pattern_nvals` pex ci: 3..8 at 3 corners, worst 3 at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_pattern_nvals` pexc ci: 3..4 at 3 corners, worst 3 at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
-- `sh_pattern_nvals` sch ff_1.65_-40: 19 at ff_1.65_-40. Why: as sh_pattern_err_pct sch: 19 of 20 values within 1 % at ff cold once the junction capacitance is in the schematic Fix: the track-loop compensation (issue 16)
-- `sh_pedestal_na` pex ff_1.65_-40: -523.51 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_pedestal_na` pex_hiz ci: -10005..1917.1 nA at 3 corners, worst -10005 nA at ss_1.35_85. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
 - `sh_pedestal_na` pexc ff_1.65_-40 tt_1.5_27: -703.09..1207.7 nA at 2 corners, worst 1207.7 nA at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_pedestal_na` pexc_hiz ci: -6261.2..4374.5 nA at 3 corners, worst -6261.2 nA at tt_1.5_27. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
-- `sh_pedestal_na` sch_hiz ff_1.65_-40 ss_1.35_85: -562.95..430.45 nA at 2 corners, worst -562.95 nA at ss_1.35_85. Why: as sh_settle_ns sch_hiz: the x common-mode excursion at the sampling edge turns into a differential step through gm1a != gm1b at +FS: -563..430 nA Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_settle_ns` pex ci: 25 ns at 3 corners, worst 25 ns at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
+- `sh_settle_ns` pex ci: 23.084..25 ns at 3 corners, worst 25 ns at ss_1.35_85. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_settle_ns` pex_hiz ci: 25 ns at 3 corners, worst 25 ns at ff_1.65_-40. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
 - `sh_settle_ns` pexc ci: 25 ns at 3 corners, worst 25 ns at ff_1.65_-40. Why: the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold Fix: issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)
 - `sh_settle_ns` pexc_hiz ci: 25 ns at 3 corners, worst 25 ns at ff_1.65_-40. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
-- `sh_settle_ns` pvt sf_1.35_-40 ss_1.35_-40: 23.21..24.97 ns at 2 corners, worst 24.971 ns at ss_1.35_-40. Why: at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners Fix: op-amp headroom at 1.35 V and the compensation: issue 16
-- `sh_settle_ns` sch_hiz ci: 24.803..25 ns at 3 corners, worst 25 ns at ff_1.65_-40. Why: with an ideal source nothing holds x's common mode in hold (SH passes only the differential current): x drifts (x_xin range 0.06-1.3 V) and each track phase starts far from VCM; the input-CM loop, unstable with this source (sh_loop_icm_pm_deg sch_hiz), cannot bring it back: the 1 % band is reached at 24.8-25 ns, or never Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_settle_ns` pvt sf_1.35_-40 ss_1.35_-40: 24.744..24.987 ns at 2 corners, worst 24.987 ns at ss_1.35_-40. Why: at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners Fix: op-amp headroom at 1.35 V and the compensation: issue 16
 - `sh_sndr_db` pex_hiz ci: 28.05..32.136 dB at 3 corners, worst 28.05 dB at ff_1.65_-40. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
 - `sh_sndr_db` pexc_hiz ci: 28.91..48.614 dB at 3 corners, worst 28.91 dB at ff_1.65_-40. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
-- `sh_sndr_db` sch_hiz ci: 32.088..45.369 dB at 3 corners, worst 32.088 dB at tt_1.5_27. Why: as sh_thd_db sch_hiz: SNDR 32-45 dB Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
 - `sh_thd_db` pex_hiz ci: -32.245..-28.684 dB at 3 corners, worst -28.684 dB at tt_1.5_27. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
 - `sh_thd_db` pexc_hiz ci: -48.72..-31.624 dB at 3 corners, worst -31.624 dB at ff_1.65_-40. Why: with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)
-- `sh_thd_db` sch_hiz ci: -45.41..-32.388 dB at 3 corners, worst -32.388 dB at tt_1.5_27. Why: with an ideal source the held 1 MHz sine picks up the x common-mode drift and the unstable input-CM loop: THD -32 dB at tt, -45 at ss, -34 at ff (the 12.5 kohm source gives -52..-64 dB) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_thd_db` sch ci: not measured in CI: the short record reports SNDR only (40-cycle record, tt, long run: -54.097 dB). Why: the short record CI runs (one coherent cycle in 21 samples) cannot tell harmonics from settling error, so sh_thd no longer prints a THD there (it read the SNDR within 0.3 dB); the 40-cycle coherent record takes about 11 min a corner on the schematic, so it runs in the long run (`make pvt`: ksc sim sh_thd -corners ci, and -variant hiz). SNDR >= 50 dB, which CI holds at every ci corner with both sources, bounds THD below -50 dB (the harmonics are part of the SNDR error power) Fix: the 40-cycle record in CI once the model load is cut (issue 30) or a faster transient of the same record; until then the long run
+- `sh_thd_db` sch_hiz ci: not measured in CI: the short record reports SNDR only (40-cycle record, tt, long run: -56.807 dB). Why: as sh_thd_db sch, with the ideal source Fix: the 40-cycle record in CI once the model load is cut (issue 30) or a faster transient of the same record; until then the long run
+- `sh_x_vcm_mv` sch ss_1.35_85 tt_1.5_27: 108.48..121.26 mV at 2 corners, worst 121.26 mV at ss_1.35_85. Why: the record includes the full-scale sweep up to 1.5 FS (30 uA per side): the largest excursion comes right after the track phase starts on those steps, before the loop has caught them (tt, ideal source: -131 mV at 512.5 ns, clk just high; in hold x stays within 76 mV); at the sampling edges of the largest levels x's common mode sits 30-45 mV below vcm, the input-CM integrator's residual at large signal Fix: a faster hold on x's common mode at large signal (more input-CM integrator gain or a lower termination resistance, each with its loop re-measured by sh_loop) and a quicker catch at the start of the track phase; issue 26 re-measures on the R+C view
+- `sh_x_vcm_mv` sch_hiz ci: 116.94..147.95 mV at 3 corners, worst 147.95 mV at ss_1.35_85. Why: as sh_x_vcm_mv sch: with the ideal source the input current has no path but M1 and the termination, so the catch at the track-phase start is larger Fix: a faster hold on x's common mode at large signal (more input-CM integrator gain or a lower termination resistance, each with its loop re-measured by sh_loop) and a quicker catch at the start of the track phase; issue 26 re-measures on the R+C view
+- `sh_x_vcm_mv` pex ci: 161.3..212.47 mV at 3 corners, worst 212.47 mV at ss_1.35_85. Why: as sh_x_vcm_mv sch, and on the R+C view the track loop still rings at the step (sh_settle_ns pex 25 ns): x stays away longer Fix: a faster hold on x's common mode at large signal (more input-CM integrator gain or a lower termination resistance, each with its loop re-measured by sh_loop) and a quicker catch at the start of the track phase; issue 26 re-measures on the R+C view
+- `sh_x_vcm_mv` pvt ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 sf_1.35_-40 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_-40 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_85: 100.06..147.98 mV at 38 corners, worst 147.98 mV at sf_1.35_-40. Why: as sh_x_vcm_mv sch (largest after the track phase starts on the 1.5 FS steps), worse at 1.35 V and cold: down to 0.30 V at ss_1.35_-40 Fix: a faster hold on x's common mode at large signal and a quicker catch at the start of the track phase (issue 25 follow-up); the op-amp's output range at 1.35 V (issue 16)
+- `sh_droop_na` pvt_hiz ff_1.35_-40 fs_1.35_-40 fs_1.5_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40 tt_1.35_27: 204.23..525.68 nA at 7 corners, worst 525.68 nA at ss_1.35_-40. Why: as sh_droop_na pvt, with the ideal source Fix: op-amp headroom at 1.35 V and the compensation: issue 16
+- `sh_x_vcm_mv` pvt_hiz ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_-40 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85: 112.08..276.11 mV at 45 corners, worst 276.11 mV at sf_1.5_-40. Why: as sh_x_vcm_mv pvt, with the ideal source Fix: as sh_x_vcm_mv pvt
+- `sh_settle_ns` pvt_hiz sf_1.35_-40 ss_1.35_-40: 22.944..24.986 ns at 2 corners, worst 24.986 ns at ss_1.35_-40. Why: as sh_settle_ns pvt, with the ideal source Fix: op-amp headroom at 1.35 V and the compensation: issue 16
+- `sh_fullscale_ua` pvt_hiz sf_1.35_-40 sf_1.35_27 sf_1.5_-40 ss_1.35_-40 ss_1.5_-40 tt_1.35_-40: 12.907..18.977 uA at 6 corners, worst 12.907 uA at ss_1.35_-40. Why: as sh_fullscale_ua pvt, with the ideal source Fix: as sh_fullscale_ua pvt
 - `sh_loop_cm_gm_db` pex_hiz ci: -22.216..-10.774 dB at 3 corners, worst -22.216 dB at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
 - `sh_loop_cm_gm_db` pexc_hiz ci: -21.635..-11.613 dB at 3 corners, worst -21.635 dB at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_loop_cm_gm_db` pvt_hiz ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85: -27.286..3.7334 dB at 43 corners, worst -27.286 dB at ff_1.65_85. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_loop_cm_gm_db` sch_hiz ci: -25.291..-10.383 dB at 3 corners, worst -25.291 dB at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
 - `sh_loop_cm_pm_deg` pex_hiz ci: -288.41..-281.51 deg at 3 corners, worst -288.41 deg at ss_1.35_85. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
 - `sh_loop_cm_pm_deg` pexc_hiz ci: -297.01..-290.33 deg at 3 corners, worst -297.01 deg at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_loop_cm_pm_deg` pvt ss_1.35_-40: 54.739 deg at ss_1.35_-40. Why: the track CM loops at ss 1.35 V -40 C: 54.7 deg, where the CMFB devices lose headroom Fix: the op-amp's CM-loop headroom at 1.35 V cold (issue 16)
-- `sh_loop_cm_pm_deg` pvt_hiz ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.35_85 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_27 sf_1.35_85 sf_1.5_-40 sf_1.5_27 sf_1.5_85 sf_1.65_-40 sf_1.65_27 sf_1.65_85 ss_1.35_27 ss_1.35_85 ss_1.5_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.35_-40 tt_1.35_27 tt_1.35_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85: -279.88..-261.27 deg at 43 corners, worst -279.88 deg at sf_1.35_27. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_loop_cm_pm_deg` sch_hiz ci: -275.37..-265.92 deg at 3 corners, worst -275.37 deg at ss_1.35_85. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_loop_dm_gm_db` pex ci: 3.0035..5.0158 dB at 3 corners, worst 3.0035 dB at ff_1.65_-40. Why: the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
 - `sh_loop_dm_gm_db` pex_hiz ci: 1.1246..2.4461 dB at 3 corners, worst 1.1246 dB at ff_1.65_-40. Why: the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source: 1.1-2.4 dB Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
 - `sh_loop_dm_gm_db` pexc ci: 3.1472..5.3124 dB at 3 corners, worst 3.1472 dB at ff_1.65_-40. Why: the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
 - `sh_loop_dm_gm_db` pexc_hiz ci: 1.3658..2.9701 dB at 3 corners, worst 1.3658 dB at ff_1.65_-40. Why: the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh); with an ideal source the crossover rises further (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
-- `sh_loop_dm_gm_db` pvt pvt: 5.7663..9.513 dB at 45 corners, worst 5.7663 dB at ff_1.65_-40. Why: as sh_loop_dm_gm_db sch: the op-amp's second pole pair under the track loop's crossover leaves less than 10 dB at every pvt corner (schematic) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
-- `sh_loop_dm_gm_db` pvt_hiz pvt: 4.3741..6.1294 dB at 45 corners, worst 4.3741 dB at ff_1.65_-40. Why: with an ideal source the track loop's gain margin falls to 4-6 dB at every pvt corner (schematic) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
-- `sh_loop_dm_gm_db` sch ci: 5.7663..7.9669 dB at 3 corners, worst 5.7663 dB at ff_1.65_-40. Why: the track loop's |T| at the -180 deg point: with the hold caps feeding ~0.85 of the output back, the op-amp's second pole pair (215 MHz, Q 0.9, with the Rz zero near 54 MHz and a right-half-plane zero near 374 MHz) leaves 5.8-8.0 dB where 10 was written (hand model: 6.9 dB at tt, within 0.1 dB of sh_loop); PM still 55-57 deg Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
-- `sh_loop_dm_gm_db` sch_hiz ci: 4.3741..6.1231 dB at 3 corners, worst 4.3741 dB at ff_1.65_-40. Why: as sh_loop_dm_pm_deg sch_hiz: the higher loop gain with an ideal source leaves 4.4-6.1 dB of gain margin Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
-- `sh_loop_dm_pm_deg` pex ci: 27.744..37.145 deg at 3 corners, worst 27.744 deg at ff_1.65_-40. Why: the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
 - `sh_loop_dm_pm_deg` pex_hiz ci: 10.13..18.115 deg at 3 corners, worst 10.13 deg at ff_1.65_-40. Why: the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source the crossover rises further: 10-18 deg Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
 - `sh_loop_dm_pm_deg` pexc ci: 33.097..42.317 deg at 3 corners, worst 33.097 deg at ff_1.65_-40. Why: the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
 - `sh_loop_dm_pm_deg` pexc_hiz ci: 15.394..24.89 deg at 3 corners, worst 15.394 deg at ff_1.65_-40. Why: the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh); with an ideal source the crossover rises further (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
-- `sh_loop_dm_pm_deg` pvt ff_1.35_27 ff_1.5_27 ff_1.5_85 ff_1.65_27 ff_1.65_85 fs_1.35_27 fs_1.35_85 fs_1.5_27 fs_1.5_85 fs_1.65_85: 54.378..54.95 deg at 10 corners, worst 54.378 deg at fs_1.35_85. Why: the track loop's PM falls just under 55 deg at the hot ff/fs corners (54.4-55.0 deg): the crossover rises with gm1 while the op-amp's second pole pair stays Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
-- `sh_loop_dm_pm_deg` pvt_hiz pvt: 37.731..49.437 deg at 45 corners, worst 37.731 deg at ss_1.35_-40. Why: with an ideal source the track loop's crossover rises (no 12.5 kohm at x): PM 46-48 deg at every pvt corner (schematic) Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view
-- `sh_loop_dm_pm_deg` sch_hiz ci: 46.368..47.451 deg at 3 corners, worst 46.368 deg at tt_1.5_27. Why: with an ideal source the x node loses the V/I's 12.5 kohm: the track loop's gain rises ~24 dB at low frequency and its crossover moves from 73 to 83 MHz, further into the op-amp's second pole pair: PM 46-47 deg Fix: issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view; the crossover must be set for the ideal source, the worst case
-- `sh_loop_hcm_pm_deg` pex ci: 51.988..54.934 deg at 3 corners, worst 51.988 deg at ss_1.35_85. Why: the CMFB loop in hold on the R+C view: the extracted y and x1 wiring C (the long-row layout) takes ~8 deg: 52-55 deg against 55 (schematic 57-63 deg) Fix: the compact op-amp floor plan (issue 15) and the compensation (issue 16)
 - `sh_loop_hcm_pm_deg` pex_hiz ff_1.65_-40 ss_1.35_85: 53.188..53.994 deg at 2 corners, worst 53.188 deg at ss_1.35_85. Why: the CMFB loop in hold on the R+C view: the extracted y and x1 wiring C (the long-row layout) takes ~8 deg: 53-54 deg against 55 (schematic 59-65 deg) Fix: the compact op-amp floor plan (issue 15) and the compensation (issue 16)
 - `sh_loop_hcm_pm_deg` pexc ci: 40.837..46.401 deg at 3 corners, worst 40.837 deg at ff_1.65_-40. Why: the CMFB loop in hold with the extracted y and x1 wiring C (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: the compact op-amp floor plan (issue 15) and the compensation (issue 16)
 - `sh_loop_hcm_pm_deg` pexc_hiz ci: 41.263..47.314 deg at 3 corners, worst 41.263 deg at ff_1.65_-40. Why: the CMFB loop in hold with the extracted y and x1 wiring C (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: the compact op-amp floor plan (issue 15) and the compensation (issue 16)
-- `sh_loop_hcm_pm_deg` pvt sf_1.35_-40 ss_1.35_-40: 53.72..53.914 deg at 2 corners, worst 53.72 deg at sf_1.35_-40. Why: the CMFB loop in hold at 1.35 V cold (sf, ss): 53.7-53.9 deg, where the CM loop's devices lose headroom (as opamp_cmfb_gain_db pvt) Fix: the op-amp's CM-loop headroom at 1.35 V cold (issue 16)
-- `sh_loop_hcm_pm_deg` pvt_hiz sf_1.35_-40 ss_1.35_-40: 46.815..49.37 deg at 2 corners, worst 46.815 deg at ss_1.35_-40. Why: the CMFB loop in hold at 1.35 V cold (sf, ss) with the ideal source: 46.8-49.4 deg, the CM devices short of headroom Fix: the op-amp's CM-loop headroom at 1.35 V cold (issue 16)
 - `sh_loop_icm_gm_db` pex_hiz ci: -11.216..-5.1507 dB at 3 corners, worst -11.216 dB at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
 - `sh_loop_icm_gm_db` pexc_hiz ci: -13.877..-6.6959 dB at 3 corners, worst -13.877 dB at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_loop_icm_gm_db` pvt sf_1.35_-40 ss_1.35_-40: no value (missing) at 2 corners. Why: at sf/ss 1.35 V -40 C the input-CM loop has no crossover (|T| < 1 everywhere: it has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt), so no gain margin is defined: no value Fix: the op-amp's CM-loop headroom at 1.35 V cold (issue 16)
-- `sh_loop_icm_gm_db` pvt_hiz pvt: -11.617..4.1172 dB at 45 corners, worst -11.617 dB at fs_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_loop_icm_gm_db` sch_hiz ci: -11.496..-3.3928 dB at 3 corners, worst -11.496 dB at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_loop_icm_pm_deg` pex ff_1.65_-40 tt_1.5_27: 34.166..38.458 deg at 2 corners, worst 34.166 deg at ff_1.65_-40. Why: the input-CM loop on the R+C view: crossing at 7-9 MHz (tt, ff) under the CMFB loop's extra extracted phase: 34-38 deg (ss 56 deg) Fix: as sh_loop_icm_pm_deg sch: issue 16
+- `sh_loop_icm_gm_db` pvt sf_1.35_-40 ss_1.35_-40: missing at 2 corners. Why: at sf/ss 1.35 V -40 C the input-CM loop has no crossover (|T| < 1 everywhere: it has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt), so no gain margin is defined: no value Fix: the op-amp's CM-loop headroom at 1.35 V cold (issue 16)
+- `sh_loop_icm_gm_db` pvt_hiz sf_1.35_-40 ss_1.35_-40: missing at 2 corners. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
 - `sh_loop_icm_pm_deg` pex_hiz ci: -21.163..-11.773 deg at 3 corners, worst -21.163 deg at tt_1.5_27. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
 - `sh_loop_icm_pm_deg` pexc ff_1.65_-40 tt_1.5_27: 32.435..37.608 deg at 2 corners, worst 32.435 deg at ff_1.65_-40. Why: the input-CM loop crossing at 7-9 MHz (tt, ff) under the CMFB loop's extra extracted phase (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: as sh_loop_icm_pm_deg sch: issue 16
 - `sh_loop_icm_pm_deg` pexc_hiz ci: -28.27..-17.624 deg at 3 corners, worst -28.27 deg at tt_1.5_27. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view) Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_loop_icm_pm_deg` pvt ff_1.35_-40 ff_1.35_27 ff_1.35_85 ff_1.5_-40 ff_1.5_27 ff_1.5_85 ff_1.65_-40 ff_1.65_27 ff_1.65_85 fs_1.35_-40 fs_1.35_27 fs_1.5_-40 fs_1.5_27 fs_1.5_85 fs_1.65_-40 fs_1.65_27 fs_1.65_85 sf_1.35_-40 sf_1.5_85 sf_1.65_27 sf_1.65_85 ss_1.35_-40 ss_1.5_27 ss_1.5_85 ss_1.65_-40 ss_1.65_27 ss_1.65_85 tt_1.5_-40 tt_1.5_27 tt_1.5_85 tt_1.65_-40 tt_1.65_27 tt_1.65_85: 42.615..54.794 deg at 33 corners, worst 42.615 deg at ff_1.65_-40; no value at sf_1.35_-40 ss_1.35_-40. Why: as sh_loop_icm_pm_deg sch: the input-CM loop crosses at 5-11 MHz where the nested CMFB loop already adds its phase; at sf/ss 1.35 V -40 C it has no crossover at all (no value: |T| < 1, the loop has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt) Fix: as sh_loop_icm_pm_deg sch: issue 16 (integrator gm and XCR), and the op-amp's CM-loop headroom at 1.35 V cold
-- `sh_loop_icm_pm_deg` pvt_hiz pvt: -21.503..13.121 deg at 45 corners, worst -21.503 deg at ff_1.65_27; no value at sf_1.35_-40 ss_1.35_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
-- `sh_loop_icm_pm_deg` sch ff_1.65_-40 tt_1.5_27: 42.615..48.547 deg at 2 corners, worst 42.615 deg at ff_1.65_-40. Why: the input-CM loop (gm-C integrator, 4-unit tail) crosses at 8.4-9 MHz at tt and ff, where the CMFB loop nested inside it (crossing 50-60 MHz) already adds ~40 deg: 42.6-48.5 deg (ss 64 deg) Fix: issue 16: a lower integrator gm (tail current) or a larger XCR so the input-CM loop crosses a decade below the CMFB loop; check that sh_pattern's CM recovery within one track phase still holds
-- `sh_loop_icm_pm_deg` sch_hiz ci: -20.727..-7.8105 deg at 3 corners, worst -20.727 deg at ff_1.65_-40. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
+- `sh_loop_icm_pm_deg` pvt sf_1.35_-40 ss_1.35_-40: missing at 2 corners. Why: as sh_loop_icm_pm_deg sch: the input-CM loop crosses at 5-11 MHz where the nested CMFB loop already adds its phase; at sf/ss 1.35 V -40 C it has no crossover at all (no value: |T| < 1, the loop has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt) Fix: as sh_loop_icm_pm_deg sch: issue 16 (integrator gm and XCR), and the op-amp's CM-loop headroom at 1.35 V cold
+- `sh_loop_icm_pm_deg` pvt_hiz sf_1.35_-40 ss_1.35_-40: missing at 2 corners. Why: with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners Fix: issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop
 - `vi_match_pct` mc mc7_5 mc7_6 mc7_7: 1.5246..2.1533 % at 3 corners, worst 2.1533 % at mc7_6. Why: the two res_xhigh_po_2p85 resistors (W 2.85, L 17.4 um) match to sigma ~0.9..1.2 % (kit Pelgrom 4.64 %um/sqrt(WL)); 1 % is passed by 7 of 10 runs Fix: nine times the resistor area per side (3 x 3 common-centroid units) for 3 sigma ~1 %: V/I converter issue 20
 
 ## Reasons for each limit
@@ -518,6 +412,7 @@ Each figure is from the newest `opamp_ac` run of the view at that corner (`build
 - `sh_hold_settle_ns`: added: the switch-off kick (VCM-biased switch charge and clock feedthrough, cancelled to first order by the dummies and the balanced pair, leaves a CM gate kick that gm1a - gm1b turns differential) must be back inside the 1 % band within 5 ns so that the next stage, sampling during this hold, has 20 ns of the 25 ns phase
 - `sh_pedestal_na`: added: hold step at +FS = 1 % of the 40 uA differential full scale. Hand: Q = W L Cox (Vgs - Vt)/2 = 0.63 fC, dV = Q/C = 1.0 mV on each held gate, common mode; its differential part is the gm mismatch at +FS (gm at 60 vs 20 uA, ~0.5 x 0.45 mS x 1 mV ~ 0.2 uA) before the dummies take back their half -> < 0.4 uA
 - `sh_droop_na`: added: change of the held differential output over one hold phase (8 ns after the edge to its end). Leakage of the floating op-amp inputs (pfet gates, off switch at Vds ~ 0) is < 1 pA, i.e. < 0.05 mV/us on 0.5 pF; what remains is the tail of the switch-off recovery: 0.5 % of full scale
+- `sh_x_vcm_mv`: added (issue 25): each input node x stays within 100 mV of vcm over the whole sh_step record, whatever the source (CI runs it with the V/I's 12.5 kohm and with an ideal current source). At 1.35 V vcm = VDD/3 = 0.45 V, and M1's drain needs Vdsat (<= 0.2 V) plus 0.1 V of room to stay a current source; the switches SA/SB and SH open at vcm only if x is there (signal-independent charge); a 100 mV excursion drives at most 100 mV / 6.2 kohm = 16 uA into the x termination, which the track loop returns within the phase. Chosen before the figure was measured.
 - `sh_mc_settle_ns`: added: the brief's settling row per mismatch run (tt_mm): mismatch moves gm1 by < 1 %, so tau = C/gm1 and the 1 % time barely move
 - `sh_sndr_db`: added: SNDR of the same coherent record; the transient has no device noise, so this is distortion plus numerical error only and must at least match the brief's THD figure; thermal noise is judged by sh_noise_na
 - `sh_pattern_err_pct`: added: every stored value read back within 1 % of the 40 uA differential full scale: settling of the worst 2 FS jump within the phase (tau ~ 2 ns, 22 ns -> < 0.1 %), gain error ~0.2 %, pedestal + droop ~0.3 % (hand); mismatch offset is a fixed error judged by sh_offset_na
@@ -534,6 +429,8 @@ Each figure is from the newest `opamp_ac` run of the view at that corner (`build
 - `sh_loop_hcm_gm_db`: added: gain margin of the CMFB loop in hold, in place (opamp_cmhold measures it on a copy of the hold network): 6 dB
 - `sh_loop_hdm_pm_deg`: added: the hold-phase differential loop: the op-amp with its outputs fed back through the 0.5 pF hold caps to its floating inputs (beta ~ 0.85): its ringing after the sampling edge is the pedestal and hold-settling error; 55 deg as the track loop
 - `sh_loop_hdm_gm_db`: added: gain margin of the hold-phase differential loop: 10 dB, as the track loop
+- `sh_loop_vb_pm_deg`: added (issue 25): the VCM buffer's own loop (vcm -> vcmx, unity gain, into the x terminations and its output MIM), measured in place in the track phase: 55 deg, as the core's other loops, so vcmx returns without ringing after the x excursions of a step
+- `sh_loop_vb_gm_db`: added (issue 25): the buffer is an amplifier in unity feedback, a main loop like the track DM loop: 10 dB of gain margin, because a loop with little gain margin rings near its -180 deg frequency whatever its phase margin
 - `sh_loop_probe_mv`: added: the probes must not move the operating point: largest difference between the probed core and an unprobed copy over va, vb, y, vcmo and the held gates, track phase; 1 mV on a held gate is gm1 x 1 mV = 0.45 uA of M1 current, ~1 % of the 40 uA differential full scale
 - `sh_loop_dm_xchk_db`: added: the probe cross-checked by another method in the same run: the unprobed copy's closed track loop (DM current into x, DM gate voltage out) follows T/(1+T) of the probe, normalised at 1 kHz, within 1 dB up to 3x the crossover; T off by 2x moves T/(1+T) by up to 6 dB near the crossover, a swapped sign or a wrong break by far more
 - `vcm_v`: added: docs/hand.md (hand sh) sets VCM = 0.5 V at 1.5 V: at VDD = 1.35 V the VCM-biased switch needs VCM <= 0.5 V for 0.2 V overdrive (hand: 0.45 V gives 0.26 V), and the pMOS input pair's tail keeps its headroom; VDD/3 gives 0.45..0.55 V over 1.35..1.65 V, +/-10 mV allowed for the divider's mismatch and ends
