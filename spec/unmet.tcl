@@ -15,10 +15,10 @@
 # sh_x_vcm_mv and `sh_loop`/`sh_probe` for the buffer's loop, and the 45
 # corners of `sh_step -short` and `sh_loop` with both sources (`ksc sim
 # BENCH -corners pvt`, `-variant hiz`), written by command from those
-# result tables.  The other long-run entries (the other blocks' pvt rows,
-# the ideal source's extracted views pexc_hiz/pex_hiz, the C-only views CI
-# leaves out) keep the figures of issue 14's tree until `make pvt`
-# re-measures them.
+# result tables; and the extracted views of sh_core that CI leaves to the
+# long run (`ksc check -blocks sh_core -longviews`: the C-only views, the
+# ideal source's extracted views).  The other blocks' long-run entries
+# keep the figures of issue 14's tree until `make pvt` re-measures them.
 
 # ---- rows whose bench or block does not exist yet ----------------------
 unmet supply_v sch ci "not measured: bench top_dc not written" \
@@ -98,60 +98,32 @@ unmet opamp_vos_mv mc {mc7_7} \
 
 # ---- the sample-hold core (blocks/sh_core): its benches on the V/I source
 # (views sch pexc pex) and on the ideal source (views *_hiz, issue 14) --
-unmet sh_droop_na pex_hiz {ci} \
-    "-1012.9..-527 nA at 3 corners, worst -1012.9 nA at ff_1.65_-40" \
-    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_droop_na pexc {ff_1.65_-40 ss_1.35_85} \
-    "-437.92..294.84 nA at 2 corners, worst -437.92 nA at ff_1.65_-40" \
+unmet sh_droop_na pexc {ff_1.65_-40 tt_1.5_27} \
+    "-668.64..-295.95 nA at 2 corners, worst -668.64 nA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_droop_na pexc_hiz {ff_1.65_-40 tt_1.5_27} \
-    "-1222.2..-1015.2 nA at 2 corners, worst -1222.2 nA at tt_1.5_27" \
+    "-873.61..-403.03 nA at 2 corners, worst -873.61 nA at ff_1.65_-40" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_droop_na pvt {ff_1.35_-40 fs_1.35_-40 ss_1.35_-40 ss_1.35_27 tt_1.35_-40} \
     "200.38..540.98 nA at 5 corners, worst 540.98 nA at ss_1.35_-40" \
     "at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners" \
     "op-amp headroom at 1.35 V and the compensation: issue 16"
-unmet sh_fullscale_ua pex_hiz {ci} \
-    "10.034..10.153 uA at 3 corners, worst 10.034 uA at tt_1.5_27" \
+unmet sh_fullscale_ua pex_hiz {ff_1.65_-40} \
+    "14.841 uA at ff_1.65_-40" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_fullscale_ua pexc {ci} \
-    "10.518..10.777 uA at 3 corners, worst 10.518 uA at ff_1.65_-40" \
-    "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
-    "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_fullscale_ua pexc_hiz {ci} \
-    "10.134..10.965 uA at 3 corners, worst 10.134 uA at tt_1.5_27" \
+unmet sh_fullscale_ua pexc_hiz {tt_1.5_27} \
+    "18.129 uA at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_fullscale_ua pvt {ff_1.35_-40 sf_1.35_-40 sf_1.35_27 ss_1.35_-40 ss_1.5_-40 tt_1.35_-40} \
     "12.709..18.716 uA at 6 corners, worst 12.709 uA at ss_1.35_-40" \
     "at the cold 1.35 V corners the held slope at 1 FS falls below the 0.5 FS slope by more than 1 % (3.7 % at ss_1.35_-40, where x swings down to 0.30 V, 150 mV under vcm): with issue 25's x terminations an x error left at the sampling edge takes current from M1, and at 1.35 V cold the op-amp's output range limits the gate; before issue 25 only ff cold fell short (19.99 uA). Analysis not finished" \
     "gate range at 1.35 V cold (op-amp output headroom, issue 16) or a higher termination resistance with the input-CM loop re-measured (issue 25 follow-up)"
-unmet sh_gain_err_pct pex_hiz {ci} \
-    "-123.23..-74.266 % at 3 corners, worst -123.23 % at tt_1.5_27" \
-    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_gain_err_pct pexc {ff_1.65_-40 tt_1.5_27} \
-    "-14.022..10.695 % at 2 corners, worst -14.022 % at tt_1.5_27" \
-    "as sh_gain_err_pct pex, on the C-only view: -14..+11 % after the full-scale steps" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_gain_err_pct pexc_hiz {ci} \
-    "17.815..85.172 % at 3 corners, worst 85.172 % at ff_1.65_-40" \
-    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_hold_settle_ns pex_hiz {ci} \
-    "21.22..24.32 ns at 3 corners, worst 24.32 ns at tt_1.5_27" \
-    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_hold_settle_ns pexc {ci} \
-    "5.7499..10.32 ns at 3 corners, worst 10.32 ns at tt_1.5_27" \
-    "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
-    "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_hold_settle_ns pexc_hiz {ci} \
-    "11.02..20.42 ns at 3 corners, worst 20.42 ns at ff_1.65_-40" \
+unmet sh_hold_settle_ns pexc_hiz {ff_1.65_-40 tt_1.5_27} \
+    "10.52..11.62 ns at 2 corners, worst 11.62 ns at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_noise_na pex {ci} \
@@ -170,32 +142,32 @@ unmet sh_noise_ratio pexc {ci} \
     "no value (missing) at 3 corners" \
     "not computed on the extracted views: the bench reads gm of M1A, M2A and MPXA by their schematic instance names, and the flat extraction names its devices X0..Xn, so the deck stops" \
     "take gm2 from the small-signal transfer (i(vop) - i(von)) / (v(ga) - v(gb)) with gm1 = gm2 (same device, same bias), or map the extracted devices through netgen's match: issue 14"
-unmet sh_pattern_err_pct pex {ci} \
-    "22.139..28.106 % at 3 corners, worst 28.106 % at ss_1.35_85" \
+unmet sh_pattern_err_pct pex {ff_1.65_-40 tt_1.5_27} \
+    "1.3401..1.822 % at 2 corners, worst 1.822 % at tt_1.5_27" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_pattern_err_pct pexc {ci} \
-    "5.9362..16.715 % at 3 corners, worst 16.715 % at tt_1.5_27" \
+unmet sh_pattern_err_pct pexc {ss_1.35_85 tt_1.5_27} \
+    "1.0634..1.169 % at 2 corners, worst 1.169 % at ss_1.35_85" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_pattern_nvals pex {ci} \
-    "3..8 at 3 corners, worst 3 at ff_1.65_-40" \
+unmet sh_pattern_nvals pex {ff_1.65_-40 tt_1.5_27} \
+    "17..17 - at 2 corners, worst 17 - at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_pattern_nvals pexc {ci} \
-    "3..4 at 3 corners, worst 3 at ff_1.65_-40" \
+unmet sh_pattern_nvals pexc {ss_1.35_85 tt_1.5_27} \
+    "18..18 - at 2 corners, worst 18 - at ss_1.35_85" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_pedestal_na pex_hiz {ci} \
-    "-10005..1917.1 nA at 3 corners, worst -10005 nA at ss_1.35_85" \
+unmet sh_pedestal_na pex_hiz {ss_1.35_85} \
+    "-409.78 nA at ss_1.35_85" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_pedestal_na pexc {ff_1.65_-40 tt_1.5_27} \
-    "-703.09..1207.7 nA at 2 corners, worst 1207.7 nA at ff_1.65_-40" \
+unmet sh_pedestal_na pexc {ff_1.65_-40} \
+    "474.58 nA at ff_1.65_-40" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
-unmet sh_pedestal_na pexc_hiz {ci} \
-    "-6261.2..4374.5 nA at 3 corners, worst -6261.2 nA at tt_1.5_27" \
+unmet sh_pedestal_na pexc_hiz {ff_1.65_-40} \
+    "591.01 nA at ff_1.65_-40" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_settle_ns pex {ci} \
@@ -203,29 +175,21 @@ unmet sh_settle_ns pex {ci} \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_settle_ns pex_hiz {ci} \
-    "25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
+    "24.982..25 ns at 3 corners, worst 25 ns at ss_1.35_85" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_settle_ns pexc {ci} \
-    "25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
+    "24.376..25 ns at 3 corners, worst 25 ns at tt_1.5_27" \
     "the extracted track-phase differential loop rings (~6 ns period: the op-amp's x1 junction and wiring C against its Rz zero, with the hold caps feeding back ~0.85 of the output): the held output never enters the 1 % band, the switch-off kick rings through the hold" \
     "issue 14 (the loops measured in place), 15 (compact floor plan), 16 (compensation)"
 unmet sh_settle_ns pexc_hiz {ci} \
-    "25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
+    "25..25 ns at 3 corners, worst 25 ns at ff_1.65_-40" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_settle_ns pvt {sf_1.35_-40 ss_1.35_-40} \
     "24.744..24.987 ns at 2 corners, worst 24.987 ns at ss_1.35_-40" \
     "at 1.35 V the op-amp's output range and CM loop run short (the gate CM sits near the top of the op-amp's output range): the loop settles slowly and the held value drifts at the cold 1.35 V corners" \
     "op-amp headroom at 1.35 V and the compensation: issue 16"
-unmet sh_sndr_db pex_hiz {ci} \
-    "28.05..32.136 dB at 3 corners, worst 28.05 dB at ff_1.65_-40" \
-    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
-unmet sh_sndr_db pexc_hiz {ci} \
-    "28.91..48.614 dB at 3 corners, worst 28.91 dB at ff_1.65_-40" \
-    "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop; and the track-loop compensation (issue 16)"
 unmet sh_thd_db pex_hiz {ci} \
     "-32.245..-28.684 dB at 3 corners, worst -28.684 dB at tt_1.5_27" \
     "with an ideal source nothing holds x's common mode in hold and the input-CM loop is unstable (sh_loop cm/icm *_hiz), and on the extracted views the track loop rings as well: the held value never settles (long run)" \
@@ -277,67 +241,68 @@ unmet sh_fullscale_ua pvt_hiz {sf_1.35_-40 sf_1.35_27 sf_1.5_-40 ss_1.35_-40 ss_
     "as sh_fullscale_ua pvt, with the ideal source" \
     "as sh_fullscale_ua pvt"
 
+unmet sh_x_vcm_mv pexc {ci} \
+    "219.28..247.06 mV at 3 corners, worst 247.06 mV at tt_1.5_27" \
+    "as sh_x_vcm_mv pex: on the extracted views the step still settles late (sh_settle_ns pex and pexc: 23-25 ns; the -FS to +FS step starts about 4 ns late and overshoots) although every track loop passes there; the C-only view (wiring C without its R) reads worse" \
+    "the extracted sign-off (issue 26): op-amp slewing into the extracted gate and x1 capacitance, the compact floor plan (issue 31)"
+unmet sh_x_vcm_mv pex_hiz {ci} \
+    "203.99..290.28 mV at 3 corners, worst 290.28 mV at ss_1.35_85" \
+    "as sh_x_vcm_mv pex, with the ideal source" \
+    "the extracted sign-off (issue 26): op-amp slewing into the extracted gate and x1 capacitance, the compact floor plan (issue 31)"
+unmet sh_x_vcm_mv pexc_hiz {ci} \
+    "287.54..352.23 mV at 3 corners, worst 352.23 mV at ss_1.35_85" \
+    "as sh_x_vcm_mv pexc, with the ideal source" \
+    "the extracted sign-off (issue 26): op-amp slewing into the extracted gate and x1 capacitance, the compact floor plan (issue 31)"
+unmet sh_pattern_err_pct pex_hiz {ff_1.65_-40 tt_1.5_27} \
+    "2.7018..3.2283 % at 2 corners, worst 3.2283 % at tt_1.5_27" \
+    "on the extracted views the step still settles late (sh_settle_ns pex and pexc: 23-25 ns; the -FS to +FS step starts about 4 ns late and overshoots) although every track loop passes there: with the ideal source the read-back misses by 2.7-3.2 %" \
+    "the extracted sign-off (issue 26): op-amp slewing into the extracted gate and x1 capacitance, the compact floor plan (issue 31)"
+unmet sh_pattern_nvals pex_hiz {ff_1.65_-40 tt_1.5_27} \
+    "16..17 - at 2 corners, worst 16 - at tt_1.5_27" \
+    "as sh_pattern_err_pct pex_hiz" \
+    "the extracted sign-off (issue 26): op-amp slewing into the extracted gate and x1 capacitance, the compact floor plan (issue 31)"
+unmet sh_pattern_err_pct pexc_hiz {tt_1.5_27} \
+    "2.1984 % at tt_1.5_27" \
+    "as sh_pattern_err_pct pex_hiz, on the C-only view" \
+    "the extracted sign-off (issue 26): op-amp slewing into the extracted gate and x1 capacitance, the compact floor plan (issue 31)"
+unmet sh_pattern_nvals pexc_hiz {tt_1.5_27} \
+    "17 - at tt_1.5_27" \
+    "as sh_pattern_err_pct pexc_hiz" \
+    "the extracted sign-off (issue 26): op-amp slewing into the extracted gate and x1 capacitance, the compact floor plan (issue 31)"
+unmet sh_thd_db pex {ci} \
+    "not measured: the long run's extracted views run the short record, which reports SNDR only" \
+    "the one-cycle record cannot tell harmonics from settling error (sh_thd_db sch); the 40-cycle record on an extracted view was not run (R+C: about 3 min a corner for one cycle)" \
+    "the 40-cycle record on the extracted views in the long run, after the extracted sign-off (issue 26)"
+unmet sh_thd_db pexc {ci} \
+    "not measured: the long run's extracted views run the short record, which reports SNDR only" \
+    "as sh_thd_db pex" \
+    "as sh_thd_db pex"
+unmet sh_loop_vb_pm_deg pexc_hiz {ci} \
+    "49.933..53.724 deg at 3 corners, worst 49.933 deg at tt_1.5_27" \
+    "the VCM buffer's loop on the C-only view with the ideal source: the wiring C on vcmx and on the x terminations without the wiring R that damps it (the R+C view keeps 72-73 deg with the V/I source)" \
+    "the buffer's compensation against its extracted load, in the extracted sign-off (issue 26)"
+
 # ---- the sample-hold's loops in place (sh_loop, issue 14) --------------
-unmet sh_loop_cm_gm_db pex_hiz {ci} \
-    "-22.216..-10.774 dB at 3 corners, worst -22.216 dB at ff_1.65_-40" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_cm_gm_db pexc_hiz {ci} \
-    "-21.635..-11.613 dB at 3 corners, worst -21.635 dB at ff_1.65_-40" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_cm_pm_deg pex_hiz {ci} \
-    "-288.41..-281.51 deg at 3 corners, worst -288.41 deg at ss_1.35_85" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_cm_pm_deg pexc_hiz {ci} \
-    "-297.01..-290.33 deg at 3 corners, worst -297.01 deg at ff_1.65_-40" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_dm_gm_db pex_hiz {ci} \
-    "1.1246..2.4461 dB at 3 corners, worst 1.1246 dB at ff_1.65_-40" \
+unmet sh_loop_dm_gm_db pex_hiz {ff_1.65_-40} \
+    "8.8107 dB at ff_1.65_-40" \
     "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source: 1.1-2.4 dB" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_gm_db pexc {ci} \
-    "3.1472..5.3124 dB at 3 corners, worst 3.1472 dB at ff_1.65_-40" \
-    "the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_gm_db pexc_hiz {ci} \
-    "1.3658..2.9701 dB at 3 corners, worst 1.3658 dB at ff_1.65_-40" \
+unmet sh_loop_dm_gm_db pexc_hiz {ff_1.65_-40} \
+    "9.0474 dB at ff_1.65_-40" \
     "the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh); with an ideal source the crossover rises further (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_pm_deg pex_hiz {ci} \
-    "10.13..18.115 deg at 3 corners, worst 10.13 deg at ff_1.65_-40" \
+unmet sh_loop_dm_pm_deg pex_hiz {ff_1.65_-40 tt_1.5_27} \
+    "49.984..53.527 deg at 2 corners, worst 49.984 deg at ff_1.65_-40" \
     "the track loop in place has no margin: sh_loop measures PM 28-37 deg and GM 3-5 dB on the R+C view (55-57 deg, 6-8 dB on the schematic): the wiring C on x1 (~10 deg), the gate (~5 deg) and x, and the wiring R (~5.5 deg) pull the op-amp's second pole pair (215 MHz sch -> 134 MHz, Q 0.9) under the track loop's 70-90 MHz crossover (ksc hand sh); with an ideal source the crossover rises further: 10-18 deg" \
     "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_pm_deg pexc {ci} \
-    "33.097..42.317 deg at 3 corners, worst 33.097 deg at ff_1.65_-40" \
-    "the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_dm_pm_deg pexc_hiz {ci} \
-    "15.394..24.89 deg at 3 corners, worst 15.394 deg at ff_1.65_-40" \
-    "the track loop in place has no margin on the extracted views: the wiring C on x1, the gate and x (and on the R+C view its R) pull the op-amp's second pole pair under the track loop's crossover (ksc hand sh); with an ideal source the crossover rises further (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "issue 16: the compensation designed on the ksc hand sh loop model (indirect/cascode or split-length compensation, less x1 and gate C by the compact floor plan of issue 15), signed off on the R+C view"
-unmet sh_loop_hcm_pm_deg pex_hiz {ff_1.65_-40 ss_1.35_85} \
-    "53.188..53.994 deg at 2 corners, worst 53.188 deg at ss_1.35_85" \
-    "the CMFB loop in hold on the R+C view: the extracted y and x1 wiring C (the long-row layout) takes ~8 deg: 53-54 deg against 55 (schematic 59-65 deg)" \
-    "the compact op-amp floor plan (issue 15) and the compensation (issue 16)"
 unmet sh_loop_hcm_pm_deg pexc {ci} \
-    "40.837..46.401 deg at 3 corners, worst 40.837 deg at ff_1.65_-40" \
+    "50.31..53.482 deg at 3 corners, worst 50.31 deg at ss_1.35_85" \
     "the CMFB loop in hold with the extracted y and x1 wiring C (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "the compact op-amp floor plan (issue 15) and the compensation (issue 16)"
-unmet sh_loop_hcm_pm_deg pexc_hiz {ci} \
-    "41.263..47.314 deg at 3 corners, worst 41.263 deg at ff_1.65_-40" \
+unmet sh_loop_hcm_pm_deg pexc_hiz {ff_1.65_-40 ss_1.35_85} \
+    "53.238..53.377 deg at 2 corners, worst 53.238 deg at ss_1.35_85" \
     "the CMFB loop in hold with the extracted y and x1 wiring C (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "the compact op-amp floor plan (issue 15) and the compensation (issue 16)"
-unmet sh_loop_icm_gm_db pex_hiz {ci} \
-    "-11.216..-5.1507 dB at 3 corners, worst -11.216 dB at ff_1.65_-40" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_icm_gm_db pexc_hiz {ci} \
-    "-13.877..-6.6959 dB at 3 corners, worst -13.877 dB at ff_1.65_-40" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_icm_gm_db pvt {sf_1.35_-40 ss_1.35_-40} \
     "missing at 2 corners" \
     "at sf/ss 1.35 V -40 C the input-CM loop has no crossover (|T| < 1 everywhere: it has lost its gain with the op-amp's CM loop, opamp_cmfb_gain_db pvt), so no gain margin is defined: no value" \
@@ -345,18 +310,6 @@ unmet sh_loop_icm_gm_db pvt {sf_1.35_-40 ss_1.35_-40} \
 unmet sh_loop_icm_gm_db pvt_hiz {sf_1.35_-40 ss_1.35_-40} \
     "missing at 2 corners" \
     "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) at most corners" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_icm_pm_deg pex_hiz {ci} \
-    "-21.163..-11.773 deg at 3 corners, worst -21.163 deg at tt_1.5_27" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises from ~41 to ~61 dB and its crossover from 8 to 11-13 MHz, into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable), so the input common mode wanders and the held value with it" \
-    "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
-unmet sh_loop_icm_pm_deg pexc {ff_1.65_-40 tt_1.5_27} \
-    "32.435..37.608 deg at 2 corners, worst 32.435 deg at ff_1.65_-40" \
-    "the input-CM loop crossing at 7-9 MHz (tt, ff) under the CMFB loop's extra extracted phase (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
-    "as sh_loop_icm_pm_deg sch: issue 16"
-unmet sh_loop_icm_pm_deg pexc_hiz {ci} \
-    "-28.27..-17.624 deg at 3 corners, worst -28.27 deg at tt_1.5_27" \
-    "with an ideal source x has no conductance to VCM: the input-CM integrator's loop gain rises by ~20 dB and its crossover into the phase of the CMFB loop nested in it; the track-phase CM loops have no margin (PM below 0, GM negative: unstable) (C-only view, long run: the wiring C without the R that damps it reads more pessimistic than the R+C view)" \
     "issue 16 item 1: a defined input common mode whatever the source impedance (hold-phase ties of x to VCM, or an input-CM loop designed for the ideal source's x impedance), then the CM loops re-measured by sh_loop"
 unmet sh_loop_icm_pm_deg pvt {sf_1.35_-40 ss_1.35_-40} \
     "missing at 2 corners" \
