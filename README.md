@@ -113,7 +113,7 @@ themselves are in `docs/datasheet.md` and the list in `spec/unmet.tcl`.
 | bias | beta-multiplier reference (8:1, n-diffusion RS) with start-up (10 uA units) | signed off: rows pass at ci (schematic and extracted) and at all 45 pvt corners (8.58..11.59 uA schematic, 8.09..10.99 extracted); start-up from the zero-current state; DRC 0/0, LVS unique |
 | vcm | VCM = VDD/3, common-centroid res_xhigh_po divider | signed off: rows pass at ci and all 45 pvt corners, schematic and extracted; DRC 0/0, LVS unique |
 | xo | 20 MHz Pierce oscillator | signed off: every row passes at ci (schematic and R+C extracted) and at all 45 pvt corners (xo_negres, xo_kick, xo_jitter; schematic); DRC 0/0, LVS unique, shield check; halved-width faults caught |
-| sh_core | fully balanced SI sample-hold | not signed off: its loops are measured in place (`sh_loop`: the track DM loop has 55 deg but 6-8 dB GM on the schematic and 28-37 deg on the R+C view; with an ideal source the track CM loops are unstable); the schematic with the V/I source meets every row at ci but noise and the ff pattern read-back; the extracted views ring and the ideal-source runs fail settling, full scale and THD (UNMET, `spec/unmet.tcl`); layout DRC 0/0, LVS unique, guard ring checked |
+| sh_core | fully balanced SI sample-hold | not signed off: with feed-forward caps from x to the opposite held gate and x terminated to a buffered VCM (issue 25) every loop measured in place passes at the ci corners with the V/I and with an ideal source, on the schematic and the R+C view (track DM 77 deg / 14-17 dB schematic, 59-65 deg / 10-14 dB R+C); on the schematic every row passes with both sources but the new x window (`sh_x_vcm_mv`, 99-148 mV against 100) and THD, which CI no longer reads from the one-cycle record (40-cycle record at tt, long run: -54.1 dB); the R+C view still settles late (23-25 ns) and the cold 1.35 V corners fail full scale, settling and droop (UNMET, `spec/unmet.tcl`); layout DRC 0/0, LVS unique, guard ring checked |
 
 ## Layout of the repository
 - `blocks/<block>/`: `<block>.spice` (schematic subcircuit, the LVS reference), `layout.tcl` (Magic generator), `bench/*.sp` (templates with `.control` and `.meas`; placeholders `@LIB@ @DUT@ @TEMP@ @VDD@ @SEED@ @RUNS@ @MC@ @SHORT@`).
