@@ -189,6 +189,21 @@ test gates-verdict-3 {value garbage with status PASS, a line missing its status 
     set res [ksc::unmet::judge [ksc::unmet::readresults $d] {}]
     list [llength [dict get $res pass]] [lmap r [dict get $res fail] { lrange $r 0 1 }]
 } -result {0 {{vi_dc vi_gm_us} {vi_dc_pex vi_gm_us} {vi_dc_pexc vi_gm_us}}}
+test gates-verdict-6 {one corner past either side of its window (marked PASS) among whole corners: that row alone is an unexpected FAIL} -body {
+    set out {}
+    foreach bad {95 65} {
+        set d [ksc::rundir gates_results]
+        set fh [open [file join $d vi_dc.tsv] w]
+        puts $fh [ksc::unmet::header]
+        foreach {c v} [list tt_1.5_27 80.019 ss_1.35_85 $bad ff_1.65_-40 79.5] {
+            puts $fh [join [list vi_gm_us $c $v uS 66..94 - 1 PASS] \t]
+        }
+        close $fh
+        set res [ksc::unmet::judge [ksc::unmet::readresults $d] {}]
+        lappend out [llength [dict get $res pass]] [lmap r [dict get $res fail] { lrange $r 2 3 }]
+    }
+    set out
+} -result {2 {{ss_1.35_85 95}} 2 {{ss_1.35_85 65}}}
 test gates-verdict-4 {ksc verdict on a scratch tree whose results hold a garbage PASS row: exit 1, the row named} -body {
     set t [::gt::tree verdict]
     file mkdir [file join $t build results]
