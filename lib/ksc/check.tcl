@@ -51,8 +51,8 @@ proc ksc::check::physical {block} {
 proc ksc::check::physguard {block} {
     if {![catch {physical $block} err]} { return 0 }
     puts "check $block: physical checks FAILED: $err"
-    ksc::record drc_$block [list [list drc_magic_errors $block failed $err] [list drc_klayout_errors $block failed $err]]
-    ksc::record lvs_$block [list [list lvs_match $block failed $err]]
+    ksc::phys::failrecord drc $block $err
+    ksc::phys::failrecord lvs $block $err
     set rows [layfailed $block $err]
     if {[llength $rows]} { ksc::record lay_$block $rows }
     return 1

@@ -16,8 +16,7 @@ proc ksc::verb::drc {args} {
         if {[catch {ksc::phys::drcblock $b} res]} {
             # a run that stops before its counts still rewrites the rows
             puts "drc $b: FAIL: $res"
-            set e [string map {"ksc: " ""} $res]
-            ksc::record drc_$b [list [list drc_magic_errors $b failed $e] [list drc_klayout_errors $b failed $e]]
+            ksc::phys::failrecord drc $b $res
             incr bad
             continue
         }

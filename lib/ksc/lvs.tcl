@@ -16,7 +16,7 @@ proc ksc::verb::lvs {args} {
         if {[catch {ksc::phys::lvsblock $b} r]} {
             # a run that stops before its verdict still rewrites the row
             puts "lvs $b: FAIL: $r"
-            ksc::record lvs_$b [list [list lvs_match $b failed [string map {"ksc: " ""} $r]]]
+            ksc::phys::failrecord lvs $b $r
             incr bad
             continue
         }

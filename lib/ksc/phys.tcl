@@ -18,6 +18,14 @@ namespace eval ksc::phys {
     variable views {lay pexc pex}
 }
 
+# The rows a physical check of BLOCK writes when it stops before its
+# figures (KIND drc: both DRC counts; lvs: the match), each failed with ERR.
+proc ksc::phys::failrecord {kind block err} {
+    set err [string map {"ksc: " ""} $err]
+    set ids [dict get {drc {drc_magic_errors drc_klayout_errors} lvs {lvs_match}} $kind]
+    ksc::record ${kind}_$block [lmap id $ids { list $id $block failed $err }]
+}
+
 # The kit's set-up files the physical flow reads: any missing stops it.
 proc ksc::phys::kitcheck {} {
     foreach f {{magic sky130A.magicrc} {netgen sky130A_setup.tcl} {klayout drc sky130A_mr.drc}} {

@@ -11,18 +11,16 @@ namespace eval ksc::sheet {}
 proc ksc::sheet::readtsv {f} {
     set t [ksc::deck::slurp $f]
     set judged [ksc::unmet::tablerows [file rootname [file tail $f]] $t]
-    set rows {}
-    foreach l [lrange [split $t \n] 1 end] {
-        if {$l eq ""} continue
+    # a table without its header: one FAIL row naming it
+    if {[lindex $judged 0 1] eq "(table)"} { return [list [list (table) - "bad header" - - - - FAIL]] }
+    # tablerows keeps the non-empty lines in order: one judged row each
+    set lines [lsearch -all -inline -not -exact [lrange [split $t \n] 1 end] ""]
+    lmap l $lines j $judged {
         set x [split $l \t]
-        set j [lindex $judged [llength $rows]]
         while {[llength $x] < 8} { lappend x - }
         lset x 7 [lindex $j 4]
-        lappend rows $x
+        set x
     }
-    # a table without its header: one FAIL row naming it
-    if {[lindex [lindex $judged 0] 1] eq "(table)"} { return [list [list (table) - "bad header" - - - - FAIL]] }
-    return $rows
 }
 
 # ---- Op-amp GBW: the definition the row opamp_gbw_mhz uses, with the two
